@@ -1,0 +1,8 @@
+# montile xschem set-up
+set XSCHEM_LIBRARY_PATH {}
+append XSCHEM_LIBRARY_PATH [file dirname [file normalize [info script]]]
+append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library
+append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library/devices
+set netlist_type spice
+set spiceprefix 1
+set undo_type memory
