@@ -111,3 +111,9 @@ def derive_filter(gain_hz_per_v, divide, target_hz=10e6, code=6, regulator_pole_
 
 def with_code(loop, code):
     return replace(loop, pump_a=pump_current(code))
+
+
+# Filter as drawn in the loopfilter cell, before the corner's spread
+FILTER_R_OHM = 2.7e3
+FILTER_C1_F = 90e-12
+FILTER_C2_F = 0.9e-12

@@ -1,0 +1,136 @@
+"""Closed loop on transistors"""
+
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np  # noqa: E402
+
+from montile import lock, loop, measure, oscillator, spice, window  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+DIVIDE = 12
+F_TARGET = DIVIDE * loop.F_REF
+START_LEAD_S = 150e-12
+RUN_S = 360e-9
+PROBE_S = 12e-9
+
+STIMULUS = """
+* Bench drivers on their own supply, so that the core's power is the IP's
+vdrive vdrive 0 {{vdd}}
+.subckt drive_inverter a y vp vn
+Np y a vp vp pmos_lvt l=20n nfin=4 nf=1
+Nn y a vn vn nmos_lvt l=20n nfin=4 nf=1
+.ends drive_inverter
+
+* Reference through two inverters
+vref_source ref_source 0 pulse(0 {{vdd}} {ref_delay} 20p 20p 1.98n 4n)
+xref1 ref_source ref_bar vdrive 0 drive_inverter
+xref2 ref_bar ref vdrive 0 drive_inverter
+cref_wire ref 0 {{0.15f*cap_spread}}
+
+* Static codes through 1 kOhm, as from the logic's output stages
+{codes}
+
+* Supply and bias
+vdd vdd 0 {{vdd}}
+ibias vdd ibias 10u
+
+xcore ref ibias band2 band1 band0 trim3 trim2 trim1 trim0 preset1 preset0
++ n_prog3 n_prog2 n_prog1 n_prog0 fb late vctrl vreg ck spine_near spine_far vdd 0 montile_core
+
+.ic v(vctrl)={vctrl} v(xcore.xfilter.mid)={vctrl} v(vreg)={vctrl}
+.option method=trap
+.save v(ref) v(fb) v(vctrl) v(ck) v(late) i(vdd)
+.control
+tran 1p {stop} 0 {max_step}
+wrdata {table} v(ref) v(fb) v(vctrl) i(vdd)
+echo montile run complete
+.endc
+.end
+"""
+
+
+def code_lines(band, trim, n_prog, preset):
+    """One resistor-fed level for each control bit."""
+    bits = {}
+    for name, value, width in (("band", band, 3), ("trim", trim, 4), ("n_prog", n_prog, 4), ("preset", preset, 2)):
+        for bit in range(width):
+            bits[f"{name}{bit}"] = (value >> bit) & 1
+    lines = []
+    for name, level in bits.items():
+        lines.append(f"v{name}_source {name}_source 0 {{{'vdd' if level else '0'}}}")
+        lines.append(f"r{name} {name}_source {name} {{1k*res_spread}}")
+    return "\n".join(lines)
+
+
+def deck(inputs, band, trim, vctrl, ref_delay, stop, table):
+    body = STIMULUS.format(
+        codes=code_lines(band, trim, DIVIDE, 0),
+        ref_delay=ref_delay,
+        vctrl=vctrl,
+        stop=stop,
+        max_step=1.0 / F_TARGET / 50,
+        table=table,
+    )
+    core = (ROOT / "spice" / "montile_core.sp").read_text()
+    return f"* montile loop at {inputs.corner}\n.include {inputs.header_path}\n.include {inputs.netlist_path}\n{core}\n{body}"
+
+
+def preset_code(gain_hz_per_v):
+    """The trim code whose modelled bandwidth lies nearest 10 MHz."""
+    base = loop.Loop(
+        loop.pump_current(0), gain_hz_per_v, DIVIDE, loop.FILTER_R_OHM, loop.FILTER_C1_F, loop.FILTER_C2_F
+    )
+    errors = [abs(loop.bandwidth(loop.with_code(base, code)) - 10e6) for code in range(16)]
+    return int(np.argmin(errors))
+
+
+def main():
+    inputs = spice.signoff_inputs()
+    folder = inputs.folder
+    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    # Operating point from the oscillator's own runs
+    low, high = window.pump_window(inputs.header, inputs.netlist_path, folder / "window", inputs.vdd)
+    band, vctrl, gain = oscillator.operating_point(
+        inputs.header, inputs.netlist_path, folder / "oscillator", F_TARGET, inputs.vdd, (low, high)
+    )
+    trim = preset_code(gain)
+    spice.progress(f"band {band}, vctrl {vctrl:.3f} V, gain {gain / 1e9:.2f} GHz/V, trim {trim}")
+
+    # Find the first feedback edge with the reference held low
+    probe_table = folder / "probe.txt"
+    spice.run_ngspice(deck(inputs, band, trim, vctrl, 1.0, PROBE_S, probe_table), folder, "probe")
+    data = spice.read_table(probe_table)
+    first_fb = measure.edges(data[:, 0], data[:, 3], inputs.vdd / 2, least=1)[0]
+    spice.progress(f"first feedback edge at {first_fb * 1e9:.3f} ns")
+
+    # Lead the first feedback edge by the start error
+    table = folder / "loop.txt"
+    spice.run_ngspice(deck(inputs, band, trim, vctrl, first_fb - START_LEAD_S - 10e-12, RUN_S, table), folder, "loop")
+    data = spice.read_table(table)
+    t = data[:, 0]
+    ref_edges = measure.edges(t, data[:, 1], inputs.vdd / 2)
+    fb_edges = measure.edges(t, data[:, 3], inputs.vdd / 2)
+    result = lock.analyse(ref_edges, fb_edges)
+
+    # Power over the locked cycles
+    t1 = ref_edges[-1]
+    t0 = ref_edges[-1 - lock.LAST_CYCLES]
+    power = measure.average_power(t, -data[:, 7], inputs.vdd, t0, t1) + 10e-6 * inputs.vdd
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before
+
+    spice.figure("start_error_ps", abs(result.start_error_s) * 1e12)
+    spice.figure("phase_error_ps", result.phase_error_s * 1e12)
+    spice.figure("settle_ns", result.settle_s * 1e9 if np.isfinite(result.settle_s) else RUN_S * 1e9)
+    spice.figure("power_mw", power * 1e3)
+    spice.figure("fb_mhz", measure.frequency(fb_edges[-lock.LAST_CYCLES:]) / 1e6)
+    spice.figure("trim_code", trim)
+    spice.figure("cpu_s", cpu)
+
+
+if __name__ == "__main__":
+    main()
