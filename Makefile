@@ -7,7 +7,7 @@ CELLS := bias pfd chargepump loopfilter regulator ring divider sampler buffer
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 
-.PHONY: all setup netlists spiceinit unit test loop loop-reference signoff plots clean
+.PHONY: all setup netlists spiceinit unit modulator-test modulator-gate-test test loop loop-reference signoff plots clean
 
 all: netlists spiceinit
 
@@ -18,7 +18,7 @@ setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # Run every test, then sign off each configuration whole
-test: all unit signoff
+test: all unit modulator-test modulator-gate-test signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -33,6 +33,24 @@ signoff: all
 	echo "Open items (signoff/pending):"; \
 	cat signoff/pending; \
 	exit $$status
+
+MODULATOR_RTL := rtl/sine_generator.sv rtl/mash11.sv rtl/modulator.sv
+
+# Run the modulator testbench in Icarus and Verilator, then synthesise the modulator
+modulator-test:
+	@mkdir -p $(BUILD)/modulator
+	iverilog -g2012 -Wall -Wno-timescale -o $(BUILD)/modulator/modulator_tb.vvp tb/modulator_tb.sv $(MODULATOR_RTL)
+	vvp -n $(BUILD)/modulator/modulator_tb.vvp
+	verilator --binary --timing -j 2 --top-module modulator_tb -Mdir $(BUILD)/modulator/verilator -o modulator_tb tb/modulator_tb.sv $(MODULATOR_RTL) > $(BUILD)/modulator/verilator.log
+	$(BUILD)/modulator/verilator/modulator_tb +verilator+quiet
+	yosys -q -l $(BUILD)/modulator/synth.log -p 'read_slang $(MODULATOR_RTL) --top modulator; synth -top modulator; check -assert'
+
+# Rerun the testbench on the synthesised gates
+modulator-gate-test:
+	@mkdir -p $(BUILD)/modulator
+	yosys -q -p 'read_slang $(MODULATOR_RTL) --top modulator; synth -top modulator -flatten; write_verilog -noattr $(BUILD)/modulator/modulator_synth.v'
+	iverilog -g2012 -Wno-timescale -o $(BUILD)/modulator/modulator_gate_tb.vvp tb/modulator_tb.sv $(BUILD)/modulator/modulator_synth.v $$(yosys-config --datdir)/simcells.v
+	vvp -n $(BUILD)/modulator/modulator_gate_tb.vvp
 
 # Lock the transistor loop at the typical corner
 loop: all

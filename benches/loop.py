@@ -41,8 +41,8 @@ ibias vdd ibias 10u
 xcore ref ibias band2 band1 band0 trim3 trim2 trim1 trim0 preset1 preset0
 + n_prog3 n_prog2 n_prog1 n_prog0 fb late vctrl vreg ck spine_near spine_far vdd 0 montile_core
 
-.ic v(vctrl)={vctrl} v(xcore.xfilter.mid)={vctrl} v(vreg)={vctrl}
-.option method=trap
+.ic v(vctrl)={vctrl} v(xcore.xfilter.zero)={vctrl} v(vreg)={vctrl}
+.option klu method=trap chgtol=1e-16
 .save v(ref) v(fb) v(vctrl) v(ck) v(late) i(vdd)
 .control
 tran 1p {stop} 0 {max_step}

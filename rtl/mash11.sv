@@ -1,0 +1,73 @@
+// MASH 1-1 delta-sigma core
+
+module mash11 (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               start,
+  input  logic        [24:0] start_state,
+  input  logic               advance,
+  input  logic        [24:0] x,
+  output logic signed [2:0]  y,
+  output logic signed [25:0] phase_error
+);
+
+  logic [24:0] first_residue;
+  logic        first_carry;
+  logic        first_valid;
+  logic [24:0] second_residue;
+  logic        second_carry_previous;
+  logic [25:0] first_sum;
+  logic [25:0] second_sum;
+  logic        second_carry;
+
+  // Accumulator sums
+  assign first_sum    = {1'b0, first_residue} + {1'b0, x};
+  assign second_sum   = {1'b0, second_residue} + {1'b0, first_residue};
+  assign second_carry = second_sum[25];
+
+  // First stage
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      first_residue <= '0;
+      first_carry   <= 1'b0;
+      first_valid   <= 1'b0;
+    end else if (start) begin
+      first_residue <= start_state;
+      first_carry   <= 1'b0;
+      first_valid   <= 1'b0;
+    end else begin
+      if (advance) begin
+        {first_carry, first_residue} <= first_sum;
+      end
+      first_valid <= advance;
+    end
+  end
+
+  // Second stage and output
+  // The second stage runs one cycle behind the first, so it pairs e1[k] with
+  // c1[k] and keeps each adder alone in its cycle. Its phase error
+  // e2[k] - e2[k-1] equals e1[k] - c2[k], whose two's complement word is
+  // simply the carry on top of e1.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      second_residue        <= '0;
+      second_carry_previous <= 1'b0;
+      y                     <= '0;
+      phase_error           <= '0;
+    end else if (start) begin
+      second_residue        <= '0;
+      second_carry_previous <= 1'b0;
+      y                     <= '0;
+      phase_error           <= '0;
+    end else if (first_valid) begin
+      second_residue        <= second_sum[24:0];
+      second_carry_previous <= second_carry;
+      y                     <= $signed({2'b00, first_carry}) + $signed({2'b00, second_carry})
+                               - $signed({2'b00, second_carry_previous});
+      phase_error           <= {second_carry, first_residue};
+    end else begin
+      y <= '0;
+    end
+  end
+
+endmodule

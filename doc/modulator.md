@@ -1,0 +1,128 @@
+# Modulator
+
+The modulator sets the feedback divider's word `n_prog` once every `fb_clk` cycle. A sine generator and a MASH 1-1 delta-sigma modulator make the word N0 + y[k], where y[k] lies in -1 to +2. In a self-test the MASH encodes 1/2 + d[k], with d[k] = A cos(2 pi k f_m / f_fb), so the divider's phase carries a sine of A / (2 sin(pi f_m / f_fb)) VCO cycles. During band search it encodes a constant, and in normal operation it is off and `n_prog` holds N0.
+
+The modulator runs on `fb_clk`, because the divider takes `n_prog` on `fb` edges. It also gives the phase quantisation error e2[k] - e2[k-1] of its second stage, on which the threshold counter gates. The top module is `modulator` in `rtl/modulator.sv`. It holds `sine_generator` (`rtl/sine_generator.sv`) and `mash11` (`rtl/mash11.sv`).
+
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| `fb_clk` | input | 1 | Divider output clock, rising edge active |
+| `rst_n` | input | 1 | Reset, active low, asserted asynchronously and released on `fb_clk` |
+| `update` | input | 1 | Request for new controls, one toggle a request, from the `ref_clk` domain |
+| `mode` | input | 2 | 0 off, 1 constant, 2 tone, 3 acts as off |
+| `n0` | input | 4 | Base divide ratio N0 |
+| `fraction` | input | 12 | Constant input x = `fraction` / 4096 |
+| `tone_step` | input | 16 | Tone phase step a cycle, f_m = `tone_step` f_fb / 65536 |
+| `amplitude` | input | 12 | Tone amplitude A = `amplitude` / 8192 |
+| `seed` | input | 3 | Start state of the first accumulator, `seed` / 16 |
+| `update_done` | output | 1 | Follows `update` once the request has been taken |
+| `n_prog` | output | 4 | Divider word N0 + y[k] |
+| `phase_error` | output | 26, signed | e2[k] - e2[k-1] in units of 2^-25 VCO cycle |
+
+| Parameter | Default | Function |
+|---|---|---|
+| `RESET_N0` | 12 | `n_prog` from reset until the first request is taken |
+
+## Word widths
+
+| Quantity | Format |
+|---|---|
+| MASH input x | unsigned, 25 fractional bits |
+| Accumulator residues e1 and e2 | unsigned, 25 fractional bits |
+| Tone amplitude A | unsigned, 12 bits, A = `amplitude` / 2^13, so A is always below 1/2 |
+| Table value c | signed, 13 bits, at most 4095 in magnitude |
+| Tone d = A c / 4096 | signed, 25 fractional bits, kept in full |
+| Output y | signed, 3 bits, -1 to +2 |
+| `phase_error` | signed, 26 bits, 25 fractional |
+
+These widths make the mean exact. The product A c is kept to its last bit, and 1/2 is added by inverting its sign bit, so x = 1/2 + d reaches the MASH without rounding. A constant enters as `fraction` followed by 13 zero bits. The MASH 1-1 gives y[k] = x[k] - (e2[k] - 2 e2[k-1] + e2[k-2]), so the sum of y differs from the sum of x by less than two counts at every cycle. The quarter-wave table is sampled half a step off the axes, which makes its second half-cycle the exact negative of its first. Every whole tone period therefore sums to exactly zero, and a tone's mean input is exactly 1/2.
+
+The table holds 64 entries, round(4095 sin(pi/2 (j + 1/2) / 64)), addressed by the top eight bits of the 16-bit phase. The largest |d| is A (1 - 1/4096).
+
+## Programming
+
+The controls cross from `ref_clk` without a synchroniser, so a request works by handshake:
+
+1. Write `mode`, `n0`, `fraction`, `tone_step`, `amplitude` and `seed`.
+2. Toggle `update`.
+3. Hold the controls still until `update_done` equals `update`. Synchronise `update_done` into `ref_clk` before you compare it.
+
+`update` passes through two `fb_clk` flip-flops, so the modulator takes the request on the third or fourth rising `fb_clk` edge after the toggle. On that edge (the start edge) it restarts from a fixed state: the tone phase is 0, the first accumulator holds `seed` / 16, the second holds 0, `n_prog` takes the new N0 and `phase_error` returns to 0. Each request restarts the sequence, even when the controls have not changed.
+
+## Modes
+
+| `mode` | MASH input | `n_prog` |
+|---|---|---|
+| 0, off | none | N0 |
+| 1, constant | `fraction` / 4096 | N0 - 1 to N0 + 2, mean N0 + `fraction` / 4096 |
+| 2, tone | 1/2 + d[k] | N0 - 1 to N0 + 2, mean N0 + 1/2 |
+| 3 | none | N0, as in mode 0 |
+
+In normal operation, use mode 0 with the target N0.
+
+For band search, use mode 1 with `fraction` = 1024 (1/4) and `seed` = 0. The output then repeats 0, 0, 1, 0, 0, 1, 0, 0, so `n_prog` takes only N0 and N0 + 1 with a mean of N0 + 1/4. A non-zero seed with the same input reaches N0 - 1 and N0 + 2.
+
+For a self-test, use mode 2. Set `tone_step` to f_m / f_fb times 65536 and `amplitude` to A times 8192. With a 5 MHz tone at 250 MHz and A = 0.4 these are 1311 and 3277, and at N0 = 6 the word covers 5 to 8. Tones from 2 to 20 MHz take steps from 524 to 5243. Each seed gives a different quantisation sequence with the same tone.
+
+## Timing
+
+Both outputs are registers on `fb_clk` and change only just after a rising edge. Counting the start edge as edge 0:
+
+| Edges after the start edge | `n_prog` | `phase_error` |
+|---|---|---|
+| 0 to 4 | N0 | 0 |
+| k + 5, for k = 0, 1, 2 and on | N0 + y[k] | e2[k] - e2[k-1] |
+
+The divider takes the word launched on `fb` edge j for the interval from edge j + 1 to edge j + 2 (see Feedback divider, section Load point). The word N0 + y[k] therefore sets the interval that ends on edge k + 7. That edge trails the ideal fractional-N edge by seed / 16 - e2[k] + e2[k-1] VCO cycles. The loop removes the constant seed / 16, so a positive `phase_error` means the edge comes early. The `phase_error` value that stands after edge j describes `fb` edge j + 2, and a threshold counter must pair it with the sampler's reading of that edge.
+
+Every register-to-register path holds at most one 25-bit addition or the 13 by 13 bit product. Time `fb_clk` at the shortest divider cycle.
+
+## Reset
+
+Asserting `rst_n` clears every register at once, without a clock. `n_prog` is then `RESET_N0`, `phase_error` is 0, `update_done` is 0 and the mode is off. The release passes through two `fb_clk` flip-flops, so the modulator leaves reset on the second or third rising `fb_clk` edge after `rst_n` rises. Clear the `ref_clk` copy of `update` in the same reset, so that no request is pending after it.
+
+## Special cases
+
+- In modes 1 and 2, keep N0 from 5 to 13 so that `n_prog` stays within 4 to 15. `n_prog` wraps modulo 16 outside that range.
+- The mean is exact over whole periods of a run from seed 0. With a non-zero seed the divider phase carries the fixed offset seed / 16, and the running sum of y stays within two counts of the sum of x.
+- `tone_step` = 0 gives a constant input of 1/2 + A c, where c is the table's value at phase 0 (4095).
+- `tone_step` = 32768 alternates between 1/2 + A c and 1/2 - A c.
+
+## Verification
+
+Run `make modulator-test`. It runs the testbench `tb/modulator_tb.sv` in Icarus and again in Verilator, then reads the RTL into yosys with `read_slang` and synthesises it. The testbench compares `n_prog` and `phase_error` every cycle with its own model, which takes its carries from the floors of running totals and rebuilds the table from the cosine. It also checks the range of `n_prog`, the running identity between the sums of y and x, the exact mean over whole periods, and that no output is X or Z from reset on. The testbench prints one line a case and ends with `N passed, N failed`.
+
+| Case | What it checks |
+|---|---|
+| `reset_unknowns` | Reset values with every control unknown, before and after release |
+| `off_n9`, `reserved_mode_n7` | `n_prog` holds N0 in modes 0 and 3 |
+| `constant_quarter_n6`, `constant_quarter_n12` | Band search input: N0 to N0 + 1, mean exactly 1/4 |
+| `tone_n6_a0p4_5mhz` | Self-test tone over a whole period: 5 to 8, mean exactly 1/2 |
+| `tone_n12_full_20mhz` | Largest amplitude at N0 = 12: 11 to 14 |
+| `constant_smallest_n12`, `constant_largest_n6` | Inputs of 1/4096 and 4095/4096 |
+| `constant_quarter_seed3_n9`, `tone_seed0_n9` to `tone_seed7_n9` | Every seed |
+| `tone_dc_step0`, `tone_nyquist` | Tone steps of 0 and 32768 |
+| `tone_before_restart`, `constant_after_restart` | A request while a tone runs |
+| `reset_midrun`, `reset_clock_stopped` | Reset between edges and with `fb_clk` stopped |
+
+In Icarus all 26 cases pass (26 passed, 0 failed). Verilator is two-state, so there its X and Z checks cannot fail.
+
+## Divider run
+
+`benches/divider_mash.py` (bench `divider_mash`) drives the transistor divider with the modulator's own sequence. The modulator runs in Icarus inside ngspice (d_cosim). It is clocked by the divider's `fb` through an ADC bridge, and its word reaches `n_prog3` to `n_prog0` through DAC bridges and two inverters a bit. The wrapper `benches/divider_mash/modulator_cosim.sv` adds a 40 ps clock-to-output delay. The run uses the self-test tone at N0 = 6 (A = 0.4, 5 MHz at 250 MHz), with the input clock at the test's mean VCO frequency of 1.625 GHz, for 200 ns. The bench checks that every word matches the modulator's sequence, then checks every `fb` interval's length in `ck` cycles against the word that the load point assigns.
+
+| Figure | Meaning | Pass |
+|---|---|---|
+| `bad_cycles` | Intervals whose length differs from their word | 0 |
+| `cycles_checked` | Intervals checked | at least 20 |
+| `modulated_cycles` | Checked intervals set by N0 + y[k] | at least 20 |
+
+| Corner | `bad_cycles` | `cycles_checked` | `modulated_cycles` |
+|---|---|---|---|
+| tt_0v70_25c | 0 | 43 | 33 |
+| ss_0v665_125c | 0 | 43 | 33 |
+| ff_0v735_m40c | 0 | 43 | 33 |
+
+These are schematic figures from the divider as drawn when the bench was run. The modulated part of each run steps between 7 and 8 nine times. The run uses a 2 ps time step and takes about eight minutes a corner.
