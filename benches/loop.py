@@ -8,14 +8,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from montile import lock, loop, measure, oscillator, spice, window  # noqa: E402
+from montile import lock, loop, measure, oscillator, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DIVIDE = 12
 F_TARGET = DIVIDE * loop.F_REF
 START_LEAD_S = 150e-12
-RUN_S = 360e-9
-PROBE_S = 12e-9
+RUN_S = 160e-9
+PROBE_S = 6e-9
 
 STIMULUS = """
 * Bench drivers on their own supply, so that the core's power is the IP's
@@ -42,7 +42,7 @@ xcore ref ibias band2 band1 band0 trim3 trim2 trim1 trim0 preset1 preset0
 + n_prog3 n_prog2 n_prog1 n_prog0 fb late vctrl vreg ck spine_near spine_far vdd 0 montile_core
 
 .ic v(vctrl)={vctrl} v(xcore.xfilter.zero)={vctrl} v(vreg)={vctrl}
-.option klu method=trap chgtol=1e-16
+.option klu method=gear maxord=2 chgtol=1e-16
 .save v(ref) v(fb) v(vctrl) v(ck) v(late) i(vdd)
 .control
 tran 1p {stop} 0 {max_step}
@@ -79,10 +79,15 @@ def deck(inputs, band, trim, vctrl, ref_delay, stop, table):
     return f"* montile loop at {inputs.corner}\n.include {inputs.header_path}\n.include {inputs.netlist_path}\n{core}\n{body}"
 
 
-def preset_code(gain_hz_per_v):
-    """The trim code whose modelled bandwidth lies nearest 10 MHz."""
+def preset_code(gain_hz_per_v, res_spread, cap_spread):
+    """The trim code whose modelled bandwidth lies nearest 10 MHz, with the corner's spreads."""
     base = loop.Loop(
-        loop.pump_current(0), gain_hz_per_v, DIVIDE, loop.FILTER_R_OHM, loop.FILTER_C1_F, loop.FILTER_C2_F
+        loop.pump_current(0),
+        gain_hz_per_v,
+        DIVIDE,
+        loop.FILTER_R_OHM * res_spread,
+        loop.FILTER_C1_F * cap_spread,
+        loop.FILTER_C2_F * cap_spread,
     )
     errors = [abs(loop.bandwidth(loop.with_code(base, code)) - 10e6) for code in range(16)]
     return int(np.argmin(errors))
@@ -94,11 +99,11 @@ def main():
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
     # Operating point from the oscillator's own runs
-    low, high = window.pump_window(inputs.header, inputs.netlist_path, folder / "window", inputs.vdd)
+    usable, _, _ = oscillator.usable_window(inputs.header, inputs.netlist_path, folder / "window", inputs.vdd)
     band, vctrl, gain = oscillator.operating_point(
-        inputs.header, inputs.netlist_path, folder / "oscillator", F_TARGET, inputs.vdd, (low, high)
+        inputs.header, inputs.netlist_path, folder / "oscillator", F_TARGET, inputs.vdd, usable
     )
-    trim = preset_code(gain)
+    trim = preset_code(gain, inputs.res_spread, inputs.cap_spread)
     spice.progress(f"band {band}, vctrl {vctrl:.3f} V, gain {gain / 1e9:.2f} GHz/V, trim {trim}")
 
     # Find the first feedback edge with the reference held low

@@ -1,0 +1,75 @@
+"""montile oscillator tuning bench"""
+
+import csv
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from montile import oscillator  # noqa: E402
+from montile.spice import SimulationError, figure, progress, signoff_inputs  # noqa: E402
+
+
+def main():
+    inputs = signoff_inputs()
+    folder = inputs.folder
+    progress(f"vco bench at {inputs.corner}, {inputs.temp:g} C")
+
+    # Window: pump compliance within the regulator's input range
+    window, _, _ = oscillator.usable_window(inputs.header, inputs.netlist_path, folder, inputs.vdd)
+    points = oscillator.window_points(window)
+    progress(f"window {window[0]:.3f} to {window[1]:.3f} V")
+
+    # Every band at mid-window first, then the edges from those frequencies
+    centre = oscillator.points_at(inputs.header, inputs.netlist_path, folder, points[1], inputs.vdd, "middle")
+    middles = [point["frequency"] for point in centre]
+    jobs = []
+    for band in oscillator.BANDS:
+        jobs.append((oscillator.run_point, (inputs.header, inputs.netlist_path, folder, band, points[0], inputs.vdd,
+                                            0.45 * middles[band], f"low_band{band}"),
+                     {"highest_hz": 0.8 * middles[band]}))
+        jobs.append((oscillator.run_point, (inputs.header, inputs.netlist_path, folder, band, points[2], inputs.vdd,
+                                            middles[band], f"high_band{band}"),
+                     {"highest_hz": 1.6 * middles[band]}))
+    edges = oscillator.run_points(jobs)
+
+    # Frequencies, one row a band
+    table = [[edges[2 * band]["frequency"], middles[band], edges[2 * band + 1]["frequency"]]
+             for band in oscillator.BANDS]
+    results = oscillator.band_figures(points, table)
+    write_csv(folder / "tuning.csv", points, centre, edges)
+
+    # ck's duty over every point
+    duty = oscillator.worst_duty([point["duty"] for point in edges + centre])
+
+    for band in oscillator.BANDS:
+        progress(f"band {band}: {table[band][0] / 1e9:.3f} / {table[band][1] / 1e9:.3f} / "
+                 f"{table[band][2] / 1e9:.3f} GHz, gain {results['gains'][band]:.2f} f0/V")
+    figure("f_low_ghz", results["f_low_ghz"])
+    figure("f_high_ghz", results["f_high_ghz"])
+    figure("overlap_min_pct", results["overlap_min_pct"])
+    figure("gain_min_f0_per_v", results["gain_min_f0_per_v"])
+    figure("tuning_min_ratio", results["tuning_min_ratio"])
+    figure("window_low_v", window[0])
+    figure("window_high_v", window[1])
+    figure("window_mv", 1000 * (window[1] - window[0]))
+    figure("ck_duty_pct", 100 * duty)
+
+
+def write_csv(path, points, centre, edges):
+    """Tuning table for the plot script: band, vctrl, frequency, vreg and supply current."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "vctrl_v", "frequency_hz", "vreg_v", "supply_current_a", "duty"])
+        for band in oscillator.BANDS:
+            for vctrl, point in zip(points, (edges[2 * band], centre[band], edges[2 * band + 1])):
+                writer.writerow([band, f"{vctrl:.5f}", f"{point['frequency']:.6e}", f"{point['vreg']:.5f}",
+                                 f"{point['supply_current']:.5e}", f"{point['duty']:.4f}"])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, oscillator.TuningError) as error:
+        progress(f"vco bench failed: {error}")
+        sys.exit(1)

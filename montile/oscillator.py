@@ -1,0 +1,656 @@
+"""Oscillator tuning and operating point"""
+
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from montile import measure
+from montile.spice import SimulationError, progress, read_table, run_ngspice
+
+BANDS = range(8)
+REFERENCE_HZ = 250e6
+
+# Band search runs at N0 + 1/4 so that N0 and a self-test at N0 + 1/2 both stay near the band's middle
+SEARCH_OFFSET = 0.25
+
+# Loop filter resistor and shunt capacitor, which drive vctrl in the benches
+FILTER_R = "2.7k*res_spread"
+FILTER_C2 = "0.9p*cap_spread"
+
+# Time before cycles count, for the ring to start and the regulator to settle
+SETTLE_S = 2.0e-9
+CYCLES = 4
+
+# Time steps a cycle: 60 keep the frequency within about 0.2 %
+STEPS_PER_CYCLE = 60
+STEP_RANGE_S = (1.5e-12, 10e-12)
+
+# Highest ratio of true frequency to a run's guess that its first step allows for
+GUESS_MARGIN = 1.8
+
+# Nominal frequency ratio of adjacent bands, for sizing runs only
+BAND_STEP = 1.16
+
+# Retries after a step failure, each with tighter charge and current control
+RETRY_OPTIONS = ("", " chgtol=1e-15", " chgtol=1e-15 abstol=1e-13")
+
+# ngspice runs at a time, one thread each; signoff already runs temperatures side by side
+WORKERS = 1
+
+# Regulator input range: where the input pair's tail keeps 90 % of its current, vreg follows vctrl
+# with a slope within 10 % of one, and a static supply step is rejected by at least 33 dB, which
+# leaves 3 dB for the lighter loads of the lower bands
+RANGE_TAIL = 0.9
+RANGE_SLOPE = 0.1
+RANGE_REJECTION_DB = 33
+SUPPLY_STEP = 0.01
+
+# Internal net of the regulator that the input pair's tail device drains
+TAIL_NET = "tail"
+
+# Second point below the window's top for the ring's incremental load
+LOAD_STEP_V = 0.02
+
+CLOCK_LOAD = """* Clock load: the divider's and the buffer's input inverters, each with its next stage
+.subckt clock_load in vdd vss
+Np out in vdd vdd pmos_lvt l=20n nfin=2 nf=1
+Nn out in vss vss nmos_lvt l=20n nfin=2 nf=1
+Cout out vss {1f*cap_spread}
+.ends
+"""
+
+
+class TuningError(ValueError):
+    """A tuning or regulator table that gives no answer"""
+
+
+def band_levels(band):
+    """Logic levels of band2, band1 and band0 as 0 or 1."""
+    if band not in BANDS:
+        raise TuningError(f"band {band} is outside 0 to 7")
+    return [(band >> bit) & 1 for bit in (2, 1, 0)]
+
+
+def step_for(frequency_hz):
+    """Largest time step for a frequency, within the allowed range."""
+    if not frequency_hz > 0:
+        raise TuningError("frequency must be positive")
+    return float(np.clip(1 / (frequency_hz * STEPS_PER_CYCLE), *STEP_RANGE_S))
+
+
+def oscillator_deck(header_text, netlist_path, band, vctrl, name, stop_s, step_s,
+                    options="", vdd_scale=1.0):
+    """Regulator and ring with vctrl through the filter's R, ck into its loads."""
+    band_lines = []
+    for bit, level in zip((2, 1, 0), band_levels(band)):
+        band_lines += [f"vband{bit} band{bit}_set 0 {{{level}*vdd*{vdd_scale}}}",
+                       f"rband{bit} band{bit}_set band{bit} {{1k*res_spread}}"]
+    saved = "v(ck) v(vreg) i(vmeter_regulator) i(vmeter_ring) i(vmeter_vreg)"
+    return f"""* montile oscillator, band {band}, vctrl {vctrl:.4f} V
+{header_text}
+.include {Path(netlist_path).resolve()}
+.option itl1=500{options}
+
+* Supplies, with a meter into each block and one on vreg
+vdd vdd 0 {{vdd*{vdd_scale}}}
+vmeter_regulator vdd vdd_regulator 0
+vmeter_ring vdd vdd_ring 0
+ibias vdd ibias 10u
+
+* vctrl through the loop filter's R, with its shunt capacitor
+vset set 0 {vctrl:.6f}
+rfilter set vctrl {{{FILTER_R}}}
+cfilter vctrl 0 {{{FILTER_C2}}}
+
+* Band code, static logic through a source resistance
+{chr(10).join(band_lines)}
+
+xregulator vctrl vreg ibias vdd_regulator 0 regulator
+vmeter_vreg vreg vreg_ring 0
+xring vreg_ring band2 band1 band0 ck vdd_ring 0 ring
+
+{CLOCK_LOAD}
+xdivider_input ck vdd 0 clock_load
+xbuffer_input ck vdd 0 clock_load
+
+* Start the ring from one defined state
+.ic v(xring.phase0)=0 v(xring.phase1)={vctrl:.4f}
+
+.control
+tran {step_s:.3e} {stop_s:.4e} 0 {step_s:.3e}
+wrdata {name}.txt {saved}
+echo montile run complete
+.endc
+.end
+"""
+
+
+def simulate_point(header_text, netlist_path, folder, band, vctrl, frequency_guess_hz, name,
+                   vdd_scale=1.0, cycles=CYCLES, settle_s=SETTLE_S, step_s=None):
+    """Run one point and return its table, retrying after a step failure.
+
+    The guess sets the run's length and, unless given, the step. Each retry tightens charge
+    and current control, and the last one also halves the step.
+    """
+    stop_s = settle_s + (cycles + 1.5) / frequency_guess_hz
+    step_s = step_s or step_for(frequency_guess_hz)
+    last_error = None
+    for attempt, options in enumerate(RETRY_OPTIONS):
+        step = step_s / 2 if attempt == len(RETRY_OPTIONS) - 1 else step_s
+        deck = oscillator_deck(header_text, netlist_path, band, vctrl, name, stop_s, step, options, vdd_scale)
+        try:
+            run_ngspice(deck, folder, name)
+            return read_table(Path(folder) / f"{name}.txt", columns=10)
+        except SimulationError as error:
+            last_error = error
+            progress(f"{name}: run failed, retrying with tighter step control")
+    raise SimulationError(f"{name}: every step setting failed, last: {last_error}")
+
+
+def point_figures(table, vdd, settle_s=SETTLE_S):
+    """Frequency, duty, vreg and currents from an oscillator table."""
+    t = table[:, 0]
+    ck = table[:, 1]
+    level = vdd / 2
+
+    # Count whole cycles after the settling time only
+    rises = measure.crossings(t, ck, level, "rise")
+    rises = rises[rises >= settle_s]
+    if rises.size < 3:
+        raise SimulationError(f"ck made {rises.size} rising edges after {settle_s * 1e9:g} ns, need 3")
+    start, stop = rises[0], rises[-1]
+    window = (t >= start) & (t <= stop)
+
+    # Average over whole cycles
+    def mean(column):
+        return measure.average_power(t, table[:, column], 1.0, start, stop)
+
+    return {
+        "frequency": measure.frequency(rises),
+        "duty": measure.duty_cycle(t[window], ck[window], level),
+        "vreg": mean(3),
+        "supply_current": mean(5) + mean(7),
+        "ring_current": mean(9),
+        "swing": float(np.max(ck[window]) - np.min(ck[window])),
+        "cycles": rises.size - 1,
+    }
+
+
+def run_point(header_text, netlist_path, folder, band, vctrl, vdd, frequency_guess_hz, name=None, **options):
+    """Simulate and measure one band at one vctrl.
+
+    The guess should lie below the true frequency: it sets the run's length, and the first step
+    allows for a frequency up to GUESS_MARGIN times higher, or up to highest_hz where that is
+    given. A run too short for three whole cycles
+    after settling, or too coarse for the frequency it found, is repeated, at most twice.
+    """
+    name = name or f"band{band}_{vctrl * 1000:.0f}mv"
+    level_vdd = vdd * options.pop("vdd_scale", 1.0)
+    fixed_step = options.pop("step_s", None)
+    highest = options.pop("highest_hz", None)
+    guess = frequency_guess_hz
+    step = fixed_step or step_for(highest or GUESS_MARGIN * guess)
+    for attempt in range(3):
+        table = simulate_point(header_text, netlist_path, folder, band, vctrl, guess, name,
+                               vdd_scale=level_vdd / vdd, step_s=step, **options)
+        try:
+            point = point_figures(table, level_vdd, options.get("settle_s", SETTLE_S))
+        except SimulationError:
+            if attempt == 2:
+                raise
+            guess = 0.7 * rough_frequency(table, level_vdd, guess)
+            step = fixed_step or step_for(GUESS_MARGIN * guess)
+            progress(f"{name}: too few cycles, running again for {guess / 1e9:.3f} GHz")
+            continue
+        if fixed_step or step <= 1.2 * step_for(point["frequency"]) or attempt == 2:
+            break
+        guess = point["frequency"]
+        step = step_for(guess)
+        progress(f"{name}: step too coarse for {guess / 1e9:.3f} GHz, running again")
+    progress(f"{name}: {point['frequency'] / 1e9:.4f} GHz, vreg {point['vreg']:.4f} V")
+    return point
+
+
+def rough_frequency(table, vdd, guess):
+    """Frequency from every rising edge of ck, or a third of the guess with too few edges."""
+    rises = measure.crossings(table[:, 0], table[:, 1], vdd / 2, "rise")
+    rises = rises[rises > 0.3e-9]
+    if rises.size < 2:
+        return guess / 3
+    return measure.frequency(rises)
+
+
+def run_points(jobs):
+    """Run (function, arguments) or (function, arguments, keywords) jobs, results in job order."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(job[0], *job[1], **(job[2] if len(job) > 2 else {})) for job in jobs]
+        return [future.result() for future in futures]
+
+
+def tuning(header_text, netlist_path, folder, band, vctrl_values, vdd, frequency_guess_hz=0.8e9):
+    """Frequency of ck in Hz at each vctrl, in the given band."""
+    jobs = [(run_point, (header_text, netlist_path, folder, band, vctrl, vdd, frequency_guess_hz))
+            for vctrl in vctrl_values]
+    return [point["frequency"] for point in run_points(jobs)]
+
+
+def search_frequency(f_target_hz, reference_hz=REFERENCE_HZ):
+    """Frequency at which the band search counts: f_target (N0 + 1/4) / N0."""
+    divide = round(f_target_hz / reference_hz)
+    if divide < 1 or abs(divide * reference_hz - f_target_hz) > 1e-6 * f_target_hz:
+        raise TuningError(f"{f_target_hz:g} Hz is not a whole multiple of the reference")
+    return f_target_hz * (divide + SEARCH_OFFSET) / divide
+
+
+def choose_band(middle_frequencies, f_target_hz, reference_hz=REFERENCE_HZ):
+    """Band whose mid-window frequency lies nearest the search frequency."""
+    middle = np.asarray(middle_frequencies, dtype=float)
+    if middle.shape != (len(BANDS),):
+        raise TuningError(f"need one mid-window frequency for each of {len(BANDS)} bands")
+    if not np.all(np.isfinite(middle)) or np.any(middle <= 0):
+        raise TuningError("mid-window frequencies must be positive and finite")
+    goal = search_frequency(f_target_hz, reference_hz)
+    return int(np.argmin(np.abs(middle - goal)))
+
+
+def vctrl_for(vctrl_values, frequencies, f_target_hz):
+    """vctrl that gives f_target in one band, and the local gain there in Hz/V.
+
+    The curve is interpolated linearly between its points, and the gain is the slope of the
+    segment that holds the target.
+    """
+    vctrl = np.asarray(vctrl_values, dtype=float)
+    frequency = np.asarray(frequencies, dtype=float)
+    if vctrl.ndim != 1 or vctrl.shape != frequency.shape or vctrl.size < 2:
+        raise TuningError("need at least two matching vctrl and frequency points")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(frequency))):
+        raise TuningError("tuning table holds a value that is not finite")
+    order = np.argsort(vctrl)
+    vctrl, frequency = vctrl[order], frequency[order]
+    if np.any(np.diff(vctrl) <= 0):
+        raise TuningError("vctrl repeats a value")
+    if np.any(np.diff(frequency) <= 0):
+        raise TuningError("frequency does not rise with vctrl")
+    if not frequency[0] <= f_target_hz <= frequency[-1]:
+        raise TuningError(f"{f_target_hz / 1e9:.4f} GHz lies outside {frequency[0] / 1e9:.4f} to "
+                          f"{frequency[-1] / 1e9:.4f} GHz")
+    index = int(np.clip(np.searchsorted(frequency, f_target_hz) - 1, 0, vctrl.size - 2))
+    gain = (frequency[index + 1] - frequency[index]) / (vctrl[index + 1] - vctrl[index])
+    return float(vctrl[index] + (f_target_hz - frequency[index]) / gain), float(gain)
+
+
+def window_points(window):
+    """Low edge, middle and high edge of a vctrl window."""
+    low, high = (float(edge) for edge in window)
+    if not (np.isfinite(low) and np.isfinite(high)) or not low < high:
+        raise TuningError(f"window {low:g} to {high:g} V is empty")
+    return [low, (low + high) / 2, high]
+
+
+def operating_point(header_text, netlist_path, folder, f_target_hz, vdd, window):
+    """Band, vctrl and local gain in Hz/V for f_target, chosen as the band search chooses.
+
+    Every band is run at mid-window, the band nearest f_target (N0 + 1/4) / N0 is kept, its
+    curve is found at the window's edges, and vctrl is then refined with two runs 10 mV apart
+    about the first estimate, whose slope is the local gain.
+    """
+    folder = Path(folder)
+    low, middle, high = window_points(window)
+    goal = search_frequency(f_target_hz)
+
+    # Mid-window frequency of every band
+    progress(f"operating point for {f_target_hz / 1e9:g} GHz: every band at mid-window {middle:.3f} V")
+    middles = [point["frequency"] for point in points_at(header_text, netlist_path, folder, middle, vdd, "search")]
+    band = choose_band(middles, f_target_hz)
+    progress(f"operating point: band {band}, mid-window {middles[band] / 1e9:.4f} GHz against {goal / 1e9:.4f} GHz")
+
+    # Edges of the chosen band, then a pair 10 mV apart about the estimate
+    edges = tuning(header_text, netlist_path, folder, band, [low, high], vdd, 0.5 * middles[band])
+    estimate, _ = vctrl_for([low, middle, high], [edges[0], middles[band], edges[1]], f_target_hz)
+    near = [estimate - 0.005, estimate + 0.005]
+    near_frequencies = tuning(header_text, netlist_path, folder, band, near, vdd, 0.8 * f_target_hz)
+    gain = (near_frequencies[1] - near_frequencies[0]) / (near[1] - near[0])
+    if not gain > 0:
+        raise TuningError(f"band {band} does not tune upwards at {estimate:.3f} V")
+    vctrl = near[0] + (f_target_hz - near_frequencies[0]) / gain
+    return band, float(vctrl), float(gain)
+
+
+def guess_frequency(band, vctrl):
+    """A frequency a little below the ring's at any corner, for a run's length and first step."""
+    return 0.6 * 2.3e9 * (max(vctrl, 0.3) / 0.4) ** 2.2 / BAND_STEP ** (7 - band)
+
+
+def points_at(header_text, netlist_path, folder, vctrl, vdd, tag):
+    """Every band at one vctrl, band 0 first, as measured points.
+
+    Band 7 runs first, and the other bands' runs are sized from it by the nominal band step.
+    """
+    top = run_point(header_text, netlist_path, folder, 7, vctrl, vdd, guess_frequency(7, vctrl), f"{tag}_band7")
+    jobs = []
+    for band in BANDS[:-1]:
+        estimate = top["frequency"] / BAND_STEP ** (7 - band)
+        jobs.append((run_point, (header_text, netlist_path, folder, band, vctrl, vdd, 0.8 * estimate, f"{tag}_band{band}"),
+                     {"highest_hz": 1.25 * estimate}))
+    return run_points(jobs) + [top]
+
+
+def band_figures(vctrl_values, table):
+    """The vco bench's figures from a table of frequencies, one row a band (0 to 7).
+
+    Each row holds the frequencies at the window's low edge, middle and high edge.
+    """
+    vctrl = np.asarray(vctrl_values, dtype=float)
+    table = np.asarray(table, dtype=float)
+    if vctrl.shape != (3,) or not vctrl[0] < vctrl[1] < vctrl[2]:
+        raise TuningError("need the window's low edge, middle and high edge in order")
+    if table.shape != (len(BANDS), 3):
+        raise TuningError(f"need a {len(BANDS)} by 3 table of frequencies")
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise TuningError("frequencies must be positive and finite")
+    low, middle, high = table[:, 0], table[:, 1], table[:, 2]
+    if np.any(high <= low):
+        raise TuningError("a band does not tune upwards over the window")
+    width = vctrl[2] - vctrl[0]
+    overlaps = high[:-1] / low[1:] - 1
+    gains = (high - low) / (width * middle)
+    return {
+        "f_low_ghz": low[0] / 1e9,
+        "f_high_ghz": high[-1] / 1e9,
+        "overlap_min_pct": 100 * float(np.min(overlaps)),
+        "gain_min_f0_per_v": float(np.min(gains)),
+        "tuning_min_ratio": float(np.min(high / low)),
+        "overlaps": overlaps,
+        "gains": gains,
+    }
+
+
+def worst_duty(duties):
+    """Duty cycle furthest from one half, keeping its side."""
+    duties = np.asarray(duties, dtype=float)
+    if duties.size == 0 or not np.all(np.isfinite(duties)):
+        raise TuningError("need finite duty cycles")
+    return float(duties[np.argmax(np.abs(duties - 0.5))])
+
+
+def pushing(frequency_high, frequency_low, supply_step):
+    """Relative frequency change over relative supply change, from a +step and a -step run."""
+    if not supply_step > 0:
+        raise TuningError("supply step must be positive")
+    if not (np.isfinite(frequency_high) and np.isfinite(frequency_low)) or frequency_high <= 0 or frequency_low <= 0:
+        raise TuningError("frequencies must be positive and finite")
+    centre = (frequency_high + frequency_low) / 2
+    return float((frequency_high - frequency_low) / centre / (2 * supply_step))
+
+
+def intersect(first, second):
+    """Common part of two (low, high) ranges."""
+    low = max(first[0], second[0])
+    high = min(first[1], second[1])
+    if not low < high:
+        raise TuningError(f"ranges {tuple(first)} and {tuple(second)} do not overlap")
+    return float(low), float(high)
+
+
+def ring_load(header_text, netlist_path, folder, band, vctrl, vdd, frequency_guess_hz, tag="load"):
+    """The ring's load on vreg near a vctrl, as seen by the regulator.
+
+    Two runs, at vctrl and LOAD_STEP_V below it, give the incremental resistance and the voltage
+    behind it; the capacitance is the charge the ring moves each cycle over vreg.
+    """
+    upper, lower = run_points([
+        (run_point, (header_text, netlist_path, folder, band, vctrl, vdd, frequency_guess_hz, f"{tag}_band{band}_top")),
+        (run_point, (header_text, netlist_path, folder, band, vctrl - LOAD_STEP_V, vdd, 0.8 * frequency_guess_hz,
+                     f"{tag}_band{band}_below")),
+    ])
+    return load_model(upper, lower)
+
+
+def load_model(upper, lower):
+    """Power-law fit of the ring's current on vreg, and its capacitance, from two points.
+
+    The current is I = current (v / vreg) ** exponent, which has the measured incremental
+    conductance at the top point and falls to zero with vreg, as a ring's does.
+    """
+    ratio_current = upper["ring_current"] / lower["ring_current"]
+    ratio_vreg = upper["vreg"] / lower["vreg"]
+    if not (lower["ring_current"] > 0 and ratio_current > 1 and ratio_vreg > 1):
+        raise TuningError("ring current does not rise with vreg")
+    return {
+        "current": upper["ring_current"],
+        "vreg": upper["vreg"],
+        "exponent": float(np.log(ratio_current) / np.log(ratio_vreg)),
+        "capacitance": upper["ring_current"] / (upper["frequency"] * upper["vreg"]),
+        "frequency": upper["frequency"],
+    }
+
+
+def load_lines(load, node="vreg", tag="load"):
+    """SPICE lines for the ring's load model on a node."""
+    # Clamp the voltage so that a wild operating-point iteration cannot overflow the power
+    return (f"b{tag} {node} 0 i = {load['current']:.6g}*pow(min(max(v({node}), 0), 1.5)/{load['vreg']:.6g}, "
+            f"{load['exponent']:.6g})\n"
+            f"c{tag} {node} 0 {load['capacitance']:.6g}\n")
+
+
+def subcircuit(netlist_text, name):
+    """Lines of one subcircuit, from its .subckt line to its .ends line."""
+    lines = netlist_text.splitlines()
+    starts = [k for k, line in enumerate(lines) if line.split()[:2] == [".subckt", name]]
+    if len(starts) != 1:
+        raise SimulationError(f"the netlist holds {len(starts)} subcircuits named {name}")
+    for stop in range(starts[0] + 1, len(lines)):
+        if lines[stop].split()[:1] == [".ends"]:
+            return lines[starts[0]:stop + 1]
+    raise SimulationError(f"subcircuit {name} has no .ends")
+
+
+def tail_device(netlist_text):
+    """Name of the regulator's device whose drain is the tail net."""
+    found = [line.split()[0] for line in subcircuit(netlist_text, "regulator")
+             if line[:1].upper() == "N" and len(line.split()) > 4 and line.split()[1] == TAIL_NET]
+    if len(found) != 1:
+        raise SimulationError(f"the regulator has {len(found)} devices draining net {TAIL_NET}, need one")
+    return found[0].lower()
+
+
+def regulator_sweep_deck(header_text, netlist_path, load, vdd, start=0.1, step=0.005):
+    """DC sweeps of vctrl with a ring load model, at the supply and a step either side."""
+    tail = f"@n.xregulator.{tail_device(Path(netlist_path).read_text())}[ids]"
+    sweeps = []
+    for name, scale in (("range", 1.0), ("range_high", 1 + SUPPLY_STEP), ("range_low", 1 - SUPPLY_STEP)):
+        sweeps += [f"alter vdd = {vdd * scale:.6f}", f"dc vset {start} {vdd:.4f} {step}",
+                   f"wrdata {name}.txt v(vreg) {tail}"]
+    return f"""* montile regulator input range
+{header_text}
+.include {Path(netlist_path).resolve()}
+
+vdd vdd 0 {{vdd}}
+ibias vdd ibias 10u
+vset vctrl 0 0.5
+xregulator vctrl vreg ibias vdd 0 regulator
+{load_lines(load)}
+.control
+save v(vreg) {tail}
+{chr(10).join(sweeps)}
+echo montile run complete
+.endc
+.end
+"""
+
+
+def input_range(vctrl, vreg, vreg_high, vreg_low, tail_current, supply_step=SUPPLY_STEP, vdd=None):
+    """Range of vctrl where the input pair works, and the regulator follows vctrl and rejects the supply.
+
+    vreg_high and vreg_low are the sweeps at the supply raised and lowered by supply_step. A
+    point qualifies when the tail current is at least RANGE_TAIL of its largest value, the slope
+    of vreg lies within RANGE_SLOPE of one and the rejection is at least RANGE_REJECTION_DB.
+    The range is the widest run of qualifying points.
+    """
+    arrays = [np.asarray(values, dtype=float) for values in (vctrl, vreg, vreg_high, vreg_low, tail_current)]
+    vctrl, vreg, vreg_high, vreg_low, tail_current = arrays
+    if vctrl.ndim != 1 or any(values.shape != vctrl.shape for values in arrays) or vctrl.size < 5:
+        raise TuningError("need at least five matching vctrl and vreg points")
+    if not all(np.all(np.isfinite(values)) for values in arrays):
+        raise TuningError("regulator table holds a value that is not finite")
+    if vdd is None or not vdd > 0:
+        raise TuningError("need the supply voltage")
+    order = np.argsort(vctrl)
+    vctrl, vreg, vreg_high, vreg_low, tail_current = (values[order] for values in arrays)
+    if np.any(np.diff(vctrl) <= 0):
+        raise TuningError("vctrl repeats a value")
+    if not np.max(tail_current) > 0:
+        raise TuningError("tail current is never positive")
+
+    # Slope at each point from its neighbours, rejection from the two supplies
+    slope = np.gradient(vreg, vctrl)
+    change = np.maximum(np.abs(vreg_high - vreg_low), 1e-12)
+    rejection = 20 * np.log10(2 * supply_step * vdd / change)
+    good = ((tail_current >= RANGE_TAIL * np.max(tail_current)) & (np.abs(slope - 1) <= RANGE_SLOPE)
+            & (rejection >= RANGE_REJECTION_DB))
+    if not np.any(good[1:-1]):
+        raise TuningError("vreg never follows vctrl with enough supply rejection")
+
+    # Longest run of good points, which must end inside the sweep
+    runs, start = [], None
+    for index, flag in enumerate(good):
+        if flag and start is None:
+            start = index
+        if not flag and start is not None:
+            runs.append((start, index - 1))
+            start = None
+    if start is not None:
+        runs.append((start, good.size - 1))
+    first, last = max(runs, key=lambda run: vctrl[run[1]] - vctrl[run[0]])
+    if first == 0 or last == good.size - 1:
+        raise TuningError("the sweep ends before the regulator's range does")
+    return float(vctrl[first]), float(vctrl[last])
+
+
+def regulator_range(header_text, netlist_path, folder, load, vdd):
+    """The regulator's input range with a ring load model, in volts."""
+    run_ngspice(regulator_sweep_deck(header_text, netlist_path, load, vdd), folder, "range")
+    tables = [read_table(Path(folder) / f"{name}.txt", columns=4) for name in ("range", "range_high", "range_low")]
+    if not all(np.allclose(table[:, 0], tables[0][:, 0]) for table in tables):
+        raise SimulationError("regulator sweeps disagree on vctrl")
+    return input_range(tables[0][:, 0], tables[0][:, 1], tables[1][:, 1], tables[2][:, 1], tables[0][:, 3], vdd=vdd)
+
+
+def usable_window(header_text, netlist_path, folder, vdd, pump_window=None):
+    """The vctrl window: the pump's compliance within the regulator's input range.
+
+    The regulator's range is taken with band 7's load at the top of the pump's window, where the
+    ring draws the most current. Returns the window, the regulator's range and band 7's load.
+    """
+    folder = Path(folder)
+    if pump_window is None:
+        from montile import window as pump
+        pump_window = pump.pump_window(header_text, netlist_path, folder, vdd)
+    progress(f"pump window {pump_window[0]:.3f} to {pump_window[1]:.3f} V")
+
+    # Band 7's load a little inside the pump's top, so that the regulator still follows there
+    top = pump_window[1] - 0.01
+    load = ring_load(header_text, netlist_path, folder, 7, top, vdd, guess_frequency(7, top), "window")
+    input_low, input_high = regulator_range(header_text, netlist_path, folder, load, vdd)
+    progress(f"regulator input range {input_low:.3f} to {input_high:.3f} V")
+    return intersect(pump_window, (input_low, input_high)), (input_low, input_high), load
+
+
+def loop_margin(frequency, loop_gain):
+    """Crossover frequency and phase margin in degrees of a complex loop gain.
+
+    The loop gain is T = -v(return)/v(injected side), positive at low frequency for negative
+    feedback. The crossover is the first fall of |T| through 1, found on a log scale.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != loop_gain.shape or frequency.size < 3:
+        raise TuningError("need matching frequency and loop gain arrays")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(loop_gain))):
+        raise TuningError("loop gain table holds a value that is not finite")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise TuningError("frequency must be positive and rising")
+    if loop_gain[0].real <= 0:
+        raise TuningError("loop gain is not positive at low frequency: the feedback is not negative")
+    magnitude = np.log(np.abs(loop_gain))
+    phase = np.unwrap(np.angle(loop_gain))
+    if magnitude[0] <= 0:
+        raise TuningError("loop gain is below one at the lowest frequency")
+    falls = np.flatnonzero((magnitude[:-1] > 0) & (magnitude[1:] <= 0))
+    if falls.size == 0:
+        raise TuningError("loop gain never falls through one")
+    k = falls[0]
+    share = magnitude[k] / (magnitude[k] - magnitude[k + 1])
+    log_f = np.log(frequency[k]) + share * (np.log(frequency[k + 1]) - np.log(frequency[k]))
+    crossing_phase = phase[k] + share * (phase[k + 1] - phase[k])
+    return float(np.exp(log_f)), float(180 + np.degrees(crossing_phase))
+
+
+def bandwidth_3db(frequency, response):
+    """Frequency at which |response| first falls 3 dB below its low-frequency value."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != response.shape or frequency.size < 3:
+        raise TuningError("need matching frequency and response arrays")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
+        raise TuningError("response table holds a value that is not finite")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise TuningError("frequency must be positive and rising")
+    level = 20 * np.log10(np.abs(response)) - 20 * np.log10(np.abs(response[0])) + 3.0103
+    below = np.flatnonzero((level[:-1] > 0) & (level[1:] <= 0))
+    if below.size == 0:
+        raise TuningError("response never falls 3 dB")
+    k = below[0]
+    share = level[k] / (level[k] - level[k + 1])
+    return float(np.exp(np.log(frequency[k]) + share * (np.log(frequency[k + 1]) - np.log(frequency[k]))))
+
+
+def rejection_db(supply_high, supply_low, vreg_high, vreg_low):
+    """DC supply rejection in dB from two operating points."""
+    change = abs(vreg_high - vreg_low)
+    if not supply_high > supply_low:
+        raise TuningError("supply points must differ, higher first")
+    if not np.isfinite(change):
+        raise TuningError("vreg is not finite")
+    if change == 0:
+        raise TuningError("vreg did not move at all, so the run did not reach the regulator")
+    return float(20 * np.log10((supply_high - supply_low) / change))
+
+
+def broken_regulator(netlist_text):
+    """The regulator subcircuit with its feedback gates moved from vreg to a new port, feedback."""
+    lines = subcircuit(netlist_text, "regulator")
+    moved = 0
+    out = [lines[0] + " feedback"]
+    for line in lines[1:]:
+        fields = line.split()
+        if line[:1].upper() == "N" and len(fields) > 4 and fields[2] == "vreg":
+            fields[2] = "feedback"
+            line = " ".join(fields)
+            moved += 1
+        out.append(line)
+    if moved == 0:
+        raise SimulationError("no regulator device takes vreg at its gate, so the loop cannot be broken there")
+    out[0] = out[0].replace(".subckt regulator", ".subckt regulator_broken", 1)
+    out[-1] = ".ends regulator_broken"
+    return "\n".join(out)
+
+
+def settling_time(t, vreg, step_at, step_v, share):
+    """Time from the step until vreg's cycle average stays within share of its final move."""
+    before = measure.average_power(t, vreg, 1.0, step_at - 1e-9, step_at)
+    after = measure.average_power(t, vreg, 1.0, t[-1] - 1e-9, t[-1])
+    move = after - before
+    if abs(move) < 0.2 * step_v:
+        raise TuningError(f"vreg moved {move * 1e3:.2f} mV for a {step_v * 1e3:g} mV step")
+
+    # Average over a sliding 200 ps so that the ring's ripple does not count
+    grid = np.arange(step_at, t[-1] - 200e-12, 10e-12)
+    running = np.array([measure.average_power(t, vreg, 1.0, start, start + 200e-12) for start in grid])
+    outside = np.flatnonzero(np.abs(running - after) > share * abs(move))
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == grid.size - 1:
+        raise TuningError("vreg had not settled by the end of the step run")
+    return float(grid[outside[-1] + 1] + 100e-12 - step_at)

@@ -1,0 +1,405 @@
+"""Oscillator tuning and regulator measurement tests"""
+
+import numpy as np
+import pytest
+
+from montile import oscillator
+from montile.oscillator import TuningError
+from montile.spice import SimulationError
+
+GHZ = 1e9
+
+
+def geometric_bands(bottom, step):
+    """Mid-window frequencies of eight bands with a fixed ratio between neighbours."""
+    return [bottom * step**band for band in range(8)]
+
+
+# Band levels and search frequency
+
+def test_band_levels_are_binary():
+    print("oscillator: band code bits")
+    assert oscillator.band_levels(0) == [0, 0, 0]
+    assert oscillator.band_levels(5) == [1, 0, 1]
+    assert oscillator.band_levels(6) == [1, 1, 0]
+    with pytest.raises(TuningError):
+        oscillator.band_levels(8)
+
+
+def test_search_frequency_at_a_quarter_above():
+    print("oscillator: band search counts at N0 + 1/4")
+    assert oscillator.search_frequency(3.0e9) == pytest.approx(3.0625e9)
+    assert oscillator.search_frequency(1.5e9) == pytest.approx(1.5625e9)
+    with pytest.raises(TuningError):
+        oscillator.search_frequency(3.1e9)
+
+
+# Band choice
+
+def test_choose_band_picks_nearest_search_frequency():
+    print("oscillator: band choice from a known table")
+    # 3.0625 GHz lies nearer 2.914 (band 5) than 3.422 (band 6)
+    middles = [1.364, 1.583, 1.839, 2.142, 2.496, 2.914, 3.422, 4.028]
+    assert oscillator.choose_band([m * GHZ for m in middles], 3.0e9) == 5
+
+    # Moving band 6 down to 3.10 GHz makes it the nearer one
+    middles[6] = 3.10
+    assert oscillator.choose_band([m * GHZ for m in middles], 3.0e9) == 6
+
+
+def test_choose_band_uses_the_quarter_offset_not_the_target():
+    print("oscillator: band choice at (N0 + 1/4) / N0, not at the target")
+    # At N0 = 12 the search frequency is 3.0625 GHz: 3.00 is 62.5 MHz off, 3.11 only 47.5 MHz
+    middles = geometric_bands(1.0 * GHZ, 1.16)
+    middles[5], middles[6] = 3.00 * GHZ, 3.11 * GHZ
+    assert oscillator.choose_band(middles, 3.0e9) == 6
+
+
+def test_choose_band_with_unequal_steps_in_either_order():
+    print("oscillator: unequal bands, either side nearer")
+    middles = geometric_bands(1.2 * GHZ, 1.15)
+    middles[3], middles[4] = 2.0 * GHZ, 2.3 * GHZ
+    # 2.0 GHz target: search at 2.0625 GHz, nearer band 3 (62.5 MHz) than band 4 (237.5 MHz)
+    assert oscillator.choose_band(middles, 2.0e9) == 3
+    middles[3], middles[4] = 1.7 * GHZ, 2.1 * GHZ
+    assert oscillator.choose_band(middles, 2.0e9) == 4
+
+
+def test_choose_band_refuses_garbled_tables():
+    print("oscillator: band choice refuses garbled tables")
+    with pytest.raises(TuningError):
+        oscillator.choose_band(geometric_bands(1 * GHZ, 1.16)[:7], 3.0e9)
+    bad = geometric_bands(1 * GHZ, 1.16)
+    bad[2] = float("nan")
+    with pytest.raises(TuningError):
+        oscillator.choose_band(bad, 3.0e9)
+    bad[2] = -1.0
+    with pytest.raises(TuningError):
+        oscillator.choose_band(bad, 3.0e9)
+
+
+# vctrl and local gain
+
+def test_vctrl_for_known_line():
+    print("oscillator: vctrl and gain on a known line")
+    vctrl = [0.40, 0.50, 0.60]
+    frequency = [2.0 * GHZ, 3.0 * GHZ, 4.0 * GHZ]
+    value, gain = oscillator.vctrl_for(vctrl, frequency, 3.5 * GHZ)
+    assert value == pytest.approx(0.55)
+    assert gain == pytest.approx(10 * GHZ)
+
+
+def test_vctrl_for_takes_the_segment_that_holds_the_target():
+    print("oscillator: gain from the right segment, points in either order")
+    vctrl = [0.40, 0.50, 0.60]
+    frequency = [2.0 * GHZ, 3.0 * GHZ, 5.0 * GHZ]
+    low = oscillator.vctrl_for(vctrl, frequency, 2.5 * GHZ)
+    high = oscillator.vctrl_for(vctrl[::-1], frequency[::-1], 4.0 * GHZ)
+    assert low == pytest.approx((0.45, 10 * GHZ))
+    assert high == pytest.approx((0.55, 20 * GHZ))
+
+
+def test_vctrl_for_refuses_targets_outside_and_falling_curves():
+    print("oscillator: vctrl refuses a target outside and a falling curve")
+    with pytest.raises(TuningError):
+        oscillator.vctrl_for([0.4, 0.6], [2 * GHZ, 3 * GHZ], 3.5 * GHZ)
+    with pytest.raises(TuningError):
+        oscillator.vctrl_for([0.4, 0.5, 0.6], [2 * GHZ, 1.9 * GHZ, 3 * GHZ], 2.5 * GHZ)
+    with pytest.raises(TuningError):
+        oscillator.vctrl_for([0.4, 0.4], [2 * GHZ, 3 * GHZ], 2.5 * GHZ)
+    with pytest.raises(TuningError):
+        oscillator.vctrl_for([0.4], [2 * GHZ], 2 * GHZ)
+
+
+# vco bench figures
+
+def known_table():
+    """Bands stepping by 1.2 with each band tuning 2.0, 3.0, 4.0 GHz scaled."""
+    return [[2.0 * 1.2**band * GHZ, 3.0 * 1.2**band * GHZ, 4.0 * 1.2**band * GHZ] for band in range(8)]
+
+
+def test_band_figures_of_a_known_table():
+    print("oscillator: vco figures from a known table")
+    results = oscillator.band_figures([0.4, 0.5, 0.6], known_table())
+    assert results["f_low_ghz"] == pytest.approx(2.0)
+    assert results["f_high_ghz"] == pytest.approx(4.0 * 1.2**7)
+    # high(b) / low(b + 1) = 4 / (2 x 1.2) = 1.667
+    assert results["overlap_min_pct"] == pytest.approx(100 * (4 / 2.4 - 1))
+    # (4 - 2) / (0.2 x 3) = 3.33 per volt
+    assert results["gain_min_f0_per_v"] == pytest.approx(2 / 0.6)
+    assert results["tuning_min_ratio"] == pytest.approx(2.0)
+
+
+def test_band_figures_pick_the_worst_band_either_way():
+    print("oscillator: worst overlap and gain wherever they fall")
+    for weak in (1, 6):
+        table = known_table()
+        table[weak][2] = 2.9 * 1.2**weak * GHZ
+        results = oscillator.band_figures([0.4, 0.5, 0.6], table)
+        assert results["gain_min_f0_per_v"] == pytest.approx(0.9 / 0.6)
+        assert results["overlap_min_pct"] == pytest.approx(100 * (2.9 / 2.4 - 1))
+
+
+def test_band_figures_refuse_garbled_tables():
+    print("oscillator: vco figures refuse garbled tables")
+    with pytest.raises(TuningError):
+        oscillator.band_figures([0.4, 0.5, 0.6], known_table()[:7])
+    with pytest.raises(TuningError):
+        oscillator.band_figures([0.6, 0.5, 0.4], known_table())
+    table = known_table()
+    table[3][1] = float("nan")
+    with pytest.raises(TuningError):
+        oscillator.band_figures([0.4, 0.5, 0.6], table)
+    table = known_table()
+    table[3][2] = table[3][0]
+    with pytest.raises(TuningError):
+        oscillator.band_figures([0.4, 0.5, 0.6], table)
+
+
+def test_worst_duty_keeps_its_side():
+    print("oscillator: worst duty cycle either side")
+    assert oscillator.worst_duty([0.49, 0.53, 0.48]) == pytest.approx(0.53)
+    assert oscillator.worst_duty([0.51, 0.46, 0.52]) == pytest.approx(0.46)
+    with pytest.raises(TuningError):
+        oscillator.worst_duty([])
+
+
+def test_pushing_known_answer_and_sign():
+    print("oscillator: supply pushing from two runs")
+    # 0.2 % apart over a 2 % supply change is 0.1 %/%
+    assert oscillator.pushing(3.003e9, 2.997e9, 0.01) == pytest.approx(0.1, rel=1e-3)
+    assert oscillator.pushing(2.997e9, 3.003e9, 0.01) == pytest.approx(-0.1, rel=1e-3)
+    with pytest.raises(TuningError):
+        oscillator.pushing(3e9, -1.0, 0.01)
+
+
+def test_intersect_both_orders():
+    print("oscillator: window intersection")
+    assert oscillator.intersect((0.1, 0.58), (0.40, 0.62)) == (0.40, 0.58)
+    assert oscillator.intersect((0.40, 0.62), (0.1, 0.58)) == (0.40, 0.58)
+    with pytest.raises(TuningError):
+        oscillator.intersect((0.1, 0.3), (0.4, 0.6))
+
+
+def test_window_points():
+    assert oscillator.window_points((0.4, 0.6)) == pytest.approx([0.4, 0.5, 0.6])
+    with pytest.raises(TuningError):
+        oscillator.window_points((0.6, 0.4))
+
+
+# Regulator input range
+
+def regulator_sweep(low_knee=0.38, high_knee=0.60, points=121):
+    """vreg that follows vctrl up to the upper knee, a tail that saturates at the lower knee, and
+    the sweeps at the two supplies."""
+    vctrl = np.linspace(0.1, 0.7, points)
+    vreg = np.minimum(vctrl, high_knee)
+    tail = 40e-6 * np.clip((vctrl - 0.1) / (low_knee - 0.1), 0, 1)
+    # Supply rejection 50 dB inside, 10 dB past the upper knee
+    spread = np.where(vctrl > high_knee, 0.014 * 10 ** (-10 / 20), 0.014 * 10 ** (-50 / 20))
+    return vctrl, vreg, vreg + spread / 2, vreg - spread / 2, tail
+
+
+def test_input_range_of_a_known_sweep():
+    print("regulator: input range from a known sweep")
+    low, high = oscillator.input_range(*regulator_sweep(), vdd=0.7)
+    # The tail reaches 90 % at 0.1 + 0.9 x 0.28 = 0.352, and vreg flattens at 0.60
+    assert low == pytest.approx(0.352, abs=0.006)
+    assert high == pytest.approx(0.60, abs=0.006)
+
+
+def test_input_range_either_knee_and_order():
+    print("regulator: input range, knees moved, sweep reversed")
+    vctrl, vreg, high_supply, low_supply, tail = regulator_sweep(0.45, 0.55)
+    forward = oscillator.input_range(vctrl, vreg, high_supply, low_supply, tail, vdd=0.7)
+    backward = oscillator.input_range(vctrl[::-1], vreg[::-1], high_supply[::-1], low_supply[::-1], tail[::-1], vdd=0.7)
+    assert forward == pytest.approx(backward)
+    assert forward[1] == pytest.approx(0.55, abs=0.006)
+    assert forward[0] == pytest.approx(0.1 + 0.9 * 0.35, abs=0.006)
+
+
+def test_input_range_stops_where_rejection_falls():
+    print("regulator: input range ends where supply rejection falls below its floor")
+    vctrl, vreg, high_supply, low_supply, tail = regulator_sweep()
+    spread = np.where(vctrl > 0.5, 0.014 * 10 ** (-20 / 20), high_supply - low_supply)
+    low, high = oscillator.input_range(vctrl, vreg, vreg + spread / 2, vreg - spread / 2, tail, vdd=0.7)
+    assert high == pytest.approx(0.5, abs=0.006)
+
+
+def test_input_range_refuses_garbled_sweeps():
+    print("regulator: input range refuses garbled sweeps")
+    vctrl, vreg, high_supply, low_supply, tail = regulator_sweep()
+    with pytest.raises(TuningError):
+        oscillator.input_range(vctrl, vreg, high_supply, low_supply, tail)
+    with pytest.raises(TuningError):
+        oscillator.input_range(vctrl[:3], vreg[:3], high_supply[:3], low_supply[:3], tail[:3], vdd=0.7)
+    broken = vreg.copy()
+    broken[10] = float("nan")
+    with pytest.raises(TuningError):
+        oscillator.input_range(vctrl, broken, high_supply, low_supply, tail, vdd=0.7)
+    with pytest.raises(TuningError):
+        oscillator.input_range(vctrl, vreg, high_supply, low_supply, np.zeros_like(tail), vdd=0.7)
+    # A range that runs off the end of the sweep has no measured edge
+    with pytest.raises(TuningError):
+        oscillator.input_range(*regulator_sweep(0.38, 0.75), vdd=0.7)
+
+
+# Loop gain, bandwidth and rejection
+
+def two_pole(frequency, gain, first, second):
+    s = 2j * np.pi * frequency
+    return gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+
+
+def test_loop_margin_of_a_known_two_pole_loop():
+    print("regulator: phase margin of a known loop")
+    frequency = np.logspace(3, 11, 2001)
+    # Gain 100, poles 1 MHz and 1 GHz: crossover near 100 MHz, margin 90 - atan(0.1) = 84.3 deg
+    loop = two_pole(frequency, 100, 1e6, 1e9)
+    crossover, margin = oscillator.loop_margin(frequency, loop)
+    magnitude_at = abs(two_pole(np.array([crossover]), 100, 1e6, 1e9)[0])
+    assert magnitude_at == pytest.approx(1, abs=0.01)
+    phase = np.degrees(np.angle(two_pole(np.array([crossover]), 100, 1e6, 1e9)[0]))
+    assert margin == pytest.approx(180 + phase, abs=0.2)
+    assert 80 < margin < 86
+
+
+def test_loop_margin_falls_with_a_lower_second_pole():
+    print("regulator: margin with the second pole near crossover")
+    frequency = np.logspace(3, 11, 2001)
+    _, wide = oscillator.loop_margin(frequency, two_pole(frequency, 100, 1e6, 1e9))
+    _, narrow = oscillator.loop_margin(frequency, two_pole(frequency, 100, 1e6, 1e8))
+    assert narrow < 60 < wide
+
+
+def test_loop_margin_refuses_positive_feedback_and_garbled_input():
+    print("regulator: margin refuses positive feedback and garbled input")
+    frequency = np.logspace(3, 11, 200)
+    with pytest.raises(TuningError):
+        oscillator.loop_margin(frequency, -two_pole(frequency, 100, 1e6, 1e9))
+    with pytest.raises(TuningError):
+        oscillator.loop_margin(frequency, two_pole(frequency, 0.5, 1e6, 1e9))
+    with pytest.raises(TuningError):
+        oscillator.loop_margin(frequency[::-1], two_pole(frequency, 100, 1e6, 1e9))
+    with pytest.raises(TuningError):
+        oscillator.loop_margin(frequency, two_pole(frequency, 100, 1e6, 1e9)[:-1])
+
+
+def test_bandwidth_of_a_single_pole():
+    print("regulator: -3 dB bandwidth of a known pole")
+    frequency = np.logspace(5, 11, 3001)
+    response = 1 / (1 + 1j * frequency / 250e6)
+    assert oscillator.bandwidth_3db(frequency, response) == pytest.approx(250e6, rel=0.01)
+    assert oscillator.bandwidth_3db(frequency, 0.98 * response) == pytest.approx(250e6, rel=0.01)
+    with pytest.raises(TuningError):
+        oscillator.bandwidth_3db(frequency, np.ones_like(response))
+
+
+def test_rejection_known_answer():
+    print("regulator: supply rejection from two points")
+    # 14 mV of supply moving vreg 0.14 mV is 40 dB
+    assert oscillator.rejection_db(0.707, 0.693, 0.50007, 0.49993) == pytest.approx(40, abs=0.01)
+    assert oscillator.rejection_db(0.707, 0.693, 0.49993, 0.50007) == pytest.approx(40, abs=0.01)
+    with pytest.raises(TuningError):
+        oscillator.rejection_db(0.693, 0.707, 0.5, 0.5001)
+    with pytest.raises(TuningError):
+        oscillator.rejection_db(0.707, 0.693, 0.5, 0.5)
+
+
+# Ring load model
+
+def test_load_model_of_a_power_law():
+    print("regulator: ring load from two points")
+    upper = {"ring_current": 400e-6, "vreg": 0.55, "frequency": 4e9}
+    lower = {"ring_current": 400e-6 * (0.53 / 0.55) ** 2.5, "vreg": 0.53, "frequency": 3.8e9}
+    load = oscillator.load_model(upper, lower)
+    assert load["exponent"] == pytest.approx(2.5)
+    assert load["capacitance"] == pytest.approx(400e-6 / (4e9 * 0.55))
+    with pytest.raises(TuningError):
+        oscillator.load_model(lower, upper)
+
+
+# Oscillator waveform figures
+
+def square_table(frequency, duty, vdd=0.7, stop=10e-9, points=40001):
+    """Table in the oscillator deck's columns: ck, vreg and three meters."""
+    t = np.linspace(0, stop, points)
+    phase = (t * frequency) % 1
+    ck = np.where(phase < duty, vdd, 0.0)
+    vreg = np.full_like(t, 0.5)
+    table = np.zeros((points, 10))
+    table[:, 0::2] = t[:, None]
+    table[:, 1] = ck
+    table[:, 3] = vreg
+    table[:, 5] = 300e-6
+    table[:, 7] = 20e-6
+    table[:, 9] = 280e-6
+    return table
+
+
+def test_point_figures_of_a_known_clock():
+    print("oscillator: frequency, duty and currents of a known clock")
+    point = oscillator.point_figures(square_table(3.0e9, 0.45), 0.7)
+    assert point["frequency"] == pytest.approx(3.0e9, rel=1e-3)
+    assert point["duty"] == pytest.approx(0.45, abs=0.01)
+    assert point["supply_current"] == pytest.approx(320e-6)
+    assert point["ring_current"] == pytest.approx(280e-6)
+    assert point["vreg"] == pytest.approx(0.5)
+
+
+def test_point_figures_need_cycles_after_settling():
+    print("oscillator: too few cycles after settling fail")
+    with pytest.raises(SimulationError):
+        oscillator.point_figures(square_table(0.2e9, 0.5, stop=4e-9), 0.7)
+
+
+# Netlist handling
+
+NETLIST = """* cells
+.subckt regulator vctrl vreg ibias vdd vss
+N1 tail ibias vss vss nmos_lvt l=20n nfin=4 nf=4
+N2 mirror vreg tail vss nmos_lvt l=20n nfin=4 nf=8
+N3 amp vctrl tail vss nmos_lvt l=20n nfin=4 nf=8
+N4 vreg pgate vdd vdd pmos_lvt l=20n nfin=4 nf=64
+.ends
+.subckt ring vreg band2 band1 band0 ck vdd vss
+N1 ck vreg vss vss nmos_lvt l=20n nfin=2 nf=1
+.ends
+"""
+
+
+def test_tail_device_and_broken_loop():
+    print("regulator: tail device and loop break from a netlist")
+    assert oscillator.tail_device(NETLIST) == "n1"
+    broken = oscillator.broken_regulator(NETLIST)
+    assert broken.splitlines()[0] == ".subckt regulator_broken vctrl vreg ibias vdd vss feedback"
+    assert "N2 mirror feedback tail vss" in broken
+    # The pass device keeps vreg at its drain
+    assert "N4 vreg pgate vdd vdd" in broken
+    assert broken.splitlines()[-1] == ".ends regulator_broken"
+
+
+def test_netlist_handling_refuses_missing_parts():
+    print("regulator: missing subcircuit or feedback device fails")
+    with pytest.raises(SimulationError):
+        oscillator.tail_device(NETLIST.replace("regulator", "other"))
+    with pytest.raises(SimulationError):
+        oscillator.broken_regulator(NETLIST.replace("N2 mirror vreg", "N2 mirror vctrl"))
+    with pytest.raises(SimulationError):
+        oscillator.subcircuit(NETLIST.rsplit(".ends", 1)[0], "ring")
+
+
+# Settling
+
+def test_settling_of_a_known_exponential():
+    print("regulator: settling time of a known step response")
+    t = np.linspace(0, 8e-9, 8001)
+    step_at, tau = 3e-9, 0.2e-9
+    vreg = 0.5 + 0.01 * np.where(t > step_at, 1 - np.exp(-(t - step_at) / tau), 0)
+    # Within 2 % after tau ln 50 = 0.78 ns, give or take the 200 ps averaging
+    settle = oscillator.settling_time(t, vreg, step_at, 0.01, 0.02)
+    assert settle == pytest.approx(tau * np.log(50), abs=0.15e-9)
+
+    # A step that never arrives fails
+    with pytest.raises(TuningError):
+        oscillator.settling_time(t, np.full_like(t, 0.5), step_at, 0.01, 0.02)
