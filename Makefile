@@ -56,6 +56,11 @@ modulator-gate-test:
 loop: all
 	signoff sim signoff/montile.toml loop --corner tt_0v70_25c
 
+# Draw the committed plots from the last runs
+plots:
+	$(PYTHON) scripts/plot_tuning.py
+	$(PYTHON) scripts/plot_lock.py
+
 loop-reference: spiceinit
 	$(PYTHON) benches/loop_reference.py
 

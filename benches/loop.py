@@ -13,9 +13,14 @@ from montile import lock, loop, measure, oscillator, spice  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 DIVIDE = 12
 F_TARGET = DIVIDE * loop.F_REF
-START_LEAD_S = 150e-12
-RUN_S = 160e-9
+START_LEAD_S = 120e-12
+RUN_S = 120e-9
 PROBE_S = 6e-9
+TUNE_DIVIDE = 15
+TUNE_S = 6.5e-9
+TUNE_FROM_S = 1.5e-9
+TUNE_TOLERANCE = 2e-4
+TUNE_TRIES = 3
 
 STIMULUS = """
 * Bench drivers on their own supply, so that the core's power is the IP's
@@ -46,7 +51,7 @@ xcore ref ibias band2 band1 band0 trim3 trim2 trim1 trim0 preset1 preset0
 .save v(ref) v(fb) v(vctrl) v(ck) v(late) i(vdd)
 .control
 tran 1p {stop} 0 {max_step}
-wrdata {table} v(ref) v(fb) v(vctrl) i(vdd)
+wrdata {table} v(ref) v(fb) v(vctrl) i(vdd) v(ck)
 echo montile run complete
 .endc
 .end
@@ -66,9 +71,9 @@ def code_lines(band, trim, n_prog, preset):
     return "\n".join(lines)
 
 
-def deck(inputs, band, trim, vctrl, ref_delay, stop, table):
+def deck(inputs, band, trim, vctrl, ref_delay, stop, table, divide=DIVIDE):
     body = STIMULUS.format(
-        codes=code_lines(band, trim, DIVIDE, 0),
+        codes=code_lines(band, trim, divide, 0),
         ref_delay=ref_delay,
         vctrl=vctrl,
         stop=stop,
@@ -105,6 +110,25 @@ def main():
     )
     trim = preset_code(gain, inputs.res_spread, inputs.cap_spread)
     spice.progress(f"band {band}, vctrl {vctrl:.3f} V, gain {gain / 1e9:.2f} GHz/V, trim {trim}")
+
+    # Trim the preset vctrl on the loop's own loads, before any feedback edge
+    for attempt in range(TUNE_TRIES):
+        tune_table = folder / "tune.txt"
+        spice.run_ngspice(
+            deck(inputs, band, trim, vctrl, 1.0, TUNE_S, tune_table, TUNE_DIVIDE), folder, f"tune{attempt}"
+        )
+        data = spice.read_table(tune_table)
+        first_fb = measure.edges(data[:, 0], data[:, 3], inputs.vdd / 2, least=1)[0]
+        ck_edges = measure.edges(data[:, 8], data[:, 9], inputs.vdd / 2)
+        ck_edges = ck_edges[(ck_edges > TUNE_FROM_S) & (ck_edges < first_fb)]
+        frequency = measure.frequency(ck_edges)
+        error = frequency / F_TARGET - 1
+        spice.progress(f"preset {vctrl:.4f} V gives {frequency / 1e9:.4f} GHz ({error * 100:+.3f} %)")
+        if abs(error) < TUNE_TOLERANCE:
+            break
+        vctrl += (F_TARGET - frequency) / gain
+    else:
+        raise spice.SimulationError(f"preset vctrl still {error * 100:+.3f} % off after {TUNE_TRIES} runs")
 
     # Find the first feedback edge with the reference held low
     probe_table = folder / "probe.txt"

@@ -114,6 +114,6 @@ def with_code(loop, code):
 
 
 # Filter as drawn in the loopfilter cell, before the corner's spread
-FILTER_R_OHM = 2.7e3
-FILTER_C1_F = 90e-12
-FILTER_C2_F = 0.9e-12
+FILTER_R_OHM = 1.85e3
+FILTER_C1_F = 131e-12
+FILTER_C2_F = 1.31e-12

@@ -1,0 +1,95 @@
+* montile pfd bench
+* Three copies of the PFD, each loaded by a charge pump at code 6 with vctrl held by the
+* pump's own mid-window preset: aligned inputs, ref first by 200 ps, fb first by 200 ps.
+
+.param period=4n edge=20p lead=200p
+
+* Supplies and bias
+vdd vdd 0 {vdd}
+ibias_a vdd ibias_a 10u
+ibias_b vdd ibias_b 10u
+ibias_c vdd ibias_c 10u
+
+* Input clocks, each a pulse source through two inverters
+vref_a ref_a_src 0 pulse(0 {vdd} 1n {edge} {edge} {period/2-edge} {period})
+vfb_a fb_a_src 0 pulse(0 {vdd} 1n {edge} {edge} {period/2-edge} {period})
+vref_b ref_b_src 0 pulse(0 {vdd} 1n {edge} {edge} {period/2-edge} {period})
+vfb_b fb_b_src 0 pulse(0 {vdd} {1n+lead} {edge} {edge} {period/2-edge} {period})
+vref_c ref_c_src 0 pulse(0 {vdd} {1n+lead} {edge} {edge} {period/2-edge} {period})
+vfb_c fb_c_src 0 pulse(0 {vdd} 1n {edge} {edge} {period/2-edge} {period})
+.subckt bench_driver in out vdd
+Nn1 mid in 0 0 nmos_lvt l=20n nfin=2 nf=1
+Np1 mid in vdd vdd pmos_lvt l=20n nfin=2 nf=1
+Nn2 out mid 0 0 nmos_lvt l=20n nfin=4 nf=1
+Np2 out mid vdd vdd pmos_lvt l=20n nfin=4 nf=1
+Cmid mid 0 {0.15f*cap_spread}
+Cout out 0 {0.15f*cap_spread}
+.ends
+xdrive_ref_a ref_a_src ref_a vdd bench_driver
+xdrive_fb_a fb_a_src fb_a vdd bench_driver
+xdrive_ref_b ref_b_src ref_b vdd bench_driver
+xdrive_fb_b fb_b_src fb_b vdd bench_driver
+xdrive_ref_c ref_c_src ref_c vdd bench_driver
+xdrive_fb_c fb_c_src fb_c vdd bench_driver
+
+* Devices under test with their pump loads
+xpfd_a ref_a fb_a up_a upb_a dn_a dnb_a vdd 0 pfd
+xpump_a up_a upb_a dn_a dnb_a 0 vdd vdd 0 0 vdd vctrl_a ibias_a vdd 0 chargepump
+xpfd_b ref_b fb_b up_b upb_b dn_b dnb_b vdd 0 pfd
+xpump_b up_b upb_b dn_b dnb_b 0 vdd vdd 0 0 vdd vctrl_b ibias_b vdd 0 chargepump
+xpfd_c ref_c fb_c up_c upb_c dn_c dnb_c vdd 0 pfd
+xpump_c up_c upb_c dn_c dnb_c 0 vdd vdd 0 0 vdd vctrl_c ibias_c vdd 0 chargepump
+
+* Tighten the step control, since the default charge tolerance exceeds the charge on a
+* wire-loaded node and trap then stops at ff_0v735_m40c
+.option method=trap trtol=1 chgtol=1e-16
+.tran 5p 10n
+
+.control
+run
+let half = v(vdd)[0]/2
+
+* Aligned edges, third cycle
+meas tran a_ref trig at=0 targ v(ref_a) val=$&half rise=3
+meas tran a_fb trig at=0 targ v(fb_a) val=$&half rise=3
+meas tran a_up_rise trig at=0 targ v(up_a) val=$&half rise=3
+meas tran a_up_fall trig at=0 targ v(up_a) val=$&half fall=3
+meas tran a_dn_rise trig at=0 targ v(dn_a) val=$&half rise=3
+meas tran a_dn_fall trig at=0 targ v(dn_a) val=$&half fall=3
+meas tran a_upb_fall trig at=0 targ v(upb_a) val=$&half fall=3
+meas tran a_dnb_fall trig at=0 targ v(dnb_a) val=$&half fall=3
+
+* Ref first
+meas tran b_ref trig at=0 targ v(ref_b) val=$&half rise=3
+meas tran b_fb trig at=0 targ v(fb_b) val=$&half rise=3
+meas tran b_up_rise trig at=0 targ v(up_b) val=$&half rise=3
+meas tran b_dn_rise trig at=0 targ v(dn_b) val=$&half rise=3
+meas tran b_dn_fall trig at=0 targ v(dn_b) val=$&half fall=3
+
+* Fb first
+meas tran c_ref trig at=0 targ v(ref_c) val=$&half rise=3
+meas tran c_fb trig at=0 targ v(fb_c) val=$&half rise=3
+meas tran c_up_rise trig at=0 targ v(up_c) val=$&half rise=3
+meas tran c_up_fall trig at=0 targ v(up_c) val=$&half fall=3
+meas tran c_dn_rise trig at=0 targ v(dn_c) val=$&half rise=3
+
+* Overlap and path delays in ps
+let reset_ps = 1e12*(min(a_up_fall, a_dn_fall) - max(a_up_rise, a_dn_rise))
+let reset_ref_first_ps = 1e12*(b_dn_fall - b_dn_rise)
+let reset_fb_first_ps = 1e12*(c_up_fall - c_up_rise)
+let skew_aligned_ps = 1e12*((a_up_rise - a_ref) - (a_dn_rise - a_fb))
+let skew_ref_first_ps = 1e12*((b_up_rise - b_ref) - (b_dn_rise - b_fb))
+let skew_fb_first_ps = 1e12*((c_up_rise - c_ref) - (c_dn_rise - c_fb))
+let skew_ps = max(abs(skew_aligned_ps), max(abs(skew_ref_first_ps), abs(skew_fb_first_ps)))
+let complement_ps = max(abs(1e12*(a_upb_fall - a_up_rise)), abs(1e12*(a_dnb_fall - a_dn_rise)))
+echo "reset_ps = $&reset_ps"
+echo "reset_ref_first_ps = $&reset_ref_first_ps"
+echo "reset_fb_first_ps = $&reset_fb_first_ps"
+echo "skew_ps = $&skew_ps"
+echo "skew_aligned_ps = $&skew_aligned_ps"
+echo "skew_ref_first_ps = $&skew_ref_first_ps"
+echo "skew_fb_first_ps = $&skew_fb_first_ps"
+echo "complement_ps = $&complement_ps"
+echo montile run complete
+.endc
+.end

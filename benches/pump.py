@@ -1,0 +1,291 @@
+"""montile pump bench"""
+
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from montile import measure, mismatch, oscillator, window  # noqa: E402
+from montile.spice import SimulationError, figure, progress, read_table, run_ngspice, signoff_inputs  # noqa: E402
+
+PERIOD = 4e-9
+EDGE = 20e-12
+SEEDS = range(1, 21)
+PROBE_OFFSET = 8e-12
+HARMONICS = 4
+PRESET_CODES = {"mid": "vss vdd", "low": "vdd vss", "high": "vdd vdd"}
+PRESET_PROBE = 20e-6
+
+# Step control as in the pfd bench, which stops at ff_0v735_m40c without it
+OPTIONS = ".option method=trap trtol=1 chgtol=1e-16"
+
+DRIVER = """.subckt bench_driver in out vdd
+Nn1 mid in 0 0 nmos_lvt l=20n nfin=2 nf=1
+Np1 mid in vdd vdd pmos_lvt l=20n nfin=2 nf=1
+Nn2 out mid 0 0 nmos_lvt l=20n nfin=4 nf=1
+Np2 out mid vdd vdd pmos_lvt l=20n nfin=4 nf=1
+Cmid mid 0 {0.15f*cap_spread}
+Cout out 0 {0.15f*cap_spread}
+.ends
+"""
+
+
+def clock_pwl(edges, vdd):
+    """PWL text for a 50 % clock with rising edges at the given times."""
+    points = ["0 0"]
+    for start in edges:
+        points += [f"{start:.6e} 0", f"{start + EDGE:.6e} {vdd}",
+                   f"{start + PERIOD / 2:.6e} {vdd}", f"{start + PERIOD / 2 + EDGE:.6e} 0"]
+    return " ".join(points)
+
+
+def preset_deck(header_text, netlist_path, vdd):
+    """DC deck: six idle pumps, each preset code with and without a probe current."""
+    lines = ["* montile pump presets", header_text, f".include {netlist_path}", "",
+             "vdd vdd 0 {vdd}", "vss vss 0 0", "", DRIVER,
+             "* Idle steering levels and code 6",
+             "xhigh vdd high vdd bench_driver", "xlow vss low vdd bench_driver"]
+    for zone, code in PRESET_CODES.items():
+        for probe, current in (("open", 0.0), ("probe", PRESET_PROBE)):
+            name = f"{zone}_{probe}"
+            lines += [f"ibias_{name} vdd ibias_{name} 10u",
+                      f"iprobe_{name} 0 vctrl_{name} {current}",
+                      f"xpump_{name} low high low high vss vdd vdd vss {code} vctrl_{name} ibias_{name} vdd vss chargepump"]
+    lines += ["ibias_off vdd ibias_off 10u",
+              "vmeter_off vdd vdd_off 0",
+              "xpump_off low high low high vss vdd vdd vss vss vss vctrl_off ibias_off vdd_off vss chargepump",
+              "vhold_off vctrl_off 0 {vdd/2}",
+              "", ".control", "op"]
+    names = [f"{zone}_{probe}" for zone in PRESET_CODES for probe in ("open", "probe")]
+    lines += [f"let v_{name} = v(vctrl_{name})" for name in names]
+    lines += ["let supply_off = i(vmeter_off)"]
+    lines += ["print " + " ".join(f"v_{name}" for name in names) + " supply_off",
+              "echo montile run complete", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_print(log, names):
+    """Values printed as name = value by ngspice's print."""
+    values = {}
+    for line in log.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() in names:
+            values[parts[0].strip()] = float(parts[1])
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SimulationError(f"ngspice printed no {', '.join(missing)}")
+    return values
+
+
+def measure_presets(inputs, folder):
+    progress("preset voltages and output resistance")
+    log = run_ngspice(preset_deck(inputs.header, inputs.netlist_path, inputs.vdd), folder, "presets")
+    names = [f"v_{zone}_{probe}" for zone in PRESET_CODES for probe in ("open", "probe")]
+    values = read_print(log, names + ["supply_off"])
+    voltages = {zone: values[f"v_{zone}_open"] for zone in PRESET_CODES}
+    resistance = {zone: (values[f"v_{zone}_probe"] - values[f"v_{zone}_open"]) / PRESET_PROBE for zone in PRESET_CODES}
+    return voltages, resistance, abs(values["supply_off"])
+
+
+def code_deck(header_text, netlist_path, vdd, vctrl):
+    """DC deck: one pump with up on and one with dn on, vctrl forced, stepped through every code."""
+    lines = ["* montile pump codes", header_text, f".include {netlist_path}", "",
+             "vdd vdd 0 {vdd}", "vss vss 0 0", f"vforce force 0 {vctrl:.6f}", "", DRIVER,
+             "xhigh vdd high vdd bench_driver", "xlow vss low vdd bench_driver", "",
+             "* Trim bits through drivers"]
+    for bit in (3, 2, 1, 0):
+        lines += [f"vtrim{bit} trim{bit}_source 0 0", f"xdrive_trim{bit} trim{bit}_source trim{bit} vdd bench_driver"]
+    trims = "trim3 trim2 trim1 trim0"
+    lines += ["", "* Pumps with an ammeter each",
+              "ibias_up vdd ibias_up 10u", "ibias_down vdd ibias_down 10u",
+              "vmeter_up force vctrl_up 0", "vmeter_down force vctrl_down 0",
+              f"xpump_up high low low high {trims} vss vss vctrl_up ibias_up vdd vss chargepump",
+              f"xpump_down low high high low {trims} vss vss vctrl_down ibias_down vdd vss chargepump",
+              "", ".control"]
+    for code in range(16):
+        lines += [f"alter vtrim{bit} dc={vdd if code >> bit & 1 else 0}" for bit in (3, 2, 1, 0)]
+        lines += ["op", "let up_current = -i(vmeter_up)", "let down_current = i(vmeter_down)",
+                  f'echo "up{code} = $&up_current"', f'echo "down{code} = $&down_current"']
+    lines += ["echo montile run complete", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def code_currents(inputs, folder, vctrl):
+    """Up and down current at each trim code, in A."""
+    progress(f"pump current at every code, vctrl {vctrl:.3f} V")
+    log = run_ngspice(code_deck(inputs.header, inputs.netlist_path, inputs.vdd, vctrl), folder, "codes")
+    names = [f"{name}{code}" for code in range(16) for name in ("up", "down")]
+    values = read_print(log, names)
+    up = np.array([values[f"up{code}"] for code in range(16)])
+    down = np.array([values[f"down{code}"] for code in range(16)])
+    return up, down
+
+
+def transient_deck(header_text, netlist_path, vdd, vctrl, offsets, trim="vss vdd vdd vss"):
+    """PFD, pump and filter from a settled start at vctrl, one cycle per offset."""
+    reference = [3e-9 + PERIOD * k for k in range(len(offsets))]
+    feedback = [start + offset for start, offset in zip(reference, offsets)]
+    stop = reference[-1] + PERIOD / 2 + 0.5e-9
+    return f"""* montile pump cycles
+{header_text}
+.include {netlist_path}
+
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+ibias vdd ibias 10u
+{DRIVER}
+* Clocks through drivers
+vref ref_source 0 pwl({clock_pwl(reference, vdd)})
+vfb fb_source 0 pwl({clock_pwl(feedback, vdd)})
+xdrive_ref ref_source ref vdd bench_driver
+xdrive_fb fb_source fb vdd bench_driver
+
+* Blocks under test, with an ammeter between the pump and the filter
+xpfd ref fb up upb dn dnb vdd vss pfd
+xpump up upb dn dnb {trim} vss vss pump_out ibias vdd vss chargepump
+vmeter pump_out vctrl 0
+xfilter vctrl vss loopfilter
+
+* Start settled, with both flip-flops clear, so that no start-up charge reaches the filter
+.ic v(vctrl)={vctrl:.6f} v(xfilter.zero)={vctrl:.6f} v(xpfd.up_q)=0 v(xpfd.down_q)=0
+
+{OPTIONS}
+.tran 5p {stop:.6e}
+
+.control
+run
+wrdata cycles.txt i(vmeter) v(vctrl) v(ref)
+echo montile run complete
+.endc
+.end
+"""
+
+
+def cycle_results(folder, count):
+    """Charge in each cycle after preset, and the reference edges."""
+    table = read_table(Path(folder) / "cycles.txt", columns=6)
+    t, current, vctrl, ref = table[:, 0], table[:, 1], table[:, 3], table[:, 5]
+    edges = measure.edges(t, ref, ref.max() / 2, "rise", least=count)
+    if edges.size != count:
+        raise SimulationError(f"found {edges.size} reference edges after preset, expected {count}")
+    bounds = np.concatenate((edges - PERIOD / 2, [edges[-1] + PERIOD / 2]))
+    return window.cycle_charges(t, current, bounds), t, vctrl, edges
+
+
+def static_offset(inputs, netlist_path, folder, vctrl, name="cycles"):
+    """Run one sample and return the offset at which the net charge per cycle is zero."""
+    offsets = [0.0, 0.0, PROBE_OFFSET, -PROBE_OFFSET]
+    deck = transient_deck(inputs.header, netlist_path, inputs.vdd, vctrl, offsets)
+    run_ngspice(deck, folder, name)
+    charges, *_ = cycle_results(folder, len(offsets))
+
+    # Skip one warm-up cycle
+    return window.balance_offset(0.0, charges[1], -PROBE_OFFSET, charges[3], PROBE_OFFSET, charges[2])
+
+
+def mismatch_sample(inputs, vctrl, seed):
+    folder = inputs.folder / "mismatch" / f"seed{seed}"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist_path = folder / "cells_mismatch.spice"
+    netlist_path.write_text(mismatch.apply(inputs.netlist, seed))
+    offset = static_offset(inputs, netlist_path, folder, vctrl)
+    progress(f"seed {seed}: balance at {offset * 1e12:.2f} ps")
+    return offset
+
+
+def ripple(inputs, vctrl, offset):
+    """vctrl ripple amplitudes at the reference and its harmonics, fb at the balance offset."""
+    folder = inputs.folder / "ripple"
+    cycles = 8
+    deck = transient_deck(inputs.header, inputs.netlist_path, inputs.vdd, vctrl, [offset] * cycles)
+    progress(f"ripple with fb at {offset * 1e12:.2f} ps")
+    run_ngspice(deck, folder, "ripple")
+    _, t, vctrl, edges = cycle_results(folder, cycles)
+
+    # Skip the first cycles, then take whole ones
+    start = edges[3] - PERIOD / 2
+    return [measure.tone_amplitude(t, vctrl, n / PERIOD, start, 4 * n) for n in range(1, HARMONICS + 1)]
+
+
+def oscillator_gain(inputs, usable):
+    """Local oscillator gain in Hz/V at 3.0 GHz, from the oscillator's own search."""
+    _, vctrl, gain = oscillator.operating_point(
+        inputs.header, inputs.netlist_path, inputs.folder / "oscillator", 3.0e9, inputs.vdd, usable
+    )
+    progress(f"oscillator at 3.0 GHz: vctrl {vctrl:.3f} V, gain {gain / 1e9:.2f} GHz/V")
+    return gain
+
+
+def main():
+    inputs = signoff_inputs()
+    progress(f"pump bench at {inputs.corner}")
+
+    # Window and mismatch at code 6
+    vctrl, up_current, down_current = window.window_table(
+        inputs.header, inputs.netlist_path, inputs.folder / "window", inputs.vdd
+    )
+    low, high = window.window_from_table(vctrl, up_current, down_current, inputs.vdd)
+    worst = window.worst_mismatch(vctrl, up_current, down_current, low, high)
+    middle = float(np.interp(inputs.vdd / 2, vctrl, up_current))
+    figure("window_low_v", low)
+    figure("window_high_v", high)
+    figure("window_mv", 1000 * (high - low))
+    figure("mismatch_pct", 100 * abs(worst))
+    figure("window_current_ua", 1e6 * middle)
+
+    # Presets
+    voltages, resistance, supply_off = measure_presets(inputs, inputs.folder / "presets")
+    for zone in ("mid", "low", "high"):
+        figure(f"preset_{zone}_v", voltages[zone])
+    figure("preset_ohm", max(resistance.values()))
+    figure("idle_supply_ua", 1e6 * supply_off)
+
+    # Usable window within the regulator's input range, and the preset zones in it
+    usable, _, _ = oscillator.usable_window(
+        inputs.header, inputs.netlist_path, inputs.folder / "usable", inputs.vdd, pump_window=(low, high)
+    )
+    zones = window.zone_edges(*usable)
+    for zone, (start, stop) in zones.items():
+        progress(f"preset {zone} zone {start:.3f} to {stop:.3f} V, preset at {voltages[zone]:.3f} V")
+    figure("usable_low_v", usable[0])
+    figure("usable_high_v", usable[1])
+    figure("preset_zone_misses", window.preset_zone_misses(usable[0], usable[1], voltages))
+
+    # Current at every code at the mid preset
+    vmid = voltages["mid"]
+    up, down = code_currents(inputs, inputs.folder / "codes", vmid)
+    mean = (up + down) / 2
+    for code in range(16):
+        figure(f"current_code{code}_ua", 1e6 * mean[code])
+    figure("code_mismatch_pct", 100 * float(np.max(np.abs(up - down) / mean)))
+    ideal = (np.arange(16) + 4) * 2.5e-6
+    figure("code_gain_error_pct", 100 * float(np.max(np.abs(mean / ideal - 1))))
+
+    # Static phase error at the mid preset over the mismatch seeds, two runs at a time
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        nominal = pool.submit(static_offset, inputs, inputs.netlist_path, inputs.folder / "nominal", vmid)
+        samples = list(pool.map(lambda seed: mismatch_sample(inputs, vmid, seed), SEEDS))
+    nominal_offset = nominal.result()
+    figure("static_nominal_ps", 1e12 * nominal_offset)
+    figure("static_error_ps", 1e12 * float(np.max(np.abs(samples))))
+    figure("static_sigma_ps", 1e12 * float(np.std(samples)))
+
+    # Reference ripple at the balance offset
+    amplitudes = ripple(inputs, vmid, nominal_offset)
+    weights = [amplitude / n for n, amplitude in enumerate(amplitudes, start=1)]
+    figure("ripple_uv", 1e6 * amplitudes[0])
+    worst_harmonic = int(np.argmax(weights)) + 1
+    gain = oscillator_gain(inputs, usable)
+    figure("spur_dbc", measure.spur_dbc(amplitudes[worst_harmonic - 1], gain, worst_harmonic / PERIOD))
+    progress("pump bench done")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError, oscillator.TuningError) as error:
+        progress(f"failed: {error}")
+        sys.exit(1)

@@ -1,0 +1,48 @@
+# Phase-frequency detector
+
+The phase-frequency detector (`pfd`) compares the reference clock `ref` with the feedback clock `fb` and drives the charge pump's steering switches. It is a tristate detector built from two resettable flip-flops with their D inputs tied high. The rising edge of `ref` sets the up flip-flop and the rising edge of `fb` sets the down flip-flop. When both are set, a NAND gate starts a reset, which clears both after a delay. Because of that delay both outputs are high together for a short overlap in every cycle, so that the pump switches turn fully on even when the two edges arrive together. This removes the dead zone.
+
+Each flip-flop is a static master-slave cell of two AOI21 gates, an inverter and a NOR2 (18 transistors). The master holds a one while the clock is low. On the rising clock edge the slave passes it to the output, and the reset clears both stages at any time. All logic devices have two fins.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| `ref` | input | Reference clock, 250 MHz, full vdd swing |
+| `fb` | input | Feedback clock from the divider |
+| `up`, `upb` | output | Up request and its complement, full vdd swing |
+| `dn`, `dnb` | output | Down request and its complement, full vdd swing |
+| `vdd`, `vss` | supply | 0.7 V supply and ground |
+
+The subcircuit line reads `pfd ref fb up upb dn dnb vdd vss`. Connect the four outputs to the charge pump's ports of the same names.
+
+## Normal operation
+
+When `ref` leads `fb`, `up` goes high at the `ref` edge and falls one reset delay after the `fb` edge. `dn` then carries only the overlap pulse. When `fb` leads, the roles swap. In lock both outputs carry the overlap pulse in every cycle, and the pump's net charge is set by the difference of the up and down currents during it.
+
+Each true output comes from two inverters and each complement from an always-on pass gate and one inverter, so that the two edges of a pair come within 3 to 6 ps of each other. The first inverter has a four-fin NMOS, which balances the up and down pulses as the pump sees them, and the output inverters have four fins for the pump's switch gates.
+
+## Reset delay
+
+The reset path is the NAND2, one inverter, a starved inverter and a four-fin driver. The NAND2 and the first inverter have four-fin NMOS devices. The starved inverter slows only the falling edge of its output, so the delay applies to the assertion of the reset and the release stays fast. Its pull-down runs through a transistor whose gate sits at a third of vdd, set by a resistive divider that draws about 3.5 uA, with 500 fF on the tap. That transistor works in weak inversion, where it conducts more when hot, so it speeds up the slow hot corner and slows the fast cold one. Plain gate delays differ by a factor of 1.7 between ss_0v665_125c and ff_0v735_m40c, which a 40 to 60 ps window can't take.
+
+| Figure | Target |
+|---|---|
+| Overlap of `up` and `dn` with aligned inputs (`reset_ps`) | 40 to 60 ps |
+| Difference of the `ref` to `up` and `fb` to `dn` delays (`skew_ps`) | at most 3 ps |
+
+## Bench
+
+`benches/pfd.sp` (bench `pfd`) runs three copies of the detector in one transient, with aligned inputs, with `ref` 200 ps first and with `fb` 200 ps first. Each input comes from a pulse source through two inverters, and each copy drives a charge pump at code 6 whose own mid-window preset holds vctrl. The bench prints the overlap for each order of arrival and the worst path skew over the three cases.
+
+| Corner | `reset_ps` | `reset_ref_first_ps` | `reset_fb_first_ps` | `skew_ps` |
+|---|---|---|---|---|
+| tt_0v70_25c | 48.7 | 46.3 | 45.3 | 1.5 |
+| ss_0v665_125c | 53.3 | 48.4 | 47.2 | 2.0 |
+| ff_0v735_m40c | 47.2 | 45.7 | 45.1 | 1.2 |
+
+These figures are schematic-level, without mismatch. The pump bench adds mismatch to the detector and the pump together, and its static phase error includes the detector's share.
+
+## Simulation settings
+
+Decks that contain the detector need `.option method=trap trtol=1 chgtol=1e-16`. With the default charge tolerance, trap stops with "timestep too small" at ff_0v735_m40c when the reset fires.
