@@ -72,6 +72,8 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/asap7/*
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
+$(BUILD)/netlist/divider.spice: $(wildcard xschem/divider_*.sch xschem/divider_*.sym)
+
 # Give standalone ngspice runs the kit's compact model
 spiceinit: $(BUILD)/spice/.spiceinit
 

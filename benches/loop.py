@@ -21,6 +21,7 @@ TUNE_S = 6.5e-9
 TUNE_FROM_S = 1.5e-9
 TUNE_TOLERANCE = 2e-4
 TUNE_TRIES = 3
+STEP_TRIES = 3
 
 STIMULUS = """
 * Bench drivers on their own supply, so that the core's power is the IP's
@@ -71,17 +72,31 @@ def code_lines(band, trim, n_prog, preset):
     return "\n".join(lines)
 
 
-def deck(inputs, band, trim, vctrl, ref_delay, stop, table, divide=DIVIDE):
+def deck(inputs, band, trim, vctrl, ref_delay, stop, table, divide=DIVIDE, max_step=1.0 / F_TARGET / 50):
     body = STIMULUS.format(
         codes=code_lines(band, trim, divide, 0),
         ref_delay=ref_delay,
         vctrl=vctrl,
         stop=stop,
-        max_step=1.0 / F_TARGET / 50,
+        max_step=max_step,
         table=table,
     )
     core = (ROOT / "spice" / "montile_core.sp").read_text()
     return f"* montile loop at {inputs.corner}\n.include {inputs.header_path}\n.include {inputs.netlist_path}\n{core}\n{body}"
+
+
+def run_with_retry(make_deck, folder, name):
+    """Run a deck, halving the largest step after a stop on a too-small step."""
+    max_step = 1.0 / F_TARGET / 50
+    for attempt in range(STEP_TRIES):
+        try:
+            return spice.run_ngspice(make_deck(max_step), folder, name)
+        except spice.SimulationError as error:
+            log = (Path(folder) / f"{name}.log").read_text() if (Path(folder) / f"{name}.log").exists() else ""
+            if "timestep too small" not in log.lower() or attempt == STEP_TRIES - 1:
+                raise
+            spice.progress(f"{name} stopped on a too-small step ({error}); largest step now {max_step / 2e-12:.2f} ps")
+            max_step /= 2
 
 
 def preset_code(gain_hz_per_v, res_spread, cap_spread):
@@ -114,8 +129,10 @@ def main():
     # Trim the preset vctrl on the loop's own loads, before any feedback edge
     for attempt in range(TUNE_TRIES):
         tune_table = folder / "tune.txt"
-        spice.run_ngspice(
-            deck(inputs, band, trim, vctrl, 1.0, TUNE_S, tune_table, TUNE_DIVIDE), folder, f"tune{attempt}"
+        run_with_retry(
+            lambda step: deck(inputs, band, trim, vctrl, 1.0, TUNE_S, tune_table, TUNE_DIVIDE, step),
+            folder,
+            f"tune{attempt}",
         )
         data = spice.read_table(tune_table)
         first_fb = measure.edges(data[:, 0], data[:, 3], inputs.vdd / 2, least=1)[0]
@@ -132,14 +149,15 @@ def main():
 
     # Find the first feedback edge with the reference held low
     probe_table = folder / "probe.txt"
-    spice.run_ngspice(deck(inputs, band, trim, vctrl, 1.0, PROBE_S, probe_table), folder, "probe")
+    run_with_retry(lambda step: deck(inputs, band, trim, vctrl, 1.0, PROBE_S, probe_table, max_step=step), folder, "probe")
     data = spice.read_table(probe_table)
     first_fb = measure.edges(data[:, 0], data[:, 3], inputs.vdd / 2, least=1)[0]
     spice.progress(f"first feedback edge at {first_fb * 1e9:.3f} ns")
 
     # Lead the first feedback edge by the start error
     table = folder / "loop.txt"
-    spice.run_ngspice(deck(inputs, band, trim, vctrl, first_fb - START_LEAD_S - 10e-12, RUN_S, table), folder, "loop")
+    ref_delay = first_fb - START_LEAD_S - 10e-12
+    run_with_retry(lambda step: deck(inputs, band, trim, vctrl, ref_delay, RUN_S, table, max_step=step), folder, "loop")
     data = spice.read_table(table)
     t = data[:, 0]
     ref_edges = measure.edges(t, data[:, 1], inputs.vdd / 2)

@@ -40,6 +40,12 @@ xpump_b up_b upb_b dn_b dnb_b 0 vdd vdd 0 0 vdd vctrl_b ibias_b vdd 0 chargepump
 xpfd_c ref_c fb_c up_c upb_c dn_c dnb_c vdd 0 pfd
 xpump_c up_c upb_c dn_c dnb_c 0 vdd vdd 0 0 vdd vctrl_c ibias_c vdd 0 chargepump
 
+* Start the operating point from idle outputs, since it fails to converge at ss and -40 C
+* without a hint
+.nodeset v(up_a)=0 v(upb_a)={vdd} v(dn_a)=0 v(dnb_a)={vdd}
+.nodeset v(up_b)=0 v(upb_b)={vdd} v(dn_b)=0 v(dnb_b)={vdd}
+.nodeset v(up_c)=0 v(upb_c)={vdd} v(dn_c)=0 v(dnb_c)={vdd}
+
 * Tighten the step control, since the default charge tolerance exceeds the charge on a
 * wire-loaded node and trap then stops at ff_0v735_m40c
 .option method=trap trtol=1 chgtol=1e-16
@@ -49,29 +55,29 @@ xpump_c up_c upb_c dn_c dnb_c 0 vdd vdd 0 0 vdd vctrl_c ibias_c vdd 0 chargepump
 run
 let half = v(vdd)[0]/2
 
-* Aligned edges, third cycle
-meas tran a_ref trig at=0 targ v(ref_a) val=$&half rise=3
-meas tran a_fb trig at=0 targ v(fb_a) val=$&half rise=3
-meas tran a_up_rise trig at=0 targ v(up_a) val=$&half rise=3
-meas tran a_up_fall trig at=0 targ v(up_a) val=$&half fall=3
-meas tran a_dn_rise trig at=0 targ v(dn_a) val=$&half rise=3
-meas tran a_dn_fall trig at=0 targ v(dn_a) val=$&half fall=3
-meas tran a_upb_fall trig at=0 targ v(upb_a) val=$&half fall=3
-meas tran a_dnb_fall trig at=0 targ v(dnb_a) val=$&half fall=3
+* Edges of the third cycle, each output edge taken after the input edge that starts it
+meas tran a_ref when v(ref_a)=$&half rise=3
+meas tran a_fb when v(fb_a)=$&half rise=3
+meas tran a_up_rise when v(up_a)=$&half rise=1 td=$&a_ref
+meas tran a_up_fall when v(up_a)=$&half fall=1 td=$&a_up_rise
+meas tran a_dn_rise when v(dn_a)=$&half rise=1 td=$&a_fb
+meas tran a_dn_fall when v(dn_a)=$&half fall=1 td=$&a_dn_rise
+meas tran a_upb_fall when v(upb_a)=$&half fall=1 td=$&a_ref
+meas tran a_dnb_fall when v(dnb_a)=$&half fall=1 td=$&a_fb
 
 * Ref first
-meas tran b_ref trig at=0 targ v(ref_b) val=$&half rise=3
-meas tran b_fb trig at=0 targ v(fb_b) val=$&half rise=3
-meas tran b_up_rise trig at=0 targ v(up_b) val=$&half rise=3
-meas tran b_dn_rise trig at=0 targ v(dn_b) val=$&half rise=3
-meas tran b_dn_fall trig at=0 targ v(dn_b) val=$&half fall=3
+meas tran b_ref when v(ref_b)=$&half rise=3
+meas tran b_fb when v(fb_b)=$&half rise=3
+meas tran b_up_rise when v(up_b)=$&half rise=1 td=$&b_ref
+meas tran b_dn_rise when v(dn_b)=$&half rise=1 td=$&b_fb
+meas tran b_dn_fall when v(dn_b)=$&half fall=1 td=$&b_dn_rise
 
 * Fb first
-meas tran c_ref trig at=0 targ v(ref_c) val=$&half rise=3
-meas tran c_fb trig at=0 targ v(fb_c) val=$&half rise=3
-meas tran c_up_rise trig at=0 targ v(up_c) val=$&half rise=3
-meas tran c_up_fall trig at=0 targ v(up_c) val=$&half fall=3
-meas tran c_dn_rise trig at=0 targ v(dn_c) val=$&half rise=3
+meas tran c_ref when v(ref_c)=$&half rise=3
+meas tran c_fb when v(fb_c)=$&half rise=3
+meas tran c_up_rise when v(up_c)=$&half rise=1 td=$&c_ref
+meas tran c_up_fall when v(up_c)=$&half fall=1 td=$&c_up_rise
+meas tran c_dn_rise when v(dn_c)=$&half rise=1 td=$&c_fb
 
 * Overlap and path delays in ps
 let reset_ps = 1e12*(min(a_up_fall, a_dn_fall) - max(a_up_rise, a_dn_rise))
