@@ -48,7 +48,12 @@ xcore ref ibias band2 band1 band0 trim3 trim2 trim1 trim0 preset1 preset0
 + n_prog3 n_prog2 n_prog1 n_prog0 fb late vctrl vreg ck spine_near spine_far vdd 0 montile_core
 
 .ic v(vctrl)={vctrl} v(xcore.xfilter.zero)={vctrl} v(vreg)={vctrl}
-.option klu method=gear maxord=2 chgtol=1e-16
+
+* Start the PFD idle, without which the operating point fails at the fast and cold corner
+.nodeset v(xcore.up)=0 v(xcore.dn)=0 v(xcore.upb)={{vdd}} v(xcore.dnb)={{vdd}}
+* Tie every node to ground through 10 GOhm, so that the dynamic nodes of the divider and
+* PFD have a DC path; the 70 pA this leaks is far below any device's current
+.option klu method=gear maxord=2 chgtol=1e-16 rshunt=1e10
 .save v(ref) v(fb) v(vctrl) v(ck) v(late) i(vdd)
 .control
 tran 1p {stop} 0 {max_step}

@@ -23,7 +23,7 @@ Findings
    * - DR-02
      - With the first filter (7 kOhm, 20 pF, 0.7 pF) and 400 MHz/V, the middle trim code gives 29 to 31 MHz and 3 to 4 dB of peaking, and 10 MHz falls at code 0 or 1.
      - misses a row
-     - R, C1 and C2 follow the oscillator gain measured by the ``vco`` bench at the typical corner, so that 10 MHz falls near code 6 of a (code + 4) x 2.5 uA pump.
+     - R, C1 and C2 follow the oscillator gain measured at 3.0 GHz at the typical corner (11.8 GHz/V, well above the first plan's 7.5 GHz/V): 1.85 kOhm, 131 pF and 1.31 pF put 10 MHz at code 6 of a (code + 4) x 2.5 uA pump.
      - The filter derivation in the linear loop code, from the measured gain. The rows bandwidth_low, bandwidth_high and peaking, and the project's rows on codes 0 and 15, wait for the model.
    * - DR-03
      - At N0 = 12 a 50 MHz tone needs A of 0.52 to 0.55 to reach a 150 ps threshold, but the modulator's input must stay below 1/2.
@@ -44,7 +44,7 @@ Findings
      - Below 8 the third divider cell is out of the chain but still clocked, so the first cycle at 8 lasts 4, 8 or 12 VCO cycles.
      - blocks the self-test at low N
      - The third cell is held in a defined state while N is below 8 and released at the load point.
-     - ``divider`` bench, stepping 7, 8, 5, 8, 6, 8, 15, 4 at the ring's highest frequency and at 1 GHz, every cycle checked (the project's row divider_cycles), and ``divider_mash``, driven by the modulator's own sequence.
+     - ``divider`` bench, stepping 7, 8, 5, 8, 6, 8, 15, 4 at 4.3, 3.6 and 5.0 GHz (tt, ss, ff) and at 1 GHz, every cycle checked (the project's row divider_cycles), and ``divider_mash``, driven by the modulator's own sequence. The ring's top band reaches 5.4 GHz at tt and 7.7 GHz at ff and -40 C, where the divider has not been run yet (listed in ``signoff/pending``).
    * - DR-07
      - A three-step band search can keep a band that needs 56 mV of pull where its neighbour needed 5 mV, and a self-test then takes vctrl past the window.
      - blocks lock at some N and corners

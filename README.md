@@ -30,7 +30,41 @@ Each analog block is one xschem schematic in `xschem/`, netlisted by `make netli
 
 ## Results
 
-RESULTS_TABLE
+Each figure comes from the schematic (pre-layout transistors) unless it says model. The runs are `signoff run signoff/montile.toml` on commit 3568dde, one bench at each corner; the loop at the fast corner comes from `signoff sim signoff/montile.toml loop --corner ff_0v735_m40c` after the deck's start-up fix. No figure comes from a layout, and no random jitter has been estimated yet.
+
+| Row | Limit | Result | Where | Run |
+|---|---|---|---|---|
+| Lock at 3.0 GHz, typical | at most 30 ps | LOOP_TT | tt | `loop` bench, schematic |
+| Lock at 3.0 GHz, every corner | at most 30 ps | LOOP_CORNERS | tt, ss, ff | `loop` bench, schematic |
+| Start error of the lock run | at least 100 ps | LOOP_START | tt, ss, ff | `loop` bench, schematic |
+| Power at 3.0 GHz with the spine buffer | at most 13 mW | LOOP_POWER | tt | `loop` bench, schematic |
+| Range, lowest frequency | at most 1.5 GHz | 0.58 to 1.10 GHz | every corner at -40, 25, 125 C | `vco` bench, schematic |
+| Range, highest frequency | at least 3.0 GHz | 3.67 to 7.70 GHz | every corner at -40, 25, 125 C | `vco` bench, schematic |
+| Band overlap | at least 8 % | 51 % worst (ss, 125 C) | every corner at -40, 25, 125 C | `vco` bench, schematic |
+| Supply pushing, bands 0 and 4 | at most 0.1 %/% | 0.017 %/% worst (ss) | tt, ss, ff | `supply` bench, schematic |
+| Reference spur | at most -35 dBc | -76.7 dBc worst (ff) | tt, ss, ff | `pump` bench, schematic |
+| Static phase error, 20 mismatch seeds (stretch) | at most 20 ps | 12.8 ps worst (ff) | tt, ss, ff | `pump` bench, schematic |
+| Bandwidth after trim, self-test, relock, jitter, peaking | see the specification | not built | | the model and the logic are not built yet |
+
+The project's own rows hold the budgets that these rest on.
+
+| Budget | Limit | Result | Run |
+|---|---|---|---|
+| vctrl window | at least 150 mV | 160 mV worst (ss) | `vco` bench, schematic |
+| Oscillator gain, averaged over the window | at least 2.3 f0/V | 3.07 f0/V worst (ff, 125 C) | `vco` bench, schematic |
+| Top band | at least 3.2 GHz | 3.67 GHz worst (ss, 125 C) | `vco` bench, schematic |
+| Regulator bandwidth, phase margin | at least 100 MHz, 50 deg | 149 MHz, 74 deg worst | `reg` bench, schematic |
+| Regulator supply rejection, headroom | at least 30 dB, 60 mV | 32.6 dB, 104 mV worst (ss) | `reg` bench, schematic |
+| Pump up/down mismatch before trim | under 5 % | 2.3 % worst (ff) | `pump` bench, schematic |
+| Preset output resistance | at most 200 Ohm | 155 Ohm worst (ss) | `pump` bench, schematic |
+| Divider sequence 7, 8, 5, 8, 6, 8, 15, 4 | no wrong cycle | 0 of 38 at each corner | `divider` bench, schematic |
+| Divider driven by the modulator | no wrong cycle | 0 of 43 at each corner | `divider_mash` bench, schematic |
+| tau_th | at most 125 ps | 85 ps tt, 115 ps ss | `sampler` bench, schematic |
+| Spine duty cycle at the far end | 45 to 55 % | 48.2 to 49.9 % | `buffer` bench, schematic |
+
+The oscillator's gain came out at 3.1 to 4.7 f0/V, well above the 2.5 f0/V of the first plan, so the loop filter was derived again from the gain that the `vco` bench measured at 3.0 GHz at the typical corner (11.8 GHz/V): R = 1.85 kOhm, C1 = 131 pF and C2 = 1.31 pF put 10 MHz at trim code 6. `scripts/derive_filter.py` repeats the derivation.
+
+Everything not yet met or not yet built is listed in `signoff/pending`, and CI prints it.
 
 ## Getting started
 

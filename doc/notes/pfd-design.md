@@ -43,6 +43,8 @@ The reset path is the NAND2, one inverter, a starved inverter and a four-fin dri
 
 These figures are schematic-level, without mismatch. The pump bench adds mismatch to the detector and the pump together, and its static phase error includes the detector's share.
 
+Outside the three signoff corners the overlap is 148 ps at ss with -40 C and 32 to 36 ps at ff with 125 C and 0.665 V, both outside the window. The crossings note gives the details.
+
 ## Simulation settings
 
-Decks that contain the detector need `.option method=trap trtol=1 chgtol=1e-16`. With the default charge tolerance, trap stops with "timestep too small" at ff_0v735_m40c when the reset fires.
+Decks that contain the detector need `.option method=trap trtol=1 chgtol=1e-16`. With the default charge tolerance, trap stops with "timestep too small" at ff_0v735_m40c when the reset fires. A deck with the detector and the pump also needs `.nodeset` on the detector's outputs at their idle levels (up and dn low, upb and dnb high), or its operating point fails at ss and -40 C.

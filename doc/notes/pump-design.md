@@ -36,7 +36,7 @@ The bias loop's dominant pole is the replica node with 200 fF. After a 50 mV ste
 
 ## Window
 
-The pump window is the range of `vctrl` in which both currents stay within 10 % of their values at mid-supply, at code 6. The pump sets the top of the usable window. The bottom is the regulator's, because the pump works down to about 0.1 V.
+The pump window is the range of `vctrl` in which both currents stay within 10 % of their values at mid-supply, at code 6. The pump sets the top of the usable window. The bottom is the regulator's, because the pump works down to about 0.1 V. `montile.window.pump_window` sweeps `vctrl` from 0.05 V to 20 mV below vdd, because the operating point at 0 V fails at ss and -40 C.
 
 ## Preset
 
@@ -65,6 +65,8 @@ Schematic-level figures of the pump bench, code 6 unless stated. The tt_0v70_25c
 | Static phase error, worst of 20 seeds (ps) | 8.1 | 6.3 | 12.9 |
 | Static phase error without mismatch (ps) | 1.9 | 2.0 | 1.4 |
 | Reference spur (dBc) | -77.2 | -75.5 | -73.5 |
+
+These runs used the first filter values (2.7 kOhm, 90 pF, 0.9 pF). With the filter derived from the measured gain (1.85 kOhm, 131 pF, 1.31 pF), the run at tt_0v70_25c gave a spur of -80.5 dBc and a static phase error of 8.1 ps, with an oscillator gain of 11.8 GHz/V at 3.0 GHz. The ss and ff columns were not rerun with it.
 
 The low preset sits 3 mV above the usable window's bottom at ss_0v665_125c and 2 mV below the top of its zone at ff_0v735_m40c. A fixed share of vdd can't do better, because the bottom of the window is set by the regulator's input pair and hardly moves with vdd.
 
