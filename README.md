@@ -30,14 +30,14 @@ Each analog block is one xschem schematic in `xschem/`, netlisted by `make netli
 
 ## Results
 
-Each figure comes from the schematic (pre-layout transistors) unless it says model. The runs are `signoff run signoff/montile.toml` on commit 3568dde, one bench at each corner; the loop at the fast corner comes from `signoff sim signoff/montile.toml loop --corner ff_0v735_m40c` after the deck's start-up fix. No figure comes from a layout, and no random jitter has been estimated yet.
+Each figure comes from the schematic (pre-layout transistors) unless it says model. The runs are the CI run of `signoff run signoff/montile.toml` on commit 3568dde, one bench at each corner. The loop deck's start-up has been changed since, for the fast corner, and that corner's loop figures still have to come from a whole run. No figure comes from a layout, and no random jitter has been estimated yet.
 
 | Row | Limit | Result | Where | Run |
 |---|---|---|---|---|
-| Lock at 3.0 GHz, typical | at most 30 ps | LOOP_TT | tt | `loop` bench, schematic |
-| Lock at 3.0 GHz, every corner | at most 30 ps | LOOP_CORNERS | tt, ss, ff | `loop` bench, schematic |
-| Start error of the lock run | at least 100 ps | LOOP_START | tt, ss, ff | `loop` bench, schematic |
-| Power at 3.0 GHz with the spine buffer | at most 13 mW | LOOP_POWER | tt | `loop` bench, schematic |
+| Lock at 3.0 GHz, typical | at most 30 ps | 15.8 ps over the last 20 reference cycles, settled into 20 ps after 36 ns | tt | `loop` bench, schematic, 1660 s of CPU |
+| Lock at 3.0 GHz, every corner | at most 30 ps | not met: 51.6 ps at ss, ff not measured | tt, ss, ff | `loop` bench, schematic |
+| Start error of the lock run | at least 100 ps | 112.9 ps tt, 111.3 ps ss, ff not measured | tt, ss, ff | `loop` bench, schematic |
+| Power at 3.0 GHz with the spine buffer | at most 13 mW | 0.96 mW | tt | `loop` bench, schematic |
 | Range, lowest frequency | at most 1.5 GHz | 0.58 to 1.10 GHz | every corner at -40, 25, 125 C | `vco` bench, schematic |
 | Range, highest frequency | at least 3.0 GHz | 3.67 to 7.70 GHz | every corner at -40, 25, 125 C | `vco` bench, schematic |
 | Band overlap | at least 8 % | 51 % worst (ss, 125 C) | every corner at -40, 25, 125 C | `vco` bench, schematic |
@@ -53,18 +53,20 @@ The project's own rows hold the budgets that these rest on.
 | vctrl window | at least 150 mV | 160 mV worst (ss) | `vco` bench, schematic |
 | Oscillator gain, averaged over the window | at least 2.3 f0/V | 3.07 f0/V worst (ff, 125 C) | `vco` bench, schematic |
 | Top band | at least 3.2 GHz | 3.67 GHz worst (ss, 125 C) | `vco` bench, schematic |
-| Regulator bandwidth, phase margin | at least 100 MHz, 50 deg | 149 MHz, 74 deg worst | `reg` bench, schematic |
+| Regulator bandwidth, phase margin | at least 100 MHz, 50 deg | 149 MHz (ss), 64 deg (ff) worst | `reg` bench, schematic |
 | Regulator supply rejection, headroom | at least 30 dB, 60 mV | 32.6 dB, 104 mV worst (ss) | `reg` bench, schematic |
 | Pump up/down mismatch before trim | under 5 % | 2.3 % worst (ff) | `pump` bench, schematic |
 | Preset output resistance | at most 200 Ohm | 155 Ohm worst (ss) | `pump` bench, schematic |
-| Divider sequence 7, 8, 5, 8, 6, 8, 15, 4 | no wrong cycle | 0 of 38 at each corner | `divider` bench, schematic |
-| Divider driven by the modulator | no wrong cycle | 0 of 43 at each corner | `divider_mash` bench, schematic |
+| Divider sequence 7, 8, 5, 8, 6, 8, 15, 4 at 4.3, 3.6, 5.0 GHz and 1 GHz | no wrong cycle | 0 of 38 at each corner | `divider` bench, schematic |
+| Divider driven by the modulator | no wrong cycle | not met: the co-simulated modulator does not start with the divider as now drawn | `divider_mash` bench, schematic |
 | tau_th | at most 125 ps | 85 ps tt, 115 ps ss | `sampler` bench, schematic |
 | Spine duty cycle at the far end | 45 to 55 % | 48.2 to 49.9 % | `buffer` bench, schematic |
 
 The oscillator's gain came out at 3.1 to 4.7 f0/V, well above the 2.5 f0/V of the first plan, so the loop filter was derived again from the gain that the `vco` bench measured at 3.0 GHz at the typical corner (11.8 GHz/V): R = 1.85 kOhm, C1 = 131 pF and C2 = 1.31 pF put 10 MHz at trim code 6. `scripts/derive_filter.py` repeats the derivation.
 
-Everything not yet met or not yet built is listed in `signoff/pending`, and CI prints it.
+The transistor loop locks at the typical corner from preset band, trim and vctrl with a 113 ps start error, as the plot below shows (the typical-corner `loop` run of the CI run on commit 3568dde, schematic). At the slow corner it missed 30 ps within its 120 ns run, and the fast corner has not yet produced a figure in a whole run. Everything not yet met or not yet built is listed in `signoff/pending`, and CI prints it.
+
+![Lock at the typical corner](doc/plots/lock_tt.png)
 
 ## Getting started
 
