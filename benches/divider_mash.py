@@ -201,7 +201,7 @@ def main():
         release_end=f"{RESET_RELEASE_S + 20e-12:.6g}",
         update=f"{UPDATE_S:.6g}",
         update_end=f"{UPDATE_S + 20e-12:.6g}",
-        vvp=vvp,
+        vvp=vvp.name,
         word_drivers=word_drivers(),
         stop=f"{STOP_S:.6g}",
         max_step=f"{MAX_STEP_S:.6g}",

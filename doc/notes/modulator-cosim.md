@@ -15,3 +15,7 @@ The first run stopped with "Timestep too small" in the divider at 0.19 ns, at th
 ## Supply ramp makes an fb edge
 
 After the supply ramp was added, the cycle check failed because `fb` crossed half of vdd during the ramp, before the first `ck` edge. The bench drops `fb` crossings that come before the first `ck` edge.
+
+## Model path folded to lower case
+
+In a CI clone under a folder whose name held capitals, every `divider_mash` run read all words as 0 and the divider ran at 4. ngspice folds a `.model` line to lower case, so the absolute path of the compiled modulator in `sim_args` no longer named the file, and d_cosim started with no model ("Unable to open input file"). The deck now gives the file's bare name, which ngspice finds in the run folder where it works.
