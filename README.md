@@ -30,13 +30,13 @@ Each analog block is one xschem schematic in `xschem/`, netlisted by `make netli
 
 ## Results
 
-Each figure comes from the schematic (pre-layout transistors) unless it says model. The runs are the CI run of `signoff run signoff/montile.toml` on commit 3568dde, one bench at each corner. The loop deck's start-up has been changed since, for the fast corner, and that corner's loop figures still have to come from a whole run. No figure comes from a layout, and no random jitter has been estimated yet.
+Each figure comes from the schematic (pre-layout transistors) unless it says model. The runs are the CI run of `signoff run signoff/montile.toml` on commit 3568dde, one bench at each corner. The loop deck's start-up was changed after that run for the fast corner, whose loop figures come from `signoff sim signoff/montile.toml loop --corner ff_0v735_m40c` on the changed deck. No figure comes from a layout, and no random jitter has been estimated yet.
 
 | Row | Limit | Result | Where | Run |
 |---|---|---|---|---|
 | Lock at 3.0 GHz, typical | at most 30 ps | 15.8 ps over the last 20 reference cycles, settled into 20 ps after 36 ns | tt | `loop` bench, schematic, 1660 s of CPU |
-| Lock at 3.0 GHz, every corner | at most 30 ps | not met: 51.6 ps at ss, ff not measured | tt, ss, ff | `loop` bench, schematic |
-| Start error of the lock run | at least 100 ps | 112.9 ps tt, 111.3 ps ss, ff not measured | tt, ss, ff | `loop` bench, schematic |
+| Lock at 3.0 GHz, every corner | at most 30 ps | not met: 15.8 ps tt, 51.6 ps ss, 16.5 ps ff | tt, ss, ff | `loop` bench, schematic; ff from `signoff sim` after the start-up fix, 1738 s of CPU |
+| Start error of the lock run | at least 100 ps | 112.9 ps tt, 111.3 ps ss, 114.3 ps ff | tt, ss, ff | `loop` bench, schematic; ff as above |
 | Power at 3.0 GHz with the spine buffer | at most 13 mW | 0.96 mW | tt | `loop` bench, schematic |
 | Range, lowest frequency | at most 1.5 GHz | 0.58 to 1.10 GHz | every corner at -40, 25, 125 C | `vco` bench, schematic |
 | Range, highest frequency | at least 3.0 GHz | 3.67 to 7.70 GHz | every corner at -40, 25, 125 C | `vco` bench, schematic |
@@ -64,7 +64,7 @@ The project's own rows hold the budgets that these rest on.
 
 The oscillator's gain came out at 3.1 to 4.7 f0/V, well above the 2.5 f0/V of the first plan, so the loop filter was derived again from the gain that the `vco` bench measured at 3.0 GHz at the typical corner (11.8 GHz/V): R = 1.85 kOhm, C1 = 131 pF and C2 = 1.31 pF put 10 MHz at trim code 6. `scripts/derive_filter.py` repeats the derivation.
 
-The transistor loop locks at the typical corner from preset band, trim and vctrl with a 113 ps start error, as the plot below shows (the typical-corner `loop` run of the CI run on commit 3568dde, schematic). At the slow corner it missed 30 ps within its 120 ns run, and the fast corner has not yet produced a figure in a whole run. Everything not yet met or not yet built is listed in `signoff/pending`, and CI prints it.
+The transistor loop locks at the typical corner from preset band, trim and vctrl with a 113 ps start error, as the plot below shows (the typical-corner `loop` run of the CI run on commit 3568dde, schematic). It also locks at the fast corner (16.5 ps). At the slow corner it missed 30 ps within its 120 ns run. Everything not yet met or not yet built is listed in `signoff/pending`, and CI prints it.
 
 ![Lock at the typical corner](doc/plots/lock_tt.png)
 
