@@ -58,7 +58,7 @@ The project's own rows hold the budgets that these rest on.
 | Pump up/down mismatch before trim | under 5 % | 2.3 % worst (ff) | `pump` bench, schematic |
 | Preset output resistance | at most 200 Ohm | 155 Ohm worst (ss) | `pump` bench, schematic |
 | Divider sequence 7, 8, 5, 8, 6, 8, 15, 4 at 4.3, 3.6, 5.0 GHz and 1 GHz | no wrong cycle | 0 of 38 at each corner | `divider` bench, schematic |
-| Divider driven by the modulator | no wrong cycle | 0 of 43 (33 modulated) at tt | `divider_mash` bench, schematic, `signoff sim` at tt; the CI run of commit 3568dde failed on a path that ngspice folded to lower case, fixed since |
+| Divider driven by the modulator | no wrong cycle | 0 of 43 (33 modulated) at each corner | `divider_mash` bench, schematic, `signoff sim` at each corner after the CI run of commit 3568dde failed on a path that ngspice folded to lower case |
 | tau_th | at most 125 ps | 85 ps tt, 115 ps ss | `sampler` bench, schematic |
 | Spine duty cycle at the far end | 45 to 55 % | 48.2 to 49.9 % | `buffer` bench, schematic |
 
