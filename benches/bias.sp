@@ -5,10 +5,10 @@ vdd vdd 0 {vdd}
 iin vdd ibias 10u
 vpump pump pumpd 0
 vreg reg regd 0
-Nlp1 pumpd pumpd pumpm 0 nmos_lvt l=20n nfin=4 nf=1
-Nlp2 pumpm pumpd 0 0 nmos_lvt l=20n nfin=4 nf=1
-Nlr1 regd regd regm 0 nmos_lvt l=20n nfin=4 nf=1
-Nlr2 regm regd 0 0 nmos_lvt l=20n nfin=4 nf=1
+Nlp1 pumpd pumpd pumpm 0 nmos_lvt l=20n nfin=4 nf=1 asej={1*34n*4*27n} adej={1*34n*4*27n} psej={1*68n+1*4*27n} pdej={1*68n+1*4*27n}
+Nlp2 pumpm pumpd 0 0 nmos_lvt l=20n nfin=4 nf=1 asej={1*34n*4*27n} adej={1*34n*4*27n} psej={1*68n+1*4*27n} pdej={1*68n+1*4*27n}
+Nlr1 regd regd regm 0 nmos_lvt l=20n nfin=4 nf=1 asej={1*34n*4*27n} adej={1*34n*4*27n} psej={1*68n+1*4*27n} pdej={1*68n+1*4*27n}
+Nlr2 regm regd 0 0 nmos_lvt l=20n nfin=4 nf=1 asej={1*34n*4*27n} adej={1*34n*4*27n} psej={1*68n+1*4*27n} pdej={1*68n+1*4*27n}
 .control
 op
 let pump_ua = i(vpump)*1e6

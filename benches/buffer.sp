@@ -7,14 +7,14 @@ vfast_supply vdd_fast 0 {vdd}
 * Ring clock stand-ins: pulse sources through two inverters, the second a
 * two-device stack that gives edges near the ring's 20 ps
 .subckt bench_inverter a y vdd vss fins=2
-Np y a vdd vdd pmos_lvt l=20n nfin={fins} nf=1
-Nn y a vss vss nmos_lvt l=20n nfin={fins} nf=1
+Np y a vdd vdd pmos_lvt l=20n nfin={fins} nf=1 asej={1*34n*fins*27n} adej={1*34n*fins*27n} psej={1*68n+1*fins*27n} pdej={1*68n+1*fins*27n}
+Nn y a vss vss nmos_lvt l=20n nfin={fins} nf=1 asej={1*34n*fins*27n} adej={1*34n*fins*27n} psej={1*68n+1*fins*27n} pdej={1*68n+1*fins*27n}
 .ends
 .subckt bench_stack_inverter a y vdd vss fins=1
-Np1 p a vdd vdd pmos_lvt l=20n nfin={fins} nf=1
-Np2 y a p vdd pmos_lvt l=20n nfin={fins} nf=1
-Nn2 y a n vss nmos_lvt l=20n nfin={fins} nf=1
-Nn1 n a vss vss nmos_lvt l=20n nfin={fins} nf=1
+Np1 p a vdd vdd pmos_lvt l=20n nfin={fins} nf=1 asej={1*34n*fins*27n} adej={1*34n*fins*27n} psej={1*68n+1*fins*27n} pdej={1*68n+1*fins*27n}
+Np2 y a p vdd pmos_lvt l=20n nfin={fins} nf=1 asej={1*34n*fins*27n} adej={1*34n*fins*27n} psej={1*68n+1*fins*27n} pdej={1*68n+1*fins*27n}
+Nn2 y a n vss nmos_lvt l=20n nfin={fins} nf=1 asej={1*34n*fins*27n} adej={1*34n*fins*27n} psej={1*68n+1*fins*27n} pdej={1*68n+1*fins*27n}
+Nn1 n a vss vss nmos_lvt l=20n nfin={fins} nf=1 asej={1*34n*fins*27n} adej={1*34n*fins*27n} psej={1*68n+1*fins*27n} pdej={1*68n+1*fins*27n}
 .ends
 vfast fast_source 0 pulse(0 {vdd} 100p 20p 20p 146.67p 333.33p)
 xfast1 fast_source fast_inverted vdd 0 bench_inverter fins=1

@@ -49,12 +49,12 @@ DECK = """* montile divider driven by the modulator at {corner}
 * run that starts at full supply stops on a time step that is too small.
 vdrive vdrive 0 pwl(0 0 200p {{vdd}})
 .subckt clock_inverter a y vp vn
-Np y a vp vp pmos_lvt l=20n nfin=4 nf=1
-Nn y a vn vn nmos_lvt l=20n nfin=4 nf=1
+Np y a vp vp pmos_lvt l=20n nfin=4 nf=1 asej={{1*34n*4*27n}} adej={{1*34n*4*27n}} psej={{1*68n+1*4*27n}} pdej={{1*68n+1*4*27n}}
+Nn y a vn vn nmos_lvt l=20n nfin=4 nf=1 asej={{1*34n*4*27n}} adej={{1*34n*4*27n}} psej={{1*68n+1*4*27n}} pdej={{1*68n+1*4*27n}}
 .ends clock_inverter
 .subckt logic_inverter a y vp vn
-Np y a vp vp pmos_lvt l=20n nfin=2 nf=1
-Nn y a vn vn nmos_lvt l=20n nfin=2 nf=1
+Np y a vp vp pmos_lvt l=20n nfin=2 nf=1 asej={{1*34n*2*27n}} adej={{1*34n*2*27n}} psej={{1*68n+1*2*27n}} pdej={{1*68n+1*2*27n}}
+Nn y a vn vn nmos_lvt l=20n nfin=2 nf=1 asej={{1*34n*2*27n}} adej={{1*34n*2*27n}} psej={{1*68n+1*2*27n}} pdej={{1*68n+1*2*27n}}
 .ends logic_inverter
 
 * Input clock at the test's mean VCO frequency, through two inverters

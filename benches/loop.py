@@ -27,8 +27,8 @@ STIMULUS = """
 * Bench drivers on their own supply, so that the core's power is the IP's
 vdrive vdrive 0 {{vdd}}
 .subckt drive_inverter a y vp vn
-Np y a vp vp pmos_lvt l=20n nfin=4 nf=1
-Nn y a vn vn nmos_lvt l=20n nfin=4 nf=1
+Np y a vp vp pmos_lvt l=20n nfin=4 nf=1 asej={{1*34n*4*27n}} adej={{1*34n*4*27n}} psej={{1*68n+1*4*27n}} pdej={{1*68n+1*4*27n}}
+Nn y a vn vn nmos_lvt l=20n nfin=4 nf=1 asej={{1*34n*4*27n}} adej={{1*34n*4*27n}} psej={{1*68n+1*4*27n}} pdej={{1*68n+1*4*27n}}
 .ends drive_inverter
 
 * Reference through two inverters

@@ -18,10 +18,10 @@ vfb_b fb_b_src 0 pulse(0 {vdd} {1n+lead} {edge} {edge} {period/2-edge} {period})
 vref_c ref_c_src 0 pulse(0 {vdd} {1n+lead} {edge} {edge} {period/2-edge} {period})
 vfb_c fb_c_src 0 pulse(0 {vdd} 1n {edge} {edge} {period/2-edge} {period})
 .subckt bench_driver in out vdd
-Nn1 mid in 0 0 nmos_lvt l=20n nfin=2 nf=1
-Np1 mid in vdd vdd pmos_lvt l=20n nfin=2 nf=1
-Nn2 out mid 0 0 nmos_lvt l=20n nfin=4 nf=1
-Np2 out mid vdd vdd pmos_lvt l=20n nfin=4 nf=1
+Nn1 mid in 0 0 nmos_lvt l=20n nfin=2 nf=1 asej={1*34n*2*27n} adej={1*34n*2*27n} psej={1*68n+1*2*27n} pdej={1*68n+1*2*27n}
+Np1 mid in vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={1*34n*2*27n} adej={1*34n*2*27n} psej={1*68n+1*2*27n} pdej={1*68n+1*2*27n}
+Nn2 out mid 0 0 nmos_lvt l=20n nfin=4 nf=1 asej={1*34n*4*27n} adej={1*34n*4*27n} psej={1*68n+1*4*27n} pdej={1*68n+1*4*27n}
+Np2 out mid vdd vdd pmos_lvt l=20n nfin=4 nf=1 asej={1*34n*4*27n} adej={1*34n*4*27n} psej={1*68n+1*4*27n} pdej={1*68n+1*4*27n}
 Cmid mid 0 {0.15f*cap_spread}
 Cout out 0 {0.15f*cap_spread}
 .ends

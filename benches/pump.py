@@ -23,10 +23,10 @@ PRESET_PROBE = 20e-6
 OPTIONS = ".option method=trap trtol=1 chgtol=1e-16"
 
 DRIVER = """.subckt bench_driver in out vdd
-Nn1 mid in 0 0 nmos_lvt l=20n nfin=2 nf=1
-Np1 mid in vdd vdd pmos_lvt l=20n nfin=2 nf=1
-Nn2 out mid 0 0 nmos_lvt l=20n nfin=4 nf=1
-Np2 out mid vdd vdd pmos_lvt l=20n nfin=4 nf=1
+Nn1 mid in 0 0 nmos_lvt l=20n nfin=2 nf=1 asej={1*34n*2*27n} adej={1*34n*2*27n} psej={1*68n+1*2*27n} pdej={1*68n+1*2*27n}
+Np1 mid in vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={1*34n*2*27n} adej={1*34n*2*27n} psej={1*68n+1*2*27n} pdej={1*68n+1*2*27n}
+Nn2 out mid 0 0 nmos_lvt l=20n nfin=4 nf=1 asej={1*34n*4*27n} adej={1*34n*4*27n} psej={1*68n+1*4*27n} pdej={1*68n+1*4*27n}
+Np2 out mid vdd vdd pmos_lvt l=20n nfin=4 nf=1 asej={1*34n*4*27n} adej={1*34n*4*27n} psej={1*68n+1*4*27n} pdej={1*68n+1*4*27n}
 Cmid mid 0 {0.15f*cap_spread}
 Cout out 0 {0.15f*cap_spread}
 .ends

@@ -5,8 +5,8 @@ vdd vdd 0 {vdd}
 
 * Two-inverter drivers give ref and fb real edges
 .subckt bench_inverter a y vdd vss fins=1
-Np y a vdd vdd pmos_lvt l=20n nfin={fins} nf=1
-Nn y a vss vss nmos_lvt l=20n nfin={fins} nf=1
+Np y a vdd vdd pmos_lvt l=20n nfin={fins} nf=1 asej={1*34n*fins*27n} adej={1*34n*fins*27n} psej={1*68n+1*fins*27n} pdej={1*68n+1*fins*27n}
+Nn y a vss vss nmos_lvt l=20n nfin={fins} nf=1 asej={1*34n*fins*27n} adej={1*34n*fins*27n} psej={1*68n+1*fins*27n} pdej={1*68n+1*fins*27n}
 .ends
 vref ref_source 0 pulse(0 {vdd} 2.000e-09 2e-11 2e-11 1.9800e-09 4e-09)
 xref1 ref_source ref_inverted vdd 0 bench_inverter fins=1

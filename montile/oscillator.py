@@ -54,8 +54,8 @@ LOAD_STEP_V = 0.02
 
 CLOCK_LOAD = """* Clock load: the divider's and the buffer's input inverters, each with its next stage
 .subckt clock_load in vdd vss
-Np out in vdd vdd pmos_lvt l=20n nfin=2 nf=1
-Nn out in vss vss nmos_lvt l=20n nfin=2 nf=1
+Np out in vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={1*34n*2*27n} adej={1*34n*2*27n} psej={1*68n+1*2*27n} pdej={1*68n+1*2*27n}
+Nn out in vss vss nmos_lvt l=20n nfin=2 nf=1 asej={1*34n*2*27n} adej={1*34n*2*27n} psej={1*68n+1*2*27n} pdej={1*68n+1*2*27n}
 Cout out vss {1f*cap_spread}
 .ends
 """

@@ -114,8 +114,8 @@ ibias_down vdd ibias_down 10u
 
 * Logic levels through inverters, as the PFD drives them
 .subckt window_inverter in out vdd vss
-Nn out in vss vss nmos_lvt l=20n nfin=4 nf=1
-Np out in vdd vdd pmos_lvt l=20n nfin=4 nf=1
+Nn out in vss vss nmos_lvt l=20n nfin=4 nf=1 asej={{1*34n*4*27n}} adej={{1*34n*4*27n}} psej={{1*68n+1*4*27n}} pdej={{1*68n+1*4*27n}}
+Np out in vdd vdd pmos_lvt l=20n nfin=4 nf=1 asej={{1*34n*4*27n}} adej={{1*34n*4*27n}} psej={{1*68n+1*4*27n}} pdej={{1*68n+1*4*27n}}
 .ends
 xhigh_a vss high vdd vss window_inverter
 xlow_a vdd low vdd vss window_inverter

@@ -1,7 +1,7 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=nmos
-format="@name @pinlist nmos_lvt l=20n nfin=@nfin nf=@nf"
+format="@name @pinlist nmos_lvt l=20n nfin=@nfin nf=@nf asej=\{ @nfin * 27n*34n*(floor( @nf /2)+1)\} adej=\{ @nfin * 27n*34n*floor(( @nf +1)/2)\} psej=\{68n*(floor( @nf /2)+1)+ @nfin * 27n*(2- @nf +2*floor( @nf /2))\} pdej=\{68n*floor(( @nf +1)/2)+ @nfin * 27n*( @nf -2*floor( @nf /2))\}"
 template="name=N1 nfin=2 nf=1"
 }
 V {}

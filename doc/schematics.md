@@ -15,6 +15,20 @@ Instance names start with N, because ngspice binds the kit's compact model only 
 
 Resistors and capacitors are ideal elements from xschem's stock `res.sym` and `capa.sym`. Write each value as a multiple of the corner parameter, for example `value="\{2.7k*res_spread\}"` or `value="\{90p*cap_spread\}"`.
 
+## Junction areas
+
+The kit's cards use `bulkmod = 1` and leave the source and drain junction areas and perimeters at zero, so a device has no junction capacitance unless its line gives `asej`, `adej`, `psej` and `pdej`. The device symbols compute them from `nfin` and `nf` with the geometry below, from the kit's design-rule manual. Junction capacitance then comes from the model's default CJS (0.5 fF/um2) and CJSWS (0.5 fF/um), because the cards set neither.
+
+| Quantity | Value | Source |
+|---|---|---|
+| Diffusion width | nfin x 27 nm | exact fin pitch (FIN.S.1) |
+| Diffusion length of each source or drain | 34 nm | exact gate pitch (GATE.S.1, 54 nm) less the 20 nm gate, up to the next gate or the dummy gate at a diffusion break |
+| Source regions | floor(nf/2) + 1 | fingers share their diffusion, with the source outermost when nf is even |
+| Drain regions | floor((nf + 1)/2) | |
+| Perimeter | 68 nm a region, plus the width of each outer edge | the edges along the gates are not counted |
+
+A bench that writes a device line of its own gives it the same four parameters, and `tests/test_junctions.py` fails on any device line in the netlists or benches without them.
+
 ## Wire load
 
 Every local net carries 0.15 fF of estimated wire, drawn as a `capa.sym` to vss with `value="\{0.15f*cap_spread\}"`. A port net gets its wire load in the block that drives it.
