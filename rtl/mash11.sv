@@ -4,11 +4,14 @@ module mash11 (
   input  logic               clk,
   input  logic               rst_n,
   input  logic               start,
-  input  logic        [24:0] start_state,
+  input  logic        [2:0]  start_seed,
+  input  logic        [2:0]  seed,
   input  logic               advance,
   input  logic        [24:0] x,
   output logic signed [2:0]  y,
-  output logic signed [25:0] phase_error
+  output logic signed [25:0] phase_error,
+  output logic               seed_stepped,
+  output logic               seed_settled
 );
 
   logic [24:0] first_residue;
@@ -19,11 +22,25 @@ module mash11 (
   logic [25:0] first_sum;
   logic [25:0] second_sum;
   logic        second_carry;
+  logic [2:0]  seed_in_use;
+  logic        step_up;
+  logic        step_down;
+  logic [25:0] stepped_sum;
 
   // Accumulator sums
   assign first_sum    = {1'b0, first_residue} + {1'b0, x};
   assign second_sum   = {1'b0, second_residue} + {1'b0, first_residue};
   assign second_carry = second_sum[25];
+
+  // Step the seed by 1/16
+  // A new seed moves the first accumulator's state by 1/16 a cycle, in a cycle
+  // where the sum stays within 0 to 2. The output then keeps its range of
+  // -1 to +2, and the divider phase moves by 1/16 VCO cycle a step.
+  assign step_up      = advance && (seed_in_use < seed) && (first_sum[25:21] != 5'b11111);
+  assign step_down    = advance && (seed_in_use > seed) && (first_sum[25:21] != 5'b00000);
+  assign stepped_sum  = first_sum + {step_up ? 5'b00001 : (step_down ? 5'b11111 : 5'b00000), 21'd0};
+  assign seed_stepped = step_up || step_down;
+  assign seed_settled = (seed_in_use == seed);
 
   // First stage
   always_ff @(posedge clk or negedge rst_n) begin
@@ -31,14 +48,18 @@ module mash11 (
       first_residue <= '0;
       first_carry   <= 1'b0;
       first_valid   <= 1'b0;
+      seed_in_use   <= '0;
     end else if (start) begin
-      first_residue <= start_state;
+      first_residue <= {1'b0, start_seed, 21'd0};
       first_carry   <= 1'b0;
       first_valid   <= 1'b0;
+      seed_in_use   <= start_seed;
     end else begin
       if (advance) begin
-        {first_carry, first_residue} <= first_sum;
+        {first_carry, first_residue} <= stepped_sum;
       end
+      if (step_up) seed_in_use <= seed_in_use + 3'd1;
+      if (step_down) seed_in_use <= seed_in_use - 3'd1;
       first_valid <= advance;
     end
   end

@@ -12,9 +12,13 @@ module modulator #(
   input  logic        [15:0] tone_step,
   input  logic        [11:0] amplitude,
   input  logic        [2:0]  seed,
+  input  logic               hold_tone = 1'b0,
+  input  logic        [1:0]  gate_width = 2'd0,
   output logic               update_done,
   output logic        [3:0]  n_prog,
-  output logic signed [25:0] phase_error
+  output logic signed [25:0] phase_error,
+  output logic               output_valid,
+  output logic               gate
 );
 
   localparam logic [1:0] MODE_OFF      = 2'd0;
@@ -25,12 +29,18 @@ module modulator #(
   logic               fb_rst_n;
   logic               update_meta;
   logic               update_sync;
+  logic               request;
   logic               start;
+  logic               adjust;
+  logic               mode_change;
   logic [1:0]         mode_reg;
   logic [3:0]         n0_reg;
   logic [11:0]        fraction_reg;
   logic [15:0]        tone_step_reg;
   logic [11:0]        amplitude_reg;
+  logic [2:0]         seed_reg;
+  logic [1:0]         gate_width_reg;
+  logic signed [25:0] gate_limit;
   logic               running;
   logic [1:0]         fill;
   logic               advance;
@@ -38,6 +48,13 @@ module modulator #(
   logic [24:0]        x;
   logic signed [2:0]  y;
   logic signed [25:0] mash_phase_error;
+  logic               amplitude_applied;
+  logic               amplitude_settled;
+  logic               seed_stepped;
+  logic               seed_settled;
+  logic [2:0]         quiet;
+  logic               phase_small;
+  logic               gate_ahead;
 
   // Release reset on fb_clk
   always_ff @(posedge fb_clk or negedge rst_n) begin
@@ -61,26 +78,44 @@ module modulator #(
     end
   end
 
-  assign start = update_sync ^ update_done;
+  // Split requests
+  // A request with hold_tone high keeps the tone phase, the accumulators and
+  // N0 running. It changes the amplitude, the seed and the fraction, and moves
+  // between modes 1 and 2, so a test can ramp the mean ratio without a restart.
+  assign request     = update_sync ^ update_done;
+  assign start       = request && !hold_tone;
+  assign adjust      = request && hold_tone;
+  assign mode_change = running && (mode == MODE_CONSTANT || mode == MODE_TONE);
 
   // Take controls on a new request
   // The controls cross from ref_clk unsynchronised. They must hold still from
   // the update toggle until update_done answers, so they are stable here.
   always_ff @(posedge fb_clk or negedge fb_rst_n) begin
     if (!fb_rst_n) begin
-      update_done   <= 1'b0;
-      mode_reg      <= MODE_OFF;
-      n0_reg        <= RESET_N0;
-      fraction_reg  <= '0;
-      tone_step_reg <= '0;
-      amplitude_reg <= '0;
+      update_done    <= 1'b0;
+      mode_reg       <= MODE_OFF;
+      n0_reg         <= RESET_N0;
+      fraction_reg   <= '0;
+      tone_step_reg  <= '0;
+      amplitude_reg  <= '0;
+      seed_reg       <= '0;
+      gate_width_reg <= '0;
     end else if (start) begin
-      update_done   <= update_sync;
-      mode_reg      <= mode;
-      n0_reg        <= n0;
-      fraction_reg  <= fraction;
-      tone_step_reg <= tone_step;
-      amplitude_reg <= amplitude;
+      update_done    <= update_sync;
+      mode_reg       <= mode;
+      n0_reg         <= n0;
+      fraction_reg   <= fraction;
+      tone_step_reg  <= tone_step;
+      amplitude_reg  <= amplitude;
+      seed_reg       <= seed;
+      gate_width_reg <= gate_width;
+    end else if (adjust) begin
+      update_done    <= update_sync;
+      fraction_reg   <= fraction;
+      amplitude_reg  <= amplitude;
+      seed_reg       <= seed;
+      gate_width_reg <= gate_width;
+      if (mode_change) mode_reg <= mode;
     end
   end
 
@@ -105,8 +140,10 @@ module modulator #(
     .rst_n     (fb_rst_n),
     .start     (start),
     .tone_step (tone_step_reg),
-    .amplitude (amplitude_reg),
-    .d         (d)
+    .amplitude         (amplitude_reg),
+    .d                 (d),
+    .amplitude_applied (amplitude_applied),
+    .amplitude_settled (amplitude_settled)
   );
 
   // Select modulator input
@@ -118,11 +155,14 @@ module modulator #(
     .clk         (fb_clk),
     .rst_n       (fb_rst_n),
     .start       (start),
-    .start_state ({1'b0, seed, 21'd0}),
-    .advance     (advance),
-    .x           (x),
-    .y           (y),
-    .phase_error (mash_phase_error)
+    .start_seed   (seed),
+    .seed         (seed_reg),
+    .advance      (advance),
+    .x            (x),
+    .y            (y),
+    .phase_error  (mash_phase_error),
+    .seed_stepped (seed_stepped),
+    .seed_settled (seed_settled)
   );
 
   // Register divider word
@@ -136,6 +176,40 @@ module modulator #(
     end else begin
       n_prog      <= n0_reg + 4'(y);
       phase_error <= mash_phase_error;
+    end
+  end
+
+  // Report valid output
+  // Every change restarts the count, so output_valid rises seven cycles after
+  // the last change has entered the accumulators.
+  always_ff @(posedge fb_clk or negedge fb_rst_n) begin
+    if (!fb_rst_n) begin
+      quiet <= '0;
+    end else if (request || (amplitude_applied && mode_reg == MODE_TONE) || seed_stepped) begin
+      quiet <= '0;
+    end else if (quiet != 3'd7) begin
+      quiet <= quiet + 3'd1;
+    end
+  end
+
+  assign output_valid = (quiet == 3'd7)
+                     && (!running || seed_settled)
+                     && (mode_reg != MODE_TONE || amplitude_settled);
+
+  // Gate on small quantisation error
+  // phase_error after edge j describes fb edge j + 2, so the bit passes one
+  // more register and gate after edge j describes edge j itself. The limit is
+  // 1/16 VCO cycle, halved gate_width times.
+  assign gate_limit  = 26'sd2097152 >>> gate_width_reg;
+  assign phase_small = (phase_error > -gate_limit) && (phase_error < gate_limit);
+
+  always_ff @(posedge fb_clk or negedge fb_rst_n) begin
+    if (!fb_rst_n) begin
+      gate_ahead <= 1'b0;
+      gate       <= 1'b0;
+    end else begin
+      gate_ahead <= phase_small;
+      gate       <= gate_ahead;
     end
   end
 

@@ -6,13 +6,21 @@ module sine_generator (
   input  logic               start,
   input  logic        [15:0] tone_step,
   input  logic        [11:0] amplitude,
-  output logic signed [24:0] d
+  output logic signed [24:0] d,
+  output logic               amplitude_applied,
+  output logic               amplitude_settled
 );
 
   logic        [15:0] phase;
+  logic        [16:0] phase_sum;
+  logic               wrapped;
+  logic               fresh;
   logic        [5:0]  address;
   logic               negative;
   logic signed [12:0] cosine;
+  logic               cosine_first;
+  logic        [11:0] amplitude_used;
+  logic        [11:0] amplitude_in_use;
 
   // Quarter-wave table
   // Entry j holds round(4095 sin(pi/2 (j + 1/2) / 64)). The half-step offset makes
@@ -93,37 +101,59 @@ module sine_generator (
   assign negative = phase[15] ^ phase[14];
 
   // Phase accumulator
+  assign phase_sum = {1'b0, phase} + {1'b0, tone_step};
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase <= '0;
+      phase   <= '0;
+      wrapped <= 1'b0;
+      fresh   <= 1'b0;
     end else if (start) begin
-      phase <= '0;
+      phase   <= '0;
+      wrapped <= 1'b0;
+      fresh   <= 1'b1;
     end else begin
-      phase <= phase + tone_step;
+      phase   <= phase_sum[15:0];
+      wrapped <= phase_sum[16] || (tone_step == '0);
+      fresh   <= 1'b0;
     end
   end
 
   // Table lookup
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      cosine <= '0;
+      cosine       <= '0;
+      cosine_first <= 1'b0;
     end else if (start) begin
-      cosine <= '0;
+      cosine       <= '0;
+      cosine_first <= 1'b0;
     end else begin
-      cosine <= negative ? -$signed({1'b0, quarter_sine(address)})
-                         :  $signed({1'b0, quarter_sine(address)});
+      cosine       <= negative ? -$signed({1'b0, quarter_sine(address)})
+                               :  $signed({1'b0, quarter_sine(address)});
+      cosine_first <= wrapped;
     end
   end
+
+  // Change amplitude at a phase wrap
+  // A new amplitude enters with the first sample of a tone period. There the
+  // running sum of the tone lies within about half a sample of its centre, so
+  // the divider phase centre moves by at most about half the amplitude change
+  // in VCO cycles, instead of up to that change / (2 sin(pi f_m / f_fb)).
+  assign amplitude_used    = (cosine_first || fresh) ? amplitude : amplitude_in_use;
+  assign amplitude_applied = (cosine_first || fresh) && (amplitude_in_use != amplitude);
+  assign amplitude_settled = (amplitude_in_use == amplitude);
 
   // Amplitude scaling
   // The product keeps every bit, so the modulator sees d without rounding.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      d <= '0;
+      d                <= '0;
+      amplitude_in_use <= '0;
     end else if (start) begin
-      d <= '0;
+      d                <= '0;
     end else begin
-      d <= 25'($signed({1'b0, amplitude}) * cosine);
+      d                <= 25'($signed({1'b0, amplitude_used}) * cosine);
+      amplitude_in_use <= amplitude_used;
     end
   end
 

@@ -16,10 +16,14 @@ The modulator runs on `fb_clk`, because the divider takes `n_prog` on `fb` edges
 | `fraction` | input | 12 | Constant input x = `fraction` / 4096 |
 | `tone_step` | input | 16 | Tone phase step a cycle, f_m = `tone_step` f_fb / 65536 |
 | `amplitude` | input | 12 | Tone amplitude A = `amplitude` / 8192 |
-| `seed` | input | 3 | Start state of the first accumulator, `seed` / 16 |
+| `seed` | input | 3 | State of the first accumulator, `seed` / 16 |
+| `hold_tone` | input | 1 | 1 makes a request change `amplitude`, `seed`, `fraction`, `gate_width` and the mode between 1 and 2, without a restart. Defaults to 0 when left unconnected |
+| `gate_width` | input | 2 | Gate limit of 1/16 VCO cycle divided by 2^`gate_width`, taken with each request. Defaults to 0 when left unconnected |
 | `update_done` | output | 1 | Follows `update` once the request has been taken |
 | `n_prog` | output | 4 | Divider word N0 + y[k] |
 | `phase_error` | output | 26, signed | e2[k] - e2[k-1] in units of 2^-25 VCO cycle |
+| `output_valid` | output | 1 | The output reflects every control of the last request |
+| `gate` | output | 1 | Quantisation error of the `fb` edge just passed is below 1/16 VCO cycle |
 
 | Parameter | Default | Function |
 |---|---|---|
@@ -49,7 +53,18 @@ The controls cross from `ref_clk` without a synchroniser, so a request works by 
 2. Toggle `update`.
 3. Hold the controls still until `update_done` equals `update`. Synchronise `update_done` into `ref_clk` before you compare it.
 
-`update` passes through two `fb_clk` flip-flops, so the modulator takes the request on the third or fourth rising `fb_clk` edge after the toggle. On that edge (the start edge) it restarts from a fixed state: the tone phase is 0, the first accumulator holds `seed` / 16, the second holds 0, `n_prog` takes the new N0 and `phase_error` returns to 0. Each request restarts the sequence, even when the controls have not changed.
+`update` passes through two `fb_clk` flip-flops, so the modulator takes the request on the third or fourth rising `fb_clk` edge after the toggle. With `hold_tone` low, on that edge (the start edge) it restarts from a fixed state: the tone phase is 0, the first accumulator holds `seed` / 16, the second holds 0, `n_prog` takes the new N0 and `phase_error` returns to 0. Each such request restarts the sequence, even when the controls have not changed.
+
+### Changes without a restart
+
+A restart fills five cycles at N0 and starts the tone at phase 0, which moves the divider's phase centre by several VCO cycles and kicks the loop. To change the controls during a self-test, set `hold_tone` high with the request. The modulator then takes `amplitude`, `seed` and `fraction`, and takes `mode` when both the old and the new mode are 1 or 2. It keeps the tone phase, both accumulators, N0 and `tone_step` running.
+
+- A new fraction, and a change between modes 1 and 2, enter the first accumulator on the cycle after the request is taken. In mode 1 with `fraction` = 2048 and in mode 2 with zero amplitude, the input is exactly 1/2 in both, so a change between them moves nothing. The logic uses this to ramp the mean ratio from N0 to N0 + 1/2 in small steps before a test.
+
+- The new amplitude enters with the first tone sample after the phase accumulator wraps. The running sum of the tone there lies within about half a sample of its centre, so the centre of the divider phase moves by at most about half the change of A, in VCO cycles. A change at another point of the period could move it by up to that change divided by 2 sin(pi f_m / f_fb), about 20 times the change at 2 MHz. With `tone_step` = 0 the new amplitude enters at once. The wait is at most 65536 / `tone_step` cycles.
+- The seed is approached one step of 1/16 a cycle. Each step adds 1/16 to or takes 1/16 from the first accumulator in a cycle whose sum stays within 0 to 2, which keeps y[k] within -1 to +2. Each step moves the divider phase by 1/16 VCO cycle for good, so step the seed by one between readings.
+
+`output_valid` falls on the edge that takes any request. It rises seven cycles after the last change has entered the accumulators (the request itself, the new amplitude in tone mode, or the last seed step), once the seed in use equals `seed` and, in tone mode, the amplitude in use equals `amplitude`. After a restart it rises on edge 7, or on edge 8 in tone mode when the amplitude has changed. Synchronise it into `ref_clk`, and only trust it a few `ref_clk` cycles after `update_done` has answered, because the two cross separately.
 
 ## Modes
 
@@ -77,11 +92,13 @@ Both outputs are registers on `fb_clk` and change only just after a rising edge.
 
 The divider takes the word launched on `fb` edge j for the interval from edge j + 1 to edge j + 2 (see Feedback divider, section Load point). The word N0 + y[k] therefore sets the interval that ends on edge k + 7. That edge trails the ideal fractional-N edge by seed / 16 - e2[k] + e2[k-1] VCO cycles. The loop removes the constant seed / 16, so a positive `phase_error` means the edge comes early. The `phase_error` value that stands after edge j describes `fb` edge j + 2, and a threshold counter must pair it with the sampler's reading of that edge.
 
-Every register-to-register path holds at most one 25-bit addition or the 13 by 13 bit product. Time `fb_clk` at the shortest divider cycle.
+The longest register-to-register paths are the first accumulator's 26-bit addition followed by the seed step in its top five bits, and the 13 by 13 bit product behind the amplitude select. Time `fb_clk` at the shortest divider cycle.
+
+`gate` is 1 when the quantisation error of an `fb` edge lies strictly between -1/16 and +1/16 VCO cycle (`phase_error` from -2^21 + 1 to 2^21 - 1). With `gate_width` above 0 the limit is 1/32, 1/64 or 1/128 VCO cycle. It is registered twice behind `phase_error`, so the value that stands after edge j describes edge j itself. A sampler reading of edge j can therefore be paired with `gate` taken at any time between edge j and edge j + 1.
 
 ## Reset
 
-Asserting `rst_n` clears every register at once, without a clock. `n_prog` is then `RESET_N0`, `phase_error` is 0, `update_done` is 0 and the mode is off. The release passes through two `fb_clk` flip-flops, so the modulator leaves reset on the second or third rising `fb_clk` edge after `rst_n` rises. Clear the `ref_clk` copy of `update` in the same reset, so that no request is pending after it.
+Asserting `rst_n` clears every register at once, without a clock, so the outputs are defined while `fb_clk` is stopped. `n_prog` is then `RESET_N0`, `phase_error` is 0, `update_done`, `output_valid` and `gate` are 0 and the mode is off. The release passes through two `fb_clk` flip-flops, so the modulator leaves reset on the second or third rising `fb_clk` edge after `rst_n` rises. Clear the `ref_clk` copy of `update` in the same reset, so that no request is pending after it.
 
 ## Special cases
 
@@ -92,7 +109,7 @@ Asserting `rst_n` clears every register at once, without a clock. `n_prog` is th
 
 ## Verification
 
-Run `make modulator-test`. It runs the testbench `tb/modulator_tb.sv` in Icarus and again in Verilator, then reads the RTL into yosys with `read_slang` and synthesises it. The testbench compares `n_prog` and `phase_error` every cycle with its own model, which takes its carries from the floors of running totals and rebuilds the table from the cosine. It also checks the range of `n_prog`, the running identity between the sums of y and x, the exact mean over whole periods, and that no output is X or Z from reset on. The testbench prints one line a case and ends with `N passed, N failed`.
+Run `make modulator-test`. It runs the testbench `tb/modulator_tb.sv` in Icarus and again in Verilator, then reads the RTL into yosys with `read_slang` and synthesises it. The testbench compares `n_prog`, `phase_error` and `gate` every cycle with its own model, which takes its carries from the floors of running totals and rebuilds the table from the cosine. It also checks the range of `n_prog`, the running identity between the sums of y and x, the exact mean over whole periods, and that no output is X or Z from reset on. In tone mode from seed 0 it adds up the words `n_prog` over a whole accumulator period of 65536 cycles and compares the total with N0 + 1/2 a cycle. After a request with `hold_tone` high, the model follows the new amplitude and seed without a restart, and `output_valid` is checked against the model's last change on every cycle. The testbench prints one line a case and ends with `N passed, N failed`.
 
 | Case | What it checks |
 |---|---|
@@ -105,9 +122,16 @@ Run `make modulator-test`. It runs the testbench `tb/modulator_tb.sv` in Icarus 
 | `constant_quarter_seed3_n9`, `tone_seed0_n9` to `tone_seed7_n9` | Every seed |
 | `tone_dc_step0`, `tone_nyquist` | Tone steps of 0 and 32768 |
 | `tone_before_restart`, `constant_after_restart` | A request while a tone runs |
+| `tone_amplitude_down_n9`, `tone_amplitude_up_seed1_n6` | Amplitude changes, and a seed step, without a restart |
+| `tone_seed_up_n12`, `tone_seed_down_n9` | Seed walks of five steps up and down during a tone |
+| `tone_step0_amplitude_n8`, `constant_seed_held_n9` | A held request with `tone_step` = 0, and in constant mode |
+| `constant_fraction_held_n9` | A new fraction without a restart |
+| `constant_to_tone_held_n9`, `tone_to_constant_held_n12` | Mode changes between 1 and 2 without a restart |
+| `off_mode_held_n7` | A held request in mode 0 leaves the mode off |
+| `tone_gate32_n6`, `tone_gate128_n12` | Gate limits of 1/32 and 1/128 VCO cycle |
 | `reset_midrun`, `reset_clock_stopped` | Reset between edges and with `fb_clk` stopped |
 
-In Icarus all 26 cases pass (26 passed, 0 failed). Verilator is two-state, so there its X and Z checks cannot fail.
+In Icarus and in Verilator all 38 cases pass (38 passed, 0 failed, `make modulator-test`), and they pass again on the gates that yosys synthesises (`make modulator-gate-test`). Verilator is two-state, so there its X and Z checks cannot fail.
 
 ## Divider run
 
