@@ -5,7 +5,11 @@ vdd vdd 0 {vdd}
 vfast_supply vdd_fast 0 {vdd}
 
 * Ring clock stand-ins: pulse sources through two inverters, the second a
-* two-device stack that gives edges near the ring's 20 ps
+* two-device stack that gives edges near the ring's 20 ps. The pulses are high
+* for the ring's worst ck duty cycle, 47.36 %, which the vco bench gives at
+* ss_0v665_125c and -40 C, the furthest from half over every corner and
+* temperature
+.param ck_duty=0.4736
 .subckt bench_inverter a y vdd vss fins=2
 Np y a vdd vdd pmos_lvt l=20n nfin={fins} nf=1 asej={1*34n*fins*27n} adej={1*34n*fins*27n} psej={1*68n+1*fins*27n} pdej={1*68n+1*fins*27n}
 Nn y a vss vss nmos_lvt l=20n nfin={fins} nf=1 asej={1*34n*fins*27n} adej={1*34n*fins*27n} psej={1*68n+1*fins*27n} pdej={1*68n+1*fins*27n}
@@ -16,10 +20,10 @@ Np2 y a p vdd pmos_lvt l=20n nfin={fins} nf=1 asej={1*34n*fins*27n} adej={1*34n*
 Nn2 y a n vss nmos_lvt l=20n nfin={fins} nf=1 asej={1*34n*fins*27n} adej={1*34n*fins*27n} psej={1*68n+1*fins*27n} pdej={1*68n+1*fins*27n}
 Nn1 n a vss vss nmos_lvt l=20n nfin={fins} nf=1 asej={1*34n*fins*27n} adej={1*34n*fins*27n} psej={1*68n+1*fins*27n} pdej={1*68n+1*fins*27n}
 .ends
-vfast fast_source 0 pulse(0 {vdd} 100p 20p 20p 146.67p 333.33p)
+vfast fast_source 0 pulse(0 {vdd} 100p 20p 20p {ck_duty*333.33p-20p} 333.33p)
 xfast1 fast_source fast_inverted vdd 0 bench_inverter fins=1
 xfast2 fast_inverted ck_fast vdd 0 bench_stack_inverter fins=2
-vslow slow_source 0 pulse(0 {vdd} 100p 20p 20p 313.33p 666.67p)
+vslow slow_source 0 pulse(0 {vdd} 100p 20p 20p {ck_duty*666.67p-20p} 666.67p)
 xslow1 slow_source slow_inverted vdd 0 bench_inverter fins=1
 xslow2 slow_inverted ck_slow vdd 0 bench_stack_inverter fins=2
 
@@ -63,6 +67,12 @@ let duties[3] = duty_slow_b
 let duty_min_pct = vecmin(duties)
 let duty_max_pct = vecmax(duties)
 
+* Duty cycle at the buffer's input, which must match the ring's
+meas tran in_rise when v(ck_fast)=$&half rise=10
+meas tran in_fall when v(ck_fast)=$&half fall=10
+meas tran in_next when v(ck_fast)=$&half rise=11
+let ck_duty_in_pct = 100 * (in_fall - in_rise) / (in_next - in_rise)
+
 * Swing at the far end
 meas tran far_low min v(far_fast) from=4n to=10n
 meas tran far_high max v(far_fast) from=4n to=10n
@@ -79,7 +89,7 @@ let ck_edge_ps = 0.5e12 * (ck_rise + ck_fall)
 meas tran fast_current avg i(vfast_supply) from=4n to=10n
 let power_uw = -1e6 * fast_current * supply
 
-print duty_min_pct duty_max_pct power_uw swing_pct ck_edge_ps
+print duty_min_pct duty_max_pct power_uw swing_pct ck_edge_ps ck_duty_in_pct
 echo montile run complete
 .endc
 .end

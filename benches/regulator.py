@@ -18,89 +18,71 @@ STEP_STOP_S = 8e-9
 STEP_SOURCE_OHM = 200
 SETTLE_SHARE = 0.02
 
+# The ring's lightest and heaviest loads: band 0 at the window's bottom, band 7 at its top
+LOADS = {"light": (0, 0), "heavy": (7, 1)}
 
-def ac_deck(header_text, netlist_path, load, vctrl, vdd):
-    """Loop gain by voltage injection at the feedback gates, and the closed-loop response."""
-    netlist_text = Path(netlist_path).read_text()
-    return f"""* montile regulator loop gain and response
-{header_text}
-.include {Path(netlist_path).resolve()}
-{oscillator.broken_regulator(netlist_text)}
-
-vdd vdd 0 {{vdd}}
-ibias_open vdd ibias_open 10u
-ibias_closed vdd ibias_closed 10u
-
-* Loop broken at the feedback gates, which draw no current, so voltage injection is exact
-vset_open vctrl_open 0 {vctrl:.6f}
-xopen vctrl_open vreg ibias_open vdd 0 feedback regulator_broken
-vinject feedback vreg dc 0 ac 1
-{oscillator.load_lines(load, 'vreg', 'load_open')}
-* Closed loop, driven at vctrl
-vset_closed vctrl_closed 0 dc {vctrl:.6f} ac 1
-xclosed vctrl_closed vreg_closed ibias_closed vdd 0 regulator
-{oscillator.load_lines(load, 'vreg_closed', 'load_closed')}
-.control
-ac dec 50 1e4 2e10
-let loop = -v(vreg)/v(feedback)
-let response = v(vreg_closed)
-wrdata loop.txt real(loop) imag(loop) real(response) imag(response)
-echo montile run complete
-.endc
-.end
-"""
+# Static supply steps with the ring running: settle well past the loop's own settling, then
+# average vreg over whole ring cycles
+REJECTION_SETTLE_S = 8e-9
+REJECTION_CYCLES = 10
 
 
-def supply_deck(header_text, netlist_path, load, vctrl, vdd):
-    """Operating points at the supply raised and lowered by a step."""
-    points = []
-    for scale in (1 + oscillator.SUPPLY_STEP, 1 - oscillator.SUPPLY_STEP):
-        points += [f"alter vdd = {vdd * scale:.6f}", "op", "print v(vreg)"]
-    return f"""* montile regulator supply rejection
-{header_text}
-.include {Path(netlist_path).resolve()}
+def loop_checks(inputs, label, band, vctrl):
+    """Loop gain, response, rejection and noise of the regulator with the ring as its load.
 
-vdd vdd 0 {{vdd}}
-ibias vdd ibias 10u
-vset vctrl 0 {vctrl:.6f}
-xregulator vctrl vreg ibias vdd 0 regulator
-{oscillator.load_lines(load)}
-.control
-{chr(10).join(points)}
-echo montile run complete
-.endc
-.end
-"""
+    The ring never rests, so the loop is measured in a transient with the ring running: small
+    tones at vctrl and in series with the feedback gates, read over whole cycles, give the
+    closed-loop response and the loop gain about the true, cycle-averaged operating point. The
+    tones stay below 0.7 of the ring's frequency. Where the loop's crossover or the follower's
+    -3 dB point lies above them (band 0 at the window's bottom at 25 and -40 C), an AC run about
+    the DC operating point with the ring's stages at threshold takes their place and is flagged.
+    In band 0 that run reads the crossover at about 0.7 of the tones' value, so it errs low, and
+    the phase margin 4 to 7 degrees above that of an AC run on a load fitted to the running ring.
+    """
+    folder = inputs.folder / label
 
-
-def printed_values(log, name):
-    """Every value that ngspice printed as name = value, in order."""
-    values = []
-    for line in log.splitlines():
-        parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip() == name:
-            values.append(float(parts[1]))
-    return values
-
-
-def band_checks(inputs, band, load, vctrl):
-    """Crossover, phase margin, bandwidth and supply rejection at one band's load."""
-    folder = inputs.folder / f"band{band}"
-    run_ngspice(ac_deck(inputs.header, inputs.netlist_path, load, vctrl, inputs.vdd), folder, "loop")
-    table = read_table(folder / "loop.txt", columns=8)
-    frequency = table[:, 0]
-    crossover, margin = oscillator.loop_margin(frequency, table[:, 1] + 1j * table[:, 3])
-    bandwidth = oscillator.bandwidth_3db(frequency, table[:, 5] + 1j * table[:, 7])
-
-    log = run_ngspice(supply_deck(inputs.header, inputs.netlist_path, load, vctrl, inputs.vdd), folder, "supply")
-    vreg = printed_values(log, "v(vreg)")
-    if len(vreg) != 2:
-        raise SimulationError(f"band {band}: supply run printed {len(vreg)} values of vreg, need 2")
+    # Supply steps either way, which also give the ring's frequency for the tones
+    jobs = []
+    for sign, scale in (("high", 1 + oscillator.SUPPLY_STEP), ("low", 1 - oscillator.SUPPLY_STEP)):
+        jobs.append((oscillator.run_point, (inputs.header, inputs.netlist_path, folder, band, vctrl, inputs.vdd,
+                                            oscillator.guess_frequency(band, vctrl), f"supply_{sign}"),
+                     {"vdd_scale": scale, "settle_s": REJECTION_SETTLE_S, "cycles": REJECTION_CYCLES}))
+    high, low = oscillator.run_points(jobs)
     rejection = oscillator.rejection_db(inputs.vdd * (1 + oscillator.SUPPLY_STEP),
-                                        inputs.vdd * (1 - oscillator.SUPPLY_STEP), vreg[0], vreg[1])
-    progress(f"band {band}: crossover {crossover / 1e6:.0f} MHz, margin {margin:.1f} deg, "
-             f"bandwidth {bandwidth / 1e6:.0f} MHz, rejection {rejection:.1f} dB")
-    return crossover, margin, bandwidth, rejection
+                                        inputs.vdd * (1 - oscillator.SUPPLY_STEP), high["vreg"], low["vreg"])
+
+    # Tones with the ring running
+    ring_frequency = 0.5 * (high["frequency"] + low["frequency"])
+    tones = oscillator.small_signal(inputs.header, inputs.netlist_path, folder, band, vctrl, inputs.vdd,
+                                    ring_frequency, "tones")
+    try:
+        crossover, margin = oscillator.tone_margin(tones["loop_tones"], tones["loop_gain"])
+        bandwidth = oscillator.tone_bandwidth(tones["response_tones"], tones["response"])
+        by_tones = True
+    except oscillator.BeyondTones as error:
+        progress(f"{label} load: {error}, so the AC run about the operating point stands in")
+        crossover, margin, bandwidth = oscillator.operating_point_ac(inputs.header, inputs.netlist_path, folder,
+                                                                     band, vctrl, "operating_ac")
+        by_tones = False
+
+    # Output noise about the operating point with the ring's stages at threshold
+    noise, operating = oscillator.regulator_noise(inputs.header, inputs.netlist_path, folder, band, vctrl, "noise")
+
+    method = "tones" if by_tones else "AC about the operating point"
+    progress(f"{label} load, band {band} at {vctrl:.3f} V: ring {tones['ring_frequency'] / 1e9:.3f} GHz, "
+             f"vreg {tones['vreg']:.4f} V, crossover {crossover / 1e6:.0f} MHz, margin {margin:.1f} deg, "
+             f"bandwidth {bandwidth / 1e6:.0f} MHz ({method}), rejection {rejection:.1f} dB")
+    progress(f"{label} load: noise at vreg {noise[0] * 1e9:.2f} nV/rtHz at 1 MHz, {noise[1] * 1e9:.2f} at 10 MHz, "
+             f"about vreg {operating['v(vreg)']:.4f} V with the ring at {operating['v(xring.phase0)']:.3f} V")
+    return {
+        "crossover": crossover,
+        "margin": margin,
+        "bandwidth": bandwidth,
+        "by_tones": by_tones,
+        "rejection": rejection,
+        "vreg": tones["vreg"],
+        "noise": noise,
+    }
 
 
 def step_deck(header_text, netlist_path, vctrl, name):
@@ -130,17 +112,12 @@ def main():
 
     # Window and the regulator's input range
     window, input_range, _ = oscillator.usable_window(inputs.header, inputs.netlist_path, folder, inputs.vdd)
-    top = window[1]
-    progress(f"window {window[0]:.3f} to {top:.3f} V")
+    progress(f"window {window[0]:.3f} to {window[1]:.3f} V")
 
-    # The ring's load in every band at the window's top
-    loads = [oscillator.ring_load(inputs.header, inputs.netlist_path, folder, band, top, inputs.vdd,
-                                  oscillator.guess_frequency(band, top), "top") for band in oscillator.BANDS]
-    headroom = inputs.vdd - loads[-1]["vreg"]
-
-    # Loop and supply checks at each load
-    checks = [band_checks(inputs, band, load, top) for band, load in zip(oscillator.BANDS, loads)]
-    crossovers, margins, bandwidths, rejections = (np.array(column) for column in zip(*checks))
+    # Loop, rejection and noise at the lightest and the heaviest ring load
+    checks = {label: loop_checks(inputs, label, band, window[edge]) for label, (band, edge) in LOADS.items()}
+    bandwidths = [check["bandwidth"] for check in checks.values()]
+    headroom = inputs.vdd - checks["heavy"]["vreg"]
 
     # Settling of vreg after a vctrl step, with the ring itself as load
     middle = (window[0] + window[1]) / 2
@@ -150,11 +127,24 @@ def main():
     settle = oscillator.settling_time(table[:, 0], table[:, 3], STEP_AT_S, STEP_V, SETTLE_SHARE)
     progress(f"vreg settles within {SETTLE_SHARE * 100:g} % in {settle * 1e9:.2f} ns")
 
-    figure("bw_mhz", np.min(bandwidths) / 1e6)
-    figure("pm_deg", np.min(margins))
-    figure("crossover_mhz", np.min(crossovers) / 1e6)
-    figure("psrr_db", np.min(rejections))
+    # Worst of the two loads for the rows, each load's own for the model and the records
+    figure("bw_mhz", min(bandwidths) / 1e6)
+    figure("pm_deg", min(check["margin"] for check in checks.values()))
+    figure("crossover_mhz", min(check["crossover"] for check in checks.values()) / 1e6)
+    figure("psrr_db", min(check["rejection"] for check in checks.values()))
     figure("headroom_mv", 1000 * headroom)
+    figure("pole_low_mhz", min(bandwidths) / 1e6)
+    figure("pole_high_mhz", max(bandwidths) / 1e6)
+    for label, check in checks.items():
+        figure(f"bw_{label}_mhz", check["bandwidth"] / 1e6)
+        figure(f"by_tones_{label}", int(check["by_tones"]))
+        figure(f"crossover_{label}_mhz", check["crossover"] / 1e6)
+        figure(f"pm_{label}_deg", check["margin"])
+        figure(f"psrr_{label}_db", check["rejection"])
+
+    # Noise with the kit's cards, which set no noise parameters, so the model's defaults apply
+    figure("noise_1mhz_nv", 1e9 * max(check["noise"][0] for check in checks.values()))
+    figure("noise_10mhz_nv", 1e9 * max(check["noise"][1] for check in checks.values()))
     figure("input_low_v", input_range[0])
     figure("input_high_v", input_range[1])
     figure("settle_ns", settle * 1e9)

@@ -8,12 +8,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from montile import measure, oscillator  # noqa: E402
 from montile.spice import SimulationError, figure, progress, signoff_inputs  # noqa: E402
 
-# Lowest band and a middle one
-BANDS = {"band0": 0, "band4": 4}
+# Lowest band and a middle one at mid-window, and the top band at the window's top, where vreg
+# comes nearest vdd and the regulator rejects the supply least
+BANDS = {"band0": (0, "middle"), "band4": (4, "middle"), "band7": (7, "top")}
 
 # A fine fixed step and many cycles, since the figure rests on a 0.2 % frequency difference
 STEP_S = 1e-12
 CYCLES = 10
+
+# Settle past the regulator's own settling before cycles count
+SETTLE_S = 6e-9
 
 
 def main():
@@ -21,22 +25,23 @@ def main():
     folder = inputs.folder
     progress(f"supply bench at {inputs.corner}, {inputs.temp:g} C")
 
-    # Mid-window vctrl, held while vdd steps
+    # vctrl held at mid-window or at the window's top while vdd steps
     window, _, _ = oscillator.usable_window(inputs.header, inputs.netlist_path, folder, inputs.vdd)
-    middle = (window[0] + window[1]) / 2
-    progress(f"window {window[0]:.3f} to {window[1]:.3f} V, vctrl held at {middle:.4f} V")
+    held = {"middle": (window[0] + window[1]) / 2, "top": window[1]}
+    progress(f"window {window[0]:.3f} to {window[1]:.3f} V, vctrl held at {held['middle']:.4f} and {held['top']:.4f} V")
 
-    # Both supply steps in both bands, with identical steps and lengths
+    # Both supply steps in every band, with identical steps and lengths
     jobs = []
-    for label, band in BANDS.items():
-        guess = oscillator.guess_frequency(band, middle)
+    for label, (band, place) in BANDS.items():
+        vctrl = held[place]
+        guess = oscillator.guess_frequency(band, vctrl)
         for sign, scale in (("high", 1 + oscillator.SUPPLY_STEP), ("low", 1 - oscillator.SUPPLY_STEP)):
-            jobs.append((oscillator.run_point, (inputs.header, inputs.netlist_path, folder, band, middle, inputs.vdd,
+            jobs.append((oscillator.run_point, (inputs.header, inputs.netlist_path, folder, band, vctrl, inputs.vdd,
                                                 guess, f"{label}_{sign}"),
-                         {"vdd_scale": scale, "step_s": STEP_S, "cycles": CYCLES}))
+                         {"vdd_scale": scale, "step_s": STEP_S, "cycles": CYCLES, "settle_s": SETTLE_S}))
     points = oscillator.run_points(jobs)
 
-    # Pushing in each band, worst of the two
+    # Pushing in each band, and the worst
     results = {}
     for index, label in enumerate(BANDS):
         high, low = points[2 * index], points[2 * index + 1]
@@ -47,6 +52,7 @@ def main():
     figure("pushing_pct_per_pct", max(abs(value) for value in results.values()))
     figure("pushing_band0_pct_per_pct", abs(results["band0"]))
     figure("pushing_band4_pct_per_pct", abs(results["band4"]))
+    figure("pushing_band7_pct_per_pct", abs(results["band7"]))
 
 
 if __name__ == "__main__":

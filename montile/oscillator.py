@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from montile import measure
+from montile.loop import FILTER_C2_F, FILTER_R_OHM
 from montile.spice import SimulationError, progress, read_table, run_ngspice
 
 BANDS = range(8)
@@ -15,8 +16,8 @@ REFERENCE_HZ = 250e6
 SEARCH_OFFSET = 0.25
 
 # Loop filter resistor and shunt capacitor, which drive vctrl in the benches
-FILTER_R = "2.7k*res_spread"
-FILTER_C2 = "0.9p*cap_spread"
+FILTER_R = f"{FILTER_R_OHM:g}*res_spread"
+FILTER_C2 = f"{FILTER_C2_F:g}*cap_spread"
 
 # Time before cycles count, for the ring to start and the regulator to settle
 SETTLE_S = 2.0e-9
@@ -49,6 +50,18 @@ SUPPLY_STEP = 0.01
 # Internal net of the regulator that the input pair's tail device drains
 TAIL_NET = "tail"
 
+# Start the bias near its diode voltage and vreg at vctrl, and shunt every node to ground through
+# 10 GOhm (60 pA at most, against microamperes in every branch): from ngspice's own start the
+# operating point fails at -40 C in the low bands, where the devices sit in deep weak inversion
+START_OPTIONS = " rshunt=1e10"
+
+
+def start_nodeset(vctrl, nodes=("vreg",)):
+    """A .nodeset line with ibias near its diode voltage and the given nodes at vctrl."""
+    guesses = " ".join(f"v({node})={vctrl:.4f}" for node in nodes)
+    return f".nodeset v(ibias)={{0.5*vdd}} {guesses}"
+
+
 # Second point below the window's top for the ring's incremental load
 LOAD_STEP_V = 0.02
 
@@ -63,6 +76,10 @@ Cout out vss {1f*cap_spread}
 
 class TuningError(ValueError):
     """A tuning or regulator table that gives no answer"""
+
+
+class BeyondTones(TuningError):
+    """A loop or follower faster than the highest tone that the running ring leaves readable"""
 
 
 def band_levels(band):
@@ -90,7 +107,7 @@ def oscillator_deck(header_text, netlist_path, band, vctrl, name, stop_s, step_s
     return f"""* montile oscillator, band {band}, vctrl {vctrl:.4f} V
 {header_text}
 .include {Path(netlist_path).resolve()}
-.option itl1=500{options}
+.option itl1=500{START_OPTIONS}{options}
 
 * Supplies, with a meter into each block and one on vreg
 vdd vdd 0 {{vdd*{vdd_scale}}}
@@ -116,6 +133,7 @@ xbuffer_input ck vdd 0 clock_load
 
 * Start the ring from one defined state
 .ic v(xring.phase0)=0 v(xring.phase1)={vctrl:.4f}
+{start_nodeset(vctrl, ("vreg", "vreg_ring"))}
 
 .control
 tran {step_s:.3e} {stop_s:.4e} 0 {step_s:.3e}
@@ -654,3 +672,385 @@ def settling_time(t, vreg, step_at, step_v, share):
     if outside[-1] == grid.size - 1:
         raise TuningError("vreg had not settled by the end of the step run")
     return float(grid[outside[-1] + 1] + 100e-12 - step_at)
+
+
+# Small-signal tones with the ring running. The window holds an odd number of ring cycles, and
+# every tone is an odd multiple of the window's reciprocal, so that the sum or difference of any
+# two, which the ring's square-law current makes, and each tone's alias about the ring's frequency
+# are even multiples and fall on no tone. The loop's tones are the multiples 5, 9, 13 ... and the
+# response's 3, 7, 11 ..., roughly evenly spaced in log; the lowest multiple makes one cycle only
+# and is left out.
+TONE_WINDOW_S = 40e-9
+TONE_SETTLE_S = 6e-9
+TONES_EACH = 12
+
+# Keep every tone small: ten tones of 2.5 mV slew vreg at light load, where only the ring's
+# and the standing current pull it down, and the loop then reads wrongly at its low tones
+TONE_V = 0.25e-3
+
+# A slower ring gets a window twice as long, for finer tones below its lower limit
+SLOW_RING_HZ = 1.5e9
+
+# Highest tone as a share of the ring's frequency. The ring's five stages draw their current in
+# five pulses a cycle, so it acts as its cycle average well past half its frequency: at tt in
+# band 0 the tones agree with an AC run on the fitted load within 10 % up to 0.67 of it. The
+# ring's own ripple and the tones' aliases are fitted beside the tones.
+TONE_LIMIT = 0.7
+
+# Points of the uniform grid that the tones are read on
+TONE_POINTS = 32768
+
+
+def tone_plan(ring_frequency_hz):
+    """Window and the loop's and the response's tones for a ring frequency."""
+    if not ring_frequency_hz > 0:
+        raise TuningError("ring frequency must be positive")
+    nominal = TONE_WINDOW_S if ring_frequency_hz >= SLOW_RING_HZ else 2 * TONE_WINDOW_S
+    cycles = 2 * int(ring_frequency_hz * nominal / 2) + 1
+    window = cycles / ring_frequency_hz
+    base = 1 / window
+    top = TONE_LIMIT * ring_frequency_hz
+    targets = np.geomspace(3 * base, top, TONES_EACH) / base
+
+    # Snap each target to the nearest multiple of the set's kind below the limit
+    def snapped(residue):
+        multiples = set()
+        for target in targets:
+            k = max(residue, int(4 * round((target - residue) / 4) + residue))
+            while k * base >= top:
+                k -= 4
+            if k >= residue:
+                multiples.add(k)
+        return np.array([k * base for k in sorted(multiples)])
+
+    loop_tones, response_tones = snapped(5), snapped(3)
+    if loop_tones.size < 3 or response_tones.size < 3:
+        raise TuningError(f"a ring at {ring_frequency_hz / 1e9:.3f} GHz leaves fewer than three tones of each kind")
+    return window, loop_tones, response_tones
+
+
+def tone_chain(first, last, tones, prefix, dc=0.0):
+    """Series sources from node first to node last, one tone each, with the DC in the first."""
+    nodes = [first] + [f"{prefix}_{k}" for k in range(1, len(tones))] + [last]
+    lines = []
+    for k, frequency in enumerate(tones):
+        offset = dc if k == 0 else 0.0
+        # Spread the phases so that the tones never add up at one instant
+        phase = (37 * k) % 360
+        lines.append(f"v{prefix}{k} {nodes[k + 1]} {nodes[k]} sin({offset:.6f} {TONE_V:g} {frequency:.10g} 0 0 {phase})")
+    return "\n".join(lines)
+
+
+def small_signal_deck(header_text, netlist_path, band, vctrl, name, stop_s, step_s, loop_tones, response_tones,
+                      vdd_scale=1.0, options=""):
+    """Regulator and running ring with tones at vctrl and in series with the feedback gates.
+
+    The loop is broken at the feedback gates, which draw no current, and closed again through
+    the injection sources, so the operating point is the closed loop's and T = -v(vreg)/v(feedback)
+    at each injected tone.
+    """
+    netlist_text = Path(netlist_path).read_text()
+    band_lines = []
+    for bit, level in zip((2, 1, 0), band_levels(band)):
+        band_lines += [f"vband{bit} band{bit}_set 0 {{{level}*vdd*{vdd_scale}}}",
+                       f"rband{bit} band{bit}_set band{bit} {{1k*res_spread}}"]
+    saved = "v(ck) v(vreg) v(feedback) v(vctrl) i(vmeter_regulator) i(vmeter_ring)"
+    return f"""* montile regulator small signal, band {band}, vctrl {vctrl:.4f} V
+{header_text}
+.include {Path(netlist_path).resolve()}
+{broken_regulator(netlist_text)}
+.option itl1=500{START_OPTIONS}{options}
+
+* Supplies, with a meter into each block
+vdd vdd 0 {{vdd*{vdd_scale}}}
+vmeter_regulator vdd vdd_regulator 0
+vmeter_ring vdd vdd_ring 0
+ibias vdd ibias 10u
+
+* vctrl with the response tones
+{tone_chain("0", "vctrl", response_tones, "response", vctrl)}
+
+* Injection between vreg and the feedback gates
+{tone_chain("vreg", "feedback", loop_tones, "loop")}
+
+* Band code, static logic through a source resistance
+{chr(10).join(band_lines)}
+
+xregulator vctrl vreg ibias vdd_regulator 0 feedback regulator_broken
+xring vreg band2 band1 band0 ck vdd_ring 0 ring
+
+{CLOCK_LOAD}
+xdivider_input ck vdd 0 clock_load
+xbuffer_input ck vdd 0 clock_load
+
+* Start the ring from one defined state
+.ic v(xring.phase0)=0 v(xring.phase1)={vctrl:.4f}
+{start_nodeset(vctrl, ("vreg", "feedback"))}
+
+.control
+tran {step_s:.3e} {stop_s:.4e} 0 {step_s:.3e}
+wrdata {name}.txt {saved}
+echo montile run complete
+.endc
+.end
+"""
+
+
+def phasors(t, v, frequencies, start, window=TONE_WINDOW_S, points=TONE_POINTS, nuisance=()):
+    """Complex peak amplitude of v at each frequency, over a window of whole cycles of each.
+
+    Every tone is fitted at once with a constant and a straight line, so that a slow drift of the
+    operating point reads as no tone and no tone leaks into another. Nuisance frequencies, such
+    as the ring's own and the tones' aliases about it, are fitted too and not returned.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    cycles = frequencies * window
+    if frequencies.ndim != 1 or frequencies.size == 0 or np.any(frequencies <= 0):
+        raise TuningError("need positive tone frequencies")
+    if np.any(np.abs(cycles - np.round(cycles)) > 1e-6):
+        raise TuningError("every tone must make a whole number of cycles in the window")
+    if np.unique(frequencies).size != frequencies.size:
+        raise TuningError("tones must differ")
+    grid, samples = measure.uniform(t, v, start, start + window, points)
+
+    # Least squares on a constant, a line and a cosine and sine a tone, weighted by a Hann
+    # window so that the ring's ripple and its sidebands, which fall between tones, leak little
+    fitted = np.concatenate([frequencies, np.asarray(nuisance, dtype=float)])
+    phase = 2 * np.pi * np.outer(grid - start, fitted)
+    basis = np.hstack([np.ones((points, 1)), (grid - start)[:, None] / window, np.cos(phase), np.sin(phase)])
+    taper = np.sqrt(np.hanning(points))[:, None]
+    weights = np.linalg.lstsq(taper * basis, taper[:, 0] * samples, rcond=None)[0]
+    count, total = frequencies.size, fitted.size
+    return weights[2:2 + count] - 1j * weights[2 + total:2 + total + count]
+
+
+def tone_margin(frequency, loop_gain):
+    """Crossover and phase margin from a loop gain known at a few tones.
+
+    At the lowest tone a negative-feedback loop above its dominant pole lags by 0 to 180 degrees,
+    so its loop gain has a negative imaginary part there.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != loop_gain.shape or frequency.size < 3:
+        raise TuningError("need at least three matching tones and loop gains")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(loop_gain))):
+        raise TuningError("loop gain holds a value that is not finite")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise TuningError("tones must be positive and rising")
+    if not loop_gain[0].imag < 0:
+        raise TuningError("loop gain does not lag at the lowest tone: the feedback is not negative")
+    magnitude = np.log(np.abs(loop_gain))
+    phase = np.unwrap(np.angle(loop_gain))
+    if magnitude[0] <= 0:
+        raise TuningError(f"loop gain is below one at the lowest tone, {frequency[0] / 1e6:g} MHz")
+    falls = np.flatnonzero((magnitude[:-1] > 0) & (magnitude[1:] <= 0))
+    if falls.size == 0:
+        raise BeyondTones(f"loop gain stays above one up to the highest tone, {frequency[-1] / 1e6:g} MHz")
+    k = falls[0]
+    share = magnitude[k] / (magnitude[k] - magnitude[k + 1])
+    log_f = np.log(frequency[k]) + share * (np.log(frequency[k + 1]) - np.log(frequency[k]))
+    crossing_phase = phase[k] + share * (phase[k + 1] - phase[k])
+    return float(np.exp(log_f)), float(180 + np.degrees(crossing_phase))
+
+
+def tone_bandwidth(frequency, response):
+    """Frequency at which a follower's |vreg/vctrl| first falls below 1/sqrt(2), from tones.
+
+    The reference is a gain of exactly one rather than the follower's own DC gain (0.97 to 0.99),
+    which reads the bandwidth a little low.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != response.shape or frequency.size < 3:
+        raise TuningError("need at least three matching tones and responses")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
+        raise TuningError("response holds a value that is not finite")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise TuningError("tones must be positive and rising")
+    level = 20 * np.log10(np.abs(response)) + 10 * np.log10(2)
+    if level[0] <= 0:
+        raise TuningError(f"response is already 3 dB down at the lowest tone, {frequency[0] / 1e6:g} MHz")
+    below = np.flatnonzero((level[:-1] > 0) & (level[1:] <= 0))
+    if below.size == 0:
+        raise BeyondTones(f"response stays within 3 dB up to the highest tone, {frequency[-1] / 1e6:g} MHz")
+    k = below[0]
+    share = level[k] / (level[k] - level[k + 1])
+    return float(np.exp(np.log(frequency[k]) + share * (np.log(frequency[k + 1]) - np.log(frequency[k]))))
+
+
+def small_signal_figures(table, vdd, loop_tones, response_tones, start=TONE_SETTLE_S, window=TONE_WINDOW_S):
+    """Ring frequency, mean vreg, loop gain and response at the tones from a small-signal table."""
+    t = table[:, 0]
+    ck, vreg, feedback, vctrl = (table[:, column] for column in (1, 3, 5, 7))
+    rises = measure.crossings(t, ck, vdd / 2, "rise")
+    rises = rises[(rises >= start) & (rises <= start + window)]
+    if rises.size < 3:
+        raise SimulationError(f"ck made {rises.size} rising edges in the tone window, need 3")
+    ring_frequency = measure.frequency(rises)
+    if max(np.max(loop_tones), np.max(response_tones)) >= 1.1 * TONE_LIMIT * ring_frequency:
+        raise TuningError(f"a tone lies above {TONE_LIMIT:g} of the ring's {ring_frequency / 1e9:.3f} GHz")
+
+    # Every tone fitted at once with the ring's ripple and the tones' aliases about it
+    tones = np.concatenate([loop_tones, response_tones])
+    split = len(loop_tones)
+    nuisance = np.concatenate([[ring_frequency], ring_frequency - tones])
+    vreg_tones, feedback_tones, vctrl_tones = (phasors(t, values, tones, start, window, nuisance=nuisance)
+                                               for values in (vreg, feedback, vctrl))
+    return {
+        "ring_frequency": ring_frequency,
+        "vreg": measure.average_power(t, vreg, 1.0, start, start + window),
+        "window": window,
+        "loop_tones": np.asarray(loop_tones, dtype=float),
+        "loop_gain": -vreg_tones[:split] / feedback_tones[:split],
+        "response_tones": np.asarray(response_tones, dtype=float),
+        "response": vreg_tones[split:] / vctrl_tones[split:],
+    }
+
+
+def small_signal(header_text, netlist_path, folder, band, vctrl, vdd, ring_frequency_hz, name, vdd_scale=1.0):
+    """Run the small-signal deck with the tones that the ring's frequency allows, and read it.
+
+    Tones above the limit are left out of the deck itself, because their products with the
+    ring's switching fall onto the low tones.
+    """
+    window, loop_tones, response_tones = tone_plan(ring_frequency_hz)
+    stop_s = TONE_SETTLE_S + window + 0.2e-9
+    step_s = step_for(ring_frequency_hz)
+    last_error = None
+    for attempt, options in enumerate(RETRY_OPTIONS):
+        step = step_s / 2 if attempt == len(RETRY_OPTIONS) - 1 else step_s
+        deck = small_signal_deck(header_text, netlist_path, band, vctrl, name, stop_s, step, loop_tones,
+                                 response_tones, vdd_scale, options)
+        try:
+            run_ngspice(deck, folder, name)
+            table = read_table(Path(folder) / f"{name}.txt", columns=12)
+            break
+        except SimulationError as error:
+            last_error = error
+            progress(f"{name}: run failed, retrying with tighter step control")
+    else:
+        raise SimulationError(f"{name}: every step setting failed, last: {last_error}")
+    return small_signal_figures(table, vdd * vdd_scale, loop_tones, response_tones, window=window)
+
+
+# Output noise of the regulator at these frequencies, on a grid that holds them exactly
+NOISE_FREQUENCIES_HZ = (1e6, 10e6)
+NOISE_SWEEP = "dec 10 1e5 1e9"
+
+
+def noise_deck(header_text, netlist_path, band, vctrl, name):
+    """Regulator loaded by the ring, .noise at vreg about the operating point with vctrl held.
+
+    The ring has no DC operating point of its own while it runs, so the analysis takes the one
+    that ngspice finds with every stage at its switching threshold. Far below the ring's
+    frequency the regulator's noise at vreg is its amplifier's input noise times the closed-loop
+    gain, which is one while the loop gain is large, so the ring's share of the operating point
+    matters only through the loop gain.
+    """
+    band_lines = []
+    for bit, level in zip((2, 1, 0), band_levels(band)):
+        band_lines += [f"vband{bit} band{bit}_set 0 {{{level}*vdd}}",
+                       f"rband{bit} band{bit}_set band{bit} {{1k*res_spread}}"]
+    return f"""* montile regulator noise, band {band}, vctrl {vctrl:.4f} V
+{header_text}
+.include {Path(netlist_path).resolve()}
+.option{START_OPTIONS}
+
+vdd vdd 0 {{vdd}}
+ibias vdd ibias 10u
+vset vctrl 0 dc {vctrl:.6f} ac 1
+
+* Band code, static logic through a source resistance
+{chr(10).join(band_lines)}
+
+xregulator vctrl vreg ibias vdd 0 regulator
+xring vreg band2 band1 band0 ck vdd 0 ring
+
+{CLOCK_LOAD}
+xdivider_input ck vdd 0 clock_load
+xbuffer_input ck vdd 0 clock_load
+{start_nodeset(vctrl)}
+
+.control
+op
+print v(vreg) v(xring.phase0) v(xring.phase1)
+noise v(vreg) vset {NOISE_SWEEP}
+setplot noise1
+wrdata {name}.txt onoise_spectrum
+echo montile run complete
+.endc
+.end
+"""
+
+
+def noise_at(frequency, density, wanted=NOISE_FREQUENCIES_HZ):
+    """Noise density at each wanted frequency, which must be a point of the sweep."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
+        raise TuningError("need matching frequency and noise arrays")
+    if not (np.all(np.isfinite(density)) and np.all(density > 0)):
+        raise TuningError("noise density must be positive and finite")
+    values = []
+    for target in wanted:
+        k = int(np.argmin(np.abs(np.log(frequency / target))))
+        if abs(frequency[k] / target - 1) > 1e-3:
+            raise TuningError(f"the noise sweep holds no point at {target:g} Hz")
+        values.append(float(density[k]))
+    return values
+
+
+def regulator_noise(header_text, netlist_path, folder, band, vctrl, name):
+    """Output noise density at vreg in V/rtHz at NOISE_FREQUENCIES_HZ, and the operating point."""
+    log = run_ngspice(noise_deck(header_text, netlist_path, band, vctrl, name), folder, name)
+    table = read_table(Path(folder) / f"{name}.txt", columns=2)
+    operating = {}
+    for line in log.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() in ("v(vreg)", "v(xring.phase0)", "v(xring.phase1)"):
+            operating[parts[0].strip()] = float(parts[1])
+    if len(operating) != 3:
+        raise SimulationError(f"{name}: the operating point was not printed")
+    return noise_at(table[:, 0], table[:, 1]), operating
+
+
+def operating_point_ac_deck(header_text, netlist_path, band, vctrl, name):
+    """Loop gain and closed-loop response by AC about the operating point with the ring as load.
+
+    One copy has its loop broken at the feedback gates with voltage injection there, the other is
+    closed and driven at vctrl. Each ring sits at the operating point that ngspice finds, with
+    every stage at its switching threshold.
+    """
+    netlist_text = Path(netlist_path).read_text()
+    lines = [f"* montile regulator AC about the operating point, band {band}, vctrl {vctrl:.4f} V", header_text,
+             f".include {Path(netlist_path).resolve()}", f".option{START_OPTIONS}",
+             broken_regulator(netlist_text), CLOCK_LOAD,
+             "vdd vdd 0 {vdd}"]
+    for copy in ("open", "closed"):
+        for bit, level in zip((2, 1, 0), band_levels(band)):
+            lines.append(f"vband{bit}_{copy} band{bit}_{copy} 0 {{{level}*vdd}}")
+        lines += [f"ibias_{copy} vdd ibias_{copy} 10u",
+                  f"xring_{copy} vreg_{copy} band2_{copy} band1_{copy} band0_{copy} ck_{copy} vdd 0 ring",
+                  f"xdivider_{copy} ck_{copy} vdd 0 clock_load",
+                  f"xbuffer_{copy} ck_{copy} vdd 0 clock_load",
+                  f".nodeset v(ibias_{copy})={{0.5*vdd}} v(vreg_{copy})={vctrl:.4f}"]
+    lines += [f"vset_open vctrl_open 0 {vctrl:.6f}",
+              "xopen vctrl_open vreg_open ibias_open vdd 0 feedback regulator_broken",
+              "vinject feedback vreg_open dc 0 ac 1",
+              f"vset_closed vctrl_closed 0 dc {vctrl:.6f} ac 1",
+              "xclosed vctrl_closed vreg_closed ibias_closed vdd 0 regulator",
+              ".control", "ac dec 50 1e5 1e10",
+              "let loop = -v(vreg_open)/v(feedback)", "let response = v(vreg_closed)",
+              f"wrdata {name}.txt real(loop) imag(loop) real(response) imag(response)",
+              "echo montile run complete", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def operating_point_ac(header_text, netlist_path, folder, band, vctrl, name):
+    """Crossover, phase margin and bandwidth from the AC run about the operating point."""
+    run_ngspice(operating_point_ac_deck(header_text, netlist_path, band, vctrl, name), folder, name)
+    table = read_table(Path(folder) / f"{name}.txt", columns=8)
+    frequency = table[:, 0]
+    crossover, margin = loop_margin(frequency, table[:, 1] + 1j * table[:, 3])
+    return crossover, margin, bandwidth_3db(frequency, table[:, 5] + 1j * table[:, 7])

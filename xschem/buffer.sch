@@ -16,7 +16,7 @@ C {lab_pin.sym} 320 200 0 0 {name=l5 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 360 170 0 1 {name=l6 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 360 230 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 360 200 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {asap7/pfet_lvt.sym} 80 340 0 0 {name=NP2 nfin=3 nf=3}
+C {asap7/pfet_lvt.sym} 80 340 0 0 {name=NP2 nfin=3 nf=4}
 C {lab_pin.sym} 60 340 0 0 {name=l9 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 100 310 0 1 {name=l10 sig_type=std_logic lab=stage2}
 C {lab_pin.sym} 100 370 0 1 {name=l11 sig_type=std_logic lab=vdd}
@@ -38,12 +38,12 @@ C {lab_pin.sym} 320 480 0 0 {name=l21 sig_type=std_logic lab=stage2}
 C {lab_pin.sym} 360 450 0 1 {name=l22 sig_type=std_logic lab=stage3}
 C {lab_pin.sym} 360 510 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 360 480 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {asap7/pfet_lvt.sym} 80 620 0 0 {name=NP4 nfin=4 nf=42}
+C {asap7/pfet_lvt.sym} 80 620 0 0 {name=NP4 nfin=4 nf=48}
 C {lab_pin.sym} 60 620 0 0 {name=l25 sig_type=std_logic lab=stage3}
 C {lab_pin.sym} 100 590 0 1 {name=l26 sig_type=std_logic lab=spine_near}
 C {lab_pin.sym} 100 650 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 620 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {spine driver, 168 and 152 fins for near full swing at the far end at ss; the pmos gets 10 % more fins} 125 662 0 0 0.2 0.2 {}
+T {spine driver, 192 and 152 fins for near full swing at the far end at ss; the pmos gets 26 % more fins, and the second stage's pmos a third more, so that the far end's rising edge is as fast as its falling one and the ring's 47 % duty is not shortened further} 125 662 0 0 0.2 0.2 {}
 C {asap7/nfet_lvt.sym} 340 620 0 0 {name=NN4 nfin=4 nf=38}
 C {lab_pin.sym} 320 620 0 0 {name=l29 sig_type=std_logic lab=stage3}
 C {lab_pin.sym} 360 590 0 1 {name=l30 sig_type=std_logic lab=spine_near}
