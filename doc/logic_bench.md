@@ -1,0 +1,96 @@
+# Logic bench
+
+The logic bench runs the logic's RTL (`montile_logic`) in Icarus under cocotb and closes its loops around the model's time-domain plant (`montile.plant.Plant`). The plant gives every `fb` edge from its ring phase and every `late` decision from its phase error against tau_th. At each event the bench reads the logic's `band`, `trim` and `preset` into the plant, and after each `fb` edge it hands the plant the `n_prog` word that the logic holds just after that edge, as the divider's load point takes it. The bench runs with `montile.parameters.default_parameters()` and has no corner.
+
+A second script, the calibration campaign, runs the same loop with a corner's parameters and writes the band, trim, self-test readings and relock times that the model bench judges.
+
+## Running it
+
+| Command | What it does |
+|---|---|
+| `make logic-bench` or `python3 benches/logic.py` | Every case, then `make logic-reset`; prints the figures below |
+| `signoff sim signoff/montile.toml logic --out DIR` | The same as the sign-off's `logic` bench |
+| `make logic-campaign` | The campaign with the recorded typical parameters, into `build/logic-campaign` |
+| `python3 tb/logic/campaign.py --parameters P.json --out R.json --folder DIR [--settings S.json]` | The campaign with any parameter file, and with other self-test settings |
+
+The bench works in `$SIGNOFF_DIR` when the sign-off runs it, and in `build/sim/logicbench/bench` otherwise. The simulator's log is `cases/simulation.log` there, and `cases/results.jsonl` holds every check with its detail. The script prints one line a case as the simulation goes, then the missed checks and the figures.
+
+| Figure | Meaning | Row |
+|---|---|---|
+| `failures` | Checks that missed, plus one for each case that did not finish | `logic_bench`, at most 0 |
+| `checks` | Checks made | |
+| `reset_unknowns` | Unknown output bits in the logic's Icarus reset test (`make logic-reset`) | `logic_reset`, at most 0 |
+| `fb_ref_fall_spacing_ps` | Least distance from an `fb` edge to a falling `ref_clk` edge in the self-test cases | |
+
+The bench exits non-zero when the simulation stops early, when the reset test gives no figure, or when no spacing was measured. A case that fails stays in and counts in `failures`.
+
+## The bench top
+
+`tb/logic/logic_bench_top.sv` wraps `montile_logic` with femtosecond precision. It runs `ref_clk` itself at 250 MHz on a fixed grid (rising at every 4 ns), gated by `ref_enable`, so the reference costs the Python side nothing. The plant's reference events fall on the same grid. `fb_clk` rises with the bench's `fb_pulse` and falls `fb_high_fs` later, which the bench sets to `fb_high_cycles` ring periods for each edge. The bench reads `n_prog` one femtosecond after each `fb` edge.
+
+Registers are written and read by the names and fields of the Registers section of the logic's user page (see Logic), which `tb/logic/registers.py` reads from its tables. Writes change the register port on a falling `ref_clk` edge and hold it for one cycle. Some cases also read inner nets of the logic: the modulator's gate bit and amplitude, the synchronised feedback count and the threshold counter's running total. Their paths stand in `PROBES` in `tb/logic/harness.py`, and a missing net fails the case.
+
+A lock counts when `locked` rises and stays up for 64 reference cycles, and a separate check asks that the first lock the logic declares is the one that holds. The bench then checks the plant: the ring within 1 % of N x 250 MHz (a lock at a wrong N misses by at least 8 %), the phase error within 0.5 ns, and vctrl inside the window. The expected band is the one whose count over 64 cycles at the middle preset lies nearest 64, or any band within one count of it.
+
+## Cases
+
+| Case | What it does | Expectation |
+|---|---|---|
+| `cold_start_n6`, `_n9`, `_n12` | Reset with the plant running, then TARGET | Lock at N in the expected band, table entry valid |
+| `relock_searched` | The 42 ordered pairs of N in one walk, the table cleared before each retune | Lock at the new N in the expected band, preset held on for at least four counts |
+| `relock_stored` | Every N stored once, then the 42 pairs | Lock at the new N, preset on for less than one count (no search) |
+| `drift_loses_lock` | Locked at 9, then every band's frequency x 0.55 | Loss of lock, a new search, lock at 9 in another band, `lost` set |
+| `drift_stored_band_fails` | The same drift while at 6, then a retune to the stored 9 | The lock wait ends by a time-out or a runaway, a new band is searched and stored, lock at 9 |
+| `lock_wait_timeout` | `LOCK_TIMEOUT` of 24 cycles, shorter than a lock window, and a retune to a stored N | `lost`, the valid bit cleared and a search; a second time-out after the search gives `cal_fail` in state failed; a search command with 512 cycles locks again |
+| `cal_fail_above_band7`, `cal_fail_below_band0` | N = 12 with the ring x 0.5, N = 6 with the ring x 2.0 | `cal_fail`, band 7 (or 0) kept with preset 3 (or 2), state failed and not busy, entry invalid |
+| `window_edge_band7`, `window_edge_band0` | N = 12 with the ring x 0.7, N = 6 with the ring x 1.4, where the end band misses at mid-window and reaches at its edge | The edge recount is made, lock at N in the end band, band stored |
+| `selftest_trim_n6`, `_n12` | Readings at 2.5, 5, 10 and 20 MHz, the driver's fit and target, then the trim at 5 MHz | A* inside the modulator's range, lock held through the test, the fit within 15 % of the model's bandwidth in the test, trimmed bandwidth within 10 MHz +-25 % and within one code of the model's |
+| `reading_against_code_n6` | Trim codes 2, 6 and 10 written to the table at N = 6, a retune and one reading at 5 MHz at each, with the trim's settings but the reset gate of 1/16 | A* rises with the code, which the trim's search assumes; the gated edges' phase error at the search's first amplitude is recorded |
+| `target_out_of_range` | TARGET of 5 and of 13 while locked at 12 | `error` set, TARGET, N, lock, `n_prog` and the table entry unchanged |
+| `mode_change_mid_test` | A trim command during a reading, then a retune to 8 during a reading | The trim command refused with `error` and the reading finished; the retune locks at 8 and `n_prog` holds 8 |
+| `reset_mid_run` | Reset between edges while locked at 9, both clocks running | Every output at its reset value at once and through the reset; a retune to 12 by itself; table cleared |
+| `reset_fb_stopped` | Both clocks stopped, reset, then `ref_clk` only | Reset values with no clock; the first request times out with `cal_fail` and `timeout` in state failed, no output unknown; with `fb` back a retune locks |
+| `fb_clock_range` | `fb_clk` free at 0.1, 0.2, 0.5, 1.0 and 1.25 GHz | The synchronised count rises by the `fb` cycles of each reference cycle within one; every handshake answered; the search ends at band 7 (slow) or 0 (fast) with `cal_fail` |
+| `pairing_late_gate_n6`, `_n12` | A reading with a phase offset of tau_th injected at the sampler, so that `late` follows the sign of the plant's phase error | Every count of the threshold counter pairs the gate bit and `late` of one `fb` edge, two reference cycles back; the patterns hold gated edges with late neighbours only, and the counts of the two wrong pairings differ; `LAST_COUNT` equals the last reading's total |
+| `spacing_summary` | The `fb` edges of the self-test and pairing cases | `fb_ref_fall_spacing_ps` printed, at least 900 ps |
+
+The self-test cases use the campaign's settings (below): the reset window for the readings that the driver fits, and a shorter window at 9 bits for the trim and for the readings against the trim code.
+
+## Calibration campaign
+
+`tb/logic/campaign.py` reads the parameter file first and exits with status 2 on a missing or garbled one. It then runs `tb/logic/campaign_cases.py` in Icarus. After a reset with the plant running, it searches and locks every N from 6 to 12, reads A* at 2, 3.5, 6, 11 and 20 MHz at N = 6 and 12, fits each set with the driver, trims every N towards the driver's target at 6 MHz, one of the fit's tones (from the fit at the nearer of 6 and 12), and relocks along the 42 ordered pairs with the table cleared before each, so that each relock includes its band search. A step that does not finish (no lock within 5000 reference cycles, a `cal_fail` in a search, a reading or trim that does not end, no fit at either N) stops the campaign with status 1 and a message, and no results file is written.
+
+| Key | Contents |
+|---|---|
+| `band`, `trim`, `targets` | Band found by the search, trim code after the trim, and the `TRIM_TARGET` written, for each N from 6 to 12 |
+| `readings`, `readings_trim` | `[tone_hz, a_star]` at each tone, and the trim code in use during the readings, for N = 6 and 12 |
+| `fits` | The driver's fit for N = 6 and 12: `bandwidth_hz`, `peaking_db`, `tau_over_tvco`, `loop_gain`, `zero_hz`, `misfit`, or `error` when the readings did not fit |
+| `relock_us` | `[from, to, us]` for each of the 42 pairs, from the reference edge that takes TARGET to the rise of `locked` that held for 64 cycles |
+| `cal_fail` | `search` and `trim`, each with a flag for every N |
+| `lock_dropped` | Locks that the logic declared and lost within 64 cycles, as `[step, N, count]` |
+| `fit_registers`, `trim_registers`, `tones_hz`, `trim_tone_hz`, `corner` | The settings and corner of the run |
+
+The readings for the fit use `WINDOW` 256, `SETTLE` 64 and `COUNT_THRESHOLD` 12 at 10 bits. The trim uses `WINDOW` 96, `SETTLE` 32 and `COUNT_THRESHOLD` 5 at 9 bits, which costs under half as much a reading. Both narrow the gate to 1/32 VCO cycle with the `gate` field of `AMPLITUDE_BITS`, because with the reset gate of 1/16 the readings at N = 6 fell as the trim code rose (design note Self-test readings that stop rising with the trim code). When one fit fails, the trim takes its targets from the other, and `fits` says so.
+
+A settings file given with `--settings` replaces any of these. It is a JSON table with the keys `fit_registers` and `trim_registers` (register names of the logic's user page and their values, merged over the campaign's own), `tones_hz` (four or more tones) and `trim_tone_hz`. A file with an unknown key, register or value stops the campaign with status 2 before it builds anything.
+
+## Results
+
+The figures below come from one run of `python3 benches/logic.py` and one of `make logic-campaign` on the same tree, both around the model's time-domain plant with the recorded typical parameters (tt_0v70_25c, from schematic bench runs). None comes from a layout. CPU times are of a machine shared with other simulations.
+
+| Figure | Value | Run |
+|---|---|---|
+| `failures` | 1 of 517 checks | logic bench, 120 s of CPU |
+| `reset_unknowns` | 0 | `make logic-reset`, within the logic bench |
+| `fb_ref_fall_spacing_ps` | 981.9 ps | logic bench, self-test and pairing cases |
+| Cold start, reset release or TARGET to a held lock | 1.68 us (N = 6), 2.20 us (9), 2.02 us (12) | logic bench |
+| Relock with a search, longest and mean of 42 | 2.18 us, 1.77 us | logic bench |
+| Relock to a stored band, longest and mean of 42 | 0.98 us, 0.56 us | logic bench |
+| Fitted bandwidth against the model's in the test | 8.94 against 10.50 MHz (N = 6), 9.07 against 9.46 MHz (N = 12) | logic bench, tones 2.5, 5, 10 and 20 MHz |
+| Trim code after the trim | 6 at N = 6 (11.7 MHz by the model), 5 at N = 12 (8.8 MHz) | logic bench |
+| Fitted bandwidth against the model's in the test | 8.85 against 10.50 MHz (N = 6, -15.8 %), 8.57 against 9.46 MHz (N = 12, -9.4 %) | campaign, tones 2, 3.5, 6, 11 and 20 MHz |
+| Trim codes, N = 6 to 12 | 8, 6, 6, 7, 9, 8, 5 (8.8 to 14.8 MHz by the model), no `cal_fail` | campaign |
+| Relock with a search, longest and mean of 42 | 2.18 us, 1.77 us | campaign |
+| Campaign CPU | 197 s | campaign |
+
+The one missed check is `reading_against_code_n6`: with the reset gate, the reading at 5 MHz at N = 6 stays near 0.019 from code 2 to code 6 and falls to 0.004 at code 10, where the linear model's A* rises from 0.020 to 0.036. The design note Self-test readings that stop rising with the trim code gives the cause. The campaign's self-test misses the specification's 15 % at N = 6 by 0.8 %, and its trimmed loops at N = 6, 10 and 11 lie above 12.5 MHz by the model. The trim aims at 10 MHz on the scale of fits that read 9 to 16 % low, which would widen the loops it sets, and its shorter window may bias its readings against the fit's. Which of the two dominates has not been measured.
