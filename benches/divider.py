@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from montile import cycles  # noqa: E402
+from montile import cycles, oscillator  # noqa: E402
 from montile.measure import crossings  # noqa: E402
 from montile.spice import (  # noqa: E402
     SimulationError,
@@ -19,22 +19,44 @@ from montile.spice import (  # noqa: E402
     signoff_inputs,
 )
 
-SEQUENCE = [7, 8, 5, 8, 6, 8, 15, 4]
-TOP_GHZ = {"tt": 4.3, "ss": 3.6, "ff": 5.0}
-SLOW_GHZ = 1.0
+# Word sequences. The top run takes the steps across 7 and 8, then large steps from 4..7 up to
+# 12..15 and back, twice. The slow run checks the dynamic nodes, so it takes the first eight
+# words once, which hold every word range, because its points cost as much as the top run's and
+# its cycles are up to ten times longer.
+SEQUENCES = {
+    "top": [7, 8, 5, 8, 6, 8, 15, 4, 6, 12, 7, 13, 5, 12, 6],
+    "slow": [7, 8, 5, 8, 6, 8, 15, 4],
+}
+PASSES = {"top": 2, "slow": 1}
+
+# The top run goes 10 % above the ring's fastest frequency, band 7 with vctrl at the supply
+# rail, and the slow run at the ring's slowest, band 0 at the window's low edge, but never
+# above 1 GHz
+TOP_MARGIN = 1.1
+SLOW_CEILING_GHZ = 1.0
 LAUNCH_PS = 50
 START_PS = 300
 SKIP = 3
 
-# Time budget in ck cycles: start-up, two passes of the sequence and a margin
-CYCLES = 40 + 2 * sum(SEQUENCE) + 16
+# Cycles before the first launched word, and the divider's longest cycle as a margin
+START_CYCLES = 16
+MARGIN_CYCLES = 16
+
+
+def budget(label):
+    """Time budget in ck cycles: start-up, the passes, the words the skipped cycles missed, a margin."""
+    sequence = SEQUENCES[label]
+    return START_CYCLES + PASSES[label] * sum(sequence) + sum(sequence[:SKIP]) + MARGIN_CYCLES
+
 
 # Largest time steps in ps, tried in turn. The kit's compact model gives the
 # step control no truncation error, so a coarse step can run through a fast
 # edge and stall, and the fast corner needs the finest step.
 STEPS_PS = {"tt": [3.0, 2.0, 1.5], "ss": [3.0, 2.0, 1.5], "ff": [1.5, 1.0]}
 
-# Load-point sweep: every bit changes between the two words
+# Load-point sweep: every bit changes between the two words, at the ring's top frequency
+# of the first design
+LOAD_POINT_GHZ = {"tt": 4.3, "ss": 3.6, "ff": 5.0}
 OLD_WORD = 5
 NEW_WORD = 10
 SWEEP_EDGE = 4
@@ -47,13 +69,13 @@ BENCH_NETS = ["ck_inverted", "ck", "buffer_input", "pfd_input", "sampler_input",
 ]
 
 
-def ring_states(bit):
-    """Initial states of one bit's shift ring, so that its output steps through SEQUENCE."""
-    size = len(SEQUENCE)
-    return [(SEQUENCE[(-stage) % size] >> bit) & 1 for stage in range(size)]
+def ring_states(sequence, bit):
+    """Initial states of one bit's shift ring, so that its output steps through the sequence."""
+    size = len(sequence)
+    return [(sequence[(-stage) % size] >> bit) & 1 for stage in range(size)]
 
 
-def logic_lines():
+def logic_lines(sequence):
     """Stand-in for the fb-clocked logic: four shift rings of flip-flops clocked by fb."""
     lines = [
         "afb [logic_input] [fb_logic_inverted] fb_adc",
@@ -64,9 +86,9 @@ def logic_lines():
         f".model stage_high d_dff(clk_delay={LAUNCH_PS}p set_delay=1p reset_delay=1p ic=1 rise_delay=1p fall_delay=1p)",
         ".model word_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)",
     ]
-    size = len(SEQUENCE)
+    size = len(sequence)
     for bit in (3, 2, 1, 0):
-        for stage, state in enumerate(ring_states(bit)):
+        for stage, state in enumerate(ring_states(sequence, bit)):
             source = f"ring{bit}_{(stage - 1) % size}"
             model = "stage_high" if state else "stage_low"
             lines.append(f"aring{bit}_{stage} {source} fb_logic NULL NULL ring{bit}_{stage} NULL {model}")
@@ -95,14 +117,14 @@ def deck(inputs, frequency, label, step, stop, words):
         f".include {inputs.netlist_path}",
         "",
         ".subckt bench_inverter a y vdd vss fins=2",
-        "Np y a vdd vdd pmos_lvt l=20n nfin={fins} nf=1",
-        "Nn y a vss vss nmos_lvt l=20n nfin={fins} nf=1",
+        "Np y a vdd vdd pmos_lvt l=20n nfin={fins} nf=1 asej={fins*27n*34n} adej={fins*27n*34n} psej={68n+fins*27n} pdej={68n+fins*27n}",
+        "Nn y a vss vss nmos_lvt l=20n nfin={fins} nf=1 asej={fins*27n*34n} adej={fins*27n*34n} psej={68n+fins*27n} pdej={68n+fins*27n}",
         ".ends",
         ".subckt bench_stack_inverter a y vdd vss fins=2",
-        "Np1 p a vdd vdd pmos_lvt l=20n nfin={fins} nf=1",
-        "Np2 y a p vdd pmos_lvt l=20n nfin={fins} nf=1",
-        "Nn2 y a n vss nmos_lvt l=20n nfin={fins} nf=1",
-        "Nn1 n a vss vss nmos_lvt l=20n nfin={fins} nf=1",
+        "Np1 p a vdd vdd pmos_lvt l=20n nfin={fins} nf=1 asej={fins*27n*34n} adej={fins*27n*34n} psej={68n+fins*27n} pdej={68n+fins*27n}",
+        "Np2 y a p vdd pmos_lvt l=20n nfin={fins} nf=1 asej={fins*27n*34n} adej={fins*27n*34n} psej={68n+fins*27n} pdej={68n+fins*27n}",
+        "Nn2 y a n vss nmos_lvt l=20n nfin={fins} nf=1 asej={fins*27n*34n} adej={fins*27n*34n} psej={68n+fins*27n} pdej={68n+fins*27n}",
+        "Nn1 n a vss vss nmos_lvt l=20n nfin={fins} nf=1 asej={fins*27n*34n} adej={fins*27n*34n} psej={68n+fins*27n} pdej={68n+fins*27n}",
         ".ends",
         "",
         "* supply ramp, so that start-up needs no operating point of the dynamic nodes",
@@ -144,8 +166,8 @@ def deck(inputs, frequency, label, step, stop, words):
 
 def simulate(inputs, process, frequency, label, folder, stop=None, words=None):
     """Run one deck, again with a finer step if ngspice stalls on an edge."""
-    stop = stop or START_PS * 1e-12 + CYCLES / frequency
-    words = words or ["* fb-clocked logic stand-in, clocked from the logic's clock input", *logic_lines()]
+    stop = stop or START_PS * 1e-12 + budget(label) / frequency
+    words = words or ["* fb-clocked logic stand-in, clocked from the logic's clock input", *logic_lines(SEQUENCES[label])]
     steps = STEPS_PS[process]
     for step in steps:
         try:
@@ -190,6 +212,11 @@ def run(inputs, process, frequency, label):
     folder = inputs.folder / label
     simulate(inputs, process, frequency, label, folder)
     report, width, delay = measure(folder, frequency, inputs.vdd)
+
+    # Refuse a run that ended before every step of its passes was checked
+    wanted = PASSES[label] * len(SEQUENCES[label])
+    if report.checked < wanted:
+        raise SimulationError(f"{label}: {report.checked} cycles checked, the passes need {wanted}")
     progress(
         f"{label}: {report.checked} cycles checked, {report.bad} bad, "
         f"fb high {width:.2f} ck cycles, fb delay {delay * 1e12:.1f} ps"
@@ -245,10 +272,10 @@ def boundary(inputs, process, frequency, edge, wanted, low, high):
 
 
 def load_point(inputs, process):
-    """Setup and hold of n_prog to the fb rising edge, at the top frequency."""
-    frequency = TOP_GHZ[process] * 1e9
+    """Setup and hold of n_prog to the fb rising edge, at the first design's top frequency."""
+    frequency = LOAD_POINT_GHZ[process] * 1e9
     period = 1.0 / frequency
-    progress(f"load point at {inputs.corner}, {TOP_GHZ[process]} GHz, words {OLD_WORD} then {NEW_WORD}")
+    progress(f"load point at {inputs.corner}, {LOAD_POINT_GHZ[process]} GHz, words {OLD_WORD} then {NEW_WORD}")
 
     # Find the settled fb edge with a constant word
     folder = inputs.folder / "load_point" / "reference"
@@ -283,23 +310,56 @@ def load_point(inputs, process):
     figure("hold_ck_cycles", hold / period)
 
 
+def ring_extremes(inputs):
+    """The ring's fastest and slowest frequency at this corner, from the ring itself."""
+    folder = inputs.folder / "ring"
+
+    # Fastest: band 7 with vctrl at the supply rail
+    guess = oscillator.guess_frequency(7, inputs.vdd)
+    top = oscillator.run_point(inputs.header, inputs.netlist_path, folder, 7, inputs.vdd, inputs.vdd,
+                               0.7 * guess, "band7_rail", highest_hz=2.5 * guess)
+
+    # Slowest: band 0 at the low edge of the vctrl window
+    window, _, _ = oscillator.usable_window(inputs.header, inputs.netlist_path, folder, inputs.vdd)
+    guess = oscillator.guess_frequency(0, window[0])
+    bottom = oscillator.run_point(inputs.header, inputs.netlist_path, folder, 0, window[0], inputs.vdd,
+                                  0.7 * guess, "band0_window_low", highest_hz=2.5 * guess)
+    progress(f"ring: band 7 at {inputs.vdd:.3f} V runs at {top['frequency'] / 1e9:.3f} GHz, "
+             f"band 0 at {window[0]:.3f} V at {bottom['frequency'] / 1e9:.3f} GHz")
+    return top["frequency"], bottom["frequency"]
+
+
 def main():
     inputs = signoff_inputs()
     process = inputs.process or inputs.corner.split("_")[0]
-    if process not in TOP_GHZ:
-        raise SimulationError(f"no top frequency for process {process!r}")
+    if process not in STEPS_PS:
+        raise SimulationError(f"no time steps for process {process!r}")
 
     # Characterise setup and hold on request, outside sign-off
     if "--load-point" in sys.argv[1:]:
         load_point(inputs, process)
         return
-    plan = [(TOP_GHZ[process] * 1e9, "top"), (SLOW_GHZ * 1e9, "slow")]
-    progress(f"divider at {inputs.corner}: {TOP_GHZ[process]} GHz and {SLOW_GHZ} GHz")
+
+    # Run frequencies from the ring's own extremes
+    ring_top, ring_slow = ring_extremes(inputs)
+    top = TOP_MARGIN * ring_top
+    slow = min(ring_slow, SLOW_CEILING_GHZ * 1e9)
+    figure("ring_top_ghz", ring_top / 1e9)
+    figure("ring_slow_ghz", ring_slow / 1e9)
+    figure("top_ghz", top / 1e9)
+    figure("slow_ghz", slow / 1e9)
+    plan = [(top, "top"), (slow, "slow")]
+    for frequency, label in plan:
+        progress(f"divider at {inputs.corner}, {label}: {frequency / 1e9:.3f} GHz, "
+                 f"{PASSES[label]} x {' '.join(str(word) for word in SEQUENCES[label])}")
 
     # Run both frequencies side by side, one ngspice each
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(lambda item: run(inputs, process, *item), plan))
 
+    for (report, _, _), (_, label) in zip(results, plan):
+        figure(f"{label}_bad_cycles", report.bad)
+        figure(f"{label}_cycles_checked", report.checked)
     figure("bad_cycles", sum(report.bad for report, _, _ in results))
     figure("cycles_checked", sum(report.checked for report, _, _ in results))
     figure("latency_errors", sum(report.latency_errors for report, _, _ in results))
@@ -310,6 +370,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, cycles.CycleError) as error:
+    except (SimulationError, cycles.CycleError, oscillator.TuningError) as error:
         progress(f"failed: {error}")
         sys.exit(1)

@@ -4,6 +4,8 @@ import math
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,13 +15,32 @@ import numpy as np  # noqa: E402
 
 from montile import cycles, measure, spice  # noqa: E402
 
-# Self-test tone at N0 = 6, A = 0.4, 5.0 MHz at 250 MHz
-N0 = 6
+# Self-test tone at A = 0.4, 5.0 MHz at 250 MHz
 TONE_STEP = 1311
 AMPLITUDE = 3277
 SEED = 0
 F_REF = 250e6
-F_CK = (N0 + 0.5) * F_REF
+
+
+@dataclass(frozen=True)
+class Plan:
+    """One modulated run, at the test's mean VCO frequency for N0"""
+
+    n0: int
+    name: str
+    stop_s: float
+    max_steps_s: tuple
+
+    @property
+    def frequency(self):
+        return (self.n0 + 0.5) * F_REF
+
+
+# N0 = 6 (words 5 to 8) crosses 7 and 8, and N0 = 12 (words 11 to 14) runs near 3.125 GHz.
+# Each run stops a few cycles after the twentieth modulated word has been checked. Its largest
+# time steps are tried in turn, since a run can stall on an edge that a step spans. The run
+# at N0 = 12 stalled at 2 ps at tt_0v70_25c and ss_0v665_125c, so it starts at 1.5 ps.
+PLANS = [Plan(6, "n6", 170e-9, (2e-12, 1.5e-12)), Plan(12, "n12", 150e-9, (1.5e-12, 1e-12))]
 
 # Modulator facts
 ONE = 1 << 25
@@ -33,8 +54,6 @@ LOAD_LATENCY = 1
 # Run plan
 RESET_RELEASE_S = 6e-9
 UPDATE_S = 14e-9
-STOP_S = 200e-9
-MAX_STEP_S = 2e-12
 MODULATED_LEAST = 20
 
 RTL = ["rtl/sine_generator.sv", "rtl/mash11.sv", "rtl/modulator.sv"]
@@ -158,14 +177,14 @@ def word_drivers():
     return "\n".join(lines)
 
 
-def compile_modulator(folder):
+def compile_modulator(folder, n0):
     """Build the co-simulated modulator for Icarus."""
     if shutil.which("iverilog") is None:
         raise spice.SimulationError("iverilog is not installed")
     target = folder / "modulator_cosim.vvp"
     command = [
         "iverilog", "-g2012", "-s", "modulator_cosim",
-        f"-Pmodulator_cosim.N0={N0}",
+        f"-Pmodulator_cosim.N0={n0}",
         f"-Pmodulator_cosim.TONE_STEP={TONE_STEP}",
         f"-Pmodulator_cosim.AMPLITUDE={AMPLITUDE}",
         f"-Pmodulator_cosim.SEED={SEED}",
@@ -178,36 +197,45 @@ def compile_modulator(folder):
     return target
 
 
-def main():
-    inputs = spice.signoff_inputs()
-    folder = inputs.folder
+def run(inputs, plan):
+    """Run the transistor divider with the modulator in the loop and check every interval."""
+    folder = inputs.folder / plan.name
     folder.mkdir(parents=True, exist_ok=True)
-    spice.progress(f"divider_mash at {inputs.corner}, N0 {N0}, tone step {TONE_STEP}, amplitude {AMPLITUDE}")
+    spice.progress(f"{plan.name}: N0 {plan.n0} at {plan.frequency / 1e9:.3f} GHz")
 
     # Build the modulator
-    vvp = compile_modulator(folder)
-    spice.progress(f"compiled {vvp.name}")
+    vvp = compile_modulator(folder, plan.n0)
+    spice.progress(f"{plan.name}: compiled {vvp.name}")
 
     # Run the transistor divider with the modulator in the loop
-    period = 1.0 / F_CK
+    period = 1.0 / plan.frequency
     table = folder / "divider_mash.txt"
-    deck = DECK.format(
-        corner=inputs.corner,
-        header=inputs.header_path,
-        netlist=inputs.netlist_path,
-        high=f"{period / 2 - 15e-12:.6g}",
-        period=f"{period:.6g}",
-        release=f"{RESET_RELEASE_S:.6g}",
-        release_end=f"{RESET_RELEASE_S + 20e-12:.6g}",
-        update=f"{UPDATE_S:.6g}",
-        update_end=f"{UPDATE_S + 20e-12:.6g}",
-        vvp=vvp.name,
-        word_drivers=word_drivers(),
-        stop=f"{STOP_S:.6g}",
-        max_step=f"{MAX_STEP_S:.6g}",
-        table=table.name,
-    )
-    spice.run_ngspice(deck, folder, "divider_mash")
+    for max_step in plan.max_steps_s:
+        deck = DECK.format(
+            corner=inputs.corner,
+            header=inputs.header_path,
+            netlist=inputs.netlist_path,
+            high=f"{period / 2 - 15e-12:.6g}",
+            period=f"{period:.6g}",
+            release=f"{RESET_RELEASE_S:.6g}",
+            release_end=f"{RESET_RELEASE_S + 20e-12:.6g}",
+            update=f"{UPDATE_S:.6g}",
+            update_end=f"{UPDATE_S + 20e-12:.6g}",
+            vvp=vvp.name,
+            word_drivers=word_drivers(),
+            stop=f"{plan.stop_s:.6g}",
+            max_step=f"{max_step:.6g}",
+            table=table.name,
+        )
+        try:
+            spice.run_ngspice(deck, folder, "divider_mash")
+            break
+        except spice.SimulationError:
+            log = folder / "divider_mash.log"
+            stalled = log.is_file() and "timestep too small" in log.read_text().lower()
+            if not stalled or max_step == plan.max_steps_s[-1]:
+                raise
+            spice.progress(f"{plan.name}: time step stalled at {max_step * 1e12:g} ps, running again with a finer step")
     data = spice.read_table(table, columns=14)
     t = data[:, 0]
     ck, fb, done = data[:, 1], data[:, 3], data[:, 13]
@@ -223,32 +251,50 @@ def main():
     lengths = cycles.cycle_lengths(fb_rises, ck_rises)
     words = cycles.launched_words(t, bit_waves, fb_rises, inputs.vdd)
     done_bits = cycles.launched_words(t, [done], fb_rises, inputs.vdd)
-    spice.progress(f"{fb_rises.size} fb edges, lengths {' '.join(str(n) for n in lengths)}")
-    spice.progress(f"words {' '.join(str(w) for w in words)}")
+    spice.progress(f"{plan.name}: {fb_rises.size} fb edges, lengths {' '.join(str(n) for n in lengths)}")
+    spice.progress(f"{plan.name}: words {' '.join(str(w) for w in words)}")
 
     # Check the words against the modulator's sequence
     offsets = tone_offsets(TONE_STEP, AMPLITUDE, SEED, words.size)
-    expected, start = expected_words(done_bits, N0, offsets)
+    expected, start = expected_words(done_bits, plan.n0, offsets)
     wrong = np.flatnonzero(words != expected)
     if wrong.size:
-        raise SequenceError(f"words differ from the modulator's sequence at intervals {wrong.tolist()}")
+        raise SequenceError(f"{plan.name}: words differ from the modulator's sequence at intervals {wrong.tolist()}")
 
     # Check every cycle under the load point
     report = cycles.check(lengths, words, latency=LOAD_LATENCY)
     for index, length, word in report.mismatches:
-        spice.progress(f"interval {index}: {length} cycles, word {word}")
+        spice.progress(f"{plan.name}: interval {index}: {length} cycles, word {word}")
     modulated = words.size - LOAD_LATENCY - (start + FILL_CYCLES)
     assigned = words[start + FILL_CYCLES : words.size - LOAD_LATENCY]
     steps = int(np.sum((assigned[1:] >= 8) != (assigned[:-1] >= 8)))
-    spice.progress(f"{report.checked} cycles checked, {modulated} of them modulated, {steps} steps across 7 and 8")
+    spice.progress(f"{plan.name}: {report.checked} cycles checked, {modulated} of them modulated, "
+                   f"words {assigned.min()} to {assigned.max()}, {steps} steps across 7 and 8")
     if modulated < MODULATED_LEAST:
-        raise SequenceError(f"only {modulated} modulated cycles reached the divider")
-    if steps == 0:
-        raise SequenceError("the sequence never stepped across 7 and 8")
+        raise SequenceError(f"{plan.name}: only {modulated} modulated cycles reached the divider")
+    return report, modulated, assigned, steps
 
-    spice.figure("bad_cycles", report.bad)
-    spice.figure("cycles_checked", report.checked)
-    spice.figure("modulated_cycles", modulated)
+
+def main():
+    inputs = spice.signoff_inputs()
+    inputs.folder.mkdir(parents=True, exist_ok=True)
+    spice.progress(f"divider_mash at {inputs.corner}, tone step {TONE_STEP}, amplitude {AMPLITUDE}")
+
+    # Run both plans side by side, one ngspice each
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(lambda plan: run(inputs, plan), PLANS))
+
+    # Each plan must reach its own words
+    for plan, (report, modulated, assigned, steps) in zip(PLANS, results):
+        if plan.n0 < 8 <= plan.n0 + 2 and steps == 0:
+            raise SequenceError(f"{plan.name}: the sequence never stepped across 7 and 8")
+        spice.figure(f"{plan.name}_bad_cycles", report.bad)
+        spice.figure(f"{plan.name}_lowest_word", assigned.min())
+        spice.figure(f"{plan.name}_highest_word", assigned.max())
+
+    spice.figure("bad_cycles", sum(report.bad for report, *_ in results))
+    spice.figure("cycles_checked", sum(report.checked for report, *_ in results))
+    spice.figure("modulated_cycles", min(modulated for _, modulated, *_ in results))
 
 
 if __name__ == "__main__":

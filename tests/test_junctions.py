@@ -8,7 +8,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = ROOT / "build" / "netlist"
 CELLS = ["bias", "pfd", "chargepump", "loopfilter", "regulator", "ring", "divider", "sampler", "buffer"]
-DEVICE = re.compile(r"^\s*[NnMm]\S*\s.*\b[np]mos_lvt\b", re.IGNORECASE)
+# Allow a device line that starts inside a quote, as where a Python bench builds one
+DEVICE = re.compile(r"(?:^|['\"])\s*[NnMm]\w*\s.*\b[np]mos_lvt\b", re.IGNORECASE)
 JUNCTION = ("asej=", "adej=", "psej=", "pdej=")
 
 
@@ -28,13 +29,18 @@ def bare_devices(text):
     return [
         line.strip()
         for line in logical_lines(text)
-        if DEVICE.match(line) and not all(name in line.lower() for name in JUNCTION)
+        if DEVICE.search(line) and not all(name in line.lower() for name in JUNCTION)
     ]
 
 
 def test_bare_device_is_found():
     text = "N1 d g s b nmos_lvt l=20n nfin=2 nf=1 asej=1 adej=1\n+ psej=1\n"
     assert bare_devices(text) == ["N1 d g s b nmos_lvt l=20n nfin=2 nf=1 asej=1 adej=1  psej=1"]
+
+
+def test_quoted_bare_device_is_found():
+    text = 'lines.append(f"Nn y a 0 0 nmos_lvt l=20n nfin={fins} nf=1")\n    "Np y a vdd vdd pmos_lvt l=20n nfin=2 nf=1",\n'
+    assert len(bare_devices(text)) == 2
 
 
 def test_continued_device_passes():

@@ -87,12 +87,12 @@ C {lab_pin.sym} 20 1200 0 1 {name=l53 sig_type=std_logic lab=up_s_pull}
 C {lab_pin.sym} -20 1230 0 0 {name=l54 sig_type=std_logic lab=up_q}
 C {lab_pin.sym} 20 1260 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1230 0 1 {name=l56 sig_type=std_logic lab=vdd}
-C {asap7/nfet_lvt.sym} 0 1340 0 0 {name=Nup_q1 nfin=2 nf=1}
+C {asap7/nfet_lvt.sym} 0 1340 0 0 {name=Nup_q1 nfin=4 nf=1}
 C {lab_pin.sym} 20 1310 0 1 {name=l57 sig_type=std_logic lab=up_q}
 C {lab_pin.sym} -20 1340 0 0 {name=l58 sig_type=std_logic lab=reset}
 C {lab_pin.sym} 20 1370 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1340 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {output NOR2 with reset} 130 1330 0 0 0.2 0.2 {}
+T {output NOR2 with reset, 4-fin reset pull-down so that q falls fast} 130 1330 0 0 0.2 0.2 {}
 C {asap7/nfet_lvt.sym} 0 1450 0 0 {name=Nup_q2 nfin=2 nf=1}
 C {lab_pin.sym} 20 1420 0 1 {name=l61 sig_type=std_logic lab=up_q}
 C {lab_pin.sym} -20 1450 0 0 {name=l62 sig_type=std_logic lab=up_slave}
@@ -182,12 +182,12 @@ C {lab_pin.sym} 540 1200 0 1 {name=l125 sig_type=std_logic lab=down_s_pull}
 C {lab_pin.sym} 500 1230 0 0 {name=l126 sig_type=std_logic lab=down_q}
 C {lab_pin.sym} 540 1260 0 1 {name=l127 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 1230 0 1 {name=l128 sig_type=std_logic lab=vdd}
-C {asap7/nfet_lvt.sym} 520 1340 0 0 {name=Ndown_q1 nfin=2 nf=1}
+C {asap7/nfet_lvt.sym} 520 1340 0 0 {name=Ndown_q1 nfin=4 nf=1}
 C {lab_pin.sym} 540 1310 0 1 {name=l129 sig_type=std_logic lab=down_q}
 C {lab_pin.sym} 500 1340 0 0 {name=l130 sig_type=std_logic lab=reset}
 C {lab_pin.sym} 540 1370 0 1 {name=l131 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 1340 0 1 {name=l132 sig_type=std_logic lab=vss}
-T {output NOR2 with reset} 650 1330 0 0 0.2 0.2 {}
+T {output NOR2 with reset, 4-fin reset pull-down so that q falls fast} 650 1330 0 0 0.2 0.2 {}
 C {asap7/nfet_lvt.sym} 520 1450 0 0 {name=Ndown_q2 nfin=2 nf=1}
 C {lab_pin.sym} 540 1420 0 1 {name=l133 sig_type=std_logic lab=down_q}
 C {lab_pin.sym} 500 1450 0 0 {name=l134 sig_type=std_logic lab=down_slave}
@@ -257,8 +257,8 @@ C {lab_pin.sym} 1060 760 0 1 {name=l181 sig_type=std_logic lab=reset}
 C {lab_pin.sym} 1020 790 0 0 {name=l182 sig_type=std_logic lab=reset_delay2}
 C {lab_pin.sym} 1060 820 0 1 {name=l183 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 790 0 1 {name=l184 sig_type=std_logic lab=vss}
-T {drives both flip-flops} 1170 780 0 0 0.2 0.2 {}
-C {asap7/pfet_lvt.sym} 1040 900 0 0 {name=Nreset_drive_p nfin=4 nf=1}
+T {drives both flip-flops, 8-fin pull-up for a fast assertion} 1170 780 0 0 0.2 0.2 {}
+C {asap7/pfet_lvt.sym} 1040 900 0 0 {name=Nreset_drive_p nfin=8 nf=1}
 C {lab_pin.sym} 1060 870 0 1 {name=l185 sig_type=std_logic lab=reset}
 C {lab_pin.sym} 1020 900 0 0 {name=l186 sig_type=std_logic lab=reset_delay2}
 C {lab_pin.sym} 1060 930 0 1 {name=l187 sig_type=std_logic lab=vdd}

@@ -32,8 +32,8 @@ C {lab_pin.sym} 580 340 0 0 {name=l17 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 620 310 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 370 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 340 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {gate load, 4 fins a side, sets the stage delay} 645 382 0 0 0.2 0.2 {}
-C {asap7/pfet_lvt.sym} 860 340 0 0 {name=NP3 nfin=4 nf=1}
+T {gate load, 4 fins NMOS and 3 fins PMOS, sets the stage delay with the junctions} 645 382 0 0 0.2 0.2 {}
+C {asap7/pfet_lvt.sym} 860 340 0 0 {name=NP3 nfin=3 nf=1}
 C {lab_pin.sym} 840 340 0 0 {name=l21 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 880 310 0 1 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 370 0 1 {name=l23 sig_type=std_logic lab=vdd}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 580 480 0 0 {name=l33 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 620 450 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 510 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 480 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {asap7/pfet_lvt.sym} 860 480 0 0 {name=NP5 nfin=4 nf=1}
+C {asap7/pfet_lvt.sym} 860 480 0 0 {name=NP5 nfin=3 nf=1}
 C {lab_pin.sym} 840 480 0 0 {name=l37 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 880 450 0 1 {name=l38 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 510 0 1 {name=l39 sig_type=std_logic lab=vdd}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 580 620 0 0 {name=l49 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 620 590 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 650 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 620 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {asap7/pfet_lvt.sym} 860 620 0 0 {name=NP7 nfin=4 nf=1}
+C {asap7/pfet_lvt.sym} 860 620 0 0 {name=NP7 nfin=3 nf=1}
 C {lab_pin.sym} 840 620 0 0 {name=l53 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 880 590 0 1 {name=l54 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 650 0 1 {name=l55 sig_type=std_logic lab=vdd}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 580 760 0 0 {name=l65 sig_type=std_logic lab=d4}
 C {lab_pin.sym} 620 730 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 790 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 760 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {asap7/pfet_lvt.sym} 860 760 0 0 {name=NP9 nfin=4 nf=1}
+C {asap7/pfet_lvt.sym} 860 760 0 0 {name=NP9 nfin=3 nf=1}
 C {lab_pin.sym} 840 760 0 0 {name=l69 sig_type=std_logic lab=d4}
 C {lab_pin.sym} 880 730 0 1 {name=l70 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 790 0 1 {name=l71 sig_type=std_logic lab=vdd}
@@ -113,7 +113,7 @@ C {lab_pin.sym} 580 900 0 0 {name=l81 sig_type=std_logic lab=d5}
 C {lab_pin.sym} 620 870 0 1 {name=l82 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 930 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 900 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {asap7/pfet_lvt.sym} 860 900 0 0 {name=NP11 nfin=4 nf=1}
+C {asap7/pfet_lvt.sym} 860 900 0 0 {name=NP11 nfin=3 nf=1}
 C {lab_pin.sym} 840 900 0 0 {name=l85 sig_type=std_logic lab=d5}
 C {lab_pin.sym} 880 870 0 1 {name=l86 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 930 0 1 {name=l87 sig_type=std_logic lab=vdd}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 580 1040 0 0 {name=l97 sig_type=std_logic lab=d6}
 C {lab_pin.sym} 620 1010 0 1 {name=l98 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1070 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1040 0 1 {name=l100 sig_type=std_logic lab=vss}
-C {asap7/pfet_lvt.sym} 860 1040 0 0 {name=NP13 nfin=4 nf=1}
+C {asap7/pfet_lvt.sym} 860 1040 0 0 {name=NP13 nfin=3 nf=1}
 C {lab_pin.sym} 840 1040 0 0 {name=l101 sig_type=std_logic lab=d6}
 C {lab_pin.sym} 880 1010 0 1 {name=l102 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 1070 0 1 {name=l103 sig_type=std_logic lab=vdd}
@@ -153,7 +153,7 @@ C {lab_pin.sym} 580 1180 0 0 {name=l113 sig_type=std_logic lab=d7}
 C {lab_pin.sym} 620 1150 0 1 {name=l114 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1210 0 1 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1180 0 1 {name=l116 sig_type=std_logic lab=vss}
-C {asap7/pfet_lvt.sym} 860 1180 0 0 {name=NP15 nfin=4 nf=1}
+C {asap7/pfet_lvt.sym} 860 1180 0 0 {name=NP15 nfin=3 nf=1}
 C {lab_pin.sym} 840 1180 0 0 {name=l117 sig_type=std_logic lab=d7}
 C {lab_pin.sym} 880 1150 0 1 {name=l118 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 1210 0 1 {name=l119 sig_type=std_logic lab=vdd}
@@ -173,7 +173,7 @@ C {lab_pin.sym} 580 1320 0 0 {name=l129 sig_type=std_logic lab=d8}
 C {lab_pin.sym} 620 1290 0 1 {name=l130 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1350 0 1 {name=l131 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1320 0 1 {name=l132 sig_type=std_logic lab=vss}
-C {asap7/pfet_lvt.sym} 860 1320 0 0 {name=NP17 nfin=4 nf=1}
+C {asap7/pfet_lvt.sym} 860 1320 0 0 {name=NP17 nfin=3 nf=1}
 C {lab_pin.sym} 840 1320 0 0 {name=l133 sig_type=std_logic lab=d8}
 C {lab_pin.sym} 880 1290 0 1 {name=l134 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 1350 0 1 {name=l135 sig_type=std_logic lab=vdd}
