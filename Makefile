@@ -14,11 +14,11 @@ all: netlists spiceinit
 # Install what the build and the benches use
 setup:
 	apt-get update -qq
-	apt-get install -y -qq make rsync
+	apt-get install -y -qq make rsync patch
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # Run every test, then sign off each configuration whole
-test: all unit modulator-test modulator-gate-test signoff
+test: all unit modulator-test modulator-gate-test logic-test signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -51,6 +51,41 @@ modulator-gate-test:
 	yosys -q -p 'read_slang $(MODULATOR_RTL) --top modulator; synth -top modulator -flatten; write_verilog -noattr $(BUILD)/modulator/modulator_synth.v'
 	iverilog -g2012 -Wno-timescale -o $(BUILD)/modulator/modulator_gate_tb.vvp tb/modulator_tb.sv $(BUILD)/modulator/modulator_synth.v $$(yosys-config --datdir)/simcells.v
 	vvp -n $(BUILD)/modulator/modulator_gate_tb.vvp
+
+# Logic around the modulator
+LOGIC_RTL := $(MODULATOR_RTL) rtl/feedback_counter.sv rtl/modulator_port.sv rtl/register_block.sv \
+  rtl/band_search.sv rtl/lock_detector.sv rtl/threshold_counter.sv rtl/bandwidth_trim.sv \
+  rtl/sequencer.sv rtl/montile_logic.sv
+
+.PHONY: logic-test logic-reset logic-lint logic-synth
+
+logic-test: logic-reset logic-lint logic-synth
+
+# Run the reset test in Icarus
+logic-reset:
+	@mkdir -p $(BUILD)/logic
+	iverilog -g2012 -Wall -Wno-timescale -o $(BUILD)/logic/logic_reset_tb.vvp tb/logic_reset_tb.sv $(LOGIC_RTL)
+	vvp -n $(BUILD)/logic/logic_reset_tb.vvp
+
+# Lint the logic, unused bits aside
+logic-lint:
+	verilator --lint-only -Wall -Wno-UNUSEDSIGNAL --top-module montile_logic $(LOGIC_RTL)
+
+# Synthesise the logic and refuse latches
+logic-synth:
+	@mkdir -p $(BUILD)/logic
+	yosys -q -l $(BUILD)/logic/synth.log -p 'read_slang $(LOGIC_RTL) --top montile_logic; synth -top montile_logic; check -assert; select -assert-none t:$$_DLATCH* t:$$_SR_* t:$$dlatch t:$$sr'
+
+# Logic bench around the plant, and the calibration campaign with the recorded parameters
+.PHONY: logic-bench logic-campaign
+
+logic-bench:
+	$(PYTHON) benches/logic.py
+
+logic-campaign:
+	@mkdir -p $(BUILD)/logic-campaign
+	$(PYTHON) -c 'from montile.parameters import default_parameters; default_parameters().to_json("$(BUILD)/logic-campaign/parameters.json")'
+	$(PYTHON) tb/logic/campaign.py --parameters $(BUILD)/logic-campaign/parameters.json --out $(BUILD)/logic-campaign/results.json --folder $(BUILD)/logic-campaign/run
 
 # Lock the transistor loop at the typical corner
 loop: all

@@ -222,30 +222,23 @@ def pump(inputs, folder, vctrl):
 
 
 # Regulator pole
-def regulator_deck(header_text, netlist_path, loads, vdd):
-    """Closed-loop regulator driven at vctrl, one copy for each ring load."""
-    lines = ["* montile model regulator response", header_text, f".include {Path(netlist_path).resolve()}", "",
-             "vdd vdd 0 {vdd}"]
-    for index, (vctrl, load) in enumerate(loads):
-        lines += [f"ibias{index} vdd ibias{index} 10u",
-                  f"vset{index} vctrl{index} 0 dc {vctrl:.6f} ac 1",
-                  f"xregulator{index} vctrl{index} vreg{index} ibias{index} vdd 0 regulator",
-                  oscillator.load_lines(load, f"vreg{index}", f"load{index}")]
-    saved = " ".join(f"real(v(vreg{index})) imag(v(vreg{index}))" for index in range(len(loads)))
-    lines += [".control", "ac dec 40 1e5 2e10", f"wrdata regulator.txt {saved}", "echo montile run complete",
-              ".endc", ".end", ""]
-    return "\n".join(lines)
+def regulator_poles(inputs, folder, points):
+    """The -3 dB frequency of vreg over vctrl with the transistor ring as the load, one per point.
 
-
-def regulator_poles(inputs, folder, loads):
-    """The -3 dB frequency of vreg over vctrl for each load, a single-pole reading."""
-    run_ngspice(regulator_deck(inputs.header, inputs.netlist_path, loads, inputs.vdd), folder, "regulator")
-    table = read_table(Path(folder) / "regulator.txt", columns=4 * len(loads))
-    frequency = table[:, 0]
+    Each point is a (band, vctrl) pair. The AC run is taken about the DC operating point, where
+    every ring stage sits at its switching threshold, with the divider's and the buffer's clock
+    loads on ck (oscillator.operating_point_ac, the regulator bench's run for band 0 at the
+    window's bottom). Against tones with the ring running it reads band 0's loop low, so the
+    model's lowest pole errs on the side of less phase margin.
+    """
+    folder = Path(folder)
+    jobs = [(oscillator.operating_point_ac, (inputs.header, inputs.netlist_path, folder, band, vctrl, f"pole_band{band}"))
+            for band, vctrl in points]
     poles = []
-    for index in range(len(loads)):
-        response = table[:, 4 * index + 1] + 1j * table[:, 4 * index + 3]
-        poles.append(oscillator.bandwidth_3db(frequency, response))
+    for (band, vctrl), (_, _, bandwidth) in zip(points, oscillator.run_points(jobs)):
+        if not np.isfinite(bandwidth) or bandwidth <= 0:
+            raise CharacteriseError(f"the regulator's response in band {band} at {vctrl:.3f} V has no -3 dB point")
+        poles.append(float(bandwidth))
     return poles
 
 
@@ -509,18 +502,14 @@ def measure(inputs, folder):
     # Pump window, then the usable window within the regulator's range
     vctrl, up, down = window.window_table(inputs.header, inputs.netlist_path, folder / "pump_window", inputs.vdd)
     pump_window = window.window_from_table(vctrl, up, down, inputs.vdd)
-    window_v, _, top_load = oscillator.usable_window(inputs.header, inputs.netlist_path, folder / "window",
+    window_v, _, _ = oscillator.usable_window(inputs.header, inputs.netlist_path, folder / "window",
                                                       inputs.vdd, pump_window=pump_window)
     middle = 0.5 * (window_v[0] + window_v[1])
     progress(f"window {window_v[0]:.3f} to {window_v[1]:.3f} V")
 
     # Ring runs in one thread, the other blocks in the other
     def ring_side():
-        curves = tuning_curves(inputs, folder / "tuning", window_v)
-        bottom = window_v[0] + oscillator.LOAD_STEP_V
-        load = oscillator.ring_load(inputs.header, inputs.netlist_path, folder / "bottom_load", 0, bottom, inputs.vdd,
-                                    oscillator.guess_frequency(0, bottom), "bottom")
-        return curves, (bottom, load)
+        return tuning_curves(inputs, folder / "tuning", window_v)
 
     def block_side():
         return (pump(inputs, folder / "pump", middle), pfd(inputs, folder / "pfd"),
@@ -529,12 +518,11 @@ def measure(inputs, folder):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         ring_future = pool.submit(ring_side)
         block_future = pool.submit(block_side)
-        (band_vctrl, band_frequency), bottom = ring_future.result()
+        band_vctrl, band_frequency = ring_future.result()
         pump_result, pfd_result, divider_result, sampler_result = block_future.result()
 
     # Regulator pole at the lightest and the heaviest ring load
-    top = (window_v[1], top_load)
-    poles = regulator_poles(inputs, folder / "regulator", [bottom, top])
+    poles = regulator_poles(inputs, folder / "regulator", [(0, window_v[0]), (7, window_v[1])])
     progress(f"regulator pole {poles[0] / 1e6:.0f} MHz (band 0, bottom) and {poles[1] / 1e6:.0f} MHz (band 7, top)")
 
     pump_up, pump_down, presets, preset_ohm = pump_result

@@ -129,7 +129,7 @@ module register_block (
       test_settle     <= 16'd1024;
       count_threshold <= 16'd0;
       amplitude_bits  <= 4'd12;
-      gate_width      <= 2'd0;
+      gate_width      <= 2'd1;  // 1/32 VCO cycle, the gate the self-test driver predicts
       band_settle     <= 16'd13;
       lock_timeout    <= 16'd512;
       table_select    <= 4'd6;

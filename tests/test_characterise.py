@@ -162,3 +162,25 @@ def test_sampler_outcomes():
     # late left between the rails fails
     with pytest.raises(C.CharacteriseError):
         C.sampler_outcomes(t, ref, fb, np.full_like(t, 0.35), clock, 0.7)
+
+
+def test_regulator_poles_keep_the_order_of_their_points(monkeypatch, tmp_path):
+    """Each point's pole comes from its own AC run, in the order the points are given."""
+    runs = []
+
+    def fake_runs(jobs):
+        runs.extend(job[1][3:5] for job in jobs)
+        return [(2e8, 60.0, 4.19e8 if job[1][3] == 0 else 7.21e8) for job in jobs]
+
+    monkeypatch.setattr(C.oscillator, "run_points", fake_runs)
+    inputs = type("Inputs", (), {"header": "", "netlist_path": tmp_path / "cells.spice"})()
+    assert C.regulator_poles(inputs, tmp_path, [(0, 0.385), (7, 0.595)]) == [4.19e8, 7.21e8]
+    assert C.regulator_poles(inputs, tmp_path, [(7, 0.595), (0, 0.385)]) == [7.21e8, 4.19e8]
+    assert runs[:2] == [(0, 0.385), (7, 0.595)]
+
+
+def test_regulator_pole_without_a_corner_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(C.oscillator, "run_points", lambda jobs: [(2e8, 60.0, float("nan")) for _ in jobs])
+    inputs = type("Inputs", (), {"header": "", "netlist_path": tmp_path / "cells.spice"})()
+    with pytest.raises(C.CharacteriseError):
+        C.regulator_poles(inputs, tmp_path, [(0, 0.385)])

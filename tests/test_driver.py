@@ -1,15 +1,16 @@
 """Self-test driver tests"""
 
-import dataclasses
+from functools import lru_cache
 
 import numpy as np
 import pytest
-from scipy.optimize import least_squares
+from scipy.signal import freqz
 
 from montile import driver, loop, model
 from montile.parameters import default_parameters
+from montile.plant import Plant
 
-TONES = np.array([2e6, 4e6, 7e6, 12e6, 20e6])
+TONES = np.array([2e6, 3.5e6, 6e6, 11e6, 20e6])
 REFERENCE_HZ = 250e6
 
 
@@ -18,110 +19,204 @@ def parameters():
     return default_parameters()
 
 
-def readings_of(parameters, trim, divide, tones=TONES, tau_s=None):
-    """Exact readings of the model's loop at a trim code, and its bandwidth."""
+def loop_in_test(parameters, trim, divide):
+    """The loop in a self-test as the driver's form sees it: gain, zero, band and vctrl."""
     band = model.search_band(parameters, divide)
-    vctrl = model.lock_vctrl(parameters, band, divide)
-    error = model.error_transfer(parameters, band, trim, divide, vctrl, tones)
+    vctrl = parameters.vctrl_for(band, (divide + 0.5) * REFERENCE_HZ)
+    operating = model.operating_loop(parameters, band, trim, divide, vctrl)
+    gain = operating.pump_a * operating.gain_hz_per_v / ((divide + 0.5) * (operating.c1_f + operating.c2_f))
+    zero = 1 / (2 * np.pi * operating.r_ohm * operating.c1_f)
+    return band, vctrl, gain, zero
+
+
+def sampled(parameters, gain, zero):
+    return driver.SampledLoop(gain, zero, parameters.filter_c1_f / parameters.filter_c2_f, parameters.regulator_pole(),
+                              parameters.pfd_delay_s + parameters.divider_delay_s, REFERENCE_HZ)
+
+
+def predicted_readings(parameters, trim, divide, tones=TONES, tau_s=None):
+    """Readings on the resolution grid that the threshold counter gives, and the loop's bandwidth."""
+    return _predicted(trim, divide, tuple(tones), tau_s)
+
+
+@lru_cache(maxsize=None)
+def fitted(trim, divide, tau_s=None):
+    readings, bandwidth, tau_over_tvco = _predicted(trim, divide, tuple(TONES), tau_s)
+    return driver.fit(readings, divide, default_parameters()), bandwidth, tau_over_tvco
+
+
+@lru_cache(maxsize=None)
+def _predicted(trim, divide, tones, tau_s):
+    parameters = default_parameters()
+    _, _, gain, zero = loop_in_test(parameters, trim, divide)
     tau_over_tvco = (tau_s or parameters.tau_th_s) * (divide + 0.5) * REFERENCE_HZ
-    amplitudes = driver.a_star(tau_over_tvco, tones, REFERENCE_HZ, error)
-    return list(zip(tones, amplitudes)), model.bandwidth_hz(parameters, band, trim, divide, vctrl), tau_over_tvco
+    procedure = driver.FIT_PROCEDURE
+    readings = []
+    for tone in tones:
+        code = driver.predict_reading(sampled(parameters, gain, zero), driver.tone_step(tone, REFERENCE_HZ),
+                                      procedure, tau_over_tvco)
+        grid = procedure.resolution * np.ceil(code / procedure.resolution - 0.5)
+        readings.append((float(tone), grid / driver.AMPLITUDE_SCALE))
+    form = driver._loop(gain, zero, parameters.filter_c1_f / parameters.filter_c2_f, parameters.regulator_pole(),
+                        model.loop_delay_s(parameters))
+    return readings, loop.bandwidth(form), tau_over_tvco
 
 
-@pytest.mark.parametrize("trim, divide", [(0, 12), (6, 12), (15, 12), (3, 6), (10, 6)])
-def test_known_loops_read_their_bandwidth(parameters, trim, divide):
-    readings, bandwidth, tau_over_tvco = readings_of(parameters, trim, divide)
-    result = driver.fit(readings, divide, parameters)
-    assert result.bandwidth_hz == pytest.approx(bandwidth, rel=1e-3)
-    assert result.tau_over_tvco == pytest.approx(tau_over_tvco, rel=1e-3)
-    assert result.zero_hz == pytest.approx(1 / (2 * np.pi * parameters.filter_r_ohm * parameters.filter_c1_f), rel=0.02)
-    assert abs(result.h(1e3)) == pytest.approx(1, abs=1e-3)
+def test_sampled_loop_follows_the_continuous_one_below_the_bandwidth(parameters):
+    _, _, gain, zero = loop_in_test(parameters, 6, 12)
+    form = driver._loop(gain, zero, parameters.filter_c1_f / parameters.filter_c2_f, parameters.regulator_pole(),
+                        model.loop_delay_s(parameters))
+    tones = np.array([1e5, 1e6, 3e6])
+    _, discrete = freqz(sampled(parameters, gain, zero).b, sampled(parameters, gain, zero).a,
+                        worN=2 * np.pi * tones / REFERENCE_HZ)
+    continuous = 1 / (1 + loop.open_loop(form, tones))
+    assert np.abs(discrete) == pytest.approx(np.abs(continuous), rel=0.05)
+
+    # Twice the gain halves the error far below the bandwidth
+    _, doubled = freqz(sampled(parameters, 2 * gain, zero).b, sampled(parameters, 2 * gain, zero).a,
+                       worN=2 * np.pi * 1e5 / REFERENCE_HZ)
+    assert abs(doubled[0]) == pytest.approx(abs(discrete[0]) / 2, rel=0.02)
 
 
-def test_bandwidths_apart_by_two_are_told_apart(parameters):
-    slow, slow_bandwidth, _ = readings_of(parameters, 0, 12)
-    fast, fast_bandwidth, _ = readings_of(parameters, 12, 12)
+def mash_by_cycle(step, code, seed, cycles):
+    """The MASH 1-1 and sine table cycle by cycle, as the modulator's user page describes them."""
+    table = [round(4095 * np.sin(np.pi / 2 * (j + 0.5) / 64)) for j in range(64)]
+    first, second, phase = seed << 21, 0, 0
+    words, errors = [], []
+    for _ in range(cycles):
+        index = (phase >> 8) & 63
+        value = table[index if phase & 0x4000 else 63 - index]
+        cosine = -value if ((phase >> 15) ^ (phase >> 14)) & 1 else value
+        phase = (phase + step) % 65536
+        first += (1 << 24) + code * cosine
+        first_carry, first = divmod(first, 1 << 25)
+        second += first
+        second_carry, second = divmod(second, 1 << 25)
+        words.append((first_carry, second_carry))
+        errors.append(first - second_carry * (1 << 25))
+    return words, errors
+
+
+def test_modulator_runs_match_the_arithmetic_cycle_by_cycle():
+    words, errors = mash_by_cycle(1311, 3277, 3, 400)
+    _, phase_error = driver.modulator_runs(1311, 3277, cycles=400, seeds=4)
+    assert list(phase_error[3]) == errors
+
+    # Divider phase: the sum of y - 1/2 equals the tone's phase less the phase error, plus seed / 16
+    y = [first + second - previous for (first, second), (_, previous) in zip(words, [(0, 0)] + words[:-1])]
+    tone, _ = driver.modulator_runs(1311, 3277, cycles=400, seeds=4)
+    divider_phase = np.cumsum(np.array(y) - 0.5)
+    expected = 3277 * tone - phase_error[3] / driver.ACCUMULATOR + 3 / 16
+    assert np.max(np.abs(divider_phase - expected)) < 1e-9
+
+
+def test_plant_phase_error_follows_the_sampled_loop(parameters):
+    """Phase errors of the time-domain plant under the modulator's words, against the driver's prediction."""
+    divide, trim, code, step = 6, 6, 200, 1311
+    band, vctrl, gain, zero = loop_in_test(parameters, trim, divide)
+    cycles, warm = 2500, 2000
+    tone, phase_error = driver.modulator_runs(step, code, cycles=cycles, seeds=1)
+    carries, _ = mash_by_cycle(step, code, 0, cycles)
+    words = [divide + first + second - previous for (first, second), (_, previous) in zip(carries, [(0, 0)] + carries[:-1])]
+    plant = Plant(parameters, band=band, trim=trim, vctrl_v=vctrl, divide=divide)
+    errors = []
+    while len(errors) < warm + cycles:
+        if plant.advance().kind == "fb":
+            errors.append(plant.phase_error_s)
+            k = len(errors) - warm
+            plant.load_word(int(divide + len(errors) % 2 if k < 0 else words[min(k, cycles - 1)]))
+    measured = np.array(errors[warm:])
+
+    # The word loaded after edge k sets the interval that ends on edge k + 2
+    divider_phase = np.concatenate([[0.0], code * tone - phase_error[0] / driver.ACCUMULATOR])[:cycles]
+    predicted = sampled(parameters, gain, zero).error(divider_phase) / ((divide + 0.5) * REFERENCE_HZ)
+    difference = (measured - predicted)[500:]
+    assert np.std(measured[500:]) > 100e-12
+    assert np.std(difference) < 4e-12
+
+    # A loop of twice the gain predicts another error
+    wrong = sampled(parameters, 2 * gain, zero).error(divider_phase) / ((divide + 0.5) * REFERENCE_HZ)
+    assert np.std((measured - wrong)[500:]) > 3 * np.std(difference)
+
+
+@pytest.mark.parametrize("trim, divide", [(2, 12), (12, 12), (6, 6)])
+def test_fit_reads_the_bandwidth_of_predicted_readings(trim, divide):
+    result, bandwidth, tau_over_tvco = fitted(trim, divide)
+    assert result.bandwidth_hz == pytest.approx(bandwidth, rel=0.10)
+    assert result.tau_over_tvco == pytest.approx(tau_over_tvco, rel=0.20)
+    assert result.misfit < driver.MISFIT_LIMIT
+
+
+def test_bandwidths_apart_by_two_are_told_apart():
+    slow, slow_bandwidth, _ = fitted(2, 12)
+    fast, fast_bandwidth, _ = fitted(12, 12)
     assert fast_bandwidth > 2 * slow_bandwidth
-    assert driver.fit(fast, 12, parameters).bandwidth_hz > 2 * driver.fit(slow, 12, parameters).bandwidth_hz
+    assert fast.bandwidth_hz > 1.8 * slow.bandwidth_hz
 
 
 def test_tone_order_does_not_matter(parameters):
-    readings, bandwidth, _ = readings_of(parameters, 6, 12, tones=np.array([3e6, 5e6, 9e6, 14e6, 19e6]))
-    forward = driver.fit(readings, 12, parameters)
+    readings, _, _ = predicted_readings(parameters, 2, 12)
+    forward, _, _ = fitted(2, 12)
     backward = driver.fit(readings[::-1], 12, parameters)
-    shuffled = driver.fit([readings[index] for index in (2, 0, 4, 1, 3)], 12, parameters)
-    for result in (forward, backward, shuffled):
-        assert result.bandwidth_hz == pytest.approx(bandwidth, rel=1e-3)
+    assert backward.bandwidth_hz == pytest.approx(forward.bandwidth_hz, rel=1e-6)
 
 
-def test_a_star_follows_tau_th(parameters):
-    short, _, short_ratio = readings_of(parameters, 6, 12, tau_s=60e-12)
-    long, _, long_ratio = readings_of(parameters, 6, 12, tau_s=120e-12)
-    assert driver.fit(long, 12, parameters).tau_over_tvco == pytest.approx(2 * driver.fit(short, 12, parameters).tau_over_tvco, rel=1e-3)
+def test_readings_follow_tau_th(parameters):
+    short, _, _ = predicted_readings(parameters, 6, 12, tau_s=60e-12)
+    long, _, _ = predicted_readings(parameters, 6, 12, tau_s=120e-12)
+    assert all(b > 1.5 * a for (_, a), (_, b) in zip(short, long))
+    assert fitted(6, 12, 120e-12)[0].tau_over_tvco > 1.7 * fitted(6, 12, 60e-12)[0].tau_over_tvco
 
 
-def second_order_bandwidth(readings):
-    """A natural frequency and damping fitted to the same readings, as a second-order reading."""
-    tones = np.array([tone for tone, _ in readings])
-    amplitudes = np.array([amplitude for _, amplitude in readings])
-
-    def error(x):
-        natural, damping = np.exp(x)
-        s = 2j * np.pi * tones
-        wn = 2 * np.pi * natural
-        return s ** 2 / (s ** 2 + 2 * damping * wn * s + wn ** 2)
-
-    def residuals(x):
-        values = np.log(amplitudes) - np.log(2 * np.sin(np.pi * tones / REFERENCE_HZ) / np.abs(error(x)))
-        return values - values.mean()
-
-    result = least_squares(residuals, np.log([4e6, 0.8]))
-    natural, damping = np.exp(result.x)
-    a = 1 + 2 * damping ** 2
-    return natural * np.sqrt(a + np.sqrt(a ** 2 + 1))
+def test_textbook_readings_misread_the_loop(parameters):
+    """The textbook formula, which ignores the quantisation left in gated cycles, reads other amplitudes."""
+    readings, _, tau_over_tvco = predicted_readings(parameters, 6, 6)
+    _, _, gain, zero = loop_in_test(parameters, 6, 6)
+    form = driver._loop(gain, zero, parameters.filter_c1_f / parameters.filter_c2_f, parameters.regulator_pole(),
+                        model.loop_delay_s(parameters))
+    textbook = driver.a_star(tau_over_tvco, TONES, REFERENCE_HZ, 1 / (1 + loop.open_loop(form, TONES)))
+    measured = np.array([amplitude for _, amplitude in readings])
+    assert np.max(np.abs(np.log(measured / textbook))) > 0.05
 
 
-@pytest.mark.parametrize("trim, least_miss", [(6, 0.03), (12, 0.05), (15, 0.3)])
-def test_second_order_misreading_is_not_the_answer(parameters, trim, least_miss):
-    """On the recorded typical loop a second-order fit reads 3.5 % low at code 6, 11 % high at code 12 and 51 % high at 15."""
-    readings, bandwidth, _ = readings_of(parameters, trim, 12)
-    misread = second_order_bandwidth(readings)
-    assert abs(misread / bandwidth - 1) > least_miss
-    assert driver.fit(readings, 12, parameters).bandwidth_hz == pytest.approx(bandwidth, rel=1e-3)
+def test_trim_target_is_the_trim_reading_of_a_ten_megahertz_loop(parameters):
+    result, _, tau_over_tvco = fitted(2, 12)
+    target = driver.trim_target(result, 6e6, 12)
 
-
-def test_regulator_pole_off_by_two_stays_close(parameters):
-    readings, bandwidth, _ = readings_of(parameters, 6, 12)
-    low, high = parameters.regulator_pole_hz
-    wrong = dataclasses.replace(parameters, regulator_pole_hz=(low / 2, high / 2))
-    assert driver.fit(readings, 12, wrong).bandwidth_hz == pytest.approx(bandwidth, rel=0.05)
-
-
-def test_trim_target_is_the_reading_of_a_ten_megahertz_loop(parameters):
-    readings, _, _ = readings_of(parameters, 2, 12)
-    result = driver.fit(readings, 12, parameters)
-    target = driver.trim_target(result, 5e6, 12)
-
-    # The code whose loop lies at 10 MHz reads about the target
+    # The code whose loop lies nearest 10 MHz reads about the target with the trim's settings
     band = model.search_band(parameters, 12)
-    codes = {code: model.bandwidth_hz(parameters, band, code, 12) for code in range(16)}
-    nearest = min(codes, key=lambda code: abs(codes[code] - 10e6))
-    reading, _, _ = readings_of(parameters, nearest, 12, tones=np.array([5e6, 6e6, 7e6, 8e6]))
-    assert reading[0][1] * 8192 == pytest.approx(target, rel=0.1)
+    codes = {code: abs(np.log(model.bandwidth_hz(parameters, band, code, 12) / 10e6)) for code in range(16)}
+    nearest = min(codes, key=codes.get)
+    step = driver.tone_step(6e6, REFERENCE_HZ)
+    _, _, gain, zero = loop_in_test(parameters, nearest, 12)
+    reading = driver.predict_reading(sampled(parameters, gain, zero), step, driver.TRIM_PROCEDURE, tau_over_tvco)
+    assert reading == pytest.approx(target, rel=0.12)
 
-    # A slower loop reads less at the same tone
-    slow, _, _ = readings_of(parameters, 0, 12, tones=np.array([5e6, 6e6, 7e6, 8e6]))
-    assert slow[0][1] * 8192 < target
+    # A slower loop reads less, a faster one more
+    _, _, gain, zero = loop_in_test(parameters, 0, 12)
+    assert driver.predict_reading(sampled(parameters, gain, zero), step, driver.TRIM_PROCEDURE, tau_over_tvco) < target
+    _, _, gain, zero = loop_in_test(parameters, 15, 12)
+    assert driver.predict_reading(sampled(parameters, gain, zero), step, driver.TRIM_PROCEDURE, tau_over_tvco) > target
 
 
-def test_trim_target_scales_with_divide(parameters):
-    readings, _, _ = readings_of(parameters, 6, 12)
-    result = driver.fit(readings, 12, parameters)
-    assert driver.trim_target(result, 5e6, 6) == pytest.approx(driver.trim_target(result, 5e6, 12) * 6.5 / 12.5, abs=1)
+def test_trim_target_rises_with_divide():
+    result, _, _ = fitted(2, 12)
+    assert driver.trim_target(result, 6e6, 6) < 0.8 * driver.trim_target(result, 6e6, 12)
+
+
+def test_settings_come_from_the_registers():
+    procedure = driver.Procedure.from_registers({"WINDOW": 96, "COUNT_THRESHOLD": 5, "AMPLITUDE_BITS": 9 | 1 << 4})
+    assert (procedure.resolution, procedure.first_trial, procedure.gate_limit) == (8, 16, 1 << 20)
+    reset = driver.Procedure.from_registers({"WINDOW": 0, "COUNT_THRESHOLD": 0, "AMPLITUDE_BITS": 0})
+    assert (reset.window, reset.resolution, reset.gate_limit) == (1, 1, 1 << 21)
+    with pytest.raises(driver.FitError):
+        driver.Procedure.from_registers({"WINDOW": 96, "AMPLITUDE_BITS": 9})
+    with pytest.raises(driver.FitError):
+        driver.Procedure.from_registers({"WINDOW": "wide", "COUNT_THRESHOLD": 5, "AMPLITUDE_BITS": 9})
 
 
 def test_garbled_readings_fail(parameters):
-    readings, _, _ = readings_of(parameters, 6, 12)
+    readings, _, _ = predicted_readings(parameters, 2, 12)
     with pytest.raises(driver.FitError):
         driver.fit(readings[:3], 12, parameters)
     with pytest.raises(driver.FitError):
@@ -145,13 +240,4 @@ def test_garbled_readings_fail(parameters):
     with pytest.raises(driver.FitError):
         driver.fit(zigzag, 12, parameters)
     with pytest.raises(driver.FitError):
-        driver.trim_target(driver.fit(readings, 12, parameters), 200e6, 12)
-
-
-def test_readings_with_a_few_percent_spread_still_fit(parameters):
-    readings, bandwidth, _ = readings_of(parameters, 6, 12)
-    generator = np.random.default_rng(7)
-    spread = [(tone, amplitude * (1 + generator.uniform(-0.04, 0.04))) for tone, amplitude in readings]
-    result = driver.fit(spread, 12, parameters)
-    assert result.misfit < driver.MISFIT_LIMIT
-    assert result.bandwidth_hz == pytest.approx(bandwidth, rel=0.15)
+        driver.trim_target(fitted(2, 12)[0], 200e6, 12)

@@ -167,25 +167,40 @@ def test_garbled_campaign_results_fail():
 
 
 def test_selftest_error_against_the_tested_loop(parameters):
-    """Exact readings of the tested loop give no error; readings of another code give a large one."""
+    """Readings predicted for the tested loop give a small error; readings of another code give a large one."""
     from montile import driver
 
     module = bench()
     bands = {divide: model.search_band(parameters, divide) for divide in (6, 12)}
-    tones = np.array([2e6, 4e6, 7e6, 12e6, 20e6])
+    tones = [2e6, 4e6, 7e6, 12e6, 20e6]
+    procedure = driver.FIT_PROCEDURE
     readings = {}
     for divide in (6, 12):
-        tested = module.test_loop(parameters, bands[divide], 6, divide)
-        error = 1 / (1 + loop.open_loop(tested, tones))
+        vctrl = parameters.vctrl_for(bands[divide], (divide + 0.5) * 250e6)
+        operating = model.operating_loop(parameters, bands[divide], 6, divide, vctrl)
+        gain = operating.pump_a * operating.gain_hz_per_v / ((divide + 0.5) * (operating.c1_f + operating.c2_f))
+        zero = 1 / (2 * np.pi * operating.r_ohm * operating.c1_f)
+        sampled = driver.SampledLoop(gain, zero, parameters.filter_c1_f / parameters.filter_c2_f,
+                                     parameters.regulator_pole(), parameters.pfd_delay_s + parameters.divider_delay_s,
+                                     250e6)
         tau_over_tvco = parameters.tau_th_s * (divide + 0.5) * 250e6
-        readings[str(divide)] = [[float(f), float(a)] for f, a in zip(tones, driver.a_star(tau_over_tvco, tones, 250e6, error))]
-    results = {"readings": readings, "readings_trim": {"6": 6, "12": 6}}
+        codes = [driver.predict_reading(sampled, driver.tone_step(tone, 250e6), procedure, tau_over_tvco)
+                 for tone in tones]
+        grid = [procedure.resolution * np.ceil(code / procedure.resolution - 0.5) for code in codes]
+        readings[str(divide)] = [[tone, code / driver.AMPLITUDE_SCALE] for tone, code in zip(tones, grid)]
+    results = {"readings": readings, "readings_trim": {"6": 6, "12": 6}, "fit_registers": driver.FIT_REGISTERS}
     error, reason = module.selftest_rows(parameters, results, bands)
-    assert error < 0.01 and reason is None
+    assert error < 0.05 and reason is None
     assert module.top_amplitude(results) == pytest.approx(max(a for _, a in readings["12"]))
     results["readings_trim"] = {"6": 12, "12": 6}
     error, _ = module.selftest_rows(parameters, results, bands)
     assert error > 0.3
+
+    # Settings that the readings were taken with must be known
+    del results["fit_registers"]
+    with pytest.raises(module.CampaignError):
+        module.selftest_rows(parameters, results, bands)
+    results["fit_registers"] = driver.FIT_REGISTERS
 
     # Readings at the amplitude floor give no figure and say why
     results["readings"]["6"] = [[f, 1 / 8192] for f, _ in readings["6"]]

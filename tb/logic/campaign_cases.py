@@ -128,7 +128,7 @@ async def campaign(dut):
             save()
             # A fit that fails is recorded, and the trim takes its targets from the other fit
             try:
-                fit = driver.fit(readings, n, parameters)
+                fit = driver.fit(readings, n, parameters, registers=chosen["fit_registers"])
             except driver.FitError as error:
                 results["fits"][str(n)] = {"error": str(error)}
                 log.progress(f"N {n}: the driver cannot fit the readings: {error}")
@@ -147,7 +147,7 @@ async def campaign(dut):
         for n in DIVIDES:
             fit = fits[min(fits, key=lambda tested: (abs(tested - n), tested))]
             try:
-                target = driver.trim_target(fit, tone, n)
+                target = driver.trim_target(fit, tone, n, registers=chosen["trim_registers"])
             except driver.FitError as error:
                 raise CampaignError(f"the driver gives no trim target at N = {n}: {error}") from error
             results["targets"][str(n)] = target

@@ -28,7 +28,7 @@ BENCH_TONES_HZ = (2.5e6, 5e6, 10e6, 20e6)
 TRIM_TONE_HZ = 5e6
 CODES_READ = (2, 6, 10)
 
-# The trim's settings with the reset gate of 1/16 VCO cycle, whose readings the case against the code takes
+# The trim's settings with the gate widened to 1/16 VCO cycle, the widest the logic allows, for the case against the code
 RESET_GATE_TRIM_REGISTERS = dict(plan.TRIM_REGISTERS, AMPLITUDE_BITS=plan.TRIM_REGISTERS["AMPLITUDE_BITS"] & 0xF)
 
 # Fitted bandwidth against the model's, the project row on A* at N = 12, and the trimmed bandwidth

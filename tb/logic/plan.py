@@ -4,7 +4,7 @@ import dataclasses
 
 import numpy as np
 
-from montile import loop, model
+from montile import driver, loop, model
 from montile.measure import MeasurementError
 from montile.parameters import BANDS, PRESET_MIDDLE
 
@@ -14,16 +14,10 @@ TONE_STEPS = 65536
 AMPLITUDE_SCALE = 8192
 
 # Self-test settings of the bench and the campaign
-# AMPLITUDE_BITS holds the search's resolution in bits 3 to 0 and the gate in bits 5 to 4. Both
-# settings narrow the gate to 1/32 VCO cycle (gate field 1): with the reset gate of 1/16 the
-# quantisation error left in gated cycles at N = 6 made the readings fall as the trim code rose.
-# Readings for the fit use the reset window and settling, 10 bits, and a count threshold of about
-# 5 % of the gated cycles at the reset gate. The trim takes 96 cycles a window and 9 bits, which
-# costs under half as much, since it only compares one tone's reading with a target and its
-# search takes five readings at each N.
-GATE_32 = 1 << 4
-FIT_REGISTERS = {"WINDOW": 256, "SETTLE": 64, "TEST_SETTLE": 512, "AMPLITUDE_BITS": 10 | GATE_32, "COUNT_THRESHOLD": 12}
-TRIM_REGISTERS = {"WINDOW": 96, "SETTLE": 32, "TEST_SETTLE": 512, "AMPLITUDE_BITS": 9 | GATE_32, "COUNT_THRESHOLD": 5}
+# The driver owns them, because it predicts each reading from the same settings. The trim reads
+# with the fit's own settings.
+FIT_REGISTERS = dict(driver.FIT_REGISTERS)
+TRIM_REGISTERS = dict(driver.TRIM_REGISTERS)
 
 
 def search_counts(parameters, divide, drift=1.0, preset=PRESET_MIDDLE):

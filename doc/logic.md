@@ -54,9 +54,9 @@ A runaway means that the ring may have outrun the divider, which then drops cycl
 
 Write `COMMAND` bit 1 (`measure`) while the loop is locked. The logic first moves the mean divide ratio from N to N + 1/2 in eight steps of 1/16. It restarts the modulator in mode 1 with a fraction of 0 and `TONE_STEP`, raises the fraction by 256 at a time to 2048, then changes to mode 2 at zero amplitude, which gives the same input of 1/2. Every step after the restart is a request with `hold_tone` set, and each is followed by `TEST_SETTLE` / 8 reference cycles. A jump of 1/2 at once is a frequency step. Around the plant of the logic bench with its default parameters at N = 6, it swung the phase error to about 2 ns, up to the falling edge of `ref_clk` that samples `late` and the gate bit, and with the ramp the least spacing between an `fb` edge and that falling edge stayed above 1 ns. After the readings, the logic runs the same steps backwards, from zero amplitude down to a fraction of 0, restarts the modulator in mode 0 and returns to lock wait. While the ratio ramps up or down, the lock detector suspends its windows.
 
-A reading at one amplitude is the sum of eight windows of `WINDOW` reference cycles. Each window uses another seed, so the first accumulator's state moves by 1/16 between windows. The seeds run from 0 to 7 in one reading and from 7 to 0 in the next, and the first window of a reading keeps the last seed of the reading before. Before each window the logic sends the amplitude and seed with `hold_tone` set, so the tone keeps running (see Modulator, section Changes without a restart). It waits for the modulator to report valid output and then waits `SETTLE` cycles. In a window, a cycle counts when the captured `late` is 1 and the captured gate bit is 1, which says that the quantisation error of that `fb` edge is below 1/16 VCO cycle, or a half to an eighth of that with the `gate` field of `AMPLITUDE_BITS`.
+A reading at one amplitude is the sum of eight windows of `WINDOW` reference cycles. Each window uses another seed, so the first accumulator's state moves by 1/16 between windows. The seeds run from 0 to 7 in one reading and from 7 to 0 in the next, and the first window of a reading keeps the last seed of the reading before. Before each window the logic sends the amplitude and seed with `hold_tone` set, so the tone keeps running (see Modulator, section Changes without a restart). It waits for the modulator to report valid output and then waits `SETTLE` cycles. In a window, a cycle counts when the captured `late` is 1 and the captured gate bit is 1, which says that the quantisation error of that `fb` edge is below the gate limit. The limit is 1/32 VCO cycle after reset, and the `gate` field of `AMPLITUDE_BITS` sets it from 1/16 to 1/128.
 
-A gated cycle still carries up to the gate limit of quantisation error, 38 ps at N = 6 with the limit of 1/16, against a tau_th of about 90 ps. A reading therefore crosses early when a cycle near the tone's peak meets an error near the limit, and more so at low tones, whose peaks last longer. A narrower gate leaves less error in the gated cycles but passes fewer of them, so it needs longer windows for the same count. Around the plant of the logic bench at N = 6 with `WINDOW` = 64, a gate of 1/32 made the readings at 5 MHz rise with the trim code from 2 to 14, which the gate of 1/16 did not.
+A gated cycle still carries up to the gate limit of quantisation error, 38 ps at N = 6 with the limit of 1/16, against a tau_th of about 90 ps. A reading therefore crosses early when a cycle near the tone's peak meets an error near the limit, and more so at low tones, whose peaks last longer. A narrower gate leaves less error in the gated cycles but passes fewer of them, so it needs longer windows for the same count. Around the plant of the logic bench at N = 6 with `WINDOW` = 64, a gate of 1/32 made the readings at 5 MHz rise with the trim code from 2 to 14, which the gate of 1/16 did not. The `gate` field therefore resets to 1/32, the gate that the self-test driver predicts its readings for. With 1/16 the readings at N = 6 stop rising with the trim code, which the trim's search needs.
 
 A reading crosses when its count exceeds `COUNT_THRESHOLD`. The search works to a resolution of 2^(12 - `AMPLITUDE_BITS`) amplitude codes. It starts at 16 codes, or at the resolution when that is larger, and doubles the amplitude until a reading crosses or 2048 has not crossed. It then halves the bracket between the last amplitude that did not cross and the first that did, down to the resolution. No trial after the first therefore exceeds twice A*, which keeps the phase excursion of the loop small during the search. `RESULT` is the lowest amplitude code found to cross, the top of the final bracket, and 4096 when no trial crossed. `LAST_COUNT` holds the count of the last reading.
 
@@ -65,6 +65,17 @@ At full resolution a reading of A* = 0.03 (code 246) takes 5 doubling readings a
 ## Bandwidth trim
 
 Write `TRIM_TARGET`, then `COMMAND` bit 2 (`trim`) while the loop is locked. The logic ramps into the tone as for a reading and searches the 4-bit pump code for the reading that equals `TRIM_TARGET`. A* rises with the code, so a reading at or below the target keeps the trial bit. For each trial code it sets `trim`, waits `TEST_SETTLE` cycles and takes one full reading. As in the band search, one more reading closes the bracket and the code whose reading is nearer the target is kept, a tie keeping the lower code. The result goes to the table entry of N and to `trim`.
+
+The self-test driver (see Loop model, section Self-test driver) writes the target. It reads A* at five tones from 2 to 20 MHz with the settings below, fits the loop to them, and predicts the reading that a 10 MHz loop gives. The trim then reads with exactly these settings at 6 MHz, one of the fit's tones, so that its readings and the target come from the same procedure.
+
+| Register | Fit's readings and trim |
+|---|---|
+| `WINDOW` | 192 |
+| `SETTLE` | 48 |
+| `TEST_SETTLE` | 512 |
+| `COUNT_THRESHOLD` | 24 |
+| `AMPLITUDE_BITS` | 26 (10 bits, gate of 1/32) |
+| `TONE_STEP` | 524, 918, 1573, 2884 and 5243 for the readings, 1573 (6 MHz) for the trim |
 
 A target beyond the code range raises `cal_fail` and keeps the nearest code. That is code 15 when it still reads below the target, and code 0 when it still reads above it. The loop then returns to lock wait as usual.
 
@@ -138,7 +149,7 @@ Each register is 16 bits wide. Unused bits read 0 and ignore writes. A write tak
 | 7 | `SETTLE` | read, write | 64 | Reference cycles waited after the modulator reports a changed amplitude or seed as valid |
 | 8 | `TEST_SETTLE` | read, write | 1024 | Reference cycles waited after a trim code changes. Each step of the ramp into and out of the tone waits an eighth of it |
 | 9 | `COUNT_THRESHOLD` | read, write | 0 | A reading crosses when its count exceeds this value |
-| 10 | `AMPLITUDE_BITS` | read, write | 12 | Resolution of the search for A* and width of the gate (table below) |
+| 10 | `AMPLITUDE_BITS` | read, write | 28 | Resolution of the search for A* and width of the gate (table below) |
 | 11 | `BAND_SETTLE` | read, write | 13 | Reference cycles from a band or preset change to the start of its count |
 | 12 | `LOCK_TIMEOUT` | read, write | 512 | Reference cycles of lock wait before a time-out |
 | 13 | `TABLE_SELECT` | read, write | 6 | N of the table entry that `TABLE_DATA` shows, bits 3 to 0 |
@@ -191,7 +202,7 @@ A command given when it is not allowed sets `error` and does nothing else.
 | Bits | Name | Reset | Function |
 |---|---|---|---|
 | 3 to 0 | `bits` | 12 | Amplitude bits that the search for A* decides, from the top. 0 and values above 12 act as 12 |
-| 5 to 4 | `gate` | 0 | Gate limit: a cycle counts when its quantisation error is below 1/16 VCO cycle divided by 2^`gate` |
+| 5 to 4 | `gate` | 1 | Gate limit: a cycle counts when its quantisation error is below 1/16 VCO cycle divided by 2^`gate` |
 
 ### TABLE_DATA
 

@@ -45,7 +45,7 @@ A lock counts when `locked` rises and stays up for 64 reference cycles, and a se
 | `cal_fail_above_band7`, `cal_fail_below_band0` | N = 12 with the ring x 0.5, N = 6 with the ring x 2.0 | `cal_fail`, band 7 (or 0) kept with preset 3 (or 2), state failed and not busy, entry invalid |
 | `window_edge_band7`, `window_edge_band0` | N = 12 with the ring x 0.7, N = 6 with the ring x 1.4, where the end band misses at mid-window and reaches at its edge | The edge recount is made, lock at N in the end band, band stored |
 | `selftest_trim_n6`, `_n12` | Readings at 2.5, 5, 10 and 20 MHz, the driver's fit and target, then the trim at 5 MHz | A* inside the modulator's range, lock held through the test, the fit within 15 % of the model's bandwidth in the test, trimmed bandwidth within 10 MHz +-25 % and within one code of the model's |
-| `reading_against_code_n6` | Trim codes 2, 6 and 10 written to the table at N = 6, a retune and one reading at 5 MHz at each, with the trim's settings but the reset gate of 1/16 | A* rises with the code, which the trim's search assumes; the gated edges' phase error at the search's first amplitude is recorded |
+| `reading_against_code_n6` | Trim codes 2, 6 and 10 written to the table at N = 6, a retune and one reading at 5 MHz at each, with the trim's settings but the gate widened to 1/16 | A* rises with the code, which the trim's search assumes; the gated edges' phase error at the search's first amplitude is recorded |
 | `target_out_of_range` | TARGET of 5 and of 13 while locked at 12 | `error` set, TARGET, N, lock, `n_prog` and the table entry unchanged |
 | `mode_change_mid_test` | A trim command during a reading, then a retune to 8 during a reading | The trim command refused with `error` and the reading finished; the retune locks at 8 and `n_prog` holds 8 |
 | `reset_mid_run` | Reset between edges while locked at 9, both clocks running | Every output at its reset value at once and through the reset; a retune to 12 by itself; table cleared |
@@ -70,7 +70,7 @@ The self-test cases use the campaign's settings (below): the reset window for th
 | `lock_dropped` | Locks that the logic declared and lost within 64 cycles, as `[step, N, count]` |
 | `fit_registers`, `trim_registers`, `tones_hz`, `trim_tone_hz`, `corner` | The settings and corner of the run |
 
-The readings for the fit use `WINDOW` 256, `SETTLE` 64 and `COUNT_THRESHOLD` 12 at 10 bits. The trim uses `WINDOW` 96, `SETTLE` 32 and `COUNT_THRESHOLD` 5 at 9 bits, which costs under half as much a reading. Both narrow the gate to 1/32 VCO cycle with the `gate` field of `AMPLITUDE_BITS`, because with the reset gate of 1/16 the readings at N = 6 fell as the trim code rose (design note Self-test readings that stop rising with the trim code). When one fit fails, the trim takes its targets from the other, and `fits` says so.
+The readings for the fit and the trim's readings use the same settings, which the driver holds because it predicts each reading from them: `WINDOW` 192, `SETTLE` 48, `TEST_SETTLE` 512 and `COUNT_THRESHOLD` 24 at 10 bits, with the gate narrowed to 1/32 VCO cycle (the `gate` field of `AMPLITUDE_BITS`, which now resets to 1/32). The trim reads at 6 MHz, one of the fit's tones. When one fit fails, the trim takes its targets from the other, and `fits` says so. The case `reading_against_code_n6` widens the gate to 1/16 VCO cycle, the widest the logic allows, to show that the readings still rise with the trim code there.
 
 A settings file given with `--settings` replaces any of these. It is a JSON table with the keys `fit_registers` and `trim_registers` (register names of the logic's user page and their values, merged over the campaign's own), `tones_hz` (four or more tones) and `trim_tone_hz`. A file with an unknown key, register or value stops the campaign with status 2 before it builds anything.
 

@@ -34,7 +34,7 @@ so that the filter's zero lies at 1 / (R C1) and its C2 pole at (1 + C1/C2) time
 | `band_vctrl_v`, `band_frequency_hz` | regulator and ring with their loads, every band at the window's low edge, middle and high edge, as the `vco` bench runs them; the model interpolates each band with a monotone cubic |
 | `pump_up_a`, `pump_down_a` | DC currents of a pump driven up and a pump driven down, vctrl held at mid-window, every trim code |
 | `preset_v`, `preset_ohm` | DC voltage of idle pumps at each preset code, and the change under a 20 uA probe |
-| `regulator_pole_hz` | -3 dB frequency of vreg over vctrl (AC), with band 0's ring load at the window's bottom and band 7's at its top |
+| `regulator_pole_hz` | -3 dB frequency of vreg over vctrl, by AC about the DC operating point with the transistor ring as the load (every stage at its switching threshold, with its clock loads), band 0 at the window's bottom and band 7 at its top, as the regulator bench runs it where its tones can't read the loop. Against tones with the ring running, this reads band 0's loop low, so the lowest pole errs on the side of less margin |
 | `pfd_reset_s`, `pfd_delay_s` | transient of the PFD with its pump: the overlap of up and dn with ref and fb aligned, and the mean delay from each input to its output |
 | `divider_delay_s`, `fb_high_cycles` | transient of the divider at N = 8 from a 3.0 GHz clock: the ck-to-fb delay and the shortest fb pulse |
 | `tau_th_s`, `sampler_delay_s` | bisection of the fb delay at which the sampler's decision turns late, to 0.5 ps; the time from the reference edge plus tau_th to the mid-swing crossing of late |
@@ -59,13 +59,41 @@ so that the filter's zero lies at 1 / (R C1) and its C2 pole at (1 + C1/C2) time
 
 ## Self-test driver
 
-The driver (`montile/driver.py`) turns the self-test's readings into a bandwidth and a trim target. A tone at f_m moves the divider phase, and the threshold amplitude obeys
+The driver (`montile/driver.py`) turns the self-test's readings into a bandwidth and a trim target. It predicts each reading from the modulator's arithmetic and the sampled loop, bit for bit where the logic is exact, rather than from the textbook threshold
 
 A* = (tau_th / T_vco) x 2 sin(pi f_m / f_ref) / |1 - H(f_m)|
 
-`fit(readings, N, parameters)` fits the loop's full form to four or more (tone, A*) readings. The C2 pole at (1 + C1/C2) times the zero, the loop delay and the regulator pole are fixed from the parameters. The loop gain, the zero frequency and tau_th / T_vco are free. Readings that are missing, garbled or that no loop of this form gives (an rms misfit above 5 % in log A*) raise `FitError`. `trim_target(fit, f_m, N)` keeps the fitted zero and tau_th / T_vco, sets the loop gain for 10 MHz, and returns the A* that a reading at f_m must equal, as the register value A* x 8192.
+That formula ignores the quantisation error left inside the gate and the loop's response to the quantisation errors of earlier cycles. Both reach the sampler together with the tone, so the real readings differ from it by an amount that depends on the tone, the code and N (see the note Self-test readings against the loop model).
 
-On exact readings of the recorded typical loop at 2, 4, 7, 12 and 20 MHz, the fit returns the bandwidth to 0.1 %, where a second-order fit reads 3.5 % low at code 6, 11 % high at code 12 and 51 % high at code 15 (tests/test_driver.py).
+### Forward model of a reading
+
+For a candidate loop the driver builds the phase error at every `fb` edge in three steps.
+
+1. It runs the sine table, the MASH 1-1 and the seed offsets of the modulator in integer arithmetic (see Modulator) for the tone step and amplitude code, once from each of the eight seeds. This gives the divider phase that the tone adds and the quantisation error e2[k] - e2[k-1] of every edge, and with it the gate bit.
+2. It passes the divider phase through the error transfer of the sampled loop, 1 / (1 + G(z)). The charge of cycle j, the pump current times the phase error, moves the ring's phase at edge k by T g((k - j) T - t_d), where g is the impulse response of K (1 + s/wz) / (s^2 (1 + s/wp) (1 + s/wr)) and t_d the PFD's and the divider's delay. G(z) is then exact in discrete time and needs no half-period delay for the sampling.
+3. It counts the edges that are gated and later than tau_th / T_vco over 2048 cycles after 768 cycles of settling, scales the count to eight windows of `WINDOW` cycles, and runs the threshold counter's search on these expected counts: the same first trial, doublings and halvings, with a trial crossing when its count exceeds `COUNT_THRESHOLD` by half a count. The reading is placed where the expected count passes that level between the last two trials, half a resolution step above it.
+
+On the time-domain plant with the recorded typical parameters at N = 6, code 6 and a 5 MHz tone, the predicted phase error follows the plant's within 2 ps rms over all edges (276 ps rms) and within 0.5 ps at the gated edges (tests/test_driver.py holds a shorter run of the same comparison).
+
+### Fit and trim target
+
+`fit(readings, N, parameters, registers)` fits the loop's full form to four or more (tone, A*) readings taken with the given registers (`FIT_REGISTERS` by default). The C2 pole at (1 + C1/C2) times the zero, the loop delay and the lowest regulator pole come from the parameters. The loop gain, the zero frequency and tau_th / T_vco are free. The fit starts from the textbook formula, refines on crossings with each reading's gated cycles held as at its measured amplitude, and ends with a Nelder-Mead search from three starts on the whole searches. Readings that are missing, garbled, at the amplitude floor, or that no loop of this form gives (an rms misfit above 10 % in log A*) raise `FitError`. A fit takes 2 to 5 s of CPU.
+
+`trim_target(fit, f_m, N, registers)` keeps the fitted zero, sets the loop gain for 10 MHz, scales tau_th / T_vco to N + 1/2, and returns the reading that the forward model predicts for that loop with the trim's registers (`TRIM_REGISTERS` by default) at f_m, as the register value A* x 8192.
+
+The trim reads with exactly the fit's registers at 6 MHz, one of the fit's tones, so that a bias of the model at that tone enters the fit and the target alike.
+
+| Register | Fit's readings and trim |
+|---|---|
+| `WINDOW` | 192 |
+| `SETTLE` | 48 |
+| `TEST_SETTLE` | 512 |
+| `COUNT_THRESHOLD` | 24 |
+| `AMPLITUDE_BITS` | 26 (10 bits, gate of 1/32 VCO cycle) |
+
+A count threshold of 24 in 1536 counted cycles makes a reading look past the tail of the quantisation error into the tone. With the threshold of 12 in 2048 cycles that the campaign used before, the predicted readings at N = 6 and 6 MHz stop rising with the trim code above code 8 at tt_0v70_25c and fall to the floor above code 11 at ff_0v735_m40c (predicted with the parameters of the model bench runs in build/sim/calibration/model2-tt and build/sim/model/model-ff), so the trim's search has nothing to find there.
+
+On readings that the forward model itself gives for the recorded typical loop, the fit returns the bandwidth within 1.4 % at code 2 and N = 12, -7.3 % at code 12 and N = 12 and -7.5 % at code 6 and N = 6, and tau_th / T_vco within 19 % (tests/test_driver.py holds them to 10 % and 20 %). The counts leave small steps in the predicted readings, so the search for the best loop can stop a little short of it.
 
 ## Model bench
 
@@ -84,34 +112,42 @@ On exact readings of the recorded typical loop at 2, 4, 7, 12 and 20 MHz, the fi
 
 ## Results
 
-Every figure below is a model figure whose parameters come from the schematic. Each column is one run of `signoff sim signoff/montile.toml model --corner NAME`, in the run folder build/sim/model/model-tt, model-ss or model-ff. The logic's figures come from `tb/logic/campaign.py` as it stood at the time of each run.
+Every figure below is a model figure whose parameters come from the schematic. Each column is one run of `signoff sim signoff/montile.toml model --corner NAME -j 1`, in the run folder build/sim/calibration/model3-tt, model3-ss or model3-ff, with the driver and the campaign's settings of this page and the regulator pole measured with the transistor ring. The logic's figures come from `tb/logic/campaign.py` within those runs. Earlier runs are listed in the note Self-test readings against the loop model.
 
 | Parameter | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|
 | vctrl window (V) | 0.385 to 0.595 | 0.385 to 0.555 | 0.395 to 0.625 |
 | Pump current at code 6, up and down (uA) | 25.07, 25.01 | 25.43, 25.26 | 25.06, 24.98 |
-| Regulator pole, band 0 bottom and band 7 top (MHz) | 761, 791 | 192, 286 | 1295, 1709 |
+| Regulator pole, band 0 bottom and band 7 top (MHz) | 419, 721 | 131, 288 | 648, 1386 |
 | PFD overlap and delay (ps) | 50.1, 40.0 | 55.1, 56.1 | 48.5, 29.6 |
 | Divider ck-to-fb delay (ps) | 83.4 | 117.8 | 61.7 |
 | tau_th (ps) | 85.7 | 116.9 | 65.5 |
-| Characterisation, ngspice CPU (s) | 180 | 160 | 392 |
+| Characterisation, ngspice CPU (s) | 185 | 159 | 394 |
 
 | Figure | Row | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|---|
-| `bw_code0_max_mhz` | at most 10 | 4.48 | 4.94 | 5.32 |
-| `bw_code15_min_mhz` | at least 10 | 24.98 | 25.86 | 19.79 |
-| `pm_min_deg` | at least 35 | 61.3 | 52.4 | 61.4 |
-| `bw_min_mhz` | at least 7.5 | 8.83 | 8.38 | 7.99 |
-| `bw_max_mhz` | at most 12.5 | 14.84 (missed) | 12.63 (missed) | 35.20 (missed) |
-| `peaking_db` | at most 1 (stretch) | 0.67 | 0.58 | 0.94 |
-| `selftest_error_pct` | at most 15 | 15.8 (missed) | 10.8 | no figure (missed) |
-| `astar_max` | at most 0.45 | 0.142 | 0.176 | 0.103 |
-| `relock_max_us` | at most 3 | 2.18 | 2.42 | 2.46 |
-| Bench time, wall and child CPU (s) | | 367, 424 | 324, 382 | 449, 597 |
+| `bw_code0_max_mhz` | at most 10 | 4.50 | 5.00 | 5.34 |
+| `bw_code15_min_mhz` | at least 10 | 25.49 | 26.28 | 20.11 |
+| `pm_min_deg` | at least 35 | 60.4 | 50.3 | 60.6 |
+| `bw_min_mhz` | at least 7.5 | 10.09 | 9.53 | 10.55 |
+| `bw_max_mhz` | at most 12.5 | 14.17 (missed) | 13.01 (missed) | 14.55 (missed) |
+| `peaking_db` | at most 1 (stretch) | 0.62 | 0.55 | 0.78 |
+| `selftest_error_pct` | at most 15 | 11.4 | 24.3 (missed) | 16.5 (missed) |
+| `astar_max` | at most 0.45 | 0.185 | 0.270 | 0.151 |
+| `relock_max_us` | at most 3 | 2.16 | 2.30 | 2.46 |
+| Bench time, wall and child CPU (s) | | 464, 522 | 406, 454 | 589, 707 |
 
-The trim codes that the RTL found, N = 6 to 12, were 8, 6, 6, 7, 9, 8, 5 at tt, 4, 4, 4, 3, 5, 5, 7 at ss and 15, 7, 9, 8, 8, 5, 7 at ff, where the N = 6 trim raised cal_fail. The slowest relock was from 6 to 12 at tt, from 7 to 10 at ss, and from 6 to 8 and from 10 to 8 at ff.
+| N | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
+|---|---|---|---|---|---|---|---|
+| Trim code, tt (MHz by the model) | 6 (11.85) | 6 (11.68) | 5 (10.40) | 6 (10.09) | 7 (12.02) | 6 (11.45) | 9 (14.17) |
+| Trim code, ss | 3 (9.57) | 5 (10.71) | 4 (9.53) | 5 (11.91) | 6 (11.72) | 5 (11.32) | 7 (13.01) |
+| Trim code, ff | 6 (14.55) | 7 (13.11) | 9 (13.25) | 11 (13.29) | 8 (10.55) | 8 (11.09) | 10 (11.74) |
 
-The self-test's fits read -15.8 % (N = 6) and -9.4 % (N = 12) at tt, -5.0 % and -10.8 % at ss, and -9.2 % at N = 12 at ff. At ff the N = 6 readings hardly change with the tone and the driver refuses them, so every N takes its target from the N = 12 fit. The trim targets come from these fits, and the trim's own readings use another window, count threshold and tone than the fit's, so the trimmed loops miss the upper bandwidth row at every corner. The note Self-test readings against the loop model gives what is known of the cause. The untrimmed model rows show that a code exists for 10 MHz at every N and corner: code 0 stays below 5.4 MHz and code 15 above 19.7 MHz.
+No trim raised cal_fail. The slowest relock was from 6 to 9 at tt, from 6 to 10 at ss, and from 10 to 8 at ff.
+
+The self-test's fits read -11.4 % (N = 6) and -8.2 % (N = 12) at tt, +3.8 % and -24.3 % at ss, and -10.8 % and -16.5 % at ff. At ff the readings at N = 6 now fit, so every N takes its target from its nearer fit. The trimmed loops lie between 9.5 and 14.6 MHz. The fits read low in five of six sets, so the targets aim high, and single readings scatter about the prediction by several percent while a code moves the reading by only 4 to 8 % (see the notes Self-test readings against the loop model and Trim codes that follow the scatter of single readings). The largest systematic difference is at 2 MHz, where the RTL reads 6 to 18 % below the prediction in every set. A forward model whose windows start at fixed delays after the tone's phase wraps, as the logic's amplitude requests make them, reads 281 and 655 codes there for the loops of tt at N = 6 and ss at N = 12, against the RTL's 276 and 664 and the 330 and 772 of windows that start anywhere, but it moves the higher tones by up to 15 %. The driver does not yet place the windows so, because the logic's exact request and settling delays set that placement.
+
+The untrimmed model rows show that a code exists for 10 MHz at every N and corner: code 0 stays below 5.4 MHz and code 15 above 20 MHz.
 
 The planted fault `fault_circuit_model` (tests/faults/pump_reference_diode.patch) draws the pump's reference diode with one finger instead of three, and every leg then carries about 2.5 times its current. On a patched copy of the project, `signoff sim ... model --corner tt_0v70_25c` (run folder build/sim/model/fault-tt) gave `bw_code0_max_mhz` = 12.16 and `pm_min_deg` = 32.6, so the rows bandwidth_code0 and loop_stability fail, where the unpatched run gives 4.48 MHz and 61.3 deg. The trim can't undo the fault either: the RTL chose code 0 at N = 7 to 12 (9.87 to 12.03 MHz) and code 15 at N = 6.
 
@@ -124,4 +160,5 @@ On a phase step the plant and the linear model differ in the first cycles, as th
 - The fault was run at tt_0v70_25c only; a `[[fault]]` entry reruns its row at every corner, which was not done here.
 - The characterisation takes the pump currents at mid-window only, and each band's curve at three points. The pump's compliance outside its window is modelled as a source that stops 50 mV from its rail, not measured.
 - The model takes the lowest regulator pole for every band and vctrl, which is pessimistic for peaking and phase margin in the upper bands.
-- The characterisation's CPU at ff_0v735_m40c (392 s) is over the four minutes it aims at. The pump's code deck, the sampler's bisection and the ring runs take most of it there.
+- The characterisation's CPU at ff_0v735_m40c (394 s in model3-ff) is still over the four minutes it aims at. Measuring the regulator pole by AC with the transistor ring in place of the two ring runs that fitted the behavioural load took about 5 s instead, which did not bring it down. The pump's code deck, the sampler's bisection and the ring runs take most of it there.
+- The model bench took 589 s of wall time at ff_0v735_m40c with two runs at once on a shared machine, close to its 10 minutes, because the trim now reads with the fit's windows.

@@ -23,4 +23,16 @@ The gate bit passes only cycles whose own quantisation error is below 1/16 VCO c
 
 ## Fix
 
-The logic now has a `gate` field in `AMPLITUDE_BITS` that narrows the gate to 1/32, 1/64 or 1/128 VCO cycle, with 1/16 kept at reset. The logic bench's self-test cases and the calibration campaign set it to 1/32. In the logic bench run recorded in the logic bench's user page (section Results), the readings at N = 6 with that gate came to 0.0249, 0.0278, 0.0425 and 0.0645 at 2.5, 5, 10 and 20 MHz, the fit read 8.94 MHz against the model's 10.50 MHz, and the trim kept code 6. The case `reading_against_code_n6` keeps the reset gate, so it stays a listed miss until the reset value or the driver's settings make the narrower gate the product's. Gating on the error that the loop leaves, which the logic could predict from the known quantisation sequence, would remove the loop's part as well and is not built.
+The logic now has a `gate` field in `AMPLITUDE_BITS` that narrows the gate to 1/32, 1/64 or 1/128 VCO cycle, with 1/16 kept at reset. The logic bench's self-test cases and the calibration campaign set it to 1/32. In the logic bench run recorded in the logic bench's user page (section Results), the readings at N = 6 with that gate came to 0.0249, 0.0278, 0.0425 and 0.0645 at 2.5, 5, 10 and 20 MHz, the fit read 8.94 MHz against the model's 10.50 MHz, and the trim kept code 6. Gating on the error that the loop leaves, which the logic could predict from the known quantisation sequence, would remove the loop's part as well and is not built.
+
+## Gate width of the product
+
+The gate of 1/32 is now the product's: the `gate` field of `AMPLITUDE_BITS` resets to 1 (rtl/register_block.sv), and the self-test driver predicts its readings for that gate. The modulator's own `gate_width` input still defaults to 0, since every request carries the register's value.
+
+The case `reading_against_code_n6` writes the `gate` field to 0 itself, so it still reads with 1/16. Its comment, which calls 1/16 the reset gate, no longer holds.
+
+## Count threshold
+
+The driver's forward model (see Loop model, section Self-test driver) shows that the gate is not the whole story. With a count threshold of 12 the predicted reading at 6 MHz and N = 6 still stops rising above code 8 with the gate of 1/32 at tt_0v70_25c (325 codes from code 10 to 15, with the parameters of the model bench run in build/sim/calibration/model2-tt), and at ff_0v735_m40c it falls to the floor above code 11 (parameters of build/sim/model/model-ff): the quantisation error that a fast loop leaves passes tau_th in enough gated edges by itself. A threshold of 24 in windows of 192 cycles makes the predicted reading rise through codes 2 to 11 at every corner, and the fit and the trim now use it. In the model bench runs of attempt 3 (note Self-test readings against the loop model) no N took code 12 or above.
+
+With these settings the case `reading_against_code_n6`, still at the gate of 1/16, read 0.0249, 0.0337 and 0.0400 at codes 2, 6 and 10, so it rises with the code and passes. In the same run of `python3 benches/logic.py` (folder build/sim/calibration/logic, around the plant with the recorded typical parameters) every case passed: 0 failures in 517 checks, 147 s of CPU. The self-test cases fitted 11.27 MHz against the model's 10.50 MHz at N = 6 and 10.77 against 9.46 MHz at N = 12, and the trim kept code 4 (8.92 MHz) and code 6 (10.00 MHz).

@@ -2,18 +2,54 @@
 
 ## What failed
 
-The model bench compares the driver's fit of the self-test's readings, taken by the RTL around the time-domain plant, with the linear model's H of the loop under test (mean divide N0 + 1/2, the band the RTL found, the trim code in effect during the readings). The row allows 15 %. In the final runs, with the logic's gate narrowed to 1/32 VCO cycle for the readings, the fit read 8.85 MHz at N = 6 against the model's 10.50 MHz (-15.8 %) and 8.57 MHz at N = 12 against 9.46 MHz (-9.4 %) at tt_0v70_25c, and -5.0 % and -10.8 % at ss_0v665_125c. At ff_0v735_m40c the readings at N = 6 hardly changed with the tone (0.018 to 0.027 from 2 to 20 MHz), the driver refused them (rms misfit 10.2 % in log A*), and the row has no figure there; at N = 12 the fit read 9.2 % low. Runs: the model bench at each corner, run folders build/sim/model/model-tt, model-ss and model-ff.
+The model bench compares the driver's fit of the self-test's readings, taken by the RTL around the time-domain plant, with the linear model's H of the loop under test (mean divide N0 + 1/2, the band the RTL found, the trim code in effect during the readings). The row allows 15 %. With a driver that fitted the textbook threshold
 
-The trim takes its target from these fits, so the bandwidth after trim follows the misreading: 8.83 to 14.84 MHz at tt and 8.38 to 12.63 MHz at ss, against 7.5 to 12.5 MHz. At ff every N took its target from the N = 12 fit, and the loops span 7.99 to 35.2 MHz, with N = 6 at code 15 and cal_fail.
+A* = (tau_th / T_vco) 2 sin(pi f_m / f_ref) / |1 - H(f_m)|
 
-## What is known
+the fit read -15.8 % (N = 6) and -9.4 % (N = 12) at tt_0v70_25c, -5.0 % and -10.8 % at ss_0v665_125c, and at ff_0v735_m40c the readings at N = 6 (0.018 to 0.027 from 2 to 20 MHz) were refused with an rms misfit of 10.2 % in log A*. The trim took its target from these fits and read with another window, count threshold and tone, and the trimmed loops spanned 8.83 to 14.84 MHz at tt, 8.38 to 12.63 MHz at ss and 7.99 to 35.2 MHz at ff, against 7.5 to 12.5 MHz. Runs: the model bench at each corner, run folders build/sim/model/model-tt, model-ss and model-ff.
 
-The readings do not follow A* = (tau_th / T_vco) 2 sin(pi f_m / f_ref) / |1 - H(f_m)| exactly. The threshold counter counts only cycles whose known quantisation error is below the gate, and the phase error at the sampler in those cycles also holds the residual within the gate and the loop's response to earlier quantisation errors. Both add to the tone's error, so the count passes its threshold at a smaller amplitude, and by an amount that depends on the tone, the code and N. The note Self-test readings that stop rising with the trim code gives the logic bench's figures for this.
+## What was found
 
-Before the gate was narrowed, the same bench read -34.6 % at N = 6 at tt, and a simplified reading computed from the linear model with the MASH 1-1's own quantisation error (gate 1/16, the first late cycle crossing) gave 0.56 to 0.85 of the formula at N = 6 and a fit 19 % low, so the gate's residual accounts for a large part of the error there. Those runs' folders were overwritten by the final runs.
+The threshold counter counts only edges whose known quantisation error lies inside the gate, but the phase error at the sampler in those edges also holds the residual inside the gate and the loop's response to the quantisation errors of earlier edges. With an input near 1/2, the first accumulator's residue sits near 0 or 1/2 on alternate edges, offset by the running sum of the tone, so the gated edges fall at tone phases that the seed selects. Neither effect has a closed form, so the driver now predicts each reading from the modulator's arithmetic and the sampled loop (see Loop model, section Self-test driver).
 
-The trim's readings use another window (96 against 256 reference cycles), count threshold (5 against 12) and tone (5 MHz, not one of the fit's tones) than the fit's readings. The driver's target assumes the formula, so any difference in how those settings bias a reading moves the trimmed code even when the fit is right.
+The prediction was checked at two levels, both with the parameters of the runs above.
+
+| Check | Result |
+|---|---|
+| Phase error of the time-domain plant at N = 6, code 6, 5 MHz, A = 200/8192, 5000 edges | 1.9 ps rms from the prediction over all edges (275 ps rms), 0.5 ps rms and -0.03 ps mean at the gated edges |
+| Same at N = 12, code 6, 20 MHz, A = 400/8192 | 0.4 ps rms over all edges (138 ps rms), 0.16 ps at the gated edges |
+| Readings of the six RTL sets of those runs against the prediction for the model's loop | 8.2 % rms in log A*, mean -2.7 %, the largest +31 % at ff, N = 6, 20 MHz; the textbook formula is off by more at most tones and reads 10 to 20 % low at N = 12 |
+
+The readings themselves therefore scatter by several percent about the prediction. A model of the counts over window starts and accumulator offsets, with a crossing where half the readings cross, gave the same mean and spread (-2.9 %, 8.3 %), and a model of the search with random crossings did not explain the largest differences either. The cause of the remaining scatter is not known. The textbook formula's error does not have one sign: with the old settings the RTL read above it at most tones.
+
+The trim's own readings were worse. With `WINDOW` 96 and `COUNT_THRESHOLD` 5 the predicted readings at N = 6 were about twice as spread, and with a count threshold of 12 at any window the predicted reading at 6 MHz and N = 6 stops rising above code 8 at tt and falls to the floor above code 11 at ff, because the quantisation error that the loop leaves then passes tau_th by itself in enough gated edges.
+
+## Fix
+
+- The driver predicts every reading: the MASH 1-1 and sine table in integer arithmetic from each seed, the error transfer of the sampled loop in discrete time, the gate, the expected count in eight windows and the threshold counter's search. It fits the loop's gain, zero and tau_th / T_vco to the readings with this model, and the trim target is the reading that the same model gives for the fitted loop scaled to 10 MHz.
+- The trim reads with exactly the fit's registers at 6 MHz, one of the fit's tones.
+- Both use `WINDOW` 192, `SETTLE` 48, `COUNT_THRESHOLD` 24 and 10 bits with the gate of 1/32, so that a reading looks past the tail of the quantisation error and rises with the trim code at every corner in the prediction.
+- The `gate` field of `AMPLITUDE_BITS` resets to 1/32 (see the note Self-test readings that stop rising with the trim code).
+
+## Attempts
+
+Every figure is a model figure with parameters from the schematic, from `signoff sim signoff/montile.toml model --corner NAME` in the run folder named.
+
+| Attempt | What changed | Corner | `bw_min_mhz` to `bw_max_mhz` | `selftest_error_pct` (N = 6, 12) | Run folder |
+|---|---|---|---|---|---|
+| 0 | textbook fit, trim with `WINDOW` 96, threshold 5, 9 bits | tt, ss, ff | 8.83 to 14.84, 8.38 to 12.63, 7.99 to 35.20 | 15.8, 10.8, none | build/sim/model/model-* |
+| 1 | forward model of expected counts, trim settings unchanged | tt | 8.83 to 18.34 | 12.7 (-12.7, -8.2) | build/sim/calibration/model-tt |
+| 1 | same | ss | 9.46 to 19.36 | 9.7 (-9.7, -3.7) | build/sim/calibration/model-ss |
+| 2 | counts over window starts and offsets; trim with the fit's registers (`WINDOW` 256, threshold 12); regulator pole with the transistor ring | tt | 11.36 to 18.70 | 9.1 (-9.1, -7.2) | build/sim/calibration/model2-tt |
+| 2 | same | ss | 9.92 to 13.42 | 6.2 (+1.2, -6.2) | build/sim/calibration/model2-ss |
+| 3 | expected counts with a Nelder-Mead fit from three starts; `WINDOW` 192, threshold 24 for fit and trim | tt | 10.09 to 14.17 | 11.4 (-11.4, -8.2) | build/sim/calibration/model3-tt |
+| 3 | same | ss | 9.53 to 13.01 | 24.3 (+3.8, -24.3) | build/sim/calibration/model3-ss |
+| 3 | same | ff | 10.55 to 14.55 | 16.5 (-10.8, -16.5) | build/sim/calibration/model3-ff |
+
+In attempt 1 the campaign and the bench ran two versions of the driver: the campaign's fits and targets came from the whole-search fit, the bench's self-test row from a fit on held gates. Both are recorded as run.
 
 ## State
 
-Not fixed. The driver's misfit limit was raised from 5 % to 10 % rms in log A* after an earlier ff run at N = 12 gave a misfit of 5.1 % with a fit 4.5 % from the model, and a floor check now refuses readings at the smallest amplitudes, which that run gave at N = 6. Ways forward lie in the gating (predicting and gating on the error that the loop leaves, as the logic bench's note proposes), in reading the trim with the fit's own settings at one of the fit's tones, and in a driver that scales the target by the reading it measured at that tone. Each needs the model bench run again at every corner.
+Not fixed. The fits of attempt 3 read low in five of six sets, by 8 to 24 %, and the trims then aim high. At ff the readings at N = 6 now fit, so every N takes its target from its nearer fit. The self-test row is met at tt (11.4 %) and missed at ss (24.3 %, N = 12) and ff (16.5 %, N = 12). The trimmed loops miss the upper bandwidth row at every corner by 0.5 to 2 MHz in one to four N (see the note Trim codes that follow the scatter of single readings).
+
+The largest systematic difference left is at 2 MHz, where the RTL reads 6 to 18 % below the prediction in every set of attempt 3. Each reading's windows start at fixed delays after a phase wrap of the tone, because a new amplitude enters there and the logic then waits for valid output and `SETTLE` cycles, and at 2 MHz a window of 192 cycles holds only about one and a half tone periods. A trial model with the first window 60 cycles after a wrap and 13 cycles of requests between windows read 281 and 655 codes at 2 MHz for the loops of tt at N = 6 and ss at N = 12, against the RTL's 276 and 664, where windows that start anywhere give 330 and 772. The same trial moved the higher tones by up to 15 %, both ways, so the driver does not use it. Placing the windows as the logic does needs the exact request, synchroniser and settling delays of the threshold counter and the modulator, which were not measured.

@@ -1,0 +1,18 @@
+# Trim codes that follow the scatter of single readings
+
+## What failed
+
+With the driver's forward model and the trim reading with the fit's own registers, the trimmed loops of the model bench (attempt 3, run folders build/sim/calibration/model3-tt, model3-ss and model3-ff) still lie above 12.5 MHz in some N. At tt_0v70_25c N = 12 took code 9 (14.17 MHz by the model) for a target of 702, where the predicted readings of codes 6 and 7 in that band are 671 and 717 (10.1 and 11.4 MHz). At ss_0v665_125c N = 12 took code 7 (13.01 MHz), and at ff_0v735_m40c N = 6 to 9 took codes 6, 7, 9 and 11 (13.1 to 14.6 MHz). The lowest trimmed loop was 9.53 MHz, so the lower row is met everywhere.
+
+## Cause
+
+Two effects add up.
+
+- The fit reads the bandwidth 8 to 16 % low at every corner of attempt 3 but one set, so the target, the reading of the fitted loop scaled to 10 MHz, lies a few percent high.
+- A single reading of the RTL scatters about the prediction by several percent (8 % rms in log A* over 30 readings of the earlier runs, up to 18 % at 2 MHz and N = 6 in model3-tt), while the predicted reading at 6 MHz rises by only 4 to 8 % a code. The trim's binary search decides each bit on one reading, so one low reading of a fast code keeps a high bit.
+
+Part of the scatter is systematic. At 2 MHz the RTL reads 6 to 18 % below the prediction in every set of attempt 3, and windows that start at fixed delays after the tone's phase wraps, as the logic's amplitude requests make them, account for it in the two sets tried (see the note Self-test readings against the loop model). The rest is not explained: a count model over window starts and accumulator offsets, and a model of the search with random crossings, leave it as it is.
+
+## What could fix it
+
+Placing the windows in the driver's forward model as the logic places them, from the exact delays of the amplitude and seed requests, would remove the low tone's bias from the fit, and was tried only offline on two sets of readings. Longer windows or several readings a trial would narrow the scatter, at a cost in campaign time that the model bench cannot take now (589 s of its 10 minutes at ff_0v735_m40c). A trim that steps the code from the fit's estimate instead of a binary search from code 8, or that repeats the final comparison, would need a change in the trim's RTL. None of these was run on the model bench.
