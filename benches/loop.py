@@ -13,55 +13,67 @@ from montile import lock, loop, measure, oscillator, spice  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 DIVIDE = 12
 F_TARGET = DIVIDE * loop.F_REF
-START_LEAD_S = 120e-12
-RUN_S = 120e-9
-PROBE_S = 6e-9
-TUNE_DIVIDE = 15
-TUNE_S = 6.5e-9
-TUNE_FROM_S = 1.5e-9
-TUNE_TOLERANCE = 2e-4
-TUNE_TRIES = 3
+REF_PERIOD_S = 1 / loop.F_REF
 STEP_TRIES = 3
 
-STIMULUS = """
+# Lock run: start error, length, and the reference driver's own delay
+START_LEAD_S = 125e-12
+LOOP_S = 128e-9
+DRIVER_DELAY_S = 10e-12
+
+# Preset runs. The first settles from the operating point, and its slow nodes are then moved
+# to their settled values, because the ring's open load plates settle through 1 MOhm over
+# 10 to 20 ns, far longer than the lock run can wait. Each later run starts from the last
+# state, lets the regulator follow the new vctrl, and reads ck over two whole divider cycles,
+# since the divider's load makes the ck period vary within each cycle. The regulator needs
+# 1.5 ns for a step of 0.05 mV, and one time constant more for each factor of e above that.
+FIRST_PRESET_S = 10e-9
+SETTLE_SPACING_S = 1.5e-9
+READ_SKIP_S = 1.5e-9
+READ_SKIP_STEP_V = 0.05e-3
+REGULATOR_TAU_S = 1e-9
+READ_CYCLES = 2 * DIVIDE
+
+# A frequency error of 100 ppm is 0.03 mV of C1 at 10 GHz/V, whose tail of about 75 ps/mV
+# leaves under 3 ps against the 20 ps settling band
+PRESET_TOLERANCE = 100e-6
+
+# Halves of the read must agree within this. The ck edges' own timing noise, a fraction of the
+# time step, already gives about 30 ppm over one divider cycle, while a regulator or load plate
+# still settling moves the frequency by several hundred ppm.
+STEADY_TOLERANCE = 100e-6
+PRESET_TRIES = 5
+
+# A preset run ends with fb low, at least FB_LOW_S after an fb rise and FB_END_S before the next;
+# the lock run needs FB_CLEAR_S before the first fb rise for its first reference edge
+FB_LOW_S = 1.0e-9
+FB_END_S = 1.0e-9
+FB_CLEAR_S = 0.8e-9
+
+DRIVERS = """
 * Bench drivers on their own supply, so that the core's power is the IP's
-vdrive vdrive 0 {{vdd}}
+vdrive vdrive 0 {vdd}
 .subckt drive_inverter a y vp vn
-Np y a vp vp pmos_lvt l=20n nfin=4 nf=1 asej={{1*34n*4*27n}} adej={{1*34n*4*27n}} psej={{1*68n+1*4*27n}} pdej={{1*68n+1*4*27n}}
-Nn y a vn vn nmos_lvt l=20n nfin=4 nf=1 asej={{1*34n*4*27n}} adej={{1*34n*4*27n}} psej={{1*68n+1*4*27n}} pdej={{1*68n+1*4*27n}}
+Np y a vp vp pmos_lvt l=20n nfin=4 nf=1 asej={1*34n*4*27n} adej={1*34n*4*27n} psej={1*68n+1*4*27n} pdej={1*68n+1*4*27n}
+Nn y a vn vn nmos_lvt l=20n nfin=4 nf=1 asej={1*34n*4*27n} adej={1*34n*4*27n} psej={1*68n+1*4*27n} pdej={1*68n+1*4*27n}
 .ends drive_inverter
-
-* Reference through two inverters
-vref_source ref_source 0 pulse(0 {{vdd}} {ref_delay} 20p 20p 1.98n 4n)
-xref1 ref_source ref_bar vdrive 0 drive_inverter
-xref2 ref_bar ref vdrive 0 drive_inverter
-cref_wire ref 0 {{0.15f*cap_spread}}
-
-* Static codes through 1 kOhm, as from the logic's output stages
-{codes}
-
-* Supply and bias
-vdd vdd 0 {{vdd}}
-ibias vdd ibias 10u
-
-xcore ref ibias band2 band1 band0 trim3 trim2 trim1 trim0 preset1 preset0
-+ n_prog3 n_prog2 n_prog1 n_prog0 fb late vctrl vreg ck spine_near spine_far vdd 0 montile_core
-
-.ic v(vctrl)={vctrl} v(xcore.xfilter.zero)={vctrl} v(vreg)={vctrl}
-
-* Start the PFD idle, without which the operating point fails at the fast and cold corner
-.nodeset v(xcore.up)=0 v(xcore.dn)=0 v(xcore.upb)={{vdd}} v(xcore.dnb)={{vdd}}
-* Tie every node to ground through 10 GOhm, so that the dynamic nodes of the divider and
-* PFD have a DC path; the 70 pA this leaks is far below any device's current
-.option klu method=gear maxord=2 chgtol=1e-16 rshunt=1e10
-.save v(ref) v(fb) v(vctrl) v(ck) v(late) i(vdd)
-.control
-tran 1p {stop} 0 {max_step}
-wrdata {table} v(ref) v(fb) v(vctrl) i(vdd) v(ck)
-echo montile run complete
-.endc
-.end
 """
+
+CORE_PORTS = """ref ibias band2 band1 band0 trim3 trim2 trim1 trim0 preset1 preset0
++ n_prog3 n_prog2 n_prog1 n_prog0 fb late vctrl vreg ck spine_near spine_far vdd 0"""
+
+# Tie every node to ground through 10 GOhm, so that the dynamic nodes of the divider and
+# PFD have a DC path; the 70 pA this leaks is far below any device's current
+OPTIONS = ".option klu method=gear maxord=2 chgtol=1e-16 rshunt=1e10"
+
+# Nodes that a source drives, or that only the preset deck has
+SOURCE_NODES = {"vdd", "vdrive", "ref_source", "fb_source", "fb_bar", "pfd_fb"}
+
+
+def held(state):
+    """The state's nodes that no source drives and that both decks share."""
+    return {name: value for name, value in state.items()
+            if name not in SOURCE_NODES and not name.endswith("_source")}
 
 
 def code_lines(band, trim, n_prog, preset):
@@ -77,17 +89,105 @@ def code_lines(band, trim, n_prog, preset):
     return "\n".join(lines)
 
 
-def deck(inputs, band, trim, vctrl, ref_delay, stop, table, divide=DIVIDE, max_step=1.0 / F_TARGET / 50):
-    body = STIMULUS.format(
-        codes=code_lines(band, trim, divide, 0),
-        ref_delay=ref_delay,
-        vctrl=vctrl,
-        stop=stop,
-        max_step=max_step,
-        table=table,
-    )
+def preset_core(core_text):
+    """montile_core with the PFD's feedback input brought out as a port of its own, pfd_fb."""
+    lines = core_text.splitlines()
+    found = [k for k, line in enumerate(lines) if line.split()[:3] == ["xpfd", "ref", "fb"]]
+    heads = [k for k, line in enumerate(lines) if line.split()[:2] == [".subckt", "montile_core"]]
+    ends = [k for k, line in enumerate(lines) if line.split()[:2] == [".ends", "montile_core"]]
+    if len(found) != 1 or len(heads) != 1 or len(ends) != 1:
+        raise spice.SimulationError("montile_core has no single PFD fed from fb")
+    fields = lines[found[0]].split()
+    fields[2] = "pfd_fb"
+    lines[found[0]] = " ".join(fields)
+    lines[heads[0]] = lines[heads[0]].replace(".subckt montile_core", ".subckt montile_core_preset pfd_fb", 1)
+    lines[ends[0]] = ".ends montile_core_preset"
+    return "\n".join(lines)
+
+
+def deck_head(inputs, title):
     core = (ROOT / "spice" / "montile_core.sp").read_text()
-    return f"* montile loop at {inputs.corner}\n.include {inputs.header_path}\n.include {inputs.netlist_path}\n{core}\n{body}"
+    return f"* montile {title} at {inputs.corner}\n.include {inputs.header_path}\n.include {inputs.netlist_path}\n{core}\n", core
+
+
+def preset_deck(inputs, band, trim, vctrl, stop, max_step, state=None):
+    """The whole core with the reference low, the PFD's feedback input low and vctrl held.
+
+    Without a state the run starts from the operating point with the ring kicked; with one it
+    starts from that state, with vctrl and C1 moved to the new preset.
+    """
+    head, core = deck_head(inputs, "preset")
+    if state is None:
+        start = (f".ic v(xcore.xfilter.zero)={vctrl:.9g} v(xcore.xring.phase0)=0 v(xcore.xring.phase1)={vctrl:.9g}\n"
+                 ".nodeset v(xcore.up)=0 v(xcore.dn)=0 v(xcore.upb)={vdd} v(xcore.dnb)={vdd}")
+    else:
+        state = dict(state, vctrl=vctrl, **{"xcore.xfilter.zero": vctrl})
+        start = lock.initial_conditions(held(state))
+    return f"""{head}{preset_core(core)}
+{DRIVERS}
+* Reference and the PFD's feedback input held low through the bench drivers
+vref_source ref_source 0 0
+xref1 ref_source ref_bar vdrive 0 drive_inverter
+xref2 ref_bar ref vdrive 0 drive_inverter
+cref_wire ref 0 {{0.15f*cap_spread}}
+vfb_source fb_source 0 0
+xfb1 fb_source fb_bar vdrive 0 drive_inverter
+xfb2 fb_bar pfd_fb vdrive 0 drive_inverter
+
+* Static codes through 1 kOhm, as from the logic's output stages
+{code_lines(band, trim, DIVIDE, 0)}
+
+* Supply, bias and the preset vctrl
+vdd vdd 0 {{vdd}}
+ibias vdd ibias 10u
+vpreset vctrl 0 {vctrl:.9g}
+
+xcore pfd_fb {CORE_PORTS} montile_core_preset
+
+{start}
+{OPTIONS}
+.control
+tran 1p {stop:.6g} 0 {max_step:.6g}
+wrdata preset.txt v(ck) v(fb) v(vreg) v(xcore.up) v(xcore.dn)
+set filetype=binary
+write state.raw
+echo montile run complete
+.endc
+.end
+"""
+
+
+def loop_deck(inputs, band, trim, state, ref_delay, stop, max_step):
+    """The whole loop from a preset state, with the first reference edge at ref_delay."""
+    head, _ = deck_head(inputs, "loop")
+    return f"""{head}
+{DRIVERS}
+* Reference through two inverters
+vref_source ref_source 0 pulse(0 {{vdd}} {ref_delay:.6g} 20p 20p 1.98n {REF_PERIOD_S:.6g})
+xref1 ref_source ref_bar vdrive 0 drive_inverter
+xref2 ref_bar ref vdrive 0 drive_inverter
+cref_wire ref 0 {{0.15f*cap_spread}}
+
+* Static codes through 1 kOhm, as from the logic's output stages
+{code_lines(band, trim, DIVIDE, 0)}
+
+* Supply and bias
+vdd vdd 0 {{vdd}}
+ibias vdd ibias 10u
+
+xcore {CORE_PORTS} montile_core
+
+* Start from the preset state, every node held at its value for the operating point
+{lock.initial_conditions(held(state))}
+{OPTIONS}
+.save v(ref) v(fb) v(vctrl) i(vdd) v(ck) v(xcore.up) v(xcore.dn) v(vreg)
+.control
+tran 1p {stop:.6g} 0 {max_step:.6g}
+wrdata loop.txt v(ref) v(fb) v(vctrl) i(vdd) v(ck) v(xcore.up) v(xcore.dn) v(vreg)
+echo montile run complete
+.endc
+.end
+"""
 
 
 def run_with_retry(make_deck, folder, name):
@@ -118,10 +218,118 @@ def preset_code(gain_hz_per_v, res_spread, cap_spread):
     return int(np.argmin(errors))
 
 
+def read_preset(folder, vdd, skip_s, least_cycles=READ_CYCLES):
+    """Frequency over whole divider cycles after skip_s, its two halves, and the fb edges of a preset run."""
+    data = spice.read_table(Path(folder) / "preset.txt")
+    t = data[:, 0]
+    ck_edges = measure.edges(t, data[:, 1], vdd / 2)
+    ck_edges = ck_edges[ck_edges >= skip_s]
+    if ck_edges.size < least_cycles + 1:
+        raise spice.SimulationError(f"{ck_edges.size - 1} ck periods to read after {skip_s * 1e9:g} ns, "
+                                    f"need {least_cycles}")
+    cycles = (ck_edges.size - 1) // DIVIDE * DIVIDE
+    ck_edges = ck_edges[:cycles + 1]
+    half = cycles // 2
+    fb_rises = measure.crossings(t, data[:, 3], vdd / 2, "rise")
+    return {
+        "frequency": measure.frequency(ck_edges),
+        "halves": (measure.frequency(ck_edges[:half + 1]), measure.frequency(ck_edges[half:])),
+        "cycles": cycles,
+        "fb_rises": fb_rises,
+        "fb_low_at_end": bool(np.all(data[t >= t[-1] - 0.1e-9, 3] < vdd / 2)),
+        "end": float(t[-1]),
+        "idle": bool(np.max(data[:, 7]) < vdd / 2 and np.max(data[:, 9]) < vdd / 2),
+    }
+
+
+def quiet_stop(rises, least):
+    """The earliest stop from least on at which fb is low and far enough from its edges.
+
+    rises are the predicted fb rises on the run's own axis; fb is low from the run's start.
+    """
+    rises = np.asarray(rises, dtype=float)
+    starts = np.concatenate([[0.0], rises[:-1] + FB_LOW_S])
+    ends = rises - FB_END_S
+    for start, end in zip(starts, ends):
+        if end >= max(start, least):
+            return float(max(start, least))
+    raise spice.SimulationError("no quiet fb phase in the predicted edges")
+
+
+def next_rises(reading, frequency, count=8):
+    """Predicted fb rises after the end of a preset run, on the next run's time axis."""
+    if reading["fb_rises"].size == 0:
+        raise spice.SimulationError("the preset run made no fb edge")
+    period = DIVIDE / frequency
+    last = reading["fb_rises"][-1]
+    first = last + period * np.ceil((reading["end"] - last) / period + 1e-9)
+    return first - reading["end"] + period * np.arange(count)
+
+
+def preset(inputs, folder, band, trim, vctrl, gain):
+    """A settled start: the state at the end of the last preset run and its frequency.
+
+    Returns the state, the preset vctrl, the relative frequency error, the time from the
+    state to the next fb rise, and the number of preset runs.
+    """
+    # Settle from the operating point, then move the slow nodes to their settled values
+    first = folder / "preset0"
+    run_with_retry(lambda step: preset_deck(inputs, band, trim, vctrl, FIRST_PRESET_S, step), first, "preset")
+    reading = read_preset(first, inputs.vdd, FIRST_PRESET_S - 5e-9, DIVIDE)
+    names, data = lock.read_raw(first / "state.raw")
+    state, moved = lock.settled_state(names, data, 1 / reading["frequency"], SETTLE_SPACING_S, DIVIDE)
+    largest = max(moved.items(), key=lambda item: abs(item[1]), default=("none", 0.0))
+    spice.progress(f"preset0: {reading['frequency'] / 1e9:.5f} GHz, {len(moved)} slow nodes moved, "
+                   f"largest {largest[0]} by {largest[1] * 1e3:+.1f} mV")
+    rises = next_rises(reading, reading["frequency"])
+    step_v = 0.0
+    previous = None
+
+    # Read ck once settled, correct vctrl by the measured gain, and stop at a quiet fb phase
+    for attempt in range(1, PRESET_TRIES + 1):
+        skip = READ_SKIP_S + REGULATOR_TAU_S * np.log(max(1.0, abs(step_v) / READ_SKIP_STEP_V))
+        least = max(skip + (READ_CYCLES + 2) / F_TARGET, 2 * SETTLE_SPACING_S + (DIVIDE + 1) / F_TARGET)
+        stop = quiet_stop(rises, least)
+        run_folder = folder / f"preset{attempt}"
+        run_with_retry(lambda step: preset_deck(inputs, band, trim, vctrl, stop, step, state), run_folder, "preset")
+        reading = read_preset(run_folder, inputs.vdd, skip)
+        frequency = reading["frequency"]
+        error = frequency / F_TARGET - 1
+        steadiness = reading["halves"][1] / reading["halves"][0] - 1
+        rises = next_rises(reading, frequency)
+        names, data = lock.read_raw(run_folder / "state.raw")
+        new_state, moved = lock.settled_state(names, data, 1 / frequency, SETTLE_SPACING_S, DIVIDE)
+        spice.progress(f"preset{attempt}: vctrl {vctrl:.6f} V gives {frequency / 1e9:.6f} GHz over "
+                       f"{reading['cycles']} periods ({error * 1e6:+.1f} ppm, halves differ by "
+                       f"{steadiness * 1e6:+.1f} ppm), next fb rise {rises[0] * 1e9:.3f} ns after the end, "
+                       f"{len(moved)} slow nodes moved")
+        good = (abs(error) < PRESET_TOLERANCE and abs(steadiness) < STEADY_TOLERANCE and reading["fb_low_at_end"]
+                and rises[0] >= FB_CLEAR_S and reading["idle"])
+        if good:
+            return new_state, vctrl, error, rises[0], attempt + 1
+
+        # Take the gain from the last two reads where they are far enough apart
+        if previous is not None and abs(vctrl - previous[0]) > 0.02e-3:
+            measured = (frequency - previous[1]) / (vctrl - previous[0])
+            if 0.5 * gain < measured < 2 * gain:
+                gain = measured
+        previous = (vctrl, frequency)
+        state = new_state
+        step_v = (F_TARGET - frequency) / gain
+        vctrl += step_v
+    raise spice.SimulationError(f"no settled preset within {PRESET_TRIES} runs: last {error * 1e6:+.1f} ppm, "
+                                f"halves {steadiness * 1e6:+.1f} ppm")
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     inputs = spice.signoff_inputs()
     folder = inputs.folder
-    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    cpu_start = cpu_seconds()
 
     # Operating point from the oscillator's own runs
     usable, _, _ = oscillator.usable_window(inputs.header, inputs.netlist_path, folder / "window", inputs.vdd)
@@ -129,59 +337,102 @@ def main():
         inputs.header, inputs.netlist_path, folder / "oscillator", F_TARGET, inputs.vdd, usable
     )
     trim = preset_code(gain, inputs.res_spread, inputs.cap_spread)
-    spice.progress(f"band {band}, vctrl {vctrl:.3f} V, gain {gain / 1e9:.2f} GHz/V, trim {trim}")
+    spice.progress(f"band {band}, vctrl {vctrl:.4f} V, gain {gain / 1e9:.2f} GHz/V, trim {trim}")
 
-    # Trim the preset vctrl on the loop's own loads, before any feedback edge
-    for attempt in range(TUNE_TRIES):
-        tune_table = folder / "tune.txt"
-        run_with_retry(
-            lambda step: deck(inputs, band, trim, vctrl, 1.0, TUNE_S, tune_table, TUNE_DIVIDE, step),
-            folder,
-            f"tune{attempt}",
-        )
-        data = spice.read_table(tune_table)
-        first_fb = measure.edges(data[:, 0], data[:, 3], inputs.vdd / 2, least=1)[0]
-        ck_edges = measure.edges(data[:, 8], data[:, 9], inputs.vdd / 2)
-        ck_edges = ck_edges[(ck_edges > TUNE_FROM_S) & (ck_edges < first_fb)]
-        frequency = measure.frequency(ck_edges)
-        error = frequency / F_TARGET - 1
-        spice.progress(f"preset {vctrl:.4f} V gives {frequency / 1e9:.4f} GHz ({error * 100:+.3f} %)")
-        if abs(error) < TUNE_TOLERANCE:
-            break
-        vctrl += (F_TARGET - frequency) / gain
-    else:
-        raise spice.SimulationError(f"preset vctrl still {error * 100:+.3f} % off after {TUNE_TRIES} runs")
-
-    # Find the first feedback edge with the reference held low
-    probe_table = folder / "probe.txt"
-    run_with_retry(lambda step: deck(inputs, band, trim, vctrl, 1.0, PROBE_S, probe_table, max_step=step), folder, "probe")
-    data = spice.read_table(probe_table)
-    first_fb = measure.edges(data[:, 0], data[:, 3], inputs.vdd / 2, least=1)[0]
-    spice.progress(f"first feedback edge at {first_fb * 1e9:.3f} ns")
+    # Settled preset state
+    cpu_preset = cpu_seconds()
+    state, vctrl, frequency_error, first_fb, preset_runs = preset(inputs, folder, band, trim, vctrl, gain)
+    cpu_loop = cpu_seconds()
 
     # Lead the first feedback edge by the start error
-    table = folder / "loop.txt"
-    ref_delay = first_fb - START_LEAD_S - 10e-12
-    run_with_retry(lambda step: deck(inputs, band, trim, vctrl, ref_delay, RUN_S, table, max_step=step), folder, "loop")
-    data = spice.read_table(table)
-    t = data[:, 0]
-    ref_edges = measure.edges(t, data[:, 1], inputs.vdd / 2)
-    fb_edges = measure.edges(t, data[:, 3], inputs.vdd / 2)
-    result = lock.analyse(ref_edges, fb_edges)
-
-    # Power over the locked cycles
-    t1 = ref_edges[-1]
-    t0 = ref_edges[-1 - lock.LAST_CYCLES]
-    power = measure.average_power(t, -data[:, 7], inputs.vdd, t0, t1) + 10e-6 * inputs.vdd
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before
-
-    spice.figure("start_error_ps", abs(result.start_error_s) * 1e12)
-    spice.figure("phase_error_ps", result.phase_error_s * 1e12)
-    spice.figure("settle_ns", result.settle_s * 1e9 if np.isfinite(result.settle_s) else RUN_S * 1e9)
-    spice.figure("power_mw", power * 1e3)
-    spice.figure("fb_mhz", measure.frequency(fb_edges[-lock.LAST_CYCLES:]) / 1e6)
+    ref_delay = first_fb - START_LEAD_S - DRIVER_DELAY_S
+    run_with_retry(lambda step: loop_deck(inputs, band, trim, state, ref_delay, LOOP_S, step), folder, "loop")
+    cpu_done = cpu_seconds()
+    result, figures = lock_figures(folder, inputs.vdd)
+    for name, value in figures.items():
+        spice.figure(name, value)
+    spice.figure("freq_error_ppm", frequency_error * 1e6)
+    spice.figure("preset_vctrl_mv", vctrl * 1e3)
+    spice.figure("preset_runs", preset_runs)
+    spice.figure("band", band)
     spice.figure("trim_code", trim)
-    spice.figure("cpu_s", cpu)
+    spice.figure("preset_cpu_s", cpu_loop - cpu_preset)
+    spice.figure("loop_cpu_s", cpu_done - cpu_loop)
+
+    # Model against the transistors from the same start
+    spice.figure("model_error_pct", model_comparison(inputs, folder, band, trim, result, frequency_error))
+    spice.figure("cpu_s", cpu_seconds() - cpu_start)
+
+
+def lock_figures(folder, vdd):
+    """Lock analysis of a loop run: the result, and the figures by name."""
+    data = spice.read_table(Path(folder) / "loop.txt", columns=16)
+    t = data[:, 0]
+    level = vdd / 2
+    ref_edges = measure.edges(t, data[:, 1], level)
+    fb_edges = measure.edges(t, data[:, 3], level)
+    ck_edges = measure.edges(t, data[:, 9], level)
+
+    # The PFD must be idle until the first reference edge
+    before = t < ref_edges[0]
+    idle_up, idle_down = np.max(data[before, 11]), np.max(data[before, 13])
+    if max(idle_up, idle_down) >= level / 2:
+        raise spice.SimulationError(f"the PFD was not idle before the first reference edge: up {idle_up:.3f} V, "
+                                    f"dn {idle_down:.3f} V")
+
+    # Lock figures over the reference edges whose feedback edge lies inside the run
+    ref_edges = ref_edges[ref_edges < t[-1] - REF_PERIOD_S / 2]
+    result = lock.analyse(ref_edges, fb_edges)
+    hold_ref = result.ref_edges_s[result.hold_start:]
+    window = (hold_ref[0] - REF_PERIOD_S / 2, hold_ref[-1] + REF_PERIOD_S / 2)
+    hold_ck = ck_edges[(ck_edges >= hold_ref[0]) & (ck_edges <= hold_ref[-1])]
+    hold_fb = fb_edges[(fb_edges >= window[0]) & (fb_edges < window[1])]
+    power = measure.average_power(t, -data[:, 7], vdd, hold_ref[0], hold_ref[-1])
+    np.savetxt(Path(folder) / "phase_errors.txt",
+               np.column_stack([np.arange(result.errors_s.size), result.ref_edges_s * 1e9, result.errors_s * 1e12]),
+               fmt=["%d", "%.6f", "%.4f"], header="edge  reference_edge_ns  phase_error_ps (fb less ref)")
+    spice.progress(f"start error {result.start_error_s * 1e12:+.1f} ps, "
+                   f"{'settled' if result.settled else 'not settled'}, hold window {result.hold_cycles} edges "
+                   f"from {hold_ref[0] * 1e9:.1f} ns")
+
+    figures = {
+        "start_error_ps": abs(result.start_error_s) * 1e12,
+        "phase_error_ps": result.phase_error_s * 1e12,
+        "settled": int(result.settled),
+    }
+    if result.settled:
+        figures["settle_ns"] = result.settle_s * 1e9
+    figures.update({
+        "hold_cycles": result.hold_cycles,
+        "count_errors": lock.count_errors(ref_edges, fb_edges, ck_edges, window, DIVIDE),
+        "ck_ghz": measure.frequency(hold_ck) / 1e9,
+        "fb_mhz": measure.frequency(hold_fb) / 1e6,
+        "power_mw": power * 1e3,
+    })
+    return result, figures
+
+
+def model_comparison(inputs, folder, band, trim, result, frequency_error):
+    """Largest difference of the model's phase step from the transistors', in percent of the start error.
+
+    The model starts at its own vctrl for the measured frequency error, with the measured start
+    error, and runs as many reference edges as the transistor run.
+    """
+    from montile import characterise, plant
+
+    # Characterise in one thread, since the loop bench may run beside another
+    characterise.WORKERS = 1
+    parameters = characterise.measure(inputs, Path(folder) / "blocks")
+    parameters.to_json(Path(folder) / "blocks" / "parameters.json")
+    modelled = np.asarray(plant.phase_step(parameters, band, trim, DIVIDE, None, result.start_error_s,
+                                           frequency_error, result.errors_s.size))
+    np.savetxt(Path(folder) / "model_errors.txt",
+               np.column_stack([np.arange(modelled.size), result.errors_s * 1e12, modelled * 1e12]),
+               fmt=["%d", "%.4f", "%.4f"], header="edge  transistors_ps  model_ps (fb less ref)")
+    if modelled.size and abs(modelled[0] - result.start_error_s) > 1e-12:
+        raise spice.SimulationError(f"the model starts at {modelled[0] * 1e12:.1f} ps, not at the measured "
+                                    f"{result.start_error_s * 1e12:.1f} ps")
+    return lock.model_error_pct(result.errors_s, modelled)
 
 
 if __name__ == "__main__":

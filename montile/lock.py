@@ -1,38 +1,52 @@
-"""Lock figures from reference and feedback edges"""
+"""Lock run: start state and lock figures"""
 
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
-from montile.measure import MeasurementError, phase_errors
+from montile.measure import MeasurementError, count_between, phase_errors, window_means
 
-# Window and band for the lock figures
-LAST_CYCLES = 20
+# Hold window and settling band for the lock figures
+HOLD_CYCLES = 20
 SETTLE_BAND_S = 20e-12
+
+# Slow nodes: least move between averages that counts as drift, and the range of
+# ratios between successive moves that an exponential settling can give
+DRIFT_LEAST_V = 0.2e-3
+RATIO_RANGE = (0.05, 0.95)
 
 
 @dataclass(frozen=True)
 class Lock:
     start_error_s: float
     phase_error_s: float
+    settled: bool
     settle_s: float
+    hold_start: int
     errors_s: np.ndarray
     ref_edges_s: np.ndarray
 
+    @property
+    def hold_cycles(self):
+        return self.errors_s.size - self.hold_start
 
-def analyse(ref_edges, fb_edges, last_cycles=LAST_CYCLES, band_s=SETTLE_BAND_S):
-    """Start error, the largest error over the last cycles, and settling time.
 
-    Errors are fb minus ref at each reference edge that has a feedback edge
-    within half a reference period. Settling is the time from the first
-    reference edge to the first edge after which every error stays within band_s.
+def analyse(ref_edges, fb_edges, hold_cycles=HOLD_CYCLES, band_s=SETTLE_BAND_S):
+    """Start error, settling point and the largest error over the hold window.
+
+    Errors are fb minus ref at each reference edge, so a late feedback edge is positive.
+    The loop has settled at the first reference edge from which every error stays within
+    band_s to the end of the run. The hold window runs from there to the end and must hold
+    at least hold_cycles edges. A run that has not settled reports the largest error over
+    its last hold_cycles edges, with settled False and no settling time.
     """
     ref_edges = np.asarray(ref_edges, dtype=float)
     fb_edges = np.asarray(fb_edges, dtype=float)
-    if ref_edges.size < last_cycles + 2:
-        raise MeasurementError(f"{ref_edges.size} reference edges, need {last_cycles + 2}")
-    if fb_edges.size < last_cycles + 2:
-        raise MeasurementError(f"{fb_edges.size} feedback edges, need {last_cycles + 2}")
+    if ref_edges.size < hold_cycles + 2:
+        raise MeasurementError(f"{ref_edges.size} reference edges, need {hold_cycles + 2}")
+    if fb_edges.size < hold_cycles + 2:
+        raise MeasurementError(f"{fb_edges.size} feedback edges, need {hold_cycles + 2}")
 
     # Pair edges and reject a missing feedback cycle
     errors = phase_errors(ref_edges, fb_edges)
@@ -41,19 +55,135 @@ def analyse(ref_edges, fb_edges, last_cycles=LAST_CYCLES, band_s=SETTLE_BAND_S):
         first = int(np.flatnonzero(np.abs(errors) > period / 2)[0])
         raise MeasurementError(f"reference edge {first} has no feedback edge within half a period")
 
-    # Time of the last edge outside the band
+    # First edge after the last one outside the band
     outside = np.flatnonzero(np.abs(errors) > band_s)
-    if outside.size and outside[-1] >= errors.size - last_cycles:
-        settle = np.inf
-    elif outside.size:
-        settle = ref_edges[outside[-1] + 1] - ref_edges[0]
-    else:
-        settle = 0.0
+    start = int(outside[-1] + 1) if outside.size else 0
+    settled = errors.size - start >= hold_cycles
+    if not settled:
+        start = errors.size - hold_cycles
 
     return Lock(
         start_error_s=float(errors[0]),
-        phase_error_s=float(np.max(np.abs(errors[-last_cycles:]))),
-        settle_s=float(settle),
+        phase_error_s=float(np.max(np.abs(errors[start:]))),
+        settled=bool(settled),
+        settle_s=float(ref_edges[start] - ref_edges[0]) if settled else float("nan"),
+        hold_start=start,
         errors_s=errors,
         ref_edges_s=ref_edges,
     )
+
+
+def count_errors(ref_edges, fb_edges, ck_edges, window, divide):
+    """Wrong counts in a window: fb cycles without exactly divide ck rises, and unmatched edges.
+
+    window is (start, stop) in seconds. Every fb cycle that lies wholly inside it must hold
+    divide rising ck edges, and the window must hold as many reference as feedback edges.
+    Returns the number of wrong cycles plus the difference of the edge counts.
+    """
+    start, stop = (float(value) for value in window)
+    if not stop > start:
+        raise MeasurementError("the count window is empty")
+    ref_edges, fb_edges, ck_edges = (np.asarray(edges, dtype=float) for edges in (ref_edges, fb_edges, ck_edges))
+    fb_inside = fb_edges[(fb_edges >= start) & (fb_edges < stop)]
+    ref_inside = ref_edges[(ref_edges >= start) & (ref_edges < stop)]
+    if fb_inside.size < 2:
+        raise MeasurementError(f"{fb_inside.size} feedback edges in the count window, need 2")
+    if ck_edges.size == 0 or ck_edges[0] > fb_inside[0] or ck_edges[-1] < fb_inside[-1]:
+        raise MeasurementError("the ck edges do not cover the count window")
+    counts = count_between(ck_edges, fb_inside)
+    return int(np.count_nonzero(counts != divide)) + abs(int(ref_inside.size) - int(fb_inside.size))
+
+
+def model_error_pct(measured_s, modelled_s):
+    """Largest difference of two phase-error trajectories, as a share of the measured start error."""
+    measured = np.asarray(measured_s, dtype=float)
+    modelled = np.asarray(modelled_s, dtype=float)
+    if measured.ndim != 1 or measured.shape != modelled.shape or measured.size < 2:
+        raise MeasurementError(f"trajectories of {measured.size} and {modelled.size} edges do not match")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled))):
+        raise MeasurementError("a trajectory holds a value that is not finite")
+    if measured[0] == 0:
+        raise MeasurementError("the measured start error is zero")
+    return float(100 * np.max(np.abs(measured - modelled)) / abs(measured[0]))
+
+
+def read_raw(path):
+    """Names and values of an ngspice binary raw file, one column a vector."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"missing raw file {path}")
+    blob = path.read_bytes()
+    head, marker, body = blob.partition(b"Binary:\n")
+    if not marker:
+        raise MeasurementError(f"{path} is not a binary raw file")
+    lines = head.decode(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        names = [lines[first + k].split()[1] for k in range(count)]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise MeasurementError(f"garbled raw header in {path}") from error
+    if len(body) < 8 * count * points or points < 2:
+        raise MeasurementError(f"{path} holds fewer than {points} points of {count} vectors")
+    data = np.frombuffer(body, dtype="<f8", count=count * points).reshape(points, count)
+    if names[0] != "time" or np.any(np.diff(data[:, 0]) <= 0) or not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path} is not a clean transient")
+    return names, data
+
+
+def settling_shift(averages, spacing_s, span_s):
+    """Move that takes each node from its value at the last window's end to its settled value.
+
+    averages holds three rows of node averages over windows of span_s whose ends lie spacing_s
+    apart. A node whose successive moves shrink by a ratio r within RATIO_RANGE settles as
+    exp(-t / tau) with tau = spacing_s / ln(1 / r), and its remaining move is the sum of the
+    geometric series (Aitken's extrapolation), scaled from the window's mean to its end. Nodes
+    that hardly move, or move otherwise, are left where they are.
+    """
+    averages = np.asarray(averages, dtype=float)
+    if averages.ndim != 2 or averages.shape[0] != 3:
+        raise MeasurementError("need three rows of averages")
+    if not np.all(np.isfinite(averages)):
+        raise MeasurementError("an average is not finite")
+    if not (spacing_s > 0 and span_s > 0):
+        raise MeasurementError("spacing and span must be positive")
+    first = averages[1] - averages[0]
+    second = averages[2] - averages[1]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        ratio = np.where(first != 0, second / first, 0.0)
+    slow = (np.abs(second) >= DRIFT_LEAST_V) & (ratio >= RATIO_RANGE[0]) & (ratio <= RATIO_RANGE[1])
+    shift = np.zeros_like(second)
+    r = ratio[slow]
+    span_over_tau = span_s * np.log(1 / r) / spacing_s
+    end_share = span_over_tau / np.expm1(span_over_tau)
+    shift[slow] = second[slow] * r / (1 - r) * end_share
+    return shift
+
+
+def settled_state(names, data, period_s, spacing_s, periods=3):
+    """Node voltages at the last point, with slow nodes moved to their settled values.
+
+    Averages over whole periods of the ring are taken at the end and at one and two spacings
+    before it, and settling_shift gives each node's remaining move. Returns a dict of node
+    name to voltage, for node voltages only, and the shift of each.
+    """
+    t = data[:, 0]
+    span = periods * period_s
+    stops = np.array([t[-1] - 2 * spacing_s, t[-1] - spacing_s, t[-1]])
+    if stops[0] - span < t[0]:
+        raise MeasurementError("the run is too short for three averages")
+    columns = [k for k, name in enumerate(names) if name.startswith("v(") and "#" not in name]
+    averages = window_means(t, data[:, columns], stops - span, stops)
+    shift = settling_shift(averages, spacing_s, span)
+    state = {names[k][2:-1]: float(data[-1, k] + move) for k, move in zip(columns, shift)}
+    moved = {names[k][2:-1]: float(move) for k, move in zip(columns, shift) if move != 0}
+    return state, moved
+
+
+def initial_conditions(state, exclude=()):
+    """.ic lines that hold every node of a state, except those named in exclude."""
+    lines = [f".ic v({name})={value:.9g}" for name, value in sorted(state.items()) if name not in set(exclude)]
+    if not lines:
+        raise MeasurementError("no node left to set")
+    return "\n".join(lines)

@@ -144,3 +144,44 @@ def average_power(t, current, voltage, t0, t1):
     grid = np.linspace(t0, t1, 20001)
     power = np.interp(grid, t, current * voltage)
     return float(np.trapezoid(power, grid) / (t1 - t0))
+
+
+def count_between(edge_times, marks):
+    """Number of edges in each interval [marks[k], marks[k + 1])."""
+    edge_times = np.asarray(edge_times, dtype=float)
+    marks = np.asarray(marks, dtype=float)
+    if marks.ndim != 1 or marks.size < 2:
+        raise MeasurementError("need two marks for an interval")
+    if np.any(np.diff(marks) <= 0) or np.any(np.diff(edge_times) <= 0):
+        raise MeasurementError("edges or marks are not in time order")
+    if not (np.all(np.isfinite(marks)) and np.all(np.isfinite(edge_times))):
+        raise MeasurementError("an edge or mark is not finite")
+    return np.diff(np.searchsorted(edge_times, marks, side="left"))
+
+
+def window_means(t, values, starts, stops):
+    """Mean of each column of values over each window [starts[k], stops[k]], one row a window."""
+    t = np.asarray(t, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if values.ndim == 1:
+        values = values[:, None]
+    if t.ndim != 1 or values.shape[0] != t.size or t.size < 2:
+        raise MeasurementError("time and values differ in length")
+    if np.any(np.diff(t) <= 0) or not (np.all(np.isfinite(t)) and np.all(np.isfinite(values))):
+        raise MeasurementError("time does not increase or a value is not finite")
+    starts = np.atleast_1d(np.asarray(starts, dtype=float))
+    stops = np.atleast_1d(np.asarray(stops, dtype=float))
+    if starts.shape != stops.shape or np.any(stops <= starts) or starts.min() < t[0] or stops.max() > t[-1]:
+        raise MeasurementError("a window is empty or lies outside the waveform")
+
+    # Integrate once by the trapezoidal rule, then read the integral at each window's ends
+    steps = np.diff(t)[:, None] * (values[1:] + values[:-1]) / 2
+    integral = np.vstack([np.zeros((1, values.shape[1])), np.cumsum(steps, axis=0)])
+
+    def integral_at(times):
+        index = np.clip(np.searchsorted(t, times, side="right") - 1, 0, t.size - 2)
+        share = (times - t[index])[:, None]
+        slope = (values[index + 1] - values[index]) / (t[index + 1] - t[index])[:, None]
+        return integral[index] + share * (values[index] + slope * share / 2)
+
+    return (integral_at(stops) - integral_at(starts)) / (stops - starts)[:, None]

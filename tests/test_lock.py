@@ -1,5 +1,8 @@
 """Lock analysis tests"""
 
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -7,6 +10,8 @@ from montile import lock
 from montile.measure import MeasurementError
 
 PERIOD = 4e-9
+CK_PERIOD = PERIOD / 12
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def decaying(start, tau_cycles, cycles=80):
@@ -19,34 +24,59 @@ def test_settling_loop():
     ref, fb = decaying(150e-12, 5.0)
     result = lock.analyse(ref, fb)
     assert result.start_error_s == pytest.approx(150e-12)
-    assert result.phase_error_s < 1e-15
+    assert result.settled
     # 150 ps falls under 20 ps after ln(7.5) x 5 = 10.07 cycles, so edge 11 is the first inside
+    assert result.hold_start == 11
     assert result.settle_s == pytest.approx(11 * PERIOD)
+    assert result.hold_cycles == 69
+    assert result.phase_error_s == pytest.approx(150e-12 * np.exp(-11 / 5.0))
 
 
 def test_early_feedback_keeps_its_sign():
     ref, fb = decaying(-120e-12, 5.0)
     result = lock.analyse(ref, fb)
     assert result.start_error_s == pytest.approx(-120e-12)
+    assert result.errors_s[1] < 0
+
+
+def test_hold_window_starts_after_a_late_excursion():
+    ref, fb = decaying(150e-12, 5.0)
+    fb[30] += 25e-12
+    fb[45] -= 12e-12
+    result = lock.analyse(ref, fb)
+    assert result.settled
+    assert result.hold_start == 31
+    assert result.phase_error_s == pytest.approx(12e-12, rel=1e-3)
 
 
 def test_late_disturbance_reads_as_unsettled():
     ref, fb = decaying(150e-12, 5.0)
     fb[-5] += 40e-12
     result = lock.analyse(ref, fb)
+    assert not result.settled
+    assert np.isnan(result.settle_s)
+    assert result.hold_cycles == lock.HOLD_CYCLES
     assert result.phase_error_s == pytest.approx(40e-12, rel=1e-6)
-    assert np.isinf(result.settle_s)
+
+
+def test_short_hold_reads_as_unsettled():
+    # Settles at edge 11 of 25, which leaves 14 edges, fewer than 20
+    ref, fb = decaying(150e-12, 5.0, cycles=25)
+    result = lock.analyse(ref, fb)
+    assert not result.settled
+    assert result.hold_start == 5
+    assert result.phase_error_s == pytest.approx(150e-12 * np.exp(-1.0))
 
 
 def test_largest_error_either_sign():
     ref, fb = decaying(150e-12, 5.0)
-    fb[-3] -= 25e-12
-    fb[-7] += 15e-12
-    assert lock.analyse(ref, fb).phase_error_s == pytest.approx(25e-12, rel=1e-6)
+    fb[-3] -= 19e-12
+    fb[-7] += 18e-12
+    assert lock.analyse(ref, fb).phase_error_s == pytest.approx(19e-12, rel=1e-3)
     ref, fb = decaying(150e-12, 5.0)
-    fb[-3] += 15e-12
-    fb[-7] -= 25e-12
-    assert lock.analyse(ref, fb).phase_error_s == pytest.approx(25e-12, rel=1e-6)
+    fb[-3] += 18e-12
+    fb[-7] -= 19e-12
+    assert lock.analyse(ref, fb).phase_error_s == pytest.approx(19e-12, rel=1e-3)
 
 
 def test_missing_feedback_cycle_fails():
@@ -60,3 +90,293 @@ def test_too_few_edges_fail():
     ref, fb = decaying(150e-12, 5.0, cycles=15)
     with pytest.raises(MeasurementError):
         lock.analyse(ref, fb)
+
+
+def clocks(cycles=30, divide=12, fb_divide=12):
+    ck = 0.3e-9 + np.arange(cycles * divide + 40) * CK_PERIOD
+    fb = ck[::fb_divide][: cycles + 2] + 20e-12
+    ref = 1e-9 + np.arange(cycles) * PERIOD
+    return ref, fb, ck
+
+
+def test_counts_of_a_right_divider():
+    ref, fb, ck = clocks()
+    assert lock.count_errors(ref, fb, ck, (ref[5] - 2e-9, ref[-1] + 2e-9), 12) == 0
+
+
+def test_counts_catch_a_wrong_ratio():
+    ref, fb, ck = clocks(fb_divide=13)
+    window = (ref[5] - 2e-9, ref[15] + 2e-9)
+    fb_inside = fb[(fb >= window[0]) & (fb < window[1])]
+    assert lock.count_errors(ref, fb, ck, window, 12) == (fb_inside.size - 1) + abs(11 - fb_inside.size)
+    assert lock.count_errors(ref, fb, ck, window, 13) == abs(11 - fb_inside.size)
+
+
+def test_counts_catch_a_lost_ck_edge_and_a_lost_fb_edge():
+    ref, fb, ck = clocks()
+    lost_ck = np.delete(ck, 12 * 10 + 5)
+    window = (ref[5] - 2e-9, ref[-1] + 2e-9)
+    assert lock.count_errors(ref, fb, lost_ck, window, 12) == 1
+    lost_fb = np.delete(fb, 12)
+    # One merged cycle of 24 ck rises, and one reference edge too many
+    assert lock.count_errors(ref, lost_fb, ck, window, 12) == 2
+
+
+def test_counts_need_a_window_and_ck_cover():
+    ref, fb, ck = clocks()
+    with pytest.raises(MeasurementError):
+        lock.count_errors(ref, fb, ck, (10e-9, 10e-9), 12)
+    with pytest.raises(MeasurementError):
+        lock.count_errors(ref, fb, ck[ck > 50e-9], (ref[5], ref[-1]), 12)
+
+
+def test_model_error_known_answer_either_order():
+    measured = np.array([100e-12, 50e-12, 10e-12, 0.0])
+    assert lock.model_error_pct(measured, measured + [0, 8e-12, -20e-12, 3e-12]) == pytest.approx(20.0)
+    assert lock.model_error_pct(measured, measured + [0, -20e-12, 8e-12, 3e-12]) == pytest.approx(20.0)
+    # The start error's size sets the scale, whatever its sign
+    assert lock.model_error_pct(-measured, -measured + [0, 10e-12, 0, 0]) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("modelled", [[1e-10, 5e-11, 1e-11], [1e-10, np.nan, 1e-11, 0.0], []])
+def test_model_error_garbled_input_fails(modelled):
+    with pytest.raises(MeasurementError):
+        lock.model_error_pct([1e-10, 5e-11, 1e-11, 0.0], modelled)
+
+
+def test_model_error_needs_a_start_error():
+    with pytest.raises(MeasurementError):
+        lock.model_error_pct([0.0, 1e-12], [0.0, 2e-12])
+
+
+def write_raw(path, names, data, declared_points=None):
+    points = declared_points if declared_points is not None else data.shape[0]
+    head = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    head += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    path.write_bytes(("\n".join(head) + "\nBinary:\n").encode() + np.asarray(data, dtype="<f8").tobytes())
+
+
+def test_raw_file_known_values(tmp_path):
+    t = np.linspace(0, 1e-9, 5)
+    data = np.column_stack([t, 0.1 + t * 1e8, -t])
+    write_raw(tmp_path / "run.raw", ["time", "v(a)", "i(vdd)"], data)
+    names, read = lock.read_raw(tmp_path / "run.raw")
+    assert names == ["time", "v(a)", "i(vdd)"]
+    assert read[-1, 1] == pytest.approx(0.2)
+    assert read[2, 2] == pytest.approx(-0.5e-9)
+
+
+def test_raw_file_garbled_fails(tmp_path):
+    t = np.linspace(0, 1e-9, 5)
+    data = np.column_stack([t, t])
+    with pytest.raises(MeasurementError):
+        lock.read_raw(tmp_path / "missing.raw")
+    write_raw(tmp_path / "short.raw", ["time", "v(a)"], data, declared_points=9)
+    with pytest.raises(MeasurementError):
+        lock.read_raw(tmp_path / "short.raw")
+    (tmp_path / "text.raw").write_text("Title: test\nValues:\n0 0\n")
+    with pytest.raises(MeasurementError):
+        lock.read_raw(tmp_path / "text.raw")
+    write_raw(tmp_path / "backwards.raw", ["time", "v(a)"], data[::-1])
+    with pytest.raises(MeasurementError):
+        lock.read_raw(tmp_path / "backwards.raw")
+
+
+def test_settling_shift_of_an_exponential():
+    # Settles from 0.3 V towards 0.48 V with a ratio of 0.8 a spacing, and a second node falls
+    settled = np.array([0.48, 0.2])
+    start = np.array([0.3, 0.26])
+    averages = settled + (start - settled) * 0.8 ** np.arange(3)[:, None]
+    # With a vanishing window the mean is the value at its end
+    shift = lock.settling_shift(averages, 2e-9, 1e-15)
+    assert shift == pytest.approx(settled - averages[2], rel=1e-6)
+    # A 1 ns window's mean lies further from the settled value than its end does
+    wide = lock.settling_shift(averages, 2e-9, 1e-9)
+    tau = 2e-9 / np.log(1 / 0.8)
+    assert wide == pytest.approx((settled - averages[2]) * (1e-9 / tau) / np.expm1(1e-9 / tau), rel=1e-9)
+
+
+def test_settling_shift_leaves_steady_and_ringing_nodes():
+    averages = np.array([[0.4, 0.40, 0.1], [0.4, 0.41, 0.1 + 1e-5], [0.4, 0.40, 0.1 + 2e-5]])
+    assert lock.settling_shift(averages, 2e-9, 1e-9) == pytest.approx(np.zeros(3))
+
+
+@pytest.mark.parametrize("averages", [np.zeros((2, 3)), np.array([[0.1], [np.nan], [0.2]])])
+def test_settling_shift_garbled_fails(averages):
+    with pytest.raises(MeasurementError):
+        lock.settling_shift(averages, 2e-9, 1e-9)
+
+
+def test_settled_state_moves_a_slow_plate():
+    # A plate settling with a 12 ns time constant under a 3 GHz ripple, and a steady node
+    t = np.arange(0, 8e-9, 1e-12)
+    plate = 0.48 - 0.15 * np.exp(-t / 12e-9) + 0.1 * np.sin(2 * np.pi * 3e9 * t)
+    steady = np.full_like(t, 0.7)
+    names = ["time", "v(xcore.xring.plate1_0)", "v(xcore.vdd)", "v(n.x1#t)", "i(vdd)"]
+    data = np.column_stack([t, plate, steady, steady, steady])
+    state, moved = lock.settled_state(names, data, 1 / 3e9, 2e-9)
+    assert set(state) == {"xcore.xring.plate1_0", "xcore.vdd"}
+    assert list(moved) == ["xcore.xring.plate1_0"]
+    assert state["xcore.xring.plate1_0"] == pytest.approx(0.48 + 0.1 * np.sin(2 * np.pi * 3e9 * t[-1]), abs=2e-5)
+    assert state["xcore.vdd"] == pytest.approx(0.7)
+
+
+def test_settled_state_needs_a_long_enough_run():
+    t = np.arange(0, 3e-9, 1e-12)
+    with pytest.raises(MeasurementError):
+        lock.settled_state(["time", "v(a)"], np.column_stack([t, t]), 1 / 3e9, 2e-9)
+
+
+def test_initial_conditions():
+    lines = lock.initial_conditions({"vctrl": 0.48, "xcore.ck": 0.1, "vdd": 0.7}, exclude=["vdd"])
+    assert lines.splitlines() == [".ic v(vctrl)=0.48", ".ic v(xcore.ck)=0.1"]
+    with pytest.raises(MeasurementError):
+        lock.initial_conditions({"vdd": 0.7}, exclude=["vdd"])
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_preset_core_brings_out_the_pfd_feedback_input():
+    bench = load_bench()
+    core = (ROOT / "spice" / "montile_core.sp").read_text()
+    changed = bench.preset_core(core)
+    assert ".subckt montile_core_preset pfd_fb ref ibias" in changed
+    assert "xpfd ref pfd_fb up upb dn dnb vdd vss pfd" in changed
+    assert "xdivider ck n_prog3 n_prog2 n_prog1 n_prog0 fb vdd vss divider" in changed
+    assert changed.rstrip().endswith(".ends montile_core_preset")
+    with pytest.raises(Exception):
+        bench.preset_core(core.replace("xpfd ref fb", "xpfd fb ref"))
+
+
+def test_next_rises_on_the_next_run_axis():
+    bench = load_bench()
+    reading = {"fb_rises": np.array([1.0e-9, 5.0e-9]), "end": 6.5e-9}
+    rises = bench.next_rises(reading, 3e9, count=3)
+    assert rises == pytest.approx([2.5e-9, 6.5e-9, 10.5e-9])
+    with pytest.raises(Exception):
+        bench.next_rises({"fb_rises": np.array([]), "end": 1e-9}, 3e9)
+
+
+def test_quiet_stop_keeps_clear_of_fb_edges():
+    bench = load_bench()
+    rises = np.array([2.0e-9, 6.0e-9, 10.0e-9])
+    # Inside a quiet stretch the stop is least itself
+    assert bench.quiet_stop(rises, 3.5e-9) == pytest.approx(3.5e-9)
+    # Too near the next rise, or just after one, it moves to the next quiet stretch
+    assert bench.quiet_stop(rises, 5.5e-9) == pytest.approx(7.0e-9)
+    assert bench.quiet_stop(rises, 6.2e-9) == pytest.approx(7.0e-9)
+    with pytest.raises(Exception):
+        bench.quiet_stop(rises, 9.5e-9)
+
+
+class StandInParameters:
+    def __init__(self):
+        self.written = None
+
+    def to_json(self, path):
+        self.written = path
+        Path(path).write_text("{}")
+
+
+def test_model_comparison_with_stand_ins(tmp_path, monkeypatch):
+    bench = load_bench()
+    from montile import characterise, plant
+
+    ref, fb = decaying(120e-12, 5.0, cycles=30)
+    result = lock.analyse(ref, fb)
+    calls = {}
+
+    def measure_stand_in(inputs, folder):
+        calls["folder"] = folder
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        return StandInParameters()
+
+    def phase_step_stand_in(parameters, band, trim, divide, vctrl_v, start_error_s, frequency_error, cycles):
+        calls["step"] = (band, trim, divide, vctrl_v, start_error_s, frequency_error, cycles)
+        modelled = result.errors_s.copy()
+        modelled[4] += 18e-12
+        return modelled
+
+    monkeypatch.setattr(characterise, "measure", measure_stand_in)
+    monkeypatch.setattr(plant, "phase_step", phase_step_stand_in)
+    error = bench.model_comparison(None, tmp_path, 6, 5, result, -27e-6)
+    assert error == pytest.approx(15.0)
+    assert calls["folder"] == tmp_path / "blocks"
+    assert calls["step"] == (6, 5, 12, None, pytest.approx(120e-12), -27e-6, 30)
+    table = np.loadtxt(tmp_path / "model_errors.txt")
+    assert table.shape == (30, 3)
+    assert table[4, 2] - table[4, 1] == pytest.approx(18.0, abs=1e-3)
+
+    # A model that does not start from the measured error fails
+    monkeypatch.setattr(plant, "phase_step", lambda *args: result.errors_s + 5e-12)
+    with pytest.raises(Exception):
+        bench.model_comparison(None, tmp_path, 6, 5, result, -27e-6)
+
+
+def pulse_train(rises, high_s, edge_s=20e-12, vdd=0.7):
+    """Corner points of a clock that rises at each time in rises and stays high for high_s."""
+    times = np.column_stack([rises - edge_s / 2, rises + edge_s / 2, rises + high_s - edge_s / 2,
+                             rises + high_s + edge_s / 2]).ravel()
+    levels = np.tile([0.0, vdd, vdd, 0.0], rises.size)
+    return times, levels
+
+
+def loop_table(path, start_error=118e-12, up_glitch=False, ck_per_cycle=12, vdd=0.7):
+    """A loop.txt as the loop deck writes it: pairs of time and value for eight vectors."""
+    ref = 1.4e-9 + np.arange(34) * PERIOD
+    error = start_error * np.exp(-np.arange(34) / 2.5)
+    fb = ref + error
+    spans = np.diff(fb, append=fb[-1] + PERIOD) / ck_per_cycle
+    ck = np.concatenate([fb[0] - np.arange(12, 0, -1) * CK_PERIOD,
+                         np.concatenate([f + np.arange(ck_per_cycle) * spans[k] for k, f in enumerate(fb)])])
+    signals = {
+        "ref": pulse_train(ref, 2e-9),
+        "fb": pulse_train(fb, 0.67e-9),
+        "ck": pulse_train(ck, CK_PERIOD / 2),
+        "up": pulse_train(np.array([0.5e-9 if up_glitch else 200e-9]), 0.1e-9),
+    }
+    grid = np.unique(np.concatenate([[0.0, 136e-9]] + [times for times, _ in signals.values()]))
+    grid = grid[(grid >= 0) & (grid <= 136e-9)]
+    values = {name: np.interp(grid, times, levels, left=0.0, right=0.0) for name, (times, levels) in signals.items()}
+    columns = [values["ref"], values["fb"], np.full_like(grid, 0.48), np.full_like(grid, -1.3e-3), values["ck"],
+               values["up"], np.zeros_like(grid), np.full_like(grid, 0.48)]
+    np.savetxt(path / "loop.txt", np.column_stack([column for value in columns for column in (grid, value)]))
+
+
+def test_lock_figures_of_a_settling_run(tmp_path):
+    bench = load_bench()
+    loop_table(tmp_path)
+    result, figures = bench.lock_figures(tmp_path, 0.7)
+    assert figures["start_error_ps"] == pytest.approx(118, abs=0.5)
+    assert figures["settled"] == 1
+    # 118 ps falls under 20 ps after 2.5 ln(5.9) = 4.4 edges
+    assert figures["settle_ns"] == pytest.approx(5 * PERIOD * 1e9, abs=0.01)
+    assert figures["hold_cycles"] == 34 - 5
+    assert figures["count_errors"] == 0
+    assert figures["ck_ghz"] == pytest.approx(3.0, abs=0.002)
+    assert figures["power_mw"] == pytest.approx(0.91, rel=1e-3)
+    saved = np.loadtxt(tmp_path / "phase_errors.txt")
+    assert saved[0, 2] == pytest.approx(118, abs=0.5) and saved[1, 2] > 0
+
+
+def test_lock_figures_catch_a_wrong_count(tmp_path):
+    # A loop locked with 13 ck rises in every fb cycle, as a wrong n_prog mapping would give
+    bench = load_bench()
+    loop_table(tmp_path, ck_per_cycle=13)
+    _, figures = bench.lock_figures(tmp_path, 0.7)
+    assert figures["phase_error_ps"] < 20
+    assert figures["count_errors"] == figures["hold_cycles"] - 1
+    assert figures["ck_ghz"] == pytest.approx(3.25, abs=0.002)
+
+
+def test_lock_figures_need_an_idle_pfd(tmp_path):
+    bench = load_bench()
+    loop_table(tmp_path, up_glitch=True)
+    with pytest.raises(Exception, match="not idle"):
+        bench.lock_figures(tmp_path, 0.7)

@@ -101,3 +101,44 @@ def test_phase_errors_need_edges():
         measure.phase_errors([], [1.0])
     with pytest.raises(MeasurementError):
         measure.phase_errors([1.0, 2.0], [2.0, 1.0])
+
+
+def test_count_between_known_counts():
+    edges = np.arange(30) * 1.0
+    assert list(measure.count_between(edges, [0.5, 12.5, 25.5])) == [12, 13]
+    # An edge on a mark belongs to the interval that the mark opens
+    assert list(measure.count_between(edges, [0.0, 12.0, 24.0])) == [12, 12]
+
+
+def test_count_between_garbled_fails():
+    with pytest.raises(MeasurementError):
+        measure.count_between([1.0, 2.0], [3.0])
+    with pytest.raises(MeasurementError):
+        measure.count_between([1.0, 2.0], [3.0, 1.0])
+    with pytest.raises(MeasurementError):
+        measure.count_between([2.0, 1.0], [0.0, 3.0])
+    with pytest.raises(MeasurementError):
+        measure.count_between([1.0, float("nan")], [0.0, 3.0])
+
+
+def test_window_means_known_answers():
+    t = np.linspace(0, 10e-9, 10001)
+    ramp = t * 1e8
+    ripple = 0.4 + 0.1 * np.sin(2 * np.pi * 1e9 * t)
+    means = measure.window_means(t, np.column_stack([ramp, ripple]), [1e-9, 2.3e-9], [3e-9, 5.3e-9])
+    assert means[:, 0] == pytest.approx([0.2, 0.38])
+    assert means[:, 1] == pytest.approx([0.4, 0.4], abs=1e-6)
+    single = measure.window_means(t, ramp, 4e-9, 6e-9)
+    assert single.shape == (1, 1) and single[0, 0] == pytest.approx(0.5)
+
+
+def test_window_means_outside_or_garbled_fails():
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(MeasurementError):
+        measure.window_means(t, t, [0.5e-9], [2e-9])
+    with pytest.raises(MeasurementError):
+        measure.window_means(t, t, [0.6e-9], [0.5e-9])
+    with pytest.raises(MeasurementError):
+        measure.window_means(t, t[:-1], [0.1e-9], [0.5e-9])
+    with pytest.raises(MeasurementError):
+        measure.window_means(t[::-1], t, [0.1e-9], [0.5e-9])
