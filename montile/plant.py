@@ -84,7 +84,7 @@ class Plant:
     next fb edge to the one after, as the divider's load point does.
     """
 
-    def __init__(self, parameters, band=3, trim=6, vctrl_v=None, divide=12, phase_error_s=0.0):
+    def __init__(self, parameters, band=3, trim=6, vctrl_v=None, divide=12, phase_error_s=0.0, drift=1.0):
         p = parameters
         self.parameters = p
         self.band = band
@@ -95,6 +95,7 @@ class Plant:
         self._word = int(divide)
         self._length = int(divide)
         self._factor = 1.0
+        self.drift(drift)
         self._period = 1.0 / p.reference_hz
         self._floors = [FREQUENCY_FLOOR * float(f[0]) for f in p.band_frequency_hz]
         self._vreg_top = p.vdd_v - DROPOUT_V
@@ -410,8 +411,9 @@ def phase_step(parameters, band, trim, divide, vctrl_v, start_error_s, frequency
         factor = 1.0
     else:
         factor = target / parameters.frequency_hz(band, vctrl_v)
-    plant = Plant(parameters, band=band, trim=trim, vctrl_v=vctrl_v, divide=divide, phase_error_s=start_error_s)
-    plant.drift(factor)
+    # Give the drift at construction, so that the first fb edge is placed at the scaled frequency
+    plant = Plant(parameters, band=band, trim=trim, vctrl_v=vctrl_v, divide=divide, phase_error_s=start_error_s,
+                  drift=factor)
 
     # Collect edges until one fb edge beyond the last ref edge
     ref_edges, fb_edges = [], []

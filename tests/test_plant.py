@@ -197,3 +197,14 @@ def test_garbled_parameters_fail(tmp_path, parameters):
         dataclasses.replace(parameters, preset_v={1: 0.5, 2: 0.4})
     with pytest.raises(ParameterError):
         default_parameters("nokit_corner")
+
+
+def test_phase_step_from_a_given_vctrl_starts_at_the_start_error():
+    parameters = default_parameters()
+    band = 6
+    vctrl = 0.5 * (parameters.window_v[0] + parameters.window_v[1])
+    print("phase step from the middle of the window, 117.7 ps late")
+    errors = phase_step(parameters, band, 6, 12, vctrl, 117.7e-12, 0.0, 4)
+    assert errors[0] == pytest.approx(117.7e-12, abs=1e-12)
+    errors = phase_step(parameters, band, 6, 12, vctrl, -80e-12, 0.0, 4)
+    assert errors[0] == pytest.approx(-80e-12, abs=1e-12)

@@ -11,3 +11,7 @@ The bench now trims the preset on the loop's own loads first. It runs the whole 
 At ff_0v735_m40c the first transient step of every loop run failed ("Transient op failed, timestep too small"), with singular-matrix warnings on the sampler's and divider's dynamic nodes, and halving the largest step did not help. The PFD's flip-flops have no unique DC state, so the operating point wandered. The loop deck now sets the PFD outputs to idle with `.nodeset` (up and dn low, upb and dnb high), as the pump bench already does.
 
 The `.nodeset` alone did not converge at the fast corner, with a singular matrix on a divider node. The deck now also ties every node to ground through 10 GOhm (`rshunt`), which gives the dynamic nodes a DC path. It leaks about 70 pA a node, which moves the static phase error by about 0.01 ps. With it the fast corner's first trim run converged.
+
+## Later change
+
+The loop bench no longer trims its preset this way. It now starts from a settled state with a preset read over whole divider cycles, as the note Transistor loop: a settled start describes.

@@ -7,3 +7,7 @@ The first transistor loop at the typical corner stopped with "Timestep too small
 ## Run length
 
 The loop runs 160 ns after a 6 ns probe that finds the first feedback edge. In the first lock at the typical corner (first-cut blocks, 150 ns, trim code 2), the phase error fell from 143 ps to 20 ps by 68 ns and to 11.5 ps by 150 ns, and the largest error over the last 20 reference cycles was 19.5 ps. That run took 1660 s of CPU on a loaded machine, about 11 s for each nanosecond of loop, so the run length is kept as short as the last-20-cycles window allows.
+
+## Later change
+
+The run length above belongs to the first loop bench. The bench now starts from a settled state and judges lock over a hold window after the settling point, as the note Transistor loop: a settled start describes.

@@ -48,3 +48,7 @@ Outside the three signoff corners the overlap is 148 ps at ss with -40 C and 32 
 ## Simulation settings
 
 Decks that contain the detector need `.option method=trap trtol=1 chgtol=1e-16`. With the default charge tolerance, trap stops with "timestep too small" at ff_0v735_m40c when the reset fires. A deck with the detector and the pump also needs `.nodeset` on the detector's outputs at their idle levels (up and dn low, upb and dnb high), or its operating point fails at ss and -40 C.
+
+## Later change
+
+The figures above predate the junction areas. With them the reset pulse at ss grew to 64.2 ps, and the reset driver and the flip-flops' reset pull-downs were widened to bring it back inside 40 to 60 ps. The note PFD reset overlap with junction capacitance has the sizes and the figures now in force.

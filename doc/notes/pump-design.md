@@ -93,3 +93,7 @@ The static phase error is the ref-to-fb offset at which the net charge per refer
 While the PFD requests up (or down) for many cycles during acquisition, the dump buffer supplies the other side's full current, up to 47.5 uA. It can source and sink that much, so the dump node stays at `vctrl`.
 
 Decks that contain the PFD and pump need `.option method=trap trtol=1 chgtol=1e-16`.
+
+## Later change
+
+The figures above predate the junction areas. The pump's circuit did not change, and its bench figures with the junction areas stand in the README's results table, from the pump bench at each corner.

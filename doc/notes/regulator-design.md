@@ -48,3 +48,7 @@ These runs used the bench script with each corner's signoff header and the cells
 | ff_0v735_m40c | 0.012 | 0.012 | 0.011 |
 
 These are schematic figures from the same kind of run as the table above.
+
+## Later change
+
+The sizes and figures above are those of the first regulator, measured with a behavioural ring load. The error amplifier has since been scaled eight times for noise, a 150 uA standing sink keeps the crossover above 100 MHz at light load, the decoupling is 65 pF, and the bench loads the regulator with the running transistor ring. The notes Regulator noise and Regulator with the ring as its load have the sizes and figures now in force.

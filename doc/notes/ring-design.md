@@ -65,3 +65,7 @@ Every figure is from the vco bench (`signoff sim` at each corner and temperature
 | ff_0v735_m40c, 125 C | 0.370 to 0.605 | 1.102 | 6.38 | 90 | 3.07 | 2.16 | 48.9 |
 
 Each run takes 95 to 155 s of CPU. The tuning curves at tt_0v70_25c are plotted in `doc/plots/tuning_tt.png` by `scripts/plot_tuning.py`, from the `tuning.csv` that the bench leaves in its run folder.
+
+## Later change
+
+The figures above predate the junction areas. The base load of each stage is now 10.6 fF, down from 12.6 fF, which won back the top band at the slow corner and 125 C. The note Ring margins with junction areas has the figures now in force.
