@@ -1,7 +1,7 @@
 montile design review
 =====================
 
-The plan was read by reviewers who had only the specification, its limits and the plan, and who worked each fault below as a concrete case. A second reading of the plan added DR-11 to DR-14 later. This page keeps, for every finding, the failing case, its severity, the fix now in the design, and the test or run that covers it. Where that run belongs to a part that isn't built yet, the entry says so, and the part stands in ``signoff/pending``.
+The plan was read by reviewers who had only the specification, its limits and the plan, and who worked each fault below as a concrete case. A second reading of the plan added DR-11 to DR-14 later, and a review of the first transistor loop, which read its schematics, netlists, benches, code and one whole CI run, added DR-15 to DR-25. This page keeps, for every finding, the failing case, its severity, the fix now in the design, and the test or run that covers it. Where that run belongs to a part that isn't built yet, the entry says so, and the part stands in ``signoff/pending``.
 
 Findings
 --------
@@ -34,7 +34,7 @@ Findings
      - late settles about 180 ps after the reference edge, so a flop on the fb edge takes the previous cycle's flag when the error is small.
      - blocks the self-test
      - late and the gate bit of the same cycle are both captured on the falling edge of ref_clk.
-     - Not built yet: the threshold counter and its logic-bench case.
+     - The logic bench's pairing cases at N = 6 and 12 with known late and gate patterns, late neighbours included (see DR-22).
    * - DR-05
      - A second-order fit of exact readings misreads the -3 dB bandwidth by 9 to 25 %.
      - misses a row
@@ -49,7 +49,7 @@ Findings
      - A three-step band search can keep a band that needs 56 mV of pull where its neighbour needed 5 mV, and a self-test then takes vctrl past the window.
      - blocks lock at some N and corners
      - One more count on the neighbouring band, each band chosen at (N0 + 1/4) fref, and end bands counted again at the window's edge.
-     - Not built yet: the band search and the relock row. The pump's edge presets that it needs are built (DR-13).
+     - The logic bench's cold starts, the 42 relock pairs and the cases at the range ends and outside every band, and the row relock in the ``model`` bench.
    * - DR-08
      - NMOS band switches gated from vdd at the slow corner make each load's charge follow vdd, about 0.75 %/% of pushing in the lowest band.
      - misses a row
@@ -64,24 +64,79 @@ Findings
      - In a self-test, quantisation alone makes 14 to 29 % of cycles late, which trips a rule of 4 late flags in 32 cycles.
      - blocks the self-test
      - late flags are ignored by the loss-of-lock rule in test and trim modes.
-     - Not built yet: the lock detector and its logic-bench case.
+     - The logic bench's self-test cases, which run whole self-tests and trims and check that lock is held.
    * - DR-11
      - A band stored for one N at -40 C is never searched again. After the tile heats to 125 C the ring can drift by more than the 9 % of window left, and with no exit from lock wait the loop never locks.
      - blocks lock after a temperature change
      - On a lock-wait time-out or a loss of lock, the sequencer clears that N's valid bit and searches again.
-     - Not built yet: the sequencer and a logic-bench case in which the ring drifts out of its stored band.
+     - The logic bench's drift cases (loss of lock in a drifting ring, a stored band that no longer reaches, a lock-wait time-out).
    * - DR-12
      - The fb interval that each n_prog word sets was undefined, so the self-test could pair a gate bit with the wrong cycle and count a quantisation error of a whole VCO cycle.
      - misses a row
      - The divider's load point is defined, with setup and hold to the fb edge, in the divider's user page.
-     - ``divider`` bench (latency errors) and ``divider_mash``. The model's latency and the flow's n_prog constraint wait for those parts.
+     - ``divider`` bench (latency errors) and ``divider_mash``. The time-domain model takes each word at the same load point. The flow's n_prog constraint waits for the flow.
    * - DR-13
      - The pump had one preset, to mid-window, so the band search's repeat at a window edge counted the same as before and raised cal_fail for a frequency the band can reach.
      - misses a row
      - preset is a two-bit control (off, middle, low edge, high edge) in the pump.
-     - ``pump`` bench, all three preset voltages against the measured window at every corner (the project's row preset_zones). The logic and model sides wait for those parts.
+     - ``pump`` bench, all three preset voltages against the measured window at every corner (the project's row preset_zones), and the logic bench's window-edge recounts at bands 0 and 7 around the model, which holds the edge presets.
    * - DR-14
      - The trim compares a reading with a target on the fitted tau_th/T_vco scale, but no register carries the fitted scale back, so a fixed 90 ps target mistrims at the slow corner.
      - misses a row
      - A register holds the trim target, written by the driver from the fitted scale before trimming.
      - Not built yet: the registers, the trim and the driver.
+   * - DR-15
+     - The device symbols passed only nfin and nf, and the cards leave the junction areas at zero, so no diffusion node had junction capacitance. The top band at the slow corner and 125 C was the first margin at risk.
+     - breaks a rule, moves every figure
+     - The symbols compute asej, adej, psej and pdej from nfin and nf with the kit's fin pitch, gate pitch and shared diffusion (see Writing montile schematics, section Junction areas), and every bench's own devices carry them too. Every bench was rerun. The top band fell from 3.67 to 3.50 GHz at ss and 125 C and was won back to 3.67 GHz with a smaller base load in the ring.
+     - ``tests/test_junctions.py`` over the built netlists and the benches, and every bench at every corner.
+   * - DR-16
+     - The lock run started from a preset trimmed over two ck periods while the regulator was still settling, so C1 started off and its tail was still there at the end of the run (51.6 ps at ss).
+     - misses a row
+     - The loop bench starts with the PFD idle (checked on up and dn before the first reference edge), with bias, regulator and ring from a settled run, and presets vctrl from a frequency read over at least eight ck periods after the regulator has settled. It prints the start error, the initial frequency error, and the lock figures over a hold window of at least 20 reference cycles after the settling point.
+     - ``loop`` bench at every corner: rows lock_typical, lock_corners and lock_start, and the project row loop_settled.
+   * - DR-17
+     - The phase errors paired each reference edge with the nearest feedback edge, so a lock at 2.75 or 3.25 GHz, or a divider that drops a cycle, would have passed.
+     - a wrong lock would pass
+     - In the hold window every fb cycle must hold exactly 12 ck rises, reference and feedback edges must be equal in number, and the bench prints ck_ghz.
+     - ``loop`` bench: the project row loop_counts.
+   * - DR-18
+     - The regulator's error amplifier was sized for reach, and its output noise was about 9 to 11.5 nV/rtHz, enough to put the jitter row at risk.
+     - puts the jitter row at risk
+     - The amplifier is scaled eight times at the same current densities (320 uA tail, 256-fin input stacks, 384-fin load), within the power budget.
+     - ``reg`` bench, a .noise run with the ring as load at every corner and temperature: the project row regulator_noise.
+   * - DR-19
+     - The regulator's rows rested on a behavioural current-law load at the window's top only.
+     - breaks a rule, may miss a row
+     - The reg bench loads the regulator with the running transistor ring, in band 0 at the window's bottom and band 7 at its top, and a 150 uA standing sink keeps the crossover above 100 MHz at light load. The bench prints the regulator pole's range for the model.
+     - ``reg`` bench at every corner and temperature: the project rows regulator_bandwidth, regulator_phase_margin, regulator_rejection and regulator_headroom.
+   * - DR-20
+     - Band 7 reaches about 7.7 GHz at the fast corner and -40 C, where the divider had not been run. A divider that drops pulses there would let the loop run away.
+     - blocks lock after a fault or overshoot
+     - The divider bench runs at 1.1 times the ring's fastest frequency with vctrl at its rail, and at the ring's slowest frequency at 125 C. The lock detector treats a low fb count as a runaway and presets vctrl low before it searches again.
+     - ``divider`` bench: the project rows divider_top_cycles and divider_slow_cycles. The logic bench's drift cases.
+   * - DR-21
+     - Each modulator request restarted the tone at phase 0, which the loop took as a phase step of several VCO cycles.
+     - blocks the self-test
+     - Amplitude and seed change without restarting the tone, the modulator says when its output is valid, and the sequencer holds the counter for a settling time held in a register.
+     - ``tb/modulator_tb.sv`` cases in Icarus, Verilator and on gates, and the logic bench's self-test cases.
+   * - DR-22
+     - The modulator exported a 26-bit phase error in the fb_clk domain that describes the edge two edges later, so a counter in the ref_clk domain could pair late with the wrong edge.
+     - blocks the self-test
+     - A registered gate bit in the modulator, aligned with the edge it describes, is captured with late on the falling edge of ref_clk through two flip-flops each.
+     - The logic bench's pairing cases at N = 6 and 12, with an injected phase offset and late neighbours, and its figure fb_ref_fall_spacing_ps. The planted logic fault (late taken on the rising edge) is caught there.
+   * - DR-23
+     - The modulator's reset was released by fb edges, so with the ring stopped every output stayed unknown and a request waited for ever.
+     - blocks start-up, fails the reset test
+     - Reset gives defined outputs with no clock running, every crossing is synchronised, and a request that the modulator doesn't answer in 512 reference cycles raises cal_fail.
+     - The Icarus reset test (figure reset_unknowns, row logic_reset) and the logic bench's cases of reset in the middle of a run and with fb_clk stopped.
+   * - DR-24
+     - No transistor run stepped the divider across large word changes, nor applied the words 11 to 14 of a self-test at N0 = 12.
+     - may break retune and the self-test at N0 = 12
+     - The divider bench adds the steps 6 to 12, 7 to 13, 5 to 12 and 12 to 6, and divider_mash adds a run driven by the modulator at N0 = 12 near 3.125 GHz.
+     - ``divider`` and ``divider_mash`` benches at every corner: rows divider_cycles and divider_mash_high_cycles.
+   * - DR-25
+     - The tone-mode check of an exact mean compared the bench's own input total with itself.
+     - a check that cannot fail
+     - The check compares the total of the modulator's n_prog words over a whole accumulator period with N0 + 1/2 a cycle.
+     - ``tb/modulator_tb.sv`` in Icarus, Verilator and on gates.

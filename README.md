@@ -18,15 +18,15 @@ This is a pre-layout design on the ASAP7 predictive models at 0.7 V +-5 % from -
                |      +------------------------------------------------------------+
                |      v
                |   +---------------------+  n_prog[3:0]  +----------------------------------+
-               +---| divider 3 x TSPC 2/3|<--------------| modulator (MASH 1-1 and sine)    |
-               |   | N = 4..15           |               | logic to come: sequencer, band   |
-               |   +---------------------+               | search, lock, registers, trim    |
-               +-->+-------------------+  late           |                                  |
- ref_clk --------->| sampler (tau_th)  |---------------->|                                  |
+               +---| divider 3 x TSPC 2/3|<--------------| logic (SystemVerilog)            |
+               |   | N = 4..15           |               | sequencer, band search, lock,    |
+               |   +---------------------+               | registers, MASH 1-1 and sine,    |
+               +-->+-------------------+  late           | threshold counter, trim          |
+ ref_clk --------->| sampler (tau_th)  |---------------->| band, trim, preset to the analog |
                    +-------------------+                 +----------------------------------+
 ```
 
-Each analog block is one xschem schematic in `xschem/`, netlisted by `make netlists`. `spice/montile_core.sp` connects them. The modulator is SystemVerilog in `rtl/`.
+Each analog block is one xschem schematic in `xschem/`, netlisted by `make netlists`. `spice/montile_core.sp` connects them. The logic is SystemVerilog in `rtl/` under `montile_logic` (see `doc/logic.md`). The phase-domain model, its block characterisation and the self-test driver are Python in `montile/` (see `doc/model.md`).
 
 ## Results
 
@@ -88,8 +88,8 @@ CI runs `.ci/run`, which calls `make setup test`.
 | `xschem/` | leaf schematics and the project's ASAP7 device symbols |
 | `spice/` | `montile_core`, the SPICE level above the leaves |
 | `benches/` | ngspice decks and the Python command benches that signoff runs |
-| `montile/` | Python: ngspice runner, waveform measurements, the linear loop, lock analysis |
-| `rtl/`, `tb/` | modulator RTL and its testbench |
+| `montile/` | Python: ngspice runner, waveform measurements, block characterisation, the phase-domain model, the self-test driver, lock analysis |
+| `rtl/`, `tb/` | logic RTL, the modulator testbench, the Icarus reset test, and the cocotb logic bench around the model (`tb/logic/`) |
 | `signoff/` | the sign-off configuration, the specification's locked limits and the open items |
 | `doc/` | design review table, user pages, design notes, plots |
 | `tests/` | pytest tests of the measurement and analysis code |
