@@ -140,3 +140,32 @@ Findings
      - a check that cannot fail
      - The check compares the total of the modulator's n_prog words over a whole accumulator period with N0 + 1/2 a cycle.
      - ``tb/modulator_tb.sv`` in Icarus, Verilator and on gates.
+
+Lesser findings of the loop review
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 35 25
+
+   * - Finding
+     - Fix
+     - Covered by
+   * - The spine buffer's bench drove it from an ideal 50 % clock, while the ring's ck has 47.4 to 48.9 % duty.
+     - The bench drives the buffer at the ring's worst duty from the ``vco`` bench (47.36 %, ss and -40 C), and the buffer's driver was widened to hold the far end inside 45 to 55 %.
+     - ``buffer`` bench: rows spine_duty_low and spine_duty_high.
+   * - Supply pushing was measured in bands 0 and 4 at mid-window only.
+     - The ``supply`` bench adds band 7 at the window's top.
+     - The project row pushing_top_band.
+   * - The pump's static phase error at the crossing with a 148 ps reset overlap (ss, -40 C, 0.665 V) was estimated near 40 ps, and the dead zone at 32 ps overlap (ff, 125 C, 0.665 V) was unchecked.
+     - Measured once outside CI: 38.3 ps worst over 19 seeds at the first crossing, against the 20 ps stretch row, and no dead zone at the second. Not mended, because a steadier reset delay needs a bias input into the PFD.
+     - Listed in ``signoff/pending`` (pfd_reset_crossings, pfd_bench_cold_op).
+   * - Power counted the 10 uA bias twice.
+     - The loop bench counts it once.
+     - ``loop`` bench: row power.
+   * - Bench helpers drove vctrl through the first filter's values.
+     - They take the filter from the values drawn in the loop filter.
+     - ``vco``, ``supply`` and ``reg`` benches.
+   * - README figures mixed two versions of the loop deck.
+     - Every figure names the run and commit that made it.
+     - README's results table.

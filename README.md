@@ -30,43 +30,60 @@ Each analog block is one xschem schematic in `xschem/`, netlisted by `make netli
 
 ## Results
 
-Each figure comes from the schematic (pre-layout transistors) unless it says model. The runs are the CI run of `signoff run signoff/montile.toml` on commit 3568dde, one bench at each corner. The loop deck's start-up was changed after that run for the fast corner, whose loop figures come from `signoff sim signoff/montile.toml loop --corner ff_0v735_m40c` on the changed deck. No figure comes from a layout, and no random jitter has been estimated yet.
+Every figure below comes from one whole run of `.ci/run` on a clean clone of commit c162506 (`signoff run signoff/montile.toml`, each bench at tt_0v70_25c, ss_0v665_125c and ff_0v735_m40c). Figures marked schematic come from pre-layout transistor simulations, and figures marked model come from the phase-domain model with block parameters that its bench measured on the schematic at the same corner. No figure comes from a layout, and no random jitter has been estimated yet.
 
-| Row | Limit | Result | Where | Run |
-|---|---|---|---|---|
-| Lock at 3.0 GHz, typical | at most 30 ps | 15.8 ps over the last 20 reference cycles, settled into 20 ps after 36 ns | tt | `loop` bench, schematic, 1660 s of CPU |
-| Lock at 3.0 GHz, every corner | at most 30 ps | not met: 15.8 ps tt, 51.6 ps ss, 16.5 ps ff | tt, ss, ff | `loop` bench, schematic; ff from `signoff sim` after the start-up fix, 1738 s of CPU |
-| Start error of the lock run | at least 100 ps | 112.9 ps tt, 111.3 ps ss, 114.3 ps ff | tt, ss, ff | `loop` bench, schematic; ff as above |
-| Power at 3.0 GHz with the spine buffer | at most 13 mW | 0.96 mW | tt | `loop` bench, schematic |
-| Range, lowest frequency | at most 1.5 GHz | 0.58 to 1.10 GHz | every corner at -40, 25, 125 C | `vco` bench, schematic |
-| Range, highest frequency | at least 3.0 GHz | 3.67 to 7.70 GHz | every corner at -40, 25, 125 C | `vco` bench, schematic |
-| Band overlap | at least 8 % | 51 % worst (ss, 125 C) | every corner at -40, 25, 125 C | `vco` bench, schematic |
-| Supply pushing, bands 0 and 4 | at most 0.1 %/% | 0.017 %/% worst (ss) | tt, ss, ff | `supply` bench, schematic |
-| Reference spur | at most -35 dBc | -76.7 dBc worst (ff) | tt, ss, ff | `pump` bench, schematic |
-| Static phase error, 20 mismatch seeds (stretch) | at most 20 ps | 12.8 ps worst (ff) | tt, ss, ff | `pump` bench, schematic |
-| Bandwidth after trim, self-test, relock, jitter, peaking | see the specification | not built | | the model and the logic are not built yet |
-
-The project's own rows hold the budgets that these rest on.
-
-| Budget | Limit | Result | Run |
+| Row | Limit | Result | Source |
 |---|---|---|---|
-| vctrl window | at least 150 mV | 160 mV worst (ss) | `vco` bench, schematic |
-| Oscillator gain, averaged over the window | at least 2.3 f0/V | 3.07 f0/V worst (ff, 125 C) | `vco` bench, schematic |
-| Top band | at least 3.2 GHz | 3.67 GHz worst (ss, 125 C) | `vco` bench, schematic |
-| Regulator bandwidth, phase margin | at least 100 MHz, 50 deg | 149 MHz (ss), 64 deg (ff) worst | `reg` bench, schematic |
-| Regulator supply rejection, headroom | at least 30 dB, 60 mV | 32.6 dB, 104 mV worst (ss) | `reg` bench, schematic |
-| Pump up/down mismatch before trim | under 5 % | 2.3 % worst (ff) | `pump` bench, schematic |
-| Preset output resistance | at most 200 Ohm | 155 Ohm worst (ss) | `pump` bench, schematic |
-| Divider sequence 7, 8, 5, 8, 6, 8, 15, 4 at 4.3, 3.6, 5.0 GHz and 1 GHz | no wrong cycle | 0 of 38 at each corner | `divider` bench, schematic |
-| Divider driven by the modulator | no wrong cycle | 0 of 43 (33 modulated) at each corner | `divider_mash` bench, schematic, `signoff sim` at each corner after the CI run of commit 3568dde failed on a path that ngspice folded to lower case |
-| tau_th | at most 125 ps | 85 ps tt, 115 ps ss | `sampler` bench, schematic |
-| Spine duty cycle at the far end | 45 to 55 % | 48.2 to 49.9 % | `buffer` bench, schematic |
+| Lock at 3.0 GHz, typical | at most 30 ps | 16.7 ps over a hold window of 24 reference cycles, settled into 20 ps after 32 ns | `loop` bench, schematic |
+| Lock at 3.0 GHz, every corner | at most 30 ps | 16.7 ps tt, 15.9 ps ss, 13.9 ps ff | `loop` bench, schematic |
+| Start error of the lock run | at least 100 ps | 117.4 ps tt, 116.2 ps ss, 118.9 ps ff | `loop` bench, schematic |
+| Model against the transistor loop | at most 20 % | 2.9 % tt, 2.8 % ss, 4.6 % ff | `loop` bench, model against schematic |
+| Power at 3.0 GHz with the spine buffer | at most 13 mW | 1.20 mW | `loop` bench, schematic, tt |
+| Range, lowest frequency | at most 1.5 GHz | 0.51 to 1.07 GHz | `vco` bench, schematic, every corner at -40, 25 and 125 C |
+| Range, highest frequency | at least 3.0 GHz | 3.67 to 7.74 GHz | `vco` bench, schematic, as above |
+| Band overlap | at least 8 % | 62.8 % worst (ss, 125 C) | `vco` bench, schematic, as above |
+| Supply pushing | at most 0.1 %/% | 0.039 %/% worst (band 7 at the window's top, tt) | `supply` bench, schematic |
+| Reference spur | at most -35 dBc | -77.9 dBc worst (ff) | `pump` bench, schematic |
+| Static phase error, 20 mismatch seeds (stretch) | at most 20 ps | 12.2 ps worst (ff) | `pump` bench, schematic |
+| Bandwidth after trim, least | at least 7.5 MHz | 9.53 MHz worst (ss) | `model` bench, model with the logic's trim codes |
+| Bandwidth after trim, greatest | at most 12.5 MHz | not met: 14.17 MHz tt, 13.01 MHz ss, 14.55 MHz ff | `model` bench, model with the logic's trim codes |
+| Self-test accuracy at N = 6 and 12 | at most 15 % | not met: 11.4 % tt, 24.3 % ss, 16.5 % ff | `model` bench, model with the logic |
+| Relock, 42 pairs of N, band search included | at most 3 us | 2.16 us tt, 2.30 us ss, 2.46 us ff | `model` bench, model with the logic |
+| Peaking after trim (stretch) | at most 1 dB | 0.78 dB worst (ff) | `model` bench, model |
+| Jitter | at most 5 ps | not estimated yet | |
+| Logic bench around the model | no failed check | 0 failed of 517 checks | `logic` bench, RTL in Icarus around the model |
+| Outputs unknown after reset | none | 0 | `logic` bench, Icarus reset test |
+| OpenROAD flow of the logic | no violation, no negative slack | not built yet | |
 
-The oscillator's gain came out at 3.1 to 4.7 f0/V, well above the 2.5 f0/V of the first plan, so the loop filter was derived again from the gain that the `vco` bench measured at 3.0 GHz at the typical corner (11.8 GHz/V): R = 1.85 kOhm, C1 = 131 pF and C2 = 1.31 pF put 10 MHz at trim code 6. `scripts/derive_filter.py` repeats the derivation.
+The project's own rows hold the budgets that these rest on. Their figures come from the same run, on the schematic unless marked model.
 
-The transistor loop locks at the typical corner from preset band, trim and vctrl with a 113 ps start error, as the plot below shows (the typical-corner `loop` run of the CI run on commit 3568dde, schematic). It also locks at the fast corner (16.5 ps). At the slow corner it missed 30 ps within its 120 ns run. Everything not yet met or not yet built is listed in `signoff/pending`, and CI prints it.
+| Budget | Limit | Result | Bench |
+|---|---|---|---|
+| vctrl window | at least 150 mV | 170 mV worst (ss) | `vco` |
+| Oscillator gain, averaged over the window | at least 2.3 f0/V | 3.15 f0/V worst (ff, 125 C) | `vco` |
+| Top band | at least 3.2 GHz | 3.67 GHz worst (ss, 125 C) | `vco` |
+| Regulator bandwidth with the ring as load | at least 100 MHz | 184 MHz worst (ss, 125 C, band 0) | `reg` |
+| Regulator phase margin with the ring as load | at least 50 deg | 63.6 deg worst (ff, -40 C) | `reg` |
+| Regulator supply rejection, headroom | at least 30 dB, 60 mV | 33.0 dB (ff, 25 C), 90.7 mV (ss, -40 C) worst | `reg` |
+| Regulator output noise at 10 MHz (the model's default noise parameters, since the kit's cards set none) | at most 5 nV/rtHz | 4.53 nV/rtHz worst (ff, 125 C) | `reg` |
+| Pump up/down mismatch before trim | at most 5 % | 2.3 % worst (ff) | `pump` |
+| Preset output resistance | at most 200 Ohm | 155 Ohm worst (ss) | `pump` |
+| PFD reset pulse | 40 to 60 ps | 46.1 to 55.3 ps | `pfd` |
+| Divider at 1.1 times the ring's fastest frequency, at its slowest, and across steps of up to 7 | no wrong cycle | 0 of 42 at each corner (top 6.91, 4.75 and 9.62 GHz at tt, ss and ff) | `divider` |
+| Divider driven by the modulator at N0 = 6 and 12 | no wrong cycle | 0 of 71 at each corner, words 11 to 14 at N0 = 12 | `divider_mash` |
+| tau_th | at most 125 ps | 65.1 to 116.3 ps | `sampler` |
+| Spine duty cycle at the far end, driven at the ring's worst duty | 45 to 55 % | 47.8 to 48.3 % | `buffer` |
+| Bandwidth at trim code 0 and code 15, every N | at most and at least 10 MHz | 5.34 MHz and 20.1 MHz worst | `model`, model |
+| Phase margin, every trim code and N | at least 35 deg | 50.3 deg worst (ss) | `model`, model |
+| Self-test threshold amplitude A* at N0 = 12 | at most 0.45 | 0.27 worst (ss) | `model`, model with the logic |
+
+The greatest bandwidth after trim and the self-test's accuracy stay unmet after three recorded attempts. Single readings of the threshold counter scatter 6 to 8 % around the driver's bit-exact prediction and read low at 2 MHz, so the fits read low and the trim aims high. The design notes Self-test readings against the loop model and Trim codes that follow the scatter of single readings give the attempts and the cause. Everything not yet met or not yet built is listed in `signoff/pending`, and CI prints it.
+
+The transistor loop locks at every corner from a settled start with about 117 ps of start error. The plots below come from the typical-corner `loop` run made with `signoff sim` on the same circuits before that CI run (start error 117.5 ps, 16.7 ps held, model within 2.9 %): the lock transient, and the model's trajectory against the transistors'.
 
 ![Lock at the typical corner](doc/plots/lock_tt.png)
+
+![Model against the transistor loop at the typical corner](doc/plots/model_tt.png)
 
 ## Getting started
 

@@ -76,21 +76,15 @@ A settings file given with `--settings` replaces any of these. It is a JSON tabl
 
 ## Results
 
-The figures below come from one run of `python3 benches/logic.py` and one of `make logic-campaign` on the same tree, both around the model's time-domain plant with the recorded typical parameters (tt_0v70_25c, from schematic bench runs). None comes from a layout. CPU times are of a machine shared with other simulations.
+The figures below come from one whole run of `.ci/run` on a clean clone of commit c162506. The logic bench ran around the model's time-domain plant with the recorded typical parameters (from schematic bench runs at tt_0v70_25c), and the campaign ran inside the `model` bench at tt_0v70_25c with the parameters that bench measured there. None comes from a layout.
 
 | Figure | Value | Run |
 |---|---|---|
-| `failures` | 1 of 517 checks | logic bench, 120 s of CPU |
+| `failures` | 0 of 517 checks | logic bench |
 | `reset_unknowns` | 0 | `make logic-reset`, within the logic bench |
-| `fb_ref_fall_spacing_ps` | 981.9 ps | logic bench, self-test and pairing cases |
-| Cold start, reset release or TARGET to a held lock | 1.68 us (N = 6), 2.20 us (9), 2.02 us (12) | logic bench |
-| Relock with a search, longest and mean of 42 | 2.18 us, 1.77 us | logic bench |
-| Relock to a stored band, longest and mean of 42 | 0.98 us, 0.56 us | logic bench |
-| Fitted bandwidth against the model's in the test | 8.94 against 10.50 MHz (N = 6), 9.07 against 9.46 MHz (N = 12) | logic bench, tones 2.5, 5, 10 and 20 MHz |
-| Trim code after the trim | 6 at N = 6 (11.7 MHz by the model), 5 at N = 12 (8.8 MHz) | logic bench |
-| Fitted bandwidth against the model's in the test | 8.85 against 10.50 MHz (N = 6, -15.8 %), 8.57 against 9.46 MHz (N = 12, -9.4 %) | campaign, tones 2, 3.5, 6, 11 and 20 MHz |
-| Trim codes, N = 6 to 12 | 8, 6, 6, 7, 9, 8, 5 (8.8 to 14.8 MHz by the model), no `cal_fail` | campaign |
-| Relock with a search, longest and mean of 42 | 2.18 us, 1.77 us | campaign |
-| Campaign CPU | 197 s | campaign |
+| `fb_ref_fall_spacing_ps` | 1008.2 ps | logic bench, self-test and pairing cases |
+| Trim codes, N = 6 to 12 | 6, 6, 5, 6, 7, 6, 9 (10.1 to 14.2 MHz by the model), no `cal_fail` | campaign in the `model` bench |
+| Fitted bandwidth against the model's in the test | 9.42 against 10.63 MHz (N = 6, -11.4 %), 8.78 against 9.56 MHz (N = 12, -8.2 %) | campaign in the `model` bench |
+| Relock with a search, longest of 42 | 2.16 us | campaign in the `model` bench |
 
-The one missed check is `reading_against_code_n6`: with the reset gate, the reading at 5 MHz at N = 6 stays near 0.019 from code 2 to code 6 and falls to 0.004 at code 10, where the linear model's A* rises from 0.020 to 0.036. The design note Self-test readings that stop rising with the trim code gives the cause. The campaign's self-test misses the specification's 15 % at N = 6 by 0.8 %, and its trimmed loops at N = 6, 10 and 11 lie above 12.5 MHz by the model. The trim aims at 10 MHz on the scale of fits that read 9 to 16 % low, which would widen the loops it sets, and its shorter window may bias its readings against the fit's. Which of the two dominates has not been measured.
+The trimmed loop at N = 12 lies above 12.5 MHz because its trim reading came out high, within the scatter of single readings that the design note Trim codes that follow the scatter of single readings describes.
