@@ -38,8 +38,8 @@ Findings
    * - DR-05
      - A second-order fit of exact readings misreads the -3 dB bandwidth by 9 to 25 %.
      - misses a row
-     - The driver fits the loop's full known form, with the C2 pole, the half-period delay and the regulator pole fixed.
-     - Not built yet: the self-test driver and its tests, and selftest_accuracy.
+     - The driver fits the loop's full known form, with the C2 pole, the half-period delay and the regulator pole fixed, and predicts each reading bit for bit from the modulator's arithmetic and the threshold counter's procedure.
+     - ``tests/test_driver.py`` (known loops, both orders of unequal tones, garbled input), and the row selftest_accuracy in the ``model`` bench, which is met at tt and missed at ss and ff after three recorded attempts (listed in ``signoff/pending``).
    * - DR-06
      - Below 8 the third divider cell is out of the chain but still clocked, so the first cycle at 8 lasts 4, 8 or 12 VCO cycles.
      - blocks the self-test at low N
@@ -84,7 +84,7 @@ Findings
      - The trim compares a reading with a target on the fitted tau_th/T_vco scale, but no register carries the fitted scale back, so a fixed 90 ps target mistrims at the slow corner.
      - misses a row
      - A register holds the trim target, written by the driver from the fitted scale before trimming.
-     - Not built yet: the registers, the trim and the driver.
+     - The TRIM_TARGET register, which the driver writes from its fit, the logic bench's self-test and trim cases, and the rows bandwidth_low and bandwidth_high in the ``model`` bench with the codes the logic finds. bandwidth_high is missed after three recorded attempts (listed in ``signoff/pending``).
    * - DR-15
      - The device symbols passed only nfin and nf, and the cards leave the junction areas at zero, so no diffusion node had junction capacitance. The top band at the slow corner and 125 C was the first margin at risk.
      - breaks a rule, moves every figure
