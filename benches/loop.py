@@ -2,6 +2,7 @@
 
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -331,6 +332,10 @@ def main():
     folder = inputs.folder
     cpu_start = cpu_seconds()
 
+    # Measure the blocks for the model beside the transistor runs, which it does not depend on
+    blocks = ThreadPoolExecutor(max_workers=1)
+    measured = blocks.submit(block_parameters, inputs, folder)
+
     # Operating point from the oscillator's own runs
     usable, _, _ = oscillator.usable_window(inputs.header, inputs.netlist_path, folder / "window", inputs.vdd)
     band, vctrl, gain = oscillator.operating_point(
@@ -339,7 +344,8 @@ def main():
     trim = preset_code(gain, inputs.res_spread, inputs.cap_spread)
     spice.progress(f"band {band}, vctrl {vctrl:.4f} V, gain {gain / 1e9:.2f} GHz/V, trim {trim}")
 
-    # Settled preset state
+    # Settled preset state. The CPU figures count every finished child, so they include the
+    # block measurements that finish beside these runs.
     cpu_preset = cpu_seconds()
     state, vctrl, frequency_error, first_fb, preset_runs = preset(inputs, folder, band, trim, vctrl, gain)
     cpu_loop = cpu_seconds()
@@ -360,7 +366,9 @@ def main():
     spice.figure("loop_cpu_s", cpu_done - cpu_loop)
 
     # Model against the transistors from the same start
-    spice.figure("model_error_pct", model_comparison(inputs, folder, band, trim, result, frequency_error))
+    parameters = measured.result()
+    blocks.shutdown()
+    spice.figure("model_error_pct", model_comparison(parameters, folder, band, trim, result, frequency_error))
     spice.figure("cpu_s", cpu_seconds() - cpu_start)
 
 
@@ -412,18 +420,25 @@ def lock_figures(folder, vdd):
     return result, figures
 
 
-def model_comparison(inputs, folder, band, trim, result, frequency_error):
+def block_parameters(inputs, folder):
+    """The model's block parameters at this corner, measured in the run's own folder."""
+    from montile import characterise
+
+    # Characterise in one thread, since the lock runs go on beside it
+    characterise.WORKERS = 1
+    parameters = characterise.measure(inputs, Path(folder) / "blocks")
+    parameters.to_json(Path(folder) / "blocks" / "parameters.json")
+    return parameters
+
+
+def model_comparison(parameters, folder, band, trim, result, frequency_error):
     """Largest difference of the model's phase step from the transistors', in percent of the start error.
 
     The model starts at its own vctrl for the measured frequency error, with the measured start
     error, and runs as many reference edges as the transistor run.
     """
-    from montile import characterise, plant
+    from montile import plant
 
-    # Characterise in one thread, since the loop bench may run beside another
-    characterise.WORKERS = 1
-    parameters = characterise.measure(inputs, Path(folder) / "blocks")
-    parameters.to_json(Path(folder) / "blocks" / "parameters.json")
     modelled = np.asarray(plant.phase_step(parameters, band, trim, DIVIDE, None, result.start_error_s,
                                            frequency_error, result.errors_s.size))
     np.savetxt(Path(folder) / "model_errors.txt",

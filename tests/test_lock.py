@@ -305,9 +305,11 @@ def test_model_comparison_with_stand_ins(tmp_path, monkeypatch):
 
     monkeypatch.setattr(characterise, "measure", measure_stand_in)
     monkeypatch.setattr(plant, "phase_step", phase_step_stand_in)
-    error = bench.model_comparison(None, tmp_path, 6, 5, result, -27e-6)
-    assert error == pytest.approx(15.0)
+    parameters = bench.block_parameters(None, tmp_path)
     assert calls["folder"] == tmp_path / "blocks"
+    assert parameters.written == tmp_path / "blocks" / "parameters.json"
+    error = bench.model_comparison(parameters, tmp_path, 6, 5, result, -27e-6)
+    assert error == pytest.approx(15.0)
     assert calls["step"] == (6, 5, 12, None, pytest.approx(120e-12), -27e-6, 30)
     table = np.loadtxt(tmp_path / "model_errors.txt")
     assert table.shape == (30, 3)
@@ -316,7 +318,7 @@ def test_model_comparison_with_stand_ins(tmp_path, monkeypatch):
     # A model that does not start from the measured error fails
     monkeypatch.setattr(plant, "phase_step", lambda *args: result.errors_s + 5e-12)
     with pytest.raises(Exception):
-        bench.model_comparison(None, tmp_path, 6, 5, result, -27e-6)
+        bench.model_comparison(parameters, tmp_path, 6, 5, result, -27e-6)
 
 
 def pulse_train(rises, high_s, edge_s=20e-12, vdd=0.7):
