@@ -22,6 +22,7 @@ DIVIDES = range(6, 13)
 TEST_DIVIDES = (6, 12)
 RELOCK_PAIRS = 42
 
+
 class CampaignError(RuntimeError):
     """The logic campaign did not run, or left results that cannot be read"""
 

@@ -7,6 +7,7 @@ import pytest
 
 from montile import loop, model
 from montile.parameters import ParameterError, default_parameters
+from test_driver import predicted_readings
 
 
 @pytest.fixture(scope="module")
@@ -173,21 +174,10 @@ def test_selftest_error_against_the_tested_loop(parameters):
     module = bench()
     bands = {divide: model.search_band(parameters, divide) for divide in (6, 12)}
     tones = [2e6, 4e6, 7e6, 12e6, 20e6]
-    procedure = driver.FIT_PROCEDURE
-    readings = {}
-    for divide in (6, 12):
-        vctrl = parameters.vctrl_for(bands[divide], (divide + 0.5) * 250e6)
-        operating = model.operating_loop(parameters, bands[divide], 6, divide, vctrl)
-        gain = operating.pump_a * operating.gain_hz_per_v / ((divide + 0.5) * (operating.c1_f + operating.c2_f))
-        zero = 1 / (2 * np.pi * operating.r_ohm * operating.c1_f)
-        sampled = driver.SampledLoop(gain, zero, parameters.filter_c1_f / parameters.filter_c2_f,
-                                     parameters.regulator_pole(), parameters.pfd_delay_s + parameters.divider_delay_s,
-                                     250e6)
-        tau_over_tvco = parameters.tau_th_s * (divide + 0.5) * 250e6
-        codes = [driver.predict_reading(sampled, driver.tone_step(tone, 250e6), procedure, tau_over_tvco)
-                 for tone in tones]
-        grid = [procedure.resolution * np.ceil(code / procedure.resolution - 0.5) for code in codes]
-        readings[str(divide)] = [[tone, code / driver.AMPLITUDE_SCALE] for tone, code in zip(tones, grid)]
+
+    # Readings that the driver predicts for the tested loop at code 6, as the driver's tests make them
+    readings = {str(divide): [list(pair) for pair in predicted_readings(parameters, 6, divide, tones)[0]]
+                for divide in (6, 12)}
     results = {"readings": readings, "readings_trim": {"6": 6, "12": 6}, "fit_registers": driver.FIT_REGISTERS}
     error, reason = module.selftest_rows(parameters, results, bands)
     assert error < 0.05 and reason is None
