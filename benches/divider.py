@@ -320,7 +320,7 @@ def ring_extremes(inputs):
                                0.7 * guess, "band7_rail", highest_hz=2.5 * guess)
 
     # Slowest: band 0 at the low edge of the vctrl window
-    window, _, _ = oscillator.usable_window(inputs.header, inputs.netlist_path, folder, inputs.vdd)
+    window, _ = oscillator.usable_window(inputs.header, inputs.netlist_path, folder, inputs.vdd)
     guess = oscillator.guess_frequency(0, window[0])
     bottom = oscillator.run_point(inputs.header, inputs.netlist_path, folder, 0, window[0], inputs.vdd,
                                   0.7 * guess, "band0_window_low", highest_hz=2.5 * guess)

@@ -332,12 +332,14 @@ def main():
     folder = inputs.folder
     cpu_start = cpu_seconds()
 
+    # Usable window, for the operating point and the model's blocks
+    usable, _ = oscillator.usable_window(inputs.header, inputs.netlist_path, folder / "window", inputs.vdd)
+
     # Measure the blocks for the model beside the transistor runs, which it does not depend on
     blocks = ThreadPoolExecutor(max_workers=1)
-    measured = blocks.submit(block_parameters, inputs, folder)
+    measured = blocks.submit(block_parameters, inputs, folder, usable)
 
     # Operating point from the oscillator's own runs
-    usable, _, _ = oscillator.usable_window(inputs.header, inputs.netlist_path, folder / "window", inputs.vdd)
     band, vctrl, gain = oscillator.operating_point(
         inputs.header, inputs.netlist_path, folder / "oscillator", F_TARGET, inputs.vdd, usable
     )
@@ -420,13 +422,13 @@ def lock_figures(folder, vdd):
     return result, figures
 
 
-def block_parameters(inputs, folder):
+def block_parameters(inputs, folder, window_v):
     """The model's block parameters at this corner, measured in the run's own folder."""
     from montile import characterise
 
     # Characterise in one thread, since the lock runs go on beside it
     characterise.WORKERS = 1
-    parameters = characterise.measure(inputs, Path(folder) / "blocks")
+    parameters = characterise.measure(inputs, Path(folder) / "blocks", window_v)
     parameters.to_json(Path(folder) / "blocks" / "parameters.json")
     return parameters
 

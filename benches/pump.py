@@ -244,7 +244,7 @@ def main():
     figure("idle_supply_ua", 1e6 * supply_off)
 
     # Usable window within the regulator's input range, and the preset zones in it
-    usable, _, _ = oscillator.usable_window(
+    usable, _ = oscillator.usable_window(
         inputs.header, inputs.netlist_path, inputs.folder / "usable", inputs.vdd, pump_window=(low, high)
     )
     zones = window.zone_edges(*usable)

@@ -111,7 +111,7 @@ def main():
     progress(f"regulator bench at {inputs.corner}, {inputs.temp:g} C")
 
     # Window and the regulator's input range
-    window, input_range, _ = oscillator.usable_window(inputs.header, inputs.netlist_path, folder, inputs.vdd)
+    window, input_range = oscillator.usable_window(inputs.header, inputs.netlist_path, folder, inputs.vdd)
     progress(f"window {window[0]:.3f} to {window[1]:.3f} V")
 
     # Loop, rejection and noise at the lightest and the heaviest ring load

@@ -26,7 +26,7 @@ def main():
     progress(f"supply bench at {inputs.corner}, {inputs.temp:g} C")
 
     # vctrl held at mid-window or at the window's top while vdd steps
-    window, _, _ = oscillator.usable_window(inputs.header, inputs.netlist_path, folder, inputs.vdd)
+    window, _ = oscillator.usable_window(inputs.header, inputs.netlist_path, folder, inputs.vdd)
     held = {"middle": (window[0] + window[1]) / 2, "top": window[1]}
     progress(f"window {window[0]:.3f} to {window[1]:.3f} V, vctrl held at {held['middle']:.4f} and {held['top']:.4f} V")
 

@@ -16,7 +16,7 @@ def main():
     progress(f"vco bench at {inputs.corner}, {inputs.temp:g} C")
 
     # Window: pump compliance within the regulator's input range
-    window, _, _ = oscillator.usable_window(inputs.header, inputs.netlist_path, folder, inputs.vdd)
+    window, _ = oscillator.usable_window(inputs.header, inputs.netlist_path, folder, inputs.vdd)
     points = oscillator.window_points(window)
     progress(f"window {window[0]:.3f} to {window[1]:.3f} V")
 

@@ -493,17 +493,22 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def measure(inputs, folder):
-    """Measure every block at the inputs' corner and return the model's Parameters."""
+def measure(inputs, folder, window_v=None):
+    """Measure every block at the inputs' corner and return the model's Parameters.
+
+    window_v, where given, is the usable window that the calling bench measured at this corner
+    in its own run.
+    """
     folder = Path(folder)
     start = cpu_seconds()
     progress(f"characterising the blocks at {inputs.corner}")
 
     # Pump window, then the usable window within the regulator's range
-    vctrl, up, down = window.window_table(inputs.header, inputs.netlist_path, folder / "pump_window", inputs.vdd)
-    pump_window = window.window_from_table(vctrl, up, down, inputs.vdd)
-    window_v, _, _ = oscillator.usable_window(inputs.header, inputs.netlist_path, folder / "window",
-                                                      inputs.vdd, pump_window=pump_window)
+    if window_v is None:
+        vctrl, up, down = window.window_table(inputs.header, inputs.netlist_path, folder / "pump_window", inputs.vdd)
+        pump_window = window.window_from_table(vctrl, up, down, inputs.vdd)
+        window_v, _ = oscillator.usable_window(inputs.header, inputs.netlist_path, folder / "window",
+                                               inputs.vdd, pump_window=pump_window)
     middle = 0.5 * (window_v[0] + window_v[1])
     progress(f"window {window_v[0]:.3f} to {window_v[1]:.3f} V")
 

@@ -62,8 +62,27 @@ def start_nodeset(vctrl, nodes=("vreg",)):
     return f".nodeset v(ibias)={{0.5*vdd}} {guesses}"
 
 
-# Second point below the window's top for the ring's incremental load
-LOAD_STEP_V = 0.02
+# Regulator input range: band 7's ring runs on vreg while vctrl rises from RAMP_START_V to
+# RAMP_TOP_MARGIN_V below the supply, at the supply's two steps and at two rates. A ramp's lag differs
+# between the supplies near the top of the range, so a single ramp reads the rejection low
+# (by 25 mV of range at 10 mV/ns); the two rates cancel the lag to first order.
+RANGE_BAND = 7
+RAMP_START_V = 0.30
+RAMP_TOP_MARGIN_V = 0.02
+RAMP_HOLD_S = 3e-9
+RAMP_SKIP_V = 0.01
+RAMP_RATES_V_PER_S = (10e6, 5e6)
+RANGE_GRID_V = 0.005
+RANGE_SUPPLIES = (("high", 1 + SUPPLY_STEP), ("low", 1 - SUPPLY_STEP))
+RANGE_WORKERS = 4
+
+# Below RAMP_KNEE_V the regulator follows closely and only the tail test binds, so the ramps run
+# four times faster there; both rates change at the knee, so the lag still cancels
+RAMP_KNEE_V = 0.45
+RAMP_SPEEDUP = 4
+
+# A 10 ps step gives the same cycle means as 5 ps at 6 GHz, to 0.1 mV
+RAMP_STEP_S = 10e-12
 
 CLOCK_LOAD = """* Clock load: the divider's and the buffer's input inverters, each with its next stage
 .subckt clock_load in vdd vss
@@ -97,13 +116,21 @@ def step_for(frequency_hz):
 
 
 def oscillator_deck(header_text, netlist_path, band, vctrl, name, stop_s, step_s,
-                    options="", vdd_scale=1.0):
-    """Regulator and ring with vctrl through the filter's R, ck into its loads."""
+                    options="", vdd_scale=1.0, drive=None, extra_saves=""):
+    """Regulator and ring with vctrl through the filter's R, ck into its loads.
+
+    drive replaces the held vctrl with a source value (a pwl ramp starting at vctrl), and
+    extra_saves adds vectors after the usual ones.
+    """
     band_lines = []
     for bit, level in zip((2, 1, 0), band_levels(band)):
         band_lines += [f"vband{bit} band{bit}_set 0 {{{level}*vdd*{vdd_scale}}}",
                        f"rband{bit} band{bit}_set band{bit} {{1k*res_spread}}"]
-    saved = "v(ck) v(vreg) i(vmeter_regulator) i(vmeter_ring) i(vmeter_vreg)"
+    saved = f"v(ck) v(vreg) i(vmeter_regulator) i(vmeter_ring) i(vmeter_vreg) {extra_saves}".strip()
+    drive = drive or f"{vctrl:.6f}"
+
+    # Name every vector when a device's own figure is wanted, which ngspice keeps only on request
+    save_line = f"save {saved}\n" if extra_saves else ""
     return f"""* montile oscillator, band {band}, vctrl {vctrl:.4f} V
 {header_text}
 .include {Path(netlist_path).resolve()}
@@ -116,7 +143,7 @@ vmeter_ring vdd vdd_ring 0
 ibias vdd ibias 10u
 
 * vctrl through the loop filter's R, with its shunt capacitor
-vset set 0 {vctrl:.6f}
+vset set 0 {drive}
 rfilter set vctrl {{{FILTER_R}}}
 cfilter vctrl 0 {{{FILTER_C2}}}
 
@@ -136,7 +163,7 @@ xbuffer_input ck vdd 0 clock_load
 {start_nodeset(vctrl, ("vreg", "vreg_ring"))}
 
 .control
-tran {step_s:.3e} {stop_s:.4e} 0 {step_s:.3e}
+{save_line}tran {step_s:.3e} {stop_s:.4e} 0 {step_s:.3e}
 wrdata {name}.txt {saved}
 echo montile run complete
 .endc
@@ -411,45 +438,13 @@ def intersect(first, second):
     return float(low), float(high)
 
 
-def ring_load(header_text, netlist_path, folder, band, vctrl, vdd, frequency_guess_hz, tag="load"):
-    """The ring's load on vreg near a vctrl, as seen by the regulator.
-
-    Two runs, at vctrl and LOAD_STEP_V below it, give the incremental resistance and the voltage
-    behind it; the capacitance is the charge the ring moves each cycle over vreg.
-    """
-    upper, lower = run_points([
-        (run_point, (header_text, netlist_path, folder, band, vctrl, vdd, frequency_guess_hz, f"{tag}_band{band}_top")),
-        (run_point, (header_text, netlist_path, folder, band, vctrl - LOAD_STEP_V, vdd, 0.8 * frequency_guess_hz,
-                     f"{tag}_band{band}_below")),
-    ])
-    return load_model(upper, lower)
-
-
-def load_model(upper, lower):
-    """Power-law fit of the ring's current on vreg, and its capacitance, from two points.
-
-    The current is I = current (v / vreg) ** exponent, which has the measured incremental
-    conductance at the top point and falls to zero with vreg, as a ring's does.
-    """
-    ratio_current = upper["ring_current"] / lower["ring_current"]
-    ratio_vreg = upper["vreg"] / lower["vreg"]
-    if not (lower["ring_current"] > 0 and ratio_current > 1 and ratio_vreg > 1):
-        raise TuningError("ring current does not rise with vreg")
-    return {
-        "current": upper["ring_current"],
-        "vreg": upper["vreg"],
-        "exponent": float(np.log(ratio_current) / np.log(ratio_vreg)),
-        "capacitance": upper["ring_current"] / (upper["frequency"] * upper["vreg"]),
-        "frequency": upper["frequency"],
-    }
-
-
-def load_lines(load, node="vreg", tag="load"):
-    """SPICE lines for the ring's load model on a node."""
-    # Clamp the voltage so that a wild operating-point iteration cannot overflow the power
-    return (f"b{tag} {node} 0 i = {load['current']:.6g}*pow(min(max(v({node}), 0), 1.5)/{load['vreg']:.6g}, "
-            f"{load['exponent']:.6g})\n"
-            f"c{tag} {node} 0 {load['capacitance']:.6g}\n")
+def tail_device(netlist_text):
+    """Name of the regulator's device whose drain is the tail net."""
+    found = [line.split()[0] for line in subcircuit(netlist_text, "regulator")
+             if line[:1].upper() == "N" and len(line.split()) > 4 and line.split()[1] == TAIL_NET]
+    if len(found) != 1:
+        raise SimulationError(f"the regulator has {len(found)} devices draining net {TAIL_NET}, need one")
+    return found[0].lower()
 
 
 def subcircuit(netlist_text, name):
@@ -464,38 +459,94 @@ def subcircuit(netlist_text, name):
     raise SimulationError(f"subcircuit {name} has no .ends")
 
 
-def tail_device(netlist_text):
-    """Name of the regulator's device whose drain is the tail net."""
-    found = [line.split()[0] for line in subcircuit(netlist_text, "regulator")
-             if line[:1].upper() == "N" and len(line.split()) > 4 and line.split()[1] == TAIL_NET]
-    if len(found) != 1:
-        raise SimulationError(f"the regulator has {len(found)} devices draining net {TAIL_NET}, need one")
-    return found[0].lower()
+def ramp_drive(start_v, stop_v, rate_v_per_s, hold_s=RAMP_HOLD_S, knee_v=None, speedup=RAMP_SPEEDUP):
+    """A pwl source value that holds start_v, then rises to stop_v at a fixed rate.
+
+    Below knee_v, where given, it rises speedup times faster. Returns the value and its end time.
+    """
+    knee_v = start_v if knee_v is None else knee_v
+    if not (0 < start_v <= knee_v < stop_v and rate_v_per_s > 0 and hold_s > 0 and speedup >= 1):
+        raise TuningError("a ramp needs 0 < start <= knee < stop, a positive rate and hold, and a speedup of 1 or more")
+    knee_s = hold_s + (knee_v - start_v) / (speedup * rate_v_per_s)
+    end_s = knee_s + (stop_v - knee_v) / rate_v_per_s
+    points = [(0, start_v), (hold_s, start_v), (knee_s, knee_v), (end_s, stop_v)]
+    if knee_v == start_v:
+        del points[2]
+    return "pwl(" + " ".join(f"{time:.4e} {value:.6f}" for time, value in points) + ")", end_s
 
 
-def regulator_sweep_deck(header_text, netlist_path, load, vdd, start=0.1, step=0.005):
-    """DC sweeps of vctrl with a ring load model, at the supply and a step either side."""
+def ramp_run(header_text, netlist_path, folder, vdd, vdd_scale, rate_v_per_s, name):
+    """One rising ramp of vctrl with band 7's ring on the regulator; returns the run's table.
+
+    The table's columns are time, ck, vreg, the three meters, vctrl and the tail current.
+    """
+    start_v, stop_v = RAMP_START_V, vdd - RAMP_TOP_MARGIN_V
+    drive, end_s = ramp_drive(start_v, stop_v, rate_v_per_s, knee_v=RAMP_KNEE_V)
     tail = f"@n.xregulator.{tail_device(Path(netlist_path).read_text())}[ids]"
-    sweeps = []
-    for name, scale in (("range", 1.0), ("range_high", 1 + SUPPLY_STEP), ("range_low", 1 - SUPPLY_STEP)):
-        sweeps += [f"alter vdd = {vdd * scale:.6f}", f"dc vset {start} {vdd:.4f} {step}",
-                   f"wrdata {name}.txt v(vreg) {tail}"]
-    return f"""* montile regulator input range
-{header_text}
-.include {Path(netlist_path).resolve()}
 
-vdd vdd 0 {{vdd}}
-ibias vdd ibias 10u
-vset vctrl 0 0.5
-xregulator vctrl vreg ibias vdd 0 regulator
-{load_lines(load)}
-.control
-save v(vreg) {tail}
-{chr(10).join(sweeps)}
-echo montile run complete
-.endc
-.end
-"""
+    # Start with tight charge control, which the ramp's top needs at -40 C, and retry a step
+    # failure with tight current control, the last time at half the step
+    last_error = None
+    attempts = ((RETRY_OPTIONS[1], RAMP_STEP_S), (RETRY_OPTIONS[2], RAMP_STEP_S), (RETRY_OPTIONS[2], RAMP_STEP_S / 2))
+    for options, step in attempts:
+        deck = oscillator_deck(header_text, netlist_path, RANGE_BAND, start_v, name, end_s, step, options,
+                               vdd_scale=vdd_scale, drive=drive, extra_saves=f"v(vctrl) {tail}")
+        try:
+            run_ngspice(deck, folder, name)
+            return read_table(Path(folder) / f"{name}.txt", columns=14)[:, [0, 1, 3, 5, 7, 9, 11, 13]]
+        except SimulationError as error:
+            last_error = error
+            progress(f"{name}: run failed, retrying with tighter step control")
+    raise SimulationError(f"{name}: every step setting failed, last: {last_error}")
+
+
+def cycle_means(t, ck, level, columns, after_s):
+    """Mean of each column over every whole ck cycle that starts after after_s.
+
+    Returns an array [cycle, column]. The means integrate the waveform exactly between rising
+    edges, so the ring's ripple on vreg drops out.
+    """
+    t = np.asarray(t, dtype=float)
+    columns = [np.asarray(column, dtype=float) for column in columns]
+    if t.ndim != 1 or t.size < 3 or any(column.shape != t.shape for column in columns):
+        raise TuningError("need matching time and value arrays")
+    if not all(np.all(np.isfinite(values)) for values in [t] + columns) or np.any(np.diff(t) < 0):
+        raise TuningError("time must not fall and every value must be finite")
+
+    # Drop the repeated time points that ngspice writes at a source's breakpoints
+    keep = np.concatenate([np.diff(t) > 0, [True]])
+    t, ck, columns = t[keep], np.asarray(ck, dtype=float)[keep], [values[keep] for values in columns]
+    edges = measure.crossings(t, ck, level, "rise")
+    edges = edges[edges >= after_s]
+    if edges.size < 3:
+        raise TuningError(f"ck made {edges.size} rising edges after {after_s * 1e9:g} ns, need 3")
+    means = []
+    for values in columns:
+        integral = np.concatenate([[0.0], np.cumsum(np.diff(t) * (values[1:] + values[:-1]) / 2)])
+        means.append(np.diff(np.interp(edges, t, integral)) / np.diff(edges))
+    return np.column_stack(means)
+
+
+def static_curve(grid, fast, slow, rate_ratio=2.0):
+    """A quasi-static curve from two ramps, the slow one rate_ratio times slower.
+
+    fast and slow are (x, y) cycle means against the ramped input. A ramp's lag moves y in
+    proportion to the rate, so y_static = (r y_slow - y_fast) / (r - 1) cancels it to first order.
+    """
+    curves = []
+    for x, y in (fast, slow):
+        x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+        if x.ndim != 1 or x.shape != y.shape or x.size < 2:
+            raise TuningError("need matching ramp arrays of two or more cycles")
+        if np.any(np.diff(x) <= 0):
+            raise TuningError("the ramped input must rise from cycle to cycle")
+        if grid[0] < x[0] or grid[-1] > x[-1]:
+            raise TuningError(f"the ramp covers {x[0]:.3f} to {x[-1]:.3f} V, not the grid's "
+                              f"{grid[0]:.3f} to {grid[-1]:.3f} V")
+        curves.append(np.interp(grid, x, y))
+    if not rate_ratio > 1:
+        raise TuningError("the slow ramp must be slower than the fast one")
+    return (rate_ratio * curves[1] - curves[0]) / (rate_ratio - 1)
 
 
 def input_range(vctrl, vreg, vreg_high, vreg_low, tail_current, supply_step=SUPPLY_STEP, vdd=None):
@@ -546,33 +597,61 @@ def input_range(vctrl, vreg, vreg_high, vreg_low, tail_current, supply_step=SUPP
     return float(vctrl[first]), float(vctrl[last])
 
 
-def regulator_range(header_text, netlist_path, folder, load, vdd):
-    """The regulator's input range with a ring load model, in volts."""
-    run_ngspice(regulator_sweep_deck(header_text, netlist_path, load, vdd), folder, "range")
-    tables = [read_table(Path(folder) / f"{name}.txt", columns=4) for name in ("range", "range_high", "range_low")]
-    if not all(np.allclose(table[:, 0], tables[0][:, 0]) for table in tables):
-        raise SimulationError("regulator sweeps disagree on vctrl")
-    return input_range(tables[0][:, 0], tables[0][:, 1], tables[1][:, 1], tables[2][:, 1], tables[0][:, 3], vdd=vdd)
+def regulator_range(header_text, netlist_path, folder, vdd):
+    """The regulator's input range with band 7's transistor ring running on vreg, in volts.
+
+    At the supply raised and lowered by SUPPLY_STEP, vctrl rises through the range at two rates
+    with the ring running. Cycle means of vctrl, vreg and the tail current give each ramp's curve,
+    and the two rates give the quasi-static curve. The mean of the two supplies' curves stands
+    for the supply itself, which is exact to first order in the step.
+    """
+    folder = Path(folder)
+    runs = [(supply, scale, pace, rate) for supply, scale in RANGE_SUPPLIES
+            for pace, rate in zip(("fast", "slow"), RAMP_RATES_V_PER_S)]
+    with ThreadPoolExecutor(max_workers=RANGE_WORKERS) as pool:
+        futures = [pool.submit(ramp_run, header_text, netlist_path, folder, vdd, scale, rate, f"ramp_{supply}_{pace}")
+                   for supply, scale, pace, rate in runs]
+        tables = [future.result() for future in futures]
+
+    # Cycle means of vctrl, vreg and the tail after the hold
+    means = {}
+    for (supply, scale, pace, _), table in zip(runs, tables):
+        means[supply, pace] = cycle_means(table[:, 0], table[:, 1], vdd * scale / 2,
+                                          (table[:, 6], table[:, 2], table[:, 7]), RAMP_HOLD_S)
+
+    # Grid of vctrl that every ramp covers
+    low = max(cycles[0, 0] for cycles in means.values()) + RAMP_SKIP_V
+    high = min(cycles[-1, 0] for cycles in means.values())
+    grid = np.arange(np.ceil(low / RANGE_GRID_V) * RANGE_GRID_V, high, RANGE_GRID_V)
+
+    # Quasi-static vreg and tail at each supply, and their mean for the supply itself
+    ratio = RAMP_RATES_V_PER_S[0] / RAMP_RATES_V_PER_S[1]
+    curves = {}
+    for supply, _ in RANGE_SUPPLIES:
+        fast, slow = means[supply, "fast"], means[supply, "slow"]
+        curves[supply] = static_curve(grid, fast[:, :2].T, slow[:, :2].T, ratio)
+        curves[f"{supply}_tail"] = static_curve(grid, fast[:, [0, 2]].T, slow[:, [0, 2]].T, ratio)
+    curves["nominal"] = (curves["high"] + curves["low"]) / 2
+    curves["tail"] = (curves["high_tail"] + curves["low_tail"]) / 2
+    np.savetxt(folder / "range.txt", np.column_stack([grid] + [curves[key] for key in ("nominal", "high", "low", "tail")]),
+               header="vctrl vreg vreg_supply_high vreg_supply_low tail_current (quasi-static, ring running)")
+    return input_range(grid, curves["nominal"], curves["high"], curves["low"], curves["tail"], vdd=vdd)
 
 
 def usable_window(header_text, netlist_path, folder, vdd, pump_window=None):
     """The vctrl window: the pump's compliance within the regulator's input range.
 
-    The regulator's range is taken with band 7's load at the top of the pump's window, where the
-    ring draws the most current. Returns the window, the regulator's range and band 7's load.
+    The regulator's range is taken with band 7's ring running on vreg, the heaviest load at the
+    top of the window. Returns the window and the regulator's range.
     """
     folder = Path(folder)
     if pump_window is None:
         from montile import window as pump
         pump_window = pump.pump_window(header_text, netlist_path, folder, vdd)
     progress(f"pump window {pump_window[0]:.3f} to {pump_window[1]:.3f} V")
-
-    # Band 7's load a little inside the pump's top, so that the regulator still follows there
-    top = pump_window[1] - 0.01
-    load = ring_load(header_text, netlist_path, folder, 7, top, vdd, guess_frequency(7, top), "window")
-    input_low, input_high = regulator_range(header_text, netlist_path, folder, load, vdd)
-    progress(f"regulator input range {input_low:.3f} to {input_high:.3f} V")
-    return intersect(pump_window, (input_low, input_high)), (input_low, input_high), load
+    input_low, input_high = regulator_range(header_text, netlist_path, folder, vdd)
+    progress(f"regulator input range {input_low:.3f} to {input_high:.3f} V, band 7's ring running")
+    return intersect(pump_window, (input_low, input_high)), (input_low, input_high)
 
 
 def loop_margin(frequency, loop_gain):
@@ -788,7 +867,7 @@ xbuffer_input ck vdd 0 clock_load
 {start_nodeset(vctrl, ("vreg", "feedback"))}
 
 .control
-tran {step_s:.3e} {stop_s:.4e} 0 {step_s:.3e}
+{save_line}tran {step_s:.3e} {stop_s:.4e} 0 {step_s:.3e}
 wrdata {name}.txt {saved}
 echo montile run complete
 .endc

@@ -292,8 +292,9 @@ def test_model_comparison_with_stand_ins(tmp_path, monkeypatch):
     result = lock.analyse(ref, fb)
     calls = {}
 
-    def measure_stand_in(inputs, folder):
+    def measure_stand_in(inputs, folder, window_v):
         calls["folder"] = folder
+        calls["window"] = window_v
         Path(folder).mkdir(parents=True, exist_ok=True)
         return StandInParameters()
 
@@ -305,8 +306,9 @@ def test_model_comparison_with_stand_ins(tmp_path, monkeypatch):
 
     monkeypatch.setattr(characterise, "measure", measure_stand_in)
     monkeypatch.setattr(plant, "phase_step", phase_step_stand_in)
-    parameters = bench.block_parameters(None, tmp_path)
+    parameters = bench.block_parameters(None, tmp_path, (0.39, 0.56))
     assert calls["folder"] == tmp_path / "blocks"
+    assert calls["window"] == (0.39, 0.56)
     assert parameters.written == tmp_path / "blocks" / "parameters.json"
     error = bench.model_comparison(parameters, tmp_path, 6, 5, result, -27e-6)
     assert error == pytest.approx(15.0)

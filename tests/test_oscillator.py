@@ -306,17 +306,96 @@ def test_rejection_known_answer():
         oscillator.rejection_db(0.707, 0.693, 0.5, 0.5)
 
 
-# Ring load model
+# Regulator input range from ramps with the ring running
 
-def test_load_model_of_a_power_law():
-    print("regulator: ring load from two points")
-    upper = {"ring_current": 400e-6, "vreg": 0.55, "frequency": 4e9}
-    lower = {"ring_current": 400e-6 * (0.53 / 0.55) ** 2.5, "vreg": 0.53, "frequency": 3.8e9}
-    load = oscillator.load_model(upper, lower)
-    assert load["exponent"] == pytest.approx(2.5)
-    assert load["capacitance"] == pytest.approx(400e-6 / (4e9 * 0.55))
+def test_ramp_drive_holds_then_rises():
+    print("regulator: ramp source")
+    drive, end = oscillator.ramp_drive(0.3, 0.7, 10e6, hold_s=3e-9)
+    assert drive == "pwl(0.0000e+00 0.300000 3.0000e-09 0.300000 4.3000e-08 0.700000)"
+    assert end == pytest.approx(43e-9)
+
+    # Four times faster below the knee: 0.15 V in 3.75 ns, then 0.25 V in 25 ns
+    drive, end = oscillator.ramp_drive(0.3, 0.7, 10e6, hold_s=3e-9, knee_v=0.45, speedup=4)
+    assert drive == "pwl(0.0000e+00 0.300000 3.0000e-09 0.300000 6.7500e-09 0.450000 3.1750e-08 0.700000)"
+    assert end == pytest.approx(31.75e-9)
+    for start, stop, rate, knee in ((0.7, 0.3, 10e6, None), (0.3, 0.7, -1, None), (0, 0.7, 10e6, None),
+                                    (0.3, 0.7, 10e6, 0.8), (0.3, 0.7, 10e6, 0.2)):
+        with pytest.raises(TuningError):
+            oscillator.ramp_drive(start, stop, rate, knee_v=knee)
+
+
+def ripple_run(frequency=3e9, stop=20e-9, points=200001, vdd=0.7):
+    """A ck square wave with vreg ramping and a ripple locked to ck's cycle."""
+    t = np.linspace(0, stop, points)
+    phase = (t * frequency) % 1
+    ck = np.where(phase < 0.5, vdd, 0.0)
+    vreg = 0.3 + 10e6 * t + 0.02 * np.sin(2 * np.pi * phase)
+    return t, ck, vreg
+
+
+def test_cycle_means_drop_the_ripple():
+    print("regulator: cycle means of a rippling ramp")
+    t, ck, vreg = ripple_run()
+    means = oscillator.cycle_means(t, ck, 0.35, (vreg, 2 * vreg), after_s=2.9e-9)
+    edges = np.arange(9, 60) / 3e9
+    middle = (edges[1:] + edges[:-1]) / 2
+    # The 20 mV ripple averages out, leaving the ramp at each cycle's middle
+    assert means.shape[1] == 2
+    assert means[:5, 0] == pytest.approx(0.3 + 10e6 * middle[:5], abs=2e-5)
+    assert means[:, 1] == pytest.approx(2 * means[:, 0])
+
+
+def test_cycle_means_take_repeated_time_points():
+    print("regulator: cycle means with a breakpoint's repeated time point")
+    t, ck, vreg = ripple_run()
+    plain = oscillator.cycle_means(t, ck, 0.35, (vreg,), after_s=2.9e-9)
+    repeated = np.insert(np.arange(t.size), 5000, 5000)
+    doubled = oscillator.cycle_means(t[repeated], ck[repeated], 0.35, (vreg[repeated],), after_s=2.9e-9)
+    assert doubled == pytest.approx(plain)
+
+
+def test_cycle_means_refuse_garbled_runs():
+    print("regulator: cycle means refuse garbled runs")
+    t, ck, vreg = ripple_run()
     with pytest.raises(TuningError):
-        oscillator.load_model(lower, upper)
+        oscillator.cycle_means(t, ck, 0.35, (vreg[:-1],), after_s=3e-9)
+    broken = vreg.copy()
+    broken[100] = np.nan
+    with pytest.raises(TuningError):
+        oscillator.cycle_means(t, ck, 0.35, (broken,), after_s=3e-9)
+    with pytest.raises(TuningError):
+        oscillator.cycle_means(t, np.zeros_like(ck), 0.35, (vreg,), after_s=3e-9)
+    with pytest.raises(TuningError):
+        oscillator.cycle_means(t[::-1], ck, 0.35, (vreg,), after_s=3e-9)
+
+
+def test_static_curve_cancels_a_lag_in_proportion_to_rate():
+    print("regulator: two ramps give the static curve")
+    x = np.linspace(0.3, 0.7, 401)
+    grid = np.linspace(0.35, 0.65, 61)
+    static = np.minimum(x, 0.6)
+    # The fast ramp lags twice as far as the slow one, and the lag grows near the top
+    lag = 0.004 * (1 + 5 * np.clip(x - 0.5, 0, None))
+    fast, slow = (x, static - 2 * lag), (x, static - lag)
+    assert oscillator.static_curve(grid, fast, slow) == pytest.approx(np.minimum(grid, 0.6), abs=1e-12)
+
+    # Swapping the two ramps doubles the lag instead
+    swapped = oscillator.static_curve(grid, slow, fast)
+    assert swapped[0] == pytest.approx(0.35 - 3 * 0.004, abs=1e-9)
+
+
+def test_static_curve_refuses_short_or_falling_ramps():
+    print("regulator: static curve refuses bad ramps")
+    x = np.linspace(0.3, 0.7, 41)
+    grid = np.linspace(0.35, 0.65, 7)
+    with pytest.raises(TuningError):
+        oscillator.static_curve(np.linspace(0.2, 0.65, 7), (x, x), (x, x))
+    with pytest.raises(TuningError):
+        oscillator.static_curve(grid, (x[::-1], x), (x, x))
+    with pytest.raises(TuningError):
+        oscillator.static_curve(grid, (x, x[:-1]), (x, x))
+    with pytest.raises(TuningError):
+        oscillator.static_curve(grid, (x, x), (x, x), rate_ratio=1.0)
 
 
 # Oscillator waveform figures

@@ -23,7 +23,7 @@ vreg follows vctrl with a slope of one and an offset of +1 to +5 mV. The closed-
 
 The regulator works where its tail device keeps at least 90 % of its current, vreg follows vctrl with a slope within 10 % of one, and a 1 % static supply step moves vreg by at least 33 dB less. The low edge, 0.39 to 0.41 V, is where the tail leaves saturation. The high edge is where vreg comes within about 100 mV of vdd and the rejection falls, 0.56 V at ss_0v665_125c and 0.60 to 0.63 V at the other corners. The usable vctrl window is this range within the pump's compliance, which `montile.oscillator.usable_window` finds.
 
-The benches take the ring's load at the window's top from two transient runs of the regulator and ring, and fit it as a power law in vreg (exponent 2.6 to 2.7) with the ring's switched capacitance in parallel. That model has the ring's incremental conductance at the top and no current at zero volts, so the input range sweep stays physical down to 0.1 V.
+The benches measure this range with band 7's transistor ring running on vreg while vctrl rises at two rates, at the supply and 1 % either side (see the note "Regulator input range with the ring running"). An earlier power-law load fitted to two ring runs is gone.
 
 ## Results
 

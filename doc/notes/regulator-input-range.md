@@ -11,3 +11,7 @@ At low vctrl the load current is small, and the loop follows even when the input
 ## Fix
 
 The input range now requires three things at each vctrl: the tail device keeps at least 90 % of its largest current, vreg follows vctrl with a slope within 10 % of one, and a 1 % static supply step moves vreg by at least 33 dB less. The ring's load is a power law fitted to two transient points at the top of the pump's window (I proportional to vreg to the power 2.6 to 2.7), which gives the right incremental conductance there and falls to zero with vreg. The low edge now comes out at 0.395 to 0.405 V, set by the tail.
+
+## Superseded
+
+The power-law load is gone. The range is now measured with band 7's transistor ring running on vreg, as the note "Regulator input range with the ring running" describes.

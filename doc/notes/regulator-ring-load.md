@@ -1,6 +1,6 @@
 # Regulator with the ring as its load
 
-The `reg` bench (`benches/regulator.py`) loads the regulator with the transistor ring itself, at its lightest load (band 0 at the window's bottom) and its heaviest (band 7 at the window's top), at every corner and at -40, 25 and 125 C. No behavioural load stands in. The window still comes from `montile.oscillator.usable_window`, whose DC sweep of the regulator's input range uses a power law fitted to two transient runs of the ring.
+The `reg` bench (`benches/regulator.py`) loads the regulator with the transistor ring itself, at its lightest load (band 0 at the window's bottom) and its heaviest (band 7 at the window's top), at every corner and at -40, 25 and 125 C. No behavioural load stands in. The window comes from `montile.oscillator.usable_window`, which measures the regulator's input range with band 7's transistor ring running (see the note "Regulator input range with the ring running").
 
 ## Method
 

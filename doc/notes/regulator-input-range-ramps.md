@@ -1,0 +1,19 @@
+# Regulator input range with the ring running
+
+## What failed
+
+The usable window's top edge came from a DC sweep of the regulator with the ring replaced by a power law fitted to two transient runs of band 7. That load stood in for an analog block inside the window's measurement, in the vco, supply, reg, pump, divider, model and loop benches.
+
+A first replacement swept vctrl once, upward at 10 mV/ns, with band 7's transistor ring running on vreg, and read the static supply rejection from two such ramps with vdd raised and lowered by 1 %. The range's top then moved with the ramp's rate. At tt_0v70_25c and 25 C, the rejection fell to 33 dB at 0.563 V with a 35 ns ramp, 0.578 V with 70 ns and 0.587 V with 140 ns. A falling ramp was worse still, because vreg can only fall as fast as the ring and the standing sink discharge it.
+
+## Cause
+
+Near the top of the range the pass device runs out of headroom and the regulator's loop slows down. The lag of vreg behind a ramp is the rate times the loop's time constant, and that time constant differs between the two supplies. The difference of the two lags reads as a loss of rejection that a static step would not show.
+
+## Fix
+
+`montile.oscillator.regulator_range` now runs six transients of the regulator with band 7's ring and its clock loads, all at once. vctrl rises from 0.30 V to 20 mV below the supply at 10 and at 5 mV/ns, at the supply and 1 % either side. Each run is read as means over whole ck cycles, which removes the ring's ripple on vreg. The lag is proportional to the rate, so twice the slow curve less the fast one gives the quasi-static curve to first order. The tail current, slope and rejection tests of the range are unchanged.
+
+In scratch runs at tt_0v70_25c and 25 C this gave the 33 dB point at 0.601 V, against 0.596 V from extrapolating the 70 and 140 ns ramps. The bench run at the same corner (`signoff sim signoff/montile.toml vco --corner tt_0v70_25c`) gives a range of 0.385 to 0.600 V, against 0.385 to 0.595 V from the fitted load. A 10 ps step gives the same cycle means as 5 ps, to 0.1 mV. The six runs take about 175 s of CPU at that corner and about 40 s of wall time.
+
+At -40 C the first run stopped with a time step too small at the ramp's top. The ramp runs now retry with tighter charge and current control, as the oscillator's point runs do.
