@@ -6,13 +6,14 @@ import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from montile import characterise, driver, loop, model  # noqa: E402
+from montile import characterise, driver, loop, model, noise, ring_noise  # noqa: E402
 from montile.parameters import ParameterError  # noqa: E402
 from montile.spice import SimulationError, figure, progress, signoff_inputs  # noqa: E402
 
@@ -21,6 +22,9 @@ CAMPAIGN = ROOT / "tb" / "logic" / "campaign.py"
 DIVIDES = range(6, 13)
 TEST_DIVIDES = (6, 12)
 RELOCK_PAIRS = 42
+
+# Random jitter at 3.0 GHz
+JITTER_DIVIDE = 12
 
 
 class CampaignError(RuntimeError):
@@ -149,6 +153,27 @@ def top_amplitude(results):
         raise CampaignError(f"garbled readings at N = 12: {error}") from error
 
 
+def ring_noise_at(inputs, folder, parameters, band):
+    """The ring's ISF and device noise in a band at its lock point for N = 12."""
+    vctrl = model.lock_vctrl(parameters, band, JITTER_DIVIDE)
+    return ring_noise.measure(inputs.header, inputs.netlist_path, folder / f"ring_noise_band{band}", band, vctrl,
+                              inputs.vdd)
+
+
+def jitter_rows(inputs, folder, parameters, band, trim, searched):
+    """The random jitter estimate of the trimmed loop at N = 12, by source.
+
+    searched is (band, future) of the ring's noise run started in the band that the model's search
+    picks; where the logic kept another band, the ring is measured again in that one.
+    """
+    searched_band, ring_run = searched
+    ring = ring_run.result()
+    if band != searched_band:
+        progress(f"the logic kept band {band} at N = {JITTER_DIVIDE}, not {searched_band}, so the ring runs again")
+        ring = ring_noise_at(inputs, folder, parameters, band)
+    return noise.estimate(inputs, folder / "noise", parameters, band, trim, JITTER_DIVIDE, ring)
+
+
 def main():
     inputs = signoff_inputs()
     folder = inputs.folder
@@ -167,6 +192,11 @@ def main():
     figure("bw_code15_min_mhz", code15_min / 1e6)
     figure("pm_min_deg", margin_min)
 
+    # Measure the ring's noise beside the logic's run, which it does not depend on
+    searched_band = model.search_band(parameters, JITTER_DIVIDE)
+    noise_pool = ThreadPoolExecutor(max_workers=1)
+    searched = (searched_band, noise_pool.submit(ring_noise_at, inputs, folder, parameters, searched_band))
+
     # Rows that need the logic around the plant; their rows fail for want of a figure until it exists
     if not CAMPAIGN.is_file():
         progress(f"{CAMPAIGN.relative_to(ROOT)} does not exist, so the logic has not run around the plant")
@@ -174,7 +204,7 @@ def main():
         return
     try:
         results = run_campaign(parameters_path, folder)
-        bandwidths, peaks, bands, _ = trimmed_rows(parameters, results)
+        bandwidths, peaks, bands, trims = trimmed_rows(parameters, results)
         amplitude = top_amplitude(results)
         relock = relock_times(results)
         selftest_error, reason = selftest_rows(parameters, results, bands)
@@ -193,6 +223,18 @@ def main():
         progress(f"the self-test's readings give no bandwidth, {reason}; not printed: selftest_error_pct")
     else:
         figure("selftest_error_pct", 100 * selftest_error)
+
+    # Random jitter in the band and at the trim that the logic left at N = 12, an estimate; a noise
+    # run that fails leaves the row without a figure
+    try:
+        estimate = jitter_rows(inputs, folder, parameters, bands[JITTER_DIVIDE], trims[JITTER_DIVIDE], searched)
+    except (ValueError, SimulationError) as error:
+        progress(f"the jitter estimate failed: {error}; not printed: jitter_rms_ps")
+    else:
+        figure("jitter_rms_ps", 1e12 * estimate.jitter_rms_s)
+        for name, value in estimate.source_rms_s.items():
+            figure(f"jitter_{name}_ps", 1e12 * value)
+    noise_pool.shutdown()
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     progress(f"model bench done in {time.monotonic() - start_wall:.0f} s, "
              f"{cpu.ru_utime + cpu.ru_stime:.0f} s of child CPU")
