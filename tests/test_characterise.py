@@ -31,14 +31,14 @@ def test_spice_values():
 def test_filter_values_take_the_spreads():
     r, c1, c2 = C.filter_values(FILTER, 1.15, 0.85)
     assert r == pytest.approx(1.85e3 * 1.15)
-    assert c1 == pytest.approx((131e-12 + 0.15e-15) * 0.85)
-    assert c2 == pytest.approx(1.31e-12 * 0.85)
+    assert c1 == pytest.approx((131e-12 + 0.15e-15) * 0.85, rel=1e-6, abs=0)
+    assert c2 == pytest.approx(1.31e-12 * 0.85, rel=1e-6, abs=0)
 
     # C1 and C2 swapped in the netlist swap in the answer
     swapped = FILTER.replace("C1 zero vss {131p", "C1 zero vss {1.31p").replace("C2 vctrl vss {1.31p", "C2 vctrl vss {131p")
     r, c1, c2 = C.filter_values(swapped, 1.0, 1.0)
-    assert c1 == pytest.approx(1.31e-12 + 0.15e-15)
-    assert c2 == pytest.approx(131e-12)
+    assert c1 == pytest.approx(1.31e-12 + 0.15e-15, rel=1e-6, abs=0)
+    assert c2 == pytest.approx(131e-12, rel=1e-6, abs=0)
 
 
 def test_missing_or_garbled_filter_fails():

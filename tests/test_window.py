@@ -98,7 +98,7 @@ def test_cycle_charges_of_known_pulses():
     current[(t >= 1e-9) & (t < 1.05e-9)] = 25e-6
     current[(t >= 5e-9) & (t < 5.02e-9)] = -25e-6
     charges = window.cycle_charges(t, current, [0.5e-9, 4.5e-9, 8.5e-9])
-    assert charges == pytest.approx([1.25e-15, -0.5e-15], rel=0.01)
+    assert charges == pytest.approx([1.25e-15, -0.5e-15], rel=0.01, abs=0)
 
 
 def test_cycle_charges_garbled_fail():
@@ -123,13 +123,13 @@ def test_balance_offset_of_a_mismatched_pump():
     # Up stronger, so the balance needs fb early by (up - down) x reset / down
     early, zero, late = -8e-12, 0.0, 8e-12
     found = window.balance_offset(zero, charge(zero), early, charge(early), late, charge(late))
-    assert found == pytest.approx(-50e-12 * 1e-6 / 24e-6, rel=1e-6)
+    assert found == pytest.approx(-50e-12 * 1e-6 / 24e-6, rel=1e-6, abs=0)
 
     # Down stronger: fb must come late by (down - up) x reset / up
     found = window.balance_offset(
         zero, charge(zero, 24e-6, 25e-6), early, charge(early, 24e-6, 25e-6), late, charge(late, 24e-6, 25e-6)
     )
-    assert found == pytest.approx(50e-12 * 1e-6 / 24e-6, rel=1e-6)
+    assert found == pytest.approx(50e-12 * 1e-6 / 24e-6, rel=1e-6, abs=0)
 
 
 def test_balance_offset_garbled_fails():

@@ -98,35 +98,35 @@ C {capa.sym} 2100 -250 0 0 {name=C1 m=1 value="\{65p*cap_spread\}"}
 C {lab_pin.sym} 2100 -280 0 1 {name=l61 lab=vreg}
 C {lab_pin.sym} 2100 -220 0 1 {name=l62 lab=vss}
 T {decoupling, sets the dominant pole: 65 pF puts the crossover above 100 MHz at the top of the window at ss} 2130 -260 0 0 0.2 0.2 {}
-T {estimated wire, 0.15 fF on each local net} -600 320 0 0 0.3 0.3 {}
-C {capa.sym} -600 400 0 0 {name=C2 m=1 value="\{0.15f*cap_spread\}"}
+T {0.30 fF of estimated wire on each local net, which doubles the 0.15 fF of other blocks' nets for margin in the regulator and the ring} -600 320 0 0 0.3 0.3 {}
+C {capa.sym} -600 400 0 0 {name=C2 m=1 value="\{0.30f*cap_spread\}"}
 C {lab_pin.sym} -600 370 0 1 {name=l63 lab=bias_stack}
 C {lab_pin.sym} -600 430 0 1 {name=l64 lab=vss}
-C {capa.sym} -520 400 0 0 {name=C3 m=1 value="\{0.15f*cap_spread\}"}
+C {capa.sym} -520 400 0 0 {name=C3 m=1 value="\{0.30f*cap_spread\}"}
 C {lab_pin.sym} -520 370 0 1 {name=l65 lab=tail}
 C {lab_pin.sym} -520 430 0 1 {name=l66 lab=vss}
-C {capa.sym} -440 400 0 0 {name=C4 m=1 value="\{0.15f*cap_spread\}"}
+C {capa.sym} -440 400 0 0 {name=C4 m=1 value="\{0.30f*cap_spread\}"}
 C {lab_pin.sym} -440 370 0 1 {name=l67 lab=tail_stack}
 C {lab_pin.sym} -440 430 0 1 {name=l68 lab=vss}
-C {capa.sym} -360 400 0 0 {name=C5 m=1 value="\{0.15f*cap_spread\}"}
+C {capa.sym} -360 400 0 0 {name=C5 m=1 value="\{0.30f*cap_spread\}"}
 C {lab_pin.sym} -360 370 0 1 {name=l69 lab=mirror}
 C {lab_pin.sym} -360 430 0 1 {name=l70 lab=vss}
-C {capa.sym} -280 400 0 0 {name=C6 m=1 value="\{0.15f*cap_spread\}"}
+C {capa.sym} -280 400 0 0 {name=C6 m=1 value="\{0.30f*cap_spread\}"}
 C {lab_pin.sym} -280 370 0 1 {name=l71 lab=vreg}
 C {lab_pin.sym} -280 430 0 1 {name=l72 lab=vss}
-C {capa.sym} -200 400 0 0 {name=C7 m=1 value="\{0.15f*cap_spread\}"}
+C {capa.sym} -200 400 0 0 {name=C7 m=1 value="\{0.30f*cap_spread\}"}
 C {lab_pin.sym} -200 370 0 1 {name=l73 lab=pair_fb}
 C {lab_pin.sym} -200 430 0 1 {name=l74 lab=vss}
-C {capa.sym} -120 400 0 0 {name=C8 m=1 value="\{0.15f*cap_spread\}"}
+C {capa.sym} -120 400 0 0 {name=C8 m=1 value="\{0.30f*cap_spread\}"}
 C {lab_pin.sym} -120 370 0 1 {name=l75 lab=amp}
 C {lab_pin.sym} -120 430 0 1 {name=l76 lab=vss}
-C {capa.sym} -40 400 0 0 {name=C9 m=1 value="\{0.15f*cap_spread\}"}
+C {capa.sym} -40 400 0 0 {name=C9 m=1 value="\{0.30f*cap_spread\}"}
 C {lab_pin.sym} -40 370 0 1 {name=l77 lab=pair_ref}
 C {lab_pin.sym} -40 430 0 1 {name=l78 lab=vss}
-C {capa.sym} 40 400 0 0 {name=C10 m=1 value="\{0.15f*cap_spread\}"}
+C {capa.sym} 40 400 0 0 {name=C10 m=1 value="\{0.30f*cap_spread\}"}
 C {lab_pin.sym} 40 370 0 1 {name=l79 lab=drive}
 C {lab_pin.sym} 40 430 0 1 {name=l80 lab=vss}
-C {capa.sym} 120 400 0 0 {name=C11 m=1 value="\{0.15f*cap_spread\}"}
+C {capa.sym} 120 400 0 0 {name=C11 m=1 value="\{0.30f*cap_spread\}"}
 C {lab_pin.sym} 120 370 0 1 {name=l81 lab=pgate}
 C {lab_pin.sym} 120 430 0 1 {name=l82 lab=vss}
 C {asap7/nfet_lvt.sym} 2400 -250 0 0 {name=N16 nfin=4 nf=30}
@@ -140,6 +140,6 @@ C {lab_pin.sym} 2420 -180 0 1 {name=l98 lab=standing_stack}
 C {lab_pin.sym} 2380 -150 0 0 {name=l99 lab=ibias}
 C {lab_pin.sym} 2420 -120 0 1 {name=l100 lab=vss}
 C {lab_pin.sym} 2420 -150 0 1 {name=l101 lab=vss}
-C {capa.sym} 280 400 0 0 {name=C14 m=1 value="\{0.15f*cap_spread\}"}
+C {capa.sym} 280 400 0 0 {name=C14 m=1 value="\{0.30f*cap_spread\}"}
 C {lab_pin.sym} 280 370 0 1 {name=l104 lab=standing_stack}
 C {lab_pin.sym} 280 430 0 1 {name=l105 lab=vss}

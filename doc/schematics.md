@@ -31,7 +31,7 @@ A bench that writes a device line of its own gives it the same four parameters, 
 
 ## Wire load
 
-Every local net carries 0.15 fF of estimated wire, drawn as a `capa.sym` to vss with `value="\{0.15f*cap_spread\}"`. A port net gets its wire load in the block that drives it.
+Every local net carries 0.15 fF of estimated wire, drawn as a `capa.sym` to vss with `value="\{0.15f*cap_spread\}"`. The regulator and the ring carry twice that, 0.30 fF on each local net, as the design's wire estimate, for margin on the two blocks that set the loop's noise and its top frequency. The page Wire load on the regulator and the ring gives each row's margin before and after. A port net gets its wire load in the block that drives it.
 
 ## Ports
 
