@@ -33,13 +33,15 @@ START_BANDWIDTHS_HZ = np.geomspace(1e6, 60e6, 12)
 START_ZERO_RATIOS = (0.02, 0.06, 0.2)
 
 # Self-test registers of the readings that the driver fits and of the trim's readings
-# Both use the gate of 1/32 VCO cycle (gate field 1 of AMPLITUDE_BITS). A count threshold of 24
-# in eight windows of 192 cycles looks past the tail of the quantisation error that the loop
-# leaves, so that a reading at N = 6 keeps rising with the trim code. The trim reads with exactly
-# the fit's settings at one of the fit's tones, so that its readings and the target that the
-# driver predicts for them can't disagree on window, threshold or resolution.
+# Both use the gate of 1/32 VCO cycle (gate field 1 of AMPLITUDE_BITS). A count threshold of 32
+# in eight windows of 256 cycles looks past the tail of the quantisation error that the loop
+# leaves, so that a reading at N = 6 keeps rising with the trim code. Each window holds whole
+# periods of every tone on the fref / 256 grid, so that a reading doesn't depend on where the
+# logic starts its windows after the tone's phase wraps. The trim reads with exactly the fit's
+# settings at one of the fit's tones, so that its readings and the target that the driver
+# predicts for them can't disagree on window, threshold or resolution.
 GATE_32 = 1 << 4
-FIT_REGISTERS = {"WINDOW": 192, "SETTLE": 48, "TEST_SETTLE": 512, "AMPLITUDE_BITS": 10 | GATE_32, "COUNT_THRESHOLD": 24}
+FIT_REGISTERS = {"WINDOW": 256, "SETTLE": 48, "TEST_SETTLE": 512, "AMPLITUDE_BITS": 10 | GATE_32, "COUNT_THRESHOLD": 32}
 TRIM_REGISTERS = dict(FIT_REGISTERS)
 
 # Modulator arithmetic, in units of 2^-25 VCO cycle

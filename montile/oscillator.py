@@ -65,21 +65,23 @@ def start_nodeset(vctrl, nodes=("vreg",)):
 # Regulator input range: band 7's ring runs on vreg while vctrl rises from RAMP_START_V to
 # RAMP_TOP_MARGIN_V below the supply, at the supply's two steps and at two rates. A ramp's lag differs
 # between the supplies near the top of the range, so a single ramp reads the rejection low
-# (by 25 mV of range at 10 mV/ns); the two rates cancel the lag to first order.
+# (by 25 mV of range at 10 mV/ns); the two rates cancel the lag to first order. Rates of 15 and
+# 7.5 mV/ns give the same range as 10 and 5 at tt_0v70_25c, to the 5 mV grid.
 RANGE_BAND = 7
 RAMP_START_V = 0.30
 RAMP_TOP_MARGIN_V = 0.02
 RAMP_HOLD_S = 3e-9
 RAMP_SKIP_V = 0.01
-RAMP_RATES_V_PER_S = (10e6, 5e6)
+RAMP_RATES_V_PER_S = (15e6, 7.5e6)
 RANGE_GRID_V = 0.005
 RANGE_SUPPLIES = (("high", 1 + SUPPLY_STEP), ("low", 1 - SUPPLY_STEP))
 RANGE_WORKERS = 4
 
 # Below RAMP_KNEE_V the regulator follows closely and only the tail test binds, so the ramps run
-# four times faster there; both rates change at the knee, so the lag still cancels
+# 2.5 times faster there; both rates change at the knee, so the lag still cancels. A faster start
+# moved the tail's edge down by a grid step.
 RAMP_KNEE_V = 0.45
-RAMP_SPEEDUP = 4
+RAMP_SPEEDUP = 2.5
 
 # A 10 ps step gives the same cycle means as 5 ps at 6 GHz, to 0.1 mV
 RAMP_STEP_S = 10e-12

@@ -10,8 +10,10 @@ from montile import driver, loop, model
 from montile.parameters import default_parameters
 from montile.plant import Plant
 
-TONES = np.array([2e6, 3.5e6, 6e6, 11e6, 20e6])
 REFERENCE_HZ = 250e6
+
+# The campaign's tones, whole periods in a 256-cycle window
+TONES = np.array([2, 4, 6, 11, 20]) * REFERENCE_HZ / 256
 
 
 @pytest.fixture(scope="module")

@@ -14,10 +14,14 @@ from tb.logic.harness import REF_PERIOD_FS, Bench, Case, LogicError, value_of
 
 DIVIDES = range(6, 13)
 TEST_DIVIDES = (6, 12)
-TONES_HZ = (2e6, 3.5e6, 6e6, 11e6, 20e6)
+# Tones of whole periods in the readings' 256-cycle windows, about 2 to 20 MHz
+TONE_GRID_HZ = 250e6 / 256
+TONES_HZ = tuple(multiple * TONE_GRID_HZ for multiple in (2, 4, 6, 11, 20))
 
-# The trim's tone is one of the fit's, so that the driver's target and the trim's reading share a tone
-TRIM_TONE_HZ = 6e6
+# The trim's tone is one of the fit's, so that the driver's target and the trim's reading share a
+# tone. The lowest moves the reading 11 to 19 % a code near 10 MHz, against 4 to 7 % at 5.9 MHz,
+# so that the scatter of single readings sways the trim's choices less.
+TRIM_TONE_HZ = TONES_HZ[0]
 
 FIT_REGISTERS = plan.FIT_REGISTERS
 TRIM_REGISTERS = plan.TRIM_REGISTERS

@@ -66,16 +66,16 @@ At full resolution a reading of A* = 0.03 (code 246) takes 5 doubling readings a
 
 Write `TRIM_TARGET`, then `COMMAND` bit 2 (`trim`) while the loop is locked. The logic ramps into the tone as for a reading and searches the 4-bit pump code for the reading that equals `TRIM_TARGET`. A* rises with the code, so a reading at or below the target keeps the trial bit. For each trial code it sets `trim`, waits `TEST_SETTLE` cycles and takes one full reading. As in the band search, one more reading closes the bracket and the code whose reading is nearer the target is kept, a tie keeping the lower code. The result goes to the table entry of N and to `trim`.
 
-The self-test driver (see Loop model, section Self-test driver) writes the target. It reads A* at five tones from 2 to 20 MHz with the settings below, fits the loop to them, and predicts the reading that a 10 MHz loop gives. The trim then reads with exactly these settings at 6 MHz, one of the fit's tones, so that its readings and the target come from the same procedure.
+The self-test driver (see Loop model, section Self-test driver) writes the target. It reads A* at five tones from 2 to 20 MHz with the settings below, fits the loop to them, and predicts the reading that a 10 MHz loop gives. The trim then reads with exactly these settings at 1.95 MHz, the lowest of the fit's tones, so that its readings and the target come from the same procedure. Each tone is a whole number of periods in a 256-cycle window, so that a reading does not depend on where the logic starts its windows.
 
 | Register | Fit's readings and trim |
 |---|---|
-| `WINDOW` | 192 |
+| `WINDOW` | 256 |
 | `SETTLE` | 48 |
 | `TEST_SETTLE` | 512 |
-| `COUNT_THRESHOLD` | 24 |
+| `COUNT_THRESHOLD` | 32 |
 | `AMPLITUDE_BITS` | 26 (10 bits, gate of 1/32) |
-| `TONE_STEP` | 524, 918, 1573, 2884 and 5243 for the readings, 1573 (6 MHz) for the trim |
+| `TONE_STEP` | 512, 1024, 1536, 2816 and 5120 for the readings (1.95, 3.91, 5.86, 10.74 and 19.53 MHz), 512 (1.95 MHz) for the trim |
 
 A target beyond the code range raises `cal_fail` and keeps the nearest code. That is code 15 when it still reads below the target, and code 0 when it still reads above it. The loop then returns to lock wait as usual.
 

@@ -58,7 +58,7 @@ The self-test cases use the campaign's settings (below): the reset window for th
 
 ## Calibration campaign
 
-`tb/logic/campaign.py` reads the parameter file first and exits with status 2 on a missing or garbled one. It then runs `tb/logic/campaign_cases.py` in Icarus. After a reset with the plant running, it searches and locks every N from 6 to 12, reads A* at 2, 3.5, 6, 11 and 20 MHz at N = 6 and 12, fits each set with the driver, trims every N towards the driver's target at 6 MHz, one of the fit's tones (from the fit at the nearer of 6 and 12), and relocks along the 42 ordered pairs with the table cleared before each, so that each relock includes its band search. A step that does not finish (no lock within 5000 reference cycles, a `cal_fail` in a search, a reading or trim that does not end, no fit at either N) stops the campaign with status 1 and a message, and no results file is written.
+`tb/logic/campaign.py` reads the parameter file first and exits with status 2 on a missing or garbled one. It then runs `tb/logic/campaign_cases.py` in Icarus. After a reset with the plant running, it searches and locks every N from 6 to 12, reads A* at 1.95, 3.91, 5.86, 10.74 and 19.53 MHz at N = 6 and 12, fits each set with the driver, trims every N towards the driver's target at 1.95 MHz, the lowest of the fit's tones (from the fit at the nearer of 6 and 12), and relocks along the 42 ordered pairs with the table cleared before each, so that each relock includes its band search. A step that does not finish (no lock within 5000 reference cycles, a `cal_fail` in a search, a reading or trim that does not end, no fit at either N) stops the campaign with status 1 and a message, and no results file is written.
 
 | Key | Contents |
 |---|---|
@@ -70,7 +70,7 @@ The self-test cases use the campaign's settings (below): the reset window for th
 | `lock_dropped` | Locks that the logic declared and lost within 64 cycles, as `[step, N, count]` |
 | `fit_registers`, `trim_registers`, `tones_hz`, `trim_tone_hz`, `corner` | The settings and corner of the run |
 
-The readings for the fit and the trim's readings use the same settings, which the driver holds because it predicts each reading from them: `WINDOW` 192, `SETTLE` 48, `TEST_SETTLE` 512 and `COUNT_THRESHOLD` 24 at 10 bits, with the gate narrowed to 1/32 VCO cycle (the `gate` field of `AMPLITUDE_BITS`, which now resets to 1/32). The trim reads at 6 MHz, one of the fit's tones. When one fit fails, the trim takes its targets from the other, and `fits` says so. The case `reading_against_code_n6` widens the gate to 1/16 VCO cycle, the widest the logic allows, to show that the readings still rise with the trim code there.
+The readings for the fit and the trim's readings use the same settings, which the driver holds because it predicts each reading from them: `WINDOW` 256, `SETTLE` 48, `TEST_SETTLE` 512 and `COUNT_THRESHOLD` 32 at 10 bits, with the gate narrowed to 1/32 VCO cycle (the `gate` field of `AMPLITUDE_BITS`, which now resets to 1/32). The trim reads at 1.95 MHz, the lowest of the fit's tones, and every tone is a whole number of periods in a window. When one fit fails, the trim takes its targets from the other, and `fits` says so. The case `reading_against_code_n6` widens the gate to 1/16 VCO cycle, the widest the logic allows, to show that the readings still rise with the trim code there.
 
 A settings file given with `--settings` replaces any of these. It is a JSON table with the keys `fit_registers` and `trim_registers` (register names of the logic's user page and their values, merged over the campaign's own), `tones_hz` (four or more tones) and `trim_tone_hz`. A file with an unknown key, register or value stops the campaign with status 2 before it builds anything.
 

@@ -81,17 +81,17 @@ On the time-domain plant with the recorded typical parameters at N = 6, code 6 a
 
 `trim_target(fit, f_m, N, registers)` keeps the fitted zero, sets the loop gain for 10 MHz, scales tau_th / T_vco to N + 1/2, and returns the reading that the forward model predicts for that loop with the trim's registers (`TRIM_REGISTERS` by default) at f_m, as the register value A* x 8192.
 
-The trim reads with exactly the fit's registers at 6 MHz, one of the fit's tones, so that a bias of the model at that tone enters the fit and the target alike.
+The trim reads with exactly the fit's registers at 1.95 MHz, the lowest of the fit's tones, so that a bias of the model at that tone enters the fit and the target alike. Near 10 MHz the predicted reading there moves 11 to 19 % a code, against 4 to 7 % at 5.86 MHz, so a single reading's scatter moves the trim's choice less. The fit's tones are 2, 4, 6, 11 and 20 times fref / 256, each a whole number of periods in a window.
 
 | Register | Fit's readings and trim |
 |---|---|
-| `WINDOW` | 192 |
+| `WINDOW` | 256 |
 | `SETTLE` | 48 |
 | `TEST_SETTLE` | 512 |
-| `COUNT_THRESHOLD` | 24 |
+| `COUNT_THRESHOLD` | 32 |
 | `AMPLITUDE_BITS` | 26 (10 bits, gate of 1/32 VCO cycle) |
 
-A count threshold of 24 in 1536 counted cycles makes a reading look past the tail of the quantisation error into the tone. With the threshold of 12 in 2048 cycles that the campaign used before, the predicted readings at N = 6 and 6 MHz stop rising with the trim code above code 8 at tt_0v70_25c and fall to the floor above code 11 at ff_0v735_m40c (predicted with the parameters of the model bench runs in build/sim/calibration/model2-tt and build/sim/model/model-ff), so the trim's search has nothing to find there.
+A count threshold of 32 in 2048 counted cycles (the share of 24 in 1536 that earlier settings used) makes a reading look past the tail of the quantisation error into the tone. With the threshold of 12 in 2048 cycles that the campaign used before, the predicted readings at N = 6 and 6 MHz stop rising with the trim code above code 8 at tt_0v70_25c and fall to the floor above code 11 at ff_0v735_m40c (predicted with the parameters of the model bench runs in build/sim/calibration/model2-tt and build/sim/model/model-ff), so the trim's search has nothing to find there.
 
 On readings that the forward model itself gives for the recorded typical loop, the fit returns the bandwidth within 1.4 % at code 2 and N = 12, -7.3 % at code 12 and N = 12 and -7.5 % at code 6 and N = 6, and tau_th / T_vco within 19 % (tests/test_driver.py holds them to 10 % and 20 %). The counts leave small steps in the predicted readings, so the search for the best loop can stop a little short of it.
 

@@ -45,6 +45,11 @@ Every figure is a model figure with parameters from the schematic, from `signoff
 | 3 | expected counts with a Nelder-Mead fit from three starts; `WINDOW` 192, threshold 24 for fit and trim | tt | 10.09 to 14.17 | 11.4 (-11.4, -8.2) | build/sim/calibration/model3-tt |
 | 3 | same | ss | 9.53 to 13.01 | 24.3 (+3.8, -24.3) | build/sim/calibration/model3-ss |
 | 3 | same | ff | 10.55 to 14.55 | 16.5 (-10.8, -16.5) | build/sim/calibration/model3-ff |
+| 4 | `WINDOW` 256 and threshold 32 for fit and trim, tones 2, 4, 6, 11 and 20 times fref / 256 (whole periods in a window), trim at 1.95 MHz | tt | 9.21 to 11.79 | 2.0 (+2.0, +0.8) | build/sim/lead/model2-tt |
+| 4 | same | ss | 8.91 to 14.21 | 5.8 (-5.8, +1.6) | build/sim/lead/model2-ss |
+| 4 | same | ff | 9.67 to 14.45 | 3.0 (+3.0, -2.8) | build/sim/lead/model2-ff |
+
+Attempt 4 ran on the design with the regulator's input range taken with the ring running and 0.30 fF wire loads on the regulator and the ring, so its block parameters differ a little from attempt 3's.
 
 In attempt 1 the campaign and the bench ran two versions of the driver: the campaign's fits and targets came from the whole-search fit, the bench's self-test row from a fit on held gates. Both are recorded as run.
 
@@ -53,3 +58,7 @@ In attempt 1 the campaign and the bench ran two versions of the driver: the camp
 Not fixed. The fits of attempt 3 read low in five of six sets, by 8 to 24 %, and the trims then aim high. At ff the readings at N = 6 now fit, so every N takes its target from its nearer fit. The self-test row is met at tt (11.4 %) and missed at ss (24.3 %, N = 12) and ff (16.5 %, N = 12). The trimmed loops miss the upper bandwidth row at every corner by 0.5 to 2 MHz in one to four N (see the note Trim codes that follow the scatter of single readings).
 
 The largest systematic difference left is at 2 MHz, where the RTL reads 6 to 18 % below the prediction in every set of attempt 3. Each reading's windows start at fixed delays after a phase wrap of the tone, because a new amplitude enters there and the logic then waits for valid output and `SETTLE` cycles, and at 2 MHz a window of 192 cycles holds only about one and a half tone periods. A trial model with the first window 60 cycles after a wrap and 13 cycles of requests between windows read 281 and 655 codes at 2 MHz for the loops of tt at N = 6 and ss at N = 12, against the RTL's 276 and 664, where windows that start anywhere give 330 and 772. The same trial moved the higher tones by up to 15 %, both ways, so the driver does not use it. Placing the windows as the logic does needs the exact request, synchroniser and settling delays of the threshold counter and the modulator, which were not measured.
+
+## Attempt 4
+
+A reading's windows start at fixed delays after the tone's phase wraps, and with 192-cycle windows no tone of the set filled a window with whole periods (2 MHz gave about one and a half). The count then depended on where the windows fell in the tone, which the driver's prediction cannot know. In attempt 4 the window is 256 cycles and every tone is a multiple of fref / 256 (1.95, 3.91, 5.86, 10.74 and 19.53 MHz), so each window holds whole tone periods wherever it starts. The count threshold is 32, the same share of the counted cycles as 24 in 1536. The RTL's readings at ss_0v665_125c then lie within 10 % of the prediction at every tone (-8.2 to +9.9 %), where the 6 MHz tone read 13 to 20 % high before, and the fits read within 6 % at every corner. The self-test row is met at tt, ss and ff.

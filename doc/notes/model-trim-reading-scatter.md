@@ -16,3 +16,9 @@ Part of the scatter is systematic. At 2 MHz the RTL reads 6 to 18 % below the pr
 ## What could fix it
 
 Placing the windows in the driver's forward model as the logic places them, from the exact delays of the amplitude and seed requests, would remove the low tone's bias from the fit, and was tried only offline on two sets of readings. Longer windows or several readings a trial would narrow the scatter, at a cost in campaign time that the model bench cannot take now (589 s of its 10 minutes at ff_0v735_m40c). A trim that steps the code from the fit's estimate instead of a binary search from code 8, or that repeats the final comparison, would need a change in the trim's RTL. None of these was run on the model bench.
+
+## Attempt 4
+
+With whole tone periods in each window (see the note Self-test readings against the loop model, attempt 4) the fits read within 6 %, and the trim reads at 1.95 MHz, where the predicted reading near 10 MHz rises 11 to 19 % a code against 4 to 7 % at 5.86 MHz. Scratch campaigns on the parameters of build/sim/lead/model-ss showed the choice of tone: the trimmed loops spanned 9.39 to 16.43 MHz with the trim at 5.86 MHz and 8.91 to 14.21 MHz at 1.95 MHz. In the model bench runs build/sim/lead/model2-tt, -ss and -ff the trimmed loops span 9.21 to 11.79 MHz at tt (both bandwidth rows met), 8.91 to 14.21 MHz at ss and 9.67 to 14.45 MHz at ff.
+
+The upper row is still missed at ss (N = 6 to 8 at 13.1 to 14.2 MHz) and at ff (N = 6 at 14.45 MHz). Emulating the trim's search on the predicted readings instead of the RTL's gives the same codes at ss within one, so the scatter is no longer the main cause. The fit at N = 6 trades its zero against tau_th / T_vco (293 kHz and 0.225 against about 500 kHz and 0.19 in the model at ss), and the target that it predicts at 1.95 MHz for another loop inherits that trade. A fit of both N at once, with one zero and one tau_th, would pin both, and was not tried.

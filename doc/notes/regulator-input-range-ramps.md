@@ -12,8 +12,8 @@ Near the top of the range the pass device runs out of headroom and the regulator
 
 ## Fix
 
-`montile.oscillator.regulator_range` now runs six transients of the regulator with band 7's ring and its clock loads, all at once. vctrl rises from 0.30 V to 20 mV below the supply at 10 and at 5 mV/ns, at the supply and 1 % either side. Each run is read as means over whole ck cycles, which removes the ring's ripple on vreg. The lag is proportional to the rate, so twice the slow curve less the fast one gives the quasi-static curve to first order. The tail current, slope and rejection tests of the range are unchanged.
+`montile.oscillator.regulator_range` now runs four transients of the regulator with band 7's ring and its clock loads, all at once. vctrl rises from 0.30 V to 20 mV below the supply at 15 and at 7.5 mV/ns, 2.5 times faster below 0.45 V, with the supply raised and lowered by 1 %. Each run is read as means over whole ck cycles, which removes the ring's ripple on vreg. The lag is proportional to the rate, so twice the slow curve less the fast one gives the quasi-static curve to first order. The mean of the two supplies' curves stands for the supply itself. The tail current, slope and rejection tests of the range are unchanged.
 
-In scratch runs at tt_0v70_25c and 25 C this gave the 33 dB point at 0.601 V, against 0.596 V from extrapolating the 70 and 140 ns ramps. The bench run at the same corner (`signoff sim signoff/montile.toml vco --corner tt_0v70_25c`) gives a range of 0.385 to 0.600 V, against 0.385 to 0.595 V from the fitted load. A 10 ps step gives the same cycle means as 5 ps, to 0.1 mV. The six runs take about 175 s of CPU at that corner and about 40 s of wall time.
+In scratch runs at tt_0v70_25c and 25 C, rates of 10 and 5 mV/ns over the whole sweep put the 33 dB point at 0.601 V, against 0.596 V from extrapolating the 70 and 140 ns ramps. The bench run at the same corner (`signoff sim signoff/montile.toml vco --corner tt_0v70_25c`, six runs at 10 and 5 mV/ns) gives a range of 0.385 to 0.600 V, against 0.385 to 0.595 V from the fitted load, and the four runs of the supply's two steps give the same range. Scratch runs of those four at 15 and 7.5 mV/ns, 2.5 times faster below 0.45 V, give 0.385 to 0.600 V again, with vreg within 0.3 mV. The vco bench with these rates gives the same ranges at -40 and 25 C, and at 125 C 0.365 to 0.595 V against 0.370 to 0.590 V at 10 and 5 mV/ns, one 5 mV step wider at each edge, which is the method's resolution. Rates of 20 and 10 mV/ns, or a start four times faster at 15 and 7.5, moved an edge by one 5 mV step. A 10 ps step gives the same cycle means as 5 ps, to 0.1 mV.
 
 At -40 C the first run stopped with a time step too small at the ramp's top. The ramp runs now retry with tighter charge and current control, as the oscillator's point runs do.
