@@ -59,7 +59,7 @@ Findings
      - At the slow corner, 125 C and R x 1.15 the filter resistor alone gives about 2 ps rms against a 1.5 ps line.
      - weakens a margin
      - The smaller R of DR-02, and every jitter line budgeted at 125 C with R x 1.15.
-     - Not built yet: the noise model and the jitter row.
+     - ``model`` bench at every corner: the row jitter, an estimate, with each source's share printed (the resistor's as jitter_resistor_ps).
    * - DR-10
      - In a self-test, quantisation alone makes 14 to 29 % of cycles late, which trips a rule of 4 late flags in 32 cycles.
      - blocks the self-test
@@ -108,7 +108,7 @@ Findings
    * - DR-19
      - The regulator's rows rested on a behavioural current-law load at the window's top only.
      - breaks a rule, may miss a row
-     - The reg bench loads the regulator with the running transistor ring, in band 0 at the window's bottom and band 7 at its top, and a 150 uA standing sink keeps the crossover above 100 MHz at light load. The bench prints the regulator pole's range for the model.
+     - The reg bench loads the regulator with the running transistor ring, in band 0 at the window's bottom and band 7 at its top, and a 150 uA standing sink keeps the crossover above 100 MHz at light load. The bench prints the regulator pole's range for the model. The usable window's input range is taken with band 7's running ring too, from ramps of vctrl at two rates.
      - ``reg`` bench at every corner and temperature: the project rows regulator_bandwidth, regulator_phase_margin, regulator_rejection and regulator_headroom.
    * - DR-20
      - Band 7 reaches about 7.7 GHz at the fast corner and -40 C, where the divider had not been run. A divider that drops pulses there would let the loop run away.

@@ -95,6 +95,38 @@ A count threshold of 32 in 2048 counted cycles (the share of 24 in 1536 that ear
 
 On readings that the forward model itself gives for the recorded typical loop, the fit returns the bandwidth within 1.4 % at code 2 and N = 12, -7.3 % at code 12 and N = 12 and -7.5 % at code 6 and N = 6, and tau_th / T_vco within 19 % (tests/test_driver.py holds them to 10 % and 20 %). The counts leave small steps in the predicted readings, so the search for the best loop can stop a little short of it.
 
+## Noise part
+
+The noise part estimates montile's random jitter at 3.0 GHz (N = 12) from 10 kHz to 125 MHz. ngspice has no periodic noise analysis and its devices are silent in a transient, so every figure here is an estimate from simulated sensitivities and `.noise` densities. The kit's model cards set no noise parameters, so BSIM-CMG's defaults stand in every `.noise` run.
+
+`ring_noise.measure` (in `montile/ring_noise.py`) runs the regulator and the transistor ring in the band and at the vctrl where the ring runs at 3.0 GHz. One transient with 101 charge kicks of 0.2 fC (20 on each stage output, phase0 to phase4, spread over the period, and one kick doubled to show that the shift is linear in the charge) and one without kicks give each node's impulse sensitivity function Gamma, normalised to the charge q_max that a full swing moves. A `.noise` run at 20 bias points of one period holds the five stage outputs and vreg at their transient voltages and reads the current noise into each node, fitted as A + K / f. The ring's free-running phase noise follows Hajimiri's form with cyclostationary noise: the white part through Gamma's rms weighted by the noise at each point, the flicker part through Gamma's mean over the half cycle of each device pair.
+
+`noise.sources` puts each source through its own transfer of the trimmed loop, with G the loop gain, H = G / (1 + G) and K the band's tuning slope.
+
+| Source | Density | Transfer to the output phase |
+|---|---|---|
+| Ring | its free-running S_phi from the ISF | 1 - H |
+| Regulator | `.noise` at vreg with the ring as load | (K / f)^2, then 1 - H (vreg taken to follow vctrl with unit gain) |
+| Pump | `.noise` of the output current with both sources on, times the on-time share t_reset x fref | (2 pi N / I_cp)^2 H |
+| Filter resistor | 4 k T R at the corner's temperature and spread | to vctrl through C1 and C2, the regulator pole and (K / f)^2, then 1 - H |
+| Reference | an assumed floor of -150 dBc/Hz | N^2 H |
+
+`noise.jitter_rms_s` integrates S_phi over 10 kHz to 125 MHz and divides its square root by 2 pi times the carrier. The model bench measures the ring at the band that the model's search picks, beside the logic's run, and again after it where the logic kept another band. It then runs the pump and the regulator at the band, trim code and lock vctrl that the logic left at N = 12, and prints `jitter_rms_ps` with one figure for each source. The PFD's and the divider's own noise are left out. The pump's on-time weighting holds for white noise and errs high for its flicker.
+
+| Source, rms jitter (ps, estimate) | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
+|---|---|---|---|
+| Ring | 1.20 | 1.61 | 0.87 |
+| Regulator | 0.99 | 1.21 | 0.78 |
+| Pump | 0.43 | 0.44 | 0.47 |
+| Filter resistor | 1.62 | 1.84 | 1.30 |
+| Reference | 0.11 | 0.11 | 0.11 |
+| Total (`jitter_rms_ps`) | 2.29 | 2.76 | 1.81 |
+| Band, trim code, bandwidth | 5, 7, 11.1 MHz | 7, 6, 10.8 MHz | 2, 9, 10.7 MHz |
+
+These come from the model bench runs build/sim/lead/model2-tt, -ss and -ff (`signoff sim signoff/montile.toml model --corner NAME -j 1`) on the schematic's blocks with 0.30 fF wire loads on the regulator and the ring. The worst corner, ss_0v665_125c, leaves 45 % of the 5 ps row. There the ring lies well within its 2.5 ps budget line, the regulator (1.21 ps) and the reference (0.11 ps) sit at their 1.2 and 0.1 ps lines, and the filter resistor and the pump (1.89 ps together) exceed their shared 1.6 ps line. No block was resized for noise, since the row keeps more than its 20 % margin. The plot doc/plots/phase_noise_sources.png shows the phase noise by source at ss_0v665_125c from that run, and doc/plots/ring_isf.png the ring's ISF from a run of `ring_noise.measure` at the same corner.
+
+The ISF's doubled kick moved ck 2.03 times as far as its single twin at tt and ss and 1.97 times at ff, inside the 5 % that `measure` allows. Each node's Gamma_rms lies between 0.39 and 0.43 and its mean between 0.012 and 0.025. The ring's measurement takes about 230 to 250 s of ngspice CPU a corner.
+
 ## Model bench
 
 `benches/model.py` (bench `model`) measures the parameters, writes them to `parameters.json` in its run folder, and prints the model's figures. The rows that need the logic run `python3 tb/logic/campaign.py` on that file, which runs the RTL's band search, self-test and trim around the plant at the same corner.
@@ -109,6 +141,7 @@ On readings that the forward model itself gives for the recorded typical loop, t
 | `selftest_error_pct` | the driver's fit of the RTL's readings against the model's H of the loop under test, N = 6 and 12 | at most 15 % |
 | `astar_max` | largest A* that the RTL read at N0 = 12 | at most 0.45 |
 | `relock_max_us` | slowest of the 42 changes between two N, band search included, lock as the RTL declares it | at most 3 us |
+| `jitter_rms_ps` | random jitter at 3.0 GHz, 10 kHz to 125 MHz, at the band and trim that the RTL left at N = 12, an estimate; `jitter_ring_ps` and the others give each source | at most 5 ps |
 
 ## Results
 
@@ -155,7 +188,7 @@ On a phase step the plant and the linear model differ in the first cycles, as th
 
 ## What was not run
 
-- The jitter row's noise part of the model (the .noise and impulse-sensitivity runs and the noise transfer) is not built, so `jitter_rms_ps` is not printed.
+- The noise part was checked on each source's figures only at the three corners above; no run compared it with a measured phase noise, which ngspice cannot give.
 - The model was not compared here with the transistor loop on a phase step; the loop bench does that with `plant.phase_step`.
 - The fault was run at tt_0v70_25c only; a `[[fault]]` entry reruns its row at every corner, which was not done here.
 - The characterisation takes the pump currents at mid-window only, and each band's curve at three points. The pump's compliance outside its window is modelled as a source that stops 50 mV from its rail, not measured.
