@@ -869,7 +869,7 @@ xbuffer_input ck vdd 0 clock_load
 {start_nodeset(vctrl, ("vreg", "feedback"))}
 
 .control
-{save_line}tran {step_s:.3e} {stop_s:.4e} 0 {step_s:.3e}
+tran {step_s:.3e} {stop_s:.4e} 0 {step_s:.3e}
 wrdata {name}.txt {saved}
 echo montile run complete
 .endc

@@ -482,3 +482,20 @@ def test_settling_of_a_known_exponential():
     # A step that never arrives fails
     with pytest.raises(TuningError):
         oscillator.settling_time(t, np.full_like(t, 0.5), step_at, 0.01, 0.02)
+
+
+# Deck texts
+
+def test_decks_render_with_and_without_device_saves(tmp_path):
+    print("oscillator: deck texts")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt regulator vctrl vreg ibias vdd vss\nN3 tail ibias tail_stack vss nmos_lvt\n"
+                       "N6 pair_fb vreg tail vss nmos_lvt\n.ends\n")
+    plain = oscillator.oscillator_deck("* header", netlist, 7, 0.5, "plain", 10e-9, 5e-12)
+    assert "\nsave " not in plain and "vset set 0 0.500000" in plain
+    ramp = oscillator.oscillator_deck("* header", netlist, 7, 0.3, "ramp", 10e-9, 5e-12,
+                                      drive="pwl(0 0.3 1e-9 0.6)", extra_saves="v(vctrl)")
+    assert "\nsave v(ck) v(vreg) i(vmeter_regulator) i(vmeter_ring) i(vmeter_vreg) v(vctrl)\ntran" in ramp
+    assert "vset set 0 pwl(0 0.3 1e-9 0.6)" in ramp
+    tones = oscillator.small_signal_deck("* header", netlist, 7, 0.5, "tones", 10e-9, 5e-12, [75e6], [125e6])
+    assert "{" not in tones.split(".control")[1] and "\ntran " in tones
