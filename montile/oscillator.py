@@ -86,6 +86,13 @@ RAMP_SPEEDUP = 2.5
 # A 10 ps step gives the same cycle means as 5 ps at 6 GHz, to 0.1 mV
 RAMP_STEP_S = 10e-12
 
+# The ramps read the rejection near the top of the range a few dB high against a held supply
+# step, so the top is checked with the ring at a held vctrl, vdd stepped either way, settled for
+# 8 ns and averaged over ten cycles as the reg bench does, and moved down a grid step at a time
+HELD_SETTLE_S = 8e-9
+HELD_CYCLES = 10
+HELD_STEPS = 8
+
 CLOCK_LOAD = """* Clock load: the divider's and the buffer's input inverters, each with its next stage
 .subckt clock_load in vdd vss
 Np out in vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej={1*34n*2*27n} adej={1*34n*2*27n} psej={1*68n+1*2*27n} pdej={1*68n+1*2*27n}
@@ -637,7 +644,40 @@ def regulator_range(header_text, netlist_path, folder, vdd):
     curves["tail"] = (curves["high_tail"] + curves["low_tail"]) / 2
     np.savetxt(folder / "range.txt", np.column_stack([grid] + [curves[key] for key in ("nominal", "high", "low", "tail")]),
                header="vctrl vreg vreg_supply_high vreg_supply_low tail_current (quasi-static, ring running)")
-    return input_range(grid, curves["nominal"], curves["high"], curves["low"], curves["tail"], vdd=vdd)
+    low, high = input_range(grid, curves["nominal"], curves["high"], curves["low"], curves["tail"], vdd=vdd)
+    progress(f"ramps give the regulator's range as {low:.3f} to {high:.3f} V")
+    return low, held_top(lambda vctrl: held_rejection(header_text, netlist_path, folder, vdd, vctrl), low, high)
+
+
+def held_rejection(header_text, netlist_path, folder, vdd, vctrl):
+    """DC supply rejection in dB with band 7's ring on vreg and vctrl held, from settled runs."""
+    guess = guess_frequency(RANGE_BAND, vctrl)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = [pool.submit(run_point, header_text, netlist_path, folder, RANGE_BAND, vctrl, vdd, guess,
+                               f"held_{vctrl * 1000:.0f}mv_{sign}", vdd_scale=scale, settle_s=HELD_SETTLE_S,
+                               cycles=HELD_CYCLES)
+                   for sign, scale in (("high", 1 + SUPPLY_STEP), ("low", 1 - SUPPLY_STEP))]
+        high, low = [future.result() for future in futures]
+    return rejection_db(vdd * (1 + SUPPLY_STEP), vdd * (1 - SUPPLY_STEP), high["vreg"], low["vreg"])
+
+
+def held_top(rejection_at, low, high, steps=HELD_STEPS):
+    """The range's top, moved down in grid steps until a held supply step is rejected enough.
+
+    rejection_at(vctrl) gives the rejection in dB at a held vctrl. Fails when the top would
+    pass the range's bottom or move more than the given number of steps.
+    """
+    top = high
+    for _ in range(steps + 1):
+        rejection = rejection_at(top)
+        progress(f"held supply step at {top:.3f} V: rejection {rejection:.1f} dB")
+        if rejection >= RANGE_REJECTION_DB:
+            return float(top)
+        top = round(top - RANGE_GRID_V, 6)
+        if top <= low:
+            break
+    raise TuningError(f"no held vctrl from {high:.3f} V down to {max(top, low):.3f} V rejects the supply by "
+                      f"{RANGE_REJECTION_DB} dB")
 
 
 def usable_window(header_text, netlist_path, folder, vdd, pump_window=None):

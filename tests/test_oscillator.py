@@ -499,3 +499,27 @@ def test_decks_render_with_and_without_device_saves(tmp_path):
     assert "vset set 0 pwl(0 0.3 1e-9 0.6)" in ramp
     tones = oscillator.small_signal_deck("* header", netlist, 7, 0.5, "tones", 10e-9, 5e-12, [75e6], [125e6])
     assert "{" not in tones.split(".control")[1] and "\ntran " in tones
+
+
+def test_held_top_steps_down_to_the_first_rejecting_point():
+    print("regulator: held check of the range's top")
+    table = {0.57: 29.1, 0.565: 31.0, 0.56: 33.4, 0.555: 35.0}
+    seen = []
+
+    def rejection_at(vctrl):
+        seen.append(vctrl)
+        return table[round(vctrl, 3)]
+
+    assert oscillator.held_top(rejection_at, 0.38, 0.57) == pytest.approx(0.56)
+    assert seen == pytest.approx([0.57, 0.565, 0.56])
+
+    # A top that already rejects stays where it is
+    assert oscillator.held_top(lambda vctrl: 40.0, 0.38, 0.57) == pytest.approx(0.57)
+
+
+def test_held_top_fails_when_no_point_rejects():
+    print("regulator: held check that never passes")
+    with pytest.raises(TuningError):
+        oscillator.held_top(lambda vctrl: 20.0, 0.38, 0.57, steps=3)
+    with pytest.raises(TuningError):
+        oscillator.held_top(lambda vctrl: 20.0, 0.56, 0.57)
