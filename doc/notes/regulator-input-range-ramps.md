@@ -17,3 +17,9 @@ Near the top of the range the pass device runs out of headroom and the regulator
 In scratch runs at tt_0v70_25c and 25 C, rates of 10 and 5 mV/ns over the whole sweep put the 33 dB point at 0.601 V, against 0.596 V from extrapolating the 70 and 140 ns ramps. The bench run at the same corner (`signoff sim signoff/montile.toml vco --corner tt_0v70_25c`, six runs at 10 and 5 mV/ns) gives a range of 0.385 to 0.600 V, against 0.385 to 0.595 V from the fitted load, and the four runs of the supply's two steps give the same range. Scratch runs of those four at 15 and 7.5 mV/ns, 2.5 times faster below 0.45 V, give 0.385 to 0.600 V again, with vreg within 0.3 mV. The vco bench with these rates gives the same ranges at -40 and 25 C, and at 125 C 0.365 to 0.595 V against 0.370 to 0.590 V at 10 and 5 mV/ns, one 5 mV step wider at each edge, which is the method's resolution. Rates of 20 and 10 mV/ns, or a start four times faster at 15 and 7.5, moved an edge by one 5 mV step. A 10 ps step gives the same cycle means as 5 ps, to 0.1 mV.
 
 At -40 C the first run stopped with a time step too small at the ramp's top. The ramp runs now retry with tighter charge and current control, as the oscillator's point runs do.
+
+## Held check of the top
+
+The ramps still read the rejection near the top of the range a few dB high. At ss_0v665_125c the reg bench, which steps the supply with vctrl held, settles for 8 ns and averages ten cycles, read 31.6, 29.7 and 29.1 dB at -40, 25 and 125 C at the ramps' tops of 0.580, 0.580 and 0.570 V, against 39.9, 33.1 and 36.6 dB from the ramps at the same points, and missed its 30 dB row at 25 and 125 C. Near the collapse the difference of the two supplies' curves passes through zero, so the ramps' rejection shows a false peak there.
+
+`regulator_range` now checks the ramps' top with that same held supply step, with band 7's ring, and moves the top down 5 mV at a time, at most eight times, until the step is rejected by 33 dB. At ss_0v665_125c the tops came down to 0.575, 0.570 and 0.555 V, and the reg bench then read 34.1, 34.2 and 33.9 dB (`signoff sim signoff/montile.toml reg --corner ss_0v665_125c`, run folder build/sim/lead/reg-ss2). Each step costs two short runs.
