@@ -48,6 +48,9 @@ Every figure is a model figure with parameters from the schematic, from `signoff
 | 4 | `WINDOW` 256 and threshold 32 for fit and trim, tones 2, 4, 6, 11 and 20 times fref / 256 (whole periods in a window), trim at 1.95 MHz | tt | 9.21 to 11.79 | 2.0 (+2.0, +0.8) | build/sim/lead/model2-tt |
 | 4 | same | ss | 8.91 to 14.21 | 5.8 (-5.8, +1.6) | build/sim/lead/model2-ss |
 | 4 | same | ff | 9.67 to 14.45 | 3.0 (+3.0, -2.8) | build/sim/lead/model2-ff |
+| 4 | same, with the top of the regulator's range checked by a held supply step | tt | 9.23 to 11.82 | 1.7 | build/sim/lead/model-tt3 |
+| 4 | same | ss | 8.94 to 14.32 | 12.1 (-8.0, +12.1) | build/sim/lead/model-ss3 |
+| 4 | same | ff | 9.67 to 14.45 | 3.0 (+3.0, -2.8) | build/sim/lead/model-ff3 |
 
 Attempt 4 ran on the design with the regulator's input range taken with the ring running and 0.30 fF wire loads on the regulator and the ring, so its block parameters differ a little from attempt 3's.
 
@@ -61,4 +64,4 @@ The largest systematic difference left is at 2 MHz, where the RTL reads 6 to 18 
 
 ## Attempt 4
 
-A reading's windows start at fixed delays after the tone's phase wraps, and with 192-cycle windows no tone of the set filled a window with whole periods (2 MHz gave about one and a half). The count then depended on where the windows fell in the tone, which the driver's prediction cannot know. In attempt 4 the window is 256 cycles and every tone is a multiple of fref / 256 (1.95, 3.91, 5.86, 10.74 and 19.53 MHz), so each window holds whole tone periods wherever it starts. The count threshold is 32, the same share of the counted cycles as 24 in 1536. The RTL's readings at ss_0v665_125c then lie within 10 % of the prediction at every tone (-8.2 to +9.9 %), where the 6 MHz tone read 13 to 20 % high before, and the fits read within 6 % at every corner. The self-test row is met at tt, ss and ff.
+A reading's windows start at fixed delays after the tone's phase wraps, and with 192-cycle windows no tone of the set filled a window with whole periods (2 MHz gave about one and a half). The count then depended on where the windows fell in the tone, which the driver's prediction cannot know. In attempt 4 the window is 256 cycles and every tone is a multiple of fref / 256 (1.95, 3.91, 5.86, 10.74 and 19.53 MHz), so each window holds whole tone periods wherever it starts. The count threshold is 32, the same share of the counted cycles as 24 in 1536. The RTL's readings at ss_0v665_125c then lie within 10 % of the prediction at every tone (-8.2 to +9.9 %), where the 6 MHz tone read 13 to 20 % high before, and the fits read within 6 % at every corner in the first runs. With the held check of the regulator range's top (see the note Regulator input range with the ring running) the window at ss moved by 15 mV, and the fit at N = 12 there read 12.1 % high. The self-test row is met at tt, ss and ff, with the least margin at ss.
