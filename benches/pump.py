@@ -152,6 +152,10 @@ xfilter vctrl vss loopfilter
 * Start settled, with both flip-flops clear, so that no start-up charge reaches the filter
 .ic v(vctrl)={vctrl:.6f} v(xfilter.zero)={vctrl:.6f} v(xpfd.up_q)=0 v(xpfd.down_q)=0
 
+* Start the bias near its diode voltage, without which the operating point of some mismatch
+* seeds fails at ff_0v735_m40c
+.nodeset v(ibias)={{0.5*vdd}}
+
 {OPTIONS}
 .tran 5p {stop:.6e}
 
