@@ -30,27 +30,29 @@ Each analog block is one xschem schematic in `xschem/`, netlisted by `make netli
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` on a clean clone of commit c162506 (`signoff run signoff/montile.toml`, each bench at tt_0v70_25c, ss_0v665_125c and ff_0v735_m40c). Figures marked schematic come from pre-layout transistor simulations, and figures marked model come from the phase-domain model with block parameters that its bench measured on the schematic at the same corner. No figure comes from a layout, and no random jitter has been estimated yet.
+Every figure below comes from one whole run of `.ci/run` on a clean clone of commit cd27da6 (`signoff run signoff/montile.toml`, each bench at tt_0v70_25c, ss_0v665_125c and ff_0v735_m40c). Figures marked schematic come from pre-layout transistor simulations, and figures marked model come from the phase-domain model with block parameters that its bench measured on the schematic at the same corner. Random jitter is an estimate from the ring's impulse sensitivity and `.noise` densities. No figure comes from a layout.
+
+That run ended in SIGNOFF FAIL on one row, preset_zones at ff_0v735_m40c, which the low preset's divider now meets (see Known issues below). It also took longer than the hour that CI is allowed.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
-| Lock at 3.0 GHz, typical | at most 30 ps | 16.7 ps over a hold window of 24 reference cycles, settled into 20 ps after 32 ns | `loop` bench, schematic |
-| Lock at 3.0 GHz, every corner | at most 30 ps | 16.7 ps tt, 15.9 ps ss, 13.9 ps ff | `loop` bench, schematic |
-| Start error of the lock run | at least 100 ps | 117.4 ps tt, 116.2 ps ss, 118.9 ps ff | `loop` bench, schematic |
-| Model against the transistor loop | at most 20 % | 2.9 % tt, 2.8 % ss, 4.6 % ff | `loop` bench, model against schematic |
-| Power at 3.0 GHz with the spine buffer | at most 13 mW | 1.20 mW | `loop` bench, schematic, tt |
-| Range, lowest frequency | at most 1.5 GHz | 0.51 to 1.07 GHz | `vco` bench, schematic, every corner at -40, 25 and 125 C |
-| Range, highest frequency | at least 3.0 GHz | 3.67 to 7.74 GHz | `vco` bench, schematic, as above |
-| Band overlap | at least 8 % | 62.8 % worst (ss, 125 C) | `vco` bench, schematic, as above |
+| Lock at 3.0 GHz, typical | at most 30 ps | 19.2 ps over a hold window of 25 reference cycles, settled after 28 ns | `loop` bench, schematic |
+| Lock at 3.0 GHz, every corner | at most 30 ps | 19.2 ps tt, 16.2 ps ss, 15.0 ps ff | `loop` bench, schematic |
+| Start error of the lock run | at least 100 ps | 117.4 ps tt, 115.6 ps ss, 119.1 ps ff | `loop` bench, schematic |
+| Model against the transistor loop | at most 20 % | 2.8 % tt, 2.6 % ss, 4.5 % ff | `loop` bench, model against schematic |
+| Power at 3.0 GHz with the spine buffer | at most 13 mW | 1.21 mW | `loop` bench, schematic, tt |
+| Range, lowest frequency | at most 1.5 GHz | 0.46 to 1.03 GHz | `vco` bench, schematic, every corner at -40, 25 and 125 C |
+| Range, highest frequency | at least 3.0 GHz | 3.55 to 7.55 GHz | `vco` bench, schematic, as above |
+| Band overlap | at least 8 % | 69.2 % worst (ss, 125 C) | `vco` bench, schematic, as above |
 | Supply pushing | at most 0.1 %/% | 0.039 %/% worst (band 7 at the window's top, tt) | `supply` bench, schematic |
-| Reference spur | at most -35 dBc | -77.9 dBc worst (ff) | `pump` bench, schematic |
+| Reference spur | at most -35 dBc | -78.0 dBc worst (ff) | `pump` bench, schematic |
 | Static phase error, 20 mismatch seeds (stretch) | at most 20 ps | 12.2 ps worst (ff) | `pump` bench, schematic |
-| Bandwidth after trim, least | at least 7.5 MHz | 9.53 MHz worst (ss) | `model` bench, model with the logic's trim codes |
-| Bandwidth after trim, greatest | at most 12.5 MHz | not met: 14.17 MHz tt, 13.01 MHz ss, 14.55 MHz ff | `model` bench, model with the logic's trim codes |
-| Self-test accuracy at N = 6 and 12 | at most 15 % | not met: 11.4 % tt, 24.3 % ss, 16.5 % ff | `model` bench, model with the logic |
-| Relock, 42 pairs of N, band search included | at most 3 us | 2.16 us tt, 2.30 us ss, 2.46 us ff | `model` bench, model with the logic |
-| Peaking after trim (stretch) | at most 1 dB | 0.78 dB worst (ff) | `model` bench, model |
-| Jitter | at most 5 ps | not estimated yet | |
+| Bandwidth after trim, least | at least 7.5 MHz | 8.94 MHz worst (ss) | `model` bench, model with the logic's trim codes |
+| Bandwidth after trim, greatest | at most 12.5 MHz | not met: 11.82 MHz tt, 14.32 MHz ss, 14.45 MHz ff | `model` bench, model with the logic's trim codes |
+| Self-test accuracy at N = 6 and 12 | at most 15 % | 1.7 % tt, 12.1 % ss, 3.0 % ff | `model` bench, model with the logic |
+| Relock, 42 pairs of N, band search included | at most 3 us | 2.18 us tt, 2.16 us ss, 2.46 us ff | `model` bench, model with the logic |
+| Peaking after trim (stretch) | at most 1 dB | 0.83 dB worst (ff) | `model` bench, model |
+| Jitter, 10 kHz to 125 MHz at 3.0 GHz | at most 5 ps | 2.29 ps tt, 2.76 ps ss, 1.81 ps ff, estimates | `model` bench, model with `.noise` and ISF figures of the schematic |
 | Logic bench around the model | no failed check | 0 failed of 517 checks | `logic` bench, RTL in Icarus around the model |
 | Outputs unknown after reset | none | 0 | `logic` bench, Icarus reset test |
 | OpenROAD flow of the logic | no violation, no negative slack | not built yet | |
@@ -59,31 +61,47 @@ The project's own rows hold the budgets that these rest on. Their figures come f
 
 | Budget | Limit | Result | Bench |
 |---|---|---|---|
-| vctrl window | at least 150 mV | 170 mV worst (ss) | `vco` |
-| Oscillator gain, averaged over the window | at least 2.3 f0/V | 3.15 f0/V worst (ff, 125 C) | `vco` |
-| Top band | at least 3.2 GHz | 3.67 GHz worst (ss, 125 C) | `vco` |
-| Regulator bandwidth with the ring as load | at least 100 MHz | 184 MHz worst (ss, 125 C, band 0) | `reg` |
+| vctrl window | at least 150 mV | 175 mV worst (ss) | `vco` |
+| Oscillator gain, averaged over the window | at least 2.3 f0/V | 3.18 f0/V worst (ff, 125 C) | `vco` |
+| Top band | at least 3.2 GHz | 3.55 GHz worst (ss, 125 C) | `vco` |
+| Regulator bandwidth with the ring as load | at least 100 MHz | 156 MHz worst (ss, 125 C, band 0) | `reg` |
 | Regulator phase margin with the ring as load | at least 50 deg | 63.6 deg worst (ff, -40 C) | `reg` |
 | Regulator supply rejection, headroom | at least 30 dB, 60 mV | 33.0 dB (ff, 25 C), 90.7 mV (ss, -40 C) worst | `reg` |
-| Regulator output noise at 10 MHz (the model's default noise parameters, since the kit's cards set none) | at most 5 nV/rtHz | 4.53 nV/rtHz worst (ff, 125 C) | `reg` |
+| Regulator output noise at 10 MHz (the model's default noise parameters, since the kit's cards set none) | at most 5 nV/rtHz | 4.57 nV/rtHz worst (ff, 125 C) | `reg` |
 | Pump up/down mismatch before trim | at most 5 % | 2.3 % worst (ff) | `pump` |
 | Preset output resistance | at most 200 Ohm | 155 Ohm worst (ss) | `pump` |
 | PFD reset pulse | 40 to 60 ps | 46.1 to 55.3 ps | `pfd` |
-| Divider at 1.1 times the ring's fastest frequency, at its slowest, and across steps of up to 7 | no wrong cycle | 0 of 42 at each corner (top 6.91, 4.75 and 9.62 GHz at tt, ss and ff) | `divider` |
+| Divider at 1.1 times the ring's fastest frequency, at its slowest, and across steps of up to 7 | no wrong cycle | 0 of 42 at each corner (top 6.71, 4.59 and 9.40 GHz at tt, ss and ff) | `divider` |
 | Divider driven by the modulator at N0 = 6 and 12 | no wrong cycle | 0 of 71 at each corner, words 11 to 14 at N0 = 12 | `divider_mash` |
 | tau_th | at most 125 ps | 65.1 to 116.3 ps | `sampler` |
 | Spine duty cycle at the far end, driven at the ring's worst duty | 45 to 55 % | 47.8 to 48.3 % | `buffer` |
-| Bandwidth at trim code 0 and code 15, every N | at most and at least 10 MHz | 5.34 MHz and 20.1 MHz worst | `model`, model |
-| Phase margin, every trim code and N | at least 35 deg | 50.3 deg worst (ss) | `model`, model |
-| Self-test threshold amplitude A* at N0 = 12 | at most 0.45 | 0.27 worst (ss) | `model`, model with the logic |
+| Bandwidth at trim code 0 and code 15, every N | at most and at least 10 MHz | 5.31 MHz and 19.9 MHz worst | `model`, model |
+| Phase margin, every trim code and N | at least 35 deg | 50.7 deg worst (ss) | `model`, model |
+| Self-test threshold amplitude A* at N0 = 12 | at most 0.45 | 0.22 worst (ss) | `model`, model with the logic |
 
-The greatest bandwidth after trim and the self-test's accuracy stay unmet after three recorded attempts. Single readings of the threshold counter scatter 6 to 8 % around the driver's bit-exact prediction and read low at 2 MHz, so the fits read low and the trim aims high. The design notes Self-test readings against the loop model and Trim codes that follow the scatter of single readings give the attempts and the cause. Everything not yet met or not yet built is listed in `signoff/pending`, and CI prints it.
+The greatest bandwidth after trim stays unmet after four recorded attempts. The self-test now reads over windows that hold whole periods of every tone, and its fits lie within 15 % at every corner, but the trim's target inherits the trade between a fit's zero and its tau_th/T_vco and lands one or two codes off at ss and ff. The design notes Self-test readings against the loop model and Trim codes that follow the scatter of single readings give the attempts and the cause. Everything not yet met or not yet built is listed in `signoff/pending`, and CI prints it.
 
-The transistor loop locks at every corner from a settled start with about 117 ps of start error. The plots below come from the typical-corner `loop` run made with `signoff sim` on the same circuits before that CI run (start error 117.5 ps, 16.7 ps held, model within 2.9 %): the lock transient, and the model's trajectory against the transistors'.
+The transistor loop locks at every corner from a settled start with about 117 ps of start error. The plots below come from the typical-corner `loop` run of that CI run (start error 117.4 ps, 19.2 ps held, model within 2.8 %): the lock transient, and the model's trajectory against the transistors'.
 
 ![Lock at the typical corner](doc/plots/lock_tt.png)
 
 ![Model against the transistor loop at the typical corner](doc/plots/model_tt.png)
+
+## Random jitter and wire load
+
+The model's noise part estimates random jitter from the ring's impulse sensitivity function (101 charge kicks in one transient), `.noise` densities of the ring at 20 bias points of its cycle, the regulator's and the pump's `.noise`, the filter resistor and an assumed reference floor, each through its own transfer of the trimmed loop (see Loop model, section Noise part). The kit's cards set no noise parameters, so BSIM-CMG's defaults stand, and every jitter figure is an estimate. At the slow corner the filter resistor (1.84 ps) and the ring (1.61 ps) lead, and the total of 2.76 ps leaves 45 % of the row. The plots come from `signoff sim ... model --corner ss_0v665_125c` (run folder build/sim/lead/model2-ss) and from a run of `ring_noise.measure` at the same corner.
+
+![Phase noise by source at the slow corner](doc/plots/phase_noise_sources.png)
+
+![Impulse sensitivity of the ring's stages](doc/plots/ring_isf.png)
+
+Every local net of the regulator and the ring carries 0.30 fF of estimated wire, twice the 0.15 fF of the other blocks. The page Wire load on the regulator and the ring (doc/wire_load.md) gives each row's margin before and after, from the CI runs of commits c162506 and cd27da6. The top band at ss_0v665_125c and 125 C lost the most, 3.67 to 3.55 GHz against its 3.2 GHz limit.
+
+## Known issues
+
+- The CI run of commit cd27da6 missed the row preset_zones at ff_0v735_m40c: the low preset sat at 0.450 V, 1 mV above its zone, after the window's bottom moved from 0.395 to 0.390 V. The low preset's divider now puts it at 0.444 V, and the `pump` bench at that corner gives no miss (`signoff sim`, run folder build/sim/lead/pump-ff2). No whole CI run has been made since that change.
+- CI took 80 minutes (4826 s, of which the spec group took 3275 s and the faults group 1360 s), over its hour. The design note CI time over an hour gives the cause and the cuts that remain to be made.
+- The planted faults fault_logic, fault_circuit_model and fault_circuit were all caught in that run.
 
 ## Getting started
 
