@@ -21,11 +21,6 @@ SETTLE_SHARE = 0.02
 # The ring's lightest and heaviest loads: band 0 at the window's bottom, band 7 at its top
 LOADS = {"light": (0, 0), "heavy": (7, 1)}
 
-# Static supply steps with the ring running: settle well past the loop's own settling, then
-# average vreg over whole ring cycles
-REJECTION_SETTLE_S = 8e-9
-REJECTION_CYCLES = 10
-
 
 def loop_checks(inputs, label, band, vctrl):
     """Loop gain, response, rejection and noise of the regulator with the ring as its load.
@@ -42,14 +37,8 @@ def loop_checks(inputs, label, band, vctrl):
     folder = inputs.folder / label
 
     # Supply steps either way, which also give the ring's frequency for the tones
-    jobs = []
-    for sign, scale in (("high", 1 + oscillator.SUPPLY_STEP), ("low", 1 - oscillator.SUPPLY_STEP)):
-        jobs.append((oscillator.run_point, (inputs.header, inputs.netlist_path, folder, band, vctrl, inputs.vdd,
-                                            oscillator.guess_frequency(band, vctrl), f"supply_{sign}"),
-                     {"vdd_scale": scale, "settle_s": REJECTION_SETTLE_S, "cycles": REJECTION_CYCLES}))
-    high, low = oscillator.run_points(jobs)
-    rejection = oscillator.rejection_db(inputs.vdd * (1 + oscillator.SUPPLY_STEP),
-                                        inputs.vdd * (1 - oscillator.SUPPLY_STEP), high["vreg"], low["vreg"])
+    high, low, rejection = oscillator.supply_steps(inputs.header, inputs.netlist_path, folder, band, vctrl,
+                                                   inputs.vdd, "supply")
 
     # Tones with the ring running
     ring_frequency = 0.5 * (high["frequency"] + low["frequency"])

@@ -86,11 +86,13 @@ RAMP_SPEEDUP = 2.5
 # A 10 ps step gives the same cycle means as 5 ps at 6 GHz, to 0.1 mV
 RAMP_STEP_S = 10e-12
 
+# Static supply steps with the ring running: settle well past the loop's own settling, then
+# average vreg over whole ring cycles
+SUPPLY_STEP_SETTLE_S = 8e-9
+SUPPLY_STEP_CYCLES = 10
+
 # The ramps read the rejection near the top of the range a few dB high against a held supply
-# step, so the top is checked with the ring at a held vctrl, vdd stepped either way, settled for
-# 8 ns and averaged over ten cycles as the reg bench does, and moved down a grid step at a time
-HELD_SETTLE_S = 8e-9
-HELD_CYCLES = 10
+# step, so the top is checked with those steps and moved down a grid step at a time
 HELD_STEPS = 8
 
 CLOCK_LOAD = """* Clock load: the divider's and the buffer's input inverters, each with its next stage
@@ -649,16 +651,20 @@ def regulator_range(header_text, netlist_path, folder, vdd):
     return low, held_top(lambda vctrl: held_rejection(header_text, netlist_path, folder, vdd, vctrl), low, high)
 
 
+def supply_steps(header_text, netlist_path, folder, band, vctrl, vdd, prefix):
+    """Settled points with vdd raised and lowered by SUPPLY_STEP and vctrl held, and the rejection in dB."""
+    guess = guess_frequency(band, vctrl)
+    high, low = run_points([
+        (run_point, (header_text, netlist_path, folder, band, vctrl, vdd, guess, f"{prefix}_{sign}"),
+         {"vdd_scale": scale, "settle_s": SUPPLY_STEP_SETTLE_S, "cycles": SUPPLY_STEP_CYCLES})
+        for sign, scale in (("high", 1 + SUPPLY_STEP), ("low", 1 - SUPPLY_STEP))])
+    rejection = rejection_db(vdd * (1 + SUPPLY_STEP), vdd * (1 - SUPPLY_STEP), high["vreg"], low["vreg"])
+    return high, low, rejection
+
+
 def held_rejection(header_text, netlist_path, folder, vdd, vctrl):
     """DC supply rejection in dB with band 7's ring on vreg and vctrl held, from settled runs."""
-    guess = guess_frequency(RANGE_BAND, vctrl)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = [pool.submit(run_point, header_text, netlist_path, folder, RANGE_BAND, vctrl, vdd, guess,
-                               f"held_{vctrl * 1000:.0f}mv_{sign}", vdd_scale=scale, settle_s=HELD_SETTLE_S,
-                               cycles=HELD_CYCLES)
-                   for sign, scale in (("high", 1 + SUPPLY_STEP), ("low", 1 - SUPPLY_STEP))]
-        high, low = [future.result() for future in futures]
-    return rejection_db(vdd * (1 + SUPPLY_STEP), vdd * (1 - SUPPLY_STEP), high["vreg"], low["vreg"])
+    return supply_steps(header_text, netlist_path, folder, RANGE_BAND, vctrl, vdd, f"held_{vctrl * 1000:.0f}mv")[2]
 
 
 def held_top(rejection_at, low, high, steps=HELD_STEPS):
