@@ -12,6 +12,7 @@ from montile import cycles, oscillator  # noqa: E402
 from montile.measure import crossings  # noqa: E402
 from montile.spice import (  # noqa: E402
     SimulationError,
+    background,
     figure,
     progress,
     read_table,
@@ -330,6 +331,7 @@ def ring_extremes(inputs):
 
 
 def main():
+    background()
     inputs = signoff_inputs()
     process = inputs.process or inputs.corner.split("_")[0]
     if process not in STEPS_PS:

@@ -29,7 +29,7 @@ class Plan:
     n0: int
     name: str
     stop_s: float
-    max_steps_s: tuple
+    attempts: tuple
 
     @property
     def frequency(self):
@@ -37,10 +37,16 @@ class Plan:
 
 
 # N0 = 6 (words 5 to 8) crosses 7 and 8, and N0 = 12 (words 11 to 14) runs near 3.125 GHz.
-# Each run stops a few cycles after the twentieth modulated word has been checked. Its largest
-# time steps are tried in turn, since a run can stall on an edge that a step spans. The run
-# at N0 = 12 stalled at 2 ps at tt_0v70_25c and ss_0v665_125c, so it starts at 1.5 ps.
-PLANS = [Plan(6, "n6", 170e-9, (2e-12, 1.5e-12)), Plan(12, "n12", 150e-9, (1.5e-12, 1e-12))]
+# Each run stops a few cycles after the twentieth modulated word has been checked.
+# Each run starts with Gear at 5 ps, and falls back to trap at finer steps if the time step
+# stalls. At N0 = 12 at tt_0v70_25c, Gear at 5 ps put every fb edge within 2.5 ps of trap's at
+# 1.5 ps, with the same words and lengths, in 46 % of the CPU time. Gear at 5 ps stalls at
+# ff_0v735_m40c after 50 to 75 ns, where trap at 3 ps runs through with the same words and
+# lengths. Trap stalled at 2 ps at N0 = 12 at tt_0v70_25c and ss_0v665_125c.
+GEAR = "method=gear maxord=2"
+TRAP = "method=trap"
+ATTEMPTS = ((GEAR, 5e-12), (TRAP, 3e-12), (TRAP, 1.5e-12))
+PLANS = [Plan(6, "n6", 170e-9, ATTEMPTS), Plan(12, "n12", 150e-9, ATTEMPTS)]
 
 # Modulator facts
 ONE = 1 << 25
@@ -107,7 +113,7 @@ aoutputs [update_done word3 word2 word1 word0] [done word3_source word2_source w
 * Divider word through two inverters a bit
 {word_drivers}
 
-.option method=trap
+.option {options}
 .control
 tran {max_step} {stop} 0 {max_step}
 wrdata {table} v(ck) v(fb) v(n_prog3) v(n_prog2) v(n_prog1) v(n_prog0) v(done)
@@ -210,7 +216,7 @@ def run(inputs, plan):
     # Run the transistor divider with the modulator in the loop
     period = 1.0 / plan.frequency
     table = folder / "divider_mash.txt"
-    for max_step in plan.max_steps_s:
+    for options, max_step in plan.attempts:
         deck = DECK.format(
             corner=inputs.corner,
             header=inputs.header_path,
@@ -225,6 +231,7 @@ def run(inputs, plan):
             word_drivers=word_drivers(),
             stop=f"{plan.stop_s:.6g}",
             max_step=f"{max_step:.6g}",
+            options=options,
             table=table.name,
         )
         try:
@@ -233,9 +240,10 @@ def run(inputs, plan):
         except spice.SimulationError:
             log = folder / "divider_mash.log"
             stalled = log.is_file() and "timestep too small" in log.read_text().lower()
-            if not stalled or max_step == plan.max_steps_s[-1]:
+            if not stalled or (options, max_step) == plan.attempts[-1]:
                 raise
-            spice.progress(f"{plan.name}: time step stalled at {max_step * 1e12:g} ps, running again with a finer step")
+            spice.progress(f"{plan.name}: time step stalled with {options} at {max_step * 1e12:g} ps, "
+                           f"running again with the next setting")
     data = spice.read_table(table, columns=14)
     t = data[:, 0]
     ck, fb, done = data[:, 1], data[:, 3], data[:, 13]
@@ -276,6 +284,7 @@ def run(inputs, plan):
 
 
 def main():
+    spice.background()
     inputs = spice.signoff_inputs()
     inputs.folder.mkdir(parents=True, exist_ok=True)
     spice.progress(f"divider_mash at {inputs.corner}, tone step {TONE_STEP}, amplitude {AMPLITUDE}")

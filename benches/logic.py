@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from montile.spice import background  # noqa: E402
 from tb.logic import simulate  # noqa: E402
 
 CASES = ROOT / "tb" / "logic" / "cases.py"
@@ -40,6 +41,7 @@ def reset_unknowns():
 
 def main():
     started = time.monotonic()
+    background()
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "sim" / "logicbench" / "bench"))
     names = case_names()
     print(f"logic bench: {len(names)} cases in {folder}", flush=True)

@@ -15,7 +15,7 @@ import numpy as np  # noqa: E402
 
 from montile import characterise, driver, loop, model, noise, ring_noise  # noqa: E402
 from montile.parameters import ParameterError  # noqa: E402
-from montile.spice import SimulationError, figure, progress, signoff_inputs  # noqa: E402
+from montile.spice import SimulationError, background, figure, progress, signoff_inputs  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CAMPAIGN = ROOT / "tb" / "logic" / "campaign.py"
@@ -175,6 +175,7 @@ def jitter_rows(inputs, folder, parameters, band, trim, searched):
 
 
 def main():
+    background()
     inputs = signoff_inputs()
     folder = inputs.folder
     start_wall = time.monotonic()

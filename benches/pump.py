@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from montile import measure, mismatch, oscillator, window  # noqa: E402
-from montile.spice import SimulationError, figure, progress, read_table, run_ngspice, signoff_inputs  # noqa: E402
+from montile.spice import SimulationError, background, figure, progress, read_table, run_ngspice, signoff_inputs  # noqa: E402
 
 PERIOD = 4e-9
 EDGE = 20e-12
@@ -224,6 +224,7 @@ def oscillator_gain(inputs, usable):
 
 
 def main():
+    background()
     inputs = signoff_inputs()
     progress(f"pump bench at {inputs.corner}")
 

@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from montile import measure, oscillator  # noqa: E402
-from montile.spice import SimulationError, figure, progress, read_table, run_ngspice, signoff_inputs  # noqa: E402
+from montile.spice import SimulationError, background, figure, progress, read_table, run_ngspice, signoff_inputs  # noqa: E402
 
 # vctrl step for the settling run, and the band it runs in
 STEP_V = 0.01
@@ -95,6 +95,7 @@ def step_deck(header_text, netlist_path, vctrl, name):
 
 
 def main():
+    background()
     inputs = signoff_inputs()
     folder = inputs.folder
     progress(f"regulator bench at {inputs.corner}, {inputs.temp:g} C")

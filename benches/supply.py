@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from montile import measure, oscillator  # noqa: E402
-from montile.spice import SimulationError, figure, progress, signoff_inputs  # noqa: E402
+from montile.spice import SimulationError, background, figure, progress, signoff_inputs  # noqa: E402
 
 # Lowest band and a middle one at mid-window, and the top band at the window's top, where vreg
 # comes nearest vdd and the regulator rejects the supply least
@@ -21,6 +21,7 @@ SETTLE_S = 6e-9
 
 
 def main():
+    background()
     inputs = signoff_inputs()
     folder = inputs.folder
     progress(f"supply bench at {inputs.corner}, {inputs.temp:g} C")

@@ -7,10 +7,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from montile import oscillator  # noqa: E402
-from montile.spice import SimulationError, figure, progress, signoff_inputs  # noqa: E402
+from montile.spice import SimulationError, background, figure, progress, signoff_inputs  # noqa: E402
 
 
 def main():
+    background()
     inputs = signoff_inputs()
     folder = inputs.folder
     progress(f"vco bench at {inputs.corner}, {inputs.temp:g} C")

@@ -35,8 +35,8 @@ SAMPLER_RESOLUTION_S = 0.5e-12
 # PFD and sampler decks need tight charge control (see the PFD's design note)
 TIGHT_OPTIONS = ".option method=trap trtol=1 chgtol=1e-16"
 
-# Two ngspice runs at a time, one thread each
-WORKERS = 2
+# Blocks measured at a time: the ring's tuning, the pump, the PFD, the divider and the sampler
+WORKERS = 5
 
 DRIVER = """.subckt bench_driver in out vdd
 Nn1 mid in 0 0 nmos_lvt l=20n nfin=2 nf=1 asej={1*34n*2*27n} adej={1*34n*2*27n} psej={1*68n+1*2*27n} pdej={1*68n+1*2*27n}
@@ -512,19 +512,16 @@ def measure(inputs, folder, window_v=None):
     middle = 0.5 * (window_v[0] + window_v[1])
     progress(f"window {window_v[0]:.3f} to {window_v[1]:.3f} V")
 
-    # Ring runs in one thread, the other blocks in the other
-    def ring_side():
-        return tuning_curves(inputs, folder / "tuning", window_v)
-
-    def block_side():
-        return (pump(inputs, folder / "pump", middle), pfd(inputs, folder / "pfd"),
-                divider(inputs, folder / "divider"), sampler(inputs, folder / "sampler"))
-
+    # Measure the blocks side by side
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        ring_future = pool.submit(ring_side)
-        block_future = pool.submit(block_side)
+        ring_future = pool.submit(tuning_curves, inputs, folder / "tuning", window_v)
+        pump_future = pool.submit(pump, inputs, folder / "pump", middle)
+        pfd_future = pool.submit(pfd, inputs, folder / "pfd")
+        divider_future = pool.submit(divider, inputs, folder / "divider")
+        sampler_future = pool.submit(sampler, inputs, folder / "sampler")
         band_vctrl, band_frequency = ring_future.result()
-        pump_result, pfd_result, divider_result, sampler_result = block_future.result()
+        pump_result, pfd_result = pump_future.result(), pfd_future.result()
+        divider_result, sampler_result = divider_future.result(), sampler_future.result()
 
     # Regulator pole at the lightest and the heaviest ring load
     poles = regulator_poles(inputs, folder / "regulator", [(0, window_v[0]), (7, window_v[1])])

@@ -3,7 +3,7 @@
 import numpy as np
 
 from montile import loop
-from montile.parameters import BANDS, ParameterError
+from montile.parameters import BANDS, PRESET_MIDDLE, ParameterError
 
 # Band search counts at N0 + 1/4
 SEARCH_OFFSET = 0.25
@@ -15,10 +15,14 @@ def loop_delay_s(parameters):
 
 
 def search_band(parameters, divide):
-    """Band whose mid-window frequency lies nearest (N + 1/4) fref, as the band search picks."""
-    middle = 0.5 * (parameters.window_v[0] + parameters.window_v[1])
+    """Band whose frequency at the middle preset lies nearest (N + 1/4) fref, as the band search picks.
+
+    The search counts with vctrl held at the pump's middle preset, which lies some millivolts
+    off the window's middle, so the preset and not the window decides a close pair of bands.
+    """
+    preset = parameters.preset_v[PRESET_MIDDLE]
     goal = (divide + SEARCH_OFFSET) * parameters.reference_hz
-    frequencies = [parameters.frequency_hz(band, middle) for band in range(BANDS)]
+    frequencies = [parameters.frequency_hz(band, preset) for band in range(BANDS)]
     return int(np.argmin(np.abs(np.array(frequencies) - goal)))
 
 

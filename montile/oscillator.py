@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from montile import measure
+from montile import measure, shared
 from montile.loop import FILTER_C2_F, FILTER_R_OHM
 from montile.spice import SimulationError, progress, read_table, run_ngspice
 
@@ -36,8 +36,8 @@ BAND_STEP = 1.16
 # Retries after a step failure, each with tighter charge and current control
 RETRY_OPTIONS = ("", " chgtol=1e-15", " chgtol=1e-15 abstol=1e-13")
 
-# ngspice runs at a time, one thread each; signoff already runs temperatures side by side
-WORKERS = 1
+# ngspice runs at a time, one thread each
+WORKERS = 3
 
 # Regulator input range: where the input pair's tail keeps 90 % of its current, vreg follows vctrl
 # with a slope within 10 % of one, and a static supply step is rejected by at least 33 dB, which
@@ -609,6 +609,18 @@ def input_range(vctrl, vreg, vreg_high, vreg_low, tail_current, supply_step=SUPP
 
 
 def regulator_range(header_text, netlist_path, folder, vdd):
+    """The regulator's input range with band 7's transistor ring running on vreg, in volts.
+
+    Benches at the same corner and temperature share one measurement, since its decks hold
+    only the regulator and the ring: the first bench to ask measures it in its own folder.
+    """
+    digest = shared.key("regulator_range", header_text, Path(netlist_path).read_text(), ("regulator", "ring"), vdd)
+    low, high = shared.once("regulator_range", digest,
+                            lambda: measure_range(header_text, netlist_path, folder, vdd), folder)
+    return float(low), float(high)
+
+
+def measure_range(header_text, netlist_path, folder, vdd):
     """The regulator's input range with band 7's transistor ring running on vreg, in volts.
 
     At the supply raised and lowered by SUPPLY_STEP, vctrl rises through the range at two rates

@@ -33,6 +33,16 @@ def progress(message):
     print(f"[montile] {message}", file=sys.stderr, flush=True)
 
 
+# Niceness of every bench but the loop's, whose lock run is the longest chain of runs in a
+# sign-off, so that the others take the cores it leaves
+BACKGROUND_NICE = 5
+
+
+def background():
+    """Run this bench and its simulators below the loop bench's priority."""
+    os.nice(BACKGROUND_NICE)
+
+
 def signoff_inputs():
     """Read the corner and the cells that signoff hands to a command bench."""
     names = {

@@ -356,3 +356,82 @@ def test_campaign_settings_refused(tmp_path, settings):
         check_settings(path, 250e6)
     with pytest.raises(CampaignError):
         check_settings(tmp_path / "missing.json", 250e6)
+
+
+def test_trim_groups_cover_every_n_once():
+    from tb.logic.campaign import trim_groups
+    groups = trim_groups([str(n) for n in range(6, 13)], parts=4)
+    assert groups == [["6", "10"], ["7", "11"], ["8", "12"], ["9"]]
+    assert trim_groups(["6", "7"], parts=7) == [["6"], ["7"]]
+
+
+def test_nearer_fit_takes_the_lower_n_on_a_tie_in_either_order():
+    from tb.logic.campaign import nearer_fit
+    assert nearer_fit({"6": "six", "12": "twelve"}, "9") == "six"
+    assert nearer_fit({"12": "twelve", "6": "six"}, "9") == "six"
+    assert nearer_fit({"6": "six", "12": "twelve"}, "10") == "twelve"
+    assert nearer_fit({"12": "twelve"}, "6") == "twelve"
+
+
+class FakeParts:
+    """Canned part results in place of the simulations."""
+
+    def __init__(self, second_bands=None):
+        self.runs = []
+        self.second_bands = second_bands
+
+    def part(self, name, steps):
+        self.runs.append((name, steps))
+        divides = [str(n) for n in range(6, 13)]
+        result = {"band": {}, "readings": {}, "readings_trim": {}, "trim": {}, "trim_band": {}, "relock_us": [],
+                  "cal_fail": {"search": {}, "trim": {}}, "lock_dropped": [], "complete": True}
+        if "self_test" in steps:
+            result["band"] = dict(self.second_bands) if name == "test12" and self.second_bands else \
+                {n: 4 for n in divides}
+            for n in steps["self_test"]:
+                result["readings"][str(n)] = [[2e6, 0.05]]
+                result["readings_trim"][str(n)] = 6
+        for n in steps.get("trims", {}):
+            result["trim"][n] = int(n) % 16
+            result["trim_band"][n] = 4
+        if "relock" in steps:
+            result["relock_us"] = [[a, b, 1.5] for a, b in steps["relock"]]
+        return result
+
+    def run(self, name, steps):
+        return self.part(name, steps)
+
+    def run_all(self, named_steps):
+        return {name: self.part(name, steps) for name, steps in named_steps.items()}
+
+
+@pytest.fixture
+def fake_driver(monkeypatch):
+    from types import SimpleNamespace
+
+    from montile import driver
+    fit = SimpleNamespace(bandwidth_hz=10e6, peaking_db=0.6, tau_over_tvco=0.2, loop_gain=1.0, zero_hz=1e6, misfit=0.01)
+    monkeypatch.setattr(driver, "fit", lambda readings, n, parameters, registers=None: fit)
+    monkeypatch.setattr(driver, "trim_target", lambda fit, tone, n, registers=None: 40 * n)
+
+
+def test_campaign_merges_its_parts(fake_driver):
+    from montile.parameters import default_parameters
+    from tb.logic.campaign import campaign, complete, settings
+    parts = FakeParts()
+    results = complete(campaign(parts, default_parameters(), settings(), log=lambda text: None))
+    assert results["targets"]["9"] == 360 and results["trim"]["12"] == 12
+    assert len(results["relock_us"]) == 42
+    names = [name for name, _ in parts.runs]
+    assert names[:2] == ["test6", "test12"] and names[-1] == "relock"
+    relock_table = parts.runs[-1][1]["table"]
+    assert relock_table["11"] == {"band": 4, "trim": 11}
+
+
+def test_campaign_refuses_searches_that_differ(fake_driver):
+    from montile.parameters import default_parameters
+    from tb.logic.campaign import CampaignError, campaign, settings
+    bands = {str(n): 4 for n in range(6, 13)}
+    bands["9"] = 5
+    with pytest.raises(CampaignError):
+        campaign(FakeParts(second_bands=bands), default_parameters(), settings(), log=lambda text: None)

@@ -92,13 +92,30 @@ def test_loop_delay_holds_the_half_period(parameters):
         2e-9 + parameters.pfd_delay_s + parameters.divider_delay_s)
 
 
+def at_middle_preset(parameters, vctrl):
+    presets = dict(parameters.preset_v)
+    presets[1] = vctrl
+    return dataclasses.replace(parameters, preset_v=presets)
+
+
 def test_search_band_is_the_nearest_in_either_order(parameters):
     middles = [1.3e9 * 1.16 ** band for band in range(8)]
-    rising = straight(parameters, [8e9] * 8, middles)
+    rising = at_middle_preset(straight(parameters, [8e9] * 8, middles), 0.5 * sum(parameters.window_v))
     for divide in range(6, 13):
         goal = (divide + 0.25) * 250e6
         expected = int(np.argmin(np.abs(np.array(middles) - goal)))
         assert model.search_band(rising, divide) == expected
+
+
+def test_search_band_counts_at_the_middle_preset(parameters):
+    # Bands 5 and 6 at N = 12, 2.80 and 3.26 GHz mid-window against a goal of 3.0625 GHz
+    middles = [1.3e9 * 1.16 ** band for band in range(8)]
+    middles[5], middles[6] = 2.80e9, 3.26e9
+    lines = straight(parameters, [4e9] * 8, middles)
+    middle = 0.5 * sum(parameters.window_v)
+    assert model.search_band(at_middle_preset(lines, middle), 12) == 6
+    assert model.search_band(at_middle_preset(lines, middle + 0.02), 12) == 5
+    assert model.search_band(at_middle_preset(lines, middle - 0.02), 12) == 6
 
 
 def test_lock_vctrl_gives_n_fref(parameters):

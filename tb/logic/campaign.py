@@ -5,18 +5,32 @@ import json
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from montile import driver  # noqa: E402
 from montile.measure import MeasurementError  # noqa: E402
 from montile.parameters import ParameterError, Parameters  # noqa: E402
-from tb.logic import registers, simulate  # noqa: E402
+from tb.logic import plan, registers, simulate  # noqa: E402
 
 DIVIDES = [str(n) for n in range(6, 13)]
 TEST_DIVIDES = ["6", "12"]
 RELOCK_PAIRS = 42
+
+# Tones of whole periods in the readings' 256-cycle windows, about 2 to 20 MHz
+TONE_GRID_HZ = 250e6 / 256
+TONES_HZ = tuple(multiple * TONE_GRID_HZ for multiple in (2, 4, 6, 11, 20))
+
+# The trim's tone is one of the fit's, so that the driver's target and the trim's reading share a
+# tone. The lowest moves the reading 11 to 19 % a code near 10 MHz, against 4 to 7 % at 5.9 MHz,
+# so that the scatter of single readings sways the trim's choices less.
+TRIM_TONE_HZ = TONES_HZ[0]
+
+# Trims run in this many simulations at once, each from its own power-up
+TRIM_PARTS = 7
 
 
 class CampaignError(RuntimeError):
@@ -73,6 +87,137 @@ def check_settings(path, reference_hz):
     return given
 
 
+def settings(given=None):
+    """The self-test settings, with those of a settings file where one was given."""
+    chosen = {"fit_registers": dict(plan.FIT_REGISTERS), "trim_registers": dict(plan.TRIM_REGISTERS),
+              "tones_hz": list(TONES_HZ), "trim_tone_hz": TRIM_TONE_HZ}
+    for key in ("fit_registers", "trim_registers"):
+        chosen[key].update((given or {}).get(key, {}))
+    for key in ("tones_hz", "trim_tone_hz"):
+        if key in (given or {}):
+            chosen[key] = given[key]
+    return chosen
+
+
+def nearer_fit(fits, n):
+    """The fit at the tested N nearest n, the lower one on a tie."""
+    return fits[min(fits, key=lambda tested: (abs(int(tested) - int(n)), int(tested)))]
+
+
+def trim_groups(divides, parts=TRIM_PARTS):
+    """Spread the N over the trim simulations in turn."""
+    return [divides[start::parts] for start in range(min(parts, len(divides)))]
+
+
+class Parts:
+    """Runs parts of the campaign, each a simulation from power-up, in one build of the logic."""
+
+    def __init__(self, parameters_path, folder):
+        self.parameters_path = Path(parameters_path).resolve()
+        self.folder = Path(folder).resolve()
+        self.build = None
+
+    def run(self, name, steps):
+        part = self.folder / name
+        part.mkdir(parents=True, exist_ok=True)
+        plan_path = part / "plan.json"
+        plan_path.write_text(json.dumps({"name": name, **steps}, indent=1))
+        raw = part / "part.json"
+        raw.unlink(missing_ok=True)
+        environment = {"MONTILE_CAMPAIGN_PARAMETERS": str(self.parameters_path),
+                       "MONTILE_CAMPAIGN_RESULTS": str(raw), "MONTILE_CAMPAIGN_PLAN": str(plan_path)}
+        simulate.run("tb.logic.campaign_cases", part, environment=environment, build_dir=self.build)
+        if not raw.is_file():
+            raise CampaignError(f"{name} wrote no {raw}")
+        try:
+            results = json.loads(raw.read_text())
+        except json.JSONDecodeError as error:
+            raise CampaignError(f"garbled results in {raw}: {error}") from error
+        if results.get("error"):
+            raise CampaignError(f"{name} stopped: {results['error']}")
+        if not results.get("complete"):
+            raise CampaignError(f"{name} did not reach its end")
+        return results
+
+    def run_all(self, named_steps):
+        """Run several parts at once; their results by name."""
+        with ThreadPoolExecutor(max_workers=len(named_steps)) as pool:
+            futures = {name: pool.submit(self.run, name, steps) for name, steps in named_steps.items()}
+            return {name: future.result() for name, future in futures.items()}
+
+
+def campaign(parts, parameters, chosen, log=print):
+    """Search, self-test, trim and relock, as parts in parallel where one doesn't need another.
+
+    Each self-test part searches every N from power-up, as the logic does after power-up,
+    and then reads at its own N. Each trim part and the relock part start with the table that
+    the searches (and then the trims) left, written through the register block.
+    """
+    results = {"trim": {}, "band": {}, "readings": {}, "readings_trim": {}, "fits": {}, "targets": {},
+               "relock_us": [], "cal_fail": {"search": {}, "trim": {}}, "lock_dropped": [], **chosen}
+    divides = [int(n) for n in DIVIDES]
+
+    # Search every N and read the self-test at N = 6 and 12
+    tests = parts.run_all({f"test{n}": {"search": divides, "self_test": [int(n)], **chosen} for n in TEST_DIVIDES})
+    for name, part in tests.items():
+        if results["band"] and part["band"] != results["band"]:
+            raise CampaignError(f"the searches from power-up kept different bands: {results['band']} and {part['band']}")
+        results["band"] = part["band"]
+        results["cal_fail"]["search"].update(part["cal_fail"]["search"])
+        results["readings"].update(part["readings"])
+        results["readings_trim"].update(part["readings_trim"])
+        results["lock_dropped"] += part["lock_dropped"]
+
+    # Fit each self-test; a fit that fails is recorded, and the trim takes the other
+    fits = {}
+    for n in TEST_DIVIDES:
+        try:
+            fit = driver.fit(results["readings"][n], int(n), parameters, registers=chosen["fit_registers"])
+        except driver.FitError as error:
+            results["fits"][n] = {"error": str(error)}
+            log(f"N {n}: the driver cannot fit the readings: {error}")
+            continue
+        fits[n] = fit
+        results["fits"][n] = {"bandwidth_hz": fit.bandwidth_hz, "peaking_db": fit.peaking_db,
+                              "tau_over_tvco": fit.tau_over_tvco, "loop_gain": fit.loop_gain,
+                              "zero_hz": fit.zero_hz, "misfit": fit.misfit}
+        log(f"N {n}: fitted {fit.bandwidth_hz / 1e6:.2f} MHz")
+    if not fits:
+        raise CampaignError("the driver fits the readings at neither N = 6 nor N = 12")
+
+    # Trim every N towards the target from the nearer fit
+    _, tone = plan.tone_step(chosen["trim_tone_hz"], parameters.reference_hz)
+    for n in DIVIDES:
+        try:
+            results["targets"][n] = driver.trim_target(nearer_fit(fits, n), tone, int(n),
+                                                       registers=chosen["trim_registers"])
+        except driver.FitError as error:
+            raise CampaignError(f"the driver gives no trim target at N = {n}: {error}") from error
+    table = {n: {"band": results["band"][n], "trim": 6} for n in DIVIDES}
+    trims = parts.run_all({f"trim{'_'.join(group)}": {"table": table, "trims": {n: results["targets"][n] for n in group},
+                                                      **chosen}
+                           for group in trim_groups(DIVIDES)})
+    for part in trims.values():
+        results["trim"].update(part["trim"])
+        results["cal_fail"]["trim"].update(part["cal_fail"]["trim"])
+        results["lock_dropped"] += part["lock_dropped"]
+        for n, band in part["trim_band"].items():
+            if band != results["band"][n]:
+                log(f"N {n}: the trim ended in band {band}, not the searched {results['band'][n]}")
+                results["band"][n] = band
+    for n in DIVIDES:
+        log(f"N {n}: target {results['targets'].get(n)}, trim {results['trim'].get(n)}")
+
+    # Relock between every pair, each with a band search, with the trimmed table
+    table = {n: {"band": results["band"][n], "trim": results["trim"][n]} for n in DIVIDES}
+    walk = [list(pair) for pair in plan.euler_walk(divides)]
+    relocks = parts.run("relock", {"table": table, "relock": walk, **chosen})
+    results["relock_us"] = relocks["relock_us"]
+    results["lock_dropped"] += relocks["lock_dropped"]
+    results["complete"] = True
+    return results
+
+
 def main():
     parser = argparse.ArgumentParser(description="Run the logic around the plant with a corner's parameters.")
     parser.add_argument("--parameters", required=True, type=Path, help="parameter file (Parameters.to_json)")
@@ -85,29 +230,17 @@ def main():
     # Read the parameters before building anything
     try:
         parameters = Parameters.from_json(arguments.parameters)
-        if arguments.settings is not None:
-            check_settings(arguments.settings, parameters.reference_hz)
+        given = check_settings(arguments.settings, parameters.reference_hz) if arguments.settings is not None else None
     except (ParameterError, CampaignError) as error:
         print(f"campaign failed: {error}", flush=True)
         return 2
     print(f"campaign at {parameters.corner} with {arguments.parameters}", flush=True)
 
-    # Run the logic around the plant
-    raw = arguments.folder.resolve() / "campaign_raw.json"
-    raw.unlink(missing_ok=True)
-    environment = {"MONTILE_CAMPAIGN_PARAMETERS": str(arguments.parameters.resolve()),
-                   "MONTILE_CAMPAIGN_RESULTS": str(raw)}
-    if arguments.settings is not None:
-        environment["MONTILE_CAMPAIGN_SETTINGS"] = str(arguments.settings.resolve())
+    # Build the logic once, then run the parts around the plant
+    parts = Parts(arguments.parameters, arguments.folder)
     try:
-        simulate.run("tb.logic.campaign_cases", arguments.folder, environment=environment)
-        if not raw.is_file():
-            raise CampaignError(f"the simulation wrote no {raw}")
-        try:
-            results = json.loads(raw.read_text())
-        except json.JSONDecodeError as error:
-            raise CampaignError(f"garbled results in {raw}: {error}") from error
-        results = complete(results)
+        parts.build = simulate.build(arguments.folder.resolve())
+        results = complete(campaign(parts, parameters, settings(given), log=lambda text: print(text, flush=True)))
     except (simulate.SimulationError, CampaignError) as error:
         print(f"campaign failed: {error}", flush=True)
         return 1

@@ -21,12 +21,36 @@ def sources():
     return files + [Path(__file__).with_name(f"{BENCH_TOP}.sv")]
 
 
-def run(module, folder, cases=None, environment=None):
+def build(folder, runner=None, again=True):
+    """Build the bench top with the logic in folder/build; the build folder.
+
+    With again False, a build that is newer than every source is kept as it is, though the
+    runner still takes the build's settings, which its test step needs.
+    """
+    from cocotb_tools.runner import get_runner
+
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Build with femtosecond precision, since the plant's edges are placed to 1 fs
+    runner = runner or get_runner("icarus")
+    if again:
+        print(f"building {BENCH_TOP} with {TOP} in {folder / 'build'}", flush=True)
+    try:
+        runner.build(sources=sources(), hdl_toplevel=BENCH_TOP, build_dir=folder / "build", timescale=("1ps", "1fs"),
+                     build_args=["-g2012"], always=again, log_file=folder / "build.log")
+    except (SystemExit, Exception) as error:
+        raise SimulationError(f"the logic did not build: {error} (see {folder / 'build.log'})") from error
+    return folder / "build"
+
+
+def run(module, folder, cases=None, environment=None, build_dir=None):
     """Run the cocotb module's cases on the logic in folder; the results' JSON records.
 
     Each case appends its checks and figures to results.jsonl in folder. A build that
     fails or a simulator that exits with an error raises SimulationError. A case that
-    stops early leaves no done record, which the caller counts.
+    stops early leaves no done record, which the caller counts. build_dir, where given,
+    holds a build to run instead of building afresh.
     """
     from cocotb_tools.runner import get_runner
 
@@ -34,15 +58,11 @@ def run(module, folder, cases=None, environment=None):
     folder.mkdir(parents=True, exist_ok=True)
     results = folder / "results.jsonl"
     results.unlink(missing_ok=True)
-
-    # Build with femtosecond precision, since the plant's edges are placed to 1 fs
     runner = get_runner("icarus")
-    print(f"building {BENCH_TOP} with {TOP} in {folder / 'build'}", flush=True)
-    try:
-        runner.build(sources=sources(), hdl_toplevel=BENCH_TOP, build_dir=folder / "build", timescale=("1ps", "1fs"),
-                     build_args=["-g2012"], always=True, log_file=folder / "build.log")
-    except (SystemExit, Exception) as error:
-        raise SimulationError(f"the logic did not build: {error} (see {folder / 'build.log'})") from error
+    if build_dir is None:
+        build_dir = build(folder, runner)
+    else:
+        build(Path(build_dir).parent, runner, again=False)
 
     # Run the cases with the project on the module path
     env = dict(environment or {})
@@ -60,7 +80,7 @@ def run(module, folder, cases=None, environment=None):
     follower = Follower(results)
     follower.start()
     try:
-        runner.test(test_module=module, hdl_toplevel=BENCH_TOP, build_dir=folder / "build", test_dir=folder,
+        runner.test(test_module=module, hdl_toplevel=BENCH_TOP, build_dir=build_dir, test_dir=folder,
                     testcase=cases, extra_env=env, results_xml=str(folder / "results.xml"),
                     log_file=folder / "simulation.log")
     except (SystemExit, Exception) as error:

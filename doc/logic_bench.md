@@ -58,7 +58,17 @@ The self-test cases use the campaign's settings (below): the reset window for th
 
 ## Calibration campaign
 
-`tb/logic/campaign.py` reads the parameter file first and exits with status 2 on a missing or garbled one. It then runs `tb/logic/campaign_cases.py` in Icarus. After a reset with the plant running, it searches and locks every N from 6 to 12, reads A* at 1.95, 3.91, 5.86, 10.74 and 19.53 MHz at N = 6 and 12, fits each set with the driver, trims every N towards the driver's target at 1.95 MHz, the lowest of the fit's tones (from the fit at the nearer of 6 and 12), and relocks along the 42 ordered pairs with the table cleared before each, so that each relock includes its band search. A step that does not finish (no lock within 5000 reference cycles, a `cal_fail` in a search, a reading or trim that does not end, no fit at either N) stops the campaign with status 1 and a message, and no results file is written.
+`tb/logic/campaign.py` reads the parameter file first and exits with status 2 on a missing or garbled one. It then builds the logic once and runs `tb/logic/campaign_cases.py` in Icarus as parts, each a simulation from a reset with the plant running, several at a time.
+
+| Part | Runs at once | Steps |
+|---|---|---|
+| `test6`, `test12` | 2 | Search and lock every N from 6 to 12 from reset, then read A* at 1.95, 3.91, 5.86, 10.74 and 19.53 MHz at its own N |
+| `trim6` to `trim12` | 7 | Write each N's searched band into the table, marked valid, then lock at its own N and trim towards the driver's target |
+| `relock` | 1 | Write the searched bands and the trimmed codes into the table, lock at 6, then relock along the 42 ordered pairs with the table cleared before each, so that each relock includes its band search |
+
+Between the parts, the campaign fits each set of readings with the driver and takes each N's target at 1.95 MHz, the lowest of the fit's tones, from the fit at the nearer of 6 and 12. The two searches from reset must keep the same bands. A step that does not finish (no lock within 5000 reference cycles, a `cal_fail` in a search, a reading or trim that does not end, no fit at either N) stops the campaign with status 1 and a message, and no results file is written.
+
+The parts start from a reset where one long run would have carried the loop's state from step to step, so a reading can differ from a single run's by a count or two. With the parameters of the model bench's run at tt_0v70_25c in build/sim/lead/model-tt3, the readings at N = 6 and every trim at N = 6 to 9 came out the same as in one long run. The lowest tone at N = 12 read 0.0669 against 0.0625, which moved the fit at N = 12 from 9.39 to 9.12 MHz and the trim at N = 12 from code 7 to code 6 (run of `tb/logic/campaign.py` in build/lead2/campaign-tt3). With the trims spread over four simulations, that run took 191 s of wall time, against 378 s for the one long run.
 
 | Key | Contents |
 |---|---|

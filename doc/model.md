@@ -30,7 +30,7 @@ so that the filter's zero lies at 1 / (R C1) and its C2 pole at (1 + C1/C2) time
 
 | Parameter | Measurement |
 |---|---|
-| `window_v` | the pump's window at code 6 within the regulator's input range, measured with band 7's ring running (`oscillator.usable_window`) |
+| `window_v` | the pump's window at code 6 within the regulator's input range, measured with band 7's ring running (`oscillator.usable_window`), once a corner for every bench there |
 | `band_vctrl_v`, `band_frequency_hz` | regulator and ring with their loads, every band at the window's low edge, middle and high edge, as the `vco` bench runs them; the model interpolates each band with a monotone cubic |
 | `pump_up_a`, `pump_down_a` | DC currents of a pump driven up and a pump driven down, vctrl held at mid-window, every trim code |
 | `preset_v`, `preset_ohm` | DC voltage of idle pumps at each preset code, and the change under a 20 uA probe |

@@ -15,10 +15,13 @@ The spec group is bound by CPU, not by its longest bench. Eight benches run at a
 
 The longest single bench was `loop` at ff_0v735_m40c, 3050 s of wall time and 2631 s of child CPU.
 
-## What would fix it
+## Fix
 
-Not done yet. The candidates, largest first:
+The fix cuts the CPU time of the spec group and lets the loop bench's lock runs, the longest chain of runs, take a whole core.
 
-- Measure the ring's noise once, after the logic's run, in the band it keeps, instead of beside it and again on a mismatch. This saves about 250 s of CPU at two corners, in the spec and the faults groups alike.
-- Take the regulator range's candidate top from one pair of ramps and search the top with held supply steps, which now decide it anyway, instead of two pairs of ramps.
-- Characterise in the `loop` bench only what its model comparison uses (the band in use, the pump at the trim code, the delays and the regulator pole), not every band and tau_th's bisection.
+- **One regulator range a corner.** The range's decks hold only the regulator and the ring, so every bench at one corner and temperature measured the same range. `oscillator.regulator_range` now keys the result by the header (less its comments), the regulator's and the ring's subcircuits, the supply and the code that measures it (`montile/shared.py`). The first bench to ask measures the range in its own folder, and the others wait on a lock and read its result, with that folder named in their logs. The spec group measures 9 ranges where it measured 33. A faulted circuit has another key, so a fault run measures its own.
+- **Priority.** Every bench but `loop` lowers its priority by 5 at its start (`spice.background`), so that the loop bench's preset and lock runs keep a core while the others share the rest.
+- **divider_mash.** Its two runs start with Gear at a 5 ps step and fall back to trap at 3 ps, then 1.5 ps, if the time step stalls. At tt_0v70_25c this took 284 s of CPU against 644 s with the same words and lengths (note in the bench's source).
+- **model.** `model.search_band` counts at the middle preset, as the logic's search does, so the ring's noise runs once in the band that the logic keeps where before it ran again at two corners. The characterisation measures its five blocks side by side, and the oscillator's point runs go three at a time. The campaign runs as parts in parallel (Logic bench, section Calibration campaign). The model bench at tt_0v70_25c took 464 s against 791 s, run in build/sim/lead2/model-tt.
+
+The loop bench's own characterisation and the ramps themselves are unchanged.

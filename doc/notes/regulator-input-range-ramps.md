@@ -23,3 +23,7 @@ At -40 C the first run stopped with a time step too small at the ramp's top. The
 The ramps still read the rejection near the top of the range a few dB high. At ss_0v665_125c the reg bench, which steps the supply with vctrl held, settles for 8 ns and averages ten cycles, read 31.6, 29.7 and 29.1 dB at -40, 25 and 125 C at the ramps' tops of 0.580, 0.580 and 0.570 V, against 39.9, 33.1 and 36.6 dB from the ramps at the same points, and missed its 30 dB row at 25 and 125 C. Near the collapse the difference of the two supplies' curves passes through zero, so the ramps' rejection shows a false peak there.
 
 `regulator_range` now checks the ramps' top with that same held supply step, with band 7's ring, and moves the top down 5 mV at a time, at most eight times, until the step is rejected by 33 dB. At ss_0v665_125c the tops came down to 0.575, 0.570 and 0.555 V, and the reg bench then read 34.1, 34.2 and 33.9 dB (`signoff sim signoff/montile.toml reg --corner ss_0v665_125c`, run folder build/sim/lead/reg-ss2). Each step costs two short runs.
+
+## One measurement a corner
+
+The four ramps and the held checks cost 150 to 300 s of CPU, and seven benches measured the same range at each corner. `regulator_range` now keys its result by the header less its comments, the regulator's and the ring's subcircuits, the supply and the code that measures it. The first bench to ask at a corner and temperature measures the range in its own folder while it holds a lock, and the others read that result and name the folder in their logs. A bench run alone measures the range itself, and a faulted ring or regulator has its own key.
