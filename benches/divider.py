@@ -50,10 +50,17 @@ def budget(label):
     return START_CYCLES + PASSES[label] * sum(sequence) + sum(sequence[:SKIP]) + MARGIN_CYCLES
 
 
-# Largest time steps in ps, tried in turn. The kit's compact model gives the
-# step control no truncation error, so a coarse step can run through a fast
-# edge and stall, and the fast corner needs the finest step.
-STEPS_PS = {"tt": [3.0, 2.0, 1.5], "ss": [3.0, 2.0, 1.5], "ff": [1.5, 1.0]}
+# Integration method and largest time step in ps, tried in turn. The kit's compact
+# model gives the step control no truncation error, so a coarse step can run through
+# a fast edge and stall. Gear at 5 ps put every fb edge within 2.6 ps of trap's at
+# 3 ps at tt_0v70_25c in about half the time, but stalls at once at ff_0v735_m40c,
+# where trap at 3 ps put every edge within 1.5 ps of trap's at 1.5 ps.
+GEAR = "gear"
+TRAP = "trap"
+STEPS_PS = {"tt": [(GEAR, 5.0), (TRAP, 3.0), (TRAP, 2.0), (TRAP, 1.5)],
+            "ss": [(GEAR, 5.0), (TRAP, 3.0), (TRAP, 2.0), (TRAP, 1.5)],
+            "ff": [(TRAP, 3.0), (TRAP, 1.5), (TRAP, 1.0)]}
+METHOD_LINES = {GEAR: ["option method=gear maxord=2"], TRAP: []}
 
 # Load-point sweep: every bit changes between the two words, at the ring's top frequency
 # of the first design
@@ -110,7 +117,7 @@ def step_lines(change, old, new):
     return lines
 
 
-def deck(inputs, frequency, label, step, stop, words):
+def deck(inputs, frequency, label, step, stop, words, method=TRAP):
     period = 1.0 / frequency
     lines = [
         f"* divider bench, {label}",
@@ -154,6 +161,7 @@ def deck(inputs, frequency, label, step, stop, words):
         *[f"cwire_{net} {net} 0 {{0.15f*cap_spread}}" for net in BENCH_NETS],
         "",
         ".control",
+        *METHOD_LINES[method],
         f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
         "set wr_singlescale",
         "wrdata divider.txt v(ck) v(fb) v(n_prog3) v(n_prog2) v(n_prog1) v(n_prog0)",
@@ -170,15 +178,15 @@ def simulate(inputs, process, frequency, label, folder, stop=None, words=None):
     stop = stop or START_PS * 1e-12 + budget(label) / frequency
     words = words or ["* fb-clocked logic stand-in, clocked from the logic's clock input", *logic_lines(SEQUENCES[label])]
     steps = STEPS_PS[process]
-    for step in steps:
+    for method, step in steps:
         try:
-            return run_ngspice(deck(inputs, frequency, label, step * 1e-12, stop, words), folder, "divider")
+            return run_ngspice(deck(inputs, frequency, label, step * 1e-12, stop, words, method), folder, "divider")
         except SimulationError:
             log = folder / "divider.log"
             stalled = log.is_file() and "timestep too small" in log.read_text().lower()
-            if not stalled or step == steps[-1]:
+            if not stalled or (method, step) == steps[-1]:
                 raise
-            progress(f"{label}: time step stalled at {step} ps, running again with a finer step")
+            progress(f"{label}: time step stalled with {method} at {step} ps, running again with the next setting")
 
 
 def measure(folder, frequency, vdd):

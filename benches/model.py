@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from montile import characterise, driver, loop, model, noise, ring_noise  # noqa: E402
+from montile import characterise, driver, loop, model, noise, ring_noise, shared  # noqa: E402
 from montile.parameters import ParameterError  # noqa: E402
 from montile.spice import SimulationError, background, figure, progress, signoff_inputs  # noqa: E402
 
@@ -29,18 +29,6 @@ JITTER_DIVIDE = 12
 
 class CampaignError(RuntimeError):
     """The logic campaign did not run, or left results that cannot be read"""
-
-
-def untrimmed_rows(parameters):
-    """Bandwidth at codes 0 and 15 at every N, in the band the search picks, and the least phase margin."""
-    slowest, fastest, margins = [], [], []
-    for divide in DIVIDES:
-        band = model.search_band(parameters, divide)
-        slowest.append(model.bandwidth_hz(parameters, band, 0, divide))
-        fastest.append(model.bandwidth_hz(parameters, band, 15, divide))
-        margins += [model.phase_margin_deg(parameters, band, code, divide) for code in range(16)]
-        progress(f"N = {divide}: band {band}, code 0 {slowest[-1] / 1e6:.2f} MHz, code 15 {fastest[-1] / 1e6:.2f} MHz")
-    return max(slowest), min(fastest), min(margins)
 
 
 def run_campaign(parameters_path, folder):
@@ -154,10 +142,18 @@ def top_amplitude(results):
 
 
 def ring_noise_at(inputs, folder, parameters, band):
-    """The ring's ISF and device noise in a band at its lock point for N = 12."""
-    vctrl = model.lock_vctrl(parameters, band, JITTER_DIVIDE)
-    return ring_noise.measure(inputs.header, inputs.netlist_path, folder / f"ring_noise_band{band}", band, vctrl,
-                              inputs.vdd)
+    """The ring's ISF and device noise in a band at its lock point for N = 12.
+
+    The runs hold only the regulator and the ring, so a run with another pump, as in a planted
+    pump fault, takes an earlier measurement of the same ring at the same point.
+    """
+    vctrl = round(model.lock_vctrl(parameters, band, JITTER_DIVIDE), 6)
+    digest = shared.key("ring_noise", inputs.header, inputs.netlist, ("regulator", "ring"), band, vctrl, inputs.vdd,
+                        sources=("montile/ring_noise.py",))
+    record = shared.once("ring_noise", digest, lambda: ring_noise.measure(
+        inputs.header, inputs.netlist_path, folder / f"ring_noise_band{band}", band, vctrl, inputs.vdd).to_dict(),
+        folder / f"ring_noise_band{band}")
+    return ring_noise.RingNoise.from_dict(record)
 
 
 def jitter_rows(inputs, folder, parameters, band, trim, searched):
@@ -186,12 +182,6 @@ def main():
     parameters_path = folder / "parameters.json"
     parameters.to_json(parameters_path)
     progress(f"parameters in {parameters_path}")
-
-    # Rows on the model alone
-    code0_max, code15_min, margin_min = untrimmed_rows(parameters)
-    figure("bw_code0_max_mhz", code0_max / 1e6)
-    figure("bw_code15_min_mhz", code15_min / 1e6)
-    figure("pm_min_deg", margin_min)
 
     # Measure the ring's noise beside the logic's run, which it does not depend on
     searched_band = model.search_band(parameters, JITTER_DIVIDE)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from montile import cycles, oscillator, window
+from montile import cycles, oscillator, shared, window
 from montile import measure as waveform
 from montile.parameters import CODES, Parameters
 from montile.spice import SimulationError, progress, read_table, run_ngspice
@@ -493,14 +493,19 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+# Code that shapes the parameters, besides what montile.shared already counts
+PARAMETER_SOURCES = ("montile/characterise.py", "montile/window.py", "montile/parameters.py", "montile/cycles.py")
+
+
 def measure(inputs, folder, window_v=None):
     """Measure every block at the inputs' corner and return the model's Parameters.
 
     window_v, where given, is the usable window that the calling bench measured at this corner
-    in its own run.
+    in its own run. The model and loop benches at one corner share one measurement, keyed by
+    the header, every cell of the netlist and the window: the first to ask measures the blocks
+    in its own folder, and the other reads its parameter file.
     """
     folder = Path(folder)
-    start = cpu_seconds()
     progress(f"characterising the blocks at {inputs.corner}")
 
     # Pump window, then the usable window within the regulator's range
@@ -509,6 +514,26 @@ def measure(inputs, folder, window_v=None):
         pump_window = window.window_from_table(vctrl, up, down, inputs.vdd)
         window_v, _ = oscillator.usable_window(inputs.header, inputs.netlist_path, folder / "window",
                                                inputs.vdd, pump_window=pump_window)
+    window_v = (float(window_v[0]), float(window_v[1]))
+
+    # Measure once a corner
+    digest = shared.key("parameters", inputs.header, inputs.netlist, None, window_v, inputs.vdd,
+                        sources=PARAMETER_SOURCES)
+
+    def blocks():
+        parameters = measure_blocks(inputs, folder, window_v)
+        path = folder / "measured_parameters.json"
+        parameters.to_json(path)
+        return str(path)
+
+    path = shared.once("parameters", digest, blocks, folder, usable=lambda value: Path(value).is_file())
+    return Parameters.from_json(path)
+
+
+def measure_blocks(inputs, folder, window_v):
+    """Measure every block at the inputs' corner within a given window; the model's Parameters."""
+    folder = Path(folder)
+    start = cpu_seconds()
     middle = 0.5 * (window_v[0] + window_v[1])
     progress(f"window {window_v[0]:.3f} to {window_v[1]:.3f} V")
 

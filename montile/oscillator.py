@@ -37,7 +37,7 @@ BAND_STEP = 1.16
 RETRY_OPTIONS = ("", " chgtol=1e-15", " chgtol=1e-15 abstol=1e-13")
 
 # ngspice runs at a time, one thread each
-WORKERS = 3
+WORKERS = 4
 
 # Regulator input range: where the input pair's tail keeps 90 % of its current, vreg follows vctrl
 # with a slope within 10 % of one, and a static supply step is rejected by at least 33 dB, which

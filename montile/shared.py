@@ -73,25 +73,30 @@ def subcircuits(netlist_text, names):
     return "\n".join(top + [line for name in sorted(wanted) for line in table[name]])
 
 
-def key(kind, header_text, netlist_text, names, *values):
+def key(kind, header_text, netlist_text, names, *values, sources=()):
     """A digest of every input of a result: the header less its comments, the subcircuits it
-    uses, the given values and the code that computes it."""
+    uses (every one in the netlist when names is None), the given values and the code that
+    computes it."""
     digest = hashlib.sha256()
     header = [line.strip() for line in header_text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    if names is None:
+        names = sorted(subcircuit_table(netlist_text)[0])
     parts = [kind, "\n".join(header), subcircuits(netlist_text, names), repr(values)]
-    parts += [(ROOT / source).read_text() for source in SOURCES]
+    parts += [(ROOT / source).read_text() for source in SOURCES + tuple(sources)]
     for part in parts:
         digest.update(part.encode())
         digest.update(b"\0")
     return digest.hexdigest()[:32]
 
 
-def once(kind, digest, compute, folder, store=None):
+def once(kind, digest, compute, folder, store=None, usable=None):
     """compute() once for a digest across the benches that run at the same time.
 
     The first caller computes while it holds a lock, and records the result and the folder
     that holds its runs. Callers that wait on the lock then read that record. A compute that
-    fails records nothing, so that the next caller computes again.
+    fails records nothing, so that the next caller computes again. usable(value), where given,
+    tells whether a recorded value can still serve (a file that it names may have gone), and a
+    record that can't is measured again.
     """
     store = Path(store or STORE)
     store.mkdir(parents=True, exist_ok=True)
@@ -104,8 +109,10 @@ def once(kind, digest, compute, folder, store=None):
                 value, source = record["value"], record["folder"]
             except (json.JSONDecodeError, KeyError, TypeError) as error:
                 raise SharedError(f"garbled record {record_path}: {error}") from error
-            progress(f"{kind}: taken from the runs in {source}, with the same circuit, corner and code")
-            return value
+            if usable is None or usable(value):
+                progress(f"{kind}: taken from the runs in {source}, with the same circuit, corner and code")
+                return value
+            progress(f"{kind}: the record from {source} can no longer serve, so it is measured again")
         value = compute()
         temporary = record_path.with_suffix(".part")
         temporary.write_text(json.dumps({"value": value, "folder": str(folder)}))

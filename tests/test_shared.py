@@ -3,6 +3,7 @@
 import json
 import threading
 import time
+from pathlib import Path
 
 import pytest
 
@@ -101,3 +102,22 @@ def test_garbled_record_fails(tmp_path):
     (tmp_path / "range_key.json").write_text("{ garbled")
     with pytest.raises(shared.SharedError):
         shared.once("range", "key", lambda: [0.4, 0.6], "a", store=tmp_path)
+
+
+def test_record_that_can_no_longer_serve_is_measured_again(tmp_path):
+    gone = tmp_path / "gone.json"
+    shared.once("parameters", "key", lambda: str(gone), "a", store=tmp_path)
+    kept = tmp_path / "kept.json"
+    kept.write_text("{}")
+    value = shared.once("parameters", "key", lambda: str(kept), "b", store=tmp_path,
+                        usable=lambda path: Path(path).is_file())
+    assert value == str(kept)
+    assert shared.once("parameters", "key", lambda: "other", "c", store=tmp_path,
+                       usable=lambda path: Path(path).is_file()) == str(kept)
+
+
+def test_key_of_every_subcircuit_moves_with_any_cell():
+    every = shared.key("parameters", HEADER, NETLIST, None, (0.385, 0.595))
+    assert shared.key("parameters", HEADER, NETLIST.replace("nfin=2", "nfin=3"), None, (0.385, 0.595)) != every
+    assert shared.key("parameters", HEADER, "* other title\n" + NETLIST, None, (0.385, 0.595)) == every
+    assert shared.key("parameters", HEADER, NETLIST, None, (0.385, 0.6)) != every

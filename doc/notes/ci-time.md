@@ -15,7 +15,7 @@ The spec group is bound by CPU, not by its longest bench. Eight benches run at a
 
 The longest single bench was `loop` at ff_0v735_m40c, 3050 s of wall time and 2631 s of child CPU.
 
-## Fix
+## First round of cuts
 
 The fix cuts the CPU time of the spec group and lets the loop bench's lock runs, the longest chain of runs, take a whole core.
 
@@ -24,4 +24,13 @@ The fix cuts the CPU time of the spec group and lets the loop bench's lock runs,
 - **divider_mash.** Its two runs start with Gear at a 5 ps step and fall back to trap at 3 ps, then 1.5 ps, if the time step stalls. At tt_0v70_25c this took 284 s of CPU against 644 s with the same words and lengths (note in the bench's source).
 - **model.** `model.search_band` counts at the middle preset, as the logic's search does, so the ring's noise runs once in the band that the logic keeps where before it ran again at two corners. The characterisation measures its five blocks side by side, and the oscillator's point runs go three at a time. The campaign runs as parts in parallel (Logic bench, section Calibration campaign). The model bench at tt_0v70_25c took 464 s against 791 s, run in build/sim/lead2/model-tt.
 
-The loop bench's own characterisation and the ramps themselves are unchanged.
+The whole CI run of commit d188af6 with these cuts took 3763 s: 212 s of set-up and unit tests, 2683 s for the spec group and 868 s for the faults group. The loop bench at ff_0v735_m40c ended after 2376 s, and the divider bench's slow run at that corner, trap at 1.5 ps, ran alone for the last five minutes of the spec group. The faults group was bound by the nine faulted `vco` runs, two at a time, and by the faulted `model` runs, whose campaign took 285 s. Four scratch runs of the divider's decks, started by hand during that group's last minutes, slowed its last `model` run.
+
+## Second round of cuts
+
+- **One block measurement a corner.** `characterise.measure` keys its parameters by the header, every cell of the netlist and the window, so the `model` and `loop` benches at one corner share one measurement, as they share the regulator's range.
+- **untrimmed.** The rows bandwidth_code0, bandwidth_code15 and loop_stability move from `model` to a new bench `untrimmed`, which only reads the shared parameters. The planted pump fault, which moves bandwidth_code0, now reruns that bench and not the logic's campaign.
+- **The ring's noise** is keyed like the range, so a faulted pump leaves the ring's measurement to be read, not run again.
+- **divider.** Gear at 5 ps first at tt and ss, trap at 3 ps first at ff (note Divider bench run time above a few minutes a corner, attempt 4).
+- **Point runs** of the oscillator go four at a time.
+- Not taken: a charge tolerance of 1e-15 in the loop's lock run stops with a time step too small after 0.26 ns at ff_0v735_m40c, so the lock run keeps 1e-16.
