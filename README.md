@@ -30,16 +30,16 @@ Each analog block is one xschem schematic in `xschem/`, netlisted by `make netli
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` on a clean clone of commit cd27da6 (`signoff run signoff/montile.toml`, each bench at tt_0v70_25c, ss_0v665_125c and ff_0v735_m40c). Figures marked schematic come from pre-layout transistor simulations, and figures marked model come from the phase-domain model with block parameters that its bench measured on the schematic at the same corner. Random jitter is an estimate from the ring's impulse sensitivity and `.noise` densities. No figure comes from a layout.
+Every figure below comes from one whole run of `.ci/run` on a clean clone of commit fdc5427 (`signoff run signoff/montile.toml`, each bench at tt_0v70_25c, ss_0v665_125c and ff_0v735_m40c). Figures marked schematic come from pre-layout transistor simulations, and figures marked model come from the phase-domain model with block parameters that its bench measured on the schematic at the same corner. Random jitter is an estimate from the ring's impulse sensitivity and `.noise` densities. No figure comes from a layout.
 
-That run ended in SIGNOFF FAIL on one row, preset_zones at ff_0v735_m40c, which the low preset's divider now meets (see Known issues below). It also took longer than the hour that CI is allowed.
+That run ended in SIGNOFF OPEN: every row was met except those that `signoff/pending` lists, and all three planted faults were caught. It took 3272 s on 8 cores (212 s of set-up and unit tests, 2471 s for the spec group and 594 s for the faults group).
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
-| Lock at 3.0 GHz, typical | at most 30 ps | 19.2 ps over a hold window of 25 reference cycles, settled after 28 ns | `loop` bench, schematic |
-| Lock at 3.0 GHz, every corner | at most 30 ps | 19.2 ps tt, 16.2 ps ss, 15.0 ps ff | `loop` bench, schematic |
-| Start error of the lock run | at least 100 ps | 117.4 ps tt, 115.6 ps ss, 119.1 ps ff | `loop` bench, schematic |
-| Model against the transistor loop | at most 20 % | 2.8 % tt, 2.6 % ss, 4.5 % ff | `loop` bench, model against schematic |
+| Lock at 3.0 GHz, typical | at most 30 ps | 19.4 ps over a hold window of 25 reference cycles, settled after 28 ns | `loop` bench, schematic |
+| Lock at 3.0 GHz, every corner | at most 30 ps | 19.4 ps tt, 16.1 ps ss, 14.9 ps ff | `loop` bench, schematic |
+| Start error of the lock run | at least 100 ps | 117.4 ps tt, 115.9 ps ss, 119.2 ps ff | `loop` bench, schematic |
+| Model against the transistor loop | at most 20 % | 3.0 % tt, 2.7 % ss, 4.5 % ff | `loop` bench, model against schematic |
 | Power at 3.0 GHz with the spine buffer | at most 13 mW | 1.21 mW | `loop` bench, schematic, tt |
 | Range, lowest frequency | at most 1.5 GHz | 0.46 to 1.03 GHz | `vco` bench, schematic, every corner at -40, 25 and 125 C |
 | Range, highest frequency | at least 3.0 GHz | 3.55 to 7.55 GHz | `vco` bench, schematic, as above |
@@ -47,12 +47,12 @@ That run ended in SIGNOFF FAIL on one row, preset_zones at ff_0v735_m40c, which 
 | Supply pushing | at most 0.1 %/% | 0.039 %/% worst (band 7 at the window's top, tt) | `supply` bench, schematic |
 | Reference spur | at most -35 dBc | -78.0 dBc worst (ff) | `pump` bench, schematic |
 | Static phase error, 20 mismatch seeds (stretch) | at most 20 ps | 12.2 ps worst (ff) | `pump` bench, schematic |
-| Bandwidth after trim, least | at least 7.5 MHz | 8.94 MHz worst (ss) | `model` bench, model with the logic's trim codes |
-| Bandwidth after trim, greatest | at most 12.5 MHz | not met: 11.82 MHz tt, 14.32 MHz ss, 14.45 MHz ff | `model` bench, model with the logic's trim codes |
-| Self-test accuracy at N = 6 and 12 | at most 15 % | 1.7 % tt, 12.1 % ss, 3.0 % ff | `model` bench, model with the logic |
+| Bandwidth after trim, least | at least 7.5 MHz | 8.83 MHz worst (tt) | `model` bench, model with the logic's trim codes |
+| Bandwidth after trim, greatest | at most 12.5 MHz | not met: 11.82 MHz tt, 13.23 MHz ss, 14.45 MHz ff | `model` bench, model with the logic's trim codes |
+| Self-test accuracy at N = 6 and 12 | at most 15 % | 6.4 % tt, 12.1 % ss, 3.3 % ff | `model` bench, model with the logic |
 | Relock, 42 pairs of N, band search included | at most 3 us | 2.18 us tt, 2.16 us ss, 2.46 us ff | `model` bench, model with the logic |
-| Peaking after trim (stretch) | at most 1 dB | 0.83 dB worst (ff) | `model` bench, model |
-| Jitter, 10 kHz to 125 MHz at 3.0 GHz | at most 5 ps | 2.29 ps tt, 2.76 ps ss, 1.81 ps ff, estimates | `model` bench, model with `.noise` and ISF figures of the schematic |
+| Peaking after trim (stretch) | at most 1 dB | 0.79 dB worst (ff) | `model` bench, model |
+| Jitter, 10 kHz to 125 MHz at 3.0 GHz | at most 5 ps | 2.38 ps tt, 2.76 ps ss, 1.81 ps ff, estimates | `model` bench, model with `.noise` and ISF figures of the schematic |
 | Logic bench around the model | no failed check | 0 failed of 517 checks | `logic` bench, RTL in Icarus around the model |
 | Outputs unknown after reset | none | 0 | `logic` bench, Icarus reset test |
 | OpenROAD flow of the logic | no violation, no negative slack | not built yet | |
@@ -69,19 +69,19 @@ The project's own rows hold the budgets that these rest on. Their figures come f
 | Regulator supply rejection, headroom | at least 30 dB, 60 mV | 33.0 dB (ff, 25 C), 90.7 mV (ss, -40 C) worst | `reg` |
 | Regulator output noise at 10 MHz (the model's default noise parameters, since the kit's cards set none) | at most 5 nV/rtHz | 4.57 nV/rtHz worst (ff, 125 C) | `reg` |
 | Pump up/down mismatch before trim | at most 5 % | 2.3 % worst (ff) | `pump` |
-| Preset output resistance | at most 200 Ohm | 155 Ohm worst (ss) | `pump` |
+| Preset output resistance | at most 200 Ohm | 153 Ohm worst (ss) | `pump` |
 | PFD reset pulse | 40 to 60 ps | 46.1 to 55.3 ps | `pfd` |
 | Divider at 1.1 times the ring's fastest frequency, at its slowest, and across steps of up to 7 | no wrong cycle | 0 of 42 at each corner (top 6.71, 4.59 and 9.40 GHz at tt, ss and ff) | `divider` |
 | Divider driven by the modulator at N0 = 6 and 12 | no wrong cycle | 0 of 71 at each corner, words 11 to 14 at N0 = 12 | `divider_mash` |
 | tau_th | at most 125 ps | 65.1 to 116.3 ps | `sampler` |
 | Spine duty cycle at the far end, driven at the ring's worst duty | 45 to 55 % | 47.8 to 48.3 % | `buffer` |
-| Bandwidth at trim code 0 and code 15, every N | at most and at least 10 MHz | 5.31 MHz and 19.9 MHz worst | `model`, model |
-| Phase margin, every trim code and N | at least 35 deg | 50.7 deg worst (ss) | `model`, model |
+| Bandwidth at trim code 0 and code 15, every N | at most and at least 10 MHz | 5.31 MHz and 17.2 MHz worst (ff) | `untrimmed`, model |
+| Phase margin, every trim code and N | at least 35 deg | 50.7 deg worst (ss) | `untrimmed`, model |
 | Self-test threshold amplitude A* at N0 = 12 | at most 0.45 | 0.22 worst (ss) | `model`, model with the logic |
 
 The greatest bandwidth after trim stays unmet after four recorded attempts. The self-test now reads over windows that hold whole periods of every tone, and its fits lie within 15 % at every corner, but the trim's target inherits the trade between a fit's zero and its tau_th/T_vco and lands one or two codes off at ss and ff. The design notes Self-test readings against the loop model and Trim codes that follow the scatter of single readings give the attempts and the cause. Everything not yet met or not yet built is listed in `signoff/pending`, and CI prints it.
 
-The transistor loop locks at every corner from a settled start with about 117 ps of start error. The plots below come from the typical-corner `loop` run of that CI run (start error 117.4 ps, 19.2 ps held, model within 2.8 %): the lock transient, and the model's trajectory against the transistors'.
+The transistor loop locks at every corner from a settled start with about 117 ps of start error. The plots below come from the typical-corner `loop` run of the CI run of commit cd27da6 (start error 117.4 ps, 19.2 ps held, model within 2.8 %): the lock transient, and the model's trajectory against the transistors'.
 
 ![Lock at the typical corner](doc/plots/lock_tt.png)
 
@@ -99,9 +99,8 @@ Every local net of the regulator and the ring carries 0.30 fF of estimated wire,
 
 ## Known issues
 
-- The CI run of commit cd27da6 missed the row preset_zones at ff_0v735_m40c: the low preset sat at 0.450 V, 1 mV above its zone, after the window's bottom moved from 0.395 to 0.390 V. The low preset's divider now puts it at 0.444 V, and the `pump` bench at that corner gives no miss (`signoff sim`, run folder build/sim/lead/pump-ff2). No whole CI run has been made since that change.
-- CI took 80 minutes (4826 s, of which the spec group took 3275 s and the faults group 1360 s), over its hour. The design note CI time over an hour gives the cause and the cuts that remain to be made.
-- The planted faults fault_logic, fault_circuit_model and fault_circuit were all caught in that run.
+- The driver's fit of the self-test readings can land in another local minimum after a change in the parameters far below their accuracy: at tt_0v70_25c the same readings at N = 6 fit 10.76 MHz with one parameter set and 11.25 MHz with one whose PFD delay differs by 0.1 fs (note Self-test fit that moves with a femtosecond). The self-test error at tt moved from 1.7 to 6.4 % with it, and the trim at N = 7 from code 6 to code 4. It is not mended.
+- The benches at one corner share the regulator's range, the block parameters and the ring's noise, each measured once by the first bench to ask (note CI time over an hour). A bench run alone measures them itself.
 
 ## Getting started
 

@@ -34,3 +34,7 @@ The whole CI run of commit d188af6 with these cuts took 3763 s: 212 s of set-up 
 - **divider.** Gear at 5 ps first at tt and ss, trap at 3 ps first at ff (note Divider bench run time above a few minutes a corner, attempt 4).
 - **Point runs** of the oscillator go four at a time.
 - Not taken: a charge tolerance of 1e-15 in the loop's lock run stops with a time step too small after 0.26 ns at ff_0v735_m40c, so the lock run keeps 1e-16.
+
+## Result
+
+The whole CI run of commit fdc5427 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 3272 s: 212 s of set-up and unit tests, 2471 s for the spec group and 594 s for the faults group, and ended in SIGNOFF OPEN with all three planted faults caught. The spec group now ends with the loop bench at ff_0v735_m40c, and the faults group with the nine faulted `vco` runs. The margin to the hour is about 5 minutes, so a bench added later must stay short or take work off these two chains.
