@@ -1,0 +1,425 @@
+montile datasheet
+=================
+
+{{GENERATED}}
+
+montile is a per-tile clock generator for an accelerator with voltage and frequency scaling. It gives each tile 1.5 to 3.0 GHz in 250 MHz steps (N = 6 to 12) from a shared 250 MHz reference, and retunes whenever the tile's operating point changes. The loop is an integer-N charge-pump PLL whose oscillator is a five-stage inverter ring on a regulated supply that follows the loop filter voltage. A MASH 1-1 delta-sigma modulator on the feedback divider and a threshold sampler at the phase detector let montile measure its own jitter transfer and trim its pump current, and so its bandwidth, at each divide ratio.
+
+montile is a pre-layout design on the ASAP7 predictive models, LVT devices, at 0.7 V ±5 % from -40 to 125 °C. Every figure on this page comes from a schematic simulation or from the phase-domain model, as marked, and none from a layout.
+
+.. code-block:: text
+
+               +-----+ up,upb +-----------+ vctrl  +-----------+ vreg  +----------+  ck   +--------+  spine
+    ref_clk -->| pfd |------->| chargepump|---+--->| regulator |------>| ring (5) |--+--->| buffer |-- 300 fF RC
+    250 MHz    |     | dn,dnb | 4b trim   |   |    +-----------+       | 3b bands |  |    +--------+
+               +-----+        +-----------+ +-+--------+               +----------+  |
+                  ^                ^ ibias  |loopfilter|                              |
+                  | fb_clk   +------+       | R,C1,C2  |                              |
+                  |          | bias |       +----------+                              |
+                  |          +------+                                                 |
+                  |      +------------------------------------------------------------+
+                  |      v
+                  |   +---------------------+  n_prog[3:0]  +----------------------------------+
+                  +---| divider 3 x TSPC 2/3|<--------------| logic (SystemVerilog)            |
+                  |   | N = 4..15           |               | sequencer, band search, lock,    |
+                  |   +---------------------+               | registers, MASH 1-1 and sine,    |
+                  +-->+-------------------+  late           | threshold counter, trim          |
+    ref_clk --------->| sampler (tau_th)  |---------------->| band, trim, preset to the analog |
+                      +-------------------+                 +----------------------------------+
+
+The analog blocks sit in the SPICE subcircuit ``montile_core`` and the logic in the SystemVerilog module ``montile_logic``. Both run from the same ``ref_clk``.
+
+Ports
+-----
+
+These are the ports that you connect in the tile. The logic's ports are described in full on the page Logic, section Ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 9 7 16 52
+
+   * - Port
+     - Direction
+     - Width
+     - Domain
+     - Function
+   * - ``ref_clk``
+     - input
+     - 1
+     - reference
+     - 250 MHz reference, rising edge active. It drives the PFD, the sampler (``ref`` of ``montile_core``) and the logic
+   * - ``rst_n``
+     - input
+     - 1
+     - asynchronous
+     - Reset, active low. The logic releases it separately on each clock
+   * - ``reg_write``
+     - input
+     - 1
+     - ``ref_clk``
+     - Register write strobe
+   * - ``reg_address``
+     - input
+     - 4
+     - ``ref_clk``
+     - Register address
+   * - ``reg_write_data``
+     - input
+     - 16
+     - ``ref_clk``
+     - Data for a write
+   * - ``reg_read_data``
+     - output
+     - 16
+     - ``ref_clk``
+     - Contents of the register at ``reg_address``, combinational
+   * - ``locked``
+     - output
+     - 1
+     - ``ref_clk``
+     - Loop locked at the N in use
+   * - ``cal_fail``
+     - output
+     - 1
+     - ``ref_clk``
+     - The last band search, trim or modulator request failed
+   * - ``busy``
+     - output
+     - 1
+     - ``ref_clk``
+     - A retune, band search, self-test or trim is running
+   * - ``spine_near``
+     - output
+     - 1
+     - ``ck``
+     - Output of the spine buffer, which drives the tile's clock spine
+   * - ``spine_far``
+     - output
+     - 1
+     - ``ck``
+     - Far end of the spine. The ``buffer`` cell models the spine as ten sections of 15 Ohm and 30 fF
+   * - ``ibias``
+     - input
+     - 1
+     - analog
+     - 10 µA bias current from the tile's reference generator. Every bench feeds it from an ideal current source
+   * - ``vdd``, ``vss``
+     - supply
+     - 1 each
+     - analog
+     - 0.7 V ±5 % and ground
+   * - ``vctrl``, ``vreg``, ``ck``
+     - output
+     - 1 each
+     - analog
+     - Loop filter voltage, ring supply and ring clock, brought out of ``montile_core`` for benches. Leave them unloaded
+
+The logic and ``montile_core`` are joined by the nets below, which you don't connect yourself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 8 46
+
+   * - Net
+     - From, to
+     - Width
+     - Function
+   * - ``band``
+     - logic to ring
+     - 3
+     - Ring band code, 0 slowest
+   * - ``trim``
+     - logic to pump
+     - 4
+     - Pump trim code, (code + 4) x 2.5 µA
+   * - ``preset``
+     - logic to pump
+     - 2
+     - Loop filter preset: 0 off, 1 middle of the window, 2 low edge, 3 high edge
+   * - ``n_prog``
+     - logic to divider
+     - 4
+     - Divider word, launched on the rising edge of ``fb_clk``. The word launched on ``fb`` edge k sets the interval from edge k+1 to k+2
+   * - ``fb`` (``fb_clk``)
+     - divider to PFD, sampler and logic
+     - 1
+     - Feedback clock
+   * - ``late``
+     - sampler to logic
+     - 1
+     - 1 when the ``fb`` edge came more than tau_th after the ``ref`` edge
+
+Registers
+---------
+
+Each register is 16 bits wide and is written on the rising edge of ``ref_clk`` that samples ``reg_write`` high. The page Logic, section Registers, gives the fields of ``COMMAND``, ``STATUS``, ``AMPLITUDE_BITS`` and ``TABLE_DATA``. A time in reference cycles is the register's value, and 0 acts as 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 18 14 8 53
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Function
+   * - 0
+     - ``TARGET``
+     - read, write
+     - 12
+     - Divide ratio N. A write of 6 to 12 starts a retune, any other value sets ``error``
+   * - 1
+     - ``COMMAND``
+     - write
+     -
+     - Bit 0 ``search``, bit 1 ``measure``, bit 2 ``trim``, bit 3 ``clear``
+   * - 2
+     - ``STATUS``
+     - read, write 1 to clear
+     - 0
+     - ``locked``, ``cal_fail``, ``busy``, ``error``, ``runaway``, ``lost``, ``timeout``, sequencer state and N in use
+   * - 3
+     - ``TONE_STEP``
+     - read, write
+     - 1311
+     - Self-test tone, f_m = ``TONE_STEP`` x f_fb / 65536
+   * - 4
+     - ``TRIM_TARGET``
+     - read, write
+     - 2048
+     - A* code (A* x 8192) that the trim aims for
+   * - 5
+     - ``RESULT``
+     - read
+     - 0
+     - A* code of the last reading, 4096 when no trial crossed
+   * - 6
+     - ``WINDOW``
+     - read, write
+     - 256
+     - Reference cycles counted for each of the eight seeds of a reading
+   * - 7
+     - ``SETTLE``
+     - read, write
+     - 64
+     - Reference cycles waited after a new amplitude or seed is valid
+   * - 8
+     - ``TEST_SETTLE``
+     - read, write
+     - 1024
+     - Reference cycles waited after a trim code changes; each step of the ramp into and out of the tone waits an eighth of it
+   * - 9
+     - ``COUNT_THRESHOLD``
+     - read, write
+     - 0
+     - A reading crosses when its count exceeds this value
+   * - 10
+     - ``AMPLITUDE_BITS``
+     - read, write
+     - 28
+     - Resolution of the search for A* and width of the gate
+   * - 11
+     - ``BAND_SETTLE``
+     - read, write
+     - 13
+     - Reference cycles from a band or preset change to the start of its count
+   * - 12
+     - ``LOCK_TIMEOUT``
+     - read, write
+     - 512
+     - Reference cycles of lock wait before a time-out
+   * - 13
+     - ``TABLE_SELECT``
+     - read, write
+     - 6
+     - N of the table entry that ``TABLE_DATA`` shows
+   * - 14
+     - ``TABLE_DATA``
+     - read, write
+     -
+     - Band, trim code and valid bit of that N
+   * - 15
+     - ``LAST_COUNT``
+     - read
+     - 0
+     - Gated late count of the last reading over its eight windows
+
+Operation
+---------
+
+Start-up
+~~~~~~~~
+
+1. Bring up ``vdd``, ``ibias`` and ``ref_clk``.
+2. Hold ``rst_n`` low. The outputs take their reset values at once, with no clock running: band 4, trim code 6, preset 1 (vctrl held mid-window), ``n_prog`` = 12, and ``locked``, ``cal_fail`` and ``busy`` low.
+3. Release ``rst_n``. The logic starts a retune to N = 12 (3.0 GHz) by itself. It searches the bands, releases the filter and waits for lock, with ``busy`` high.
+4. Wait for ``locked``. If ``cal_fail`` rises instead, read ``STATUS``. With ``timeout`` set, the modulator never answered a request, for example because ``fb_clk`` did not run. Otherwise the band search or the lock wait after it failed (see Logic, section Normal operation).
+
+Retune
+~~~~~~
+
+Write the new N to ``TARGET``. If the table entry of that N is valid, the logic takes its stored band and trim code, holds vctrl mid-window for ``BAND_SETTLE`` cycles, sets the divider to N and waits for lock. If it is not valid, the logic searches the bands first and stores the result. The table keeps every N's band and trim code across retunes. A lock wait that times out or a loss of lock clears the entry of the N in use and searches again, which is how the loop follows a ring that temperature has moved out of its stored band.
+
+In the model with the logic, every change from one N to another, band search included, locked within 2.46 µs at every corner (the relock row below).
+
+Band search
+~~~~~~~~~~~
+
+A band search runs on every retune to an N without a valid entry, and when you write ``COMMAND`` bit 0. The modulator holds the divider at a mean of N + 1/4 while the pump presets vctrl mid-window, and the logic counts ``fb_clk`` cycles over 64 reference cycles in each trial band. Three binary steps and one count of the neighbouring band take four counts in all, and the band whose count lies nearer 64 is kept. At band 0 or 7 the logic counts again with vctrl at the window's edge, and raises ``cal_fail`` only if the target still lies outside.
+
+Self-test
+~~~~~~~~~
+
+The self-test reads the loop's jitter transfer at one tone. Set the registers as in the table below, write the tone to ``TONE_STEP`` and write ``COMMAND`` bit 1 while the loop is locked and not busy. The logic ramps the mean divide ratio to N + 1/2, finds the tone amplitude A* at which the gated late count crosses ``COUNT_THRESHOLD``, ramps back and returns to lock. Read A* x 8192 from ``RESULT`` when ``busy`` falls.
+
+The self-test driver (see Loop model, section Self-test driver) takes readings at five tones, fits the loop's full form to them and reports the -3 dB bandwidth and peaking of H.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Register
+     - Value for the driver's readings and the trim
+   * - ``WINDOW``
+     - 256
+   * - ``SETTLE``
+     - 48
+   * - ``TEST_SETTLE``
+     - 512
+   * - ``COUNT_THRESHOLD``
+     - 32
+   * - ``AMPLITUDE_BITS``
+     - 26 (10 bits, gate of 1/32 VCO cycle)
+   * - ``TONE_STEP``
+     - 512, 1024, 1536, 2816 and 5120 (1.95, 3.91, 5.86, 10.74 and 19.53 MHz)
+
+Trim
+~~~~
+
+The trim sets the pump code of the N in use for a 10 MHz bandwidth. Write the target that the driver predicts from its fit to ``TRIM_TARGET``, set ``TONE_STEP`` to 512 (1.95 MHz) and write ``COMMAND`` bit 2 while the loop is locked and not busy. The logic searches the four code bits for the reading that equals the target, and stores the code in the table entry of N. A target beyond the code range raises ``cal_fail`` and keeps code 0 or 15. Trim each N once after start-up, N = 6 to 12.
+
+Figures
+-------
+
+Every figure in the tables below comes from one whole CI run of commit fdc5427 on a clean clone (``signoff run signoff/montile.toml``, every bench at tt_0v70_25c, ss_0v665_125c and ff_0v735_m40c), read from that run's ``report.json`` and ``spec/values.csv``. The run ended in SIGNOFF OPEN. Source says where a figure comes from: schematic means a pre-layout transistor simulation, model means the phase-domain model with block parameters that its bench measured on the schematic at the same corner, and model with the logic means the RTL run around that model. Random jitter is an estimate in every column.
+
+A corner's column gives its figure. For the ``vco`` and ``reg`` benches, which run each corner at -40, 25 and 125 °C, it gives the worst of the three with its temperature. Margin is the distance from the worst figure to the limit in the row's unit, and in percent of the limit where that means something. A negative margin is a miss.
+
+Specification
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 8 8 8 13 13 11
+
+   * - Row
+     - Limit
+     - tt_0v70_25c
+     - ss_0v665_125c
+     - ff_0v735_m40c
+     - Margin
+     - Source
+     - Bench
+{{SPEC}}
+
+The greatest bandwidth after trim is missed at ss_0v665_125c and ff_0v735_m40c. The driver's fit trades its zero against tau_th/T_vco within its readings, so the trim target that it predicts at 1.95 MHz lands one or two codes off at some N (see the trim codes below). The rows of the OpenROAD flow have not been run.
+
+Block budgets
+~~~~~~~~~~~~~
+
+These rows hold the budgets that the specification's rows rest on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 8 8 8 13 13 11
+
+   * - Row
+     - Limit
+     - tt_0v70_25c
+     - ss_0v665_125c
+     - ff_0v735_m40c
+     - Margin
+     - Source
+     - Bench
+{{OWN}}
+
+Random jitter by source
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The random jitter at 3.0 GHz, integrated from 10 kHz to 125 MHz, is an estimate. The model puts each source through its own transfer of the loop that the logic trimmed at N = 12: the ring's noise from its impulse sensitivity and ``.noise`` at 20 points of its cycle, the regulator's and the pump's ``.noise``, the filter resistor and an assumed reference floor of -150 dBc/Hz (see Loop model, section Noise part). The kit's model cards set no noise parameters, so BSIM-CMG's defaults stand in every ``.noise`` run. The figures come from the ``model`` bench of the same CI run.
+
+{{JITTER}}
+
+Self-test curves
+----------------
+
+The plot shows the self-test at N0 = 6 and 12 at every corner, all at trim code 6 before the trim. Its upper panels give the logic's readings of A* at the five tones, with the readings that the driver's forward model predicts for its fitted loop and for the model's loop under test. Its lower panels give the fitted H against the model's H, with the -3 dB bandwidth of each. The model's loop runs at the mean divide N0 + 1/2 of the test, at the vctrl where the band runs there.
+
+``scripts/selftest_curves.py`` drew it from the ``model`` bench folders of the CI run of commit fdc5427 (``python3 scripts/selftest_curves.py build/signoff/montile/spec/model``). It reads each corner's ``campaign.json`` and ``parameters.json``, rebuilds the driver's fit from the loop gain, zero and tau_th/T_vco that the campaign stored, and refuses a fit whose rebuilt bandwidth differs from the stored one.
+
+.. image:: plots/selftest_curves.png
+   :alt: Self-test readings, fitted H and model H at N0 = 6 and 12 at every corner
+
+{{READINGS}}
+
+Trim codes across N
+-------------------
+
+The table gives the band that the search kept and the trim code that the logic found at each N, from the ``campaign.json`` of the same run's ``model`` bench, with the bandwidth that the model gives for that loop in MHz. Targets for N = 6 to 9 come from the fit at N0 = 6, and for N = 10 to 12 from the fit at N0 = 12. No search or trim raised ``cal_fail``.
+
+{{TRIM}}
+
+Tuning, lock and phase noise
+----------------------------
+
+The tuning curves of all eight bands at each corner, at the corner's own temperature, come from the ``vco`` bench of the CI run of commit fdc5427 (schematic). ``scripts/plot_tuning_corners.py`` drew them from its ``tuning.csv`` files. The dashed lines mark the vctrl window and the dotted lines 1.5 and 3.2 GHz.
+
+.. image:: plots/tuning_corners.png
+   :alt: Tuning curves of the eight bands at each corner
+
+The lock transient and the model's trajectory against the transistors' come from the typical-corner ``loop`` run of the CI run of commit cd27da6 (schematic, start error 117.4 ps, 19.2 ps held, model within 2.8 %). The CI run of commit fdc5427 gave 117.4 ps, 19.4 ps and 3.0 % there.
+
+.. image:: plots/lock_tt.png
+   :alt: Lock transient at the typical corner
+
+.. image:: plots/model_tt.png
+   :alt: Model against the transistor loop at the typical corner
+
+The phase noise by source at ss_0v665_125c comes from the model bench run ``signoff sim signoff/montile.toml model --corner ss_0v665_125c`` in build/sim/lead/model2-ss, and the ring's impulse sensitivity from a run of ``ring_noise.measure`` at the same corner. Both are estimates, and neither comes from the CI run of commit fdc5427.
+
+.. image:: plots/phase_noise_sources.png
+   :alt: Phase noise by source at the slow corner, estimate
+
+.. image:: plots/ring_isf.png
+   :alt: Impulse sensitivity of the ring's stages
+
+Wire load
+---------
+
+Every local net of the regulator and the ring carries 0.30 fF of estimated wire, twice the 0.15 fF of the other blocks. The page Wire load on the regulator and the ring gives every row's margin before and after the doubling, from the CI runs of commits c162506 and cd27da6. The top band at ss_0v665_125c and 125 °C lost the most, from 3.67 to 3.55 GHz against its 3.2 GHz limit. The wire alone moved no row to a miss.
+
+Area
+----
+
+The logic's area comes from the OpenROAD flow, which has not yet run.
+
+No analog block has a layout. The table gives each block's device count and an estimate of its device footprint from the schematic netlists of the CI run of commit fdc5427. Each device is counted as a rectangle nfin + 2 fin pitches high and nf + 1 gate pitches wide, with the kit's 27 nm fin pitch and 54 nm gate pitch (the geometry of the page Writing montile schematics, section Junction areas). The two extra fins stand for the gap to the next device and the extra gate pitch for the diffusion break. The estimate leaves out wells, guard rings, wiring and every capacitor and resistor, so a layout will be larger by an amount that this page does not estimate.
+
+{{AREA}}
+
+The kit has no capacitor or resistor device, so the schematics use ideal elements scaled by the corner's spreads and this page gives no area for them. The loop filter's capacitors are the largest: C1 = 131 pF in series with R = 1.85 kOhm, and C2 = 1.31 pF in shunt. The regulator's decoupling is 65 pF. The ring's 35 switched band loads (6.4 to 14.4 fF), five fixed loads of 10.6 fF and the level restorer's 4 fF coupling capacitor add 0.41 pF. The pump's capacitors add 0.65 pF and the PFD's 0.50 pF. The resistors include the PFD's 134 and 66 kOhm starve divider, the ring's 35 plate resistors of 1 MOhm and the level restorer's 500 kOhm, and the pump's 8 kOhm bias resistor and preset dividers of 99 to 478 Ohm.
+
+What was not run
+----------------
+
+- No analog block has a layout, so there is no DRC, LVS or extraction, and no figure comes from an extracted netlist.
+- The logic's OpenROAD flow has not run, so its violations, setup and hold slack and area are not known.
+- The greatest bandwidth after trim is missed at ss_0v665_125c (13.23 MHz) and ff_0v735_m40c (14.45 MHz) against 12.5 MHz, after four recorded attempts. The driver's fit can also land in another local minimum after a change in the parameters far below their accuracy.
+- The layout fault is not written, since it comes with the logic's routed layout.
+- The flow does not yet constrain ``n_prog`` to the divider's load point, which the divider and the time-domain model use.
+- The PFD's reset overlap was run once on the schematic outside CI, at the crossings of the specification's ranges. It is 32.0 to 37.0 ps at ff, 125 °C, 0.665 V against 40 to 60 ps (with no dead zone in the pump and 5.2 ps of static phase error there), and about 158 ps at ss, -40 °C, 0.665 V with a static phase error of 38.3 ps worst over 19 seeds against the 20 ps stretch row.
+- The operating point of the ``pfd`` bench and of the ``pump`` bench's preset deck fails at ss, -40 °C, 0.665 V, a crossing run outside CI. It is not mended yet.
+- At ff, 125 °C, 0.665 V the low-edge preset sat at 0.406 V, 4 mV above the top of its zone, in a crossing run on the schematic outside CI. That crossing has not been run again since the low preset's divider was lowered.
+- Random jitter and phase noise are estimates from simulated sensitivities and ``.noise`` with BSIM-CMG's default noise parameters. ngspice has no periodic noise analysis, and no run compared the estimate with a measured phase noise. The PFD's and the divider's own noise are left out.
+- The closed loop on transistors runs at N = 12 only. Every other N, the relock, the self-test and the trim come from the model with the logic.
+- Power is a row at the typical corner only, and ``ibias`` comes from an ideal current source in every bench.

@@ -4,6 +4,8 @@ montile is a per-tile clock generator for an accelerator with voltage and freque
 
 This is a pre-layout design on the ASAP7 predictive models at 0.7 V +-5 % from -40 to 125 C. Every figure below comes from a schematic simulation or from the Python model, as marked, and none from a layout.
 
+The datasheet (doc/datasheet.rst) gives the ports, registers and modes, every row's figure at each corner with its margin, the self-test's curves and the trim codes across N.
+
 ## Block diagram
 
 ```
