@@ -76,6 +76,12 @@ logic-synth:
 	@mkdir -p $(BUILD)/logic
 	yosys -q -l $(BUILD)/logic/synth.log -p 'read_slang $(LOGIC_RTL) --top montile_logic; synth -top montile_logic; check -assert; select -assert-none t:$$_DLATCH* t:$$_SR_* t:$$dlatch t:$$sr'
 
+# Place and route the logic with the stock OpenROAD flow
+.PHONY: flow
+
+flow:
+	flow/run.sh $(BUILD)/flow/run
+
 # Logic bench around the plant, and the calibration campaign with the recorded parameters
 .PHONY: logic-bench logic-campaign
 

@@ -1,0 +1,36 @@
+# montile logic on asap7
+
+# Design and sources
+export PLATFORM     = asap7
+export DESIGN_NAME  = montile_logic
+export VERILOG_FILES = $(sort $(wildcard $(MONTILE_ROOT)/rtl/*.sv))
+export SDC_FILE     = $(MONTILE_ROOT)/flow/constraints.sdc
+
+# Read SystemVerilog with the built-in slang front end
+export SYNTH_HDL_FRONTEND = slang
+
+# Use the low threshold voltage cells, as the analog blocks do
+export ASAP7_USE_VT = LVT
+
+# Map the logic for the fastest clock
+# The flow takes the first period in the SDC otherwise, which is ref_clk's.
+export ABC_CLOCK_PERIOD_IN_PS = 800
+
+# Synthesise for the slow corner, then repair at both corners
+export CORNER         = WC
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# Keep margins in ps, the kit's time unit
+export SETUP_SLACK_MARGIN = 10
+export HOLD_SLACK_MARGIN  = 10
+
+# Floorplan
+export CORE_UTILIZATION  = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.60
+
+# Limit the tools to two threads
+export NUM_CORES = 2

@@ -1,0 +1,75 @@
+"""Flow bench report parsing"""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SPEC = importlib.util.spec_from_file_location("flow_bench", ROOT / "benches" / "flow.py")
+flow = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(flow)
+
+
+def corner(name):
+    return flow.corner_figures(flow.read_report(CASES / f"flow_timing_{name}.rpt"))
+
+
+def test_corner_figures_known_answer():
+    figures = corner("slow")
+    assert figures["setup_slack_ps"] == pytest.approx(501.30)
+    assert figures["hold_slack_ps"] == pytest.approx(18.75)
+    assert figures["area_um2"] == pytest.approx(1162.48)
+
+
+def test_worst_slacks_in_both_orders():
+    slow, fast = corner("slow"), corner("fast")
+
+    # Take setup from slow and hold from fast, whatever the order
+    for corners in ({"slow": slow, "fast": fast}, {"fast": fast, "slow": slow}):
+        setup, hold = flow.worst_slacks(corners)
+        assert setup == pytest.approx(501.30)
+        assert hold == pytest.approx(4.20)
+
+
+def test_negative_slack_keeps_its_sign():
+    text = "worst slack max -12.50\nworst slack min -3.00\ncell area 10.00 um2\n"
+    figures = flow.corner_figures(text)
+    assert figures["setup_slack_ps"] == pytest.approx(-12.5)
+    assert figures["hold_slack_ps"] == pytest.approx(-3.0)
+
+
+def test_missing_report_fails():
+    with pytest.raises(flow.FlowError):
+        flow.read_report(CASES / "flow_timing_absent.rpt")
+
+
+def test_garbled_slack_fails():
+    with pytest.raises(flow.FlowError):
+        corner("garbled")
+
+
+def test_truncated_report_fails():
+    with pytest.raises(flow.FlowError):
+        corner("truncated")
+
+
+def test_no_corner_fails():
+    with pytest.raises(flow.FlowError):
+        flow.worst_slacks({})
+
+
+def test_drc_markers_counted():
+    assert flow.drc_markers(flow.read_report(CASES / "flow_route_drc.rpt")) == 2
+    assert flow.drc_markers("") == 0
+
+
+def test_last_antenna_check_counts():
+    assert flow.antenna_violations(flow.read_report(CASES / "flow_route.log")) == 0
+    assert flow.antenna_violations("[INFO ANT-0002] Found 0 net violations.\n[INFO ANT-0002] Found 5 net violations.\n") == 5
+
+
+def test_log_without_antenna_check_fails():
+    with pytest.raises(flow.FlowError):
+        flow.antenna_violations("[INFO DRT-0198] Complete detail routing.\n")

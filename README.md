@@ -57,7 +57,7 @@ That run ended in SIGNOFF OPEN: every row was met except those that `signoff/pen
 | Jitter, 10 kHz to 125 MHz at 3.0 GHz | at most 5 ps | 2.38 ps tt, 2.76 ps ss, 1.81 ps ff, estimates | `model` bench, model with `.noise` and ISF figures of the schematic |
 | Logic bench around the model | no failed check | 0 failed of 517 checks | `logic` bench, RTL in Icarus around the model |
 | Outputs unknown after reset | none | 0 | `logic` bench, Icarus reset test |
-| OpenROAD flow of the logic | no violation, no negative slack | not built yet | |
+| OpenROAD flow of the logic | no violation, no negative slack | not in sign-off yet; a `signoff sim` run of the bench gave 0 violations, hold slack 16.6 ps and setup slack -352.9 ps at the slow corner | `flow` bench outside sign-off (build/sim/flow/bench), layout |
 
 The project's own rows hold the budgets that these rest on. Their figures come from the same run, on the schematic unless marked model.
 
@@ -116,6 +116,8 @@ Two commands set up a fresh machine and do the work:
 | `make setup test` | installs the packages, then runs the unit tests, the modulator testbench and `signoff run signoff/montile.toml` whole, and prints `signoff/pending` |
 
 CI runs `.ci/run`, which calls `make setup test`.
+
+`make flow` runs the logic through the stock OpenROAD flow for asap7 (`$FLOW_HOME` must point at the flow's `flow` folder); the page Logic flow (doc/flow.md) gives its settings, constraints and last figures. Its bench is not yet part of the sign-off run.
 
 ## Layout of the repository
 

@@ -24,7 +24,7 @@ The fix cuts the CPU time of the spec group and lets the loop bench's lock runs,
 - **divider_mash.** Its two runs start with Gear at a 5 ps step and fall back to trap at 3 ps, then 1.5 ps, if the time step stalls. At tt_0v70_25c this took 284 s of CPU against 644 s with the same words and lengths (note in the bench's source).
 - **model.** `model.search_band` counts at the middle preset, as the logic's search does, so the ring's noise runs once in the band that the logic keeps where before it ran again at two corners. The characterisation measures its five blocks side by side, and the oscillator's point runs go three at a time. The campaign runs as parts in parallel (Logic bench, section Calibration campaign). The model bench at tt_0v70_25c took 464 s against 791 s, run in build/sim/lead2/model-tt.
 
-The whole CI run of commit d188af6 with these cuts took 3763 s: 212 s of set-up and unit tests, 2683 s for the spec group and 868 s for the faults group. The loop bench at ff_0v735_m40c ended after 2376 s, and the divider bench's slow run at that corner, trap at 1.5 ps, ran alone for the last five minutes of the spec group. The faults group was bound by the nine faulted `vco` runs, two at a time, and by the faulted `model` runs, whose campaign took 285 s. Four scratch runs of the divider's decks, started by hand during that group's last minutes, slowed its last `model` run.
+The whole CI run of commit d188af6 with these cuts took 3763 s: 212 s of set-up and unit tests, 2683 s for the spec group and 868 s for the faults group. The loop bench at ff_0v735_m40c ended after 2376 s, and the divider bench's slow run at that corner, trap at 1.5 ps, ran alone for the last five minutes of the spec group. The faults group was bound by the nine faulted `vco` runs, two at a time, and by the faulted `model` runs, whose campaign took 285 s. Four scratch runs of the divider's decks, started outside CI during that group's last minutes, slowed its last `model` run.
 
 ## Second round of cuts
 

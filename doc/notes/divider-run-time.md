@@ -19,7 +19,7 @@ Each run covers two passes of the test sequence plus start-up, about 180 `ck` cy
 
 ## Attempt 4
 
-The decks of the whole CI run of commit d188af6 were run again by hand with other step settings, and every `fb` rising edge compared with the CI run's.
+The decks of the whole CI run of commit d188af6 were run again outside CI with other step settings, and every `fb` rising edge compared with the CI run's.
 
 | Corner, run | Setting | CPU time | Largest `fb` edge difference |
 |---|---|---|---|
