@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from montile import measure, shared
+from montile import measure
 from montile.loop import FILTER_C2_F, FILTER_R_OHM
 from montile.spice import SimulationError, progress, read_table, run_ngspice
 
@@ -62,20 +62,31 @@ def start_nodeset(vctrl, nodes=("vreg",)):
     return f".nodeset v(ibias)={{0.5*vdd}} {guesses}"
 
 
-# Regulator input range: band 7's ring runs on vreg while vctrl rises from RAMP_START_V to
-# RAMP_TOP_MARGIN_V below the supply, at the supply's two steps and at two rates. A ramp's lag differs
-# between the supplies near the top of the range, so a single ramp reads the rejection low
-# (by 25 mV of range at 10 mV/ns); the two rates cancel the lag to first order. Rates of 15 and
-# 7.5 mV/ns give the same range as 10 and 5 at tt_0v70_25c, to the 5 mV grid.
+# Regulator input range, with band 7's ring running on vreg. Its top comes from held supply
+# steps alone: the highest point of a 5 mV grid whose step is rejected by RANGE_REJECTION_DB,
+# with the point above it rejected less. The search starts TOP_GUESS_V below the supply, near
+# where the top lay at every corner, and moves at most HELD_STEPS grid points.
 RANGE_BAND = 7
+RANGE_GRID_V = 0.005
+TOP_GUESS_V = 0.10
+HELD_STEPS = 8
+
+# Held steps of the top's search: 5 ns of settling and 40 steps a cycle of the guessed
+# frequency read 33.60 dB at 0.595 V at tt_0v70_25c and 25 C, against 33.54 dB with the reg
+# bench's 8 ns and 60 steps, at less than half the CPU
+HELD_SETTLE_S = 5e-9
+HELD_STEPS_PER_CYCLE = 40
+
+# Its bottom and the slope test come from vctrl rising from RAMP_START_V to RAMP_TOP_MARGIN_V
+# below the supply at the nominal supply, at two rates. The lag of vreg behind a ramp is
+# proportional to its rate, so the two rates cancel it to first order. Rates of 15 and 7.5 mV/ns
+# give the same range as 10 and 5 at tt_0v70_25c, to the 5 mV grid.
 RAMP_START_V = 0.30
 RAMP_TOP_MARGIN_V = 0.02
 RAMP_HOLD_S = 3e-9
 RAMP_SKIP_V = 0.01
 RAMP_RATES_V_PER_S = (15e6, 7.5e6)
-RANGE_GRID_V = 0.005
-RANGE_SUPPLIES = (("high", 1 + SUPPLY_STEP), ("low", 1 - SUPPLY_STEP))
-RANGE_WORKERS = 4
+RAMP_PACES = ("fast", "slow")
 
 # Below RAMP_KNEE_V the regulator follows closely and only the tail test binds, so the ramps run
 # 2.5 times faster there; both rates change at the knee, so the lag still cancels. A faster start
@@ -90,10 +101,6 @@ RAMP_STEP_S = 10e-12
 # average vreg over whole ring cycles
 SUPPLY_STEP_SETTLE_S = 8e-9
 SUPPLY_STEP_CYCLES = 10
-
-# The ramps read the rejection near the top of the range a few dB high against a held supply
-# step, so the top is checked with those steps and moved down a grid step at a time
-HELD_STEPS = 8
 
 CLOCK_LOAD = """* Clock load: the divider's and the buffer's input inverters, each with its next stage
 .subckt clock_load in vdd vss
@@ -486,12 +493,12 @@ def ramp_drive(start_v, stop_v, rate_v_per_s, hold_s=RAMP_HOLD_S, knee_v=None, s
     return "pwl(" + " ".join(f"{time:.4e} {value:.6f}" for time, value in points) + ")", end_s
 
 
-def ramp_run(header_text, netlist_path, folder, vdd, vdd_scale, rate_v_per_s, name):
-    """One rising ramp of vctrl with band 7's ring on the regulator; returns the run's table.
+def ramp_run(header_text, netlist_path, folder, vdd, vdd_scale, rate_v_per_s, stop_v, name):
+    """One rising ramp of vctrl up to stop_v with band 7's ring on the regulator; returns the run's table.
 
     The table's columns are time, ck, vreg, the three meters, vctrl and the tail current.
     """
-    start_v, stop_v = RAMP_START_V, vdd - RAMP_TOP_MARGIN_V
+    start_v = RAMP_START_V
     drive, end_s = ramp_drive(start_v, stop_v, rate_v_per_s, knee_v=RAMP_KNEE_V)
     tail = f"@n.xregulator.{tail_device(Path(netlist_path).read_text())}[ids]"
 
@@ -560,39 +567,33 @@ def static_curve(grid, fast, slow, rate_ratio=2.0):
     return (rate_ratio * curves[1] - curves[0]) / (rate_ratio - 1)
 
 
-def input_range(vctrl, vreg, vreg_high, vreg_low, tail_current, supply_step=SUPPLY_STEP, vdd=None):
-    """Range of vctrl where the input pair works, and the regulator follows vctrl and rejects the supply.
+def follow_range(vctrl, vreg, tail_current):
+    """Range of vctrl where the input pair works and vreg follows vctrl, from a rising sweep.
 
-    vreg_high and vreg_low are the sweeps at the supply raised and lowered by supply_step. A
-    point qualifies when the tail current is at least RANGE_TAIL of its largest value, the slope
-    of vreg lies within RANGE_SLOPE of one and the rejection is at least RANGE_REJECTION_DB.
-    The range is the widest run of qualifying points.
+    A point qualifies when the tail current is at least RANGE_TAIL of its largest value and the
+    slope of vreg lies within RANGE_SLOPE of one. The range is the widest run of qualifying
+    points, which must start inside the sweep and may reach its end.
     """
-    arrays = [np.asarray(values, dtype=float) for values in (vctrl, vreg, vreg_high, vreg_low, tail_current)]
-    vctrl, vreg, vreg_high, vreg_low, tail_current = arrays
+    arrays = [np.asarray(values, dtype=float) for values in (vctrl, vreg, tail_current)]
+    vctrl, vreg, tail_current = arrays
     if vctrl.ndim != 1 or any(values.shape != vctrl.shape for values in arrays) or vctrl.size < 5:
         raise TuningError("need at least five matching vctrl and vreg points")
     if not all(np.all(np.isfinite(values)) for values in arrays):
         raise TuningError("regulator table holds a value that is not finite")
-    if vdd is None or not vdd > 0:
-        raise TuningError("need the supply voltage")
     order = np.argsort(vctrl)
-    vctrl, vreg, vreg_high, vreg_low, tail_current = (values[order] for values in arrays)
+    vctrl, vreg, tail_current = (values[order] for values in arrays)
     if np.any(np.diff(vctrl) <= 0):
         raise TuningError("vctrl repeats a value")
     if not np.max(tail_current) > 0:
         raise TuningError("tail current is never positive")
 
-    # Slope at each point from its neighbours, rejection from the two supplies
+    # Slope at each point from its neighbours
     slope = np.gradient(vreg, vctrl)
-    change = np.maximum(np.abs(vreg_high - vreg_low), 1e-12)
-    rejection = 20 * np.log10(2 * supply_step * vdd / change)
-    good = ((tail_current >= RANGE_TAIL * np.max(tail_current)) & (np.abs(slope - 1) <= RANGE_SLOPE)
-            & (rejection >= RANGE_REJECTION_DB))
-    if not np.any(good[1:-1]):
-        raise TuningError("vreg never follows vctrl with enough supply rejection")
+    good = (tail_current >= RANGE_TAIL * np.max(tail_current)) & (np.abs(slope - 1) <= RANGE_SLOPE)
+    if not np.any(good[1:]):
+        raise TuningError("vreg never follows vctrl with the input pair working")
 
-    # Longest run of good points, which must end inside the sweep
+    # Longest run of good points
     runs, start = [], None
     for index, flag in enumerate(good):
         if flag and start is None:
@@ -603,72 +604,80 @@ def input_range(vctrl, vreg, vreg_high, vreg_low, tail_current, supply_step=SUPP
     if start is not None:
         runs.append((start, good.size - 1))
     first, last = max(runs, key=lambda run: vctrl[run[1]] - vctrl[run[0]])
-    if first == 0 or last == good.size - 1:
-        raise TuningError("the sweep ends before the regulator's range does")
+    if first == 0:
+        raise TuningError("the sweep starts inside the regulator's range, so its bottom is not measured")
     return float(vctrl[first]), float(vctrl[last])
 
 
 def regulator_range(header_text, netlist_path, folder, vdd):
     """The regulator's input range with band 7's transistor ring running on vreg, in volts.
 
-    Benches at the same corner and temperature share one measurement, since its decks hold
-    only the regulator and the ring: the first bench to ask measures it in its own folder.
-    """
-    digest = shared.key("regulator_range", header_text, Path(netlist_path).read_text(), ("regulator", "ring"), vdd)
-    low, high = shared.once("regulator_range", digest,
-                            lambda: measure_range(header_text, netlist_path, folder, vdd), folder)
-    return float(low), float(high)
-
-
-def measure_range(header_text, netlist_path, folder, vdd):
-    """The regulator's input range with band 7's transistor ring running on vreg, in volts.
-
-    At the supply raised and lowered by SUPPLY_STEP, vctrl rises through the range at two rates
-    with the ring running. Cycle means of vctrl, vreg and the tail current give each ramp's curve,
-    and the two rates give the quasi-static curve. The mean of the two supplies' curves stands
-    for the supply itself, which is exact to first order in the step.
+    The top comes from held supply steps, the bottom from two ramps of vctrl, which run beside
+    the steps. Every run is made in folder, by the bench that asks.
     """
     folder = Path(folder)
-    runs = [(supply, scale, pace, rate) for supply, scale in RANGE_SUPPLIES
-            for pace, rate in zip(("fast", "slow"), RAMP_RATES_V_PER_S)]
-    with ThreadPoolExecutor(max_workers=RANGE_WORKERS) as pool:
-        futures = [pool.submit(ramp_run, header_text, netlist_path, folder, vdd, scale, rate, f"ramp_{supply}_{pace}")
-                   for supply, scale, pace, rate in runs]
+    start = round(round((vdd - TOP_GUESS_V) / RANGE_GRID_V) * RANGE_GRID_V, 6)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        ramps = pool.submit(ramp_range, header_text, netlist_path, folder, vdd)
+        top = held_top(lambda vctrl: held_rejection(header_text, netlist_path, folder, vdd, vctrl),
+                       start, RAMP_START_V + RAMP_SKIP_V, vdd - RAMP_TOP_MARGIN_V)
+        low, follows = ramps.result()
+    high = min(top, follows)
+    if not low < high:
+        raise TuningError(f"the regulator follows from {low:.3f} V, above the held steps' top of {top:.3f} V")
+    progress(f"regulator range {low:.3f} to {high:.3f} V: bottom from the ramps, top from held supply steps"
+             + ("" if follows >= top else f", cut to where the slope leaves 1 +- {RANGE_SLOPE:g}"))
+    return low, high
+
+
+def ramp_range(header_text, netlist_path, folder, vdd):
+    """Bottom of the regulator's range and the end of its slope test, from two ramps of vctrl.
+
+    vctrl rises at two rates with band 7's ring running and the nominal supply. Cycle means of
+    vctrl, vreg and the tail current give each ramp's curve, and the two rates give the
+    quasi-static curve.
+    """
+    folder = Path(folder)
+    stop_v = vdd - RAMP_TOP_MARGIN_V
+    with ThreadPoolExecutor(max_workers=len(RAMP_PACES)) as pool:
+        futures = [pool.submit(ramp_run, header_text, netlist_path, folder, vdd, 1.0, rate, stop_v, f"ramp_{pace}")
+                   for pace, rate in zip(RAMP_PACES, RAMP_RATES_V_PER_S)]
         tables = [future.result() for future in futures]
 
     # Cycle means of vctrl, vreg and the tail after the hold
-    means = {}
-    for (supply, scale, pace, _), table in zip(runs, tables):
-        means[supply, pace] = cycle_means(table[:, 0], table[:, 1], vdd * scale / 2,
-                                          (table[:, 6], table[:, 2], table[:, 7]), RAMP_HOLD_S)
+    means = [cycle_means(table[:, 0], table[:, 1], vdd / 2, (table[:, 6], table[:, 2], table[:, 7]), RAMP_HOLD_S)
+             for table in tables]
 
-    # Grid of vctrl that every ramp covers
-    low = max(cycles[0, 0] for cycles in means.values()) + RAMP_SKIP_V
-    high = min(cycles[-1, 0] for cycles in means.values())
+    # Grid of vctrl that both ramps cover
+    low = max(cycles[0, 0] for cycles in means) + RAMP_SKIP_V
+    high = min(cycles[-1, 0] for cycles in means)
     grid = np.arange(np.ceil(low / RANGE_GRID_V) * RANGE_GRID_V, high, RANGE_GRID_V)
 
-    # Quasi-static vreg and tail at each supply, and their mean for the supply itself
+    # Quasi-static vreg and tail
     ratio = RAMP_RATES_V_PER_S[0] / RAMP_RATES_V_PER_S[1]
-    curves = {}
-    for supply, _ in RANGE_SUPPLIES:
-        fast, slow = means[supply, "fast"], means[supply, "slow"]
-        curves[supply] = static_curve(grid, fast[:, :2].T, slow[:, :2].T, ratio)
-        curves[f"{supply}_tail"] = static_curve(grid, fast[:, [0, 2]].T, slow[:, [0, 2]].T, ratio)
-    curves["nominal"] = (curves["high"] + curves["low"]) / 2
-    curves["tail"] = (curves["high_tail"] + curves["low_tail"]) / 2
-    np.savetxt(folder / "range.txt", np.column_stack([grid] + [curves[key] for key in ("nominal", "high", "low", "tail")]),
-               header="vctrl vreg vreg_supply_high vreg_supply_low tail_current (quasi-static, ring running)")
-    low, high = input_range(grid, curves["nominal"], curves["high"], curves["low"], curves["tail"], vdd=vdd)
-    progress(f"ramps give the regulator's range as {low:.3f} to {high:.3f} V")
-    return low, held_top(lambda vctrl: held_rejection(header_text, netlist_path, folder, vdd, vctrl), low, high)
+    fast, slow = means
+    vreg = static_curve(grid, fast[:, :2].T, slow[:, :2].T, ratio)
+    tail = static_curve(grid, fast[:, [0, 2]].T, slow[:, [0, 2]].T, ratio)
+    np.savetxt(folder / "range.txt", np.column_stack([grid, vreg, tail]),
+               header="vctrl vreg tail_current (quasi-static, ring running, nominal supply)")
+    bottom, follows = follow_range(grid, vreg, tail)
+    progress(f"ramps: the regulator follows from {bottom:.3f} to {follows:.3f} V")
+    return bottom, follows
 
 
-def supply_steps(header_text, netlist_path, folder, band, vctrl, vdd, prefix):
-    """Settled points with vdd raised and lowered by SUPPLY_STEP and vctrl held, and the rejection in dB."""
+def supply_steps(header_text, netlist_path, folder, band, vctrl, vdd, prefix, settle_s=SUPPLY_STEP_SETTLE_S,
+                 step_s=None):
+    """Settled points with vdd raised and lowered by SUPPLY_STEP and vctrl held, and the rejection in dB.
+
+    step_s, where given, fixes the time step of both runs.
+    """
     guess = guess_frequency(band, vctrl)
+    options = {"settle_s": settle_s, "cycles": SUPPLY_STEP_CYCLES}
+    if step_s is not None:
+        options["step_s"] = step_s
     high, low = run_points([
         (run_point, (header_text, netlist_path, folder, band, vctrl, vdd, guess, f"{prefix}_{sign}"),
-         {"vdd_scale": scale, "settle_s": SUPPLY_STEP_SETTLE_S, "cycles": SUPPLY_STEP_CYCLES})
+         {"vdd_scale": scale, **options})
         for sign, scale in (("high", 1 + SUPPLY_STEP), ("low", 1 - SUPPLY_STEP))])
     rejection = rejection_db(vdd * (1 + SUPPLY_STEP), vdd * (1 - SUPPLY_STEP), high["vreg"], low["vreg"])
     return high, low, rejection
@@ -676,26 +685,38 @@ def supply_steps(header_text, netlist_path, folder, band, vctrl, vdd, prefix):
 
 def held_rejection(header_text, netlist_path, folder, vdd, vctrl):
     """DC supply rejection in dB with band 7's ring on vreg and vctrl held, from settled runs."""
-    return supply_steps(header_text, netlist_path, folder, RANGE_BAND, vctrl, vdd, f"held_{vctrl * 1000:.0f}mv")[2]
+    step = 1 / (HELD_STEPS_PER_CYCLE * GUESS_MARGIN * guess_frequency(RANGE_BAND, vctrl))
+    return supply_steps(header_text, netlist_path, folder, RANGE_BAND, vctrl, vdd, f"held_{vctrl * 1000:.0f}mv",
+                        settle_s=HELD_SETTLE_S, step_s=step)[2]
 
 
-def held_top(rejection_at, low, high, steps=HELD_STEPS):
-    """The range's top, moved down in grid steps until a held supply step is rejected enough.
+def held_top(rejection_at, start, low, high, steps=HELD_STEPS):
+    """The range's top: the highest grid point whose held supply step is rejected enough, with
+    the point above it rejected less.
 
-    rejection_at(vctrl) gives the rejection in dB at a held vctrl. Fails when the top would
-    pass the range's bottom or move more than the given number of steps.
+    rejection_at(vctrl) gives the rejection in dB at a held vctrl. From start the search moves
+    up a grid step at a time while the step is rejected, and down while it is not. Fails when
+    it would pass low or high, or move more than the given number of steps.
     """
-    top = high
-    for _ in range(steps + 1):
-        rejection = rejection_at(top)
-        progress(f"held supply step at {top:.3f} V: rejection {rejection:.1f} dB")
-        if rejection >= RANGE_REJECTION_DB:
-            return float(top)
-        top = round(top - RANGE_GRID_V, 6)
-        if top <= low:
+    point = round(start, 6)
+    rejection = rejection_at(point)
+    progress(f"held supply step at {point:.3f} V: rejection {rejection:.1f} dB")
+    rising = rejection >= RANGE_REJECTION_DB
+    for _ in range(steps):
+        following = round(point + (RANGE_GRID_V if rising else -RANGE_GRID_V), 6)
+        if not low < following < high:
             break
-    raise TuningError(f"no held vctrl from {high:.3f} V down to {max(top, low):.3f} V rejects the supply by "
-                      f"{RANGE_REJECTION_DB} dB")
+        rejection = rejection_at(following)
+        progress(f"held supply step at {following:.3f} V: rejection {rejection:.1f} dB")
+        passed = rejection >= RANGE_REJECTION_DB
+        if rising and not passed:
+            return float(point)
+        if not rising and passed:
+            return float(following)
+        point = following
+    side = "every point rejects" if rising else "no point rejects"
+    raise TuningError(f"held supply steps from {start:.3f} V: {side} the supply by {RANGE_REJECTION_DB} dB "
+                      f"within {steps} grid steps inside {low:.3f} to {high:.3f} V")
 
 
 def usable_window(header_text, netlist_path, folder, vdd, pump_window=None):

@@ -190,58 +190,51 @@ def test_window_points():
 # Regulator input range
 
 def regulator_sweep(low_knee=0.38, high_knee=0.60, points=121):
-    """vreg that follows vctrl up to the upper knee, a tail that saturates at the lower knee, and
-    the sweeps at the two supplies."""
+    """vreg that follows vctrl up to the upper knee, and a tail that saturates at the lower knee."""
     vctrl = np.linspace(0.1, 0.7, points)
     vreg = np.minimum(vctrl, high_knee)
     tail = 40e-6 * np.clip((vctrl - 0.1) / (low_knee - 0.1), 0, 1)
-    # Supply rejection 50 dB inside, 10 dB past the upper knee
-    spread = np.where(vctrl > high_knee, 0.014 * 10 ** (-10 / 20), 0.014 * 10 ** (-50 / 20))
-    return vctrl, vreg, vreg + spread / 2, vreg - spread / 2, tail
+    return vctrl, vreg, tail
 
 
-def test_input_range_of_a_known_sweep():
-    print("regulator: input range from a known sweep")
-    low, high = oscillator.input_range(*regulator_sweep(), vdd=0.7)
+def test_follow_range_of_a_known_sweep():
+    print("regulator: follower range from a known sweep")
+    low, high = oscillator.follow_range(*regulator_sweep())
     # The tail reaches 90 % at 0.1 + 0.9 x 0.28 = 0.352, and vreg flattens at 0.60
     assert low == pytest.approx(0.352, abs=0.006)
     assert high == pytest.approx(0.60, abs=0.006)
 
 
-def test_input_range_either_knee_and_order():
-    print("regulator: input range, knees moved, sweep reversed")
-    vctrl, vreg, high_supply, low_supply, tail = regulator_sweep(0.45, 0.55)
-    forward = oscillator.input_range(vctrl, vreg, high_supply, low_supply, tail, vdd=0.7)
-    backward = oscillator.input_range(vctrl[::-1], vreg[::-1], high_supply[::-1], low_supply[::-1], tail[::-1], vdd=0.7)
+def test_follow_range_either_knee_and_order():
+    print("regulator: follower range, knees moved, sweep reversed")
+    vctrl, vreg, tail = regulator_sweep(0.45, 0.55)
+    forward = oscillator.follow_range(vctrl, vreg, tail)
+    backward = oscillator.follow_range(vctrl[::-1], vreg[::-1], tail[::-1])
     assert forward == pytest.approx(backward)
     assert forward[1] == pytest.approx(0.55, abs=0.006)
     assert forward[0] == pytest.approx(0.1 + 0.9 * 0.35, abs=0.006)
 
 
-def test_input_range_stops_where_rejection_falls():
-    print("regulator: input range ends where supply rejection falls below its floor")
-    vctrl, vreg, high_supply, low_supply, tail = regulator_sweep()
-    spread = np.where(vctrl > 0.5, 0.014 * 10 ** (-20 / 20), high_supply - low_supply)
-    low, high = oscillator.input_range(vctrl, vreg, vreg + spread / 2, vreg - spread / 2, tail, vdd=0.7)
-    assert high == pytest.approx(0.5, abs=0.006)
+def test_follow_range_may_reach_the_sweeps_end():
+    print("regulator: a sweep cut just past the top keeps its last point")
+    vctrl, vreg, tail = regulator_sweep(high_knee=0.75)
+    assert oscillator.follow_range(vctrl, vreg, tail)[1] == pytest.approx(0.7)
 
 
-def test_input_range_refuses_garbled_sweeps():
-    print("regulator: input range refuses garbled sweeps")
-    vctrl, vreg, high_supply, low_supply, tail = regulator_sweep()
+def test_follow_range_refuses_garbled_sweeps():
+    print("regulator: follower range refuses garbled sweeps")
+    vctrl, vreg, tail = regulator_sweep()
     with pytest.raises(TuningError):
-        oscillator.input_range(vctrl, vreg, high_supply, low_supply, tail)
-    with pytest.raises(TuningError):
-        oscillator.input_range(vctrl[:3], vreg[:3], high_supply[:3], low_supply[:3], tail[:3], vdd=0.7)
+        oscillator.follow_range(vctrl[:3], vreg[:3], tail[:3])
     broken = vreg.copy()
     broken[10] = float("nan")
     with pytest.raises(TuningError):
-        oscillator.input_range(vctrl, broken, high_supply, low_supply, tail, vdd=0.7)
+        oscillator.follow_range(vctrl, broken, tail)
     with pytest.raises(TuningError):
-        oscillator.input_range(vctrl, vreg, high_supply, low_supply, np.zeros_like(tail), vdd=0.7)
-    # A range that runs off the end of the sweep has no measured edge
+        oscillator.follow_range(vctrl, vreg, np.zeros_like(tail))
+    # A sweep that starts above the bottom has no measured bottom
     with pytest.raises(TuningError):
-        oscillator.input_range(*regulator_sweep(0.38, 0.75), vdd=0.7)
+        oscillator.follow_range(vctrl[60:], vreg[60:], tail[60:])
 
 
 # Loop gain, bandwidth and rejection
@@ -501,25 +494,39 @@ def test_decks_render_with_and_without_device_saves(tmp_path):
     assert "{" not in tones.split(".control")[1] and "\ntran " in tones
 
 
+def rejection_table(table, seen):
+    def rejection_at(vctrl):
+        seen.append(round(vctrl, 3))
+        return table[round(vctrl, 3)]
+    return rejection_at
+
+
 def test_held_top_steps_down_to_the_first_rejecting_point():
-    print("regulator: held check of the range's top")
+    print("regulator: held search of the range's top, from above")
     table = {0.57: 29.1, 0.565: 31.0, 0.56: 33.4, 0.555: 35.0}
     seen = []
-
-    def rejection_at(vctrl):
-        seen.append(vctrl)
-        return table[round(vctrl, 3)]
-
-    assert oscillator.held_top(rejection_at, 0.38, 0.57) == pytest.approx(0.56)
+    assert oscillator.held_top(rejection_table(table, seen), 0.57, 0.38, 0.7) == pytest.approx(0.56)
     assert seen == pytest.approx([0.57, 0.565, 0.56])
 
-    # A top that already rejects stays where it is
-    assert oscillator.held_top(lambda vctrl: 40.0, 0.38, 0.57) == pytest.approx(0.57)
+
+def test_held_top_steps_up_to_the_last_rejecting_point():
+    print("regulator: held search of the range's top, from below")
+    table = {0.55: 36.0, 0.555: 35.0, 0.56: 33.4, 0.565: 31.0}
+    seen = []
+    assert oscillator.held_top(rejection_table(table, seen), 0.55, 0.38, 0.7) == pytest.approx(0.56)
+    assert seen == pytest.approx([0.55, 0.555, 0.56, 0.565])
+
+    # A start just below the top needs one step up
+    seen = []
+    assert oscillator.held_top(rejection_table(table, seen), 0.56, 0.38, 0.7) == pytest.approx(0.56)
+    assert seen == pytest.approx([0.56, 0.565])
 
 
-def test_held_top_fails_when_no_point_rejects():
-    print("regulator: held check that never passes")
+def test_held_top_fails_without_an_edge():
+    print("regulator: held search that finds no edge")
     with pytest.raises(TuningError):
-        oscillator.held_top(lambda vctrl: 20.0, 0.38, 0.57, steps=3)
+        oscillator.held_top(lambda vctrl: 20.0, 0.57, 0.38, 0.7, steps=3)
     with pytest.raises(TuningError):
-        oscillator.held_top(lambda vctrl: 20.0, 0.56, 0.57)
+        oscillator.held_top(lambda vctrl: 20.0, 0.57, 0.56, 0.7)
+    with pytest.raises(TuningError):
+        oscillator.held_top(lambda vctrl: 40.0, 0.69, 0.38, 0.7)
