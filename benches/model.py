@@ -13,13 +13,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from montile import characterise, driver, loop, model, noise, ring_noise, shared  # noqa: E402
+from montile import characterise, driver, loop, model, noise, ring_noise  # noqa: E402
 from montile.parameters import ParameterError  # noqa: E402
 from montile.spice import SimulationError, background, figure, progress, signoff_inputs  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CAMPAIGN = ROOT / "tb" / "logic" / "campaign.py"
 DIVIDES = range(6, 13)
+CODES = range(16)
 TEST_DIVIDES = (6, 12)
 RELOCK_PAIRS = 42
 
@@ -141,19 +142,23 @@ def top_amplitude(results):
         raise CampaignError(f"garbled readings at N = 12: {error}") from error
 
 
-def ring_noise_at(inputs, folder, parameters, band):
-    """The ring's ISF and device noise in a band at its lock point for N = 12.
+def untrimmed_rows(parameters):
+    """Bandwidth at codes 0 and 15 at every N, in the band the search picks, and the least phase margin."""
+    slowest, fastest, margins = [], [], []
+    for divide in DIVIDES:
+        band = model.search_band(parameters, divide)
+        slowest.append(model.bandwidth_hz(parameters, band, 0, divide))
+        fastest.append(model.bandwidth_hz(parameters, band, 15, divide))
+        margins += [model.phase_margin_deg(parameters, band, code, divide) for code in CODES]
+        progress(f"N = {divide}: band {band}, code 0 {slowest[-1] / 1e6:.2f} MHz, code 15 {fastest[-1] / 1e6:.2f} MHz")
+    return max(slowest), min(fastest), min(margins)
 
-    The runs hold only the regulator and the ring, so a run with another pump, as in a planted
-    pump fault, takes an earlier measurement of the same ring at the same point.
-    """
+
+def ring_noise_at(inputs, folder, parameters, band):
+    """The ring's ISF and device noise in a band at its lock point for N = 12, measured in this run."""
     vctrl = round(model.lock_vctrl(parameters, band, JITTER_DIVIDE), 6)
-    digest = shared.key("ring_noise", inputs.header, inputs.netlist, ("regulator", "ring"), band, vctrl, inputs.vdd,
-                        sources=("montile/ring_noise.py",))
-    record = shared.once("ring_noise", digest, lambda: ring_noise.measure(
-        inputs.header, inputs.netlist_path, folder / f"ring_noise_band{band}", band, vctrl, inputs.vdd).to_dict(),
-        folder / f"ring_noise_band{band}")
-    return ring_noise.RingNoise.from_dict(record)
+    return ring_noise.measure(inputs.header, inputs.netlist_path, folder / f"ring_noise_band{band}", band, vctrl,
+                              inputs.vdd)
 
 
 def jitter_rows(inputs, folder, parameters, band, trim, searched):
@@ -182,6 +187,12 @@ def main():
     parameters_path = folder / "parameters.json"
     parameters.to_json(parameters_path)
     progress(f"parameters in {parameters_path}")
+
+    # Rows of the loop before any trim, on the model alone
+    code0_max, code15_min, margin_min = untrimmed_rows(parameters)
+    figure("bw_code0_max_mhz", code0_max / 1e6)
+    figure("bw_code15_min_mhz", code15_min / 1e6)
+    figure("pm_min_deg", margin_min)
 
     # Measure the ring's noise beside the logic's run, which it does not depend on
     searched_band = model.search_band(parameters, JITTER_DIVIDE)

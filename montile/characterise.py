@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from montile import cycles, oscillator, shared, window
+from montile import cycles, oscillator, window
 from montile import measure as waveform
 from montile.parameters import CODES, Parameters
 from montile.spice import SimulationError, progress, read_table, run_ngspice
@@ -493,17 +493,11 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-# Code that shapes the parameters, besides what montile.shared already counts
-PARAMETER_SOURCES = ("montile/characterise.py", "montile/window.py", "montile/parameters.py", "montile/cycles.py")
-
-
 def measure(inputs, folder, window_v=None):
     """Measure every block at the inputs' corner and return the model's Parameters.
 
     window_v, where given, is the usable window that the calling bench measured at this corner
-    in its own run. The model and loop benches at one corner share one measurement, keyed by
-    the header, every cell of the netlist and the window: the first to ask measures the blocks
-    in its own folder, and the other reads its parameter file.
+    in its own run. Every block is measured in folder, by the bench that asks.
     """
     folder = Path(folder)
     progress(f"characterising the blocks at {inputs.corner}")
@@ -515,19 +509,7 @@ def measure(inputs, folder, window_v=None):
         window_v, _ = oscillator.usable_window(inputs.header, inputs.netlist_path, folder / "window",
                                                inputs.vdd, pump_window=pump_window)
     window_v = (float(window_v[0]), float(window_v[1]))
-
-    # Measure once a corner
-    digest = shared.key("parameters", inputs.header, inputs.netlist, None, window_v, inputs.vdd,
-                        sources=PARAMETER_SOURCES)
-
-    def blocks():
-        parameters = measure_blocks(inputs, folder, window_v)
-        path = folder / "measured_parameters.json"
-        parameters.to_json(path)
-        return str(path)
-
-    path = shared.once("parameters", digest, blocks, folder, usable=lambda value: Path(value).is_file())
-    return Parameters.from_json(path)
+    return measure_blocks(inputs, folder, window_v)
 
 
 def measure_blocks(inputs, folder, window_v):

@@ -129,15 +129,15 @@ The ISF's doubled kick moved ck 2.03 times as far as its single twin at tt and s
 
 ## Model bench
 
-`benches/model.py` (bench `model`) measures the parameters, writes them to `parameters.json` in its run folder, and prints the model's figures with the logic. Those rows run `python3 tb/logic/campaign.py` on that file, which runs the RTL's band search, self-test and trim around the plant at the same corner. `benches/untrimmed.py` (bench `untrimmed`) prints the rows of the loop before any trim from the same parameters, without the logic, so that a planted circuit fault that moves them reruns only the parameters.
+`benches/model.py` (bench `model`) measures the parameters, writes them to `parameters.json` in its run folder, and prints the model's figures with the logic. It first prints the rows of the loop before any trim, which need the parameters alone. The rows with the logic then run `python3 tb/logic/campaign.py` on that file, which runs the RTL's band search, self-test and trim around the plant at the same corner.
 
-The `model`, `untrimmed` and `loop` benches at one corner share one measurement of the blocks. The first to ask measures them in its own folder while the others wait, and they then read its parameter file, which names that folder in its `sources`. The measurement is keyed by the header, every cell of the netlist, the window and the code that measures it, so a faulted cell is measured again.
+Every bench measures what its rows need in its own run folder, and no bench reads another's results. The `model` and `loop` benches at one corner therefore each measure the blocks, and the `model` bench measures the ring's noise itself, even where a planted fault leaves the ring as it was.
 
 | Figure | Bench | Meaning | Row |
 |---|---|---|---|
-| `bw_code0_max_mhz` | `untrimmed` | largest bandwidth at trim code 0 over N = 6 to 12, band as the search picks | at most 10 MHz |
-| `bw_code15_min_mhz` | `untrimmed` | smallest bandwidth at trim code 15 over N = 6 to 12 | at least 10 MHz |
-| `pm_min_deg` | `untrimmed` | least phase margin over every code and N | at least 35 deg |
+| `bw_code0_max_mhz` | `model` | largest bandwidth at trim code 0 over N = 6 to 12, band as the search picks | at most 10 MHz |
+| `bw_code15_min_mhz` | `model` | smallest bandwidth at trim code 15 over N = 6 to 12 | at least 10 MHz |
+| `pm_min_deg` | `model` | least phase margin over every code and N | at least 35 deg |
 | `bw_min_mhz`, `bw_max_mhz` | `model` | bandwidth over N = 6 to 12 at the band and trim code that the RTL found | 7.5 to 12.5 MHz |
 | `peaking_db` | `model` | largest peaking over the same loops | at most 1 dB (stretch) |
 | `selftest_error_pct` | `model` | the driver's fit of the RTL's readings against the model's H of the loop under test, N = 6 and 12 | at most 15 % |
@@ -184,7 +184,7 @@ The self-test's fits read -11.4 % (N = 6) and -8.2 % (N = 12) at tt, +3.8 % and 
 
 The untrimmed model rows show that a code exists for 10 MHz at every N and corner: code 0 stays below 5.4 MHz and code 15 above 20 MHz.
 
-The planted fault `fault_circuit_model` (tests/faults/pump_reference_diode.patch) draws the pump's reference diode with one finger instead of three, and every leg then carries about 2.5 times its current. On a patched copy of the project, `signoff sim ... model --corner tt_0v70_25c` (run folder build/sim/model/fault-tt) gave `bw_code0_max_mhz` = 12.16 and `pm_min_deg` = 32.6, so the rows bandwidth_code0 and loop_stability fail, where the unpatched run gives 4.48 MHz and 61.3 deg. The trim can't undo the fault either: the RTL chose code 0 at N = 7 to 12 (9.87 to 12.03 MHz) and code 15 at N = 6. Those two rows now come from the `untrimmed` bench, so sign-off's fault run reruns that bench and not the logic's campaign.
+The planted fault `fault_circuit_model` (tests/faults/pump_reference_diode.patch) draws the pump's reference diode with one finger instead of three, and every leg then carries about 2.5 times its current. On a patched copy of the project, `signoff sim ... model --corner tt_0v70_25c` (run folder build/sim/model/fault-tt) gave `bw_code0_max_mhz` = 12.16 and `pm_min_deg` = 32.6, so the rows bandwidth_code0 and loop_stability fail, where the unpatched run gives 4.48 MHz and 61.3 deg. The trim can't undo the fault either: the RTL chose code 0 at N = 7 to 12 (9.87 to 12.03 MHz) and code 15 at N = 6. Those two rows come from the `model` bench, so sign-off's fault run reruns that whole bench, the logic's campaign and the ring's noise included.
 
 On a phase step the plant and the linear model differ in the first cycles, as the note Time-domain plant against the linear model on a phase step shows. 100 000 reference cycles of the plant in lock take about 8 s of CPU on this machine while it is shared.
 
