@@ -116,6 +116,46 @@ def test_isf_from_synthetic_edges_has_known_size_and_sign():
     assert np.allclose(grid, known_gamma(2 * np.pi * np.arange(24) / 24), atol=1e-2)
 
 
+def test_isf_on_grid_from_nine_kicks_of_a_known_isf():
+    print("ring noise: Gamma on the bias grid from nine kicks off the grid")
+    phases = 2 * np.pi * (np.arange(9) + 0.3) / 9
+    grid = ring_noise.isf_on_grid(phases, known_gamma(phases), 20)
+    assert np.allclose(grid, known_gamma(2 * np.pi * np.arange(20) / 20), atol=1e-9)
+
+    # Kicks in any order give the same grid
+    order = np.array([4, 0, 8, 2, 6, 1, 5, 3, 7])
+    again = ring_noise.isf_on_grid(phases[order], known_gamma(phases[order]), 20)
+    assert np.allclose(again, grid, atol=1e-12)
+
+
+def test_isf_on_grid_keeps_the_plateaus_of_a_square_isf():
+    print("ring noise: Gamma_rms of a square ISF from nine kicks")
+    x = 2 * np.pi * np.arange(2000) / 2000
+    square = np.tanh(4 * np.sin(x))
+    phases = 2 * np.pi * (np.arange(9) + 0.5) / 9
+    grid = ring_noise.isf_on_grid(phases, np.tanh(4 * np.sin(phases)), 20)
+    truth = np.sqrt(np.mean(square**2))
+    assert np.sqrt(np.mean(grid**2)) == pytest.approx(truth, rel=0.02)
+
+
+def test_isf_on_grid_refuses_too_few_phases():
+    print("ring noise: Gamma from two distinct phases fails")
+    with pytest.raises(RingNoiseError):
+        ring_noise.isf_on_grid([0.1, 0.1, 2.0], [0.2, 0.2, -0.3], 20)
+    with pytest.raises(RingNoiseError):
+        ring_noise.isf_on_grid([0.1, 1.0, 2.0], [0.2, float("nan"), -0.3], 20)
+
+
+def test_measurement_plan_holds_20_to_50_kicks():
+    print("ring noise: the measurement's kick plan")
+    order = ring_noise.kick_order(len(ring_noise.NODES), ring_noise.KICK_POINTS)
+    edges = 1e-9 + PERIOD * np.arange(400)
+    kicks = ring_noise.kick_schedule(edges, order, ring_noise.KICK_POINTS, CHARGE, double=(0, 4), start_s=2e-9)
+    assert 20 <= len(kicks) <= 50
+    for node in range(len(ring_noise.NODES)):
+        assert sorted({kick.index for kick in kicks if kick.node == node}) == list(range(ring_noise.KICK_POINTS))
+
+
 def test_isf_survives_a_drifting_period():
     print("ring noise: Gamma with both runs drifting alike")
     edges = 1e-9 + PERIOD * np.arange(400)
