@@ -1,6 +1,8 @@
 """Divider bench"""
 
+import resource
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -340,6 +342,7 @@ def ring_extremes(inputs):
 
 def main():
     background()
+    started = time.monotonic()
     inputs = signoff_inputs()
     process = inputs.process or inputs.corner.split("_")[0]
     if process not in STEPS_PS:
@@ -375,6 +378,13 @@ def main():
     figure("latency_errors", sum(report.latency_errors for report, _, _ in results))
     figure("fb_high_min_cycles", min(width for _, width, _ in results))
     figure("fb_delay_ps", results[0][2] * 1e12)
+    report_time("divider bench", started)
+
+
+def report_time(name, started):
+    """Print the bench's wall time and the CPU time of its simulations."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    progress(f"{name} done in {time.monotonic() - started:.0f} s, {usage.ru_utime + usage.ru_stime:.0f} s of child CPU")
 
 
 if __name__ == "__main__":

@@ -1,9 +1,11 @@
 """Divider driven by the modulator's own sequence"""
 
 import math
+import resource
 import shutil
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -285,6 +287,7 @@ def run(inputs, plan):
 
 def main():
     spice.background()
+    started = time.monotonic()
     inputs = spice.signoff_inputs()
     inputs.folder.mkdir(parents=True, exist_ok=True)
     spice.progress(f"divider_mash at {inputs.corner}, tone step {TONE_STEP}, amplitude {AMPLITUDE}")
@@ -304,6 +307,13 @@ def main():
     spice.figure("bad_cycles", sum(report.bad for report, *_ in results))
     spice.figure("cycles_checked", sum(report.checked for report, *_ in results))
     spice.figure("modulated_cycles", min(modulated for _, modulated, *_ in results))
+    report_time("divider_mash bench", started)
+
+
+def report_time(name, started):
+    """Print the bench's wall time and the CPU time of its simulations."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.progress(f"{name} done in {time.monotonic() - started:.0f} s, {usage.ru_utime + usage.ru_stime:.0f} s of child CPU")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,8 @@
 """montile oscillator supply pushing bench"""
 
+import resource
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -22,6 +24,7 @@ SETTLE_S = 6e-9
 
 def main():
     background()
+    started = time.monotonic()
     inputs = signoff_inputs()
     folder = inputs.folder
     progress(f"supply bench at {inputs.corner}, {inputs.temp:g} C")
@@ -54,6 +57,13 @@ def main():
     figure("pushing_band0_pct_per_pct", abs(results["band0"]))
     figure("pushing_band4_pct_per_pct", abs(results["band4"]))
     figure("pushing_band7_pct_per_pct", abs(results["band7"]))
+    report_time("supply bench", started)
+
+
+def report_time(name, started):
+    """Print the bench's wall time and the CPU time of its simulations."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    progress(f"{name} done in {time.monotonic() - started:.0f} s, {usage.ru_utime + usage.ru_stime:.0f} s of child CPU")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,9 @@
 """montile oscillator tuning bench"""
 
 import csv
+import resource
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -12,6 +14,7 @@ from montile.spice import SimulationError, background, figure, progress, signoff
 
 def main():
     background()
+    started = time.monotonic()
     inputs = signoff_inputs()
     folder = inputs.folder
     progress(f"vco bench at {inputs.corner}, {inputs.temp:g} C")
@@ -55,6 +58,7 @@ def main():
     figure("window_high_v", window[1])
     figure("window_mv", 1000 * (window[1] - window[0]))
     figure("ck_duty_pct", 100 * duty)
+    report_time("vco bench", started)
 
 
 def write_csv(path, points, centre, edges):
@@ -66,6 +70,12 @@ def write_csv(path, points, centre, edges):
             for vctrl, point in zip(points, (edges[2 * band], centre[band], edges[2 * band + 1])):
                 writer.writerow([band, f"{vctrl:.5f}", f"{point['frequency']:.6e}", f"{point['vreg']:.5f}",
                                  f"{point['supply_current']:.5e}", f"{point['duty']:.4f}"])
+
+
+def report_time(name, started):
+    """Print the bench's wall time and the CPU time of its simulations."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    progress(f"{name} done in {time.monotonic() - started:.0f} s, {usage.ru_utime + usage.ru_stime:.0f} s of child CPU")
 
 
 if __name__ == "__main__":
