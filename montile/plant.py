@@ -3,6 +3,7 @@
 import heapq
 import math
 from collections import namedtuple
+from dataclasses import replace
 
 import numpy as np
 
@@ -396,15 +397,26 @@ def start_vctrl(parameters, band, divide, frequency_error=0.0):
     return parameters.vctrl_for(band, divide * parameters.reference_hz * (1 + frequency_error))
 
 
-def phase_step(parameters, band, trim, divide, vctrl_v, start_error_s, frequency_error, cycles):
+def with_gain(parameters, scale):
+    """The parameters with the loop gain scaled by scale, through every pump current."""
+    if not (np.isfinite(scale) and scale > 0):
+        raise PlantError(f"gain scale {scale!r} is not a positive number")
+    if scale == 1:
+        return parameters
+    return replace(parameters, pump_up_a=parameters.pump_up_a * scale, pump_down_a=parameters.pump_down_a * scale)
+
+
+def phase_step(parameters, band, trim, divide, vctrl_v, start_error_s, frequency_error, cycles, gain_scale=1.0):
     """Signed phase error (fb less ref, seconds) at each reference edge after a phase and frequency step.
 
     With vctrl_v None the loop starts settled at the vctrl where the ring runs at
     divide x fref (1 + frequency_error). With vctrl_v given it starts there, and the ring's
     curve is scaled so that it runs at that frequency there, which keeps the gain of that point.
+    gain_scale scales the loop gain through the pump currents.
     """
     if cycles < 2:
         raise PlantError("need at least two cycles")
+    parameters = with_gain(parameters, gain_scale)
     target = divide * parameters.reference_hz * (1 + frequency_error)
     if vctrl_v is None:
         vctrl_v = start_vctrl(parameters, band, divide, frequency_error)
@@ -426,3 +438,51 @@ def phase_step(parameters, band, trim, divide, vctrl_v, start_error_s, frequency
         if len(ref_edges) > cycles + 4:
             break
     return phase_errors(np.array(ref_edges[:cycles]), np.array(fb_edges))
+
+
+# Gain fit: scales searched on a log grid, then refined between the grid's neighbours
+FIT_SCALES = (0.25, 4.0)
+FIT_GRID = 41
+
+
+def gain_fit(parameters, band, trim, divide, measured_s, frequency_error):
+    """Loop gain, as a scale of the model's, whose phase step best fits a measured trajectory.
+
+    The model starts at the measured start error and frequency error and runs as many edges.
+    Each trial leaves a free constant offset, so that a static phase error of another size
+    does not pull the gain. Returns the scale, the offset in seconds and the rms misfit.
+    """
+    from scipy.optimize import minimize_scalar
+
+    measured = np.asarray(measured_s, dtype=float)
+    if measured.ndim != 1 or measured.size < 4:
+        raise PlantError(f"a trajectory of {measured.size} edges is too short to fit")
+    if not np.all(np.isfinite(measured)):
+        raise PlantError("the trajectory holds a value that is not finite")
+    if measured[0] == 0:
+        raise PlantError("the trajectory has no start error")
+
+    # Misfit with the best offset at one scale
+    def misfit(log_scale):
+        modelled = np.asarray(phase_step(parameters, band, trim, divide, None, measured[0], frequency_error,
+                                         measured.size, gain_scale=math.exp(log_scale)))
+        residual = measured - modelled
+        return float(np.sqrt(np.mean((residual - residual.mean()) ** 2))), float(residual.mean())
+
+    # Search the grid, then refine about its best point
+    grid = np.linspace(math.log(FIT_SCALES[0]), math.log(FIT_SCALES[1]), FIT_GRID)
+    costs = [misfit(value)[0] for value in grid]
+    best = int(np.argmin(costs))
+    if best in (0, grid.size - 1):
+        raise PlantError(f"the best gain scale lies at the end of the search, {math.exp(grid[best]):.3g}")
+    found = minimize_scalar(lambda value: misfit(value)[0], bounds=(grid[best - 1], grid[best + 1]),
+                            method="bounded", options={"xatol": 1e-5})
+    rms, offset = misfit(found.x)
+    return math.exp(found.x), offset, rms
+
+
+def gain_error_pct(scale):
+    """Model's loop gain against the gain fitted to the transistors, |model / fitted - 1|, in percent."""
+    if not (np.isfinite(scale) and scale > 0):
+        raise PlantError(f"fitted gain scale {scale!r} is not a positive number")
+    return float(100 * abs(1 / scale - 1))
