@@ -2,6 +2,7 @@
 
 import resource
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -9,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from montile import lock, loop, measure, oscillator, spice  # noqa: E402
+from montile import lock, loop, measure, model, oscillator, settling, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DIVIDE = 12
@@ -17,10 +18,25 @@ F_TARGET = DIVIDE * loop.F_REF
 REF_PERIOD_S = 1 / loop.F_REF
 STEP_TRIES = 3
 
-# Lock run: start error, length, and the reference driver's own delay
+# Transistor run: start error, length in reference edges, and the reference driver's own delay
 START_LEAD_S = 125e-12
-LOOP_S = 128e-9
+STEP_CYCLES = 32
 DRIVER_DELAY_S = 10e-12
+
+# Settling run: the middle preset holds vctrl until its release, and the first reference edge
+# follows. Its length covers the slowest corner's acquisition from the preset with margin.
+SETTLE_CYCLES = 400
+SETTLE_LEAD_S = 200e-12
+SETTLE_RELEASE_S = 2e-9
+SETTLE_FIRST_REF_S = 4e-9
+
+# The PFD's flip-flops stop the run with a time step too small at some feedback edges once the
+# largest step passes about 15 ps, so the settling run keeps 12 ps and halves it after a stop
+SETTLE_STEPS_S = (12e-12, 6e-12)
+PRESET_MIDDLE = 1
+
+# Points of the chosen band's curve that the settling run adds to the window's edges and middle
+EXTRA_POINTS = (0.25, 0.75)
 
 # Preset runs. The first settles from the operating point, and its slow nodes are then moved
 # to their settled values, because the ring's open load plates settle through 1 MOhm over
@@ -181,10 +197,71 @@ xcore {CORE_PORTS} montile_core
 * Start from the preset state, every node held at its value for the operating point
 {lock.initial_conditions(held(state))}
 {OPTIONS}
-.save v(ref) v(fb) v(vctrl) i(vdd) v(ck) v(xcore.up) v(xcore.dn) v(vreg)
+.save v(ref) v(fb) v(vctrl) i(vdd) v(ck) v(xcore.up) v(xcore.dn) v(vreg) v(xcore.xfilter.zero)
 .control
 tran 1p {stop:.6g} 0 {max_step:.6g}
-wrdata loop.txt v(ref) v(fb) v(vctrl) i(vdd) v(ck) v(xcore.up) v(xcore.dn) v(vreg)
+wrdata loop.txt v(ref) v(fb) v(vctrl) i(vdd) v(ck) v(xcore.up) v(xcore.dn) v(vreg) v(xcore.xfilter.zero)
+echo montile run complete
+.endc
+.end
+"""
+
+
+def settling_deck(inputs, curve, pole_hz, divider_delay_s, trim, preset_v, stop, max_step):
+    """Bias, PFD, pump and filter on transistors around the behavioural oscillator and divider.
+
+    The middle preset holds vctrl, with C1 charged to its voltage, until SETTLE_RELEASE_S, and
+    the first fb rise trails the first reference edge by SETTLE_LEAD_S.
+    """
+    head, core = deck_head(inputs, "settling run")
+    cells = "\n".join(settling.transistor_cells(core))
+    first_fb = SETTLE_FIRST_REF_S + SETTLE_LEAD_S
+    phase = settling.start_phase(curve, preset_v, F_TARGET, first_fb - DRIVER_DELAY_S, divider_delay_s)
+    codes = []
+    for bit in range(4):
+        codes.append(f"vtrim{bit}_source trim{bit}_source 0 {{{'vdd' if trim >> bit & 1 else '0'}}}")
+    codes.append("vpreset1_source preset1_source 0 0")
+    codes.append(f"vpreset0_source preset0_source 0 pwl(0 {{vdd}} {SETTLE_RELEASE_S:.6g} {{vdd}} "
+                 f"{SETTLE_RELEASE_S + 20e-12:.6g} 0)")
+    for name in ("trim3", "trim2", "trim1", "trim0", "preset1", "preset0"):
+        codes.append(f"r{name} {name}_source {name} {{1k*res_spread}}")
+    return f"""{head}
+* PFD, pump and filter with their bias, as montile_core connects them
+{settling.regulator_input(inputs.netlist)}
+.subckt montile_settling ref fb ibias trim3 trim2 trim1 trim0 preset1 preset0 vctrl vdd vss
+{cells}
+xregulator_input ibias_reg vss regulator_input
+.ends montile_settling
+{DRIVERS}
+* Reference through two inverters
+vref_source ref_source 0 pulse(0 {{vdd}} {SETTLE_FIRST_REF_S - DRIVER_DELAY_S:.6g} 20p 20p 1.98n {REF_PERIOD_S:.6g})
+xref1 ref_source ref_bar vdrive 0 drive_inverter
+xref2 ref_bar ref vdrive 0 drive_inverter
+cref_wire ref 0 {{0.15f*cap_spread}}
+
+{settling.oscillator_lines(curve, F_TARGET, DIVIDE, pole_hz, divider_delay_s, first_fb - DRIVER_DELAY_S, phase)}
+* Feedback through two inverters
+xfb1 fb_source fb_bar vdrive 0 drive_inverter
+xfb2 fb_bar fb vdrive 0 drive_inverter
+cfb_wire fb 0 {{0.15f*cap_spread}}
+
+* Trim code and the middle preset through 1 kOhm, as from the logic's output stages
+{chr(10).join(codes)}
+
+* Supply and bias
+vdd vdd 0 {{vdd}}
+ibias vdd ibias 10u
+
+xcore ref fb ibias trim3 trim2 trim1 trim0 preset1 preset0 vctrl vdd 0 montile_settling
+
+* C1 and vctrl charged to the middle preset, the PFD idle
+.ic v(vctrl)={preset_v:.9g} v(xcore.xfilter.zero)={preset_v:.9g} v(vreg_model)={preset_v:.9g}
+.nodeset v(xcore.up)=0 v(xcore.dn)=0 v(xcore.upb)={{vdd}} v(xcore.dnb)={{vdd}}
+{OPTIONS}
+.save v(ref) v(fb) v(vctrl) v(xcore.xfilter.zero) v(vreg_model) v(phase)
+.control
+tran 1p {stop:.6g} 0 {max_step:.6g}
+wrdata settling.txt v(ref) v(fb) v(vctrl) v(xcore.xfilter.zero) v(vreg_model) v(phase)
 echo montile run complete
 .endc
 .end
@@ -331,20 +408,21 @@ def main():
     inputs = spice.signoff_inputs()
     folder = inputs.folder
     cpu_start = cpu_seconds()
+    wall_start = time.monotonic()
 
     # Usable window, for the operating point and the model's blocks
     usable, _ = oscillator.usable_window(inputs.header, inputs.netlist_path, folder / "window", inputs.vdd)
 
-    # Measure the blocks for the model beside the transistor runs, which it does not depend on
+    # Measure the blocks and run the settling run beside the transistor runs
     blocks = ThreadPoolExecutor(max_workers=1)
-    measured = blocks.submit(block_parameters, inputs, folder, usable)
+    branch = blocks.submit(settling_branch, inputs, folder, usable)
 
     # Operating point from the oscillator's own runs
     band, vctrl, gain = oscillator.operating_point(
         inputs.header, inputs.netlist_path, folder / "oscillator", F_TARGET, inputs.vdd, usable
     )
     trim = preset_code(gain, inputs.res_spread, inputs.cap_spread)
-    spice.progress(f"band {band}, vctrl {vctrl:.4f} V, gain {gain / 1e9:.2f} GHz/V, trim {trim}")
+    spice.progress(f"transistor run: band {band}, vctrl {vctrl:.4f} V, gain {gain / 1e9:.2f} GHz/V, trim {trim}")
 
     # Settled preset state. The CPU figures count every finished child, so they include the
     # block measurements that finish beside these runs.
@@ -352,31 +430,46 @@ def main():
     state, vctrl, frequency_error, first_fb, preset_runs = preset(inputs, folder, band, trim, vctrl, gain)
     cpu_loop = cpu_seconds()
 
-    # Lead the first feedback edge by the start error
+    # Lead the first feedback edge by the start error, and run a whole count of reference cycles
     ref_delay = first_fb - START_LEAD_S - DRIVER_DELAY_S
-    run_with_retry(lambda step: loop_deck(inputs, band, trim, state, ref_delay, LOOP_S, step), folder, "loop")
+    stop = ref_delay + DRIVER_DELAY_S + (STEP_CYCLES - 0.5) * REF_PERIOD_S + 0.3e-9
+    run_with_retry(lambda step: loop_deck(inputs, band, trim, state, ref_delay, stop, step), folder, "loop")
     cpu_done = cpu_seconds()
     result, figures = lock_figures(folder, inputs.vdd)
+    figures.update({
+        "step_freq_error_ppm": frequency_error * 1e6,
+        "preset_vctrl_mv": vctrl * 1e3,
+        "preset_runs": preset_runs,
+        "band": band,
+        "trim_code": trim,
+        "preset_cpu_s": cpu_loop - cpu_preset,
+        "loop_cpu_s": cpu_done - cpu_loop,
+    })
     for name, value in figures.items():
         spice.figure(name, value)
-    spice.figure("freq_error_ppm", frequency_error * 1e6)
-    spice.figure("preset_vctrl_mv", vctrl * 1e3)
-    spice.figure("preset_runs", preset_runs)
-    spice.figure("band", band)
-    spice.figure("trim_code", trim)
-    spice.figure("preset_cpu_s", cpu_loop - cpu_preset)
-    spice.figure("loop_cpu_s", cpu_done - cpu_loop)
+
+    # Settling run's figures
+    parameters, settled = branch.result()
+    blocks.shutdown()
+    for name, value in settled.items():
+        spice.figure(name, value)
 
     # Model against the transistors from the same start
-    parameters = measured.result()
-    blocks.shutdown()
-    spice.figure("model_error_pct", model_comparison(parameters, folder, band, trim, result, frequency_error))
+    for name, value in model_comparison(parameters, folder, band, trim, result, frequency_error).items():
+        spice.figure(name, value)
     spice.figure("cpu_s", cpu_seconds() - cpu_start)
+    spice.figure("wall_s", time.monotonic() - wall_start)
+
+
+def settling_branch(inputs, folder, window_v):
+    """Block parameters for the model, then the settling run from them."""
+    parameters = block_parameters(inputs, folder, window_v)
+    return parameters, settling_run(inputs, Path(folder) / "settling", parameters)
 
 
 def lock_figures(folder, vdd):
-    """Lock analysis of a loop run: the result, and the figures by name."""
-    data = spice.read_table(Path(folder) / "loop.txt", columns=16)
+    """Lock analysis of the transistor run: the result, and the figures by name."""
+    data = spice.read_table(Path(folder) / "loop.txt", columns=18)
     t = data[:, 0]
     level = vdd / 2
     ref_edges = measure.edges(t, data[:, 1], level)
@@ -392,29 +485,32 @@ def lock_figures(folder, vdd):
 
     # Lock figures over the reference edges whose feedback edge lies inside the run
     ref_edges = ref_edges[ref_edges < t[-1] - REF_PERIOD_S / 2]
+    if ref_edges.size != STEP_CYCLES:
+        raise spice.SimulationError(f"the transistor run holds {ref_edges.size} reference edges, not {STEP_CYCLES}")
     result = lock.analyse(ref_edges, fb_edges)
-    hold_ref = result.ref_edges_s[result.hold_start:]
-    window = (hold_ref[0] - REF_PERIOD_S / 2, hold_ref[-1] + REF_PERIOD_S / 2)
+    hold_ref = ref_edges[-lock.HOLD_CYCLES:]
+    window = (ref_edges[0] - REF_PERIOD_S / 2, ref_edges[-1] + REF_PERIOD_S / 2)
     hold_ck = ck_edges[(ck_edges >= hold_ref[0]) & (ck_edges <= hold_ref[-1])]
-    hold_fb = fb_edges[(fb_edges >= window[0]) & (fb_edges < window[1])]
+    hold_fb = fb_edges[(fb_edges >= hold_ref[0] - REF_PERIOD_S / 2) & (fb_edges < hold_ref[-1] + REF_PERIOD_S / 2)]
     power = measure.average_power(t, -data[:, 7], vdd, hold_ref[0], hold_ref[-1])
+    c1 = np.interp(ref_edges, t, data[:, 17])
     np.savetxt(Path(folder) / "phase_errors.txt",
                np.column_stack([np.arange(result.errors_s.size), result.ref_edges_s * 1e9, result.errors_s * 1e12]),
                fmt=["%d", "%.6f", "%.4f"], header="edge  reference_edge_ns  phase_error_ps (fb less ref)")
-    spice.progress(f"start error {result.start_error_s * 1e12:+.1f} ps, "
-                   f"{'settled' if result.settled else 'not settled'}, hold window {result.hold_cycles} edges "
-                   f"from {hold_ref[0] * 1e9:.1f} ns")
+    spice.progress(f"transistor run: start error {result.start_error_s * 1e12:+.1f} ps, "
+                   f"{'settled' if result.settled else 'not settled'}, residual over the last {lock.HOLD_CYCLES} "
+                   f"edges {result.phase_error_s * 1e12:.1f} ps")
 
     figures = {
-        "start_error_ps": abs(result.start_error_s) * 1e12,
-        "phase_error_ps": result.phase_error_s * 1e12,
-        "settled": int(result.settled),
+        "step_start_error_ps": abs(result.start_error_s) * 1e12,
+        "step_error_ps": result.phase_error_s * 1e12,
+        "step_settled": int(result.settled),
     }
     if result.settled:
-        figures["settle_ns"] = result.settle_s * 1e9
+        figures["step_settle_ns"] = result.settle_s * 1e9
     figures.update({
-        "hold_cycles": result.hold_cycles,
         "count_errors": lock.count_errors(ref_edges, fb_edges, ck_edges, window, DIVIDE),
+        "correction_sign": lock.correction_sign(result.errors_s, c1),
         "ck_ghz": measure.frequency(hold_ck) / 1e9,
         "fb_mhz": measure.frequency(hold_fb) / 1e6,
         "power_mw": power * 1e3,
@@ -434,22 +530,125 @@ def block_parameters(inputs, folder, window_v):
 
 
 def model_comparison(parameters, folder, band, trim, result, frequency_error):
-    """Largest difference of the model's phase step from the transistors', in percent of the start error.
+    """The model against the transistor run's phase step: fitted loop gain and largest difference.
 
     The model starts at its own vctrl for the measured frequency error, with the measured start
-    error, and runs as many reference edges as the transistor run.
+    error, and runs as many reference edges as the transistor run. Its loop gain is then scaled
+    until its trajectory fits the transistors' best, and the figure is how far the model's own
+    gain lies from that fit.
     """
     from montile import plant
 
     modelled = np.asarray(plant.phase_step(parameters, band, trim, DIVIDE, None, result.start_error_s,
                                            frequency_error, result.errors_s.size))
-    np.savetxt(Path(folder) / "model_errors.txt",
-               np.column_stack([np.arange(modelled.size), result.errors_s * 1e12, modelled * 1e12]),
-               fmt=["%d", "%.4f", "%.4f"], header="edge  transistors_ps  model_ps (fb less ref)")
     if modelled.size and abs(modelled[0] - result.start_error_s) > 1e-12:
         raise spice.SimulationError(f"the model starts at {modelled[0] * 1e12:.1f} ps, not at the measured "
                                     f"{result.start_error_s * 1e12:.1f} ps")
-    return lock.model_error_pct(result.errors_s, modelled)
+    scale, offset, misfit = plant.gain_fit(parameters, band, trim, DIVIDE, result.errors_s, frequency_error)
+    fitted = np.asarray(plant.phase_step(parameters, band, trim, DIVIDE, None, result.start_error_s,
+                                         frequency_error, result.errors_s.size, gain_scale=scale)) + offset
+    np.savetxt(Path(folder) / "model_errors.txt",
+               np.column_stack([np.arange(modelled.size), result.errors_s * 1e12, modelled * 1e12, fitted * 1e12]),
+               fmt=["%d", "%.4f", "%.4f", "%.4f"],
+               header="edge  transistors_ps  model_ps  model_at_fitted_gain_ps (fb less ref)")
+    spice.progress(f"model: the transistors' trajectory fits the model's gain times {scale:.3f}, offset "
+                   f"{offset * 1e12:+.2f} ps, rms misfit {misfit * 1e12:.2f} ps")
+    return {
+        "model_error_pct": plant.gain_error_pct(scale),
+        "model_gain_ratio": 1 / scale,
+        "model_largest_pct": lock.model_error_pct(result.errors_s, modelled),
+        "model_fit_rms_ps": misfit * 1e12,
+    }
+
+
+def band_curve(inputs, folder, parameters, band):
+    """The band's measured points, with EXTRA_POINTS of the window added, and the curve fitted to them."""
+    low, high = parameters.window_v
+    extra = [low + share * (high - low) for share in EXTRA_POINTS]
+    guess = parameters.frequency_hz(band, low)
+    jobs = [(oscillator.run_point, (inputs.header, inputs.netlist_path, folder, band, vctrl, inputs.vdd, 0.8 * guess,
+                                    f"extra_band{band}_{k}"), {"highest_hz": 1.6 * parameters.frequency_hz(band, high)})
+            for k, vctrl in enumerate(extra)]
+    points = oscillator.run_points(jobs)
+    vctrl = np.concatenate([parameters.band_vctrl_v[band], extra])
+    frequency = np.concatenate([parameters.band_frequency_hz[band], [point["frequency"] for point in points]])
+    order = np.argsort(vctrl)
+    vctrl, frequency = vctrl[order], frequency[order]
+    curve = settling.fit_curve(vctrl, frequency)
+    np.savetxt(Path(folder) / "curve.txt",
+               np.column_stack([vctrl * 1e3, frequency / 1e9, [curve.frequency(v) / 1e9 for v in vctrl]]),
+               fmt="%.6f", header="vctrl_mv  measured_ghz  fitted_ghz")
+    return curve, settling.fit_error(curve, vctrl, frequency)
+
+
+def settling_run(inputs, folder, parameters):
+    """Acquisition from the IP's own preset on the behavioural oscillator; the figures by name."""
+    folder = Path(folder)
+    band = model.search_band(parameters, DIVIDE)
+    trim = model.nearest_code(parameters, band, DIVIDE)
+    preset_v = parameters.preset_v[PRESET_MIDDLE]
+    pole = parameters.regulator_pole()
+    spice.progress(f"settling run: band {band} (the search's), trim {trim} (the model's), middle preset "
+                   f"{preset_v * 1e3:.2f} mV, regulator pole {pole / 1e6:.0f} MHz, divider delay "
+                   f"{parameters.divider_delay_s * 1e12:.1f} ps")
+
+    # Fit the band's curve, then run from the preset
+    curve, fit_error = band_curve(inputs, folder / "curve", parameters, band)
+    spice.progress(f"settling run: fitted curve within {fit_error:.3%} of the measured points, "
+                   f"{curve.frequency(preset_v) / 1e9:.4f} GHz at the preset")
+    stop = SETTLE_FIRST_REF_S + (SETTLE_CYCLES - 0.5) * REF_PERIOD_S + 0.3e-9
+    cpu_before = cpu_seconds()
+    for step in SETTLE_STEPS_S:
+        try:
+            spice.run_ngspice(settling_deck(inputs, curve, pole, parameters.divider_delay_s, trim, preset_v, stop,
+                                            step), folder, "settling")
+            break
+        except spice.SimulationError:
+            log = folder / "settling.log"
+            if step == SETTLE_STEPS_S[-1] or not log.is_file() or "timestep too small" not in log.read_text().lower():
+                raise
+            spice.progress(f"settling run stopped on a too-small step at a {step * 1e12:g} ps largest step; "
+                           f"running again at {step / 2e-12:g} ps")
+    figures = settling_figures(folder, inputs.vdd, curve)
+    figures.update({
+        "settle_band": band,
+        "settle_trim": trim,
+        "settle_preset_mv": preset_v * 1e3,
+        "settle_fit_error_pct": 100 * fit_error,
+        "settle_cpu_s": cpu_seconds() - cpu_before,
+    })
+    return figures
+
+
+def settling_figures(folder, vdd, curve):
+    """Lock figures of a settling run: start error, residual, settling time and release error."""
+    data = spice.read_table(Path(folder) / "settling.txt", columns=12)
+    t = data[:, 0]
+    ref_edges = measure.edges(t, data[:, 1], vdd / 2)
+    fb_edges = measure.edges(t, data[:, 3], vdd / 2)
+
+    # Judge the reference edges whose feedback edge lies inside the run
+    ref_edges = ref_edges[ref_edges < t[-1] - REF_PERIOD_S / 2]
+    if ref_edges.size != SETTLE_CYCLES:
+        raise spice.SimulationError(f"the settling run holds {ref_edges.size} reference edges, not {SETTLE_CYCLES}")
+    errors = measure.phase_errors(ref_edges, fb_edges)
+    settling.write_table(Path(folder) / "settling_errors.txt", ref_edges, errors, np.interp(ref_edges, t, data[:, 5]))
+    residual, settled, edge = settling.residual(errors, lock.HOLD_CYCLES, lock.SETTLE_BAND_S)
+    release = curve.frequency(np.interp(ref_edges[0], t, data[:, 9])) / F_TARGET - 1
+    spice.progress(f"settling run: start error {errors[0] * 1e12:+.1f} ps, frequency error at release "
+                   f"{release:+.3%}, {'settled' if settled else 'not settled'}, residual over the last "
+                   f"{lock.HOLD_CYCLES} edges {residual * 1e12:.1f} ps")
+    figures = {
+        "start_error_ps": abs(errors[0]) * 1e12,
+        "phase_error_ps": residual * 1e12,
+        "settled": int(settled),
+        "settle_start_error_ps": abs(errors[0]) * 1e12,
+        "settle_phase_error_ps": residual * 1e12,
+        "release_freq_error_pct": 100 * release,
+    }
+    if settled:
+        figures["settle_time_ns"] = (ref_edges[edge] - ref_edges[0]) * 1e9
+    return figures
 
 
 if __name__ == "__main__":

@@ -33,13 +33,13 @@ class Lock:
 
 
 def analyse(ref_edges, fb_edges, hold_cycles=HOLD_CYCLES, band_s=SETTLE_BAND_S):
-    """Start error, settling point and the largest error over the hold window.
+    """Start error, settling point and the residual error over the run's last hold_cycles edges.
 
     Errors are fb minus ref at each reference edge, so a late feedback edge is positive.
     The loop has settled at the first reference edge from which every error stays within
-    band_s to the end of the run. The hold window runs from there to the end and must hold
-    at least hold_cycles edges. A run that has not settled reports the largest error over
-    its last hold_cycles edges, with settled False and no settling time.
+    band_s to the end of the run, and at least hold_cycles edges must follow it. The residual
+    is the largest error over the last hold_cycles edges, settled or not; a run that has not
+    settled has settled False and no settling time.
     """
     ref_edges = np.asarray(ref_edges, dtype=float)
     fb_edges = np.asarray(fb_edges, dtype=float)
@@ -64,7 +64,7 @@ def analyse(ref_edges, fb_edges, hold_cycles=HOLD_CYCLES, band_s=SETTLE_BAND_S):
 
     return Lock(
         start_error_s=float(errors[0]),
-        phase_error_s=float(np.max(np.abs(errors[start:]))),
+        phase_error_s=float(np.max(np.abs(errors[-hold_cycles:]))),
         settled=bool(settled),
         settle_s=float(ref_edges[start] - ref_edges[0]) if settled else float("nan"),
         hold_start=start,
@@ -92,6 +92,29 @@ def count_errors(ref_edges, fb_edges, ck_edges, window, divide):
         raise MeasurementError("the ck edges do not cover the count window")
     counts = count_between(ck_edges, fb_inside)
     return int(np.count_nonzero(counts != divide)) + abs(int(ref_inside.size) - int(fb_inside.size))
+
+
+def correction_sign(errors_s, c1_v, cycles=3, least_s=20e-12):
+    """+1 when the loop corrects a start error the right way, -1 when it does not.
+
+    errors_s are the phase errors (fb less ref) and c1_v the voltage on the filter's C1 at the
+    same reference edges. A late feedback edge must charge C1 over the first cycles edges, and
+    the error there must lie nearer zero on the start's side; an early one likewise with the
+    signs swapped.
+    """
+    errors = np.asarray(errors_s, dtype=float)
+    c1 = np.asarray(c1_v, dtype=float)
+    if errors.ndim != 1 or errors.shape != c1.shape or errors.size <= cycles or cycles < 1:
+        raise MeasurementError(f"{errors.size} errors and {c1.size} C1 values, need {cycles + 1} of each")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(c1))):
+        raise MeasurementError("an error or C1 value is not finite")
+    start = errors[0]
+    if abs(start) < least_s:
+        raise MeasurementError(f"a start error of {start * 1e12:.1f} ps is too small to show a correction")
+    sign = np.sign(start)
+    closer = 0 <= sign * errors[cycles] < abs(start) or abs(errors[cycles]) < least_s
+    pumped = sign * (c1[cycles] - c1[0]) > 0
+    return 1 if closer and pumped else -1
 
 
 def model_error_pct(measured_s, modelled_s):

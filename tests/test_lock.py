@@ -29,7 +29,8 @@ def test_settling_loop():
     assert result.hold_start == 11
     assert result.settle_s == pytest.approx(11 * PERIOD)
     assert result.hold_cycles == 69
-    assert result.phase_error_s == pytest.approx(150e-12 * np.exp(-11 / 5.0))
+    # The residual is the largest error over the last 20 of 80 edges, edge 60's
+    assert result.phase_error_s == pytest.approx(150e-12 * np.exp(-60 / 5.0))
 
 
 def test_early_feedback_keeps_its_sign():
@@ -46,7 +47,10 @@ def test_hold_window_starts_after_a_late_excursion():
     result = lock.analyse(ref, fb)
     assert result.settled
     assert result.hold_start == 31
-    assert result.phase_error_s == pytest.approx(12e-12, rel=1e-3)
+    # Both excursions lie before the last 20 edges, so the residual does not see them
+    assert result.phase_error_s == pytest.approx(150e-12 * np.exp(-60 / 5.0))
+    fb[70] -= 12e-12
+    assert lock.analyse(ref, fb).phase_error_s == pytest.approx(12e-12, rel=1e-3)
 
 
 def test_late_disturbance_reads_as_unsettled():
@@ -128,6 +132,41 @@ def test_counts_need_a_window_and_ck_cover():
         lock.count_errors(ref, fb, ck, (10e-9, 10e-9), 12)
     with pytest.raises(MeasurementError):
         lock.count_errors(ref, fb, ck[ck > 50e-9], (ref[5], ref[-1]), 12)
+
+
+def correction(start, gain=0.8, c1_step=0.02e-3, cycles=6):
+    errors = start * gain ** np.arange(cycles)
+    c1 = 0.48 + c1_step * np.sign(start) * np.arange(cycles)
+    return errors, c1
+
+
+def test_correction_of_a_late_and_an_early_start():
+    assert lock.correction_sign(*correction(118e-12)) == 1
+    assert lock.correction_sign(*correction(-118e-12)) == 1
+
+
+def test_correction_of_the_wrong_sign():
+    # C1 moving against the error, as with up and dn swapped
+    errors, c1 = correction(118e-12)
+    assert lock.correction_sign(errors, 0.96 - c1) == -1
+    # An error that grows
+    errors, c1 = correction(-118e-12, gain=1.2)
+    assert lock.correction_sign(errors, c1) == -1
+    # An error driven through zero and beyond on the other side
+    errors, c1 = correction(118e-12, gain=-0.9)
+    assert lock.correction_sign(errors, c1) == -1
+
+
+def test_correction_needs_clean_input():
+    errors, c1 = correction(118e-12)
+    with pytest.raises(MeasurementError):
+        lock.correction_sign(errors[:3], c1[:3])
+    with pytest.raises(MeasurementError):
+        lock.correction_sign(errors, c1[:-1])
+    with pytest.raises(MeasurementError):
+        lock.correction_sign(np.where(np.arange(6) == 2, np.nan, errors), c1)
+    with pytest.raises(MeasurementError):
+        lock.correction_sign(errors * 0.1, c1)
 
 
 def test_model_error_known_answer_either_order():
@@ -288,8 +327,9 @@ def test_model_comparison_with_stand_ins(tmp_path, monkeypatch):
     bench = load_bench()
     from montile import characterise, plant
 
-    ref, fb = decaying(120e-12, 5.0, cycles=30)
-    result = lock.analyse(ref, fb)
+    # Transistors whose loop gain is 0.8 times the model's
+    edges = np.arange(30)
+    result = lock.analyse(*decaying(120e-12, 5.0 / 0.8, cycles=30))
     calls = {}
 
     def measure_stand_in(inputs, folder, window_v):
@@ -298,11 +338,10 @@ def test_model_comparison_with_stand_ins(tmp_path, monkeypatch):
         Path(folder).mkdir(parents=True, exist_ok=True)
         return StandInParameters()
 
-    def phase_step_stand_in(parameters, band, trim, divide, vctrl_v, start_error_s, frequency_error, cycles):
+    def phase_step_stand_in(parameters, band, trim, divide, vctrl_v, start_error_s, frequency_error, cycles,
+                            gain_scale=1.0):
         calls["step"] = (band, trim, divide, vctrl_v, start_error_s, frequency_error, cycles)
-        modelled = result.errors_s.copy()
-        modelled[4] += 18e-12
-        return modelled
+        return start_error_s * np.exp(-np.arange(cycles) * gain_scale / 5.0)
 
     monkeypatch.setattr(characterise, "measure", measure_stand_in)
     monkeypatch.setattr(plant, "phase_step", phase_step_stand_in)
@@ -310,15 +349,20 @@ def test_model_comparison_with_stand_ins(tmp_path, monkeypatch):
     assert calls["folder"] == tmp_path / "blocks"
     assert calls["window"] == (0.39, 0.56)
     assert parameters.written == tmp_path / "blocks" / "parameters.json"
-    error = bench.model_comparison(parameters, tmp_path, 6, 5, result, -27e-6)
-    assert error == pytest.approx(15.0)
+    figures = bench.model_comparison(parameters, tmp_path, 6, 5, result, -27e-6)
     assert calls["step"] == (6, 5, 12, None, pytest.approx(120e-12), -27e-6, 30)
+
+    # The model's gain is 1 / 0.8 times the fitted one, 25 % high
+    assert figures["model_error_pct"] == pytest.approx(25.0, abs=0.01)
+    assert figures["model_gain_ratio"] == pytest.approx(1.25, abs=1e-4)
+    largest = np.max(np.abs(np.exp(-edges * 0.8 / 5) - np.exp(-edges / 5)))
+    assert figures["model_largest_pct"] == pytest.approx(100 * largest, rel=1e-6)
     table = np.loadtxt(tmp_path / "model_errors.txt")
-    assert table.shape == (30, 3)
-    assert table[4, 2] - table[4, 1] == pytest.approx(18.0, abs=1e-3)
+    assert table.shape == (30, 4)
+    assert table[:, 3] == pytest.approx(table[:, 1], abs=1e-3)
 
     # A model that does not start from the measured error fails
-    monkeypatch.setattr(plant, "phase_step", lambda *args: result.errors_s + 5e-12)
+    monkeypatch.setattr(plant, "phase_step", lambda *args, **keywords: result.errors_s + 5e-12)
     with pytest.raises(Exception):
         bench.model_comparison(parameters, tmp_path, 6, 5, result, -27e-6)
 
@@ -331,10 +375,10 @@ def pulse_train(rises, high_s, edge_s=20e-12, vdd=0.7):
     return times, levels
 
 
-def loop_table(path, start_error=118e-12, up_glitch=False, ck_per_cycle=12, vdd=0.7):
-    """A loop.txt as the loop deck writes it: pairs of time and value for eight vectors."""
-    ref = 1.4e-9 + np.arange(34) * PERIOD
-    error = start_error * np.exp(-np.arange(34) / 2.5)
+def loop_table(path, start_error=118e-12, up_glitch=False, ck_per_cycle=12, c1_sign=1, cycles=32, vdd=0.7):
+    """A loop.txt as the loop deck writes it: pairs of time and value for nine vectors."""
+    ref = 1.4e-9 + np.arange(cycles) * PERIOD
+    error = start_error * np.exp(-np.arange(cycles) / 2.5)
     fb = ref + error
     spans = np.diff(fb, append=fb[-1] + PERIOD) / ck_per_cycle
     ck = np.concatenate([fb[0] - np.arange(12, 0, -1) * CK_PERIOD,
@@ -345,24 +389,28 @@ def loop_table(path, start_error=118e-12, up_glitch=False, ck_per_cycle=12, vdd=
         "ck": pulse_train(ck, CK_PERIOD / 2),
         "up": pulse_train(np.array([0.5e-9 if up_glitch else 200e-9]), 0.1e-9),
     }
-    grid = np.unique(np.concatenate([[0.0, 136e-9]] + [times for times, _ in signals.values()]))
-    grid = grid[(grid >= 0) & (grid <= 136e-9)]
+    end = ref[-1] + 2.5e-9
+    grid = np.unique(np.concatenate([[0.0, end], np.linspace(0, end, 400)] + [times for times, _ in signals.values()]))
+    grid = grid[(grid >= 0) & (grid <= end)]
     values = {name: np.interp(grid, times, levels, left=0.0, right=0.0) for name, (times, levels) in signals.items()}
+    c1 = 0.48 + c1_sign * 0.1e-3 * (1 - np.exp(-grid / 20e-9))
     columns = [values["ref"], values["fb"], np.full_like(grid, 0.48), np.full_like(grid, -1.3e-3), values["ck"],
-               values["up"], np.zeros_like(grid), np.full_like(grid, 0.48)]
+               values["up"], np.zeros_like(grid), np.full_like(grid, 0.48), c1]
     np.savetxt(path / "loop.txt", np.column_stack([column for value in columns for column in (grid, value)]))
 
 
-def test_lock_figures_of_a_settling_run(tmp_path):
+def test_lock_figures_of_a_transistor_run(tmp_path):
     bench = load_bench()
     loop_table(tmp_path)
     result, figures = bench.lock_figures(tmp_path, 0.7)
-    assert figures["start_error_ps"] == pytest.approx(118, abs=0.5)
-    assert figures["settled"] == 1
+    assert figures["step_start_error_ps"] == pytest.approx(118, abs=0.5)
+    assert figures["step_settled"] == 1
     # 118 ps falls under 20 ps after 2.5 ln(5.9) = 4.4 edges
-    assert figures["settle_ns"] == pytest.approx(5 * PERIOD * 1e9, abs=0.01)
-    assert figures["hold_cycles"] == 34 - 5
+    assert figures["step_settle_ns"] == pytest.approx(5 * PERIOD * 1e9, abs=0.01)
+    # The residual is edge 12's error, the first of the last 20 of 32
+    assert figures["step_error_ps"] == pytest.approx(118 * np.exp(-12 / 2.5), abs=0.01)
     assert figures["count_errors"] == 0
+    assert figures["correction_sign"] == 1
     assert figures["ck_ghz"] == pytest.approx(3.0, abs=0.002)
     assert figures["power_mw"] == pytest.approx(0.91, rel=1e-3)
     saved = np.loadtxt(tmp_path / "phase_errors.txt")
@@ -374,9 +422,23 @@ def test_lock_figures_catch_a_wrong_count(tmp_path):
     bench = load_bench()
     loop_table(tmp_path, ck_per_cycle=13)
     _, figures = bench.lock_figures(tmp_path, 0.7)
-    assert figures["phase_error_ps"] < 20
-    assert figures["count_errors"] == figures["hold_cycles"] - 1
+    assert figures["step_error_ps"] < 20
+    assert figures["count_errors"] == 31
     assert figures["ck_ghz"] == pytest.approx(3.25, abs=0.002)
+
+
+def test_lock_figures_catch_a_correction_of_the_wrong_sign(tmp_path):
+    bench = load_bench()
+    loop_table(tmp_path, c1_sign=-1)
+    _, figures = bench.lock_figures(tmp_path, 0.7)
+    assert figures["correction_sign"] == -1
+
+
+def test_lock_figures_need_the_whole_run(tmp_path):
+    bench = load_bench()
+    loop_table(tmp_path, cycles=30)
+    with pytest.raises(Exception, match="reference edges"):
+        bench.lock_figures(tmp_path, 0.7)
 
 
 def test_lock_figures_need_an_idle_pfd(tmp_path):
