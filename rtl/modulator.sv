@@ -14,6 +14,7 @@ module modulator #(
   input  logic        [2:0]  seed,
   input  logic               hold_tone = 1'b0,
   input  logic        [1:0]  gate_width = 2'd0,
+  input  logic        [3:0]  sweep = 4'd0,
   output logic               update_done,
   output logic        [3:0]  n_prog,
   output logic signed [25:0] phase_error,
@@ -40,6 +41,8 @@ module modulator #(
   logic [11:0]        amplitude_reg;
   logic [2:0]         seed_reg;
   logic [1:0]         gate_width_reg;
+  logic [3:0]         sweep_reg;
+  logic [25:0]        swept;
   logic signed [25:0] gate_limit;
   logic               running;
   logic [1:0]         fill;
@@ -100,6 +103,7 @@ module modulator #(
       amplitude_reg  <= '0;
       seed_reg       <= '0;
       gate_width_reg <= '0;
+      sweep_reg      <= '0;
     end else if (start) begin
       update_done    <= update_sync;
       mode_reg       <= mode;
@@ -109,12 +113,14 @@ module modulator #(
       amplitude_reg  <= amplitude;
       seed_reg       <= seed;
       gate_width_reg <= gate_width;
+      sweep_reg      <= sweep;
     end else if (adjust) begin
       update_done    <= update_sync;
       fraction_reg   <= fraction;
       amplitude_reg  <= amplitude;
       seed_reg       <= seed;
       gate_width_reg <= gate_width;
+      sweep_reg      <= sweep;
       if (mode_change) mode_reg <= mode;
     end
   end
@@ -147,8 +153,15 @@ module modulator #(
   );
 
   // Select modulator input
-  // Inverting the sign bit of d adds one half in offset binary.
-  assign x = (mode_reg == MODE_TONE) ? {~d[24], d[23:0]} : {fraction_reg, 13'd0};
+  // Inverting the sign bit of d adds one half in offset binary. In tone mode
+  // the input also carries sweep / 4096, which turns the first accumulator's
+  // offset slowly through every value, so that the cycles that pass the gate
+  // fall at every phase of the tone. The loop tracks this small frequency
+  // offset with no phase error. The sum saturates, which only amplitudes above
+  // 0.498 can reach.
+  assign swept = {1'b0, ~d[24], d[23:0]} + {9'd0, sweep_reg, 13'd0};
+  assign x     = (mode_reg != MODE_TONE) ? {fraction_reg, 13'd0}
+               : (swept[25] ? 25'h1ffffff : swept[24:0]);
 
   // Delta-sigma core
   mash11 core (

@@ -311,6 +311,11 @@ module montile_logic (
   );
 
   // Feedback divider modulator
+  // A tone sweeps the first accumulator's offset by 1/512 VCO cycle a
+  // reference cycle, half a cycle over a 256-cycle window. The self-test
+  // driver predicts the readings with the same sweep.
+  localparam logic [3:0] TONE_SWEEP = 4'd8;
+
   modulator divider_modulator (
     .fb_clk       (fb_clk),
     .rst_n        (rst_n),
@@ -323,6 +328,7 @@ module montile_logic (
     .seed         (seed),
     .hold_tone    (hold_tone),
     .gate_width   (modulator_gate_width),
+    .sweep        (TONE_SWEEP),
     .update_done  (update_done),
     .n_prog       (n_prog),
     .phase_error  (phase_error),

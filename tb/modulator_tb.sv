@@ -25,6 +25,7 @@ module modulator_tb;
   logic        [2:0]  seed;
   logic               hold_tone;
   logic        [1:0]  gate_width;
+  logic        [3:0]  sweep;
   logic               update_done;
   logic        [3:0]  n_prog;
   logic signed [25:0] phase_error;
@@ -63,6 +64,7 @@ module modulator_tb;
     .seed         (seed),
     .hold_tone    (hold_tone),
     .gate_width   (gate_width),
+    .sweep        (sweep),
     .update_done  (update_done),
     .n_prog       (n_prog),
     .phase_error  (phase_error),
@@ -137,11 +139,14 @@ module modulator_tb;
   endfunction
 
   // Reference input for step k
+  // A tone adds the sweep in units of 1/4096 and saturates below one.
   function automatic longint input_of(input logic [1:0] case_mode, input longint k,
                                       input longint case_fraction, input longint case_step,
                                       input longint case_amplitude);
+    longint value;
     if (case_mode == MODE_TONE) begin
-      return (ONE / 2) + case_amplitude * cosine_of((k * case_step) % 65536);
+      value = (ONE / 2) + case_amplitude * cosine_of((k * case_step) % 65536) + (longint'(sweep) << 13);
+      return (value >= ONE) ? ONE - 1 : value;
     end
     return case_fraction << 13;
   endfunction
@@ -262,8 +267,8 @@ module modulator_tb;
     bit     seen_invalid;
     errors = 0;
     checks = 0;
-    $display("case %s: mode %0d, N0 %0d, fraction %0d, step %0d, amplitude %0d, seed %0d, %0d cycles",
-             name, case_mode, case_n0, case_fraction, case_step, case_amplitude, case_seed, cycles);
+    $display("case %s: mode %0d, N0 %0d, fraction %0d, step %0d, amplitude %0d, seed %0d, sweep %0d, %0d cycles",
+             name, case_mode, case_n0, case_fraction, case_step, case_amplitude, case_seed, sweep, cycles);
     mode_requested     = (new_mode >= 0) ? 2'(new_mode) : case_mode;
     fraction_requested = (new_fraction >= 0) ? 12'(new_fraction) : case_fraction;
     if (change_at >= 0) begin
@@ -422,11 +427,13 @@ module modulator_tb;
     end
 
     // Output total over a whole accumulator period
-    // From seed 0 the words of a whole period add up to exactly N0 + 1/2 each.
-    if (case_mode == MODE_TONE && (cycles % 65536) == 0 && case_seed == 3'd0 && change_at < 0) begin
+    // From seed 0 the words of a whole period add up to exactly N0 + 1/2 each,
+    // plus sweep / 4096 while the amplitude leaves the sum unsaturated.
+    if (case_mode == MODE_TONE && (cycles % 65536) == 0 && case_seed == 3'd0 && change_at < 0
+        && case_amplitude <= 12'd4080) begin
       checks++;
-      if (output_total * 2 != (2 * longint'(case_n0) + 1) * cycles) begin
-        fail($sformatf("output total %0d over %0d cycles differs from N0 + 1/2", output_total, cycles));
+      if (output_total * 4096 != (4096 * longint'(case_n0) + 2048 + longint'(sweep)) * cycles) begin
+        fail($sformatf("output total %0d over %0d cycles differs from N0 + 1/2 + sweep", output_total, cycles));
       end
     end
 
@@ -447,6 +454,7 @@ module modulator_tb;
     update        = 1'b0;
     hold_tone     = 1'b0;
     gate_width    = 2'd0;
+    sweep         = 4'd0;
     mode          = 'x;
     n0            = 'x;
     fraction      = 'x;
@@ -531,6 +539,18 @@ module modulator_tb;
     run_case("tone_gate128_n12", MODE_TONE, 4'd12, 12'd0, 16'd5243, 12'd2000, 3'd4, 2000, 11, 14,
              700, 12'd1000, 3'd1);
     gate_width = 2'd0;
+
+    // Swept tones, up to the saturated sum
+    sweep = 4'd8;
+    run_case("tone_swept_n6", MODE_TONE, 4'd6, 12'd0, 16'd1311, 12'd3277, 3'd0, 65536, 5, 8);
+    run_case("tone_swept_full_n12", MODE_TONE, 4'd12, 12'd0, 16'd5243, 12'd4095, 3'd5, 4096, 11, 14);
+    run_case("tone_swept_seed_up_n9", MODE_TONE, 4'd9, 12'd0, 16'd2000, 12'd2500, 3'd1, 1500,
+             8, 11, 300, 12'd1200, 3'd6);
+    sweep = 4'd15;
+    gate_width = 2'd1;
+    run_case("tone_swept_gate32_n12", MODE_TONE, 4'd12, 12'd0, 16'd1000, 12'd3686, 3'd0, 3000, 11, 14);
+    gate_width = 2'd0;
+    sweep = 4'd0;
 
     // Ramp of the mean ratio and mode changes without a restart
     run_case("constant_fraction_held_n9", MODE_CONSTANT, 4'd9, 12'd512, 16'd1311, 12'd0, 3'd0, 600,

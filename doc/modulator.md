@@ -19,6 +19,7 @@ The modulator runs on `fb_clk`, because the divider takes `n_prog` on `fb` edges
 | `seed` | input | 3 | State of the first accumulator, `seed` / 16 |
 | `hold_tone` | input | 1 | 1 makes a request change `amplitude`, `seed`, `fraction`, `gate_width` and the mode between 1 and 2, without a restart. Defaults to 0 when left unconnected |
 | `gate_width` | input | 2 | Gate limit of 1/16 VCO cycle divided by 2^`gate_width`, taken with each request. Defaults to 0 when left unconnected |
+| `sweep` | input | 4 | Input added to a tone, `sweep` / 4096, taken with each request. Defaults to 0 when left unconnected |
 | `update_done` | output | 1 | Follows `update` once the request has been taken |
 | `n_prog` | output | 4 | Divider word N0 + y[k] |
 | `phase_error` | output | 26, signed | e2[k] - e2[k-1] in units of 2^-25 VCO cycle |
@@ -72,7 +73,7 @@ A restart fills five cycles at N0 and starts the tone at phase 0, which moves th
 |---|---|---|
 | 0, off | none | N0 |
 | 1, constant | `fraction` / 4096 | N0 - 1 to N0 + 2, mean N0 + `fraction` / 4096 |
-| 2, tone | 1/2 + d[k] | N0 - 1 to N0 + 2, mean N0 + 1/2 |
+| 2, tone | 1/2 + d[k] + `sweep` / 4096 | N0 - 1 to N0 + 2, mean N0 + 1/2 + `sweep` / 4096 |
 | 3 | none | N0, as in mode 0 |
 
 In normal operation, use mode 0 with the target N0.
@@ -80,6 +81,8 @@ In normal operation, use mode 0 with the target N0.
 For band search, use mode 1 with `fraction` = 1024 (1/4) and `seed` = 0. The output then repeats 0, 0, 1, 0, 0, 1, 0, 0, so `n_prog` takes only N0 and N0 + 1 with a mean of N0 + 1/4. A non-zero seed with the same input reaches N0 - 1 and N0 + 2.
 
 For a self-test, use mode 2. Set `tone_step` to f_m / f_fb times 65536 and `amplitude` to A times 8192. With a 5 MHz tone at 250 MHz and A = 0.4 these are 1311 and 3277, and at N0 = 6 the word covers 5 to 8. Tones from 2 to 20 MHz take steps from 524 to 5243. Each seed gives a different quantisation sequence with the same tone.
+
+The logic ties `sweep` to 8, so a tone's input is 1/2 + d[k] + 1/512. The first accumulator's offset then turns by 1/512 a cycle, half a cycle over a 256-cycle window, and the cycles whose quantisation error passes the gate fall at every phase of the tone instead of at the few that eight fixed seeds pick. The divider phase carries a ramp of 1/512 VCO cycle a reference cycle, a frequency offset of fref / 512 that a type-2 loop follows with no phase error once it has settled. The sum 1/2 + d + `sweep` / 4096 saturates just below one, which only amplitudes above 0.498 reach with `sweep` = 8.
 
 ## Timing
 
@@ -92,7 +95,7 @@ Both outputs are registers on `fb_clk` and change only just after a rising edge.
 
 The divider takes the word launched on `fb` edge j for the interval from edge j + 1 to edge j + 2 (see Feedback divider, section Load point). The word N0 + y[k] therefore sets the interval that ends on edge k + 7. That edge trails the ideal fractional-N edge by seed / 16 - e2[k] + e2[k-1] VCO cycles. The loop removes the constant seed / 16, so a positive `phase_error` means the edge comes early. The `phase_error` value that stands after edge j describes `fb` edge j + 2, and a threshold counter must pair it with the sampler's reading of that edge.
 
-The longest register-to-register paths are the first accumulator's 26-bit addition followed by the seed step in its top five bits, and the 13 by 13 bit product behind the amplitude select. Time `fb_clk` at the shortest divider cycle.
+The longest register-to-register paths are the sweep's saturating addition and the first accumulator's 26-bit addition followed by the seed step in its top five bits, and the 13 by 13 bit product behind the amplitude select. Time `fb_clk` at the shortest divider cycle.
 
 `gate` is 1 when the quantisation error of an `fb` edge lies strictly between -1/16 and +1/16 VCO cycle (`phase_error` from -2^21 + 1 to 2^21 - 1). With `gate_width` above 0 the limit is 1/32, 1/64 or 1/128 VCO cycle. It is registered twice behind `phase_error`, so the value that stands after edge j describes edge j itself. A sampler reading of edge j can therefore be paired with `gate` taken at any time between edge j and edge j + 1.
 
@@ -129,13 +132,17 @@ Run `make modulator-test`. It runs the testbench `tb/modulator_tb.sv` in Icarus 
 | `constant_to_tone_held_n9`, `tone_to_constant_held_n12` | Mode changes between 1 and 2 without a restart |
 | `off_mode_held_n7` | A held request in mode 0 leaves the mode off |
 | `tone_gate32_n6`, `tone_gate128_n12` | Gate limits of 1/32 and 1/128 VCO cycle |
+| `tone_swept_n6` | The logic's sweep of 8 over a whole period: mean exactly N0 + 1/2 + 1/512 |
+| `tone_swept_full_n12` | The largest amplitude with the sweep, where the input saturates |
+| `tone_swept_seed_up_n9` | Amplitude and seed changes without a restart, with the sweep |
+| `tone_swept_gate32_n12` | The largest sweep, 15, with the gate of 1/32 |
 | `reset_midrun`, `reset_clock_stopped` | Reset between edges and with `fb_clk` stopped |
 
-In Icarus and in Verilator all 38 cases pass (38 passed, 0 failed, `make modulator-test`), and they pass again on the gates that yosys synthesises (`make modulator-gate-test`). Verilator is two-state, so there its X and Z checks cannot fail.
+In Icarus and in Verilator all 42 cases pass (42 passed, 0 failed, `make modulator-test`), and they pass again on the gates that yosys synthesises (`make modulator-gate-test`). Verilator is two-state, so there its X and Z checks cannot fail.
 
 ## Divider run
 
-`benches/divider_mash.py` (bench `divider_mash`) drives the transistor divider with the modulator's own sequence. The modulator runs in Icarus inside ngspice (d_cosim). It is clocked by the divider's `fb` through an ADC bridge, and its word reaches `n_prog3` to `n_prog0` through DAC bridges and two inverters a bit. The wrapper `benches/divider_mash/modulator_cosim.sv` adds a 40 ps clock-to-output delay. The run uses the self-test tone at N0 = 6 (A = 0.4, 5 MHz at 250 MHz), with the input clock at the test's mean VCO frequency of 1.625 GHz, for 200 ns. The bench checks that every word matches the modulator's sequence, then checks every `fb` interval's length in `ck` cycles against the word that the load point assigns.
+`benches/divider_mash.py` (bench `divider_mash`) drives the transistor divider with the modulator's own sequence. The modulator runs in Icarus inside ngspice (d_cosim). It is clocked by the divider's `fb` through an ADC bridge, and its word reaches `n_prog3` to `n_prog0` through DAC bridges and two inverters a bit. The wrapper `benches/divider_mash/modulator_cosim.sv` adds a 40 ps clock-to-output delay and leaves `sweep` at 0, so the run's sequence is the unswept tone. The run uses the self-test tone at N0 = 6 (A = 0.4, 5 MHz at 250 MHz), with the input clock at the test's mean VCO frequency of 1.625 GHz, for 200 ns. The bench checks that every word matches the modulator's sequence, then checks every `fb` interval's length in `ck` cycles against the word that the load point assigns.
 
 | Figure | Meaning | Pass |
 |---|---|---|
