@@ -1,10 +1,9 @@
 """Self-test driver"""
 
 from dataclasses import dataclass, field
-from types import SimpleNamespace
 
 import numpy as np
-from scipy.optimize import least_squares, minimize
+from scipy.optimize import minimize_scalar
 from scipy.signal import lfilter
 
 from montile import loop
@@ -18,8 +17,14 @@ AMPLITUDE_SCALE = 8192
 AMPLITUDE_LIMIT = 0.5
 AMPLITUDE_CODES = 4096
 
-# Fewest tones for three free parameters and one degree of freedom
+# Fewest tones: the two highest for tau_th/T_vco, and two or more below them for the loop gain
+TAU_TONES = 2
 LEAST_TONES = 4
+
+# Loop filter of the design, which fixes the zero at 1/(2 pi R C1) and the C2 pole at (1 + C1/C2) times it
+DESIGN_R_OHM = 1850.0
+DESIGN_C1_F = 131e-12
+DESIGN_C2_F = 1.31e-12
 
 # Largest rms misfit of log A* that still counts as the loop's own form. Readings carry the
 # spread of the late count and the amplitude's steps, several percent each.
@@ -28,20 +33,25 @@ MISFIT_LIMIT = 0.10
 # A reading at the smallest amplitudes crossed with almost no tone, so it says nothing of the loop
 AMPLITUDE_FLOOR = 2 / 8192
 
-# Start grid of the first, textbook fit: bandwidth-like gain and zero frequency
-START_BANDWIDTHS_HZ = np.geomspace(1e6, 60e6, 12)
-START_ZERO_RATIOS = (0.02, 0.06, 0.2)
+# Loop gains that the fit scans, as factors of the textbook formula's, and the search's tolerance in log gain
+GAIN_SPAN = 1.5
+GAIN_GRID = 31
+GAIN_TOLERANCE = 1e-3
+
+# Iterations of tau_th/T_vco on the highest tone, and the log tolerance that ends them
+TAU_ITERATIONS = 12
+TAU_TOLERANCE = 1e-4
 
 # Self-test registers of the readings that the driver fits and of the trim's readings
-# Both use the gate of 1/32 VCO cycle (gate field 1 of AMPLITUDE_BITS). A count threshold of 32
-# in eight windows of 256 cycles looks past the tail of the quantisation error that the loop
-# leaves, so that a reading at N = 6 keeps rising with the trim code. Each window holds whole
-# periods of every tone on the fref / 256 grid, so that a reading doesn't depend on where the
-# logic starts its windows after the tone's phase wraps. The trim reads with exactly the fit's
-# settings at one of the fit's tones, so that its readings and the target that the driver
-# predicts for them can't disagree on window, threshold or resolution.
+# Both use the gate of 1/32 VCO cycle (gate field 1 of AMPLITUDE_BITS). A count threshold of 64
+# in eight windows of 512 cycles looks past the tail of the quantisation error that the loop
+# leaves, and counts twice the gated cycles of a 256-cycle window, so that a single reading
+# scatters less about its expected value. Each window holds whole periods of every tone on the
+# fref / 256 grid, and the sweep takes it once through every accumulator offset. The trim reads
+# with exactly the fit's settings at one of the fit's tones, so that its readings and the target
+# that the driver predicts for them can't disagree on window, threshold or resolution.
 GATE_32 = 1 << 4
-FIT_REGISTERS = {"WINDOW": 256, "SETTLE": 48, "TEST_SETTLE": 512, "AMPLITUDE_BITS": 10 | GATE_32, "COUNT_THRESHOLD": 32}
+FIT_REGISTERS = {"WINDOW": 512, "SETTLE": 48, "TEST_SETTLE": 512, "AMPLITUDE_BITS": 10 | GATE_32, "COUNT_THRESHOLD": 64}
 TRIM_REGISTERS = dict(FIT_REGISTERS)
 
 # Modulator arithmetic, in units of 2^-25 VCO cycle
@@ -51,13 +61,16 @@ GATE_LIMIT = 1 << 21
 SEED_STEP = 1 << 21
 SEEDS = 8
 TONE_STEPS = 65536
-TABLE = np.round(4095 * np.sin(np.pi / 2 * (np.arange(64) + 0.5) / 64)).astype(np.int64)
 
-# Evaluations of the fit on whole searches after the quick fit on held gates, and the first
-# steps of its simplex in log loop gain, log zero and log tau_th/T_vco
-FULL_EVALUATIONS = 120
-SIMPLEX_STEPS = (0.3, 0.3, 0.05)
-POLISH_STARTS = ((0.0, 0.0, 0.0), (0.4, 0.4, -0.05), (-0.4, -0.4, 0.05))
+# Sweep of the first accumulator in a tone, in units of 1/4096 a cycle, as the logic ties it
+SWEEP = 8
+SWEEP_UNIT = 1 << 13
+
+# Accumulator offsets of the predicted runs, evenly spread over half a cycle. The sweep takes every
+# window of the logic through all offsets, so the prediction averages over more of them than the
+# logic's eight seeds, which only makes its expected count less lumpy.
+OFFSETS = 32
+TABLE = np.round(4095 * np.sin(np.pi / 2 * (np.arange(64) + 0.5) / 64)).astype(np.int64)
 
 # Cycles each seed's run settles before it counts, and the cycles it counts
 SETTLE_CYCLES = 768
@@ -103,14 +116,6 @@ class Procedure:
     @property
     def gate_limit(self):
         return GATE_LIMIT >> self.gate
-
-    def crossing_share(self, counted):
-        """Late gated cycles over counted cycles of all seeds at which a reading crosses.
-
-        A reading crosses when its count over eight windows exceeds the threshold, and the
-        expected count sits half a count above the threshold there.
-        """
-        return (self.count_threshold + 0.5) * counted / self.window
 
 
 FIT_PROCEDURE = Procedure.from_registers(FIT_REGISTERS)
@@ -200,22 +205,32 @@ def tone_table(step, cycles):
     return np.where(negative == 1, -TABLE[address], TABLE[address])
 
 
-def modulator_runs(step, amplitude_code, cycles=SETTLE_CYCLES + COUNTED_CYCLES, seeds=SEEDS):
-    """Tone phase and quantisation error of a tone test, one run for each seed.
+def modulator_input(step, amplitude_code, cycles, sweep=SWEEP):
+    """The MASH 1-1's input in a tone, 1/2 + d[k] + sweep / 4096, saturated below one."""
+    x = HALF + amplitude_code * tone_table(step, cycles) + sweep * SWEEP_UNIT
+    return np.minimum(x, ACCUMULATOR - 1)
 
-    Returns the divider phase that the tone adds (VCO cycles per amplitude code, one row) and
-    the MASH 1-1's phase error e2[k] - e2[k-1] (units of 2^-25 VCO cycle, a row a seed). An fb
-    edge trails its ideal place by the tone's phase less the phase error, plus seed / 16.
+
+def modulator_runs(step, amplitude_code, cycles=SETTLE_CYCLES + COUNTED_CYCLES, offsets=OFFSETS, sweep=SWEEP):
+    """Tone phase, quantisation error and sweep of a tone test, one run for each accumulator offset.
+
+    Returns the divider phase that the tone adds (VCO cycles per amplitude code, one row), the
+    MASH 1-1's phase error e2[k] - e2[k-1] (units of 2^-25 VCO cycle, a row an offset) and the
+    rest of the divider phase, the sweep's ramp and any saturation (VCO cycles, one row). An fb
+    edge trails its ideal place by the tone's phase and the ramp less the phase error, plus the
+    offset. The offsets lie evenly over half a cycle, since the input stays near 1/2.
     """
     table = tone_table(step, cycles)
-    x = HALF + amplitude_code * table
-    first = (np.arange(seeds, dtype=np.int64) * SEED_STEP)[:, None] + np.cumsum(x)[None, :]
+    x = modulator_input(step, amplitude_code, cycles, sweep)
+    start = np.arange(offsets, dtype=np.int64) * (HALF // offsets)
+    first = start[:, None] + np.cumsum(x)[None, :]
     residue = first % ACCUMULATOR
     second = np.cumsum(residue, axis=1)
     carries = np.diff(second // ACCUMULATOR, axis=1, prepend=0)
     phase_error = residue - carries * ACCUMULATOR
     tone = np.cumsum(table) / ACCUMULATOR
-    return tone, phase_error
+    ramp = (np.cumsum(x - HALF) - amplitude_code * np.cumsum(table)) / ACCUMULATOR
+    return tone, phase_error, ramp
 
 
 # Sampled loop
@@ -282,15 +297,15 @@ class Sequences:
 
     def tone(self, step):
         if step not in self._tones:
-            self._tones[step] = modulator_runs(step, 0, seeds=1)[0]
+            self._tones[step] = modulator_runs(step, 0, offsets=1)[0]
         return self._tones[step]
 
     def run(self, step, code, procedure):
         key = (step, code, procedure.gate_limit)
         if key not in self._runs:
-            _, phase_error = modulator_runs(step, code)
+            _, phase_error, ramp = modulator_runs(step, code)
             gated = (np.abs(phase_error) < procedure.gate_limit)[:, SETTLE_CYCLES:]
-            self._runs[key] = (-phase_error / ACCUMULATOR, gated)
+            self._runs[key] = (ramp[None, :] - phase_error / ACCUMULATOR, gated)
         return self._runs[key]
 
 
@@ -301,7 +316,8 @@ def late_counts(sampled, step, code, procedure, tau_over_tvco, sequences=None, t
         tone_error = sampled.error(sequences.tone(step))
     quantisation, gated = sequences.run(step, code, procedure)
     error = code * tone_error[None, SETTLE_CYCLES:] + sampled.error(quantisation)[:, SETTLE_CYCLES:]
-    return procedure.window * np.count_nonzero(gated & (error > tau_over_tvco)) / COUNTED_CYCLES
+    late = np.count_nonzero(gated & (error > tau_over_tvco))
+    return SEEDS * procedure.window * late / (gated.shape[0] * COUNTED_CYCLES)
 
 
 def predict_reading(sampled, step, procedure, tau_over_tvco, sequences=None):
@@ -345,47 +361,6 @@ def predict_reading(sampled, step, procedure, tau_over_tvco, sequences=None):
     return lower + share * (upper - lower) + 0.5 * procedure.resolution
 
 
-class _Tone:
-    """One reading's sequences at its measured amplitude, kept through the fit."""
-
-    def __init__(self, step, code, procedure):
-        tone, phase_error = modulator_runs(step, code)
-        self.tone = tone
-        self.quantisation = -phase_error / ACCUMULATOR
-        self.gated = (np.abs(phase_error) < procedure.gate_limit)[:, SETTLE_CYCLES:]
-        self.need = procedure.crossing_share(COUNTED_CYCLES)
-        self.half_step = 0.5 * procedure.resolution
-
-    def crossing(self, sampled, tau_over_tvco):
-        """Amplitude code at which the expected count meets the threshold, gates held as measured."""
-        slope = sampled.error(self.tone)[SETTLE_CYCLES:]
-        rest = sampled.error(self.quantisation)[:, SETTLE_CYCLES:]
-        slope = np.broadcast_to(slope, rest.shape)[self.gated]
-        rest = rest[self.gated]
-        rising = slope > 0
-        falling = slope < 0
-        bounds_up = np.sort((tau_over_tvco - rest[rising]) / slope[rising])
-        bounds_down = np.sort((tau_over_tvco - rest[falling]) / slope[falling])
-        always = np.count_nonzero((slope == 0) & (rest > tau_over_tvco))
-
-        # Count late gated cycles at an amplitude code
-        def late(code):
-            return (np.searchsorted(bounds_up, code) + bounds_down.size - np.searchsorted(bounds_down, code) + always)
-
-        low, high = 0.0, float(AMPLITUDE_CODES)
-        if late(low) > self.need:
-            return 0.0
-        if late(high) <= self.need:
-            return high
-        for _ in range(40):
-            middle = 0.5 * (low + high)
-            if late(middle) > self.need:
-                high = middle
-            else:
-                low = middle
-        return high
-
-
 def _readings(readings, reference_hz):
     """Tones and amplitudes as sorted arrays, refusing anything garbled."""
     try:
@@ -409,44 +384,44 @@ def _readings(readings, reference_hz):
     return tones, amplitudes
 
 
-def _textbook_start(tones, amplitudes, reference_hz, fixed):
-    """Loop gain, zero and tau_th/T_vco of the textbook formula, the start of the exact fit."""
-    measured = np.log(amplitudes)
-    sine = np.log(2 * np.sin(np.pi * tones / reference_hz))
+def design_zero_hz():
+    """Zero of the design's filter, 1/(2 pi R C1)."""
+    return 1 / (2 * np.pi * DESIGN_R_OHM * DESIGN_C1_F)
 
-    # Residuals with the best tau_th/T_vco for a gain and a zero, which is a mean in logs
-    def shape(log_gain, log_zero):
-        candidate = _loop(np.exp(log_gain), np.exp(log_zero), fixed["cap_ratio"], fixed["pole_hz"], fixed["delay_s"])
-        gain = loop.open_loop(candidate, tones)
-        return sine + np.log(np.abs(1 + gain))
 
-    def residuals(x):
-        values = measured - shape(*x)
-        return values - values.mean()
+def _fixed_form(parameters):
+    """The parts of the loop's form that the fit holds: the design's filter, the regulator pole and the delay."""
+    return dict(zero_hz=design_zero_hz(), cap_ratio=DESIGN_C1_F / DESIGN_C2_F,
+                pole_hz=parameters.regulator_pole(), delay_s=loop_delay_s(parameters))
 
-    starts = []
-    for bandwidth in START_BANDWIDTHS_HZ:
-        for ratio in START_ZERO_RATIOS:
-            zero = ratio * bandwidth
-            starts.append((np.log((2 * np.pi) ** 2 * bandwidth * zero), np.log(zero)))
-    costs = [np.sum(residuals(start) ** 2) for start in starts]
-    best = None
-    for index in np.argsort(costs)[:4]:
-        result = least_squares(residuals, starts[index], x_scale=1.0, xtol=1e-12, ftol=1e-14, gtol=1e-14)
-        if best is None or result.cost < best.cost:
-            best = result
-    log_gain, log_zero = best.x
-    offset = float(np.mean(measured - shape(log_gain, log_zero)))
-    return np.array([log_gain, log_zero, offset])
+
+def _textbook_gain(tones, amplitudes, reference_hz, fixed):
+    """Log loop gain of the textbook formula, with tau_th/T_vco as a mean in logs: the centre of the fit's scan."""
+    measured = np.log(amplitudes) - np.log(2 * np.sin(np.pi * tones / reference_hz))
+
+    # Spread of the implied tau_th/T_vco over the tones at one gain
+    def spread(log_gain):
+        candidate = _loop(np.exp(log_gain), fixed["zero_hz"], fixed["cap_ratio"], fixed["pole_hz"], fixed["delay_s"])
+        values = measured - np.log(np.abs(1 + loop.open_loop(candidate, tones)))
+        return float(np.var(values))
+
+    grid = np.log((2 * np.pi) ** 2 * np.geomspace(1e6, 60e6, 60) * fixed["zero_hz"])
+    costs = [spread(value) for value in grid]
+    best = int(np.argmin(costs))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
+    return float(minimize_scalar(spread, bounds=(low, high), method="bounded", options={"xatol": 1e-4}).x)
 
 
 def fit(readings, divide, parameters, registers=None):
-    """Fit loop gain, zero frequency and tau_th/T_vco to (tone_hz, a_star) readings.
+    """Fit the loop gain to (tone_hz, a_star) readings, with tau_th/T_vco from the highest tones.
 
-    The C2 pole at (1 + C1/C2) times the zero, the loop delay and the lowest regulator pole
-    come from the parameters and stay fixed. Each reading is predicted from the modulator's
-    arithmetic and the sampled loop: the gate and the threshold counter's settings as
-    registers give them (FIT_REGISTERS by default).
+    The zero at 1/(2 pi R C1) and the C2 pole at (1 + C1/C2) times it come from the design's
+    filter, the loop delay and the lowest regulator pole from the parameters, and all stay fixed.
+    Each reading is predicted from the modulator's arithmetic and the sampled loop, with the gate
+    and the threshold counter's settings as registers give them (FIT_REGISTERS by default). For
+    each loop gain, tau_th/T_vco is set so that the two highest tones' readings are met on
+    average, where the readings hardly depend on the gain, and the gain then fits the lower
+    tones, whose readings rise steadily with it.
     """
     reference_hz = parameters.reference_hz
     tones, amplitudes = _readings(readings, reference_hz)
@@ -454,65 +429,54 @@ def fit(readings, divide, parameters, registers=None):
         raise FitError(f"divide ratio {divide} is outside 4 to 15")
     procedure = FIT_PROCEDURE if registers is None else Procedure.from_registers(registers)
     sampling_delay = parameters.pfd_delay_s + parameters.divider_delay_s
-    fixed = dict(cap_ratio=parameters.filter_c1_f / parameters.filter_c2_f,
-                 pole_hz=parameters.regulator_pole(), delay_s=loop_delay_s(parameters))
-
-    # Sequences at each measured amplitude, which set the gated cycles
-    codes = np.round(amplitudes * AMPLITUDE_SCALE).astype(int)
-    held = [_Tone(tone_step(tone, reference_hz), int(code), procedure) for tone, code in zip(tones, codes)]
-    measured = np.log(codes.astype(float))
-
-    def sampled_loop(x):
-        return SampledLoop(np.exp(x[0]), np.exp(x[1]), fixed["cap_ratio"], fixed["pole_hz"], sampling_delay, reference_hz)
-
-    # Crossings with each reading's gated cycles held as at its measured amplitude, a quick first fit
-    def held_residuals(x):
-        sampled = sampled_loop(x)
-        if not sampled.stable:
-            return np.full(len(held), 10.0)
-        crossings = np.array([tone.crossing(sampled, np.exp(x[2])) + tone.half_step for tone in held])
-        return np.log(np.maximum(crossings, 0.5)) - measured
-
-    # Readings as the search for A* finds them, trial by trial
-    sequences = Sequences()
+    fixed = _fixed_form(parameters)
+    measured = np.log(amplitudes * AMPLITUDE_SCALE)
     steps = [tone_step(tone, reference_hz) for tone in tones]
+    sequences = Sequences()
 
-    def residuals(x):
-        sampled = sampled_loop(x)
+    def sampled_loop(log_gain):
+        return SampledLoop(np.exp(log_gain), fixed["zero_hz"], fixed["cap_ratio"], fixed["pole_hz"], sampling_delay,
+                           reference_hz)
+
+    # Meet the highest tones' readings, which grow nearly as tau_th/T_vco
+    def tau_for(sampled, log_tau):
+        for _ in range(TAU_ITERATIONS):
+            predicted = [predict_reading(sampled, step, procedure, np.exp(log_tau), sequences) for step in steps[-TAU_TONES:]]
+            change = float(np.mean(measured[-TAU_TONES:] - np.log(predicted)))
+            log_tau += change
+            if abs(change) < TAU_TOLERANCE:
+                break
+        return log_tau
+
+    # Misfit of the lower tones at one loop gain
+    textbook = _textbook_gain(tones, amplitudes, reference_hz, fixed)
+    first_tau = float(np.log(amplitudes[-1] / (2 * np.sin(np.pi * tones[-1] / reference_hz))))
+    taus = {}
+
+    def cost(log_gain):
+        sampled = sampled_loop(log_gain)
         if not sampled.stable:
-            return np.full(len(held), 10.0)
-        predicted = np.array([predict_reading(sampled, step, procedure, np.exp(x[2]), sequences) for step in steps])
-        return np.log(predicted) - measured
+            return 1e3
+        taus[log_gain] = tau_for(sampled, first_tau)
+        predicted = [predict_reading(sampled, step, procedure, np.exp(taus[log_gain]), sequences)
+                     for step in steps[:-TAU_TONES]]
+        return float(np.sum((np.log(predicted) - measured[:-TAU_TONES]) ** 2))
 
-    # Start from the textbook formula, then fit the held crossings, then the readings themselves
-    start = _textbook_start(tones, amplitudes, reference_hz, fixed)
-    best = None
-    for shift in (0.0, 0.3, -0.3):
-        guess = start + np.array([0.0, 0.0, shift])
-        result = least_squares(held_residuals, guess, diff_step=2e-3, x_scale=1.0, xtol=1e-6, ftol=1e-8, max_nfev=200)
-        if best is None or result.cost < best.cost:
-            best = result
-        if np.sqrt(2 * best.cost / len(held)) < 0.01:
-            break
-    held_fit = best.x
-
-    # Nelder-Mead copes with the small steps that the counts leave in the readings
-    def cost(x):
-        return float(np.sum(residuals(x) ** 2))
-
-    best = SimpleNamespace(x=held_fit, fun=cost(held_fit))
-    for shift in POLISH_STARTS:
-        start = held_fit + np.array(shift)
-        simplex = start + np.vstack([np.zeros(3), np.diag(SIMPLEX_STEPS)])
-        polished = minimize(cost, start, method="Nelder-Mead",
-                            options={"initial_simplex": simplex, "xatol": 2e-3, "fatol": 1e-7, "maxfev": FULL_EVALUATIONS})
-        if polished.fun < best.fun:
-            best = polished
-    log_gain, log_zero, log_tau = best.x
-    misfit = float(np.sqrt(np.mean(residuals(best.x) ** 2)))
+    # Scan the gain, then refine between the best point's neighbours
+    grid = textbook + np.linspace(-GAIN_SPAN, GAIN_SPAN, GAIN_GRID)
+    costs = [cost(value) for value in grid]
+    best = int(np.argmin(costs))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
+    refined = minimize_scalar(cost, bounds=(low, high), method="bounded", options={"xatol": GAIN_TOLERANCE})
+    log_gain = float(refined.x) if refined.fun <= costs[best] else float(grid[best])
+    cost(log_gain)
+    log_tau = taus[log_gain]
+    sampled = sampled_loop(log_gain)
+    predicted = [predict_reading(sampled, step, procedure, np.exp(log_tau), sequences) for step in steps]
+    misfit = float(np.sqrt(np.mean((np.log(predicted) - measured) ** 2)))
     if not np.isfinite(misfit) or misfit > MISFIT_LIMIT:
         raise FitError(f"the readings do not follow the loop's form (rms misfit {misfit:.3f} in log A*)")
-    result = Fit(loop_gain=float(np.exp(log_gain)), zero_hz=float(np.exp(log_zero)), tau_over_tvco=float(np.exp(log_tau)),
+    result = Fit(loop_gain=float(np.exp(log_gain)), zero_hz=fixed["zero_hz"], tau_over_tvco=float(np.exp(log_tau)),
                  divide=int(divide), cap_ratio=fixed["cap_ratio"], regulator_pole_hz=fixed["pole_hz"],
                  delay_s=fixed["delay_s"], reference_hz=reference_hz, misfit=misfit,
                  sampling_delay_s=sampling_delay, procedure=procedure)
@@ -525,13 +489,34 @@ def fit(readings, divide, parameters, registers=None):
     return result
 
 
-def trim_target(fit_result, tone_hz, divide, registers=None):
-    """Register value (A* x 8192) that the trim's reading at tone_hz must equal for a 10 MHz loop.
+def operating_ratio(parameters, band, divide):
+    """Loop gain in normal operation over the loop gain in a test, at the same trim code.
 
-    The target loop keeps the fitted zero and scales the loop gain to 10 MHz. tau_th/T_vco
-    scales with the mean divide ratio of a test, N + 1/2, when divide differs from the fit's.
-    The target is the reading that the threshold counter gives on that loop with the trim's
-    own settings (TRIM_REGISTERS by default) and tone.
+    A test runs at a mean divide of N + 1/2, with vctrl where the band gives (N + 1/2) fref,
+    so the gain in normal operation is (N + 1/2) / N times the test's, times the oscillator
+    gain at the lock vctrl over the gain at the test's vctrl.
+    """
+    try:
+        lock_v = parameters.vctrl_for(band, divide * parameters.reference_hz)
+        test_v = parameters.vctrl_for(band, (divide + 0.5) * parameters.reference_hz)
+        lock_gain = parameters.gain_hz_per_v(band, lock_v)
+        test_gain = parameters.gain_hz_per_v(band, test_v)
+    except ValueError as error:
+        raise FitError(f"band {band} has no operating point at N = {divide}: {error}") from error
+    if not (lock_gain > 0 and test_gain > 0):
+        raise FitError(f"band {band} has no positive oscillator gain at N = {divide}")
+    return (divide + 0.5) / divide * lock_gain / test_gain
+
+
+def trim_target(fit_result, tone_hz, divide, parameters, band, registers=None):
+    """Register value (A* x 8192) that the trim's reading at tone_hz must equal for 10 MHz in normal operation.
+
+    The trim reads in the test's loop at N + 1/2, but the loop must give 10 MHz at N with its
+    lock vctrl. The target loop keeps the fitted form and takes the gain that gives 10 MHz,
+    divided by the operating ratio of the band at N. tau_th/T_vco scales with the mean divide
+    ratio of a test, N + 1/2, when divide differs from the fit's. The target is the reading that
+    the threshold counter gives on that test loop with the trim's own settings
+    (TRIM_REGISTERS by default) and tone.
     """
     if not 0 < tone_hz < fit_result.reference_hz / 2:
         raise FitError(f"tone {tone_hz:g} Hz lies outside the test's range")
@@ -539,6 +524,7 @@ def trim_target(fit_result, tone_hz, divide, registers=None):
         raise FitError(f"divide ratio {divide} is outside 4 to 15")
     procedure = TRIM_PROCEDURE if registers is None else Procedure.from_registers(registers)
     tau_over_tvco = fit_result.tau_over_tvco * (divide + 0.5) / (fit_result.divide + 0.5)
+    ratio = operating_ratio(parameters, band, divide)
 
     # Loop gain for 10 MHz, found on a log scale
     def bandwidth_at(log_gain):
@@ -554,7 +540,8 @@ def trim_target(fit_result, tone_hz, divide, registers=None):
             low = middle
         else:
             high = middle
-    sampled = SampledLoop(np.exp(0.5 * (low + high)), fit_result.zero_hz, fit_result.cap_ratio,
+    test_gain = np.exp(0.5 * (low + high)) / ratio
+    sampled = SampledLoop(test_gain, fit_result.zero_hz, fit_result.cap_ratio,
                           fit_result.regulator_pole_hz, fit_result.sampling_delay_s, fit_result.reference_hz)
     code = predict_reading(sampled, tone_step(tone_hz, fit_result.reference_hz), procedure, tau_over_tvco)
     if not 0 < code < AMPLITUDE_CODES:

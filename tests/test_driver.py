@@ -1,6 +1,7 @@
 """Self-test driver tests"""
 
 from functools import lru_cache
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,6 +11,7 @@ from montile import driver, loop, model
 from montile.parameters import default_parameters
 from montile.plant import Plant
 
+ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 250e6
 
 # The campaign's tones, whole periods in a 256-cycle window
@@ -80,17 +82,21 @@ def test_sampled_loop_follows_the_continuous_one_below_the_bandwidth(parameters)
     assert abs(doubled[0]) == pytest.approx(abs(discrete[0]) / 2, rel=0.02)
 
 
-def mash_by_cycle(step, code, seed, cycles):
-    """The MASH 1-1 and sine table cycle by cycle, as the modulator's user page describes them."""
+def mash_by_cycle(step, code, offset, cycles, sweep=8):
+    """The MASH 1-1 and sine table cycle by cycle, as the modulator's user page describes them.
+
+    offset is the first accumulator's start in units of 2^-25, and sweep the tone's added input
+    in units of 1/4096.
+    """
     table = [round(4095 * np.sin(np.pi / 2 * (j + 0.5) / 64)) for j in range(64)]
-    first, second, phase = seed << 21, 0, 0
+    first, second, phase = offset, 0, 0
     words, errors = [], []
     for _ in range(cycles):
         index = (phase >> 8) & 63
         value = table[index if phase & 0x4000 else 63 - index]
         cosine = -value if ((phase >> 15) ^ (phase >> 14)) & 1 else value
         phase = (phase + step) % 65536
-        first += (1 << 24) + code * cosine
+        first += min((1 << 24) + code * cosine + (sweep << 13), (1 << 25) - 1)
         first_carry, first = divmod(first, 1 << 25)
         second += first
         second_carry, second = divmod(second, 1 << 25)
@@ -99,17 +105,34 @@ def mash_by_cycle(step, code, seed, cycles):
     return words, errors
 
 
-def test_modulator_runs_match_the_arithmetic_cycle_by_cycle():
-    words, errors = mash_by_cycle(1311, 3277, 3, 400)
-    _, phase_error = driver.modulator_runs(1311, 3277, cycles=400, seeds=4)
+@pytest.mark.parametrize("code", [3277, 4095])
+def test_modulator_runs_match_the_arithmetic_cycle_by_cycle(code):
+    # Offset 3 of 4 starts the first accumulator at 3/8; code 4095 saturates the swept input
+    words, errors = mash_by_cycle(1311, code, 3 << 22, 400)
+    tone, phase_error, ramp = driver.modulator_runs(1311, code, cycles=400, offsets=4)
     assert list(phase_error[3]) == errors
 
-    # Divider phase: the sum of y - 1/2 equals the tone's phase less the phase error, plus seed / 16
+    # Divider phase: the sum of y - 1/2 is the tone's phase and the ramp less the phase error, plus the offset
     y = [first + second - previous for (first, second), (_, previous) in zip(words, [(0, 0)] + words[:-1])]
-    tone, _ = driver.modulator_runs(1311, 3277, cycles=400, seeds=4)
     divider_phase = np.cumsum(np.array(y) - 0.5)
-    expected = 3277 * tone - phase_error[3] / driver.ACCUMULATOR + 3 / 16
+    expected = code * tone + ramp - phase_error[3] / driver.ACCUMULATOR + 3 / 8
     assert np.max(np.abs(divider_phase - expected)) < 1e-9
+
+
+def test_sweep_ramps_the_divider_phase_by_one_in_512():
+    _, _, ramp = driver.modulator_runs(1311, 1000, cycles=1024, offsets=1)
+    assert ramp[-1] == pytest.approx(1024 / 512, abs=1e-12)
+    _, _, unswept = driver.modulator_runs(1311, 1000, cycles=1024, offsets=1, sweep=0)
+    assert np.all(unswept == 0)
+
+    # Saturation takes a little off the ramp at the largest amplitude
+    _, _, saturated = driver.modulator_runs(1311, 4095, cycles=1024, offsets=1)
+    assert 0 < ramp[-1] - saturated[-1] < 0.05
+
+
+def test_sweep_matches_the_logic():
+    text = (ROOT / "rtl" / "montile_logic.sv").read_text()
+    assert f"localparam logic [3:0] TONE_SWEEP = 4'd{driver.SWEEP};" in text
 
 
 def test_plant_phase_error_follows_the_sampled_loop(parameters):
@@ -117,7 +140,7 @@ def test_plant_phase_error_follows_the_sampled_loop(parameters):
     divide, trim, code, step = 6, 6, 200, 1311
     band, vctrl, gain, zero = loop_in_test(parameters, trim, divide)
     cycles, warm = 2500, 2000
-    tone, phase_error = driver.modulator_runs(step, code, cycles=cycles, seeds=1)
+    tone, phase_error, ramp = driver.modulator_runs(step, code, cycles=cycles, offsets=1)
     carries, _ = mash_by_cycle(step, code, 0, cycles)
     words = [divide + first + second - previous for (first, second), (_, previous) in zip(carries, [(0, 0)] + carries[:-1])]
     plant = Plant(parameters, band=band, trim=trim, vctrl_v=vctrl, divide=divide)
@@ -130,7 +153,7 @@ def test_plant_phase_error_follows_the_sampled_loop(parameters):
     measured = np.array(errors[warm:])
 
     # The word loaded after edge k sets the interval that ends on edge k + 2
-    divider_phase = np.concatenate([[0.0], code * tone - phase_error[0] / driver.ACCUMULATOR])[:cycles]
+    divider_phase = np.concatenate([[0.0], code * tone + ramp - phase_error[0] / driver.ACCUMULATOR])[:cycles]
     predicted = sampled(parameters, gain, zero).error(divider_phase) / ((divide + 0.5) * REFERENCE_HZ)
     difference = (measured - predicted)[500:]
     assert np.std(measured[500:]) > 100e-12
@@ -181,29 +204,94 @@ def test_textbook_readings_misread_the_loop(parameters):
     assert np.max(np.abs(np.log(measured / textbook))) > 0.05
 
 
-def test_trim_target_is_the_trim_reading_of_a_ten_megahertz_loop(parameters):
-    result, _, tau_over_tvco = fitted(2, 12)
-    target = driver.trim_target(result, 6e6, 12)
-
-    # The code whose loop lies nearest 10 MHz reads about the target with the trim's settings
-    band = model.search_band(parameters, 12)
-    codes = {code: abs(np.log(model.bandwidth_hz(parameters, band, code, 12) / 10e6)) for code in range(16)}
-    nearest = min(codes, key=codes.get)
-    step = driver.tone_step(6e6, REFERENCE_HZ)
-    _, _, gain, zero = loop_in_test(parameters, nearest, 12)
-    reading = driver.predict_reading(sampled(parameters, gain, zero), step, driver.TRIM_PROCEDURE, tau_over_tvco)
-    assert reading == pytest.approx(target, rel=0.12)
-
-    # A slower loop reads less, a faster one more
-    _, _, gain, zero = loop_in_test(parameters, 0, 12)
-    assert driver.predict_reading(sampled(parameters, gain, zero), step, driver.TRIM_PROCEDURE, tau_over_tvco) < target
-    _, _, gain, zero = loop_in_test(parameters, 15, 12)
-    assert driver.predict_reading(sampled(parameters, gain, zero), step, driver.TRIM_PROCEDURE, tau_over_tvco) > target
+def trimmed_code(parameters, divide, target, tone):
+    """The code whose predicted trim reading lies nearest the target, as the trim's search ends."""
+    band = model.search_band(parameters, divide)
+    step = driver.tone_step(tone, REFERENCE_HZ)
+    tau_over_tvco = parameters.tau_th_s * (divide + 0.5) * REFERENCE_HZ
+    readings = []
+    for code in range(16):
+        _, _, gain, zero = loop_in_test(parameters, code, divide)
+        readings.append(driver.predict_reading(sampled(parameters, gain, zero), step, driver.TRIM_PROCEDURE, tau_over_tvco))
+    return int(np.argmin(np.abs(np.log(np.array(readings) / target)))), readings
 
 
-def test_trim_target_rises_with_divide():
+@pytest.mark.parametrize("divide", [6, 12])
+def test_trim_aims_at_ten_megahertz_in_normal_operation(parameters, divide):
+    """Known loops trimmed at N = 6 and 12 land within a code step of 10 MHz at N0 and its lock vctrl."""
+    result, _, _ = fitted(6, divide)
+    band = model.search_band(parameters, divide)
+    target = driver.trim_target(result, TONES[0], divide, parameters, band)
+    code, _ = trimmed_code(parameters, divide, target, TONES[0])
+    bandwidths = [model.bandwidth_hz(parameters, band, value, divide) for value in range(16)]
+    step = max(bandwidths[code] / bandwidths[code - 1], bandwidths[code + 1] / bandwidths[code])
+    assert abs(np.log(bandwidths[code] / 10e6)) <= 0.5 * np.log(step) + 0.02
+
+
+def test_operating_ratio_is_the_normal_loop_over_the_test_loop(parameters):
+    for divide in (6, 12):
+        band = model.search_band(parameters, divide)
+        normal = model.operating_loop(parameters, band, 6, divide)
+        _, _, test_gain, _ = loop_in_test(parameters, 6, divide)
+        normal_gain = normal.pump_a * normal.gain_hz_per_v / (divide * (normal.c1_f + normal.c2_f))
+        assert driver.operating_ratio(parameters, band, divide) == pytest.approx(normal_gain / test_gain, rel=1e-6)
+
+    # The test's half cycle of divide weighs more at N = 6 than at 12
+    six = driver.operating_ratio(parameters, model.search_band(parameters, 6), 6)
+    twelve = driver.operating_ratio(parameters, model.search_band(parameters, 12), 12)
+    assert six > twelve > 1.0
+
+
+def test_trim_target_aims_below_the_test_loop_at_ten_megahertz(parameters):
+    """The target is the reading of a test loop slower than 10 MHz, by the operating ratio."""
+    result, _, _ = fitted(6, 6)
+    band = model.search_band(parameters, 6)
+    target = driver.trim_target(result, TONES[0], 6, parameters, band)
+    code, readings = trimmed_code(parameters, 6, target, TONES[0])
+    test_bandwidths = [loop.bandwidth(driver._loop(loop_in_test(parameters, value, 6)[2], driver.design_zero_hz(),
+                                                   driver.DESIGN_C1_F / driver.DESIGN_C2_F, parameters.regulator_pole(),
+                                                   model.loop_delay_s(parameters))) for value in (code - 1, code, code + 1)]
+    assert test_bandwidths[0] < 10e6 / driver.operating_ratio(parameters, band, 6) * 1.12
+    assert test_bandwidths[2] > 10e6 / driver.operating_ratio(parameters, band, 6) / 1.12
+    assert test_bandwidths[1] < 10e6
+
+
+def test_trim_target_rises_with_divide(parameters):
     result, _, _ = fitted(2, 12)
-    assert driver.trim_target(result, 6e6, 6) < 0.8 * driver.trim_target(result, 6e6, 12)
+    low = driver.trim_target(result, TONES[0], 6, parameters, model.search_band(parameters, 6))
+    high = driver.trim_target(result, TONES[0], 12, parameters, model.search_band(parameters, 12))
+    assert low < 0.8 * high
+
+
+@pytest.mark.parametrize("divide", [6, 12])
+def test_readings_rise_steadily_with_the_loop_gain(parameters, divide):
+    """Predicted readings at the tones that fit the gain and at the trim's tone rise with every code."""
+    band = model.search_band(parameters, divide)
+    tau_over_tvco = parameters.tau_th_s * (divide + 0.5) * REFERENCE_HZ
+    for tone in TONES[:-driver.TAU_TONES]:
+        step = driver.tone_step(tone, REFERENCE_HZ)
+        readings = []
+        for code in range(0, 13):
+            _, _, gain, zero = loop_in_test(parameters, code, divide)
+            readings.append(driver.predict_reading(sampled(parameters, gain, zero), step, driver.FIT_PROCEDURE,
+                                                   tau_over_tvco))
+        print(f"N = {divide}, {tone / 1e6:.2f} MHz: {np.round(readings, 1)}")
+        assert np.all(np.diff(readings) > 0), f"{tone / 1e6:.2f} MHz"
+
+
+def test_fit_holds_the_design_zero(parameters):
+    result, _, _ = fitted(6, 12)
+    assert result.zero_hz == pytest.approx(1 / (2 * np.pi * 1850 * 131e-12), rel=1e-9)
+    assert result.cap_ratio == pytest.approx(100, rel=1e-9)
+
+
+def test_design_filter_matches_the_netlist():
+    netlist = ROOT / "build" / "netlist" / "loopfilter.spice"
+    if not netlist.is_file():
+        pytest.fail(f"no {netlist}; run make netlists")
+    from montile import characterise
+    r, c1, c2 = characterise.filter_values(netlist.read_text(), 1.0, 1.0)
+    assert (r, c1, c2) == pytest.approx((driver.DESIGN_R_OHM, driver.DESIGN_C1_F, driver.DESIGN_C2_F), rel=1e-3)
 
 
 def test_settings_come_from_the_registers():
@@ -242,4 +330,6 @@ def test_garbled_readings_fail(parameters):
     with pytest.raises(driver.FitError):
         driver.fit(zigzag, 12, parameters)
     with pytest.raises(driver.FitError):
-        driver.trim_target(fitted(2, 12)[0], 200e6, 12)
+        driver.trim_target(fitted(2, 12)[0], 200e6, 12, parameters, model.search_band(parameters, 12))
+    with pytest.raises(driver.FitError):
+        driver.trim_target(fitted(2, 12)[0], TONES[0], 3, parameters, model.search_band(parameters, 12))

@@ -412,7 +412,7 @@ def fake_driver(monkeypatch):
     from montile import driver
     fit = SimpleNamespace(bandwidth_hz=10e6, peaking_db=0.6, tau_over_tvco=0.2, loop_gain=1.0, zero_hz=1e6, misfit=0.01)
     monkeypatch.setattr(driver, "fit", lambda readings, n, parameters, registers=None: fit)
-    monkeypatch.setattr(driver, "trim_target", lambda fit, tone, n, registers=None: 40 * n)
+    monkeypatch.setattr(driver, "trim_target", lambda fit, tone, n, parameters, band, registers=None: 40 * n)
 
 
 def test_campaign_merges_its_parts(fake_driver):

@@ -189,8 +189,8 @@ def campaign(parts, parameters, chosen, log=print):
     _, tone = plan.tone_step(chosen["trim_tone_hz"], parameters.reference_hz)
     for n in DIVIDES:
         try:
-            results["targets"][n] = driver.trim_target(nearer_fit(fits, n), tone, int(n),
-                                                       registers=chosen["trim_registers"])
+            results["targets"][n] = driver.trim_target(nearer_fit(fits, n), tone, int(n), parameters,
+                                                       results["band"][n], registers=chosen["trim_registers"])
         except driver.FitError as error:
             raise CampaignError(f"the driver gives no trim target at N = {n}: {error}") from error
     table = {n: {"band": results["band"][n], "trim": 6} for n in DIVIDES}

@@ -435,7 +435,7 @@ async def selftest_and_trim(bench, case, n):
                abs(fit.bandwidth_hz / truth - 1) <= FIT_TOLERANCE,
                f"fit {fit.bandwidth_hz / 1e6:.2f} MHz, model {truth / 1e6:.2f} MHz")
     step, tone = plan.tone_step(TRIM_TONE_HZ, parameters.reference_hz)
-    target = driver.trim_target(fit, tone, n)
+    target = driver.trim_target(fit, tone, n, parameters, band)
     await bench.write("TONE_STEP", step)
     await bench.write("TRIM_TARGET", target)
     await set_registers(bench, plan.TRIM_REGISTERS)

@@ -54,7 +54,7 @@ A runaway means that the ring may have outrun the divider, which then drops cycl
 
 Write `COMMAND` bit 1 (`measure`) while the loop is locked. The logic first moves the mean divide ratio from N to N + 1/2 in eight steps of 1/16. It restarts the modulator in mode 1 with a fraction of 0 and `TONE_STEP`, raises the fraction by 256 at a time to 2048, then changes to mode 2 at zero amplitude, which gives the same input of 1/2. Every step after the restart is a request with `hold_tone` set, and each is followed by `TEST_SETTLE` / 8 reference cycles. A jump of 1/2 at once is a frequency step. Around the plant of the logic bench with its default parameters at N = 6, it swung the phase error to about 2 ns, up to the falling edge of `ref_clk` that samples `late` and the gate bit, and with the ramp the least spacing between an `fb` edge and that falling edge stayed above 1 ns. After the readings, the logic runs the same steps backwards, from zero amplitude down to a fraction of 0, restarts the modulator in mode 0 and returns to lock wait. While the ratio ramps up or down, the lock detector suspends its windows.
 
-A reading at one amplitude is the sum of eight windows of `WINDOW` reference cycles. Each window uses another seed, so the first accumulator's state moves by 1/16 between windows. The seeds run from 0 to 7 in one reading and from 7 to 0 in the next, and the first window of a reading keeps the last seed of the reading before. Before each window the logic sends the amplitude and seed with `hold_tone` set, so the tone keeps running (see Modulator, section Changes without a restart). It waits for the modulator to report valid output and then waits `SETTLE` cycles. In a window, a cycle counts when the captured `late` is 1 and the captured gate bit is 1, which says that the quantisation error of that `fb` edge is below the gate limit. The limit is 1/32 VCO cycle after reset, and the `gate` field of `AMPLITUDE_BITS` sets it from 1/16 to 1/128.
+A reading at one amplitude is the sum of eight windows of `WINDOW` reference cycles. Each window uses another seed, so the first accumulator's state moves by 1/16 between windows. The seeds run from 0 to 7 in one reading and from 7 to 0 in the next, and the first window of a reading keeps the last seed of the reading before. Before each window the logic sends the amplitude and seed with `hold_tone` set, so the tone keeps running (see Modulator, section Changes without a restart). It waits for the modulator to report valid output and then waits `SETTLE` cycles. During a tone the modulator adds 1/512 to its input (its `sweep` port tied to 8), so the first accumulator's offset also turns by half a cycle in every 256 cycles. The cycles that pass the gate then fall at every phase of the tone, and the count rises steadily with the loop gain instead of in the steps that eight fixed offsets give (see the note Self-test readings that step with the loop gain). In a window, a cycle counts when the captured `late` is 1 and the captured gate bit is 1, which says that the quantisation error of that `fb` edge is below the gate limit. The limit is 1/32 VCO cycle after reset, and the `gate` field of `AMPLITUDE_BITS` sets it from 1/16 to 1/128.
 
 A gated cycle still carries up to the gate limit of quantisation error, 38 ps at N = 6 with the limit of 1/16, against a tau_th of about 90 ps. A reading therefore crosses early when a cycle near the tone's peak meets an error near the limit, and more so at low tones, whose peaks last longer. A narrower gate leaves less error in the gated cycles but passes fewer of them, so it needs longer windows for the same count. Around the plant of the logic bench at N = 6 with `WINDOW` = 64, a gate of 1/32 made the readings at 5 MHz rise with the trim code from 2 to 14, which the gate of 1/16 did not. The `gate` field therefore resets to 1/32, the gate that the self-test driver predicts its readings for. With 1/16 the readings at N = 6 stop rising with the trim code, which the trim's search needs.
 
@@ -66,14 +66,14 @@ At full resolution a reading of A* = 0.03 (code 246) takes 5 doubling readings a
 
 Write `TRIM_TARGET`, then `COMMAND` bit 2 (`trim`) while the loop is locked. The logic ramps into the tone as for a reading and searches the 4-bit pump code for the reading that equals `TRIM_TARGET`. A* rises with the code, so a reading at or below the target keeps the trial bit. For each trial code it sets `trim`, waits `TEST_SETTLE` cycles and takes one full reading. As in the band search, one more reading closes the bracket and the code whose reading is nearer the target is kept, a tie keeping the lower code. The result goes to the table entry of N and to `trim`.
 
-The self-test driver (see Loop model, section Self-test driver) writes the target. It reads A* at five tones from 2 to 20 MHz with the settings below, fits the loop to them, and predicts the reading that a 10 MHz loop gives. The trim then reads with exactly these settings at 1.95 MHz, the lowest of the fit's tones, so that its readings and the target come from the same procedure. Each tone is a whole number of periods in a 256-cycle window, so that a reading does not depend on where the logic starts its windows.
+The self-test driver (see Loop model, section Self-test driver) writes the target. It reads A* at five tones from 2 to 20 MHz with the settings below, fits the loop gain to them, and predicts the reading that the test's loop gives when the loop in normal operation, at N and its lock vctrl, is a 10 MHz loop. The trim then reads with exactly these settings at 1.95 MHz, the lowest of the fit's tones, so that its readings and the target come from the same procedure. Each tone is a whole number of periods in a 256-cycle window, and so in a 512-cycle one, so that a reading does not depend on where the logic starts its windows.
 
 | Register | Fit's readings and trim |
 |---|---|
-| `WINDOW` | 256 |
+| `WINDOW` | 512 |
 | `SETTLE` | 48 |
 | `TEST_SETTLE` | 512 |
-| `COUNT_THRESHOLD` | 32 |
+| `COUNT_THRESHOLD` | 64 |
 | `AMPLITUDE_BITS` | 26 (10 bits, gate of 1/32) |
 | `TONE_STEP` | 512, 1024, 1536, 2816 and 5120 for the readings (1.95, 3.91, 5.86, 10.74 and 19.53 MHz), 512 (1.95 MHz) for the trim |
 

@@ -80,7 +80,7 @@ The parts start from a reset where one long run would have carried the loop's st
 | `lock_dropped` | Locks that the logic declared and lost within 64 cycles, as `[step, N, count]` |
 | `fit_registers`, `trim_registers`, `tones_hz`, `trim_tone_hz`, `corner` | The settings and corner of the run |
 
-The readings for the fit and the trim's readings use the same settings, which the driver holds because it predicts each reading from them: `WINDOW` 256, `SETTLE` 48, `TEST_SETTLE` 512 and `COUNT_THRESHOLD` 32 at 10 bits, with the gate narrowed to 1/32 VCO cycle (the `gate` field of `AMPLITUDE_BITS`, which now resets to 1/32). The trim reads at 1.95 MHz, the lowest of the fit's tones, and every tone is a whole number of periods in a window. When one fit fails, the trim takes its targets from the other, and `fits` says so. The case `reading_against_code_n6` widens the gate to 1/16 VCO cycle, the widest the logic allows, to show that the readings still rise with the trim code there.
+The readings for the fit and the trim's readings use the same settings, which the driver holds because it predicts each reading from them: `WINDOW` 512, `SETTLE` 48, `TEST_SETTLE` 512 and `COUNT_THRESHOLD` 64 at 10 bits, with the gate narrowed to 1/32 VCO cycle (the `gate` field of `AMPLITUDE_BITS`, which now resets to 1/32). The trim reads at 1.95 MHz, the lowest of the fit's tones, and every tone is a whole number of periods in a window. When one fit fails, the trim takes its targets from the other, and `fits` says so. The case `reading_against_code_n6` widens the gate to 1/16 VCO cycle, the widest the logic allows, to show that the readings still rise with the trim code there.
 
 A settings file given with `--settings` replaces any of these. It is a JSON table with the keys `fit_registers` and `trim_registers` (register names of the logic's user page and their values, merged over the campaign's own), `tones_hz` (four or more tones) and `trim_tone_hz`. A file with an unknown key, register or value stops the campaign with status 2 before it builds anything.
 
