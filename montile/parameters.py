@@ -227,8 +227,8 @@ def default_parameters(corner="tt_0v70_25c"):
     """A Parameters from a recorded characterisation, for unit tests and the logic bench.
 
     Every figure comes from one run of montile.characterise.measure on the schematic: the model
-    bench, `signoff sim signoff/montile.toml model --corner tt_0v70_25c`, run folder
-    build/sim/model/model-tt (its parameters.json). Figures are rounded to four or five digits.
+    bench, `signoff sim signoff/montile.toml model --corner tt_0v70_25c -j 2`, run folder
+    build/sim/trim/a1-tt (its parameters.json). Figures are rounded to four or five digits.
     """
     if corner not in _TABLES:
         raise ParameterError(f"no recorded figures for corner {corner!r}")
@@ -242,25 +242,25 @@ _TABLES = {
         window_v=(0.3850, 0.5950),
         band_vctrl_v=[[0.3850, 0.4900, 0.5950]] * BANDS,
         band_frequency_hz=[
-            [0.68933e9, 1.30251e9, 1.89860e9],
-            [0.80211e9, 1.51321e9, 2.20010e9],
-            [0.93543e9, 1.75765e9, 2.54803e9],
-            [1.09409e9, 2.04629e9, 2.95806e9],
-            [1.28483e9, 2.39008e9, 3.44023e9],
-            [1.51303e9, 2.79599e9, 4.00435e9],
-            [1.78921e9, 3.27967e9, 4.66812e9],
-            [2.13273e9, 3.86479e9, 5.46016e9],
+            [0.68816e9, 1.30075e9, 1.89624e9],
+            [0.79998e9, 1.50770e9, 2.19272e9],
+            [0.93029e9, 1.74796e9, 2.53518e9],
+            [1.08499e9, 2.02921e9, 2.93401e9],
+            [1.26903e9, 2.36099e9, 3.39969e9],
+            [1.48635e9, 2.74907e9, 3.93869e9],
+            [1.74680e9, 3.20518e9, 4.56537e9],
+            [2.06446e9, 3.74817e9, 5.30159e9],
         ],
         pump_up_a=[10.070e-6, 12.578e-6, 15.083e-6, 17.585e-6, 20.083e-6, 22.578e-6, 25.070e-6, 27.559e-6,
                    30.045e-6, 32.527e-6, 35.006e-6, 37.482e-6, 39.955e-6, 42.425e-6, 44.891e-6, 47.355e-6],
         pump_down_a=[10.037e-6, 12.538e-6, 15.036e-6, 17.533e-6, 20.027e-6, 22.521e-6, 25.013e-6, 27.503e-6,
                      29.993e-6, 32.481e-6, 34.968e-6, 37.453e-6, 39.938e-6, 42.421e-6, 44.904e-6, 47.385e-6],
-        preset_v={1: 0.49941, 2: 0.42713, 3: 0.56732},
-        regulator_pole_hz=(761.1e6, 790.9e6),
+        preset_v={1: 0.49941, 2: 0.42157, 3: 0.56732},
+        regulator_pole_hz=(421.2e6, 724.6e6),
         pfd_reset_s=50.1e-12, pfd_delay_s=40.0e-12, divider_delay_s=83.4e-12,
         tau_th_s=85.7e-12, fb_high_cycles=2.017,
         filter_r_ohm=1850, filter_c1_f=131.00015e-12, filter_c2_f=1.310e-12,
-        preset_ohm=123.2, sampler_delay_s=45.7e-12,
-        sources={"run": "model bench at tt_0v70_25c, build/sim/model/model-tt", "kind": "schematic"},
+        preset_ohm=122.1, sampler_delay_s=45.7e-12,
+        sources={"run": "model bench at tt_0v70_25c, build/sim/trim/a1-tt", "kind": "schematic"},
     ),
 }
