@@ -1,40 +1,72 @@
-# CI time over an hour
+# CI time without shared results
 
 ## What failed
 
-The whole CI run of commit cd27da6 (`.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores) took 4826 s (80 minutes), against under 60 minutes. Its spec group took 3275 s, against 2541 s in the run of commit c162506, and its faults group 1360 s, against 530 s.
+A whole CI run of commit 803500f on a clean clone, on a machine that carried one to three extra single-thread jobs during its first half hour, took 88 minutes and 555 CPU-minutes against 75 minutes at most. The `pump` bench at ff_0v735_m40c ran past its 20 minutes and the `logic` bench past its 10. That run still shared the regulator's range, the block parameters and the ring's noise between benches through a store in build/, which benches may not do.
 
 ## Cause
 
-The spec group is bound by CPU, not by its longest bench. Eight benches run at a time, and several of them start four ngspice runs or more at once, so the load average stayed near 12. The work added since c162506 is this.
+The spec group is bound by CPU, not by its longest bench. Eight benches run at a time and several start four ngspice runs or more at once, so a bench's wall time follows its CPU time and the load. Without the store, every `vco`, `reg`, `supply`, `pump`, `divider`, `model` and `loop` run measures its own regulator range, 45 ranges in a CI run with the faulted reruns where the store made 18. The `model` and `loop` benches at a corner each measure the blocks, and every `model` run measures the ring's noise, the three reruns of the planted pump fault included.
 
-- The usable window's regulator range now takes four transients of the regulator with band 7's running ring, and a held supply step or more. Every `vco`, `reg`, `supply`, `pump`, `divider`, `loop` and `model` run makes one, 33 in the spec group and 9 more in the faulted `vco` runs. Each costs roughly 60 to 150 s of CPU, where the fitted load's sweep cost about 15 s.
-- The `model` bench measures the ring's ISF and device noise (about 250 s of CPU a corner) and measures it again where the logic keeps another band than the model's search picks, which happened at tt and ff. It took 926 to 1315 s of wall time and 1041 to 1510 s of child CPU, against 406 to 589 s before.
-- The self-test reads over 256-cycle windows instead of 192, which lengthens the logic's campaign.
-- The planted fault `fault_circuit` reruns the `vco` bench at nine corner and temperature points, and `fault_circuit_model` reruns the `model` bench at three corners, whose length sets the faults group's.
+## Fix
 
-The longest single bench was `loop` at ff_0v735_m40c, 3050 s of wall time and 2631 s of child CPU.
+- **Regulator range.** The top comes from held supply steps alone and the bottom from two ramps at the nominal supply, where four ramps and a held check made both (note Regulator input range with the ring running). At tt_0v70_25c and 25 C it costs 126 s of CPU and gives the same range, 0.385 to 0.595 V.
+- **Ring noise.** 46 kicks in one transient instead of 101 (note Ring ISF from fewer kicks): 230 s of CPU against 324 s, with S_phi within 3 %.
+- **Rows before trim.** The rows bandwidth_code0, bandwidth_code15 and loop_stability rest on the block measurement of the `model` bench and are printed by it, so no third bench measures the blocks. The planted pump fault now reruns the whole `model` bench.
+- **Time-outs.** Each bench's `minutes` is at least twice its wall time in a whole CI run, estimated below.
 
-## First round of cuts
+## Bench times after the change
 
-The fix cuts the CPU time of the spec group and lets the loop bench's lock runs, the longest chain of runs, take a whole core.
+The table gives each bench's CPU time (the bench and its simulators) and wall time for one run at each corner, for the project as it stands after the change. A figure marked measured comes from a single-bench run (`signoff sim signoff/montile.toml BENCH --corner C -j 2`) on this machine while other work shared it, at a load average of 14 to 17 on 8 cores. The `vco` and `supply` runs were held to two cores (`taskset`), so their wall times are long for their CPU. Every other figure is an estimate from the measured corner or from the earlier notes, scaled by the CPU that the range and the ring's noise now take. Benches with `at = { temp = ... }` rows run three times a corner, and the figure is for one run.
 
-- **One regulator range a corner.** The range's decks hold only the regulator and the ring, so every bench at one corner and temperature measured the same range. `oscillator.regulator_range` now keys the result by the header (less its comments), the regulator's and the ring's subcircuits, the supply and the code that measures it (`montile/shared.py`). The first bench to ask measures the range in its own folder, and the others wait on a lock and read its result, with that folder named in their logs. The spec group measures 9 ranges where it measured 33. A faulted circuit has another key, so a fault run measures its own.
-- **Priority.** Every bench but `loop` lowers its priority by 5 at its start (`spice.background`), so that the loop bench's preset and lock runs keep a core while the others share the rest.
-- **divider_mash.** Its two runs start with Gear at a 5 ps step and fall back to trap at 3 ps, then 1.5 ps, if the time step stalls. At tt_0v70_25c this took 284 s of CPU against 644 s with the same words and lengths (note in the bench's source).
-- **model.** `model.search_band` counts at the middle preset, as the logic's search does, so the ring's noise runs once in the band that the logic keeps where before it ran again at two corners. The characterisation measures its five blocks side by side, and the oscillator's point runs go three at a time. The campaign runs as parts in parallel (Logic bench, section Calibration campaign). The model bench at tt_0v70_25c took 464 s against 791 s, run in build/sim/lead2/model-tt.
+| Bench | Runs | tt_0v70_25c CPU, wall | ss_0v665_125c CPU, wall | ff_0v735_m40c CPU, wall | Source |
+|---|---|---|---|---|---|
+| `bias` | 3 | 2 s, 2 s | 2 s, 2 s | 2 s, 2 s | measured at tt (build/sim/benches/bias-tt), others estimated |
+| `vco` | 9 | 340 s, 410 s | 350 s, 400 s | 400 s, 450 s | measured at tt: 340 s and 410 s at 125 C, 976 s of CPU and 724 s of wall for the three temperatures (build/sim/benches/vco-tt); others estimated |
+| `supply` | 3 | 642 s, 701 s | 650 s, 700 s | 700 s, 750 s | measured at tt (build/sim/benches/supply-tt); others estimated |
+| `reg` | 9 | 580 s, 600 s | 600 s, 650 s | 650 s, 700 s | measured at tt: 1736 s of CPU, 851 s of wall for three temperatures (build/sim/blocks/reg-tt); others estimated |
+| `pfd` | 3 | 270 s, 275 s | 270 s, 275 s | 273 s, 274 s | measured at ff (build/sim/blocks/pfd-ff); others estimated |
+| `pump` | 3 | 900 s, 900 s | 900 s, 900 s | 1200 s, 1300 s | estimated: it ran past 20 minutes at ff in the loaded CI run of commit 803500f |
+| `divider` | 3 | 600 s, 400 s | 650 s, 450 s | 770 s, 450 s | estimated from a run at the fast, hot, low-supply crossing, 765 s of CPU and 447 s of wall (build/sim/blocks/divider-crossing) |
+| `divider_mash` | 3 | 300 s, 200 s | 350 s, 250 s | 450 s, 300 s | estimated from 284 s of CPU at tt in the CI run of commit d188af6 |
+| `sampler` | 3 | 60 s, 60 s | 60 s, 60 s | 60 s, 60 s | estimated |
+| `buffer` | 9 | 150 s, 150 s | 150 s, 150 s | 200 s, 200 s | estimated: the ring and regulator drive the spine at two frequencies |
+| `loop` | 3 | 1900 s, 1900 s | 1500 s, 1500 s | 2400 s, 2400 s | estimated from the note The loop at every corner and 2376 s of wall at ff in the CI run of commit d188af6; the lock runs are being reworked |
+| `model` | 3 | 2296 s, 1582 s | 2300 s, 1600 s | 2500 s, 1800 s | measured at tt, unpinned (build/sim/trim/a1-tt): 336 s characterisation, 126 s range, 235 s ring noise, the rest the logic's campaign; others estimated |
+| `logic` | 1 | 1200 s, 900 s | | | estimated: it ran past 10 minutes in a single-bench run on the loaded machine (build/sim/trim/logic1) |
 
-The whole CI run of commit d188af6 with these cuts took 3763 s: 212 s of set-up and unit tests, 2683 s for the spec group and 868 s for the faults group. The loop bench at ff_0v735_m40c ended after 2376 s, and the divider bench's slow run at that corner, trap at 1.5 ps, ran alone for the last five minutes of the spec group. The faults group was bound by the nine faulted `vco` runs, two at a time, and by the faulted `model` runs, whose campaign took 285 s. Four scratch runs of the divider's decks, started outside CI during that group's last minutes, slowed its last `model` run.
+## Whole CI
 
-## Second round of cuts
+| Part | CPU |
+|---|---|
+| Set-up, unit tests, modulator and logic tests | 5 min |
+| Spec group (every bench above at every corner and temperature) | 557 min |
+| Faults group: `vco` at nine points, `model` at three corners, `logic` once | 192 min |
+| Total | 754 min |
 
-- **One block measurement a corner.** `characterise.measure` keys its parameters by the header, every cell of the netlist and the window, so the `model` and `loop` benches at one corner share one measurement, as they share the regulator's range.
-- **untrimmed.** The rows bandwidth_code0, bandwidth_code15 and loop_stability move from `model` to a new bench `untrimmed`, which only reads the shared parameters. The planted pump fault, which moves bandwidth_code0, now reruns that bench and not the logic's campaign.
-- **The ring's noise** is keyed like the range, so a faulted pump leaves the ring's measurement to be read, not run again.
-- **divider.** Gear at 5 ps first at tt and ss, trap at 3 ps first at ff (note Divider bench run time above a few minutes a corner, attempt 4).
-- **Point runs** of the oscillator go four at a time.
-- Not taken: a charge tolerance of 1e-15 in the loop's lock run stops with a time step too small after 0.26 ns at ff_0v735_m40c, so the lock run keeps 1e-16.
+Spread over 8 cores the CPU alone takes 94 minutes, against 75 minutes at most. The longest chain is the `loop` bench at ff_0v735_m40c, about 40 minutes, so the CI time is set by CPU and not by that chain. Four items make up more than half of it: the `model` bench with its campaign (118 CPU-minutes in the spec group and 118 more for the planted pump fault), the `loop` bench (97), the `reg` bench with its rejection at the lock points (92) and the nine faulted `vco` runs (54).
 
-## Result
+The figures that rest on estimates (every `pump`, `loop` and `logic` figure, and the corners not run) can be 30 % off either way. Even if every estimated figure were 20 % too high, the CPU alone would take about 79 minutes on 8 cores. Cuts that would bring it under 75 minutes without sharing a result:
 
-The whole CI run of commit fdc5427 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 3272 s: 212 s of set-up and unit tests, 2471 s for the spec group and 594 s for the faults group, and ended in SIGNOFF OPEN with all three planted faults caught. The spec group now ends with the loop bench at ff_0v735_m40c, and the faults group with the nine faulted `vco` runs. The margin to the hour is about 5 minutes, so a bench added later must stay short or take work off these two chains.
+- Aim `fault_circuit_model` at a bench that prints the rows before trim without the logic's campaign, which saves about 90 CPU-minutes. Those rows rest on the same block measurement as the `model` bench's, so that bench would have to measure the blocks again (about 8 CPU-minutes a corner).
+- Shorten the logic's campaign in the `model` bench, which now takes about 1500 s of CPU at tt.
+- Rerun the `vco` bench for `fault_circuit` at one temperature a corner, whose top band fails at every point.
+
+## Time-outs
+
+Each command bench's `minutes` in signoff/montile.toml is at least twice the wall time that its slowest corner is expected to take in a whole CI run. The wall time there is taken as its CPU time, since the spec group keeps about eight benches on eight cores, and as the loaded single-bench run's wall time where that is longer.
+
+| Bench | Expected wall in CI | minutes |
+|---|---|---|
+| `bias`, `sampler` | under 2 min | 10 |
+| `pfd` | 5 min | 15 |
+| `vco` | 8 min | 20 |
+| `supply` | 12 min | 30 |
+| `reg` | 15 min | 40 |
+| `buffer` | 4 min | 15 |
+| `pump` | over 20 min at ff | 50 |
+| `divider` | 15 min | 40 |
+| `divider_mash` | 8 min | 30 |
+| `loop` | 40 min | 90 |
+| `model` | 27 min | 60 |
+| `logic` | over 10 min | 30 |

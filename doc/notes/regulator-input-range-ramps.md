@@ -24,6 +24,16 @@ The ramps still read the rejection near the top of the range a few dB high. At s
 
 `regulator_range` now checks the ramps' top with that same held supply step, with band 7's ring, and moves the top down 5 mV at a time, at most eight times, until the step is rejected by 33 dB. At ss_0v665_125c the tops came down to 0.575, 0.570 and 0.555 V, and the reg bench then read 34.1, 34.2 and 33.9 dB (`signoff sim signoff/montile.toml reg --corner ss_0v665_125c`, run folder build/sim/lead/reg-ss2). Each step costs two short runs.
 
-## One measurement a corner
+## Top by held steps alone
 
-The four ramps and the held checks cost 150 to 300 s of CPU, and seven benches measured the same range at each corner. `regulator_range` now keys its result by the header less its comments, the regulator's and the ring's subcircuits, the supply and the code that measures it. The first bench to ask at a corner and temperature measures the range in its own folder while it holds a lock, and the others read that result and name the folder in their logs. A bench run alone measures the range itself, and a faulted ring or regulator has its own key.
+The four ramps and the held checks cost 150 to 300 s of CPU, and every `vco`, `reg`, `supply`, `pump`, `divider`, `model` and `loop` run measures its own range, since benches share no results. The range's top now comes from the held supply steps alone, and only the bottom and the slope test from ramps.
+
+- The top is searched on the 5 mV grid from 100 mV below the supply, where it lay at every corner. While the held step is rejected by 33 dB the search moves up, and while it is not it moves down, at most eight steps. The top is the highest point that passes with the point above it failing.
+- Each held step settles for 5 ns and takes 40 steps a cycle of the guessed frequency. At 0.595 V at tt_0v70_25c and 25 C this read 33.60 dB against 33.54 dB with the reg bench's 8 ns and 60 steps, for 21 s of CPU against 47 s. A 10 ps step read 33.77 dB.
+- Two ramps at the nominal supply, 15 and 7.5 mV/ns as before, give the bottom (the tail's 90 % point) and the slope test, and run beside the held steps. The mean of the two supplies' ramps, which stood for the nominal supply, is no longer needed.
+
+At tt_0v70_25c and 25 C the range came out at 0.385 to 0.595 V for 126 s of CPU (scratch run of `regulator_range` in build/sim/benches/scratch/range_new). The four ramps gave 0.385 to 0.600 V there, and the held step at 0.600 V read 31.7 dB, so their held check would have moved the top to 0.595 V as well. The old method was not rerun whole. A first version stopped the ramps 10 mV above the held top, and its slope test then ended at 0.565 V, because vctrl lags the source by the filter's R C2 (2.4 ns, 36 mV at 15 mV/ns). Its tail reference, the largest tail current over the sweep, also fell, which moved the bottom down to 0.370 V. The ramps therefore still run to 20 mV below the supply.
+
+## No shared measurement
+
+For a while the benches at one corner shared one range, measured by the first bench to ask and read by the others from a store in build/. That store is gone, and each bench measures the range in its own run folder.
