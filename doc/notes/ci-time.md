@@ -1,4 +1,4 @@
-# CI time without shared results
+# CI time over an hour
 
 ## What failed
 
