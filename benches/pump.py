@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from montile import measure, mismatch, oscillator, window  # noqa: E402
+from montile import bias_feed, measure, mismatch, oscillator, trim_codes, window  # noqa: E402
 from montile.spice import SimulationError, background, figure, progress, read_table, run_ngspice, signoff_inputs  # noqa: E402
 
 PERIOD = 4e-9
@@ -21,6 +21,10 @@ PRESET_PROBE = 20e-6
 
 # Step control as in the pfd bench, which stops at ff_0v735_m40c without it
 OPTIONS = ".option method=trap trtol=1 chgtol=1e-16"
+
+# Largest time step of the cycle runs: 20 ps gave the balance offsets of 5 ps within 0.05 ps at
+# tt_0v70_25c (codes 0, 6 and 15, and two mismatch seeds) at half the CPU
+STEP_S = 20e-12
 
 DRIVER = """.subckt bench_driver in out vdd
 Nn1 mid in 0 0 nmos_lvt l=20n nfin=2 nf=1 asej={1*34n*2*27n} adej={1*34n*2*27n} psej={1*68n+1*2*27n} pdej={1*68n+1*2*27n}
@@ -124,7 +128,7 @@ def code_currents(inputs, folder, vctrl):
     return up, down
 
 
-def transient_deck(header_text, netlist_path, vdd, vctrl, offsets, trim="vss vdd vdd vss"):
+def transient_deck(header_text, netlist_path, vdd, vctrl, offsets, trim=window.trim_levels(window.WINDOW_CODE)):
     """PFD, pump and filter from a settled start at vctrl, one cycle per offset."""
     reference = [3e-9 + PERIOD * k for k in range(len(offsets))]
     feedback = [start + offset for start, offset in zip(reference, offsets)]
@@ -157,7 +161,7 @@ xfilter vctrl vss loopfilter
 .nodeset v(ibias)={{0.5*vdd}}
 
 {OPTIONS}
-.tran 5p {stop:.6e}
+.tran {STEP_S:.3e} {stop:.6e}
 
 .control
 run
@@ -179,10 +183,10 @@ def cycle_results(folder, count):
     return window.cycle_charges(t, current, bounds), t, vctrl, edges
 
 
-def static_offset(inputs, netlist_path, folder, vctrl, name="cycles"):
-    """Run one sample and return the offset at which the net charge per cycle is zero."""
+def static_offset(inputs, netlist_path, folder, vctrl, code, name="cycles"):
+    """Run one sample at a trim code and return the offset at which the net charge per cycle is zero."""
     offsets = [0.0, 0.0, PROBE_OFFSET, -PROBE_OFFSET]
-    deck = transient_deck(inputs.header, netlist_path, inputs.vdd, vctrl, offsets)
+    deck = transient_deck(inputs.header, netlist_path, inputs.vdd, vctrl, offsets, window.trim_levels(code))
     run_ngspice(deck, folder, name)
     charges, *_ = cycle_results(folder, len(offsets))
 
@@ -190,22 +194,26 @@ def static_offset(inputs, netlist_path, folder, vctrl, name="cycles"):
     return window.balance_offset(0.0, charges[1], -PROBE_OFFSET, charges[3], PROBE_OFFSET, charges[2])
 
 
-def mismatch_sample(inputs, vctrl, seed):
+def mismatch_sample(inputs, vctrl, seed, codes):
+    """Balance offsets of one mismatch seed at each trim code."""
     folder = inputs.folder / "mismatch" / f"seed{seed}"
     folder.mkdir(parents=True, exist_ok=True)
     netlist_path = folder / "cells_mismatch.spice"
     netlist_path.write_text(mismatch.apply(inputs.netlist, seed))
-    offset = static_offset(inputs, netlist_path, folder, vctrl)
-    progress(f"seed {seed}: balance at {offset * 1e12:.2f} ps")
-    return offset
+    offsets = {}
+    for code in codes:
+        offsets[code] = static_offset(inputs, netlist_path, folder, vctrl, code, f"cycles_code{code}")
+        progress(f"seed {seed}, code {code}: balance at {offsets[code] * 1e12:.2f} ps")
+    return offsets
 
 
-def ripple(inputs, vctrl, offset):
+def ripple(inputs, vctrl, offset, code):
     """vctrl ripple amplitudes at the reference and its harmonics, fb at the balance offset."""
-    folder = inputs.folder / "ripple"
+    folder = inputs.folder / "ripple" / f"code{code}"
     cycles = 8
-    deck = transient_deck(inputs.header, inputs.netlist_path, inputs.vdd, vctrl, [offset] * cycles)
-    progress(f"ripple with fb at {offset * 1e12:.2f} ps")
+    deck = transient_deck(inputs.header, inputs.netlist_path, inputs.vdd, vctrl, [offset] * cycles,
+                          window.trim_levels(code))
+    progress(f"ripple at code {code} with fb at {offset * 1e12:.2f} ps")
     run_ngspice(deck, folder, "ripple")
     _, t, vctrl, edges = cycle_results(folder, cycles)
 
@@ -227,6 +235,11 @@ def main():
     background()
     inputs = signoff_inputs()
     progress(f"pump bench at {inputs.corner}")
+
+    # Feed the pump and the regulator through the bias splitter, 10 uA into each splitter
+    inputs.netlist = bias_feed.with_splitter(inputs.netlist)
+    inputs.netlist_path = inputs.folder / "cells_biased.spice"
+    inputs.netlist_path.write_text(inputs.netlist)
 
     # Window and mismatch at code 6
     vctrl, up_current, down_current = window.window_table(
@@ -269,28 +282,45 @@ def main():
     ideal = (np.arange(16) + 4) * 2.5e-6
     figure("code_gain_error_pct", 100 * float(np.max(np.abs(mean / ideal - 1))))
 
-    # Static phase error at the mid preset over the mismatch seeds, two runs at a time
+    # Static phase error at the mid preset over the mismatch seeds at each code, two runs at a time
+    codes = trim_codes.CODES
     with ThreadPoolExecutor(max_workers=2) as pool:
-        nominal = pool.submit(static_offset, inputs, inputs.netlist_path, inputs.folder / "nominal", vmid)
-        samples = list(pool.map(lambda seed: mismatch_sample(inputs, vmid, seed), SEEDS))
-    nominal_offset = nominal.result()
-    figure("static_nominal_ps", 1e12 * nominal_offset)
-    figure("static_error_ps", 1e12 * float(np.max(np.abs(samples))))
-    figure("static_sigma_ps", 1e12 * float(np.std(samples)))
+        nominal = {code: pool.submit(static_offset, inputs, inputs.netlist_path,
+                                     inputs.folder / "nominal" / f"code{code}", vmid, code) for code in codes}
+        samples = list(pool.map(lambda seed: mismatch_sample(inputs, vmid, seed, codes), SEEDS))
+    nominal = {code: result.result() for code, result in nominal.items()}
+    errors = {code: float(np.max(np.abs([sample[code] for sample in samples]))) for code in codes}
+    for code in codes:
+        figure(f"static_nominal_code{code}_ps", 1e12 * nominal[code])
+        figure(f"static_error_code{code}_ps", 1e12 * errors[code])
+        figure(f"static_sigma_code{code}_ps", 1e12 * float(np.std([sample[code] for sample in samples])))
+    worst_code, worst_error = trim_codes.largest(errors)
+    figure("static_nominal_ps", 1e12 * nominal[window.WINDOW_CODE])
+    figure("static_error_ps", 1e12 * worst_error)
+    figure("static_error_worst_code", worst_code)
 
-    # Reference ripple at the balance offset
-    amplitudes = ripple(inputs, vmid, nominal_offset)
-    weights = [amplitude / n for n, amplitude in enumerate(amplitudes, start=1)]
-    figure("ripple_uv", 1e6 * amplitudes[0])
-    worst_harmonic = int(np.argmax(weights)) + 1
+    # Reference ripple at each code's balance offset
     gain = oscillator_gain(inputs, usable)
-    figure("spur_dbc", measure.spur_dbc(amplitudes[worst_harmonic - 1], gain, worst_harmonic / PERIOD))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        ripples = dict(zip(codes, pool.map(lambda code: ripple(inputs, vmid, nominal[code], code), codes)))
+    spurs = {}
+    for code in codes:
+        amplitudes = ripples[code]
+        weights = [amplitude / n for n, amplitude in enumerate(amplitudes, start=1)]
+        worst_harmonic = int(np.argmax(weights)) + 1
+        spurs[code] = measure.spur_dbc(amplitudes[worst_harmonic - 1], gain, worst_harmonic / PERIOD)
+        figure(f"ripple_code{code}_uv", 1e6 * amplitudes[0])
+        figure(f"spur_code{code}_dbc", spurs[code])
+    worst_code, worst_spur = trim_codes.largest(spurs)
+    figure("spur_dbc", worst_spur)
+    figure("spur_worst_code", worst_code)
     progress("pump bench done")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, ValueError, oscillator.TuningError) as error:
+    except (SimulationError, ValueError, oscillator.TuningError, bias_feed.BiasFeedError,
+            trim_codes.TrimCodeError) as error:
         progress(f"failed: {error}")
         sys.exit(1)

@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from montile import measure, oscillator  # noqa: E402
+from montile import bias_feed, lock_points, measure, oscillator  # noqa: E402
 from montile.spice import SimulationError, background, figure, progress, read_table, run_ngspice, signoff_inputs  # noqa: E402
 
 # vctrl step for the settling run, and the band it runs in
@@ -23,7 +23,7 @@ LOADS = {"light": (0, 0), "heavy": (7, 1)}
 
 
 def loop_checks(inputs, label, band, vctrl):
-    """Loop gain, response, rejection and noise of the regulator with the ring as its load.
+    """Loop gain, response and noise of the regulator with the ring as its load.
 
     The ring never rests, so the loop is measured in a transient with the ring running: small
     tones at vctrl and in series with the feedback gates, read over whole cycles, give the
@@ -36,14 +36,13 @@ def loop_checks(inputs, label, band, vctrl):
     """
     folder = inputs.folder / label
 
-    # Supply steps either way, which also give the ring's frequency for the tones
-    high, low, rejection = oscillator.supply_steps(inputs.header, inputs.netlist_path, folder, band, vctrl,
-                                                   inputs.vdd, "supply")
+    # Ring's frequency for the tones
+    ring = oscillator.run_point(inputs.header, inputs.netlist_path, folder, band, vctrl, inputs.vdd,
+                                oscillator.guess_frequency(band, vctrl), "ring")
 
     # Tones with the ring running
-    ring_frequency = 0.5 * (high["frequency"] + low["frequency"])
     tones = oscillator.small_signal(inputs.header, inputs.netlist_path, folder, band, vctrl, inputs.vdd,
-                                    ring_frequency, "tones")
+                                    ring["frequency"], "tones")
     try:
         crossover, margin = oscillator.tone_margin(tones["loop_tones"], tones["loop_gain"])
         bandwidth = oscillator.tone_bandwidth(tones["response_tones"], tones["response"])
@@ -60,7 +59,7 @@ def loop_checks(inputs, label, band, vctrl):
     method = "tones" if by_tones else "AC about the operating point"
     progress(f"{label} load, band {band} at {vctrl:.3f} V: ring {tones['ring_frequency'] / 1e9:.3f} GHz, "
              f"vreg {tones['vreg']:.4f} V, crossover {crossover / 1e6:.0f} MHz, margin {margin:.1f} deg, "
-             f"bandwidth {bandwidth / 1e6:.0f} MHz ({method}), rejection {rejection:.1f} dB")
+             f"bandwidth {bandwidth / 1e6:.0f} MHz ({method})")
     progress(f"{label} load: noise at vreg {noise[0] * 1e9:.2f} nV/rtHz at 1 MHz, {noise[1] * 1e9:.2f} at 10 MHz, "
              f"about vreg {operating['v(vreg)']:.4f} V with the ring at {operating['v(xring.phase0)']:.3f} V")
     return {
@@ -68,7 +67,6 @@ def loop_checks(inputs, label, band, vctrl):
         "margin": margin,
         "bandwidth": bandwidth,
         "by_tones": by_tones,
-        "rejection": rejection,
         "vreg": tones["vreg"],
         "noise": noise,
     }
@@ -100,14 +98,25 @@ def main():
     folder = inputs.folder
     progress(f"regulator bench at {inputs.corner}, {inputs.temp:g} C")
 
+    # Feed the regulator and the pump through the bias splitter, 10 uA into each splitter
+    inputs.netlist = bias_feed.with_splitter(inputs.netlist)
+    inputs.netlist_path = folder / "cells_biased.spice"
+    inputs.netlist_path.write_text(inputs.netlist)
+
     # Window and the regulator's input range
     window, input_range = oscillator.usable_window(inputs.header, inputs.netlist_path, folder, inputs.vdd)
     progress(f"window {window[0]:.3f} to {window[1]:.3f} V")
 
-    # Loop, rejection and noise at the lightest and the heaviest ring load
+    # Loop and noise at the lightest and the heaviest ring load
     checks = {label: loop_checks(inputs, label, band, window[edge]) for label, (band, edge) in LOADS.items()}
     bandwidths = [check["bandwidth"] for check in checks.values()]
     headroom = inputs.vdd - checks["heavy"]["vreg"]
+
+    # DC supply rejection at the lock points and at band 7's 3.2 GHz
+    points = lock_points.rejection_points(inputs.header, inputs.netlist_path, folder / "lock_points", inputs.vdd,
+                                          window)
+    worst_label, worst_rejection = lock_points.worst({label: point["rejection"] for label, point in points.items()})
+    progress(f"least rejection {worst_rejection:.1f} dB at {worst_label}")
 
     # Settling of vreg after a vctrl step, with the ring itself as load
     middle = (window[0] + window[1]) / 2
@@ -121,7 +130,7 @@ def main():
     figure("bw_mhz", min(bandwidths) / 1e6)
     figure("pm_deg", min(check["margin"] for check in checks.values()))
     figure("crossover_mhz", min(check["crossover"] for check in checks.values()) / 1e6)
-    figure("psrr_db", min(check["rejection"] for check in checks.values()))
+    figure("psrr_db", worst_rejection)
     figure("headroom_mv", 1000 * headroom)
     figure("pole_low_mhz", min(bandwidths) / 1e6)
     figure("pole_high_mhz", max(bandwidths) / 1e6)
@@ -130,7 +139,12 @@ def main():
         figure(f"by_tones_{label}", int(check["by_tones"]))
         figure(f"crossover_{label}_mhz", check["crossover"] / 1e6)
         figure(f"pm_{label}_deg", check["margin"])
-        figure(f"psrr_{label}_db", check["rejection"])
+    for label, point in points.items():
+        figure(f"psrr_{label}_db", point["rejection"])
+        figure(f"band_{label}", point["band"])
+        figure(f"vctrl_{label}_v", point["vctrl"])
+        figure(f"frequency_{label}_ghz", point["frequency"] / 1e9)
+        figure(f"inside_{label}", int(point["inside"]))
 
     # Noise with the kit's cards, which set no noise parameters, so the model's defaults apply
     figure("noise_1mhz_nv", 1e9 * max(check["noise"][0] for check in checks.values()))
@@ -143,6 +157,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, oscillator.TuningError, measure.MeasurementError) as error:
+    except (SimulationError, oscillator.TuningError, measure.MeasurementError, lock_points.LockPointError,
+            bias_feed.BiasFeedError) as error:
         progress(f"regulator bench failed: {error}")
         sys.exit(1)

@@ -83,8 +83,12 @@ The low preset sits 3 mV above the usable window's bottom at ss_0v665_125c and 2
 | `usable_low_v`, `usable_high_v` | Pump window within the regulator's input range |
 | `preset_zone_misses` | Presets outside their zones, 0 when all three fit |
 | `current_code0_ua` to `current_code15_ua` | Mean of up and down current at each code |
-| `static_error_ps` | Largest static phase error over 20 mismatch seeds, code 6 |
-| `spur_dbc` | Reference spur through the oscillator's gain at 3.0 GHz |
+| `static_error_code0_ps`, `static_error_code6_ps`, `static_error_code15_ps` | Largest static phase error over 20 mismatch seeds at trim codes 0, 6 and 15 |
+| `static_error_ps`, `static_error_worst_code` | Largest of the three, and its code |
+| `spur_code0_dbc`, `spur_code6_dbc`, `spur_code15_dbc` | Reference spur at each of the three codes through the oscillator's gain at 3.0 GHz |
+| `spur_dbc`, `spur_worst_code` | Highest of the three, and its code |
+
+The bench takes its 10 uA through the bias splitter (`montile.bias_feed`), whose own input is the ideal 10 uA that stands for the tile's reference generator, and whose other output carries the regulator's input stack. The static phase error and the spur are taken at trim codes 0 and 15, the ends of the search's sweep, as well as at code 6.
 
 The static phase error is the ref-to-fb offset at which the net charge per reference cycle into the filter is zero. Each seed runs the PFD, pump and filter on transistors from a settled start at the mid preset voltage, with cycles at fb offsets of 0, +8 and -8 ps. The charge rises with the up current on one side of zero and with the down current on the other, so the side that holds the root is used. The spur run puts fb at the nominal balance offset for eight cycles and takes the ripple on `vctrl` at 250 MHz and its harmonics. The oscillator's gain comes from `montile.oscillator.operating_point`.
 

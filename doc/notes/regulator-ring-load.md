@@ -8,7 +8,7 @@ A running ring has no useful DC operating point, so the loop is measured in a tr
 
 The tones stay below 0.7 of the ring's frequency. Where the crossover or the -3 dB point lies above every tone, an AC run about the DC operating point, with every stage of the ring at its switching threshold, stands in for that load, and the bench prints `by_tones_light` or `by_tones_heavy` as 0.
 
-DC supply rejection comes from two runs with vdd raised and lowered by 1 %, each settled for 8 ns and averaged over ten ring cycles. The output noise comes from `.noise` about the same DC operating point as the AC run. Far below the ring's frequency the regulator's noise at vreg is its amplifier's input noise times the closed-loop gain, so the ring enters only through the loop gain.
+DC supply rejection is read at the loop's own lock points, not at these two loads (see the note Regulator rejection at the lock points). The output noise comes from `.noise` about the same DC operating point as the AC run. Far below the ring's frequency the regulator's noise at vreg is its amplifier's input noise times the closed-loop gain, so the ring enters only through the loop gain.
 
 ## Checks of the method
 

@@ -1,0 +1,27 @@
+# Regulator rejection at the lock points
+
+## What was wrong
+
+The top of the regulator's input range is where a held 1 % supply step with band 7's ring on vreg is rejected by 33 dB. The `reg` bench then read `regulator_rejection` at band 7 at that top, so it read 33 dB or a little more by construction, at every corner and temperature. A weaker regulator would have narrowed the window instead of failing the row.
+
+## What the bench does now
+
+The `reg` bench reads the rejection at operating points that the frequency plan fixes, in its own run.
+
+1. It runs every band at the window's middle, where the preset holds vctrl while the band search counts, and picks the band for N = 6 and for N = 12 as the search does: the band whose frequency lies nearest (N + 1/4) times 250 MHz (`montile.oscillator.choose_band`).
+2. It runs each band in use at the window's two edges, and interpolates the vctrl at which that band runs at N times 250 MHz (1.5 and 3.0 GHz), and at which band 7 runs at 3.2 GHz, the top band's least frequency.
+3. At each of the three points it holds vctrl and steps vdd by 1 % either way (`montile.oscillator.supply_steps`). The mean frequency of the two runs shows how near the target the point lies. Where it misses by more than 1 %, vctrl moves by the error over the band's slope and the steps run again, at most twice. A target outside the band's span within the window stays at the window's edge, and the bench prints `inside_n6` (and so on) as 0.
+
+The bench prints the least of the three as `psrr_db`, and each point's rejection, band, vctrl and frequency apart (`psrr_n6_db`, `band_n6`, `vctrl_n6_v`, `frequency_n6_ghz`). The code is in `montile/lock_points.py`. The search and the edges cost eight and up to six short point runs, and the steps two runs a point.
+
+The lock points lie near the window's middle by design, because the search picks the band whose middle is nearest, so the rejection there is some 10 to 15 dB above its value at the window's top.
+
+## Result
+
+| Corner | Temperature | N = 6 | N = 12 | Band 7 at 3.2 GHz | Run |
+|---|---|---|---|---|---|
+| tt_0v70_25c | -40 C | band 2, 49.9 dB | band 6, 49.7 dB | 50.0 dB | `reg-tt` |
+| tt_0v70_25c | 25 C | band 2, 48.6 dB | band 6, 48.4 dB | 48.7 dB | `reg-tt` |
+| tt_0v70_25c | 125 C | band 1, 42.6 dB | band 6, 42.7 dB | 42.8 dB | `reg-tt` |
+
+Every figure is from the schematic, with the regulator fed through the bias splitter. Each point ran within 0.3 % of its target frequency without a correction. The row's limit of 30 dB is met at every point run, so the circuit needed no change for it.
