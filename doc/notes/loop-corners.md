@@ -23,3 +23,7 @@ Start errors are signed, fb less ref, so a late feedback edge is positive. The s
 ## Reading the trajectories
 
 At every corner the error falls from about 118 ps to under 20 ps at the ninth reference edge (32 ns) and ends a few picoseconds negative, the static error of the pump's mismatch and the PFD's reset overlap (-6.8 ps tt, -3.7 ps ss, -8.9 ps ff at the last edge). The model follows the transistors within a few picoseconds over the whole run. It decays a little more slowly over the first ten edges, by up to 3.4 ps at tt and 5.4 ps at ff, and it ends 1 to 3 ps further negative, which sets its largest difference at ss (2.7 ps).
+
+## Later change
+
+The figures above are superseded. They come from the lock run that started from a trimmed preset and judged lock over the hold window after the settling point, which the note Lock figure that could not fail describes. The lock rows now read the settling run, and the model's agreement is its fitted loop gain (notes Loop lock in two runs and Model against the transistor loop by its gain).

@@ -14,4 +14,4 @@ The `.nodeset` alone did not converge at the fast corner, with a singular matrix
 
 ## Later change
 
-The loop bench no longer trims its preset this way. It now starts from a settled state with a preset read over whole divider cycles, as the note Transistor loop: a settled start describes.
+The loop bench no longer trims its preset this way. It now starts from a settled state with a preset read over whole divider cycles, as the note Transistor loop: a settled start describes. The lock rows no longer read that run at all but a settling run from the IP's own preset (note Loop lock in two runs).

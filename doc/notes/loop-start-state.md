@@ -33,3 +33,7 @@ The divider loads ck differently in different parts of its cycle, so the ck peri
 ## Run length and cost
 
 The lock run lasts 128 ns. Each reference edge whose feedback edge lies inside the run counts. The loop has settled at the first edge from which every error stays within 20 ps, and the hold window runs from there to the end and must hold at least 20 edges. A run that has not settled prints settled = 0 and the largest error over its last 20 edges, and no settling time. The lock run costs 7.8 s (ss) to 11.8 s (ff) of CPU a nanosecond, and the preset runs 4.5 to 6 minutes in all, so the bench takes 25 to 40 minutes of CPU at a corner.
+
+## Later change
+
+This note is superseded in part. The settled start now serves only the transistor run, which runs 32 reference cycles and whose figure is its residual over the last 20 of them. The lock rows read a settling run from the IP's own preset (notes Loop lock in two runs and Lock figure that could not fail).

@@ -10,4 +10,4 @@ The loop runs 160 ns after a 6 ns probe that finds the first feedback edge. In t
 
 ## Later change
 
-The run length above belongs to the first loop bench. The bench now starts from a settled state and judges lock over a hold window after the settling point, as the note Transistor loop: a settled start describes.
+The run length above belongs to the first loop bench. The transistor run now starts from a settled state and runs 32 reference cycles, and the lock rows read a settling run from the IP's own preset, as the note Loop lock in two runs describes. That note supersedes the hold window after the settling point.
