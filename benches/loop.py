@@ -1,5 +1,6 @@
 """Closed loop on transistors"""
 
+import re
 import resource
 import sys
 import time
@@ -201,6 +202,7 @@ xcore {CORE_PORTS} montile_core
 .control
 tran 1p {stop:.6g} 0 {max_step:.6g}
 wrdata loop.txt v(ref) v(fb) v(vctrl) i(vdd) v(ck) v(xcore.up) v(xcore.dn) v(vreg) v(xcore.xfilter.zero)
+rusage time
 echo montile run complete
 .endc
 .end
@@ -262,6 +264,7 @@ xcore ref fb ibias trim3 trim2 trim1 trim0 preset1 preset0 vctrl vdd 0 montile_s
 .control
 tran 1p {stop:.6g} 0 {max_step:.6g}
 wrdata settling.txt v(ref) v(fb) v(vctrl) v(xcore.xfilter.zero) v(vreg_model) v(phase)
+rusage time
 echo montile run complete
 .endc
 .end
@@ -399,6 +402,14 @@ def preset(inputs, folder, band, trim, vctrl, gain):
                                 f"halves {steadiness * 1e6:+.1f} ppm")
 
 
+def analysis_seconds(log):
+    """The analysis time, in seconds of wall time, that ngspice's rusage printed in a run's log."""
+    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
+    if len(found) != 1:
+        raise spice.SimulationError(f"the log gives {len(found)} analysis times, not one")
+    return float(found[0])
+
+
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -433,8 +444,7 @@ def main():
     # Lead the first feedback edge by the start error, and run a whole count of reference cycles
     ref_delay = first_fb - START_LEAD_S - DRIVER_DELAY_S
     stop = ref_delay + DRIVER_DELAY_S + (STEP_CYCLES - 0.5) * REF_PERIOD_S + 0.3e-9
-    run_with_retry(lambda step: loop_deck(inputs, band, trim, state, ref_delay, stop, step), folder, "loop")
-    cpu_done = cpu_seconds()
+    log = run_with_retry(lambda step: loop_deck(inputs, band, trim, state, ref_delay, stop, step), folder, "loop")
     result, figures = lock_figures(folder, inputs.vdd)
     figures.update({
         "step_freq_error_ppm": frequency_error * 1e6,
@@ -443,7 +453,7 @@ def main():
         "band": band,
         "trim_code": trim,
         "preset_cpu_s": cpu_loop - cpu_preset,
-        "loop_cpu_s": cpu_done - cpu_loop,
+        "loop_analysis_s": analysis_seconds(log),
     })
     for name, value in figures.items():
         spice.figure(name, value)
@@ -597,10 +607,9 @@ def settling_run(inputs, folder, parameters):
     spice.progress(f"settling run: fitted curve within {fit_error:.3%} of the measured points, "
                    f"{curve.frequency(preset_v) / 1e9:.4f} GHz at the preset")
     stop = SETTLE_FIRST_REF_S + (SETTLE_CYCLES - 0.5) * REF_PERIOD_S + 0.3e-9
-    cpu_before = cpu_seconds()
     for step in SETTLE_STEPS_S:
         try:
-            spice.run_ngspice(settling_deck(inputs, curve, pole, parameters.divider_delay_s, trim, preset_v, stop,
+            log = spice.run_ngspice(settling_deck(inputs, curve, pole, parameters.divider_delay_s, trim, preset_v, stop,
                                             step), folder, "settling")
             break
         except spice.SimulationError:
@@ -615,7 +624,7 @@ def settling_run(inputs, folder, parameters):
         "settle_trim": trim,
         "settle_preset_mv": preset_v * 1e3,
         "settle_fit_error_pct": 100 * fit_error,
-        "settle_cpu_s": cpu_seconds() - cpu_before,
+        "settle_analysis_s": analysis_seconds(log),
     })
     return figures
 
