@@ -16,9 +16,10 @@ from montile.measure import MeasurementError, edges
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 4e-9
 
-# Band 5 at tt_0v70_25c, montile.parameters.default_parameters, with two points between
+# Band 5 at tt_0v70_25c on the schematic, the settling run's five points in the loop bench run
+# build/sim/lock/tt1 (its settling/curve/curve.txt)
 VCTRL = [0.3850, 0.4375, 0.4900, 0.5425, 0.5950]
-FREQUENCY = [1.51303e9, 2.16e9, 2.79599e9, 3.41e9, 4.00435e9]
+FREQUENCY = [1.486350e9, 2.116297e9, 2.749070e9, 3.362122e9, 3.938693e9]
 
 
 def cubic(v):
