@@ -256,3 +256,13 @@ def test_settling_figures_need_the_whole_run(tmp_path):
     settling_table(tmp_path, bench.SETTLE_CYCLES - 3)
     with pytest.raises(Exception, match="reference edges"):
         bench.settling_figures(tmp_path, 0.7, curve)
+
+
+def test_analysis_time_from_the_log():
+    bench = load_bench()
+    log = "No. of Data Rows : 59\nTotal analysis time (seconds) = 1467.25\nmontile run complete\n"
+    assert bench.analysis_seconds(log) == pytest.approx(1467.25)
+    with pytest.raises(Exception):
+        bench.analysis_seconds("montile run complete\n")
+    with pytest.raises(Exception):
+        bench.analysis_seconds(log + log)
