@@ -14,8 +14,10 @@ from montile.spice import SimulationError, background, figure, progress, signoff
 # comes nearest vdd and the regulator rejects the supply least
 BANDS = {"band0": (0, "middle"), "band4": (4, "middle"), "band7": (7, "top")}
 
-# A fine fixed step and many cycles, since the figure rests on a 0.2 % frequency difference
-STEP_S = 1e-12
+# A fixed step and many cycles, since the figure rests on a 0.2 % frequency difference. A 2 ps
+# step read every band's pushing within 1.5 % of a 1 ps step at tt_0v70_25c, and the bench
+# took 394 s of CPU against 642 s.
+STEP_S = 2e-12
 CYCLES = 10
 
 # Settle past the regulator's own settling before cycles count
