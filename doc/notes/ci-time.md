@@ -13,18 +13,19 @@ The spec group is bound by CPU, not by its longest bench. Eight benches run at a
 - **Regulator range.** The top comes from held supply steps alone and the bottom from two ramps at the nominal supply, where four ramps and a held check made both (note Regulator input range with the ring running). At tt_0v70_25c and 25 C it costs 126 s of CPU and gives the same range, 0.385 to 0.595 V.
 - **Ring noise.** 46 kicks in one transient instead of 101 (note Ring ISF from fewer kicks): 230 s of CPU against 324 s, with S_phi within 3 %.
 - **Rows before trim.** The rows bandwidth_code0, bandwidth_code15 and loop_stability rest on the block measurement of the `model` bench and are printed by it, so no third bench measures the blocks. The planted pump fault now reruns the whole `model` bench.
+- **Supply steps.** The `supply` bench steps its runs at 2 ps instead of 1 ps, which read every band's pushing within 1.5 % at tt_0v70_25c for 394 s of CPU against 642 s.
 - **Time-outs.** Each bench's `minutes` is at least twice its wall time in a whole CI run, estimated below.
 
 ## Bench times after the change
 
-The table gives each bench's CPU time (the bench and its simulators) and wall time for one run at each corner, for the project as it stands after the change. A figure marked measured comes from a single-bench run (`signoff sim signoff/montile.toml BENCH --corner C -j 2`) on this machine while other work shared it, at a load average of 14 to 17 on 8 cores. The `vco` and `supply` runs were held to two cores (`taskset`), so their wall times are long for their CPU. Every other figure is an estimate from the measured corner or from the earlier notes, scaled by the CPU that the range and the ring's noise now take. Benches with `at = { temp = ... }` rows run three times a corner, and the figure is for one run.
+The table gives each bench's CPU time (the bench and its simulators) and wall time for one run at each corner, for the project as it stands after the change. A figure marked measured comes from a single-bench run (`signoff sim signoff/montile.toml BENCH --corner C -j 2`) on this machine while other work shared it, at a load average of 14 to 17 on 8 cores. The `vco`, `supply` and `model` runs made for this note were held to two cores (`taskset`) with up to eight simulations at once, so their wall times are long for their CPU. Every other figure is an estimate from the measured corner or from the earlier notes, scaled by the CPU that the range and the ring's noise now take. Benches with `at = { temp = ... }` rows run three times a corner, and the figure is for one run.
 
 | Bench | Runs | tt_0v70_25c CPU, wall | ss_0v665_125c CPU, wall | ff_0v735_m40c CPU, wall | Source |
 |---|---|---|---|---|---|
 | `bias` | 3 | 2 s, 2 s | 2 s, 2 s | 2 s, 2 s | measured at tt (build/sim/benches/bias-tt), others estimated |
-| `vco` | 9 | 340 s, 410 s | 350 s, 400 s | 400 s, 450 s | measured at tt: 340 s and 410 s at 125 C, 976 s of CPU and 724 s of wall for the three temperatures (build/sim/benches/vco-tt); others estimated |
-| `supply` | 3 | 642 s, 701 s | 650 s, 700 s | 700 s, 750 s | measured at tt (build/sim/benches/supply-tt); others estimated |
-| `reg` | 9 | 580 s, 600 s | 600 s, 650 s | 650 s, 700 s | measured at tt: 1736 s of CPU, 851 s of wall for three temperatures (build/sim/blocks/reg-tt); others estimated |
+| `vco` | 9 | 340 s, 410 s | 322 s, 479 s | 418 s, 563 s | measured at every corner, three temperatures each: 976 s, 965 s and 1254 s of CPU, 724 s, 782 s and 991 s of wall (build/sim/benches/vco-tt, vco-ss, vco-ff); the single runs' figures are at 125 C at tt and the mean of the three elsewhere |
+| `supply` | 3 | 394 s, 517 s | 400 s, 520 s | 450 s, 580 s | measured at tt with the 2 ps step (build/sim/benches/supply-tt2; 642 s of CPU with 1 ps in supply-tt); others estimated |
+| `reg` | 9 | 580 s, 600 s | 600 s, 650 s | 650 s, 700 s | measured at tt: 1736 s of CPU, 851 s of wall for three temperatures (build/sim/blocks/reg-tt, with an earlier state of the range measurement of about the same CPU); others estimated |
 | `pfd` | 3 | 270 s, 275 s | 270 s, 275 s | 273 s, 274 s | measured at ff (build/sim/blocks/pfd-ff); others estimated |
 | `pump` | 3 | 900 s, 900 s | 900 s, 900 s | 1200 s, 1300 s | estimated: it ran past 20 minutes at ff in the loaded CI run of commit 803500f |
 | `divider` | 3 | 600 s, 400 s | 650 s, 450 s | 770 s, 450 s | estimated from a run at the fast, hot, low-supply crossing, 765 s of CPU and 447 s of wall (build/sim/blocks/divider-crossing) |
@@ -40,17 +41,16 @@ The table gives each bench's CPU time (the bench and its simulators) and wall ti
 | Part | CPU |
 |---|---|
 | Set-up, unit tests, modulator and logic tests | 5 min |
-| Spec group (every bench above at every corner and temperature) | 557 min |
+| Spec group (every bench above at every corner and temperature) | 544 min |
 | Faults group: `vco` at nine points, `model` at three corners, `logic` once | 192 min |
-| Total | 754 min |
+| Total | 741 min |
 
-Spread over 8 cores the CPU alone takes 94 minutes, against 75 minutes at most. The longest chain is the `loop` bench at ff_0v735_m40c, about 40 minutes, so the CI time is set by CPU and not by that chain. Four items make up more than half of it: the `model` bench with its campaign (118 CPU-minutes in the spec group and 118 more for the planted pump fault), the `loop` bench (97), the `reg` bench with its rejection at the lock points (92) and the nine faulted `vco` runs (54).
+Spread over 8 cores the CPU alone takes 93 minutes, against 75 minutes at most. The longest chain is the `loop` bench at ff_0v735_m40c, about 40 minutes, so the CI time is set by CPU and not by that chain. Four items make up more than half of it: the `model` bench with its campaign (118 CPU-minutes in the spec group and 118 more for the planted pump fault), the `loop` bench (97), the `reg` bench with its rejection at the lock points (92) and the nine faulted `vco` runs (53).
 
-The figures that rest on estimates (every `pump`, `loop` and `logic` figure, and the corners not run) can be 30 % off either way. Even if every estimated figure were 20 % too high, the CPU alone would take about 79 minutes on 8 cores. Cuts that would bring it under 75 minutes without sharing a result:
+The figures that rest on estimates (every `pump`, `loop`, `logic` and `buffer` figure, and the corners not run) can be 30 % off either way. Even if every estimated figure were 20 % too high, the CPU alone would take about 80 minutes on 8 cores. Cuts that would bring it under 75 minutes without sharing a result:
 
-- Aim `fault_circuit_model` at a bench that prints the rows before trim without the logic's campaign, which saves about 90 CPU-minutes. Those rows rest on the same block measurement as the `model` bench's, so that bench would have to measure the blocks again (about 8 CPU-minutes a corner).
-- Shorten the logic's campaign in the `model` bench, which now takes about 1500 s of CPU at tt.
-- Rerun the `vco` bench for `fault_circuit` at one temperature a corner, whose top band fails at every point.
+- Aim `fault_circuit_model` at a bench that prints the rows before trim without the logic's campaign. That bench would measure the blocks itself (about 8 CPU-minutes a corner, in the spec group and in the fault's reruns), and the CI would save about 70 CPU-minutes in all. Those rows rest on the `model` bench's block measurement, so they would then be measured twice at each corner.
+- Shorten the logic's campaign in the `model` bench, which now takes about 1500 s of CPU at tt and runs at every corner twice.
 
 ## Time-outs
 
@@ -61,7 +61,7 @@ Each command bench's `minutes` in signoff/montile.toml is at least twice the wal
 | `bias`, `sampler` | under 2 min | 10 |
 | `pfd` | 5 min | 15 |
 | `vco` | 8 min | 20 |
-| `supply` | 12 min | 30 |
+| `supply` | 10 min | 30 |
 | `reg` | 15 min | 40 |
 | `buffer` | 4 min | 15 |
 | `pump` | over 20 min at ff | 50 |
