@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from montile.measure import MeasurementError
-from tb.logic.measure import least_spacing, paired_count
+from tb.logic.measure import least_spacing, paired_count, pairing_differences
 
 REF_PERIOD = 4e-9
 
@@ -71,6 +71,26 @@ def test_pairing_ignores_late_neighbours():
     assert paired_count(gate, late) == 0
     assert paired_count(gate, late, shift=1) == 3
     assert paired_count(gate, late, shift=-1) == 3
+
+
+def test_pairing_differences_count_edges_that_a_shift_would_change():
+    # Equal totals, yet two gated edges change either way
+    gate = np.array([0, 1, 0, 0, 1, 0, 0])
+    late = np.array([1, 0, 0, 0, 1, 0, 0])
+    assert paired_count(gate, late) == 1
+    assert paired_count(gate, late, shift=-1) == 1
+    assert pairing_differences(gate, late, shift=-1) == 2
+    assert pairing_differences(gate, late, shift=1) == 1
+
+    # Flat late flags give no difference at any shift
+    assert pairing_differences(gate, np.ones(7, dtype=int), shift=1) == 0
+    assert pairing_differences(gate, np.ones(7, dtype=int), shift=-1) == 0
+
+
+@pytest.mark.parametrize("gate, late, shift", [([0, 1], [1], 1), ([0, 1], [1, 1], 0), ([0, 2], [1, 1], 1), ([], [], 1)])
+def test_pairing_differences_reject_garbled_sequences(gate, late, shift):
+    with pytest.raises(MeasurementError):
+        pairing_differences(gate, late, shift)
 
 
 @pytest.mark.parametrize("gate, late, shift", [

@@ -11,7 +11,7 @@ from montile.parameters import PRESET_HIGH, PRESET_LOW, default_parameters
 from montile.plant import Plant
 from tb.logic import plan
 from tb.logic.harness import REF_PERIOD_FS, Bench, Case, LogicError, probe, value_of
-from tb.logic.measure import least_spacing, paired_count
+from tb.logic.measure import least_spacing, paired_count, pairing_differences
 
 # Reference cycles allowed for a retune to lock or fail
 SETTLE_LIMIT = 5000
@@ -24,12 +24,22 @@ FREQUENCY_TOLERANCE = 0.01
 PHASE_TOLERANCE_S = 0.5e-9
 
 # Self-test tones, trim tone and the trim codes read
-BENCH_TONES_HZ = (2.5e6, 5e6, 10e6, 20e6)
-TRIM_TONE_HZ = 5e6
+# Whole periods in a 256-cycle window, as the driver's prediction needs: two tones for the loop
+# gain below the two that set tau_th/T_vco
+BENCH_TONES_HZ = tuple(multiple * 250e6 / 256 for multiple in (2, 6, 11, 20))
+TRIM_TONE_HZ = BENCH_TONES_HZ[0]
 CODES_READ = (2, 6, 10)
 
+# Self-test settings of the bench
+# The readings that the driver fits use the driver's own settings. The trim reads over windows of
+# 256 cycles with a count threshold of 32, half the driver's, so that the bench stays within its
+# time, and the driver aims with those settings. With half windows for the fit as well, a single
+# reading at 1.95 MHz and N = 12 came out 13 % above its prediction and the fit missed by 16 %.
+BENCH_FIT_REGISTERS = dict(plan.FIT_REGISTERS)
+BENCH_TRIM_REGISTERS = dict(plan.TRIM_REGISTERS, WINDOW=256, COUNT_THRESHOLD=32)
+
 # The trim's settings with the gate widened to 1/16 VCO cycle, the widest the logic allows, for the case against the code
-RESET_GATE_TRIM_REGISTERS = dict(plan.TRIM_REGISTERS, AMPLITUDE_BITS=plan.TRIM_REGISTERS["AMPLITUDE_BITS"] & 0xF)
+RESET_GATE_TRIM_REGISTERS = dict(BENCH_TRIM_REGISTERS, AMPLITUDE_BITS=BENCH_TRIM_REGISTERS["AMPLITUDE_BITS"] & 0xF)
 
 # Fitted bandwidth against the model's, the project row on A* at N = 12, and the trimmed bandwidth
 FIT_TOLERANCE = 0.15
@@ -403,7 +413,7 @@ async def selftest_and_trim(bench, case, n):
     parameters = bench.parameters
     plant, start = await power_up(bench, n)
     await confirm_lock(bench, case, plant, n, f"lock at {n}", start)
-    await set_registers(bench, plan.FIT_REGISTERS)
+    await set_registers(bench, BENCH_FIT_REGISTERS)
     await bench.clear_status()
     record_spacing(bench.driver)
     band = value_of(bench.dut.band, "band")
@@ -425,7 +435,7 @@ async def selftest_and_trim(bench, case, n):
 
     # Fit and trim target from the driver
     try:
-        fit = driver.fit(readings, n, parameters)
+        fit = driver.fit(readings, n, parameters, registers=BENCH_FIT_REGISTERS)
     except driver.FitError as error:
         case.check(f"N {n}: the driver fits the readings", False, error)
         case.check(f"N {n}: trim towards the driver's target", False, "no fit, so no target")
@@ -435,10 +445,10 @@ async def selftest_and_trim(bench, case, n):
                abs(fit.bandwidth_hz / truth - 1) <= FIT_TOLERANCE,
                f"fit {fit.bandwidth_hz / 1e6:.2f} MHz, model {truth / 1e6:.2f} MHz")
     step, tone = plan.tone_step(TRIM_TONE_HZ, parameters.reference_hz)
-    target = driver.trim_target(fit, tone, n, parameters, band)
+    target = driver.trim_target(fit, tone, n, parameters, band, registers=BENCH_TRIM_REGISTERS)
     await bench.write("TONE_STEP", step)
     await bench.write("TRIM_TARGET", target)
-    await set_registers(bench, plan.TRIM_REGISTERS)
+    await set_registers(bench, BENCH_TRIM_REGISTERS)
     await bench.command("trim")
     if await bench.until("busy", 1, 64) is None:
         raise LogicError("trim did not start")
@@ -762,13 +772,18 @@ async def pairing(bench, case, n):
                f"{len(counted)} counted, {len(wrong)} without a pair")
 
     # The patterns hold late neighbours, so a pairing off by one edge would count differently
+    # Totals of two pairings can agree by chance while they differ edge by edge, so the check asks
+    # for gated edges whose neighbour's late flag differs on each side.
     right = paired_count(gate, late)
     early = paired_count(gate, late, shift=-1)
     later = paired_count(gate, late, shift=1)
+    before = pairing_differences(gate, late, shift=-1)
+    after = pairing_differences(gate, late, shift=1)
     neighbours = int(np.sum(gate[1:-1] & (1 - late[1:-1]) & (late[:-2] | late[2:])))
-    case.check(f"N {n}: patterns tell the pairings apart", neighbours > 0 and right != early and right != later,
+    case.check(f"N {n}: patterns tell the pairings apart", neighbours > 0 and before > 0 and after > 0,
                f"{int(gate.sum())} gated edges, {int(late.sum())} late, {neighbours} gated edges with late neighbours "
-               f"only, pair counts {right} (same edge), {early} (edge before), {later} (edge after)")
+               f"only, {before} and {after} gated edges whose late flag differs from the edge before and after, "
+               f"pair counts {right} (same edge), {early} (edge before), {later} (edge after)")
     final = totals[max(totals)]
     case.check(f"N {n}: LAST_COUNT is the last reading's total", last_count == final and last_count > 0,
                f"LAST_COUNT {last_count}, total {final}, {len(counted)} counted over the run")

@@ -44,3 +44,18 @@ def paired_count(gate, late, shift=0):
     if shift >= 0:
         return int(np.sum(gate[: gate.size - shift] & late[shift:]))
     return int(np.sum(gate[-shift:] & late[: late.size + shift]))
+
+
+def pairing_differences(gate, late, shift):
+    """Gated cycles k whose late flag differs from that of cycle k + shift.
+
+    A pairing off by shift counts exactly these cycles differently, whatever the totals.
+    """
+    gate = np.asarray(gate)
+    late = np.asarray(late)
+    if shift == 0:
+        raise MeasurementError("a shift of 0 compares a pairing with itself")
+    paired_count(gate, late, shift)
+    if shift > 0:
+        return int(np.sum(gate[: gate.size - shift] & (late[: late.size - shift] ^ late[shift:])))
+    return int(np.sum(gate[-shift:] & (late[-shift:] ^ late[: late.size + shift])))

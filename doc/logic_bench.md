@@ -44,8 +44,8 @@ A lock counts when `locked` rises and stays up for 64 reference cycles, and a se
 | `lock_wait_timeout` | `LOCK_TIMEOUT` of 24 cycles, shorter than a lock window, and a retune to a stored N | `lost`, the valid bit cleared and a search; a second time-out after the search gives `cal_fail` in state failed; a search command with 512 cycles locks again |
 | `cal_fail_above_band7`, `cal_fail_below_band0` | N = 12 with the ring x 0.5, N = 6 with the ring x 2.0 | `cal_fail`, band 7 (or 0) kept with preset 3 (or 2), state failed and not busy, entry invalid |
 | `window_edge_band7`, `window_edge_band0` | N = 12 with the ring x 0.7, N = 6 with the ring x 1.4, where the end band misses at mid-window and reaches at its edge | The edge recount is made, lock at N in the end band, band stored |
-| `selftest_trim_n6`, `_n12` | Readings at 2.5, 5, 10 and 20 MHz, the driver's fit and target, then the trim at 5 MHz | A* inside the modulator's range, lock held through the test, the fit within 15 % of the model's bandwidth in the test, trimmed bandwidth within 10 MHz +-25 % and within one code of the model's |
-| `reading_against_code_n6` | Trim codes 2, 6 and 10 written to the table at N = 6, a retune and one reading at 5 MHz at each, with the trim's settings but the gate widened to 1/16 | A* rises with the code, which the trim's search assumes; the gated edges' phase error at the search's first amplitude is recorded |
+| `selftest_trim_n6`, `_n12` | Readings at 1.95, 5.86, 10.74 and 19.53 MHz (2, 6, 11 and 20 times fref / 256), the driver's fit and target, then the trim at 1.95 MHz | A* inside the modulator's range, lock held through the test, the fit within 15 % of the model's bandwidth in the test, trimmed bandwidth within 10 MHz +-25 % and within one code of the model's |
+| `reading_against_code_n6` | Trim codes 2, 6 and 10 written to the table at N = 6, a retune and one reading at 1.95 MHz at each, with the trim's settings but the gate widened to 1/16 | A* rises with the code, which the trim's search assumes; the gated edges' phase error at the search's first amplitude is recorded |
 | `target_out_of_range` | TARGET of 5 and of 13 while locked at 12 | `error` set, TARGET, N, lock, `n_prog` and the table entry unchanged |
 | `mode_change_mid_test` | A trim command during a reading, then a retune to 8 during a reading | The trim command refused with `error` and the reading finished; the retune locks at 8 and `n_prog` holds 8 |
 | `reset_mid_run` | Reset between edges while locked at 9, both clocks running | Every output at its reset value at once and through the reset; a retune to 12 by itself; table cleared |
@@ -54,7 +54,7 @@ A lock counts when `locked` rises and stays up for 64 reference cycles, and a se
 | `pairing_late_gate_n6`, `_n12` | A reading with a phase offset of tau_th injected at the sampler, so that `late` follows the sign of the plant's phase error | Every count of the threshold counter pairs the gate bit and `late` of one `fb` edge, two reference cycles back; the patterns hold gated edges with late neighbours only, and the counts of the two wrong pairings differ; `LAST_COUNT` equals the last reading's total |
 | `spacing_summary` | The `fb` edges of the self-test and pairing cases | `fb_ref_fall_spacing_ps` printed, at least 900 ps |
 
-The self-test cases use the campaign's settings (below): the reset window for the readings that the driver fits, and a shorter window at 9 bits for the trim and for the readings against the trim code.
+The self-test cases use the campaign's settings (below) with half its window, 256 cycles and a count threshold of 32, so that the bench stays within its time. The driver fits and aims with the same halved settings there. Their tones lie on the campaign's grid of fref / 256, whole periods in a window, because the driver's prediction assumes them.
 
 ## Calibration campaign
 
