@@ -86,15 +86,16 @@ A settings file given with `--settings` replaces any of these. It is a JSON tabl
 
 ## Results
 
-The figures below come from one whole run of `.ci/run` on a clean clone of commit c162506. The logic bench ran around the model's time-domain plant with the recorded typical parameters (from schematic bench runs at tt_0v70_25c), and the campaign ran inside the `model` bench at tt_0v70_25c with the parameters that bench measured there. None comes from a layout.
+The logic bench figures below come from one run of `signoff sim signoff/montile.toml logic -j 2` (run folder build/sim/trim/logic4) around the model's time-domain plant with the recorded typical parameters, and the campaign's figures from the `model` bench at tt_0v70_25c (run folder build/sim/trim/a1-tt) with the parameters that bench measured there. None comes from a layout.
 
 | Figure | Value | Run |
 |---|---|---|
 | `failures` | 0 of 517 checks | logic bench |
 | `reset_unknowns` | 0 | `make logic-reset`, within the logic bench |
-| `fb_ref_fall_spacing_ps` | 1008.2 ps | logic bench, self-test and pairing cases |
-| Trim codes, N = 6 to 12 | 6, 6, 5, 6, 7, 6, 9 (10.1 to 14.2 MHz by the model), no `cal_fail` | campaign in the `model` bench |
-| Fitted bandwidth against the model's in the test | 9.42 against 10.63 MHz (N = 6, -11.4 %), 8.78 against 9.56 MHz (N = 12, -8.2 %) | campaign in the `model` bench |
-| Relock with a search, longest of 42 | 2.16 us | campaign in the `model` bench |
+| `fb_ref_fall_spacing_ps` | 1000.7 ps | logic bench, self-test and pairing cases |
+| Bench time | 880 s of wall time and 468 s of CPU, on a machine that ran the `model` bench beside it | logic bench |
+| Trim codes, N = 6 to 12 | 5, 5, 5, 5, 6, 5, 6 (9.82 to 10.65 MHz by the model), no `cal_fail` | campaign in the `model` bench |
+| Fitted bandwidth against the model's in the test | 10.37 against 10.58 MHz (N = 6, -1.9 %), 9.18 against 9.35 MHz (N = 12, -1.8 %) | campaign in the `model` bench |
+| Relock with a search, longest of 42 | 2.18 us | campaign in the `model` bench |
 
-The trimmed loop at N = 12 lies above 12.5 MHz because its trim reading came out high, within the scatter of single readings that the design note Trim codes that follow the scatter of single readings describes.
+On a copy of the project with tests/faults/logic_late_rising_edge.patch applied, the same bench (run folder build/sim/trim/fault in that copy) gave 15 failures of 517 checks, so the planted fault is caught.

@@ -69,31 +69,47 @@ That formula ignores the quantisation error left inside the gate and the loop's 
 
 For a candidate loop the driver builds the phase error at every `fb` edge in three steps.
 
-1. It runs the sine table, the MASH 1-1 and the seed offsets of the modulator in integer arithmetic (see Modulator) for the tone step and amplitude code, once from each of the eight seeds. This gives the divider phase that the tone adds and the quantisation error e2[k] - e2[k-1] of every edge, and with it the gate bit.
-2. It passes the divider phase through the error transfer of the sampled loop, 1 / (1 + G(z)). The charge of cycle j, the pump current times the phase error, moves the ring's phase at edge k by T g((k - j) T - t_d), where g is the impulse response of K (1 + s/wz) / (s^2 (1 + s/wp) (1 + s/wr)) and t_d the PFD's and the divider's delay. G(z) is then exact in discrete time and needs no half-period delay for the sampling.
+1. It runs the sine table and the MASH 1-1 of the modulator in integer arithmetic (see Modulator) for the tone step and amplitude code, with the input 1/2 + d[k] + 1/512 that the logic's sweep gives, from 32 accumulator offsets spread evenly over half a cycle. This gives the divider phase that the tone adds, the ramp of the sweep and the quantisation error e2[k] - e2[k-1] of every edge, and with it the gate bit.
+2. It passes the divider phase through the error transfer of the sampled loop, 1 / (1 + G(z)). The charge of cycle j, the pump current times the phase error, moves the ring's phase at edge k by T g((k - j) T - t_d), where g is the impulse response of K (1 + s/wz) / (s^2 (1 + s/wp) (1 + s/wr)) and t_d the PFD's and the divider's delay. G(z) is then exact in discrete time and needs no half-period delay for the sampling. The loop follows the sweep's ramp with no error once it has settled.
 3. It counts the edges that are gated and later than tau_th / T_vco over 2048 cycles after 768 cycles of settling, scales the count to eight windows of `WINDOW` cycles, and runs the threshold counter's search on these expected counts: the same first trial, doublings and halvings, with a trial crossing when its count exceeds `COUNT_THRESHOLD` by half a count. The reading is placed where the expected count passes that level between the last two trials, half a resolution step above it.
 
-On the time-domain plant with the recorded typical parameters at N = 6, code 6 and a 5 MHz tone, the predicted phase error follows the plant's within 2 ps rms over all edges (276 ps rms) and within 0.5 ps at the gated edges (tests/test_driver.py holds a shorter run of the same comparison).
+The sweep turns the first accumulator's offset through half a cycle in every 256 cycles, so each of the logic's windows sees every offset and its gated cycles fall at every phase of the tone. Without it the eight seeds 1/16 apart pick the same few tone phases in every window, and the expected count steps with the amplitude and the loop gain. The 32 offsets of the prediction are not the logic's seeds. They sample the same average more finely than eight would, which takes the lumps out of the predicted reading. With the typical parameters (`default_parameters()`), the predicted readings at 1.95, 3.91 and 5.86 MHz rise at every step of the trim code from 0 to 12 at N = 6 and 12 (tests/test_driver.py), where with the fixed seeds and no sweep the reading at 3.91 MHz and N = 6 stood still from code 10 to 14.
+
+On the time-domain plant with the recorded typical parameters at N = 6, code 6 and a 5 MHz tone, the predicted phase error follows the plant's within 2 ps rms over all edges (276 ps rms) and within 0.5 ps at the gated edges, in a run before the sweep. tests/test_driver.py holds a shorter run of the same comparison with the sweep.
 
 ### Fit and trim target
 
-`fit(readings, N, parameters, registers)` fits the loop's full form to four or more (tone, A*) readings taken with the given registers (`FIT_REGISTERS` by default). The C2 pole at (1 + C1/C2) times the zero, the loop delay and the lowest regulator pole come from the parameters. The loop gain, the zero frequency and tau_th / T_vco are free. The fit starts from the textbook formula, refines on crossings with each reading's gated cycles held as at its measured amplitude, and ends with a Nelder-Mead search from three starts on the whole searches. Readings that are missing, garbled, at the amplitude floor, or that no loop of this form gives (an rms misfit above 10 % in log A*) raise `FitError`. A fit takes 2 to 5 s of CPU.
+`fit(readings, N, parameters, registers)` fits the loop gain alone to four or more (tone, A*) readings taken with the given registers (`FIT_REGISTERS` by default). The zero at 1/(2 pi R C1) and the C2 pole at (1 + C1/C2) times it come from the design's filter (1.85 kOhm, 131 pF and 1.31 pF, a zero at 657 kHz), because no tone from 2 to 20 MHz resolves them. The loop delay and the lowest regulator pole come from the parameters. For each trial loop gain, tau_th / T_vco is set so that the two highest tones (10.74 and 19.53 MHz) are met on average in log A*, where the readings hardly depend on the gain. The gain is then chosen to fit the lower tones, whose readings rise steadily with it. The driver scans 31 gains over a factor of 4.5 either way of the textbook formula's and refines between the best one's neighbours. Readings that are missing, garbled, at the amplitude floor, or that no loop of this form gives (an rms misfit above 10 % in log A*) raise `FitError`. A fit takes 15 to 30 s of CPU.
 
-`trim_target(fit, f_m, N, registers)` keeps the fitted zero, sets the loop gain for 10 MHz, scales tau_th / T_vco to N + 1/2, and returns the reading that the forward model predicts for that loop with the trim's registers (`TRIM_REGISTERS` by default) at f_m, as the register value A* x 8192.
+`trim_target(fit, f_m, N, parameters, band, registers)` aims at 10 MHz in normal operation. It finds the loop gain of the fitted form that gives 10 MHz, divides it by `operating_ratio(parameters, band, N)`, the gain in normal operation over the gain in the test at the same code, and returns the reading that the forward model predicts for that test loop with the trim's registers (`TRIM_REGISTERS` by default) at f_m, as the register value A* x 8192. tau_th / T_vco scales to N + 1/2 from the fit's N. The ratio is (N + 1/2) / N times the oscillator gain at the lock vctrl over the gain at the test's vctrl, 1.114 at N = 6 and 1.058 at N = 12 with the typical parameters (see the note Trim target aimed at the test's loop).
 
-The trim reads with exactly the fit's registers at 1.95 MHz, the lowest of the fit's tones, so that a bias of the model at that tone enters the fit and the target alike. Near 10 MHz the predicted reading there moves 11 to 19 % a code, against 4 to 7 % at 5.86 MHz, so a single reading's scatter moves the trim's choice less. The fit's tones are 2, 4, 6, 11 and 20 times fref / 256, each a whole number of periods in a window.
+The trim reads with exactly the fit's registers at 1.95 MHz, the lowest of the fit's tones. Near 10 MHz the predicted reading there moves 11 to 19 % a code. The fit's tones are 2, 4, 6, 11 and 20 times fref / 256, each a whole number of periods in a window.
 
 | Register | Fit's readings and trim |
 |---|---|
-| `WINDOW` | 256 |
+| `WINDOW` | 512 |
 | `SETTLE` | 48 |
 | `TEST_SETTLE` | 512 |
-| `COUNT_THRESHOLD` | 32 |
+| `COUNT_THRESHOLD` | 64 |
 | `AMPLITUDE_BITS` | 26 (10 bits, gate of 1/32 VCO cycle) |
 
-A count threshold of 32 in 2048 counted cycles (the share of 24 in 1536 that earlier settings used) makes a reading look past the tail of the quantisation error into the tone. With the threshold of 12 in 2048 cycles that the campaign used before, the predicted readings at N = 6 and 6 MHz stop rising with the trim code above code 8 at tt_0v70_25c and fall to the floor above code 11 at ff_0v735_m40c (predicted with the parameters of the model bench runs in build/sim/calibration/model2-tt and build/sim/model/model-ff), so the trim's search has nothing to find there.
+A window of 512 counts twice the gated cycles of 256, with the same share of late cycles at the threshold, so a single reading scatters less about its expected value. In the campaign of build/sim/trim/camp1 (window 256, threshold 32, with the sweep) the ten readings at tt_0v70_25c lay from -7.6 to +7.5 % of the prediction for the model's loop, and the fit at N = 6 took a tau_th / T_vco 11 % high from its two highest tones.
 
-On readings that the forward model itself gives for the recorded typical loop, the fit returns the bandwidth within 1.4 % at code 2 and N = 12, -7.3 % at code 12 and N = 12 and -7.5 % at code 6 and N = 6, and tau_th / T_vco within 19 % (tests/test_driver.py holds them to 10 % and 20 %). The counts leave small steps in the predicted readings, so the search for the best loop can stop a little short of it.
+On readings that the forward model itself gives for the typical loop at codes 3, 6 and 9, the fit returns the bandwidth within 1.4 % at N = 6 and 12, and tau_th / T_vco within 1.5 %. tests/test_driver.py holds the fit to 10 % and 20 %.
+
+### Error budget of the trimmed bandwidth
+
+The trimmed bandwidth at one N and corner moves away from 10 MHz for three reasons. Near 10 MHz the predicted reading at the trim's tone of 1.95 MHz grows 0.96 times as fast as the bandwidth in logs at N = 6 and 0.88 times at N = 12, so an error of a reading or of the target by some per cent moves the trimmed loop by about as much. The shares below are model figures.
+
+| Source | Share of the bandwidth | Where it comes from |
+|---|---|---|
+| Self-test: scatter of a single reading | 2 % rms, at most 4 % | the logic's readings against the driver's prediction for the model's loop, every tone, N = 6 and 12, runs build/sim/trim/a1-tt, -ss and -ff |
+| Self-test: tau_th / T_vco from the highest tones | -4 to +4 % at tt and ss, -9 % at ff and N = 6 | the fits' tau_th / T_vco against the model's in the same runs, through the target, which moves 0.8 to 1.0 times as far |
+| Code step | up to half a step, 5 to 8 %, and a whole step when the search takes a neighbour | the model's bandwidth from code 3 to 9, which rises by 10.5 to 15.2 % a code at N = 6 and 12 |
+| Model: the design's zero against the corner's | -1.5 and -4.5 % on the fitted bandwidth | readings predicted for the typical loop at N = 12 with R C1 scaled by 1/1.32 and by 1.32, the spreads' extremes, fitted with the design's zero |
+| Model: the loop model against the transistors | not in this budget | the loop bench compares the model with the transistor loop on a phase step |
+
+The scatter and the tau_th / T_vco term add up to about 5 % at tt and ss, so with the code step a trim lands within about 10 % of 10 MHz there, and within about 15 % at ff, where N = 6 to 9 take their targets from the fit at N = 6. The runs gave 9.82 to 10.65 MHz at tt, 8.94 to 11.26 MHz at ss and 8.61 to 9.96 MHz at ff (section Results). The slopes and the zero's share were computed with the driver and the typical parameters recorded before these runs (from build/sim/model/model-tt).
 
 ## Noise part
 
@@ -115,17 +131,17 @@ The noise part estimates montile's random jitter at 3.0 GHz (N = 12) from 10 kHz
 
 | Source, rms jitter (ps, estimate) | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|
-| Ring | 1.20 | 1.61 | 0.87 |
-| Regulator | 0.99 | 1.21 | 0.78 |
-| Pump | 0.43 | 0.44 | 0.47 |
-| Filter resistor | 1.62 | 1.84 | 1.30 |
-| Reference | 0.11 | 0.11 | 0.11 |
-| Total (`jitter_rms_ps`) | 2.29 | 2.76 | 1.81 |
-| Band, trim code, bandwidth | 5, 7, 11.1 MHz | 7, 6, 10.8 MHz | 2, 9, 10.7 MHz |
+| Ring | 1.25 | 1.68 | 0.87 |
+| Regulator | 1.03 | 1.26 | 0.78 |
+| Pump | 0.42 | 0.43 | 0.47 |
+| Filter resistor | 1.69 | 1.93 | 1.30 |
+| Reference | 0.11 | 0.10 | 0.11 |
+| Total (`jitter_rms_ps`) | 2.38 | 2.88 | 1.81 |
+| Band, trim code, bandwidth | 5, 6, 9.9 MHz | 7, 5, 9.5 MHz | 2, 9, 10.7 MHz |
 
-These come from the model bench runs build/sim/lead/model2-tt, -ss and -ff (`signoff sim signoff/montile.toml model --corner NAME -j 1`) on the schematic's blocks with 0.30 fF wire loads on the regulator and the ring. The worst corner, ss_0v665_125c, leaves 45 % of the 5 ps row. There the ring lies well within its 2.5 ps budget line, the regulator (1.21 ps) and the reference (0.11 ps) sit at their 1.2 and 0.1 ps lines, and the filter resistor and the pump (1.89 ps together) exceed their shared 1.6 ps line. No block was resized for noise, since the row keeps more than its 20 % margin. The plot doc/plots/phase_noise_sources.png shows the phase noise by source at ss_0v665_125c from that run, and doc/plots/ring_isf.png the ring's ISF from a run of `ring_noise.measure` at the same corner.
+The tt_0v70_25c and ss_0v665_125c columns come from the model bench runs build/sim/trim/a1-tt and a1-ss (`signoff sim signoff/montile.toml model --corner NAME -j 2`) on the schematic's blocks with 0.30 fF wire loads on the regulator and the ring. In the run build/sim/trim/a1-ff the ring's noise run failed its linearity check and printed no estimate, so the ff_0v735_m40c column comes from the earlier run build/sim/lead/model2-ff, at the band and trim code that its logic left. The worst corner, ss_0v665_125c, leaves 42 % of the 5 ps row. There the ring lies well within its 2.5 ps budget line, the regulator (1.26 ps) and the reference (0.10 ps) sit at their 1.2 and 0.1 ps lines, and the filter resistor and the pump (1.97 ps together) exceed their shared 1.6 ps line. No block was resized for noise, since the row keeps more than its 20 % margin. The plot doc/plots/phase_noise_sources.png shows the phase noise by source at ss_0v665_125c from the earlier run build/sim/lead/model2-ss, and doc/plots/ring_isf.png the ring's ISF from a run of `ring_noise.measure` at the same corner.
 
-The ISF's doubled kick moved ck 2.03 times as far as its single twin at tt and ss and 1.97 times at ff, inside the 5 % that `measure` allows. Each node's Gamma_rms lies between 0.39 and 0.43 and its mean between 0.012 and 0.025. The ring's measurement takes about 230 to 250 s of ngspice CPU a corner.
+In the runs build/sim/lead/model2-tt, -ss and -ff the ISF's doubled kick moved ck 2.03 times as far as its single twin at tt and ss and 1.97 times at ff, inside the 5 % that `measure` allows. In build/sim/trim/a1-ff it moved ck 1.82 times as far, outside it. Each node's Gamma_rms lies between 0.39 and 0.43 and its mean between 0.012 and 0.025. The ring's measurement takes about 230 to 250 s of ngspice CPU a corner.
 
 ## Model bench
 
@@ -147,40 +163,41 @@ Every bench measures what its rows need in its own run folder, and no bench read
 
 ## Results
 
-Every figure below is a model figure whose parameters come from the schematic. Each column is one run of `signoff sim signoff/montile.toml model --corner NAME -j 1`, in the run folder build/sim/calibration/model3-tt, model3-ss or model3-ff, with the driver and the campaign's settings of this page and the regulator pole measured with the transistor ring. The logic's figures come from `tb/logic/campaign.py` within those runs. Earlier runs are listed in the note Self-test readings against the loop model.
+Every figure below is a model figure whose parameters come from the schematic. Each column is one whole run of `signoff sim signoff/montile.toml model --corner NAME -j 2`, in the run folder build/sim/trim/a1-tt, a1-ss or a1-ff, with the driver, the modulator's sweep and the campaign's settings of this page. The logic's figures come from `tb/logic/campaign.py` within those runs. Earlier runs are listed in the notes Self-test readings against the loop model and Trim aimed at normal operation.
 
 | Parameter | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|
-| vctrl window (V) | 0.385 to 0.595 | 0.385 to 0.555 | 0.395 to 0.625 |
-| Pump current at code 6, up and down (uA) | 25.07, 25.01 | 25.43, 25.26 | 25.06, 24.98 |
-| Regulator pole, band 0 bottom and band 7 top (MHz) | 419, 721 | 131, 288 | 648, 1386 |
+| vctrl window (V) | 0.385 to 0.595 | 0.380 to 0.555 | 0.390 to 0.625 |
+| Pump current at code 6, up and down (uA) | 25.07, 25.01 | 25.45, 25.27 | 25.09, 25.01 |
+| Regulator pole, band 0 bottom and band 7 top (MHz) | 421, 725 | 127, 289 | 648, 1389 |
 | PFD overlap and delay (ps) | 50.1, 40.0 | 55.1, 56.1 | 48.5, 29.6 |
 | Divider ck-to-fb delay (ps) | 83.4 | 117.8 | 61.7 |
 | tau_th (ps) | 85.7 | 116.9 | 65.5 |
-| Characterisation, ngspice CPU (s) | 185 | 159 | 394 |
+| Characterisation, ngspice CPU (s) | 336 | 272 | 421 |
 
 | Figure | Row | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|---|
-| `bw_code0_max_mhz` | at most 10 | 4.50 | 5.00 | 5.34 |
-| `bw_code15_min_mhz` | at least 10 | 25.49 | 26.28 | 20.11 |
-| `pm_min_deg` | at least 35 | 60.4 | 50.3 | 60.6 |
-| `bw_min_mhz` | at least 7.5 | 10.09 | 9.53 | 10.55 |
-| `bw_max_mhz` | at most 12.5 | 14.17 (missed) | 13.01 (missed) | 14.55 (missed) |
-| `peaking_db` | at most 1 (stretch) | 0.62 | 0.55 | 0.78 |
-| `selftest_error_pct` | at most 15 | 11.4 | 24.3 (missed) | 16.5 (missed) |
-| `astar_max` | at most 0.45 | 0.185 | 0.270 | 0.151 |
-| `relock_max_us` | at most 3 | 2.16 | 2.30 | 2.46 |
-| Bench time, wall and child CPU (s) | | 464, 522 | 406, 454 | 589, 707 |
+| `bw_code0_max_mhz` | at most 10 | 4.41 | 4.90 | 5.31 |
+| `bw_code15_min_mhz` | at least 10 | 23.43 | 25.26 | 17.22 |
+| `pm_min_deg` | at least 35 | 60.9 | 50.7 | 60.8 |
+| `bw_min_mhz` | at least 7.5 | 9.82 | 8.94 | 8.61 |
+| `bw_max_mhz` | at most 12.5 | 10.65 | 11.26 | 9.96 |
+| `peaking_db` | at most 1 (stretch) | 0.63 | 0.57 | 0.90 |
+| `selftest_error_pct` | at most 15 | 1.9 | 3.9 | 17.1 (missed) |
+| `astar_max` | at most 0.45 | 0.178 | 0.216 | 0.140 |
+| `relock_max_us` | at most 3 | 2.18 | 2.28 | 2.58 |
+| `jitter_rms_ps` (estimate) | at most 5 | 2.38 | 2.88 | not printed |
+| Bench time, wall and child CPU (s) | | 1575, 2220 | 933, 2017 | 1223, 2124 |
 
 | N | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
 |---|---|---|---|---|---|---|---|
-| Trim code, tt (MHz by the model) | 6 (11.85) | 6 (11.68) | 5 (10.40) | 6 (10.09) | 7 (12.02) | 6 (11.45) | 9 (14.17) |
-| Trim code, ss | 3 (9.57) | 5 (10.71) | 4 (9.53) | 5 (11.91) | 6 (11.72) | 5 (11.32) | 7 (13.01) |
-| Trim code, ff | 6 (14.55) | 7 (13.11) | 9 (13.25) | 11 (13.29) | 8 (10.55) | 8 (11.09) | 10 (11.74) |
+| Trim code, tt (MHz by the model) | 5 (10.33) | 5 (10.17) | 5 (10.29) | 5 (10.65) | 6 (10.49) | 5 (9.82) | 6 (9.89) |
+| Trim code, ss | 3 (9.41) | 4 (11.26) | 4 (9.31) | 4 (9.83) | 3 (8.94) | 5 (10.79) | 5 (9.47) |
+| Trim code, ff | 3 (9.42) | 4 (8.99) | 5 (8.61) | 7 (9.21) | 7 (9.52) | 7 (9.96) | 8 (9.75) |
 
-No trim raised cal_fail. The slowest relock was from 6 to 9 at tt, from 6 to 10 at ss, and from 10 to 8 at ff.
+No trim raised cal_fail. Both bandwidth rows are met at every corner. The self-test's fits read -1.9 % (N = 6) and -1.8 % (N = 12) at tt, -3.0 % and +3.9 % at ss, and +17.1 % and -4.1 % at ff, where the row is missed at N = 6 (see the note Self-test fit at N = 6 at the fast corner). The logic's readings lay within 3.8 % of the driver's prediction for the model's loop at every tone. At ff the ring's noise run failed its linearity check (the doubled kick moved ck 1.82 times as far as the single one), so that run printed no jitter estimate. The bench times were taken on a machine that ran other benches beside them, and the campaign runs up to seven simulations at once.
 
-The self-test's fits read -11.4 % (N = 6) and -8.2 % (N = 12) at tt, +3.8 % and -24.3 % at ss, and -10.8 % and -16.5 % at ff. At ff the readings at N = 6 now fit, so every N takes its target from its nearer fit. The trimmed loops lie between 9.5 and 14.6 MHz. The fits read low in five of six sets, so the targets aim high, and single readings scatter about the prediction by several percent while a code moves the reading by only 4 to 8 % (see the notes Self-test readings against the loop model and Trim codes that follow the scatter of single readings). The largest systematic difference is at 2 MHz, where the RTL reads 6 to 18 % below the prediction in every set. A forward model whose windows start at fixed delays after the tone's phase wraps, as the logic's amplitude requests make them, reads 281 and 655 codes there for the loops of tt at N = 6 and ss at N = 12, against the RTL's 276 and 664 and the 330 and 772 of windows that start anywhere, but it moves the higher tones by up to 15 %. The driver does not yet place the windows so, because the logic's exact request and settling delays set that placement.
+The plot doc/plots/readings_by_code.png, made by `python3 scripts/readings_by_code.py` from the three run folders, shows the driver's predicted readings against the trim code at N = 6 and 12 in the bands that the search kept, with the logic's readings at the tested code and each N's trim target. At the three lower tones the readings rise at every code step from 0 to 12 in five of the six panels. At ff and N = 6 they stop rising from about code 8 and fall to the floor at code 14.
 
 The untrimmed model rows show that a code exists for 10 MHz at every N and corner: code 0 stays below 5.4 MHz and code 15 above 20 MHz.
 
@@ -195,5 +212,6 @@ On a phase step the plant and the linear model differ in the first cycles, as th
 - The fault was run at tt_0v70_25c only; a `[[fault]]` entry reruns its row at every corner, which was not done here.
 - The characterisation takes the pump currents at mid-window only, and each band's curve at three points. The pump's compliance outside its window is modelled as a source that stops 50 mV from its rail, not measured.
 - The model takes the lowest regulator pole for every band and vctrl, which is pessimistic for peaking and phase margin in the upper bands.
-- The characterisation's CPU at ff_0v735_m40c (394 s in model3-ff) is still over the four minutes it aims at. Measuring the regulator pole by AC with the transistor ring in place of the two ring runs that fitted the behavioural load took about 5 s instead, which did not bring it down. The pump's code deck, the sampler's bisection and the ring runs take most of it there.
-- The model bench took 589 s of wall time at ff_0v735_m40c with two runs at once on a shared machine, close to its 10 minutes, because the trim now reads with the fit's windows.
+- The characterisation's CPU at ff_0v735_m40c (421 s in build/sim/trim/a1-ff) is still over the four minutes it aims at. Measuring the regulator pole by AC with the transistor ring in place of the two ring runs that fitted the behavioural load took about 5 s instead, which did not bring it down. The pump's code deck, the sampler's bisection and the ring runs take most of it there.
+- The model bench took 933 to 1575 s of wall time and 2017 to 2220 s of child CPU a corner in build/sim/trim/a1-tt, -ss and -ff, on a shared machine, because the readings and the trim now use windows of 512 cycles. Its limit is 30 minutes.
+- The self-test was not run at a trim code below the plateau at ff and N = 6, and the narrower gates of 1/64 and 1/128 were not tried with the sweep.
