@@ -11,3 +11,7 @@ The first fit of the held crossings ends at nearly the same point in both cases 
 ## Fix
 
 Not fixed. The self-test rows still hold at tt_0v70_25c (6.4 % against 15 %), but the fit's answer, and with it the trim codes, can move by several percent with a change in the parameters far below their accuracy. A fit that searches the cost's steps more widely, for example over a grid of tau_th/T_vco, is the next thing to try, and would bear on the open bandwidth row as well.
+
+## Later fit
+
+The fit now holds the zero at the design's, sets tau_th / T_vco from the two highest tones for each trial loop gain, and scans the gain alone over a fixed grid before a bounded refinement, with no Nelder-Mead polish (see the note Self-test readings that step with the loop gain). The two parameter sets above were not refitted with it.

@@ -65,3 +65,7 @@ The largest systematic difference left is at 2 MHz, where the RTL reads 6 to 18 
 ## Attempt 4
 
 A reading's windows start at fixed delays after the tone's phase wraps, and with 192-cycle windows no tone of the set filled a window with whole periods (2 MHz gave about one and a half). The count then depended on where the windows fell in the tone, which the driver's prediction cannot know. In attempt 4 the window is 256 cycles and every tone is a multiple of fref / 256 (1.95, 3.91, 5.86, 10.74 and 19.53 MHz), so each window holds whole tone periods wherever it starts. The count threshold is 32, the same share of the counted cycles as 24 in 1536. The RTL's readings at ss_0v665_125c then lie within 10 % of the prediction at every tone (-8.2 to +9.9 %), where the 6 MHz tone read 13 to 20 % high before, and the fits read within 6 % at every corner in the first runs. With the held check of the regulator range's top (see the note Regulator input range with the ring running) the window at ss moved by 15 mV, and the fit at N = 12 there read 12.1 % high. The self-test row is met at tt, ss and ff, with the least margin at ss.
+
+## Attempt 5
+
+The readings now come from windows whose first accumulator sweeps through every offset, the fit holds the design's zero and fits the loop gain alone, and the windows are 512 cycles (see the notes Self-test readings that step with the loop gain and Trim aimed at normal operation). In the model bench runs build/sim/trim/a1-tt, -ss and -ff the logic's readings lay within 3.8 % of the prediction at every tone, and the fits read 1.9 %, 3.9 % and 17.1 % off, the last at N = 6 at ff_0v735_m40c (see the note Self-test fit at N = 6 at the fast corner).
