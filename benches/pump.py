@@ -22,9 +22,11 @@ PRESET_PROBE = 20e-6
 # Step control as in the pfd bench, which stops at ff_0v735_m40c without it
 OPTIONS = ".option method=trap trtol=1 chgtol=1e-16"
 
-# Largest time step of the cycle runs: 20 ps gave the balance offsets of 5 ps within 0.05 ps at
-# tt_0v70_25c (codes 0, 6 and 15, and two mismatch seeds) at half the CPU
-STEP_S = 20e-12
+# Largest time step of the balance runs: 40 ps gave the balance offsets of 5 ps within 0.07 ps at
+# tt_0v70_25c (codes 0, 6 and 15, and two mismatch seeds) at under half the CPU. The ripple runs
+# keep 5 ps for the harmonics of the reference.
+BALANCE_STEP_S = 40e-12
+RIPPLE_STEP_S = 5e-12
 
 DRIVER = """.subckt bench_driver in out vdd
 Nn1 mid in 0 0 nmos_lvt l=20n nfin=2 nf=1 asej={1*34n*2*27n} adej={1*34n*2*27n} psej={1*68n+1*2*27n} pdej={1*68n+1*2*27n}
@@ -128,7 +130,8 @@ def code_currents(inputs, folder, vctrl):
     return up, down
 
 
-def transient_deck(header_text, netlist_path, vdd, vctrl, offsets, trim=window.trim_levels(window.WINDOW_CODE)):
+def transient_deck(header_text, netlist_path, vdd, vctrl, offsets, trim=window.trim_levels(window.WINDOW_CODE),
+                   step_s=RIPPLE_STEP_S):
     """PFD, pump and filter from a settled start at vctrl, one cycle per offset."""
     reference = [3e-9 + PERIOD * k for k in range(len(offsets))]
     feedback = [start + offset for start, offset in zip(reference, offsets)]
@@ -161,7 +164,7 @@ xfilter vctrl vss loopfilter
 .nodeset v(ibias)={{0.5*vdd}}
 
 {OPTIONS}
-.tran {STEP_S:.3e} {stop:.6e}
+.tran {step_s:.3e} {stop:.6e}
 
 .control
 run
@@ -186,7 +189,8 @@ def cycle_results(folder, count):
 def static_offset(inputs, netlist_path, folder, vctrl, code, name="cycles"):
     """Run one sample at a trim code and return the offset at which the net charge per cycle is zero."""
     offsets = [0.0, 0.0, PROBE_OFFSET, -PROBE_OFFSET]
-    deck = transient_deck(inputs.header, netlist_path, inputs.vdd, vctrl, offsets, window.trim_levels(code))
+    deck = transient_deck(inputs.header, netlist_path, inputs.vdd, vctrl, offsets, window.trim_levels(code),
+                          BALANCE_STEP_S)
     run_ngspice(deck, folder, name)
     charges, *_ = cycle_results(folder, len(offsets))
 

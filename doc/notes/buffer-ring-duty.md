@@ -19,3 +19,17 @@ The driver's PMOS now has 192 fins (4 x 48) against 152 for the NMOS, and the se
 | ff_0v735_m40c | 47.32 | 47.82 to 48.28 | 488 |
 
 These are the buffer bench on the schematic, `signoff sim` at each corner's own temperature.
+
+## Later change
+
+The bench's stand-in clock is gone. `benches/buffer.py` (bench `buffer`) drives the buffer from the ring itself, running on the regulator, with the divider's input inverter as the ring's other load, so that the duty cycle and the edges that reach the buffer are the ring's own at the corner and temperature of the run. The bench runs every band at 0.50 V, near the middle of every corner's window, and takes the band whose frequency lies nearest (N + 1/4) times 250 MHz for 3.0 and 1.5 GHz, as the band search does. A second run 40 mV lower gives the band's slope, and the ring, regulator, buffer and spine then run at the vctrl that gives 3.0 or 1.5 GHz, once more if the ring misses by over 2 %. The duty rows now run at -40, 25 and 125 C at every corner, because the ring's duty depends on temperature.
+
+The ring's duty at the buffer's input came out nearer half than the stand-in's 47.36 %, and the far end stays well inside 45 to 55 %.
+
+| Run | Temperature | Ring's duty, 3.0 and 1.5 GHz (%) | Far end (%) | Power at 3.0 GHz (uW) |
+|---|---|---|---|---|
+| `buffer-tt`, tt_0v70_25c | -40 C | 49.75, 49.91 | 50.09 to 51.21 | |
+| `buffer-tt`, tt_0v70_25c | 25 C | 49.81, 49.93 | 50.15 to 51.38 | 496 |
+| `buffer-tt`, tt_0v70_25c | 125 C | 49.86, 49.97 | 50.26 to 51.59 | |
+
+These are `signoff sim` runs on the schematic. At tt_0v70_25c the ring ran in band 5 at 3.0 GHz and band 1 at 1.5 GHz, within 0.12 % of each target.
