@@ -101,3 +101,12 @@ Decks that contain the PFD and pump need `.option method=trap trtol=1 chgtol=1e-
 ## Later change
 
 The figures above predate the junction areas. The pump's circuit did not change, and its bench figures with the junction areas stand in the README's results table, from the pump bench at each corner.
+
+With the bias splitter in the bench and the spur and static error at trim codes 0, 6 and 15, the pump bench gave the figures below (schematic, `signoff sim`).
+
+| Run | Spur at codes 0, 6, 15 (dBc) | Static phase error at codes 0, 6, 15 (ps) | Wall and CPU time |
+|---|---|---|---|
+| `pump-tt`, tt_0v70_25c, balance runs at 20 ps | -83.1, -81.9, -80.2 | 17.3, 9.9, 8.0 | 758 s, 1311 s |
+| `pump-ff2`, ff_0v735_m40c, balance runs at 40 ps | -78.8, -77.9, -76.7 | 20.9, 11.0, 9.0 | 826 s, 1450 s |
+
+The spur is highest at code 15 and the static error at code 0 (see the note Static phase error at the lowest trim code). The run at ff_0v735_m40c shared the machine with other work at a load average near 16.

@@ -8,8 +8,9 @@ The pump bench now takes the static phase error over its 20 mismatch seeds at tr
 |---|---|---|---|---|
 | `pump-tt`, tt_0v70_25c | 17.3 | 9.9 | 8.0 | 7.5 |
 | `pump-ff`, ff_0v735_m40c | 21.0 | 11.0 | 9.0 | 8.9 |
+| `pump-ff2`, ff_0v735_m40c, balance runs at 40 ps | 20.9 | 11.0 | 9.0 | 8.8 |
 
-Both runs are `signoff sim` on the schematic, with the pump fed through the bias splitter, at the balance runs' 20 ps step. The stretch row gates nothing, and the figure that the specification names, before trim, is code 6's.
+Every run is `signoff sim` on the schematic, with the pump fed through the bias splitter. The first two stepped the balance runs at 20 ps, the third at the bench's 40 ps. The stretch row gates nothing, and the figure that the specification names, before trim, is code 6's.
 
 ## Cause
 
