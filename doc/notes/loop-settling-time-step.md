@@ -12,4 +12,4 @@ A first version also integrated the excess phase on 1 nF with a current of 1e-9 
 
 ## Fix
 
-The settling run keeps a largest step of 12 ps and runs again at 6 ps if it stops on a too-small step. The excess phase is integrated on 1 pF with 1e-12 A per Hz (1 V a ck cycle), and the tanh on the divider's sine has a slope of 20, which gives a 64 ps edge that the two driver inverters sharpen. At 12 ps the run costs about 0.85 s of CPU a nanosecond at tt, so its 400 reference cycles take about 20 minutes of CPU.
+The settling run keeps a largest step of 12 ps and runs again at 6 ps if it stops on a too-small step. The excess phase is integrated on 1 pF with 1e-12 A per Hz (1 V a ck cycle), and the tanh on the divider's sine has a slope of 20, which gives a 64 ps edge that the two driver inverters sharpen. At 12 ps the run costs about 0.85 s of CPU a nanosecond in a 200 ns trial at tt, and its 400 reference cycles took about 1470 s at tt and 1380 s at ss in the bench runs of the note Loop lock in two runs.
