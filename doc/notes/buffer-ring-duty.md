@@ -28,8 +28,13 @@ The ring's duty at the buffer's input came out nearer half than the stand-in's 4
 
 | Run | Temperature | Ring's duty, 3.0 and 1.5 GHz (%) | Far end (%) | Power at 3.0 GHz (uW) |
 |---|---|---|---|---|
-| `buffer-tt`, tt_0v70_25c | -40 C | 49.75, 49.91 | 50.09 to 51.21 | |
+| `buffer-tt`, tt_0v70_25c | -40 C | 49.75, 49.91 | 50.09 to 51.21 | 496 |
 | `buffer-tt`, tt_0v70_25c | 25 C | 49.81, 49.93 | 50.15 to 51.38 | 496 |
-| `buffer-tt`, tt_0v70_25c | 125 C | 49.86, 49.97 | 50.26 to 51.59 | |
+| `buffer-tt`, tt_0v70_25c | 125 C | 49.86, 49.97 | 50.26 to 51.59 | 501 |
+| `buffer-ss`, ss_0v665_125c | -40 C | 49.47, 49.68 | 49.32 to 51.47 | 487 |
+| `buffer-ss`, ss_0v665_125c | 25 C | 49.57, 49.73 | 49.47 to 51.62 | 485 |
+| `buffer-ss`, ss_0v665_125c | 125 C | 49.67, 49.80 | 49.66 to 51.81 | 483 |
 
-These are `signoff sim` runs on the schematic. At tt_0v70_25c the ring ran in band 5 at 3.0 GHz and band 1 at 1.5 GHz, within 0.12 % of each target.
+These are `signoff sim` runs on the schematic. The ring ran in band 5 at 3.0 GHz and band 1 at 1.5 GHz at tt_0v70_25c, and in bands 7 and 3 at ss_0v665_125c, within 0.12 % of each target. The bench at tt_0v70_25c took 342 s of wall time and 837 s of CPU for its four runs (three temperatures and the corner's own), and at ss_0v665_125c 249 s and 656 s for three. The fast corner was not run with this bench.
+
+The bench's band search at a fixed 0.50 V can pick another band than the loop's search at the window's true middle: at tt_0v70_25c the `reg` bench's search at 0.468 V picked band 6 for 3.0 GHz where this bench picks band 5.
