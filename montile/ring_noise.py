@@ -20,8 +20,9 @@ STEPS_PER_CYCLE = 200
 # Bias points of the noise run over one period
 PHASE_POINTS = 20
 
-# Kicks a node: nine phases of each of the five stage outputs and one doubled kick make 46 in
-# one transient. Gamma is carried onto the bias points by periodic interpolation.
+# Kicks a node: nine phases of each of the five stage outputs, and a single and a doubled kick
+# on phase0 where it falls through mid-swing, make 47 in one transient. Gamma is carried onto
+# the bias points by periodic interpolation.
 KICK_POINTS = 9
 
 # Kick charge, about 1.5 % of q_max in band 7 at 3.0 GHz, and its triangular pulse: 1 ps up and
@@ -132,7 +133,7 @@ class Kick:
     """One charge kick on one node"""
 
     node: int
-    index: int
+    index: float
     time_s: float
     charge_c: float
 
@@ -155,15 +156,23 @@ def kick_schedule(edges, order, points, charge_c, double=None, start_s=0.0,
     """Kicks at the given phase indices, each in the earliest period that leaves a settled edge.
 
     edges are the reference run's rising ck edges, and a kick at index i falls at phase
-    2 pi i / points after one of them. double, where given, is a (node, index) of the order
-    kicked once more, right after its single kick, with twice the charge, so that both strike
-    the ring in the same state.
+    2 pi i / points after one of them. double, where given, is a (node, index) kicked with
+    twice the charge right after a single kick at the same point, so that both strike the ring
+    in the same state. An index of the order uses that kick as the single one, and any other
+    index, which need not be whole, adds a single kick after the node's last.
     """
     edges = _array(edges, "edges", least=3)
     wanted = [(node, index, charge_c) for node, index in order]
     if double is not None:
-        twin = [(node, index) for node, index, _ in wanted].index(tuple(double))
-        wanted.insert(twin + 1, (*double, 2 * charge_c))
+        keys = [(node, index) for node, index, _ in wanted]
+        double = (int(double[0]), double[1])
+        if double in keys:
+            wanted.insert(keys.index(double) + 1, (*double, 2 * charge_c))
+        else:
+            nodes = [number for number, key in enumerate(keys) if key[0] == double[0]]
+            if not nodes:
+                raise RingNoiseError(f"the order kicks no node {double[0]}")
+            wanted[nodes[-1] + 1:nodes[-1] + 1] = [(*double, charge_c), (*double, 2 * charge_c)]
     kicks = []
     earliest = start_s
     cycle = int(np.searchsorted(edges, start_s))
@@ -588,7 +597,7 @@ def measure(header_text, netlist_path, folder, band, vctrl_v, vdd):
     order = kick_order(len(NODES), KICK_POINTS)
     settle = KICK_START_S
     ideal = settle + period * np.arange(4 * len(order) + 8)
-    planned = kick_schedule(ideal, order, KICK_POINTS, KICK_CHARGE_C, double=(0, 0), start_s=settle)
+    planned = kick_schedule(ideal, order, KICK_POINTS, KICK_CHARGE_C, double=(0, 0.5), start_s=settle)
     stop = planned[-1].time_s + 4 * period
     progress(f"ring noise: frequency run took {cpu_seconds() - start:.0f} s of CPU")
 
@@ -615,7 +624,11 @@ def measure(header_text, netlist_path, folder, band, vctrl_v, vdd):
     falling = np.flatnonzero((phase0[:-1] > 0.5 * np.max(phase0)) & (phase0[1:] <= 0.5 * np.max(phase0)))
     if falling.size != 1:
         raise RingNoiseError("phase0 does not fall once in a period")
-    double_index = int(round((t[one][falling[0]] - last[0]) / (last[1] - last[0]) * KICK_POINTS)) % KICK_POINTS
+
+    # Take the bias points' finer grid for it: at ff_0v735_m40c the nearest of the nine kick
+    # phases lay where the doubled kick moved ck only 1.82 times as far as the single one
+    fraction = (t[one][falling[0]] - last[0]) / (last[1] - last[0])
+    double_index = (round(fraction * PHASE_POINTS) % PHASE_POINTS) * KICK_POINTS / PHASE_POINTS
     kicks = kick_schedule(reference_edges, order, KICK_POINTS, KICK_CHARGE_C, double=(0, double_index), start_s=settle)
     if kicks[-1].time_s > t[-1] - 2 * period:
         raise RingNoiseError("the kick-free run ended before the last kick settled")
@@ -646,7 +659,7 @@ def measure(header_text, netlist_path, folder, band, vctrl_v, vdd):
                                  SETTLE_FRACTION * period)
     doubled = next(number for number, kick in enumerate(kicks) if kick.charge_c > KICK_CHARGE_C)
     ratio = check_linearity(shifts[doubled - 1], shifts[doubled])
-    progress(f"ring noise: doubled kick on phase0 at phase index {double_index} moved ck "
+    progress(f"ring noise: doubled kick on phase0 at {double_index / KICK_POINTS:.2f} of a period moved ck "
              f"{shifts[doubled] * 1e15:.1f} fs against {shifts[doubled - 1] * 1e15:.1f} fs, ratio {ratio:.4f}")
 
     # Noise density, fit and node capacitance at every bias point

@@ -147,13 +147,31 @@ def test_isf_on_grid_refuses_too_few_phases():
 
 
 def test_measurement_plan_holds_20_to_50_kicks():
-    print("ring noise: the measurement's kick plan")
+    print("ring noise: the measurement's kick plan, with the doubled kick off the kick grid")
     order = ring_noise.kick_order(len(ring_noise.NODES), ring_noise.KICK_POINTS)
     edges = 1e-9 + PERIOD * np.arange(400)
-    kicks = ring_noise.kick_schedule(edges, order, ring_noise.KICK_POINTS, CHARGE, double=(0, 4), start_s=2e-9)
+    double = 17 * ring_noise.KICK_POINTS / ring_noise.PHASE_POINTS
+    kicks = ring_noise.kick_schedule(edges, order, ring_noise.KICK_POINTS, CHARGE, double=(0, double), start_s=2e-9)
     assert 20 <= len(kicks) <= 50
-    for node in range(len(ring_noise.NODES)):
-        assert sorted({kick.index for kick in kicks if kick.node == node}) == list(range(ring_noise.KICK_POINTS))
+    assert len(kicks) == len(order) + 2
+    for node in range(1, len(ring_noise.NODES)):
+        assert sorted(kick.index for kick in kicks if kick.node == node) == list(range(ring_noise.KICK_POINTS))
+
+    # A single kick and its doubled twin, next to each other at 17/20 of a period
+    doubled = [number for number, kick in enumerate(kicks) if kick.charge_c > 1.5 * CHARGE]
+    assert len(doubled) == 1
+    twin, double_kick = kicks[doubled[0] - 1], kicks[doubled[0]]
+    assert (twin.node, double_kick.node) == (0, 0)
+    assert twin.index == pytest.approx(double) and double_kick.index == pytest.approx(double)
+    assert twin.charge_c == pytest.approx(CHARGE)
+    assert ((double_kick.time_s - 1e-9) / PERIOD) % 1 == pytest.approx(17 / 20)
+
+
+def test_kick_schedule_refuses_a_double_on_a_node_never_kicked():
+    print("ring noise: a doubled kick on a node outside the order fails")
+    edges = 1e-9 + PERIOD * np.arange(400)
+    with pytest.raises(RingNoiseError):
+        ring_noise.kick_schedule(edges, ring_noise.kick_order(2, 9), 9, CHARGE, double=(4, 3.6))
 
 
 def test_isf_survives_a_drifting_period():
