@@ -28,12 +28,12 @@ The table gives each bench's CPU time (the bench and its simulators) and wall ti
 | `reg` | 9 | 580 s, 600 s | 600 s, 650 s | 650 s, 700 s | measured at tt: 1736 s of CPU, 851 s of wall for three temperatures (build/sim/blocks/reg-tt, with an earlier state of the range measurement of about the same CPU); others estimated |
 | `pfd` | 3 | 270 s, 275 s | 270 s, 275 s | 273 s, 274 s | measured at ff (build/sim/blocks/pfd-ff); others estimated |
 | `pump` | 3 | 900 s, 900 s | 900 s, 900 s | 1200 s, 1300 s | estimated: it ran past 20 minutes at ff in the loaded CI run of commit 803500f |
-| `divider` | 3 | 600 s, 400 s | 650 s, 450 s | 770 s, 450 s | estimated from a run at the fast, hot, low-supply crossing, 765 s of CPU and 447 s of wall (build/sim/blocks/divider-crossing) |
+| `divider` | 3 | 576 s, 817 s | 650 s, 700 s | 770 s, 800 s | measured at tt (build/sim/benches/divider-tt); ff estimated from a run at the fast, hot, low-supply crossing, 765 s of CPU and 447 s of wall (build/sim/blocks/divider-crossing), and ss between them |
 | `divider_mash` | 3 | 300 s, 200 s | 350 s, 250 s | 450 s, 300 s | estimated from 284 s of CPU at tt in the CI run of commit d188af6 |
 | `sampler` | 3 | 60 s, 60 s | 60 s, 60 s | 60 s, 60 s | estimated |
 | `buffer` | 9 | 150 s, 150 s | 150 s, 150 s | 200 s, 200 s | estimated: the ring and regulator drive the spine at two frequencies |
 | `loop` | 3 | 1900 s, 1900 s | 1500 s, 1500 s | 2400 s, 2400 s | estimated from the note The loop at every corner and 2376 s of wall at ff in the CI run of commit d188af6; the lock runs are being reworked |
-| `model` | 3 | 2296 s, 1582 s | 2300 s, 1600 s | 2500 s, 1800 s | measured at tt, unpinned (build/sim/trim/a1-tt): 336 s characterisation, 126 s range, 235 s ring noise, the rest the logic's campaign; others estimated |
+| `model` | 3 | 2296 s, 1582 s | 2300 s, 1800 s | 2400 s, 2065 s | measured at tt, unpinned (build/sim/trim/a1-tt): 336 s characterisation, 126 s range, 235 s ring noise, the rest the logic's campaign; measured at ff, held to two cores (build/sim/benches/model-ff); ss estimated |
 | `logic` | 1 | 1200 s, 900 s | | | estimated: it ran past 10 minutes in a single-bench run on the loaded machine (build/sim/trim/logic1) |
 
 ## Whole CI
@@ -41,11 +41,11 @@ The table gives each bench's CPU time (the bench and its simulators) and wall ti
 | Part | CPU |
 |---|---|
 | Set-up, unit tests, modulator and logic tests | 5 min |
-| Spec group (every bench above at every corner and temperature) | 544 min |
-| Faults group: `vco` at nine points, `model` at three corners, `logic` once | 192 min |
-| Total | 741 min |
+| Spec group (every bench above at every corner and temperature) | 542 min |
+| Faults group: `vco` at nine points, `model` at three corners, `logic` once | 190 min |
+| Total | 737 min |
 
-Spread over 8 cores the CPU alone takes 93 minutes, against 75 minutes at most. The longest chain is the `loop` bench at ff_0v735_m40c, about 40 minutes, so the CI time is set by CPU and not by that chain. Four items make up more than half of it: the `model` bench with its campaign (118 CPU-minutes in the spec group and 118 more for the planted pump fault), the `loop` bench (97), the `reg` bench with its rejection at the lock points (92) and the nine faulted `vco` runs (53).
+Spread over 8 cores the CPU alone takes 92 minutes, against 75 minutes at most. The longest chain is the `loop` bench at ff_0v735_m40c, about 40 minutes, so the CI time is set by CPU and not by that chain. Four items make up more than half of it: the `model` bench with its campaign (117 CPU-minutes in the spec group and 117 more for the planted pump fault), the `loop` bench (97), the `reg` bench with its rejection at the lock points (92) and the nine faulted `vco` runs (53).
 
 The figures that rest on estimates (every `pump`, `loop`, `logic` and `buffer` figure, and the corners not run) can be 30 % off either way. Even if every estimated figure were 20 % too high, the CPU alone would take about 80 minutes on 8 cores. Cuts that would bring it under 75 minutes without sharing a result:
 
@@ -54,7 +54,7 @@ The figures that rest on estimates (every `pump`, `loop`, `logic` and `buffer` f
 
 ## Time-outs
 
-Each command bench's `minutes` in signoff/montile.toml is at least twice the wall time that its slowest corner is expected to take in a whole CI run. The wall time there is taken as its CPU time, since the spec group keeps about eight benches on eight cores, and as the loaded single-bench run's wall time where that is longer.
+Each command bench's `minutes` in signoff/montile.toml is at least twice the wall time that its slowest corner is expected to take in a whole CI run. The wall time there is taken as its CPU time, since the spec group keeps about eight benches on eight cores, and as the loaded single-bench run's wall time where that is longer. A `model` run at tt_0v70_25c held to two cores beside a `vco` run ran past the 30 minutes that the bench had before (build/sim/benches/model-tt), and a `logic` run on the loaded machine past its 10 (build/sim/trim/logic1).
 
 | Bench | Expected wall in CI | minutes |
 |---|---|---|
@@ -68,5 +68,5 @@ Each command bench's `minutes` in signoff/montile.toml is at least twice the wal
 | `divider` | 15 min | 40 |
 | `divider_mash` | 8 min | 30 |
 | `loop` | 40 min | 90 |
-| `model` | 27 min | 60 |
+| `model` | 35 min | 75 |
 | `logic` | over 10 min | 30 |
