@@ -11,7 +11,7 @@ The spec group is bound by CPU, not by its longest bench. Eight benches run at a
 ## Fix
 
 - **Regulator range.** The top comes from held supply steps alone and the bottom from two ramps at the nominal supply, where four ramps and a held check made both (note Regulator input range with the ring running). At tt_0v70_25c and 25 C it costs 126 s of CPU and gives the same range, 0.385 to 0.595 V.
-- **Ring noise.** 46 kicks in one transient instead of 101 (note Ring ISF from fewer kicks): 230 s of CPU against 324 s, with S_phi within 3 %.
+- **Ring noise.** 47 kicks in one transient instead of 101 (note Ring ISF from fewer kicks): 230 s of CPU against 324 s, with S_phi within 3 %.
 - **Rows before trim.** The rows bandwidth_code0, bandwidth_code15 and loop_stability rest on the block measurement of the `model` bench and are printed by it, so no third bench measures the blocks. The planted pump fault now reruns the whole `model` bench.
 - **Supply steps.** The `supply` bench steps its runs at 2 ps instead of 1 ps, which read every band's pushing within 1.5 % at tt_0v70_25c for 394 s of CPU against 642 s.
 - **Time-outs.** Each bench's `minutes` is at least twice its wall time in a whole CI run, estimated below.
@@ -29,7 +29,7 @@ The table gives each bench's CPU time (the bench and its simulators) and wall ti
 | `pfd` | 3 | 270 s, 275 s | 270 s, 275 s | 273 s, 274 s | measured at ff (build/sim/blocks/pfd-ff); others estimated |
 | `pump` | 3 | 900 s, 900 s | 900 s, 900 s | 1200 s, 1300 s | estimated: it ran past 20 minutes at ff in the loaded CI run of commit 803500f |
 | `divider` | 3 | 576 s, 817 s | 650 s, 700 s | 770 s, 800 s | measured at tt (build/sim/benches/divider-tt); ff estimated from a run at the fast, hot, low-supply crossing, 765 s of CPU and 447 s of wall (build/sim/blocks/divider-crossing), and ss between them |
-| `divider_mash` | 3 | 300 s, 200 s | 350 s, 250 s | 450 s, 300 s | estimated from 284 s of CPU at tt in the CI run of commit d188af6 |
+| `divider_mash` | 3 | 798 s, 1056 s | 880 s, 1100 s | 1100 s, 1300 s | measured at tt (build/sim/benches/divider_mash-tt), against 284 s of CPU in the CI run of commit d188af6; others estimated |
 | `sampler` | 3 | 60 s, 60 s | 60 s, 60 s | 60 s, 60 s | estimated |
 | `buffer` | 9 | 150 s, 150 s | 150 s, 150 s | 200 s, 200 s | estimated: the ring and regulator drive the spine at two frequencies |
 | `loop` | 3 | 1900 s, 1900 s | 1500 s, 1500 s | 2400 s, 2400 s | estimated from the note The loop at every corner and 2376 s of wall at ff in the CI run of commit d188af6; the lock runs are being reworked |
@@ -41,13 +41,13 @@ The table gives each bench's CPU time (the bench and its simulators) and wall ti
 | Part | CPU |
 |---|---|
 | Set-up, unit tests, modulator and logic tests | 5 min |
-| Spec group (every bench above at every corner and temperature) | 542 min |
+| Spec group (every bench above at every corner and temperature) | 570 min |
 | Faults group: `vco` at nine points, `model` at three corners, `logic` once | 190 min |
-| Total | 737 min |
+| Total | 765 min |
 
-Spread over 8 cores the CPU alone takes 92 minutes, against 75 minutes at most. The longest chain is the `loop` bench at ff_0v735_m40c, about 40 minutes, so the CI time is set by CPU and not by that chain. Four items make up more than half of it: the `model` bench with its campaign (117 CPU-minutes in the spec group and 117 more for the planted pump fault), the `loop` bench (97), the `reg` bench with its rejection at the lock points (92) and the nine faulted `vco` runs (53).
+Spread over 8 cores the CPU alone takes 96 minutes, against 75 minutes at most. The longest chain is the `loop` bench at ff_0v735_m40c, about 40 minutes, so the CI time is set by CPU and not by that chain. Four items make up more than half of it: the `model` bench with its campaign (117 CPU-minutes in the spec group and 117 more for the planted pump fault), the `loop` bench (97), the `reg` bench with its rejection at the lock points (92) and the nine faulted `vco` runs (53).
 
-The figures that rest on estimates (every `pump`, `loop`, `logic` and `buffer` figure, and the corners not run) can be 30 % off either way. Even if every estimated figure were 20 % too high, the CPU alone would take about 80 minutes on 8 cores. Cuts that would bring it under 75 minutes without sharing a result:
+The figures that rest on estimates (every `pump`, `loop`, `logic` and `buffer` figure, and the corners not run) can be 30 % off either way. Even if every estimated figure were 20 % too high, the CPU alone would take about 85 minutes on 8 cores. Cuts that would bring it under 75 minutes without sharing a result:
 
 - Aim `fault_circuit_model` at a bench that prints the rows before trim without the logic's campaign. That bench would measure the blocks itself (about 8 CPU-minutes a corner, in the spec group and in the fault's reruns), and the CI would save about 70 CPU-minutes in all. Those rows rest on the `model` bench's block measurement, so they would then be measured twice at each corner.
 - Shorten the logic's campaign in the `model` bench, which now takes about 1500 s of CPU at tt and runs at every corner twice.
@@ -66,7 +66,7 @@ Each command bench's `minutes` in signoff/montile.toml is at least twice the wal
 | `buffer` | 4 min | 15 |
 | `pump` | over 20 min at ff | 50 |
 | `divider` | 15 min | 40 |
-| `divider_mash` | 8 min | 30 |
+| `divider_mash` | 22 min | 45 |
 | `loop` | 40 min | 90 |
 | `model` | 35 min | 75 |
 | `logic` | over 10 min | 30 |
