@@ -33,7 +33,7 @@ The table gives each bench's CPU time (the bench and its simulators) and wall ti
 | `sampler` | 3 | 60 s, 60 s | 60 s, 60 s | 60 s, 60 s | estimated |
 | `buffer` | 9 | 150 s, 150 s | 150 s, 150 s | 200 s, 200 s | estimated: the ring and regulator drive the spine at two frequencies |
 | `loop` | 3 | 1900 s, 1900 s | 1500 s, 1500 s | 2400 s, 2400 s | estimated from the note The loop at every corner and 2376 s of wall at ff in the CI run of commit d188af6; the lock runs are being reworked |
-| `model` | 3 | 2296 s, 1582 s | 2300 s, 1800 s | 2400 s, 2065 s | measured at tt, unpinned (build/sim/trim/a1-tt): 336 s characterisation, 126 s range, 235 s ring noise, the rest the logic's campaign; measured at ff, held to two cores (build/sim/benches/model-ff); ss estimated |
+| `model` | 3 | 2296 s, 1582 s | 2100 s, 939 s | 2400 s, 2065 s | measured at every corner, unpinned (build/sim/trim/a1-tt, -ss, -ff; 2190 s and 1230 s at ff); at tt 336 s characterisation, 126 s range, 235 s ring noise and the rest the logic's campaign; the ff figures are of a run held to two cores (build/sim/benches/model-ff) |
 | `logic` | 1 | 1200 s, 900 s | | | estimated: it ran past 10 minutes in a single-bench run on the loaded machine (build/sim/trim/logic1) |
 
 ## Whole CI
@@ -41,11 +41,11 @@ The table gives each bench's CPU time (the bench and its simulators) and wall ti
 | Part | CPU |
 |---|---|
 | Set-up, unit tests, modulator and logic tests | 5 min |
-| Spec group (every bench above at every corner and temperature) | 570 min |
-| Faults group: `vco` at nine points, `model` at three corners, `logic` once | 190 min |
-| Total | 765 min |
+| Spec group (every bench above at every corner and temperature) | 567 min |
+| Faults group: `vco` at nine points, `model` at three corners, `logic` once | 187 min |
+| Total | 759 min |
 
-Spread over 8 cores the CPU alone takes 96 minutes, against 75 minutes at most. The longest chain is the `loop` bench at ff_0v735_m40c, about 40 minutes, so the CI time is set by CPU and not by that chain. Four items make up more than half of it: the `model` bench with its campaign (117 CPU-minutes in the spec group and 117 more for the planted pump fault), the `loop` bench (97), the `reg` bench with its rejection at the lock points (92) and the nine faulted `vco` runs (53).
+Spread over 8 cores the CPU alone takes 95 minutes, against 75 minutes at most. The longest chain is the `loop` bench at ff_0v735_m40c, about 40 minutes, so the CI time is set by CPU and not by that chain. Four items make up more than half of it: the `model` bench with its campaign (113 CPU-minutes in the spec group and 113 more for the planted pump fault), the `loop` bench (97), the `reg` bench with its rejection at the lock points (92) and the nine faulted `vco` runs (53).
 
 The figures that rest on estimates (every `pump`, `loop`, `logic` and `buffer` figure, and the corners not run) can be 30 % off either way. Even if every estimated figure were 20 % too high, the CPU alone would take about 85 minutes on 8 cores. Cuts that would bring it under 75 minutes without sharing a result:
 
