@@ -23,5 +23,17 @@ The lock points lie near the window's middle by design, because the search picks
 | tt_0v70_25c | -40 C | band 2, 49.9 dB | band 6, 49.7 dB | 50.0 dB | `reg-tt` |
 | tt_0v70_25c | 25 C | band 2, 48.6 dB | band 6, 48.4 dB | 48.7 dB | `reg-tt` |
 | tt_0v70_25c | 125 C | band 1, 42.6 dB | band 6, 42.7 dB | 42.8 dB | `reg-tt` |
+| ss_0v665_125c | -40 C | band 3, 51.3 dB | band 7, 51.4 dB | 50.6 dB | `reg-ss` |
+| ss_0v665_125c | 25 C | band 4, 50.7 dB | band 7, 49.1 dB | 47.7 dB | `reg-ss` |
+| ss_0v665_125c | 125 C | band 4, 44.0 dB | band 7, 42.1 dB | 40.2 dB | `reg-ss` |
+| ff_0v735_m40c | -40 C | band 0, 48.3 dB | band 3, 47.7 dB | 48.5 dB | `lock-ff--40` |
+| ff_0v735_m40c | 25 C | band 0, 47.3 dB | band 3, 46.4 dB | 47.5 dB | `lock-ff-25` |
+| ff_0v735_m40c | 125 C | band 0, 41.7 dB | band 4, 42.1 dB | 40.9 dB | `lock-ff-125` |
 
-Every figure is from the schematic, with the regulator fed through the bias splitter. Each point ran within 0.3 % of its target frequency without a correction. The row's limit of 30 dB is met at every point run, so the circuit needed no change for it.
+Every figure is from the schematic, with the regulator fed through the bias splitter. The `reg-tt` and `reg-ss` runs are the whole `reg` bench under `signoff sim`. The `lock-ff` runs are the bench's window and lock-point steps alone (`montile.oscillator.usable_window` and `montile.lock_points.rejection_points`), run by a script outside signoff with the fast corner's header, so the bench's loop, noise and step checks were not run at ff_0v735_m40c. Each point ran within 0.3 % of its target frequency without a correction, and every target lay inside its band's span within the window.
+
+The least rejection is 40.2 dB, at band 7's 3.2 GHz at ss_0v665_125c and 125 C. The row's limit of 30 dB is met at every corner and temperature with at least 10 dB to spare, so the circuit needed no change for it. At the window's top the held step reads 33 dB by construction, and 29.7 to 31.5 dB one grid step above it.
+
+## Cost
+
+The lock points add about eight short runs for the search, up to six for the band edges and six held supply steps to each run of the bench. The whole bench took 851 s of wall time and 1736 s of CPU at tt_0v70_25c for its three temperatures, and 828 s and 1512 s at ss_0v665_125c, two temperatures at a time. The lock-point steps alone took 231 to 252 s of wall time and 443 to 494 s of CPU at each temperature of ff_0v735_m40c, on a machine at a load average near 16.
