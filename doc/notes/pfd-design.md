@@ -35,12 +35,13 @@ The reset path is the NAND2, one inverter, a starved inverter and a four-fin dri
 
 `benches/pfd.sp` (bench `pfd`) runs three copies of the detector in one transient, with aligned inputs, with `ref` 200 ps first and with `fb` 200 ps first. Each input comes from a pulse source through two inverters, and each copy drives a charge pump whose own mid-window preset holds vctrl. The three copies run once with the pump at trim code 0, once at code 6 and once at code 15, because the code sets the current through the pump's steering switches and with it their gate load. The bench prints the overlap for each order of arrival and the worst path skew over the three cases, each code's own figures (`reset_code0_ps` and so on), and as the row figures the overlap furthest from 50 ps and the largest skew over the codes.
 
-The code hardly moves the detector. In runs `pfd-tt` and `pfd-ff` (build/sim/blocks, schematic) the overlaps of the three codes differ by at most 0.1 ps at tt_0v70_25c and 0.15 ps at ff_0v735_m40c, and the skew by at most 0.14 ps.
+The code hardly moves the detector. In runs `pfd-tt`, `pfd-ss` and `pfd-ff` (build/sim/blocks, schematic) the overlaps of the three codes differ by at most 0.15 ps, and the skew by at most 0.14 ps. The tightest figure is the aligned overlap at ss_0v665_125c, 55.3 ps at code 15 against the upper limit of 60 ps.
 
 | Run | `reset_ps` codes 0, 6, 15 | `reset_fb_first_ps` codes 0, 6, 15 | `skew_ps` codes 0, 6, 15 | CPU |
 |---|---|---|---|---|
 | `pfd-tt`, tt_0v70_25c | 50.14, 50.15, 50.18 | 46.43, 46.39, 46.34 | 1.44, 1.48, 1.55 | 193 s |
 | `pfd-ff`, ff_0v735_m40c | 48.47, 48.48, 48.49 | 46.23, 46.18, 46.08 | 1.15, 1.20, 1.29 | 273 s |
+| `pfd-ss`, ss_0v665_125c | 55.23, 55.26, 55.32 | 48.52, 48.57, 48.63 | 1.97, 1.96, 1.99 | 162 s |
 
 | Corner | `reset_ps` | `reset_ref_first_ps` | `reset_fb_first_ps` | `skew_ps` |
 |---|---|---|---|---|
