@@ -6,8 +6,40 @@ In the model bench run at ff_0v735_m40c of build/sim/trim/a1-ff, with the fit of
 
 ## Cause
 
-The logic's readings at N = 6 lay within 3.3 % of the driver's prediction for the model's loop at every tone. The fit still went one trim code high, with tau_th / T_vco 8 % low (0.098 against 0.106). At ff, N = 6 runs in band 0 with tau_th / T_vco near 0.1, so the quantisation error left in gated cycles nearly reaches tau_th by itself. The predicted readings at the tested code 6 then lie just below a plateau: from code 7 to 13 they stay at 0.055 to 0.059 at 1.95 MHz and at 0.063 at 10.74 MHz, and at codes 14 and 15 they fall to the floor (doc/plots/readings_by_code.png). A loop one code faster with a smaller tau_th / T_vco meets the three lower tones and 10.74 MHz about as well as the model's own loop, and misses only 19.53 MHz, by 7 %. Refits of the recorded readings with tau_th / T_vco from 19.53 MHz alone (+18.8 %) or with the misfit of all five tones (+15.0 %) did not remove the trade.
+The fit holds the zero at the typical 1/(2 pi R C1), 0.657 MHz, but R and C1 move with the corner. In the parameters of build/sim/trim/a1-ff, R is 1572.5 Ohm and C1 is 111.35 pF, so the loop's own zero lies at 0.909 MHz, 38 % above the held one (0.497 MHz at ss_0v665_125c, 0.657 MHz at tt_0v70_25c). The fit absorbs the zero's error in the loop gain and in tau_th / T_vco. How much gain it takes depends on how steeply the readings rise with the gain, and at ff the readings at the tested code 6 lie just below a plateau: from code 7 to 13 they stay at 0.055 to 0.059 at 1.95 MHz and at 0.063 at 10.74 MHz (doc/plots/readings_by_code.png).
+
+You can see the split with the driver's own prediction. Predict the readings for the model's loop at a code on the parameters of a run, with the fit's registers and no scatter, and fit them with `driver.fit`. The results are model figures, with parameters from the schematic, in the tables below.
+
+| Readings fitted at N = 6 | Code 3 | Code 6 |
+|---|---|---|
+| tt_0v70_25c, build/sim/trim/a1-tt | -0.2 % | -0.3 % |
+| ss_0v665_125c, build/sim/trim/a1-ss | +2.5 % | +6.5 % |
+| ff_0v735_m40c, build/sim/trim/a1-ff | -4.5 % | +12.2 % |
+| ff_0v735_m40c, fit holding the corner's R and C1 | -0.2 % | +0.2 % |
+
+| Readings fitted at N = 12 | Code 3 | Code 6 |
+|---|---|---|
+| tt_0v70_25c | -0.3 % | -0.4 % |
+| ff_0v735_m40c | -4.1 % | -6.0 % |
+
+The prediction at N = 12 at ss_0v665_125c was not run.
+
+With the corner's own R and C1, the fit at ff reads the model's loop within 0.2 %, so the plateau alone does not mislead it. The held zero's spread costs up to 12 % at ff, where the review of readings that step and a free zero expected about 3 %. The logic's scatter added another 5 % in build/sim/trim/a1-ff.
+
+## Candidates tried
+
+A self-test read at trim code 3 cuts the bias of the predicted readings to 4.5 % or less at every corner. The self-test parts of the logic campaign (`tb/logic/campaign.py` on each run's parameters) were run on a copy of the logic bench whose self-test writes code 3 into the table entry of the tested N before it reads. These parts were stopped after the fits, so no trim or relock ran. They are model figures, with the logic's readings and the driver's fit.
+
+| Corner | N = 6, read (model) | N = 12, read (model) | Worst | At code 6 in the same corner's run | Run folder |
+|---|---|---|---|---|---|
+| tt_0v70_25c | 6.79 (6.98) MHz, -2.7 % | 6.50 (6.26) MHz, +3.8 % | 3.8 % | 1.9 % | build/sim/selftest/camp-tt-code3 |
+| ss_0v665_125c | 8.99 (8.44) MHz, +6.5 % | 6.58 (6.57) MHz, +0.2 % | 6.5 % | 3.9 % | build/sim/selftest/camp-ss-code3 |
+| ff_0v735_m40c | 8.59 (8.52) MHz, +0.8 % | 4.78 (5.31) MHz, -10.0 % | 10.0 % | 17.1 % | build/sim/selftest/camp-ff-code3 |
+
+Code 3 meets the row at every corner in these parts, but it moves the worst case to N = 12 at ff and leaves 5 % of margin. It also costs the tt and ss corners some of theirs. No whole model bench ran with it.
+
+A gate of 1/64 VCO cycle, with windows of 1024 cycles so that the count threshold of 64 still stands for the same number of gated cycles, was tried on the predicted readings only. At ff and code 6 it read +8.6 % at N = 6 and -4.6 % at N = 12. That lowers the bias at N = 6 from 12.2 % but leaves most of it, since the bias comes from the zero.
 
 ## Fix
 
-Not fixed. A test at N = 6 with a trim code below the plateau (code 3 or 4 at ff), or a narrower gate that leaves less quantisation error in the counted cycles, would give readings that rise with the gain at the tested code. Neither was run.
+Not fixed. The cause lies in the held zero, so a lower test code or a narrower gate only makes the fit less sensitive to it. A fix must either bound the zero's spread or make the readings rise with the gain wherever the test runs, and it must be proven by whole model bench runs at all three corners.
