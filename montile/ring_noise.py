@@ -45,6 +45,17 @@ EDGE_GUARD_FRACTION = 0.02
 # value at 10 to 20 ns (phase0, band 7, ss_0v665_125c, 125 C).
 KICK_START_S = 5e-9
 
+# Kicks are planned on ck edges extrapolated from a short kick-free run to this many periods
+# past the first kick, fitted over its last PLAN_FIT_PERIODS periods. The period still
+# lengthens there, so a longer run extrapolates better. With 8 periods past the first kick the
+# line missed the edges by up to 11.7 ps in band 7 at ss_0v665_125c, with 12 by 6.6 ps.
+PLAN_PERIODS = 12
+PLAN_FIT_PERIODS = 8
+
+# Gap between a planned edge and either kick, as a fraction of the period. It covers the
+# extrapolation's error and EDGE_GUARD_FRACTION, and the runs keep their length up to 0.09.
+PLAN_GUARD_FRACTION = 0.08
+
 # Shift of the doubled kick against twice the single kick's, and the least single shift that
 # can show it against the runs' edge scatter of a few femtoseconds
 LINEARITY_TOLERANCE = 0.05
@@ -150,12 +161,25 @@ def kick_order(node_count, points, least_step=SETTLE_FRACTION + 2 * EDGE_GUARD_F
     return [(node, (n * stride) % points) for node in range(node_count) for n in range(points)]
 
 
+def extrapolated_edges(edges, fit_from_s, count):
+    """count rising ck edges: the run's own, then a straight line through those from fit_from_s on."""
+    edges = _array(edges, "edges", least=3)
+    if np.any(np.diff(edges) <= 0):
+        raise RingNoiseError("edges must be in time order")
+    fitted = np.flatnonzero(edges >= fit_from_s)
+    if fitted.size < 3:
+        raise RingNoiseError(f"the short run holds {fitted.size} edges after {fit_from_s * 1e9:.3f} ns, needs 3")
+    slope, origin = np.polyfit(fitted, edges[fitted], 1)
+    later = origin + slope * np.arange(edges.size, max(count, edges.size))
+    return np.concatenate([edges, later])[:count]
+
+
 def kick_schedule(edges, order, points, charge_c, double=None, start_s=0.0,
                   settle_fraction=SETTLE_FRACTION, half_width_s=KICK_HALF_WIDTH_S,
                   guard_fraction=EDGE_GUARD_FRACTION):
     """Kicks at the given phase indices, each in the earliest period that leaves a settled edge.
 
-    edges are the reference run's rising ck edges, and a kick at index i falls at phase
+    edges are rising ck edges, run or extrapolated, and a kick at index i falls at phase
     2 pi i / points after one of them. double, where given, is a (node, index) kicked with
     twice the charge right after a single kick at the same point, so that both strike the ring
     in the same state. An index of the order uses that kick as the single one, and any other
@@ -452,7 +476,11 @@ class RingNoise:
 # Decks
 
 def transient_deck(header_text, netlist_path, band, vctrl_v, name, stop_s, step_s, kicks=(), saved=("ck",)):
-    """The oscillator deck with a current source of charge kicks on each kicked stage output."""
+    """The oscillator deck with a current source of charge kicks on each kicked stage output.
+
+    Kicks of zero charge keep their sources, so the run takes the same breakpoints as a kicked
+    run without disturbing the ring.
+    """
     deck = oscillator.oscillator_deck(header_text, netlist_path, band, vctrl_v, name, stop_s, step_s,
                                       options=" method=trap")
 
@@ -566,11 +594,17 @@ def run_label(header_text):
 def measure(header_text, netlist_path, folder, band, vctrl_v, vdd):
     """ISF and device noise of the ring at one band and vctrl, ngspice runs in folder.
 
-    The runs are a short oscillator run for the frequency, a kick-free transient of regulator
-    and ring at 200 trap steps a cycle, then the kicked transient of equal length and step
-    beside one .noise deck of the ring held at PHASE_POINTS bias points of the kick-free run's
-    last period. Every stage output takes KICK_POINTS kicks of KICK_CHARGE_C, one at a time,
-    and phase0 one more of twice the charge, whose shift must be twice the single kick's.
+    The runs are a short oscillator run for the frequency, a short kick-free transient of
+    regulator and ring at 200 trap steps a cycle that places the kicks, then the kicked
+    transient beside a blank run of equal length and step whose kicks carry no charge, and one
+    .noise deck of the ring held at PHASE_POINTS bias points of the blank run's last period. Every
+    stage output takes KICK_POINTS kicks of KICK_CHARGE_C, one at a time, and phase0 one more
+    of twice the charge, whose shift must be twice the single kick's.
+
+    The blank run keeps the kicks' breakpoints, because each breakpoint shortens a few steps and
+    so moved ck's later edges by up to 20 fs against a run without it. Against a kick-free run
+    without the kick sources the doubled kick's ratio read 1.80 in band 2 at ff_0v735_m40c, and
+    against the blank run 2.00.
 
     q_max of a node is the charge of one full swing, half the integral of C |dV| over the
     period, with C read from the held node's admittance at each bias point (so q_max / swing
@@ -593,61 +627,85 @@ def measure(header_text, netlist_path, folder, band, vctrl_v, vdd):
         raise RingNoiseError(f"the ring runs at {point['frequency'] / 1e9:.4f} GHz, not near 3.0 GHz")
     step = 0.99 * period / STEPS_PER_CYCLE
 
-    # Length from a schedule on ideal edges
-    order = kick_order(len(NODES), KICK_POINTS)
-    settle = KICK_START_S
-    ideal = settle + period * np.arange(4 * len(order) + 8)
-    planned = kick_schedule(ideal, order, KICK_POINTS, KICK_CHARGE_C, double=(0, 0.5), start_s=settle)
-    stop = planned[-1].time_s + 4 * period
-    progress(f"ring noise: frequency run took {cpu_seconds() - start:.0f} s of CPU")
-
-    # Kick-free reference
-    progress(f"ring noise: kick-free run, {stop * 1e9:.1f} ns at {step * 1e12:.3f} ps")
-    saved = ("ck",) + NODES + ("vreg",)
-    run_ngspice(transient_deck(header_text, netlist_path, band, vctrl_v, "ring_reference", stop, step, saved=saved),
-                folder, "ring_reference")
-    table = read_table(folder / "ring_reference.txt", columns=2 * len(saved))
+    # Short kick-free run that places the kicks
+    plan_stop = KICK_START_S + PLAN_PERIODS * period
+    progress(f"ring noise: kick-free start, {plan_stop * 1e9:.1f} ns at {step * 1e12:.3f} ps")
+    run_ngspice(transient_deck(header_text, netlist_path, band, vctrl_v, "ring_start", plan_stop, step,
+                               saved=("ck", "phase0")), folder, "ring_start")
+    table = read_table(folder / "ring_start.txt", columns=4)
     t = table[:, 0]
-    waves = table[:, 1::2]
     level = vdd / 2
-    reference_edges = rising_edges(t, waves[:, 0], level)
-    late = reference_edges[reference_edges >= settle]
-    frequency = (late.size - 1) / (late[-1] - late[0])
-    period = 1 / frequency
-    if np.max(np.diff(t)) > period / STEPS_PER_CYCLE * 1.001:
-        raise RingNoiseError("the kick-free run took a step longer than a two-hundredth of a period")
+    start_edges = rising_edges(t, table[:, 1], level)
+    if start_edges.size < PLAN_FIT_PERIODS + 3:
+        raise RingNoiseError(f"the kick-free start holds {start_edges.size} ck edges, "
+                             f"needs {PLAN_FIT_PERIODS + 3}")
 
     # Doubled kick where phase0 falls through mid-swing
-    last = reference_edges[-3], reference_edges[-2]
+    last = start_edges[-3], start_edges[-2]
     one = (t >= last[0]) & (t < last[1])
-    phase0 = waves[one, 1]
+    phase0 = table[one, 3]
     falling = np.flatnonzero((phase0[:-1] > 0.5 * np.max(phase0)) & (phase0[1:] <= 0.5 * np.max(phase0)))
     if falling.size != 1:
         raise RingNoiseError("phase0 does not fall once in a period")
 
-    # Take the bias points' finer grid for it: at ff_0v735_m40c the nearest of the nine kick
-    # phases lay where the doubled kick moved ck only 1.82 times as far as the single one
+    # Take the bias points' finer grid for it, nearer mid-swing than the nine kick phases
     fraction = (t[one][falling[0]] - last[0]) / (last[1] - last[0])
     double_index = (round(fraction * PHASE_POINTS) % PHASE_POINTS) * KICK_POINTS / PHASE_POINTS
-    kicks = kick_schedule(reference_edges, order, KICK_POINTS, KICK_CHARGE_C, double=(0, double_index), start_s=settle)
-    if kicks[-1].time_s > t[-1] - 2 * period:
-        raise RingNoiseError("the kick-free run ended before the last kick settled")
 
-    # Bias points over the last whole period
-    grid = 2 * np.pi * np.arange(PHASE_POINTS) / PHASE_POINTS
-    bias_times = last[0] + grid / (2 * np.pi) * (last[1] - last[0])
-    bias_voltage = np.array([np.interp(bias_times, t, waves[:, column]) for column in range(1, 7)])
-    bias = [(bias_voltage[5, m], list(bias_voltage[:5, m])) for m in range(PHASE_POINTS)]
-    swing_window = (t >= last[0]) & (t <= last[1])
+    # Kicks on extrapolated edges, and the runs' length
+    order = kick_order(len(NODES), KICK_POINTS)
+    fit_from = start_edges[-PLAN_FIT_PERIODS - 1]
+    planned_edges = extrapolated_edges(start_edges, fit_from, start_edges.size + 5 * len(order) + 8)
+    kicks = kick_schedule(planned_edges, order, KICK_POINTS, KICK_CHARGE_C, double=(0, double_index),
+                          start_s=KICK_START_S, guard_fraction=PLAN_GUARD_FRACTION)
+    stop = kicks[-1].time_s + 4 * period
+    progress(f"ring noise: kick-free start took {cpu_seconds() - start:.0f} s of CPU so far")
 
-    progress(f"ring noise: kick-free run done, {cpu_seconds() - start:.0f} s of CPU so far")
-
-    # Kicked run beside the noise deck
-    progress(f"ring noise: {len(kicks)} kicks of {KICK_CHARGE_C * 1e15:.2f} fC beside .noise at "
-             f"{PHASE_POINTS} bias points; {DEFAULT_NOISE_NOTE}")
+    # Kicked run beside its blank run
+    progress(f"ring noise: {len(kicks)} kicks of {KICK_CHARGE_C * 1e15:.2f} fC and a blank run, "
+             f"{stop * 1e9:.1f} ns at {step * 1e12:.3f} ps each")
+    blank_kicks = [Kick(kick.node, kick.index, kick.time_s, 0.0) for kick in kicks]
+    saved = ("ck",) + NODES + ("vreg",)
     with ThreadPoolExecutor(max_workers=2) as pool:
         kicked_job = pool.submit(run_ngspice, transient_deck(header_text, netlist_path, band, vctrl_v, "ring_kicked",
                                                              stop, step, kicks=kicks), folder, "ring_kicked")
+        blank_job = pool.submit(run_ngspice, transient_deck(header_text, netlist_path, band, vctrl_v, "ring_blank",
+                                                            stop, step, kicks=blank_kicks, saved=saved),
+                                folder, "ring_blank")
+        blank_job.result()
+
+        # Blank run's edges and bias points
+        table = read_table(folder / "ring_blank.txt", columns=2 * len(saved))
+        t = table[:, 0]
+        waves = table[:, 1::2]
+        reference_edges = rising_edges(t, waves[:, 0], level)
+        late = reference_edges[reference_edges >= KICK_START_S]
+        frequency = (late.size - 1) / (late[-1] - late[0])
+        period = 1 / frequency
+        if np.max(np.diff(t)) > period / STEPS_PER_CYCLE * 1.001:
+            raise RingNoiseError("the blank run took a step longer than a two-hundredth of a period")
+        if kicks[-1].time_s > t[-1] - 2 * period:
+            raise RingNoiseError("the blank run ended before the last kick settled")
+
+        # Planned edges against the blank run's
+        compared = min(planned_edges.size, reference_edges.size)
+        ahead = reference_edges[:compared] - planned_edges[:compared]
+        allowed = (PLAN_GUARD_FRACTION - EDGE_GUARD_FRACTION) * period
+        if np.max(np.abs(ahead)) > allowed:
+            raise RingNoiseError(f"the blank run's ck edges strayed {np.max(np.abs(ahead)) * 1e12:.1f} ps from the "
+                                 f"planned ones, more than {allowed * 1e12:.1f} ps")
+
+        # Bias points over the last whole period
+        last = reference_edges[-3], reference_edges[-2]
+        grid = 2 * np.pi * np.arange(PHASE_POINTS) / PHASE_POINTS
+        bias_times = last[0] + grid / (2 * np.pi) * (last[1] - last[0])
+        bias_voltage = np.array([np.interp(bias_times, t, waves[:, column]) for column in range(1, 7)])
+        bias = [(bias_voltage[5, m], list(bias_voltage[:5, m])) for m in range(PHASE_POINTS)]
+        swing_window = (t >= last[0]) & (t <= last[1])
+        progress(f"ring noise: blank run done, planned edges within {np.max(np.abs(ahead)) * 1e12:.1f} ps; "
+                 f".noise at {PHASE_POINTS} bias points; {DEFAULT_NOISE_NOTE}")
+
+        # Noise deck beside the kicked run's end
         noise_job = pool.submit(run_ngspice, noise_deck(header_text, netlist_path, band, bias), folder, "ring_bias")
         kicked_job.result()
         noise_job.result()

@@ -1,6 +1,7 @@
 """Ring ISF and noise tests"""
 
 import json
+import re
 
 import numpy as np
 import pytest
@@ -87,6 +88,27 @@ def test_kick_schedule_leaves_a_settled_edge_between_kicks():
         assert between.size >= 1
     phases = [((kick.time_s - 1e-9) / PERIOD % 1) * 20 for kick in kicks]
     assert np.allclose(phases, [kick.index for kick in kicks], atol=1e-6)
+
+
+def test_extrapolated_edges_continue_the_fitted_line():
+    print("ring noise: planned edges from a short run's last edges")
+    edges = 1e-9 + PERIOD * np.arange(30) - 2e-12 * np.exp(-np.arange(30) / 3)
+    planned = ring_noise.extrapolated_edges(edges, edges[22], 100)
+    assert planned.size == 100
+    assert np.array_equal(planned[:30], edges)
+    assert np.allclose(planned[30:], 1e-9 + PERIOD * np.arange(30, 100), rtol=0, atol=2e-14)
+    assert np.all(np.diff(planned) > 0)
+
+
+def test_extrapolated_edges_refuse_garbled_edges():
+    print("ring noise: planned edges refuse NaN and too few edges")
+    edges = 1e-9 + PERIOD * np.arange(30)
+    with pytest.raises(RingNoiseError):
+        ring_noise.extrapolated_edges(np.append(edges, np.nan), 0.0, 50)
+    with pytest.raises(RingNoiseError):
+        ring_noise.extrapolated_edges(edges, edges[-2], 50)
+    with pytest.raises(RingNoiseError):
+        ring_noise.extrapolated_edges(edges[::-1], 0.0, 50)
 
 
 def test_kick_schedule_fails_on_a_short_run():
@@ -184,6 +206,30 @@ def test_isf_survives_a_drifting_period():
     shifts, _ = ring_noise.kick_shifts(reference, kicked, times, ring_noise.SETTLE_FRACTION * PERIOD)
     gamma = ring_noise.phase_shift(shifts, PERIOD) * Q_MAX / CHARGE
     assert np.allclose(gamma, np.array(expected)[:, 1], rtol=1e-3, atol=1e-3)
+
+
+def test_blank_run_cancels_the_breakpoint_steps():
+    print("ring noise: Gamma against a blank run that shares the kicks' breakpoint steps")
+    edges = 1e-9 + PERIOD * np.arange(400)
+    kicks = ring_noise.kick_schedule(edges, [(0, index) for _, index in ring_noise.kick_order(1, 20)],
+                                     20, CHARGE, start_s=2e-9)
+    times = np.array([kick.time_s for kick in kicks])
+    plain, kicked, expected = synthetic_runs(times)
+
+    # Move every later edge of both runs by a step of up to 30 fs at each kick
+    steps = 30e-15 * np.sin(np.arange(times.size) * 2.3)
+    offsets = np.array([np.sum(steps[times < edge]) for edge in plain])
+    blank = plain + offsets
+    kicked = kicked + offsets
+
+    shifts, _ = ring_noise.kick_shifts(blank, kicked, times, ring_noise.SETTLE_FRACTION * PERIOD)
+    gamma = ring_noise.phase_shift(shifts, PERIOD) * Q_MAX / CHARGE
+    assert np.allclose(gamma, np.array(expected)[:, 1], rtol=1e-6, atol=1e-6)
+
+    # Against the plain run the steps show as Gamma errors near 0.03
+    shifts, _ = ring_noise.kick_shifts(plain, kicked, times, ring_noise.SETTLE_FRACTION * PERIOD)
+    wrong = ring_noise.phase_shift(shifts, PERIOD) * Q_MAX / CHARGE
+    assert np.max(np.abs(wrong - np.array(expected)[:, 1])) > 0.02
 
 
 def test_phase_shift_sign():
@@ -346,6 +392,27 @@ def test_kick_deck_carries_each_kick_as_a_triangle(tmp_path):
     assert f"{4e-9:.9e} {2 * CHARGE / ring_noise.KICK_HALF_WIDTH_S:.6e}" in deck
     assert "wrdata kicked.txt v(ck)\n" in deck
     assert "method=trap" in deck
+
+
+def test_blank_deck_keeps_every_breakpoint_at_zero_charge(tmp_path):
+    print("ring noise: the blank deck has the kicked deck's source corners")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ring vreg band2 band1 band0 ck vdd vss\n.ends\n")
+    kicks = [ring_noise.Kick(0, 3, 3e-9, CHARGE), ring_noise.Kick(4, 4, 4e-9, 2 * CHARGE)]
+    blank_kicks = [ring_noise.Kick(kick.node, kick.index, kick.time_s, 0.0) for kick in kicks]
+    kicked = ring_noise.transient_deck("* nokit header", netlist, 7, 0.49, "kicked", 6e-9, 1.6e-12, kicks=kicks)
+    blank = ring_noise.transient_deck("* nokit header", netlist, 7, 0.49, "blank", 6e-9, 1.6e-12, kicks=blank_kicks)
+
+    def corners(deck):
+        values = re.findall(r"([0-9.]+e[-+][0-9]+) ([-0-9.e+]+)", deck.split("* Charge kicks")[1].split(".control")[0])
+        return [float(time) for time, _ in values], [float(current) for _, current in values]
+
+    kicked_times, kicked_currents = corners(kicked)
+    blank_times, blank_currents = corners(blank)
+    assert kicked_times == blank_times and len(blank_times) == 6
+    assert max(kicked_currents) == pytest.approx(2 * CHARGE / ring_noise.KICK_HALF_WIDTH_S)
+    assert all(current == 0 for current in blank_currents)
+    assert "ikick_phase0 0 xring.phase0 pwl(" in blank and "ikick_phase4 0 xring.phase4 pwl(" in blank
 
 
 def test_noise_deck_holds_every_output_and_keeps_the_sparse_solver(tmp_path):

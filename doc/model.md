@@ -115,7 +115,7 @@ The scatter and the tau_th / T_vco term add up to about 5 % at tt and ss, so wit
 
 The noise part estimates montile's random jitter at 3.0 GHz (N = 12) from 10 kHz to 125 MHz. ngspice has no periodic noise analysis and its devices are silent in a transient, so every figure here is an estimate from simulated sensitivities and `.noise` densities. The kit's model cards set no noise parameters, so BSIM-CMG's defaults stand in every `.noise` run.
 
-`ring_noise.measure` (in `montile/ring_noise.py`) runs the regulator and the transistor ring in the band and at the vctrl where the ring runs at 3.0 GHz. One transient with 101 charge kicks of 0.2 fC (20 on each stage output, phase0 to phase4, spread over the period, and one kick doubled to show that the shift is linear in the charge) and one without kicks give each node's impulse sensitivity function Gamma, normalised to the charge q_max that a full swing moves. A `.noise` run at 20 bias points of one period holds the five stage outputs and vreg at their transient voltages and reads the current noise into each node, fitted as A + K / f. The ring's free-running phase noise follows Hajimiri's form with cyclostationary noise: the white part through Gamma's rms weighted by the noise at each point, the flicker part through Gamma's mean over the half cycle of each device pair.
+`ring_noise.measure` (in `montile/ring_noise.py`) runs the regulator and the transistor ring in the band and at the vctrl where the ring runs at 3.0 GHz. One transient with 47 charge kicks of 0.2 fC (9 on each stage output, phase0 to phase4, spread over the period, and on phase0 a single and a doubled kick to show that the shift is linear in the charge) and a blank run with the same kick sources at zero charge give each node's impulse sensitivity function Gamma, normalised to the charge q_max that a full swing moves. A `.noise` run at 20 bias points of one period holds the five stage outputs and vreg at their transient voltages and reads the current noise into each node, fitted as A + K / f. The ring's free-running phase noise follows Hajimiri's form with cyclostationary noise: the white part through Gamma's rms weighted by the noise at each point, the flicker part through Gamma's mean over the half cycle of each device pair.
 
 `noise.sources` puts each source through its own transfer of the trimmed loop, with G the loop gain, H = G / (1 + G) and K the band's tuning slope.
 
