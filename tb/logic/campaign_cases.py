@@ -57,6 +57,11 @@ async def write_registers(bench, values):
         await bench.write(name, value)
 
 
+# Read the self-test at a low pump code. Near code 6 the readings at N = 6 flatten at high loop
+# gain (band 0 at the fast corner), so the fit trades the gain against tau_th / T_vco there.
+SELFTEST_CODE = 3
+
+
 async def write_table(bench, entries):
     """Store a band and a trim code for each N, marked valid as a search would leave them.
 
@@ -88,6 +93,7 @@ async def self_test(bench, dut, steps, chosen, parameters, results, log):
     """Self-test readings at each N over the tones, with the fit's registers."""
     await write_registers(bench, chosen["fit_registers"])
     for n in steps:
+        await write_table(bench, {str(n): {"band": results["band"][str(n)], "trim": SELFTEST_CODE}})
         await lock_at(bench, n, results, f"self-test at {n}")
         results["readings_trim"][str(n)] = value_of(dut.trim, "trim")
         readings = []

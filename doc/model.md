@@ -183,7 +183,7 @@ Every figure below is a model figure whose parameters come from the schematic. E
 | `bw_min_mhz` | at least 7.5 | 9.82 | 8.94 | 8.61 |
 | `bw_max_mhz` | at most 12.5 | 10.65 | 11.26 | 9.96 |
 | `peaking_db` | at most 1 (stretch) | 0.63 | 0.57 | 0.90 |
-| `selftest_error_pct` | at most 15 | 1.9 | 3.9 | 17.1 (missed) |
+| `selftest_error_pct` at code 6, as these runs read it | at most 15 | 1.9 | 3.9 | 17.1 (missed) |
 | `astar_max` | at most 0.45 | 0.178 | 0.216 | 0.140 |
 | `relock_max_us` | at most 3 | 2.18 | 2.28 | 2.58 |
 | `jitter_rms_ps` (estimate) | at most 5 | 2.38 | 2.88 | not printed |
@@ -196,6 +196,8 @@ Every figure below is a model figure whose parameters come from the schematic. E
 | Trim code, ff | 3 (9.42) | 4 (8.99) | 5 (8.61) | 7 (9.21) | 7 (9.52) | 7 (9.96) | 8 (9.75) |
 
 No trim raised cal_fail. Both bandwidth rows are met at every corner. The self-test's fits read -1.9 % (N = 6) and -1.8 % (N = 12) at tt, -3.0 % and +3.9 % at ss, and +17.1 % and -4.1 % at ff, where the row is missed at N = 6 (see the note Self-test fit at N = 6 at the fast corner). The logic's readings lay within 3.8 % of the driver's prediction for the model's loop at every tone. At ff the ring's noise run failed its linearity check (the doubled kick moved ck 1.82 times as far as the single one), so that run printed no jitter estimate. The bench times were taken on a machine that ran other benches beside them, and the campaign runs up to seven simulations at once.
+
+The self-test now reads at trim code 3, because at code 6 the readings at N = 6 flatten at the fast corner and the fit there read +17.1 %. The logic campaign rerun with code 3 on the parameters of these three runs (folders build/sim/lead/code3/tt, ss and ff, campaign reruns on recorded parameters, not whole bench runs) gave self-test errors of 3.9, 6.5 and 9.9 % at tt, ss and ff, bandwidths after trim of 9.82 to 10.65, 9.31 to 11.26 and 8.85 to 10.98 MHz, A* at most 0.243 and relock within 2.46 us. The note Self-test fit at N = 6 at the fast corner has the table.
 
 The plot doc/plots/readings_by_code.png, made by `python3 scripts/readings_by_code.py` from the three run folders, shows the driver's predicted readings against the trim code at N = 6 and 12 in the bands that the search kept, with the logic's readings at the tested code and each N's trim target. At the three lower tones the readings rise at every code step from 0 to 12 in five of the six panels. At ff and N = 6 they stop rising from about code 8 and fall to the floor at code 14.
 
@@ -214,4 +216,4 @@ On a phase step the plant and the linear model differ in the first cycles, as th
 - The model takes the lowest regulator pole for every band and vctrl, which is pessimistic for peaking and phase margin in the upper bands.
 - The characterisation's CPU at ff_0v735_m40c (421 s in build/sim/trim/a1-ff) is still over the four minutes it aims at. Measuring the regulator pole by AC with the transistor ring in place of the two ring runs that fitted the behavioural load took about 5 s instead, which did not bring it down. The pump's code deck, the sampler's bisection and the ring runs take most of it there.
 - The model bench took 933 to 1575 s of wall time and 2017 to 2220 s of child CPU a corner in build/sim/trim/a1-tt, -ss and -ff, on a shared machine, because the readings and the trim now use windows of 512 cycles. Its limit is 30 minutes.
-- The self-test was not run at a trim code below the plateau at ff and N = 6, and the narrower gates of 1/64 and 1/128 were not tried with the sweep.
+- The narrower gates of 1/64 and 1/128 were not tried with the sweep.

@@ -42,4 +42,16 @@ A gate of 1/64 VCO cycle, with windows of 1024 cycles so that the count threshol
 
 ## Fix
 
-Not fixed. The cause lies in the held zero, so a lower test code or a narrower gate only makes the fit less sensitive to it. A fix must either bound the zero's spread or make the readings rise with the gain wherever the test runs, and it must be proven by whole model bench runs at all three corners.
+The self-test now reads at trim code 3 at every N and corner (`SELFTEST_CODE` in tb/logic/campaign_cases.py, which writes the searched band with code 3 into the table before the readings). At code 3 the readings at N = 6 still rise with the gain at the fast corner, so the trade between the gain and tau_th / T_vco that the held zero feeds is far smaller there. The design's zero stays held, and its spread still costs a few per cent at the slow and fast corners.
+
+A zero fitted within the spread of R C1 (0.756 to 1.384 times the design's) was tried first on the recorded readings of build/sim/trim/a1-ff. It read +17.1 % at N = 6 as well, because a tilt of a few per cent across the readings outweighed the zero's signature, and the recorded readings chose the design's zero (scripts and figures in build/sim/zero).
+
+The logic campaign was rerun with code 3 on the parameters of the three model bench runs of attempt 1 (`python3 tb/logic/campaign.py`, folders build/sim/lead/code3/tt, ss and ff), and the bench's own row functions read the results. These are model figures with parameters from the schematic, from campaign reruns on recorded parameters, not from whole model bench runs.
+
+| Corner | Self-test error (N = 6, N = 12) | Bandwidth after trim | Peaking | A* at N0 = 12 | Relock |
+|---|---|---|---|---|---|
+| tt_0v70_25c | 3.9 % (-2.7, +3.8) | 9.82 to 10.65 MHz | 0.63 dB | 0.171 | 2.18 us |
+| ss_0v665_125c | 6.5 % (+6.5, +0.2) | 9.31 to 11.26 MHz | 0.56 dB | 0.243 | 2.28 us |
+| ff_0v735_m40c | 9.9 % (+0.8, -10.0) | 8.85 to 10.98 MHz | 0.88 dB | 0.136 | 2.46 us |
+
+Every row of the model bench is met there. The worst self-test error moved to N = 12 at the fast corner, with 5 % of margin left, and the errors at tt and ss grew from 1.9 and 3.9 % at code 6. A tone near the zero, or a measurement of R C1 against the reference, would remove the held zero's error itself. Neither is built.
