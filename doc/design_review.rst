@@ -1,7 +1,7 @@
 montile design review
 =====================
 
-The plan was read by reviewers who had only the specification, its limits and the plan, and who worked each fault below as a concrete case. A second reading of the plan added DR-11 to DR-14 later, and a review of the first transistor loop, which read its schematics, netlists, benches, code and one whole CI run, added DR-15 to DR-25. This page keeps, for every finding, the failing case, its severity, the fix now in the design, and the test or run that covers it. Where that run belongs to a part that isn't built yet, the entry says so, and the part stands in ``signoff/pending``.
+The plan was read by reviewers who had only the specification, its limits and the plan, and who worked each fault below as a concrete case. A second reading of the plan added DR-11 to DR-14 later, and a review of the first transistor loop, which read its schematics, netlists, benches, code and one whole CI run, added DR-15 to DR-25. A review of the calibrated loop, which read the loop with its logic, model and jitter estimate and ran the linear model and driver on known loops, added DR-26 to DR-33. This page keeps, for every finding, the failing case, its severity, the fix now in the design, and the test or run that covers it. Where that run belongs to a part that isn't built yet, the entry says so, and the part stands in ``signoff/pending``.
 
 Findings
 --------
@@ -169,3 +169,99 @@ Lesser findings of the loop review
    * - README figures mixed two versions of the loop deck.
      - Every figure names the run and commit that made it.
      - README's results table.
+
+Review of the calibrated loop
+-----------------------------
+
+The loop with its logic, model, jitter estimate and doubled wire loads was read again, with its schematics, netlists, benches, measurement code, model, driver, RTL, logic bench and flow scripts, and one whole CI run on a clean clone. These findings start at DR-26.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-26
+     - The benches at one corner shared the regulator's range, the block parameters and the ring's noise through a store in build/, keyed by the header's text and some sources but not by the model cards or the simulator. A record could outlive a change of either, and a planted fault's rerun could read the clean run's record.
+     - breaks a rule, a stale record can stand for a changed circuit
+     - The store is removed. Every bench measures what its rows need in its own run folder: the regulator's range (its top by held supply steps alone, its bottom by two ramps), the block parameters and the ring's noise. The rows of the loop before trim moved back from their own bench into the ``model`` bench, which measures the blocks they rest on. The ring's ISF takes 47 kicks in place of 101.
+     - ``tests/test_run_folders.py``, which scans the benches and the model's code for paths into build/ and runs a bench in a project copy, and fails on a planted bench that keeps a store in build/shared. The CI time note (CI time over an hour) gives each bench's CPU and wall time.
+   * - DR-27
+     - The lock run started at the right frequency from a bench trim that held vctrl with an ideal source, and its figure was the largest error after the first edge inside 20 ps, so it stayed under 20 ps whenever the run settled.
+     - the lock rows can't fail on their own
+     - The ``loop`` bench acquires from what the IP leaves before release at N = 12: the band that the model's search picks on the parameters this bench measures, the pump's preset legs at the middle preset with C1 charged there, and a start error above 100 ps. The settling run has a behavioural oscillator and divider fitted to this bench's own block measurements, with the bias, PFD, pump and filter on transistors, and runs 400 reference cycles. The transistor run starts in lock, takes a phase step of about 117 ps, and shows the right count and a correction of the right sign. Each run's lock figure is its residual over its last 20 reference cycles, and the settling time and the frequency error at release are printed apart.
+     - ``loop`` bench: rows lock_typical, lock_corners, lock_start and loop_settled (settling run), and the project rows loop_counts, loop_correction, loop_step_error and loop_step_start (transistor run). ``tests/test_settling.py`` and ``tests/test_lock.py``. Note Loop lock in two runs.
+   * - DR-28
+     - The reg bench read rejection at band 7 at the top of the range, where the range's own 33 dB criterion had put it, so it read 33.0 to 34.2 dB by construction.
+     - a row that can't fail
+     - The ``reg`` bench chooses the bands as the search does, at (N0 + 1/4) x 250 MHz with vctrl at the middle of the window, finds the lock points of N = 6 and 12 in them and band 7 at 3.2 GHz, and reads the rejection there with held supply steps. No circuit change was needed: the worst point gave 40.2 dB (ss, 125 C, band 7 at 3.2 GHz) in single-bench runs.
+     - ``reg`` bench at every corner and temperature: row regulator_rejection. ``tests/test_lock_points.py``. Note Regulator rejection at the lock points.
+   * - DR-29
+     - The trim aimed at 10 MHz in the test's loop at N0 + 1/2, whose bandwidth at the same code is 5.8 to 11.4 % below the loop at N0 with its lock vctrl, so the trim landed one code high at low N.
+     - misses bandwidth_high by itself
+     - The driver aims at a 10 MHz loop at N0 with its lock vctrl: the fitted loop gain is scaled by (N0 + 1/2)/N0 and by the oscillator gain at the lock vctrl over the gain at the test's vctrl.
+     - ``tests/test_driver.py`` trims known loops at N = 6 and 12 and checks the bandwidth at N0. Rows bandwidth_low and bandwidth_high in the ``model`` bench. Note Trim aimed at normal operation.
+   * - DR-30
+     - The gate's eight fixed seed offsets made the expected late count a stepped function of the amplitude, so the readings stepped with the loop gain, and the fit left the zero free although no tone resolves it.
+     - misses bandwidth_high, fragile self-test
+     - In a tone the modulator sweeps its input by 1/512 of a cycle a reference cycle, so that every window passes the first accumulator through every offset, and the driver predicts with the same sweep. Fit and trim windows are 512 cycles. tau_th/T_vco comes from the two highest tones, and the loop gain is fitted with the zero held near the design's 1/(2 pi R C1). The model's page gives the error budget of the trimmed bandwidth.
+     - ``tb/modulator_tb.sv`` (swept cases, bit-exact in Icarus, Verilator and on gates), ``tests/test_driver.py``, the plot of the readings against the code (doc/plots/readings_by_code.png), and the rows selftest_accuracy, bandwidth_low and bandwidth_high in the ``model`` bench. Notes Self-test readings that step with the loop gain and Self-test fit at N = 6 at the fast corner.
+   * - DR-31
+     - The model's figure was the largest difference of the two trajectories over the start error, so loop gains of 0.7 to 1.5 times read 9.8 to 18.4 %, all inside the 20 % row.
+     - a row that can't fail
+     - ``model_error_pct`` is the difference between the model's loop gain and the gain fitted to the transistor run's trajectory, as |model gain / fitted gain - 1|. The largest difference of the two trajectories is printed as a second figure.
+     - ``tests/test_model_agreement.py``: on known trajectories a model gain of 0.75 and 1.25 times reads 25 % and fails the row, the right gain reads 0 %. Row model_agreement in the ``loop`` bench. Note Model against the transistor loop by its gain.
+   * - DR-32
+     - A runaway after a search in the same retune presets low and searches again without end, so a divider that drops pulses at the top of the ring's range keeps the IP busy with cal_fail low.
+     - the IP hangs busy
+     - Open. A runaway after a search in the same retune is to end like the lock-wait time-out, and the logic bench's plant is to drop fb pulses above a set ring frequency.
+     - Not built yet, listed in ``signoff/pending`` (runaway_bound).
+   * - DR-33
+     - The SDC timed fb_clk at 800 ps for a word the logic never launches, so the setup miss at the slow corner is spurious and a real miss at the fast corner is hidden.
+     - setup miss at ss is spurious, a miss at ff is hidden
+     - Open. Each corner is to be timed at its own shortest fb cycle from the divider bench, and the modulator's first stage pipelined.
+     - Not built yet, listed in ``signoff/pending`` (the flow rows and flow_fb_period).
+
+Lesser findings of the calibrated loop
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 35 25
+
+   * - Finding
+     - Fix
+     - Covered by
+   * - The pump and the regulator benches took an ideal 10 uA, and the bias bench loaded the splitter with 4-fin diodes.
+     - Both benches take their 10 uA through the bias splitter, whose other output carries the other block's own input stack, and the bias bench loads the splitter as the pump and the regulator do. The splitter missed its 5 % at the fast, hot crossing with the real loads, so every branch is now a four-deep stack.
+     - ``bias`` bench: rows bias_split and bias_split_crossings. Note Bias splitter at the crossings.
+   * - The buffer bench typed in the ring's duty from one past run.
+     - The ``buffer`` bench drives the spine buffer from the ring through the regulator in the same run, at 3.0 and 1.5 GHz and three temperatures.
+     - ``buffer`` bench: rows spine_duty_low, spine_duty_high and spine_power. Note Buffer driven at the ring's duty cycle.
+   * - Spur, static phase error and the PFD's reset ran at trim code 6 only.
+     - The ``pump`` and ``pfd`` benches run codes 0, 6 and 15 and print the worst with each code's figure.
+     - Rows reference_spur, static_phase_error (stretch) and the PFD rows. The static phase error at code 0 reads 20.9 ps at ff against the 20 ps stretch row (note Static phase error at the lowest trim code).
+   * - The divider had not been run at the fast, hot, low-supply crossing.
+     - Run once outside CI at ff, 125 C, 0.665 V: no wrong cycle at 7.07 and 0.965 GHz, least fb high time 2.004 cycles.
+     - Note Divider at the fast, hot, low-supply crossing.
+   * - The regulator's ``.noise`` ran at the ring's DC trip point.
+     - Not changed in this round.
+     - Row regulator_noise, as before.
+   * - The asynchronous clock group left the Gray bus and the handshake's held words untimed.
+     - Open, with the flow.
+     - Listed in ``signoff/pending`` with the flow rows.
+   * - A late acknowledge of an abandoned request could be taken for the new one, a fall into ``failed`` left the tone running, and lock was declared after a test without a fresh window.
+     - Open, with the logic's bound.
+     - Listed in ``signoff/pending`` (logic_lesser_repairs).
+   * - About 1,000 tie cells held the set pins of asynchronous-reset flip-flops.
+     - Open, with the flow.
+     - Listed in ``signoff/pending`` (logic_lesser_repairs).
+   * - Three swaps of cell library were counted as three design attempts at the setup miss.
+     - The flow's setup row stays pending until the modulator's path is shortened.
+     - Listed in ``signoff/pending`` (flow_setup_slack).
+   * - ``parameters.py`` and the model's page quoted figures of earlier runs.
+     - Both name the run that each figure comes from.
+     - The model's page and ``montile/parameters.py``.

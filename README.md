@@ -32,58 +32,52 @@ Each analog block is one xschem schematic in `xschem/`, netlisted by `make netli
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` on a clean clone of commit fdc5427 (`signoff run signoff/montile.toml`, each bench at tt_0v70_25c, ss_0v665_125c and ff_0v735_m40c). Figures marked schematic come from pre-layout transistor simulations, and figures marked model come from the phase-domain model with block parameters that its bench measured on the schematic at the same corner. Random jitter is an estimate from the ring's impulse sensitivity and `.noise` densities. No figure comes from a layout.
-
-That run ended in SIGNOFF OPEN: every row was met except those that `signoff/pending` lists, and all three planted faults were caught. It took 3272 s on 8 cores (212 s of set-up and unit tests, 2471 s for the spec group and 594 s for the faults group).
+The figures below come from single-bench runs of `signoff sim signoff/montile.toml BENCH --corner NAME -j 2`, made while the benches stopped sharing results, the lock run moved to the IP's own preset and the trim was aimed at normal operation. Each row names its run folder under build/sim (these folders are not committed). The runs were made on a machine shared by several runs at once, and on the commit of their own change, so a row's figures may differ slightly from the next whole CI run's. Where no run of this round touched a bench, the figure comes from the whole CI run of commit fdc5427 and says so. Figures marked schematic come from pre-layout transistor simulations, figures marked model from the phase-domain model with block parameters that its bench measured on the schematic at the same corner, and random jitter is an estimate from the ring's impulse sensitivity and `.noise` densities. No figure comes from a layout.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
-| Lock at 3.0 GHz, typical | at most 30 ps | 19.4 ps over a hold window of 25 reference cycles, settled after 28 ns | `loop` bench, schematic |
-| Lock at 3.0 GHz, every corner | at most 30 ps | 19.4 ps tt, 16.1 ps ss, 14.9 ps ff | `loop` bench, schematic |
-| Start error of the lock run | at least 100 ps | 117.4 ps tt, 115.9 ps ss, 119.2 ps ff | `loop` bench, schematic |
-| Model against the transistor loop | at most 20 % | 3.0 % tt, 2.7 % ss, 4.5 % ff | `loop` bench, model against schematic |
-| Power at 3.0 GHz with the spine buffer | at most 13 mW | 1.21 mW | `loop` bench, schematic, tt |
-| Range, lowest frequency | at most 1.5 GHz | 0.46 to 1.03 GHz | `vco` bench, schematic, every corner at -40, 25 and 125 C |
-| Range, highest frequency | at least 3.0 GHz | 3.55 to 7.55 GHz | `vco` bench, schematic, as above |
-| Band overlap | at least 8 % | 69.2 % worst (ss, 125 C) | `vco` bench, schematic, as above |
-| Supply pushing | at most 0.1 %/% | 0.039 %/% worst (band 7 at the window's top, tt) | `supply` bench, schematic |
-| Reference spur | at most -35 dBc | -78.0 dBc worst (ff) | `pump` bench, schematic |
-| Static phase error, 20 mismatch seeds (stretch) | at most 20 ps | 12.2 ps worst (ff) | `pump` bench, schematic |
-| Bandwidth after trim, least | at least 7.5 MHz | 8.83 MHz worst (tt) | `model` bench, model with the logic's trim codes |
-| Bandwidth after trim, greatest | at most 12.5 MHz | not met: 11.82 MHz tt, 13.23 MHz ss, 14.45 MHz ff | `model` bench, model with the logic's trim codes |
-| Self-test accuracy at N = 6 and 12 | at most 15 % | 6.4 % tt, 12.1 % ss, 3.3 % ff | `model` bench, model with the logic |
-| Relock, 42 pairs of N, band search included | at most 3 us | 2.18 us tt, 2.16 us ss, 2.46 us ff | `model` bench, model with the logic |
-| Peaking after trim (stretch) | at most 1 dB | 0.79 dB worst (ff) | `model` bench, model |
-| Jitter, 10 kHz to 125 MHz at 3.0 GHz | at most 5 ps | 2.38 ps tt, 2.76 ps ss, 1.81 ps ff, estimates | `model` bench, model with `.noise` and ISF figures of the schematic |
-| Logic bench around the model | no failed check | 0 failed of 517 checks | `logic` bench, RTL in Icarus around the model |
-| Outputs unknown after reset | none | 0 | `logic` bench, Icarus reset test |
-| OpenROAD flow of the logic | no violation, no negative slack | not in sign-off yet; a `signoff sim` run of the bench gave 0 violations, hold slack 16.6 ps and setup slack -352.9 ps at the slow corner | `flow` bench outside sign-off (build/sim/flow/bench), layout |
+| Lock at 3.0 GHz, typical | at most 30 ps | 3.3 ps residual over the last 20 of 400 reference cycles, settled after 920 ns | `loop` settling run (behavioural oscillator and divider, bias, PFD, pump and filter on the schematic), lock/tt1 |
+| Lock at 3.0 GHz, every corner | at most 30 ps | 3.3 ps tt, 15.7 ps ss, 2.0 ps ff | `loop` settling run, lock/tt1, ss1, ff1 |
+| Start error of the lock run | at least 100 ps | 163.8 ps tt, 155.8 ps ss, 167.5 ps ff, with -3.42, -7.30 and -2.27 % of frequency error at release | `loop` settling run, as above |
+| Transistor run from lock with a phase step | right count, right sign | 0 count errors and a correcting first move at every corner, residual 6.3, 5.5 and 10.2 ps after steps of 117.6, 115.5 and 119.1 ps | `loop` transistor run, schematic, as above |
+| Model against the transistor loop | at most 20 % | 7.5 % tt, 4.5 % ss, 7.6 % ff (model's loop gain against the gain fitted to the transistor run), largest difference 2.5, 2.2 and 3.5 % | `loop` bench, model against schematic, as above |
+| Power at 3.0 GHz with the spine buffer | at most 13 mW | 1.21 mW | `loop` transistor run, schematic, lock/tt1 |
+| Range, lowest frequency | at most 1.5 GHz | 0.46 to 1.03 GHz | `vco` bench, schematic, every corner at -40, 25 and 125 C, benches/vco-tt, -ss, -ff |
+| Range, highest frequency | at least 3.0 GHz | 3.55 to 7.55 GHz | `vco` bench, as above |
+| Band overlap | at least 8 % | 69.2 % worst (ss, 125 C) | `vco` bench, as above |
+| Supply pushing | at most 0.1 %/% | 0.039 %/% worst (band 7 at the window's top, tt) | `supply` bench, schematic, benches/supply-tt2 |
+| Reference spur, trim codes 0, 6 and 15 | at most -35 dBc | -80.2 dBc tt, -76.7 dBc ff worst | `pump` bench, schematic, blocks/pump-tt and pump-ff2 |
+| Static phase error, 20 mismatch seeds (stretch) | at most 20 ps | 9.9 ps tt and 11.0 ps ff at code 6, the code before trim; 17.3 and 20.9 ps at code 0 (not met at ff) | `pump` bench, schematic, as above |
+| Bandwidth after trim, least | at least 7.5 MHz | 9.82 tt, 9.31 ss, 8.85 ff MHz | logic campaign rerun on the parameters of `model` bench runs trim/a1-tt, -ss, -ff, model with the logic's trim codes, lead/code3 |
+| Bandwidth after trim, greatest | at most 12.5 MHz | 10.65 tt, 11.26 ss, 10.98 ff MHz | as above |
+| Self-test accuracy at N = 6 and 12 | at most 15 % | 3.9 % tt, 6.5 % ss, 9.9 % ff | as above, model with the logic |
+| Relock, 42 pairs of N, band search included | at most 3 us | 2.18 us tt, 2.28 us ss, 2.46 us ff | as above |
+| Peaking after trim (stretch) | at most 1 dB | 0.88 dB worst (ff) | as above |
+| Jitter, 10 kHz to 125 MHz at 3.0 GHz | at most 5 ps | 2.38 ps tt, 2.88 ps ss, estimates; ff not yet run with the mended ISF | `model` bench, trim/a1-tt and a1-ss, model with `.noise` and ISF figures of the schematic |
+| Logic bench around the model | no failed check | 0 failed of 517 checks | `logic` bench, RTL in Icarus around the model, trim/logic4 |
+| Outputs unknown after reset | none | 0 | `logic` bench, Icarus reset test, trim/logic4 |
+| OpenROAD flow of the logic | no violation, no negative slack | not in sign-off yet | listed in `signoff/pending` |
 
-The project's own rows hold the budgets that these rest on. Their figures come from the same run, on the schematic unless marked model.
+The project's own rows hold the budgets that these rest on, from the same kind of runs, on the schematic unless marked model.
 
-| Budget | Limit | Result | Bench |
+| Budget | Limit | Result | Bench and run |
 |---|---|---|---|
-| vctrl window | at least 150 mV | 175 mV worst (ss) | `vco` |
-| Oscillator gain, averaged over the window | at least 2.3 f0/V | 3.18 f0/V worst (ff, 125 C) | `vco` |
-| Top band | at least 3.2 GHz | 3.55 GHz worst (ss, 125 C) | `vco` |
-| Regulator bandwidth with the ring as load | at least 100 MHz | 156 MHz worst (ss, 125 C, band 0) | `reg` |
-| Regulator phase margin with the ring as load | at least 50 deg | 63.6 deg worst (ff, -40 C) | `reg` |
-| Regulator supply rejection, headroom | at least 30 dB, 60 mV | 33.0 dB (ff, 25 C), 90.7 mV (ss, -40 C) worst | `reg` |
-| Regulator output noise at 10 MHz (the model's default noise parameters, since the kit's cards set none) | at most 5 nV/rtHz | 4.57 nV/rtHz worst (ff, 125 C) | `reg` |
-| Pump up/down mismatch before trim | at most 5 % | 2.3 % worst (ff) | `pump` |
-| Preset output resistance | at most 200 Ohm | 153 Ohm worst (ss) | `pump` |
-| PFD reset pulse | 40 to 60 ps | 46.1 to 55.3 ps | `pfd` |
-| Divider at 1.1 times the ring's fastest frequency, at its slowest, and across steps of up to 7 | no wrong cycle | 0 of 42 at each corner (top 6.71, 4.59 and 9.40 GHz at tt, ss and ff) | `divider` |
-| Divider driven by the modulator at N0 = 6 and 12 | no wrong cycle | 0 of 71 at each corner, words 11 to 14 at N0 = 12 | `divider_mash` |
-| tau_th | at most 125 ps | 65.1 to 116.3 ps | `sampler` |
-| Spine duty cycle at the far end, driven at the ring's worst duty | 45 to 55 % | 47.8 to 48.3 % | `buffer` |
-| Bandwidth at trim code 0 and code 15, every N | at most and at least 10 MHz | 5.31 MHz and 17.2 MHz worst (ff) | `untrimmed`, model |
-| Phase margin, every trim code and N | at least 35 deg | 50.7 deg worst (ss) | `untrimmed`, model |
-| Self-test threshold amplitude A* at N0 = 12 | at most 0.45 | 0.22 worst (ss) | `model`, model with the logic |
+| vctrl window | at least 150 mV | 175 mV worst (ss) | `vco`, benches/vco-ss |
+| Oscillator gain, averaged over the window | at least 2.3 f0/V | 3.18 f0/V worst (ff, 125 C) | `vco`, CI run of commit fdc5427 |
+| Top band | at least 3.2 GHz | 3.55 GHz worst (ss, 125 C) | `vco`, benches/vco-ss |
+| Regulator supply rejection at the lock points of N = 6 and 12 and band 7 at 3.2 GHz | at least 30 dB | 40.2 dB worst (ss, 125 C, band 7 at 3.2 GHz) | `reg`, blocks/reg-tt and reg-ss; ff from the lock-point steps alone, blocks/lock-ff-* |
+| Regulator bandwidth, phase margin, headroom and noise | at least 100 MHz, 50 deg, 60 mV, at most 5 nV/rtHz | 156 MHz, 63.6 deg, 90.7 mV, 4.57 nV/rtHz worst | `reg`, CI run of commit fdc5427 |
+| Bias splitter error | at most 5 % | 2.34 % at the corners, 3.87 % at the crossings | `bias`, blocks/bias2-all |
+| PFD reset pulse, trim codes 0, 6 and 15 | 40 to 60 ps | 46.1 to 55.3 ps | `pfd`, blocks/pfd-tt, -ss, -ff |
+| Spine duty cycle at the far end, driven by the ring | 45 to 55 % | 49.32 to 51.81 % | `buffer`, blocks/buffer-tt and buffer-ss |
+| Spine power at 3.0 GHz | at most 1500 uW | 483 to 501 uW | `buffer`, as above |
+| Bandwidth at trim code 0 and code 15, every N | at most and at least 10 MHz | 5.31 MHz and 17.2 MHz worst (ff) | `model`, model, trim/a1-ff |
+| Phase margin, every trim code and N | at least 35 deg | 50.7 deg worst (ss) | `model`, model, trim/a1-ss |
+| Self-test threshold amplitude A* at N0 = 12 | at most 0.45 | 0.243 worst (ss) | campaign rerun, model with the logic, lead/code3 |
 
-The greatest bandwidth after trim stays unmet after four recorded attempts. The self-test now reads over windows that hold whole periods of every tone, and its fits lie within 15 % at every corner, but the trim's target inherits the trade between a fit's zero and its tau_th/T_vco and lands one or two codes off at ss and ff. The design notes Self-test readings against the loop model and Trim codes that follow the scatter of single readings give the attempts and the cause. Everything not yet met or not yet built is listed in `signoff/pending`, and CI prints it.
+The transistor loop now acquires lock from the IP's own preset in a settling run, and the transistor run then shows the count and the correction. The plots come from the typical-corner `loop` run lock/tt1: the acquisition, the transistor run's lock transient, and the model's trajectory against the transistors'.
 
-The transistor loop locks at every corner from a settled start with about 117 ps of start error. The plots below come from the typical-corner `loop` run of the CI run of commit cd27da6 (start error 117.4 ps, 19.2 ps held, model within 2.8 %): the lock transient, and the model's trajectory against the transistors'.
+![Acquisition from the preset at the typical corner](doc/plots/settling_tt.png)
 
 ![Lock at the typical corner](doc/plots/lock_tt.png)
 
@@ -91,7 +85,7 @@ The transistor loop locks at every corner from a settled start with about 117 ps
 
 ## Random jitter and wire load
 
-The model's noise part estimates random jitter from the ring's impulse sensitivity function (101 charge kicks in one transient), `.noise` densities of the ring at 20 bias points of its cycle, the regulator's and the pump's `.noise`, the filter resistor and an assumed reference floor, each through its own transfer of the trimmed loop (see Loop model, section Noise part). The kit's cards set no noise parameters, so BSIM-CMG's defaults stand, and every jitter figure is an estimate. At the slow corner the filter resistor (1.84 ps) and the ring (1.61 ps) lead, and the total of 2.76 ps leaves 45 % of the row. The plots come from `signoff sim ... model --corner ss_0v665_125c` (run folder build/sim/lead/model2-ss) and from a run of `ring_noise.measure` at the same corner.
+The model's noise part estimates random jitter from the ring's impulse sensitivity function (47 charge kicks in one transient, measured against a blank run with the same kick sources at zero charge), `.noise` densities of the ring at 20 bias points of its cycle, the regulator's and the pump's `.noise`, the filter resistor and an assumed reference floor, each through its own transfer of the trimmed loop (see Loop model, section Noise part). The kit's cards set no noise parameters, so BSIM-CMG's defaults stand, and every jitter figure is an estimate. The plots come from an earlier run, `signoff sim ... model --corner ss_0v665_125c` (run folder build/sim/lead/model2-ss), and from a run of `ring_noise.measure` at the same corner.
 
 ![Phase noise by source at the slow corner](doc/plots/phase_noise_sources.png)
 
@@ -101,8 +95,11 @@ Every local net of the regulator and the ring carries 0.30 fF of estimated wire,
 
 ## Known issues
 
-- The driver's fit of the self-test readings can land in another local minimum after a change in the parameters far below their accuracy: at tt_0v70_25c the same readings at N = 6 fit 10.76 MHz with one parameter set and 11.25 MHz with one whose PFD delay differs by 0.1 fs (note Self-test fit that moves with a femtosecond). The self-test error at tt moved from 1.7 to 6.4 % with it, and the trim at N = 7 from code 6 to code 4. It is not mended.
-- The benches at one corner share the regulator's range, the block parameters and the ring's noise, each measured once by the first bench to ask (note CI time over an hour). A bench run alone measures them itself.
+- The whole CI run takes longer than 75 minutes now that no bench shares a result (note CI time over an hour).
+- The self-test reads at trim code 3 and holds the loop's zero at the design's 1/(2 pi R C1), whose spread costs up to 10 % of the reading at the fast corner (note Self-test fit at N = 6 at the fast corner).
+- The settling run at the slow corner settles after 362 of its 400 reference cycles, and its residual of 15.7 ps is still the tail of acquisition. Acquisition there from a band 9.8 % slow took 1.45 us, against the 0.7 us that the relock budget allows for it (note Loop lock in two runs).
+- The loop's two runs take their bands by two rules, so they used different bands at tt and ff (listed in `signoff/pending`).
+- The static phase error at trim code 0 misses the 20 ps stretch row at the fast corner (note Static phase error at the lowest trim code).
 
 ## Getting started
 
