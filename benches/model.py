@@ -20,7 +20,6 @@ from montile.spice import SimulationError, background, figure, progress, signoff
 ROOT = Path(__file__).resolve().parent.parent
 CAMPAIGN = ROOT / "tb" / "logic" / "campaign.py"
 DIVIDES = range(6, 13)
-CODES = range(16)
 TEST_DIVIDES = (6, 12)
 RELOCK_PAIRS = 42
 
@@ -142,18 +141,6 @@ def top_amplitude(results):
         raise CampaignError(f"garbled readings at N = 12: {error}") from error
 
 
-def untrimmed_rows(parameters):
-    """Bandwidth at codes 0 and 15 at every N, in the band the search picks, and the least phase margin."""
-    slowest, fastest, margins = [], [], []
-    for divide in DIVIDES:
-        band = model.search_band(parameters, divide)
-        slowest.append(model.bandwidth_hz(parameters, band, 0, divide))
-        fastest.append(model.bandwidth_hz(parameters, band, 15, divide))
-        margins += [model.phase_margin_deg(parameters, band, code, divide) for code in CODES]
-        progress(f"N = {divide}: band {band}, code 0 {slowest[-1] / 1e6:.2f} MHz, code 15 {fastest[-1] / 1e6:.2f} MHz")
-    return max(slowest), min(fastest), min(margins)
-
-
 def ring_noise_at(inputs, folder, parameters, band):
     """The ring's ISF and device noise in a band at its lock point for N = 12, measured in this run."""
     vctrl = round(model.lock_vctrl(parameters, band, JITTER_DIVIDE), 6)
@@ -187,12 +174,6 @@ def main():
     parameters_path = folder / "parameters.json"
     parameters.to_json(parameters_path)
     progress(f"parameters in {parameters_path}")
-
-    # Rows of the loop before any trim, on the model alone
-    code0_max, code15_min, margin_min = untrimmed_rows(parameters)
-    figure("bw_code0_max_mhz", code0_max / 1e6)
-    figure("bw_code15_min_mhz", code15_min / 1e6)
-    figure("pm_min_deg", margin_min)
 
     # Measure the ring's noise beside the logic's run, which it does not depend on
     searched_band = model.search_band(parameters, JITTER_DIVIDE)

@@ -118,7 +118,7 @@ def source_text(spec):
         return "model, estimate"
     if "model with the logic" in about:
         return "model with the logic"
-    if bench == "model":
+    if bench in ("model", "untrimmed"):
         return "model"
     if bench == "loop" and "model" in about.lower() and "against" in about:
         return "model against schematic"

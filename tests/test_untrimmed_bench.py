@@ -1,4 +1,4 @@
-"""Rows of the loop before trim in the model bench"""
+"""Rows of the loop before trim"""
 
 import importlib.util
 from pathlib import Path
@@ -8,8 +8,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def model_bench():
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+def untrimmed_bench():
+    spec = importlib.util.spec_from_file_location("untrimmed_bench", ROOT / "benches" / "untrimmed.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -26,8 +26,8 @@ def fake_loops(monkeypatch, bench, code0, code15, margins):
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_untrimmed_rows_take_the_worst_n_in_either_order(monkeypatch, reverse):
-    print(f"model bench: rows before trim, worst N {'last' if reverse else 'first'}")
-    bench = model_bench()
+    print(f"untrimmed bench: rows before trim, worst N {'last' if reverse else 'first'}")
+    bench = untrimmed_bench()
     divides = list(range(6, 13))
     order = divides[::-1] if reverse else divides
     code0 = {divide: (4.0 + rank) * 1e6 for rank, divide in enumerate(order)}
@@ -42,7 +42,7 @@ def test_untrimmed_rows_take_the_worst_n_in_either_order(monkeypatch, reverse):
 
 def test_untrimmed_rows_refuse_a_missing_n(monkeypatch):
     print("model bench: rows before trim with a loop missing")
-    bench = model_bench()
+    bench = untrimmed_bench()
     code0 = {divide: 5e6 for divide in range(6, 12)}
     fake_loops(monkeypatch, bench, code0, code0, {divide: 60.0 for divide in range(6, 13)})
     with pytest.raises(KeyError):

@@ -47,7 +47,7 @@ The figures below come from single-bench runs of `signoff sim signoff/montile.to
 | Band overlap | at least 8 % | 69.2 % worst (ss, 125 C) | `vco` bench, as above |
 | Supply pushing | at most 0.1 %/% | 0.039 %/% worst (band 7 at the window's top, tt) | `supply` bench, schematic, benches/supply-tt2 |
 | Reference spur, trim codes 0, 6 and 15 | at most -35 dBc | -80.2 dBc tt, -76.7 dBc ff worst | `pump` bench, schematic, blocks/pump-tt and pump-ff2 |
-| Static phase error, 20 mismatch seeds (stretch) | at most 20 ps | 9.9 ps tt and 11.0 ps ff at code 6, the code before trim; 17.3 and 20.9 ps at code 0 (not met at ff) | `pump` bench, schematic, as above |
+| Static phase error, 20 mismatch seeds (stretch) | at most 20 ps | 9.9 ps tt, 9.7 ps ss and 11.0 ps ff at code 6, the code before trim; 17.3, 23.7 and 20.9 ps at code 0 (not met at ss and ff) | `pump` bench, schematic, as above, and ss from the whole CI run of commit 1d21fe0 |
 | Bandwidth after trim, least | at least 7.5 MHz | 9.82 tt, 9.31 ss, 8.85 ff MHz | logic campaign rerun on the parameters of `model` bench runs trim/a1-tt, -ss, -ff, model with the logic's trim codes, lead/code3 |
 | Bandwidth after trim, greatest | at most 12.5 MHz | 10.65 tt, 11.26 ss, 10.98 ff MHz | as above |
 | Self-test accuracy at N = 6 and 12 | at most 15 % | 3.9 % tt, 6.5 % ss, 9.9 % ff | as above, model with the logic |
@@ -71,8 +71,8 @@ The project's own rows hold the budgets that these rest on, from the same kind o
 | PFD reset pulse, trim codes 0, 6 and 15 | 40 to 60 ps | 46.1 to 55.3 ps | `pfd`, blocks/pfd-tt, -ss, -ff |
 | Spine duty cycle at the far end, driven by the ring | 45 to 55 % | 49.32 to 51.81 % | `buffer`, blocks/buffer-tt and buffer-ss |
 | Spine power at 3.0 GHz | at most 1500 uW | 483 to 501 uW | `buffer`, as above |
-| Bandwidth at trim code 0 and code 15, every N | at most and at least 10 MHz | 5.31 MHz and 17.2 MHz worst (ff) | `model`, model, trim/a1-ff |
-| Phase margin, every trim code and N | at least 35 deg | 50.7 deg worst (ss) | `model`, model, trim/a1-ss |
+| Bandwidth at trim code 0 and code 15, every N | at most and at least 10 MHz | 5.31 MHz and 17.2 MHz worst (ff); 4.41 and 23.43 MHz at tt from the `untrimmed` bench, lead/untrimmed-tt | `model` bench run trim/a1-ff, model (these rows now come from the `untrimmed` bench) |
+| Phase margin, every trim code and N | at least 35 deg | 50.7 deg worst (ss) | `model` bench run trim/a1-ss, model (now the `untrimmed` bench) |
 | Self-test threshold amplitude A* at N0 = 12 | at most 0.45 | 0.243 worst (ss) | campaign rerun, model with the logic, lead/code3 |
 
 The transistor loop now acquires lock from the IP's own preset in a settling run, and the transistor run then shows the count and the correction. The plots come from the typical-corner `loop` run lock/tt1: the acquisition, the transistor run's lock transient, and the model's trajectory against the transistors'.
@@ -95,11 +95,11 @@ Every local net of the regulator and the ring carries 0.30 fF of estimated wire,
 
 ## Known issues
 
-- The whole CI run takes longer than 75 minutes now that no bench shares a result (note CI time over an hour).
+- The whole CI run takes longer than 75 minutes now that no bench shares a result. A whole run of commit 1d21fe0 was on course for about two hours and was stopped before its end, and the rows of the loop before trim then moved into a bench of their own, `untrimmed`, so that the planted pump fault no longer reruns the logic's campaign (note CI time over an hour).
 - The self-test reads at trim code 3 and holds the loop's zero at the design's 1/(2 pi R C1), whose spread costs up to 10 % of the reading at the fast corner (note Self-test fit at N = 6 at the fast corner).
 - The settling run at the slow corner settles after 362 of its 400 reference cycles, and its residual of 15.7 ps is still the tail of acquisition. Acquisition there from a band 9.8 % slow took 1.45 us, against the 0.7 us that the relock budget allows for it (note Loop lock in two runs).
 - The loop's two runs take their bands by two rules, so they used different bands at tt and ff (listed in `signoff/pending`).
-- The static phase error at trim code 0 misses the 20 ps stretch row at the fast corner (note Static phase error at the lowest trim code).
+- The static phase error at trim code 0 misses the 20 ps stretch row at the slow and fast corners (note Static phase error at the lowest trim code).
 
 ## Getting started
 

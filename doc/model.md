@@ -145,15 +145,15 @@ In the runs build/sim/lead/model2-tt, -ss and -ff the ISF's doubled kick moved c
 
 ## Model bench
 
-`benches/model.py` (bench `model`) measures the parameters, writes them to `parameters.json` in its run folder, and prints the model's figures with the logic. It first prints the rows of the loop before any trim, which need the parameters alone. The rows with the logic then run `python3 tb/logic/campaign.py` on that file, which runs the RTL's band search, self-test and trim around the plant at the same corner.
+`benches/model.py` (bench `model`) measures the parameters, writes them to `parameters.json` in its run folder, and prints the model's figures with the logic. The rows with the logic then run `python3 tb/logic/campaign.py` on that file, which runs the RTL's band search, self-test and trim around the plant at the same corner.
 
-Every bench measures what its rows need in its own run folder, and no bench reads another's results. The `model` and `loop` benches at one corner therefore each measure the blocks, and the `model` bench measures the ring's noise itself, even where a planted fault leaves the ring as it was.
+Every bench measures what its rows need in its own run folder, and no bench reads another's results. The `model` and `loop` benches at one corner therefore each measure the blocks, and the `model` bench measures the ring's noise itself, even where a planted fault leaves the ring as it was. `benches/untrimmed.py` (bench `untrimmed`) measures the blocks once more and prints the rows of the loop before any trim, which need the parameters alone. They stand in a bench of their own, at the cost of one more block measurement a corner, so that the planted pump fault reruns the characterisation alone and not the logic's campaign, which the whole CI could not hold within its time.
 
 | Figure | Bench | Meaning | Row |
 |---|---|---|---|
-| `bw_code0_max_mhz` | `model` | largest bandwidth at trim code 0 over N = 6 to 12, band as the search picks | at most 10 MHz |
-| `bw_code15_min_mhz` | `model` | smallest bandwidth at trim code 15 over N = 6 to 12 | at least 10 MHz |
-| `pm_min_deg` | `model` | least phase margin over every code and N | at least 35 deg |
+| `bw_code0_max_mhz` | `untrimmed` | largest bandwidth at trim code 0 over N = 6 to 12, band as the search picks | at most 10 MHz |
+| `bw_code15_min_mhz` | `untrimmed` | smallest bandwidth at trim code 15 over N = 6 to 12 | at least 10 MHz |
+| `pm_min_deg` | `untrimmed` | least phase margin over every code and N | at least 35 deg |
 | `bw_min_mhz`, `bw_max_mhz` | `model` | bandwidth over N = 6 to 12 at the band and trim code that the RTL found | 7.5 to 12.5 MHz |
 | `peaking_db` | `model` | largest peaking over the same loops | at most 1 dB (stretch) |
 | `selftest_error_pct` | `model` | the driver's fit of the RTL's readings against the model's H of the loop under test, N = 6 and 12 | at most 15 % |

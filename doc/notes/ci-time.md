@@ -56,17 +56,24 @@ The figures that rest on estimates (every `pump`, `loop`, `logic` and `buffer` f
 
 Each command bench's `minutes` in signoff/montile.toml is at least twice the wall time that its slowest corner is expected to take in a whole CI run. The wall time there is taken as its CPU time, since the spec group keeps about eight benches on eight cores, and as the loaded single-bench run's wall time where that is longer. A `model` run at tt_0v70_25c held to two cores beside a `vco` run ran past the 30 minutes that the bench had before (build/sim/benches/model-tt), and a `logic` run on the loaded machine past its 10 (build/sim/trim/logic1).
 
-| Bench | Expected wall in CI | minutes |
+| Bench | Wall in the whole CI run of commit 1d21fe0, or expected | minutes |
 |---|---|---|
-| `bias`, `sampler` | under 2 min | 10 |
-| `pfd` | 5 min | 15 |
-| `vco` | 8 min | 20 |
-| `supply` | 10 min | 30 |
-| `reg` | 15 min | 40 |
-| `buffer` | 4 min | 15 |
-| `pump` | over 20 min at ff | 50 |
-| `divider` | 15 min | 40 |
-| `divider_mash` | 22 min | 45 |
-| `loop` | 40 min | 90 |
-| `model` | 35 min | 75 |
+| `bias`, `sampler` | under 2 min, expected | 10 |
+| `pfd` | 5 min, expected | 15 |
+| `vco` | 6 to 13 min per corner and temperature | 40 |
+| `supply` | 10 min, expected | 50 |
+| `reg` | 15 min on two cores, expected longer | 80 |
+| `buffer` | 6 min on two cores, expected longer | 40 |
+| `pump` | over 35 min at every corner | 100 |
+| `divider` | 15 min, expected | 70 |
+| `divider_mash` | 22 min, expected | 80 |
+| `loop` | 46 min at ss, over 55 min at tt and ff | 120 |
+| `model` | over 32 min | 90 |
+| `untrimmed` | 10 min, expected | 40 |
 | `logic` | over 10 min | 30 |
+
+## Whole CI run of commit 1d21fe0
+
+A whole `.ci/run` of commit 1d21fe0 on a clean clone, started with nothing else running, took 12 minutes for set-up and the unit tests. After 55 minutes of the spec group only the `vco` and `supply` benches had ended and the `loop`, `pump` and `model` benches were still running, with `reg`, `divider`, `divider_mash`, `buffer`, `pfd`, `sampler`, `bias` and `logic` not yet started. Eight benches at a time, each with several ngspice runs of its own, held the load near 17 to 26, so every bench took two to three times its wall time on two cores. That run was stopped before its end, so the whole CI's time is not known, and it was on course for about two hours.
+
+Two changes followed. The rows of the loop before trim moved into a bench of their own, `untrimmed`, which measures the blocks once more, so that the planted pump fault reruns the characterisation alone (about 8 CPU minutes a corner) and not the `model` bench with the logic's campaign (about 37), whose three reruns made the tail of the faults group. Every `minutes` was raised to at least twice the wall time seen or expected under that load. The CI's time still stands above the 75 minutes aimed at, and is listed in `signoff/pending`.
