@@ -38,3 +38,5 @@ The ring's duty at the buffer's input came out nearer half than the stand-in's 4
 These are `signoff sim` runs on the schematic. The ring ran in band 5 at 3.0 GHz and band 1 at 1.5 GHz at tt_0v70_25c, and in bands 7 and 3 at ss_0v665_125c, within 0.12 % of each target. The bench at tt_0v70_25c took 342 s of wall time and 837 s of CPU for its four runs (three temperatures and the corner's own), and at ss_0v665_125c 249 s and 656 s for three. The fast corner was not run with this bench.
 
 The bench's band search at a fixed 0.50 V can pick another band than the loop's search at the window's true middle: at tt_0v70_25c the `reg` bench's search at 0.468 V picked band 6 for 3.0 GHz where this bench picks band 5.
+
+The sign-off now runs the buffer bench at each corner's own temperature only (tt at 25 C, ss at 125 C, ff at -40 C), to hold the whole CI's time. The runs at three temperatures above were made outside it.

@@ -63,7 +63,7 @@ Each command bench's `minutes` in signoff/montile.toml is at least twice the wal
 | `vco` | 6 to 13 min per corner and temperature | 40 |
 | `supply` | 10 min, expected | 50 |
 | `reg` | 15 min on two cores, expected longer | 80 |
-| `buffer` | 6 min on two cores, expected longer | 40 |
+| `buffer` | 6 min on two cores, expected longer, three runs | 40 |
 | `pump` | over 35 min at every corner | 100 |
 | `divider` | 15 min, expected | 70 |
 | `divider_mash` | 22 min, expected | 80 |
@@ -76,4 +76,4 @@ Each command bench's `minutes` in signoff/montile.toml is at least twice the wal
 
 A whole `.ci/run` of commit 1d21fe0 on a clean clone, started with nothing else running, took 12 minutes for set-up and the unit tests. After 55 minutes of the spec group only the `vco` and `supply` benches had ended and the `loop`, `pump` and `model` benches were still running, with `reg`, `divider`, `divider_mash`, `buffer`, `pfd`, `sampler`, `bias` and `logic` not yet started. Eight benches at a time, each with several ngspice runs of its own, held the load near 17 to 26, so every bench took two to three times its wall time on two cores. That run was stopped before its end, so the whole CI's time is not known, and it was on course for about two hours.
 
-Two changes followed. The rows of the loop before trim moved into a bench of their own, `untrimmed`, which measures the blocks once more, so that the planted pump fault reruns the characterisation alone (about 8 CPU minutes a corner) and not the `model` bench with the logic's campaign (about 37), whose three reruns made the tail of the faults group. Every `minutes` was raised to at least twice the wall time seen or expected under that load. The CI's time still stands above the 75 minutes aimed at, and is listed in `signoff/pending`.
+Two changes followed. The rows of the loop before trim moved into a bench of their own, `untrimmed`, which measures the blocks once more, so that the planted pump fault reruns the characterisation alone (about 8 CPU minutes a corner) and not the `model` bench with the logic's campaign (about 37), whose three reruns made the tail of the faults group. The spine buffer's rows went back to each corner's own temperature (25, 125 and -40 C), which reaches both ends of the range with three runs where nine ran. Every `minutes` was raised to at least twice the wall time seen or expected under that load. The CI's time still stands above the 75 minutes aimed at, and is listed in `signoff/pending`.
