@@ -17,6 +17,15 @@ from montile import lock, measure, spice  # noqa: E402
 DEFAULT_RUN = Path("build/signoff/montile.sim.loop/spec/loop/tt_0v70_25c")
 
 
+def save_figure(figure, output, dpi=80):
+    """Lay out, write and close a figure."""
+    figure.tight_layout()
+    output.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(output, dpi=dpi)
+    plt.close(figure)
+    spice.progress(f"wrote {output}")
+
+
 def lock_plot(run, vdd, output, corner):
     """Phase error at each reference edge of the transistor run, its last 20 edges shaded, and vctrl."""
     spice.progress(f"reading {run / 'loop.txt'}")
@@ -39,11 +48,7 @@ def lock_plot(run, vdd, output, corner):
     bottom.plot(t * 1e9, data[:, 5] * 1e3, linewidth=0.6)
     bottom.set_ylabel("vctrl (mV)")
     bottom.set_xlabel("time (ns)")
-    figure.tight_layout()
-    output.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(output, dpi=90)
-    plt.close(figure)
-    spice.progress(f"wrote {output}")
+    save_figure(figure, output, dpi=90)
 
 
 def model_plot(run, output, corner):
@@ -62,11 +67,7 @@ def model_plot(run, output, corner):
     axes.set_ylabel("phase error (ps)")
     axes.set_title(f"Phase step, {corner}: largest difference {largest_pct:.1f} %", fontsize=9)
     axes.legend(fontsize=8)
-    figure.tight_layout()
-    output.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(output, dpi=80)
-    plt.close(figure)
-    spice.progress(f"wrote {output}")
+    save_figure(figure, output)
 
 
 def main():

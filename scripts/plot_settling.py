@@ -14,6 +14,9 @@ import numpy as np  # noqa: E402
 
 from montile import lock, settling, spice  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from plot_lock import save_figure  # noqa: E402
+
 DEFAULT_RUN = Path("build/signoff/montile.sim.loop/spec/loop/tt_0v70_25c")
 
 
@@ -40,11 +43,7 @@ def settling_plot(run, output, corner):
     bottom.plot(time_us, vctrl * 1e3, linewidth=0.8)
     bottom.set_ylabel("vctrl at ref edges (mV)")
     bottom.set_xlabel("time after the first reference edge (us)")
-    figure.tight_layout()
-    output.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(output, dpi=80)
-    plt.close(figure)
-    spice.progress(f"wrote {output}")
+    save_figure(figure, output)
 
 
 def main():
