@@ -64,13 +64,13 @@ Each command bench's `minutes` in signoff/montile.toml is at least twice the wal
 | `supply` | 10 min, expected | 50 |
 | `reg` | 15 min on two cores, expected longer | 80 |
 | `buffer` | 6 min on two cores, expected longer, three runs | 40 |
-| `pump` | over 35 min at every corner | 100 |
+| `pump` | 48 min at ff | 100 |
 | `divider` | 15 min, expected | 70 |
 | `divider_mash` | 22 min, expected | 80 |
-| `loop` | 46 min at ss, over 55 min at tt and ff | 120 |
-| `model` | over 32 min | 90 |
+| `loop` | 46 min at ss, 69 min at ff | 140 |
+| `model` | 34 to 37 min at tt and ss | 90 |
 | `untrimmed` | 10 min, expected | 40 |
-| `logic` | over 10 min | 30 |
+| `logic` | over 18 min | 60 |
 
 ## Whole CI run of commit 1d21fe0
 
