@@ -34,6 +34,8 @@ Each analog block is one xschem schematic in `xschem/`, netlisted by `make netli
 
 The figures below come from single-bench runs of `signoff sim signoff/montile.toml BENCH --corner NAME -j 2`, made while the benches stopped sharing results, the lock run moved to the IP's own preset and the trim was aimed at normal operation. Each row names its run folder under build/sim (these folders are not committed). The runs were made on a machine shared by several runs at once, and on the commit of their own change, so a row's figures may differ slightly from the next whole CI run's. Where no run of this round touched a bench, the figure comes from the whole CI run of commit fdc5427 and says so. Figures marked schematic come from pre-layout transistor simulations, figures marked model from the phase-domain model with block parameters that its bench measured on the schematic at the same corner, and random jitter is an estimate from the ring's impulse sensitivity and `.noise` densities. No figure comes from a layout.
 
+A whole CI run of commit 1d21fe0 on a clean clone was stopped before its end (see Known issues). Before that, its `loop` bench gave the same lock figures at all three corners (residual 3.3, 15.7 and 2.0 ps, start error 163.8, 155.8 and 167.5 ps, model 7.5, 4.5 and 7.6 %), and its `model` bench gave the self-test, bandwidth, A* and relock figures below at tt and ss to the last digit, with jitter estimates of 2.38 and 2.88 ps.
+
 | Row | Limit | Result | Source |
 |---|---|---|---|
 | Lock at 3.0 GHz, typical | at most 30 ps | 3.3 ps residual over the last 20 of 400 reference cycles, settled after 920 ns | `loop` settling run (behavioural oscillator and divider, bias, PFD, pump and filter on the schematic), lock/tt1 |
