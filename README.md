@@ -34,7 +34,7 @@ Each analog block is one xschem schematic in `xschem/`, netlisted by `make netli
 
 The figures below come from single-bench runs of `signoff sim signoff/montile.toml BENCH --corner NAME -j 2`, made while the benches stopped sharing results, the lock run moved to the IP's own preset and the trim was aimed at normal operation. Each row names its run folder under build/sim (these folders are not committed). The runs were made on a machine shared by several runs at once, and on the commit of their own change, so a row's figures may differ slightly from the next whole CI run's. Where no run of this round touched a bench, the figure comes from the whole CI run of commit fdc5427 and says so. Figures marked schematic come from pre-layout transistor simulations, figures marked model from the phase-domain model with block parameters that its bench measured on the schematic at the same corner, and random jitter is an estimate from the ring's impulse sensitivity and `.noise` densities. No figure comes from a layout.
 
-A whole CI run of commit 1d21fe0 on a clean clone was stopped before its end (see Known issues). Before that, its `loop` bench gave the same lock figures at all three corners (residual 3.3, 15.7 and 2.0 ps, start error 163.8, 155.8 and 167.5 ps, model 7.5, 4.5 and 7.6 %), and its `model` bench gave the self-test, bandwidth, A* and relock figures below at tt and ss to the last digit, with jitter estimates of 2.38 and 2.88 ps.
+A whole CI run of commit 1d21fe0 on a clean clone was stopped before its end (see Known issues). Before that, its `loop` bench gave the same lock figures at all three corners (residual 3.3, 15.7 and 2.0 ps, start error 163.8, 155.8 and 167.5 ps, model 7.5, 4.5 and 7.6 %), and its `model` bench gave the self-test, bandwidth, A*, relock and peaking figures below at all three corners to the last digit, with jitter estimates of 2.38, 2.88 and 1.93 ps.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
@@ -55,7 +55,7 @@ A whole CI run of commit 1d21fe0 on a clean clone was stopped before its end (se
 | Self-test accuracy at N = 6 and 12 | at most 15 % | 3.9 % tt, 6.5 % ss, 9.9 % ff | as above, model with the logic |
 | Relock, 42 pairs of N, band search included | at most 3 us | 2.18 us tt, 2.28 us ss, 2.46 us ff | as above |
 | Peaking after trim (stretch) | at most 1 dB | 0.88 dB worst (ff) | as above |
-| Jitter, 10 kHz to 125 MHz at 3.0 GHz | at most 5 ps | 2.38 ps tt, 2.88 ps ss, estimates; ff not yet run with the mended ISF | `model` bench, trim/a1-tt and a1-ss, model with `.noise` and ISF figures of the schematic |
+| Jitter, 10 kHz to 125 MHz at 3.0 GHz | at most 5 ps | 2.38 ps tt, 2.88 ps ss, 1.93 ps ff, estimates | `model` bench in the stopped whole CI run of commit 1d21fe0, model with `.noise` and ISF figures of the schematic |
 | Logic bench around the model | no failed check | 0 failed of 517 checks | `logic` bench, RTL in Icarus around the model, trim/logic4 |
 | Outputs unknown after reset | none | 0 | `logic` bench, Icarus reset test, trim/logic4 |
 | OpenROAD flow of the logic | no violation, no negative slack | not in sign-off yet | listed in `signoff/pending` |
