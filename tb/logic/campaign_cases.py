@@ -17,6 +17,10 @@ HOLD_CYCLES = 64
 READING_LIMIT = 200000
 TRIM_LIMIT = 1000000
 
+# Read the self-test at a low pump code. Near code 6 the readings at N = 6 flatten at high loop
+# gain (band 0 at the fast corner), so the fit trades the gain against tau_th / T_vco there.
+SELFTEST_CODE = 3
+
 
 class CampaignError(RuntimeError):
     """A step of the campaign that did not finish"""
@@ -55,11 +59,6 @@ async def wait_idle(bench, limit, what):
 async def write_registers(bench, values):
     for name, value in values.items():
         await bench.write(name, value)
-
-
-# Read the self-test at a low pump code. Near code 6 the readings at N = 6 flatten at high loop
-# gain (band 0 at the fast corner), so the fit trades the gain against tau_th / T_vco there.
-SELFTEST_CODE = 3
 
 
 async def write_table(bench, entries):
