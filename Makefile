@@ -61,11 +61,13 @@ LOGIC_RTL := $(MODULATOR_RTL) rtl/feedback_counter.sv rtl/modulator_port.sv rtl/
 
 logic-test: logic-reset logic-lint logic-synth
 
-# Run the reset test in Icarus
+# Run the reset test in Icarus, in RESET_DIR when a bench gives its own run folder
+RESET_DIR ?= $(BUILD)/logic
+
 logic-reset:
-	@mkdir -p $(BUILD)/logic
-	iverilog -g2012 -Wall -Wno-timescale -o $(BUILD)/logic/logic_reset_tb.vvp tb/logic_reset_tb.sv $(LOGIC_RTL)
-	vvp -n $(BUILD)/logic/logic_reset_tb.vvp
+	@mkdir -p $(RESET_DIR)
+	iverilog -g2012 -Wall -Wno-timescale -o $(RESET_DIR)/logic_reset_tb.vvp tb/logic_reset_tb.sv $(LOGIC_RTL)
+	vvp -n $(RESET_DIR)/logic_reset_tb.vvp
 
 # Lint the logic, unused bits aside
 logic-lint:
