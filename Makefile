@@ -17,8 +17,10 @@ setup:
 	apt-get install -y -qq make rsync patch
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-# Run every test, then sign off each configuration whole
-test: all unit modulator-test modulator-gate-test logic-test signoff
+# Run every test beside the sign-off of each configuration whole. The tests take a few
+# minutes of one core each, and sign-off's bench runs take far longer, so they share the start.
+test: all
+	$(MAKE) --no-print-directory -k -j 5 --output-sync=line unit modulator-test modulator-gate-test logic-test signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
