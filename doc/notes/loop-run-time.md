@@ -1,0 +1,65 @@
+# Loop bench run time
+
+## Where the time goes
+
+The `loop` bench runs two branches side by side after the usable window. One measures the blocks (`characterise.measure`, one worker), adds two points to the chosen band's curve and runs the settling run. The other finds the operating point (`oscillator.operating_point`, twelve ring runs), runs the preset runs of the whole core and then the 32-cycle transistor run. The second branch is the longer one at every corner, so the bench's wall time is the window, the operating point, the preset runs and the transistor run in a row.
+
+The table gives each part's wall time in the three single-bench runs of the note Loop lock in two runs, read from the times at which each deck and its log were written. Those runs were held to two cores on a shared machine. The bench's own CPU figure (cpu_s) counts its finished ngspice runs.
+
+| Part | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
+|---|---|---|---|
+| Run folder | build/sim/lock/tt1 | build/sim/lock/ss1 | build/sim/lock/ff1 |
+| Usable window | 80 s | 80 s | 196 s |
+| Operating point, 12 runs | 118 s | 99 s | 150 s |
+| Preset runs, 3 at every corner | 554 s | 385 s | 661 s |
+| Transistor run, 128 ns | 2014 s | 1921 s | 2040 s |
+| Block measurement, from the window's end | 274 s | 182 s | 586 s |
+| Settling run, 400 cycles | 1522 s | 1378 s | 1547 s |
+| Settling branch's slack against the transistor branch | 870 s | 834 s | 683 s |
+| Bench: CPU, wall | 4528 s, 2766 s | 3740 s, 2485 s | 5016 s, 3029 s |
+
+The transistor run alone takes about 2000 s of CPU on one core, so you cannot bring the bench under 20 minutes of wall by adding cores. The settling run is the second largest part, and it runs beside the preset and transistor runs with about 700 to 870 s to spare.
+
+## Trials
+
+Each trial ran a deck that the bench had written in build/sim/lock/tt1, cut short, by hand with `ngspice -b` on this machine while other work shared it. You can rerun any of them from its folder with the same command. The decks are in build/sim/loopcut/exp, one folder a trial. Every figure is from the schematic, the settling decks' with the behavioural oscillator and divider. CPU is user time.
+
+### Transistor run
+
+The first 10 ns of the transistor run's deck:
+
+| Trial | Folder | CPU | Time points | Mean ck period, periods 5 to 28 |
+|---|---|---|---|---|
+| As the bench runs it, chgtol 1e-16 | a0 | 125 s | 3689 | 331.74 ps |
+| chgtol 1e-15 | a4 | 85 s | 1944 | 333.02 ps |
+| chgtol at its default, 1e-14 | a1 | 61 s | 1590 | 333.33 ps |
+| num_threads=2 in the options | a2 | over 127 s, stopped by hand | | |
+| num_threads=2 set before tran | a3 | over 200 s, stopped by hand | | |
+
+Only 2.7 % of the steps reach the largest step of 6.7 ps, so the truncation error and not the largest step sets the step. A looser charge tolerance cuts the cost by a third or a half, but it lengthens the ck period by 0.4 % and scatters the periods of each divider cycle by about 1 ps, which the deck as the bench runs it does not do. The transistor run's figures would move with it, so a looser tolerance was not kept. The run of a2 kept one thread. The run of a3 ran two threads and had used more CPU than the whole of a0 before it was stopped, so a second thread only adds CPU.
+
+### Settling run
+
+The first 100 ns of the settling run's deck, which has no ck. Its fb comes from the integrated phase through a tanh and the bench's driver inverters, so the PFD's edges, and not a 3 GHz clock, set its step.
+
+| Trial | Folder | CPU | Result |
+|---|---|---|---|
+| As the bench runs it, largest step 12 ps | s0 | 99 s | 10425 time points, 72 % of the steps at 12 ps |
+| Largest step 48 ps | s2 | | stopped on a too-small step at 4.148 ns, the first fb rise |
+| Largest step 24 ps | s7 | | stopped at 4.157 ns |
+| 48 ps and 24 ps, with 0.15 fF on the driver inverters' inner nodes | s9, s10 | | stopped at 4.134 ns and 4.156 ns |
+| 48 ps with itl4 = 100, and 48 ps without KLU | s11, s12 | | both stopped at 4.148 ns |
+| 48 ps with Backward Euler (maxord = 1) | s1 | over 142 s, stopped by hand | no stop, but slower than s0 |
+| 48 ps with breakpoints ahead of each fb edge | s6, s8 | 112 s, 100 s | no stop, phase errors within 1.5 ps of s0 over the trial's 24 reference edges |
+| 100 ps and 200 ps with the breakpoints of s8 | s14, s13 | 99 s | 100 ps ran without a stop, 200 ps stopped at 28 ns |
+
+In s6 and s8 a copy of the divider's output that leads it by 0.4 or 0.6 ck cycles drives an XSPICE analog-to-digital bridge, and a digital-to-analog bridge with a 100 or 400 ps ramp then sets breakpoints ahead of every fb edge. Each breakpoint cuts the step tenfold and the order to one. The quiet parts of each cycle then take about a quarter of the time points they take at 12 ps, but the edges take almost twice as many, and the run costs as much as before, even with a largest step of 100 ps. An XSPICE controlled oscillator (d_osc) that gave fb directly was also tried on its own at a 200 ps step (folder osc). Its edges lay 6 to 20 ps from those of the exactly integrated phase and drifted by up to 0.8 ps a cycle while its control voltage moved, so it was not used.
+
+## What was kept
+
+No cut was kept. Every change that made a run cheaper either moved the figures (the charge tolerance) or did not pay for itself (threads, breakpoints). The bench's deck, method and figures are those of the note Loop lock in two runs.
+
+## Where time could still be saved
+
+- The operating point runs every band at mid-window and the chosen band at the window's edges, and the block measurement runs the same decks again (the decks `search_bandN` and `middle_bandN` differ only in the name of their output file). Using one set for both would save ten ring runs a corner, about 200 to 300 s of CPU, without moving a figure, but it would lengthen the transistor branch unless the operating point's runs are handed to the block measurement.
+- The settling run would cost about a quarter as much if it could take 48 ps steps between the PFD's edges. The stop at larger steps lies in the PFD's flip-flops at an fb edge (note Settling run: stops at the PFD's feedback edges), and breakpoints ahead of the edges remove it but cost as many time points as they save.
