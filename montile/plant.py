@@ -67,6 +67,23 @@ class _Network:
         self.drive = [float(inverse[j][0]) / c2_f for j in range(3)]
         self.to_vreg = [float(vectors[2][j]) for j in range(3)]
         self.to_vctrl = [float(vectors[0][j]) for j in range(3)]
+        self._forced = {}
+
+    def forced(self, current):
+        """Eigenvalues, drives and settled modes under a constant current, cached by current.
+
+        The pump and preset give few distinct currents, and the plant asks for them at every step.
+        """
+        terms = self._forced.get(current)
+        if terms is None:
+            r0, r1, r2 = self.eigenvalues
+            d0, d1, d2 = self.drive
+            f0, f1, f2 = d0 * current, d1 * current, d2 * current
+            s0 = 0.0 if r0 == 0.0 else -f0 / r0
+            s1 = -f1 / r1
+            s2 = -f2 / r2
+            terms = self._forced[current] = (r0, r1, r2, f0, f1, f2, s0, s1, s2)
+        return terms
 
     def modes(self, state):
         w = self.inverse
@@ -83,6 +100,10 @@ class Plant:
     Inputs band, trim and preset take effect at once. After each "fb" event the caller may call
     load_word with the word that the logic holds after that edge; it sets the interval from the
     next fb edge to the one after, as the divider's load point does.
+
+    A caller that reads the word only at the next fb edge calls owe_word after the edge instead.
+    The interval that the word sets then stays open until load_word, which must come before the
+    ring could have finished that interval.
     """
 
     def __init__(self, parameters, band=3, trim=6, vctrl_v=None, divide=12, phase_error_s=0.0, drift=1.0):
@@ -95,6 +116,8 @@ class Plant:
         self._check_word(divide)
         self._word = int(divide)
         self._length = int(divide)
+        self._word_owed = False
+        self._length_owed = False
         self._factor = 1.0
         self.drift(drift)
         self._period = 1.0 / p.reference_hz
@@ -176,7 +199,9 @@ class Plant:
 
     @property
     def vreg_v(self):
-        return self._network.state(self._modes)[2]
+        row = self._network.vectors[2]
+        modes = self._modes
+        return row[0] * modes[0] + row[1] * modes[1] + row[2] * modes[2]
 
     @property
     def c1_v(self):
@@ -203,7 +228,19 @@ class Plant:
 
     def load_word(self, n):
         self._check_word(n)
+        if self._length_owed:
+            if self._phase >= n:
+                raise PlantError(f"the word {n} came after the ring had run {self._phase:.3f} cycles of its interval")
+            self._length = int(n)
+            self._length_owed = False
         self._word = int(n)
+        self._word_owed = False
+
+    def owe_word(self):
+        """Let the word of the last fb edge come later, through load_word."""
+        if self._word_owed or self._length_owed:
+            raise PlantError("the word of an earlier fb edge is still owed")
+        self._word_owed = True
 
     # Event loop
     def advance(self):
@@ -274,7 +311,13 @@ class Plant:
     def _count_edge(self, time):
         """Load-point edge: the next interval takes the word launched on the last fb edge."""
         self._phase = 0.0
-        self._length = self._word
+        if self._word_owed:
+            # Hold the interval open, so that no load-point edge comes before the word
+            self._length = math.inf
+            self._length_owed = True
+            self._word_owed = False
+        else:
+            self._length = self._word
         self._schedule(time + self.parameters.divider_delay_s, "fb")
 
     def _schedule(self, time, kind):
@@ -307,21 +350,6 @@ class Plant:
             return self._floors[band] * self._factor, 0.0
         return frequency * self._factor, slope * self._factor
 
-    def _drive(self):
-        """Current into vctrl from the pump, and the preset's share, in A."""
-        p = self.parameters
-        row = self._network.to_vctrl
-        modes = self._modes
-        vctrl = row[0] * modes[0] + row[1] * modes[1] + row[2] * modes[2]
-        current = 0.0
-        if self._up and vctrl < p.vdd_v - PUMP_HEADROOM_V:
-            current += self._up_a[self._trim]
-        if self._down and vctrl > PUMP_HEADROOM_V:
-            current -= self._down_a[self._trim]
-        if self._preset:
-            current += p.preset_v[self._preset] / p.preset_ohm
-        return current
-
     def _segment(self, step):
         """Advance by up to step with constant drive; return the time of a load-point edge, or None.
 
@@ -329,17 +357,36 @@ class Plant:
         frequency is linearised about vreg at the start of the step.
         """
         network = self._network
-        current = self._drive()
         m0, m1, m2 = self._modes
-        r0, r1, r2 = network.eigenvalues
         w0, w1, w2 = network.to_vreg
-        d0, d1, d2 = network.drive
-        f0, f1, f2 = d0 * current, d1 * current, d2 * current
-        s0 = 0.0 if r0 == 0.0 else -f0 / r0
-        s1 = -f1 / r1
-        s2 = -f2 / r2
+
+        # Pump and preset current into vctrl
+        p = self.parameters
+        row = network.to_vctrl
+        vctrl = row[0] * m0 + row[1] * m1 + row[2] * m2
+        current = 0.0
+        if self._up and vctrl < p.vdd_v - PUMP_HEADROOM_V:
+            current += self._up_a[self._trim]
+        if self._down and vctrl > PUMP_HEADROOM_V:
+            current -= self._down_a[self._trim]
+        if self._preset:
+            current += p.preset_v[self._preset] / p.preset_ohm
+
+        r0, r1, r2, f0, f1, f2, s0, s1, s2 = network.forced(current)
         vreg0 = w0 * m0 + w1 * m1 + w2 * m2
-        frequency, slope = self._frequency(vreg0)
+
+        # Ring frequency and slope at vreg0, as _frequency gives them, inline for speed
+        band = self._band
+        factor = self._factor
+        if vreg0 > self._vreg_top:
+            frequency, _ = p._curves[band](self._vreg_top)
+            slope = 0.0
+        else:
+            frequency, slope = p._curves[band](vreg0)
+        if frequency < self._floors[band]:
+            frequency, slope = self._floors[band] * factor, 0.0
+        else:
+            frequency, slope = frequency * factor, slope * factor
         expm1 = math.expm1
 
         # Modes, vreg and the phase gained after a time t

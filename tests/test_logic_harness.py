@@ -149,7 +149,7 @@ def test_stream_gives_pins_in_order():
     plant = StubPlant()
     edges = take(EdgeStream(plant, fb_high_cycles=2), 6)
     assert [edge.kind for edge in edges] == ["ref", "fb", "late", "ref", "fb", "late"]
-    assert [edge.pin for edge in edges[:3]] == ["ref_clk", "fb_pulse", "late"]
+    assert [edge.pin for edge in edges[:3]] == ["ref_clk", "fb_edges", "late"]
     assert [edge.time_fs for edge in edges[:3]] == [1_000_000, 1_100_000, 1_200_000]
     # fb high for two ring cycles at 3 GHz
     assert edges[1].high_fs == 666667
@@ -184,10 +184,48 @@ def test_free_stream_runs_fb():
     # 100 MHz fb from 1 ns after the first reference edge at 4 ns
     assert [edge.time_fs for edge in edges] == [5_000_000, 15_000_000, 25_000_000]
     assert {edge.high_fs for edge in edges} == {5_000_000}
-    assert stream.words == [9, 9, 9]
+    assert stream.loaded == [9, 9, 9]
     stream.next()
     with pytest.raises(MeasurementError):
         stream.next()
+
+
+def test_stream_takes_a_deferred_word_at_the_next_fb_edge():
+    from tb.logic.edges import EdgeStream
+    plant = StubPlant()
+    plant.owe_word = lambda: plant.words.append("owed")
+    stream = EdgeStream(plant, fb_high_cycles=2)
+    assert stream.next().kind == "ref"
+    assert stream.next().kind == "fb"
+    stream.defer_word()
+    assert [stream.next().kind for _ in range(3)] == ["late", "ref", "fb"]
+
+    # The deferred word comes first, then this edge's own; a second deferral waits for it
+    with pytest.raises(MeasurementError):
+        stream.defer_word()
+    with pytest.raises(MeasurementError):
+        stream.next()
+    stream.load_word(11)
+    stream.load_word(13)
+    assert plant.words == ["owed", 11, 13]
+    with pytest.raises(MeasurementError):
+        stream.load_word(12)
+
+
+def test_free_stream_defers_one_word_at_a_time():
+    from tb.logic.edges import FreeStream
+    stream = FreeStream(fb_period_fs=10_000_000)
+    stream.next()
+    stream.defer_word()
+    stream.next()
+    with pytest.raises(MeasurementError):
+        stream.next()
+    stream.load_word(7)
+    stream.defer_word()
+    stream.next()
+    stream.load_word(8)
+    stream.load_word(9)
+    assert stream.loaded == [7, 8, 9]
 
 
 def test_walk_takes_every_pair_once():

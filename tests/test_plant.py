@@ -117,6 +117,53 @@ def test_word_sets_the_interval_after_next(parameters):
     assert intervals[2] == pytest.approx(12, abs=0.3)
 
 
+def edges_with_words(parameters, words, deferred):
+    """Every event over 300 reference cycles, with words loaded after their fb edge or at the next one."""
+    band, vctrl = lock_point(parameters)
+    plant = Plant(parameters, band=band, trim=6, vctrl_v=vctrl, divide=12, phase_error_s=60e-12)
+    events, count, owed = [], 0, None
+    while sum(event[1] == "ref" for event in events) < 300:
+        event = plant.advance()
+        if event.kind == "fb":
+            word = words[count % len(words)]
+            count += 1
+            if deferred:
+                if owed is not None:
+                    plant.load_word(owed)
+                plant.owe_word()
+                owed = word
+            else:
+                plant.load_word(word)
+        events.append((event.time_s, event.kind, plant.vctrl_v))
+    return events
+
+
+def test_deferred_words_give_the_same_edges_bit_for_bit(parameters):
+    words = [12, 13, 12, 11, 14, 12]
+    immediate = edges_with_words(parameters, words, deferred=False)
+    assert edges_with_words(parameters, words, deferred=True) == immediate
+    assert immediate != edges_with_words(parameters, [12], deferred=False)
+
+
+def test_deferred_word_must_come_in_time(parameters):
+    band, vctrl = lock_point(parameters)
+    plant = Plant(parameters, band=band, trim=6, vctrl_v=vctrl, divide=12)
+    run_until(plant, "fb", 1)
+    plant.owe_word()
+    with pytest.raises(PlantError):
+        plant.owe_word()
+
+    # Some way past the next fb edge, a word shorter than the cycles run is refused
+    edge = run_until(plant, "fb", 1)[-1].time_s
+    while plant.time_s < edge + 2.5e-9:
+        plant.advance()
+    elapsed = (plant.time_s - edge) * plant.frequency_hz
+    assert 6 < elapsed < 13
+    with pytest.raises(PlantError):
+        plant.load_word(int(elapsed))
+    plant.load_word(int(elapsed) + 2)
+
+
 def test_late_follows_the_threshold(parameters):
     band, vctrl = lock_point(parameters)
     beyond = Plant(parameters, band=band, trim=0, vctrl_v=vctrl, divide=12,

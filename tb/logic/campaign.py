@@ -29,8 +29,11 @@ TONES_HZ = tuple(multiple * TONE_GRID_HZ for multiple in (2, 4, 6, 11, 20))
 # so that the scatter of single readings sways the trim's choices less.
 TRIM_TONE_HZ = TONES_HZ[0]
 
-# Trims run in this many simulations at once, each from its own power-up
+# Trims run in this many simulations, each from its own power-up
 TRIM_PARTS = 7
+
+# Simulations run at once, since the model bench shares the machine with other benches
+PARALLEL_PARTS = 2
 
 
 class CampaignError(RuntimeError):
@@ -140,8 +143,8 @@ class Parts:
         return results
 
     def run_all(self, named_steps):
-        """Run several parts at once; their results by name."""
-        with ThreadPoolExecutor(max_workers=len(named_steps)) as pool:
+        """Run several parts, PARALLEL_PARTS at a time; their results by name."""
+        with ThreadPoolExecutor(max_workers=min(PARALLEL_PARTS, len(named_steps))) as pool:
             futures = {name: pool.submit(self.run, name, steps) for name, steps in named_steps.items()}
             return {name: future.result() for name, future in futures.items()}
 

@@ -5,6 +5,7 @@ import os
 import time
 
 import cocotb
+from cocotb import simulator
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
 
@@ -12,6 +13,12 @@ from tb.logic import registers
 from tb.logic.edges import REF_PERIOD_S, EdgeStream, FreeStream, to_femtoseconds
 
 REF_PERIOD_FS = to_femtoseconds(REF_PERIOD_S)
+
+# Write action of the simulator interface that deposits a value at once
+DEPOSIT = 0
+
+# The bench top's fb edge count runs from 1 to this and wraps, never to 0
+COUNT_WRAP = (1 << 31) - 1
 
 # Reference cycles for the release of rst_n to reach the registers, with a margin
 RESET_SYNCHRONISER_CYCLES = 4
@@ -37,6 +44,27 @@ def value_of(handle, name):
         return int(bits, 2)
     except ValueError:
         raise LogicError(f"{name} is {bits} at {get_sim_time('ns'):.3f} ns") from None
+
+
+def value_of_raw(handle, name):
+    """As value_of, from a raw simulator handle."""
+    bits = handle.get_signal_val_binstr()
+    try:
+        return int(bits, 2)
+    except ValueError:
+        raise LogicError(f"{name} is {bits} at {get_sim_time('ns'):.3f} ns") from None
+
+
+def read_count(handle):
+    """The bench top's fb edge count, 0 while it is still unknown."""
+    bits = handle.get_signal_val_binstr()
+    return int(bits, 2) if set(bits) <= {"0", "1"} else 0
+
+
+def now_fs():
+    """Simulation time in femtoseconds, the bench's precision."""
+    high, low = simulator.get_sim_time()
+    return high << 32 | low
 
 
 def probe(dut, name):
@@ -107,19 +135,25 @@ class Driver:
     """Drives fb_clk and late from a stream of edges and feeds the logic's outputs back.
 
     ref_clk runs in the bench top on a fixed grid, so the plant's reference events only
-    mark time. After each fb edge the driver reads n_prog one femtosecond later and hands
-    it to the stream. After each reference event it copies band, trim and preset into the
-    plant, when there is one, at the next edge. Stream times count from the driver's origin,
-    which lies on the reference grid one period before the stream's first reference edge.
+    mark time. Each fb edge steps the bench top's fb_edges count, which raises fb_clk for
+    the edge's high time. The logic's n_prog after an fb edge is read at the next fb edge,
+    before it is driven, since n_prog changes only on fb_clk and reset; with an on_fb hook
+    it is read one femtosecond after the edge, as the hook wants the logic's state there.
+    After each reference event the driver copies band, trim and preset into the plant,
+    when there is one, at the next edge. Stream times count from the driver's origin, which
+    lies on the reference grid one period before the stream's first reference edge.
+
+    The driver runs on the simulator's own timed callbacks rather than on cocotb triggers,
+    which would cost several times as much for each edge.
     """
 
     def __init__(self, dut, stream, origin_fs, plant=None):
         self.dut = dut
         self.stream = stream
-        self.origin_fs = origin_fs
+        self.origin_fs = int(origin_fs)
         self.plant = plant
         self.running = False
-        self.task = None
+        self.finished = False
         self.error = None
         self.ref_events = 0
         self.last_ref_fs = origin_fs
@@ -131,75 +165,124 @@ class Driver:
         self.outputs = None
         self.output_changes = []
 
+        # Raw handles of the pins, read and written on every edge
+        self.pins = {name: getattr(dut, name)._handle for name in
+                     ("late", "fb_edges", "fb_high_fs", "n_prog", "band", "trim", "preset")}
+        self.edge_count = read_count(self.pins["fb_edges"])
+        self.outputs_due = True
+        self.pending = None
+        self.pending_end_fs = None
+
     def start(self):
         self.running = True
-        self.task = cocotb.start_soon(self._run())
+        self._guard(self._arm)
         return self
 
     async def stop(self):
-        """Stop after the current edge and wait until the driver has left its loop."""
+        """Stop after the current edge and wait until the driver has driven it."""
         self.running = False
-        if self.task is not None and not self.task.done():
-            await self.task
-        self.dut.fb_pulse.value = 0
+        while not self.finished:
+            wait = max(1, self.pending_end_fs + 1 - now_fs())
+            await Timer(wait, "fs")
         if self.error is not None:
             raise self.error
 
+    def flush_word(self):
+        """Hand a deferred word to the stream now, as n_prog still holds it."""
+        if self.stream.words.deferred:
+            self.stream.load_word(self.read("n_prog"))
+
+    def read(self, name):
+        return value_of_raw(self.pins[name], name)
+
     def read_outputs(self):
-        dut = self.dut
-        outputs = (value_of(dut.band, "band"), value_of(dut.trim, "trim"), value_of(dut.preset, "preset"))
+        outputs = (self.read("band"), self.read("trim"), self.read("preset"))
         if outputs != self.outputs:
             self.output_changes.append((self.last_ref_fs, outputs))
             self.outputs = outputs
             if self.plant is not None:
                 self.plant.band, self.plant.trim, self.plant.preset = outputs
 
-    async def _run(self):
-        dut = self.dut
-        outputs_due = True
+    def _guard(self, step, *arguments):
+        """Run a step of the chain, ending the chain on any error."""
         try:
-            while self.running:
-                edge = self.stream.next()
-                target = self.origin_fs + edge.time_fs
-
-                # Mark reference events without a pin
-                if edge.kind == "ref":
-                    self.ref_events += 1
-                    self.last_ref_fs = target
-                    outputs_due = True
-                    for hook in self.on_ref:
-                        hook(self)
-                    continue
-
-                # Skip a late flag that does not change the pin
-                if edge.kind == "late" and edge.value == self.late:
-                    continue
-
-                now = get_sim_time("fs")
-                if target > now:
-                    await Timer(target - now, "fs")
-                if outputs_due:
-                    self.read_outputs()
-                    outputs_due = False
-
-                # Drive the pin
-                if edge.kind == "late":
-                    dut.late.value = edge.value
-                    self.late = edge.value
-                elif edge.kind == "fb":
-                    dut.fb_high_fs.value = edge.high_fs
-                    dut.fb_pulse.value = 1
-                    await Timer(1, "fs")
-                    dut.fb_pulse.value = 0
-                    word = value_of(dut.n_prog, "n_prog")
-                    self.stream.load_word(word)
-                    if self.record_edges:
-                        self.fb_rises_fs.append(target)
-                    for hook in self.on_fb:
-                        hook(self, target, word)
+            step(*arguments)
         except Exception as error:
             self.error = error
             self.running = False
+            self.finished = True
+
+    def _arm(self):
+        """Take edges up to the next one that drives a pin, and call back at its time."""
+        while self.running:
+            edge = self.stream.next()
+            target = self.origin_fs + edge.time_fs
+
+            # Mark reference events without a pin
+            if edge.kind == "ref":
+                self.ref_events += 1
+                self.last_ref_fs = target
+                self.outputs_due = True
+                for hook in self.on_ref:
+                    hook(self)
+                continue
+
+            # Skip a late flag that does not change the pin
+            if edge.kind == "late" and edge.value == self.late:
+                continue
+
+            delay = int(target - now_fs())
+            self.pending = (edge, target)
+            self.pending_end_fs = target + (edge.kind == "fb")
+            if delay > 0:
+                simulator.register_timed_callback(delay, self._guard, self._fire)
+                return
+            if self._drive(edge, target):
+                return
+        self.finished = True
+
+    def _fire(self):
+        edge, target = self.pending
+        if not self._drive(edge, target):
+            self._arm()
+
+    def _drive(self, edge, target):
+        """Drive one edge; True when the chain goes on from a callback of its own."""
+        pins = self.pins
+        if self.outputs_due:
+            self.read_outputs()
+            self.outputs_due = False
+        if edge.kind == "late":
+            pins["late"].set_signal_val_int(DEPOSIT, edge.value)
+            self.late = edge.value
+            return False
+
+        # Hand over the word of the fb edge before, then raise fb_clk
+        words = self.stream.words
+        if words.deferred:
+            self.stream.load_word(self.read("n_prog"))
+        pins["fb_high_fs"].set_signal_val_int(DEPOSIT, edge.high_fs)
+        self.edge_count = self.edge_count % COUNT_WRAP + 1
+        pins["fb_edges"].set_signal_val_int(DEPOSIT, self.edge_count)
+        if self.record_edges:
+            self.fb_rises_fs.append(target)
+
+        # Read this edge's word now only for a hook or the last edge, else at the next edge
+        if self.on_fb or not self.running:
+            simulator.register_timed_callback(1, self._guard, self._after_fb, target)
+            return True
+        self.stream.defer_word()
+        return False
+
+    def _after_fb(self, target):
+        word = self.read("n_prog")
+        self.stream.load_word(word)
+        for hook in self.on_fb:
+            hook(self, target, word)
+        if self.running:
+            self._arm()
+        else:
+            self.finished = True
 
 
 class Bench:
@@ -216,7 +299,7 @@ class Bench:
     def idle_pins(self):
         dut = self.dut
         dut.ref_enable.value = 1
-        dut.fb_pulse.value = 0
+        dut.fb_edges.value = 0
         dut.fb_high_fs.value = 0
         dut.late.value = 0
         dut.reg_write.value = 0
@@ -268,6 +351,9 @@ class Bench:
 
     # Reset
     async def assert_reset(self):
+        # Take a deferred word first, since reset clears n_prog
+        if self.driver is not None:
+            self.driver.flush_word()
         self.dut.rst_n.value = 0
         await Timer(1, "fs")
 

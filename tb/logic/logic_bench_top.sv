@@ -4,7 +4,7 @@
 
 module logic_bench_top (
   input  logic        ref_enable,
-  input  logic        fb_pulse,
+  input  logic [31:0] fb_edges,
   input  logic [31:0] fb_high_fs,
   input  logic        rst_n,
   input  logic        late,
@@ -35,13 +35,16 @@ module logic_bench_top (
   end
 
   // Feedback clock
-  // fb rises with the bench's pulse and falls fb_high_fs later, as the divider's
-  // output stays high for two ring cycles.
+  // fb rises with each new count of the bench's edges and falls fb_high_fs later, as
+  // the divider's output stays high for two ring cycles. A count of 0 raises no edge,
+  // so that the bench can clear the count at the start of a case.
   initial fb_clk = 1'b0;
 
-  always @(posedge fb_pulse) begin
-    fb_clk = 1'b1;
-    fb_clk <= #(fb_high_fs * 1.0e-3) 1'b0;
+  always @(fb_edges) begin
+    if (fb_edges != 32'd0) begin
+      fb_clk = 1'b1;
+      fb_clk <= #(fb_high_fs * 1.0e-3) 1'b0;
+    end
   end
 
   montile_logic logic_under_test (

@@ -73,6 +73,11 @@ def run(module, folder, cases=None, environment=None, build_dir=None):
     # that samples it, so no race arises, and it halves the simulator callbacks.
     env["COCOTB_TRUST_INERTIAL_WRITES"] = "1"
 
+    # Skip pytest's assertion rewriting, which cocotb applies to every module imported, numpy and
+    # scipy among them, and which costs about 10 s of CPU at each start. The logic's cases and
+    # the plant record their checks without assert statements.
+    env["COCOTB_REWRITE_ASSERTION_FILES"] = ""
+
     # The runner passes its own sys.path to the simulator as PYTHONPATH
     if str(ROOT) not in sys.path:
         sys.path.insert(0, str(ROOT))
