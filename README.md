@@ -112,7 +112,7 @@ Two commands set up a fresh machine and do the work:
 | Command | What it does |
 |---|---|
 | `make setup loop` | installs the packages, netlists the schematics and locks the transistor loop at 3.0 GHz at the typical corner (`signoff sim ... loop`) |
-| `make setup test` | installs the packages, then runs the unit tests, the modulator testbench and `signoff run signoff/montile.toml` whole, and prints `signoff/pending` |
+| `make setup test` | installs the packages, then runs the unit tests, the modulator and logic testbenches and `signoff run signoff/montile.toml` whole side by side, and prints `signoff/pending` |
 
 CI runs `.ci/run`, which calls `make setup test`.
 
