@@ -1,5 +1,6 @@
 """Oscillator tuning and operating point"""
 
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -64,12 +65,28 @@ def start_nodeset(vctrl, nodes=("vreg",)):
 
 # Regulator input range, with band 7's ring running on vreg. Its top comes from held supply
 # steps alone: the highest point of a 5 mV grid whose step is rejected by RANGE_REJECTION_DB,
-# with the point above it rejected less. The search starts TOP_GUESS_V below the supply, near
-# where the top lay at every corner, and moves at most HELD_STEPS grid points.
+# with the point above it rejected less. The search reads at most HELD_STEPS points after its
+# first.
 RANGE_BAND = 7
 RANGE_GRID_V = 0.005
-TOP_GUESS_V = 0.10
 HELD_STEPS = 8
+
+# First guess of the top, as its depth below the supply against temperature at tt_0v70_25c,
+# where the top lay 100, 105 and 120 mV down at -40, 25 and 125 C. It lay 10 mV less deep at
+# ss_0v665_125c and 10 mV deeper at ff_0v735_m40c at every temperature, so the depth also
+# follows the supply by TOP_DEPTH_PER_SUPPLY. A poor guess costs held steps, never a
+# different top.
+TOP_DEPTH_V = ((-40.0, 0.100), (25.0, 0.105), (125.0, 0.120))
+TOP_DEPTH_PER_SUPPLY = 0.29
+NOMINAL_SUPPLY_V = 0.70
+NOMINAL_TEMP_C = 25.0
+
+# Near the top the held step's rejection falls by 1.2 to 2.4 dB a grid step at every corner.
+# The search jumps by this nominal slope until two readings give their own, and never by more
+# than HELD_JUMP grid points at once.
+HELD_SLOPE_DB = 1.8
+HELD_SLOPE_RANGE_DB = (0.5, 5.0)
+HELD_JUMP = 6
 
 # Held steps of the top's search: 5 ns of settling and 40 steps a cycle of the guessed
 # frequency read 33.60 dB at 0.595 V at tt_0v70_25c and 25 C, against 33.54 dB with the reg
@@ -101,6 +118,10 @@ RAMP_STEP_S = 10e-12
 # average vreg over whole ring cycles
 SUPPLY_STEP_SETTLE_S = 8e-9
 SUPPLY_STEP_CYCLES = 10
+
+# Share of an expected frequency that sizes a run, so that a ring up to 10 % slower still makes
+# its cycles
+EXPECTED_SHARE = 0.9
 
 CLOCK_LOAD = """* Clock load: the divider's and the buffer's input inverters, each with its next stage
 .subckt clock_load in vdd vss
@@ -616,7 +637,7 @@ def regulator_range(header_text, netlist_path, folder, vdd):
     the steps. Every run is made in folder, by the bench that asks.
     """
     folder = Path(folder)
-    start = round(round((vdd - TOP_GUESS_V) / RANGE_GRID_V) * RANGE_GRID_V, 6)
+    start = top_guess(vdd, header_temperature(header_text))
     with ThreadPoolExecutor(max_workers=1) as pool:
         ramps = pool.submit(ramp_range, header_text, netlist_path, folder, vdd)
         top = held_top(lambda vctrl: held_rejection(header_text, netlist_path, folder, vdd, vctrl),
@@ -628,6 +649,27 @@ def regulator_range(header_text, netlist_path, folder, vdd):
     progress(f"regulator range {low:.3f} to {high:.3f} V: bottom from the ramps, top from held supply steps"
              + ("" if follows >= top else f", cut to where the slope leaves 1 +- {RANGE_SLOPE:g}"))
     return low, high
+
+
+def header_temperature(header_text):
+    """Temperature in C that a header's .temp line sets, or None where it sets none."""
+    found = re.findall(r"^\s*\.temp\s+(\S+)", header_text, flags=re.MULTILINE | re.IGNORECASE)
+    if not found:
+        return None
+    try:
+        return float(found[-1])
+    except ValueError as error:
+        raise TuningError(f"the header's temperature {found[-1]!r} is not a number") from error
+
+
+def top_guess(vdd, temp_c=None):
+    """Grid point where the search for the range's top starts, from the supply and temperature."""
+    if temp_c is None:
+        progress(f"the header sets no temperature, so the top's search starts from its {NOMINAL_TEMP_C:g} C guess")
+        temp_c = NOMINAL_TEMP_C
+    temps, depths = zip(*TOP_DEPTH_V)
+    depth = float(np.interp(temp_c, temps, depths)) + TOP_DEPTH_PER_SUPPLY * (vdd - NOMINAL_SUPPLY_V)
+    return round(round((vdd - depth) / RANGE_GRID_V) * RANGE_GRID_V, 6)
 
 
 def ramp_range(header_text, netlist_path, folder, vdd):
@@ -666,15 +708,22 @@ def ramp_range(header_text, netlist_path, folder, vdd):
 
 
 def supply_steps(header_text, netlist_path, folder, band, vctrl, vdd, prefix, settle_s=SUPPLY_STEP_SETTLE_S,
-                 step_s=None):
+                 step_s=None, frequency_hz=None):
     """Settled points with vdd raised and lowered by SUPPLY_STEP and vctrl held, and the rejection in dB.
 
-    step_s, where given, fixes the time step of both runs.
+    step_s, where given, fixes the time step of both runs. frequency_hz, where given, is the
+    ring's expected frequency at vctrl and sizes the runs' length, while their first step stays
+    the one that guess_frequency sets.
     """
     guess = guess_frequency(band, vctrl)
     options = {"settle_s": settle_s, "cycles": SUPPLY_STEP_CYCLES}
     if step_s is not None:
         options["step_s"] = step_s
+    if frequency_hz is not None:
+        if not frequency_hz > 0:
+            raise TuningError("the expected frequency must be positive")
+        options["highest_hz"] = GUESS_MARGIN * guess
+        guess = EXPECTED_SHARE * frequency_hz
     high, low = run_points([
         (run_point, (header_text, netlist_path, folder, band, vctrl, vdd, guess, f"{prefix}_{sign}"),
          {"vdd_scale": scale, **options})
@@ -694,29 +743,69 @@ def held_top(rejection_at, start, low, high, steps=HELD_STEPS):
     """The range's top: the highest grid point whose held supply step is rejected enough, with
     the point above it rejected less.
 
-    rejection_at(vctrl) gives the rejection in dB at a held vctrl. From start the search moves
-    up a grid step at a time while the step is rejected, and down while it is not. Fails when
-    it would pass low or high, or move more than the given number of steps.
+    rejection_at(vctrl) gives the rejection in dB at a held vctrl. From start the search reads
+    the grid point where the readings so far put the top, or the point above it when that one
+    is read, until a passing point has a failing one just above it. Every reading after the
+    first lies between the highest passing and the lowest failing point so far. It fails when
+    it would pass low or high, or when it needs more than the given number of readings after
+    the first.
     """
-    point = round(start, 6)
-    rejection = rejection_at(point)
-    progress(f"held supply step at {point:.3f} V: rejection {rejection:.1f} dB")
-    rising = rejection >= RANGE_REJECTION_DB
-    for _ in range(steps):
-        following = round(point + (RANGE_GRID_V if rising else -RANGE_GRID_V), 6)
-        if not low < following < high:
+    start = round(start, 6)
+    readings = {}
+    lowest = int(np.floor((low - start) / RANGE_GRID_V + 1e-6)) + 1
+    highest = int(np.ceil((high - start) / RANGE_GRID_V - 1e-6)) - 1
+
+    def grid_point(index):
+        return round(start + index * RANGE_GRID_V, 6)
+
+    index = 0
+    for _ in range(steps + 1):
+        if not lowest <= index <= highest or index in readings:
             break
-        rejection = rejection_at(following)
-        progress(f"held supply step at {following:.3f} V: rejection {rejection:.1f} dB")
-        passed = rejection >= RANGE_REJECTION_DB
-        if rising and not passed:
-            return float(point)
-        if not rising and passed:
-            return float(following)
-        point = following
+        readings[index] = rejection_at(grid_point(index))
+        progress(f"held supply step at {grid_point(index):.3f} V: rejection {readings[index]:.1f} dB")
+
+        # Stop at a passing point with a failing one just above it
+        passed = sorted(k for k, value in readings.items() if value >= RANGE_REJECTION_DB)
+        failed = sorted(k for k, value in readings.items() if value < RANGE_REJECTION_DB)
+        if passed and failed and failed[0] - passed[-1] == 1:
+            return float(grid_point(passed[-1]))
+        index = next_held_point(readings, passed, failed, lowest, highest)
+    rising = all(value >= RANGE_REJECTION_DB for value in readings.values())
     side = "every point rejects" if rising else "no point rejects"
     raise TuningError(f"held supply steps from {start:.3f} V: {side} the supply by {RANGE_REJECTION_DB} dB "
                       f"within {steps} grid steps inside {low:.3f} to {high:.3f} V")
+
+
+def next_held_point(readings, passed, failed, lowest, highest):
+    """Grid index that the top search reads next, from its readings so far.
+
+    The crossing of RANGE_REJECTION_DB is found on the line through the passing and failing
+    points nearest it, or through the two readings nearest the threshold while every reading
+    lies on one side, or with HELD_SLOPE_DB from a single reading. The estimate of the top is
+    the grid point below the crossing, and the point above it once that one is read.
+    """
+    if passed and failed:
+        pair = (passed[-1], failed[0])
+    else:
+        pair = tuple(sorted(readings, key=lambda k: abs(readings[k] - RANGE_REJECTION_DB))[:2])
+    base = pair[0]
+    slope = HELD_SLOPE_DB
+    if len(pair) == 2:
+        slope = (readings[min(pair)] - readings[max(pair)]) / (max(pair) - min(pair))
+        slope = float(np.clip(slope, *HELD_SLOPE_RANGE_DB))
+
+    # Grid point below the crossing, or the one above it once read, not far from the base
+    estimate = int(np.floor(base + (readings[base] - RANGE_REJECTION_DB) / slope + 1e-9))
+    index = estimate if estimate not in readings else estimate + 1
+    index = int(np.clip(index, base - HELD_JUMP, base + HELD_JUMP))
+
+    # Keep inside the bracket and the allowed span
+    if passed:
+        index = max(index, passed[-1] + 1)
+    if failed:
+        index = min(index, failed[0] - 1)
+    return int(np.clip(index, lowest, highest))
 
 
 def usable_window(header_text, netlist_path, folder, vdd, pump_window=None):
@@ -859,6 +948,18 @@ TONE_LIMIT = 0.7
 
 # Points of the uniform grid that the tones are read on
 TONE_POINTS = 32768
+
+# Time steps a ring cycle in the tone runs. Against 60, 40 moved band 7's crossover, phase
+# margin and bandwidth at the window's top by 0.03 % at most at tt_0v70_25c and 25 C, for 30 %
+# less CPU.
+TONE_STEPS_PER_CYCLE = 40
+
+
+def tone_step(ring_frequency_hz):
+    """Largest time step of a tone run for a ring frequency, within the allowed range."""
+    if not ring_frequency_hz > 0:
+        raise TuningError("ring frequency must be positive")
+    return float(np.clip(1 / (ring_frequency_hz * TONE_STEPS_PER_CYCLE), *STEP_RANGE_S))
 
 
 def tone_plan(ring_frequency_hz):
@@ -1076,7 +1177,7 @@ def small_signal(header_text, netlist_path, folder, band, vctrl, vdd, ring_frequ
     """
     window, loop_tones, response_tones = tone_plan(ring_frequency_hz)
     stop_s = TONE_SETTLE_S + window + 0.2e-9
-    step_s = step_for(ring_frequency_hz)
+    step_s = tone_step(ring_frequency_hz)
     last_error = None
     for attempt, options in enumerate(RETRY_OPTIONS):
         step = step_s / 2 if attempt == len(RETRY_OPTIONS) - 1 else step_s

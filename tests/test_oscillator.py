@@ -506,7 +506,7 @@ def test_held_top_steps_down_to_the_first_rejecting_point():
     table = {0.57: 29.1, 0.565: 31.0, 0.56: 33.4, 0.555: 35.0}
     seen = []
     assert oscillator.held_top(rejection_table(table, seen), 0.57, 0.38, 0.7) == pytest.approx(0.56)
-    assert seen == pytest.approx([0.57, 0.565, 0.56])
+    assert seen == pytest.approx([0.57, 0.555, 0.56, 0.565])
 
 
 def test_held_top_steps_up_to_the_last_rejecting_point():
@@ -514,12 +514,55 @@ def test_held_top_steps_up_to_the_last_rejecting_point():
     table = {0.55: 36.0, 0.555: 35.0, 0.56: 33.4, 0.565: 31.0}
     seen = []
     assert oscillator.held_top(rejection_table(table, seen), 0.55, 0.38, 0.7) == pytest.approx(0.56)
-    assert seen == pytest.approx([0.55, 0.555, 0.56, 0.565])
+    assert seen == pytest.approx([0.55, 0.555, 0.565, 0.56])
 
     # A start just below the top needs one step up
     seen = []
     assert oscillator.held_top(rejection_table(table, seen), 0.56, 0.38, 0.7) == pytest.approx(0.56)
     assert seen == pytest.approx([0.56, 0.565])
+
+
+def linear_rejection(top, slope_db, seen):
+    """Rejection falling by slope_db a grid step, 33.5 dB at top."""
+    def rejection_at(vctrl):
+        seen.append(round(vctrl, 3))
+        return 33.5 - slope_db * (vctrl - top) / oscillator.RANGE_GRID_V
+    return rejection_at
+
+
+def test_held_top_jumps_towards_a_far_top():
+    print("regulator: held search from seven grid steps away, either side, at two slopes")
+    for top, start, slope in ((0.605, 0.64, 1.5), (0.64, 0.605, 2.2), (0.605, 0.64, 2.2), (0.64, 0.605, 1.2)):
+        seen = []
+        found = oscillator.held_top(linear_rejection(top, slope, seen), start, 0.38, 0.7)
+        print(f"  top {top:.3f} V from {start:.3f} V at {slope} dB a step: {len(seen)} readings {seen}")
+        assert found == pytest.approx(top)
+        assert len(seen) <= 4
+        assert top in seen and round(top + oscillator.RANGE_GRID_V, 3) in seen
+
+
+def test_top_guess_follows_temperature_and_supply():
+    print("regulator: first guess of the range's top")
+    assert oscillator.top_guess(0.70, 25.0) == pytest.approx(0.595)
+    assert oscillator.top_guess(0.70, -40.0) == pytest.approx(0.600)
+    assert oscillator.top_guess(0.70, 125.0) == pytest.approx(0.580)
+    assert oscillator.top_guess(0.665, 125.0) == pytest.approx(0.555)
+    assert oscillator.top_guess(0.735, 125.0) == pytest.approx(0.605)
+    assert oscillator.top_guess(0.70, None) == pytest.approx(0.595)
+
+    # Hotter sits deeper below the supply, on the grid
+    guesses = [oscillator.top_guess(0.70, temp) for temp in (-40.0, 0.0, 60.0, 125.0)]
+    assert guesses == sorted(guesses, reverse=True)
+    assert all(abs(g / oscillator.RANGE_GRID_V - round(g / oscillator.RANGE_GRID_V)) < 1e-6 for g in guesses)
+
+
+def test_header_temperature():
+    print("regulator: temperature read from the corner's header")
+    assert oscillator.header_temperature("* tt\n.include x.pm\n.temp 125.0\n.param vdd=0.7\n") == 125.0
+    assert oscillator.header_temperature(".TEMP -40\n") == -40.0
+    assert oscillator.header_temperature("* no temperature\n.param vdd=0.7\n") is None
+    with pytest.raises(TuningError):
+        oscillator.header_temperature(".temp hot\n")
 
 
 def test_held_top_fails_without_an_edge():

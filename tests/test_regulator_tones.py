@@ -198,3 +198,12 @@ def test_start_nodeset_puts_nodes_at_vctrl():
     print("oscillator: operating-point guess at vctrl")
     assert oscillator.start_nodeset(0.4, ("vreg", "feedback")) == \
         ".nodeset v(ibias)={0.5*vdd} v(vreg)=0.4000 v(feedback)=0.4000"
+
+
+def test_tone_step_of_known_rings():
+    print("regulator tones: 40 steps a ring cycle, within the allowed steps")
+    assert oscillator.tone_step(5e9) == pytest.approx(5e-12)
+    assert oscillator.tone_step(0.5e9) == pytest.approx(oscillator.STEP_RANGE_S[1])
+    assert oscillator.tone_step(100e9) == pytest.approx(oscillator.STEP_RANGE_S[0])
+    with pytest.raises(TuningError):
+        oscillator.tone_step(0.0)
