@@ -20,6 +20,10 @@ POINT_WORKERS = 2
 FREQUENCY_TOLERANCE = 0.01
 CORRECTIONS = 2
 
+# Settling of a held point's supply steps. At tt_0v70_25c and 25 C the rejection read over 3 ns
+# windows of 8 ns runs moved by 0.03 dB at most from 1 ns on, at N = 6 and at band 7's 3.2 GHz.
+HELD_SETTLE_S = 4e-9
+
 
 class LockPointError(ValueError):
     """Tuning figures that give no lock point"""
@@ -35,40 +39,50 @@ def plan(middle_frequencies, reference_hz=oscillator.REFERENCE_HZ):
     return points
 
 
-def lock_vctrl(window_v, frequencies, target_hz):
-    """vctrl at which a band runs at target_hz, from its frequencies at the window's edges and middle.
+def curve_edge(middle_hz, target_hz):
+    """The window edge whose run a lock point needs: the low one for a target below the band's
+    mid-window frequency, the high one otherwise."""
+    if not (np.isfinite(middle_hz) and middle_hz > 0 and np.isfinite(target_hz) and target_hz > 0):
+        raise LockPointError("mid-window and target frequencies must be positive and finite")
+    return "low" if target_hz < middle_hz else "high"
 
-    Interpolates linearly between the three points. A target beyond the band's span is held at the
-    window's edge on that side, and the second value says whether the target lay inside.
+
+def lock_vctrl(segment_v, frequencies, target_hz):
+    """vctrl at which a band runs at target_hz, from its frequencies at the two ends of a segment
+    of the window: its low edge and middle, or its middle and high edge.
+
+    Interpolates linearly. A target beyond the segment is held at its end on that side, and the
+    second value says whether the target lay inside.
     """
-    vctrl = np.asarray(window_v, dtype=float)
+    vctrl = np.asarray(segment_v, dtype=float)
     frequency = np.asarray(frequencies, dtype=float)
-    if vctrl.shape != (3,) or frequency.shape != (3,):
-        raise LockPointError("need the window's low edge, middle and high edge and their frequencies")
+    if vctrl.shape != (2,) or frequency.shape != (2,):
+        raise LockPointError("need the two ends of a window segment and their frequencies")
     if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(frequency))):
         raise LockPointError("a vctrl or frequency is not finite")
-    if not (vctrl[0] < vctrl[1] < vctrl[2]):
-        raise LockPointError("window points must rise")
-    if not (0 < frequency[0] < frequency[1] < frequency[2]):
+    if not vctrl[0] < vctrl[1]:
+        raise LockPointError("segment ends must rise")
+    if not 0 < frequency[0] < frequency[1]:
         raise LockPointError("the band's frequency must be positive and rise with vctrl")
     if not target_hz > 0:
         raise LockPointError("target frequency must be positive")
     if target_hz < frequency[0]:
         return float(vctrl[0]), False
-    if target_hz > frequency[2]:
-        return float(vctrl[2]), False
+    if target_hz > frequency[1]:
+        return float(vctrl[1]), False
     return float(np.interp(target_hz, frequency, vctrl)), True
 
 
-def corrected_vctrl(vctrl, frequency_hz, target_hz, window_v, frequencies):
-    """vctrl moved by the frequency error over the band's local slope, held inside the window."""
-    window = np.asarray(window_v, dtype=float)
+def corrected_vctrl(vctrl, frequency_hz, target_hz, segment_v, frequencies):
+    """vctrl moved by the frequency error over the segment's slope, held inside the segment."""
+    segment = np.asarray(segment_v, dtype=float)
     curve = np.asarray(frequencies, dtype=float)
-    segment = int(np.clip(np.searchsorted(window, vctrl) - 1, 0, 1))
-    slope = (curve[segment + 1] - curve[segment]) / (window[segment + 1] - window[segment])
+    if segment.shape != (2,) or curve.shape != (2,):
+        raise LockPointError("need the two ends of a window segment and their frequencies")
+    slope = (curve[1] - curve[0]) / (segment[1] - segment[0])
     if not slope > 0:
         raise LockPointError("the band's frequency does not rise with vctrl")
-    return float(np.clip(vctrl + (target_hz - frequency_hz) / slope, window[0], window[2]))
+    return float(np.clip(vctrl + (target_hz - frequency_hz) / slope, segment[0], segment[1]))
 
 
 def worst(rejections):
@@ -97,40 +111,51 @@ def search_middles(header_text, netlist_path, folder, vdd, middle):
         return list(pool.map(band_run, range(TOP_BAND))) + [top]
 
 
-def band_curves(header_text, netlist_path, folder, vdd, window, middles, bands):
-    """Each band's frequencies at the window's low edge, middle and high edge."""
-    low, middle, high = oscillator.window_points(window)
-    jobs = [(band, edge, vctrl) for band in sorted(set(bands)) for edge, vctrl in (("low", low), ("high", high))]
+def band_curves(header_text, netlist_path, folder, vdd, window, middles, edges):
+    """Frequencies at the window's edges that the lock points need, keyed by (band, edge).
 
-    # Run each band's edges, sized from its mid-window frequency
+    edges holds (band, "low" or "high") pairs.
+    """
+    low, _, high = oscillator.window_points(window)
+    jobs = sorted(set(edges))
+    if any(edge not in ("low", "high") for _, edge in jobs):
+        raise LockPointError("an edge must be low or high")
+
+    # Run each edge, sized from its band's mid-window frequency
     def edge_run(job):
-        band, edge, vctrl = job
+        band, edge = job
+        vctrl = low if edge == "low" else high
         guess, highest = (0.5, 1.0) if edge == "low" else (0.9, 2.0)
         return oscillator.run_point(header_text, netlist_path, folder, band, vctrl, vdd, guess * middles[band],
                                     f"curve_band{band}_{edge}", highest_hz=highest * middles[band])["frequency"]
 
     with ThreadPoolExecutor(max_workers=POINT_WORKERS) as pool:
-        found = dict(zip(jobs, pool.map(edge_run, jobs)))
-    return {band: [found[band, "low", low], middles[band], found[band, "high", high]] for band in set(bands)}
+        return dict(zip(jobs, pool.map(edge_run, jobs)))
 
 
-def held_point(header_text, netlist_path, folder, vdd, window, label, band, target_hz, curve):
-    """Supply steps at the point where the band runs at target_hz, its vctrl corrected from the run."""
-    window_v = oscillator.window_points(window)
-    vctrl, inside = lock_vctrl(window_v, curve, target_hz)
+def held_point(header_text, netlist_path, folder, vdd, label, band, target_hz, segment_v, segment_hz):
+    """Supply steps at the point where the band runs at target_hz, its vctrl corrected from the run.
+
+    segment_v and segment_hz are the ends of the window's half that holds the target, and the
+    band's frequencies there.
+    """
+    vctrl, inside = lock_vctrl(segment_v, segment_hz, target_hz)
     if not inside:
         progress(f"{label}: {target_hz / 1e9:.3f} GHz lies outside band {band}'s "
-                 f"{curve[0] / 1e9:.3f} to {curve[2] / 1e9:.3f} GHz, so the point stays at the window's edge")
+                 f"{segment_hz[0] / 1e9:.3f} to {segment_hz[1] / 1e9:.3f} GHz from {segment_v[0]:.3f} to "
+                 f"{segment_v[1]:.3f} V, so the point stays at the window's edge")
     for attempt in range(CORRECTIONS + 1):
+        expected = float(np.interp(vctrl, segment_v, segment_hz))
         high, low, rejection = oscillator.supply_steps(header_text, netlist_path, folder, band, vctrl, vdd,
-                                                       f"{label}_{attempt}")
+                                                       f"{label}_{attempt}", settle_s=HELD_SETTLE_S,
+                                                       frequency_hz=expected)
         frequency = 0.5 * (high["frequency"] + low["frequency"])
         error = frequency / target_hz - 1
         progress(f"{label}: band {band} at {vctrl:.4f} V runs at {frequency / 1e9:.4f} GHz "
                  f"({100 * error:+.2f} %), rejection {rejection:.1f} dB")
         if not inside or abs(error) <= FREQUENCY_TOLERANCE or attempt == CORRECTIONS:
             break
-        vctrl = corrected_vctrl(vctrl, frequency, target_hz, window_v, curve)
+        vctrl = corrected_vctrl(vctrl, frequency, target_hz, segment_v, segment_hz)
     return {"band": band, "vctrl": vctrl, "frequency": frequency, "target": target_hz,
             "inside": inside, "rejection": rejection}
 
@@ -144,10 +169,22 @@ def rejection_points(header_text, netlist_path, folder, vdd, window):
     progress(f"lock points: every band at mid-window {middle:.3f} V")
     middles = search_middles(header_text, netlist_path, folder, vdd, middle)
     points = plan(middles)
+    sides = {label: curve_edge(middles[band], target) for label, band, target in points}
     for label, band, target in points:
-        progress(f"lock points: {label} at {target / 1e9:.3f} GHz in band {band}")
+        progress(f"lock points: {label} at {target / 1e9:.3f} GHz in band {band}, below or above mid-window "
+                 f"{middles[band] / 1e9:.3f} GHz, so its curve runs to the window's {sides[label]} edge")
 
-    # Curves of the bands in use, then held supply steps at each point, whose two runs go side by side
-    curves = band_curves(header_text, netlist_path, folder, vdd, window, middles, [band for _, band, _ in points])
-    return {label: held_point(header_text, netlist_path, folder, vdd, window, label, band, target, curves[band])
-            for label, band, target in points}
+    # The window's edge on each target's side, then held supply steps at each point, whose two runs
+    # go side by side
+    found = band_curves(header_text, netlist_path, folder, vdd, window, middles,
+                        [(band, sides[label]) for label, band, _ in points])
+    results = {}
+    for label, band, target in points:
+        edge = found[band, sides[label]]
+        if sides[label] == "low":
+            segment_v, segment_hz = (low, middle), (edge, middles[band])
+        else:
+            segment_v, segment_hz = (middle, high), (middles[band], edge)
+        results[label] = held_point(header_text, netlist_path, folder, vdd, label, band, target, segment_v,
+                                    segment_hz)
+    return results

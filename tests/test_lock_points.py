@@ -27,40 +27,52 @@ def test_plan_fails_on_a_short_table():
 
 # Lock vctrl
 
+def test_curve_edge_takes_the_targets_side():
+    print("lock points: a target below mid-window needs the low edge, above it the high edge")
+    assert lock_points.curve_edge(3.0 * GHZ, 2.9 * GHZ) == "low"
+    assert lock_points.curve_edge(2.9 * GHZ, 3.0 * GHZ) == "high"
+    with pytest.raises(LockPointError):
+        lock_points.curve_edge(float("nan"), 3.0 * GHZ)
+    with pytest.raises(LockPointError):
+        lock_points.curve_edge(3.0 * GHZ, -1.0)
+
+
 def test_lock_vctrl_interpolates():
-    print("lock points: vctrl at a known frequency")
-    vctrl, inside = lock_points.lock_vctrl(WINDOW, [2.0 * GHZ, 3.0 * GHZ, 4.0 * GHZ], 2.5 * GHZ)
+    print("lock points: vctrl at a known frequency, on either half of the window")
+    vctrl, inside = lock_points.lock_vctrl(WINDOW[:2], [2.0 * GHZ, 3.0 * GHZ], 2.5 * GHZ)
     assert inside
     assert vctrl == pytest.approx(0.45, abs=1e-9)
-    vctrl, _ = lock_points.lock_vctrl(WINDOW, [2.0 * GHZ, 3.0 * GHZ, 3.5 * GHZ], 3.25 * GHZ)
+    vctrl, _ = lock_points.lock_vctrl(WINDOW[1:], [3.0 * GHZ, 3.5 * GHZ], 3.25 * GHZ)
     assert vctrl == pytest.approx(0.55, abs=1e-9)
 
 
 def test_lock_vctrl_holds_at_the_window_edges():
     print("lock points: a target beyond the band stays at the window's edge")
-    assert lock_points.lock_vctrl(WINDOW, [2e9, 3e9, 4e9], 1.5e9) == (0.40, False)
-    assert lock_points.lock_vctrl(WINDOW, [2e9, 3e9, 4e9], 4.5e9) == (0.60, False)
+    assert lock_points.lock_vctrl(WINDOW[:2], [2e9, 3e9], 1.5e9) == (0.40, False)
+    assert lock_points.lock_vctrl(WINDOW[1:], [3e9, 4e9], 4.5e9) == (0.60, False)
 
 
-@pytest.mark.parametrize("window, frequencies", [
-    ([0.4, 0.5], [2e9, 3e9]),
-    ([0.6, 0.5, 0.4], [2e9, 3e9, 4e9]),
-    (WINDOW, [4e9, 3e9, 2e9]),
-    (WINDOW, [2e9, float("nan"), 4e9]),
-    (WINDOW, [-1e9, 3e9, 4e9]),
+@pytest.mark.parametrize("segment, frequencies", [
+    (WINDOW, [2e9, 3e9, 4e9]),
+    ([0.4], [2e9]),
+    ([0.5, 0.4], [2e9, 3e9]),
+    ([0.4, 0.5], [3e9, 2e9]),
+    ([0.4, 0.5], [2e9, float("nan")]),
+    ([0.4, 0.5], [-1e9, 3e9]),
 ])
-def test_lock_vctrl_fails_on_garbled_curves(window, frequencies):
-    print(f"lock points: garbled curve {window} {frequencies} fails")
+def test_lock_vctrl_fails_on_garbled_curves(segment, frequencies):
+    print(f"lock points: garbled curve {segment} {frequencies} fails")
     with pytest.raises(LockPointError):
-        lock_points.lock_vctrl(window, frequencies, 3e9)
+        lock_points.lock_vctrl(segment, frequencies, 3e9)
 
 
 def test_correction_moves_towards_the_target():
-    print("lock points: a slow point moves up, a fast one down")
-    curve = [2e9, 3e9, 4e9]
-    assert lock_points.corrected_vctrl(0.45, 2.4e9, 2.5e9, WINDOW, curve) == pytest.approx(0.46)
-    assert lock_points.corrected_vctrl(0.45, 2.6e9, 2.5e9, WINDOW, curve) == pytest.approx(0.44)
-    assert lock_points.corrected_vctrl(0.59, 2.0e9, 4.0e9, WINDOW, curve) == pytest.approx(0.60)
+    print("lock points: a slow point moves up, a fast one down, and stays inside its half")
+    assert lock_points.corrected_vctrl(0.45, 2.4e9, 2.5e9, WINDOW[:2], [2e9, 3e9]) == pytest.approx(0.46)
+    assert lock_points.corrected_vctrl(0.45, 2.6e9, 2.5e9, WINDOW[:2], [2e9, 3e9]) == pytest.approx(0.44)
+    assert lock_points.corrected_vctrl(0.59, 2.0e9, 4.0e9, WINDOW[1:], [3e9, 4e9]) == pytest.approx(0.60)
+    with pytest.raises(LockPointError):
+        lock_points.corrected_vctrl(0.45, 2.4e9, 2.5e9, WINDOW, [2e9, 3e9, 4e9])
 
 
 # Worst rejection
