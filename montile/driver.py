@@ -55,7 +55,8 @@ FIT_REGISTERS = {"WINDOW": 512, "SETTLE": 48, "TEST_SETTLE": 512, "AMPLITUDE_BIT
 TRIM_REGISTERS = dict(FIT_REGISTERS)
 
 # Modulator arithmetic, in units of 2^-25 VCO cycle
-ACCUMULATOR = 1 << 25
+ACCUMULATOR_BITS = 25
+ACCUMULATOR = 1 << ACCUMULATOR_BITS
 HALF = 1 << 24
 GATE_LIMIT = 1 << 21
 SEED_STEP = 1 << 21
@@ -223,11 +224,16 @@ def modulator_runs(step, amplitude_code, cycles=SETTLE_CYCLES + COUNTED_CYCLES, 
     table = tone_table(step, cycles)
     x = modulator_input(step, amplitude_code, cycles, sweep)
     start = np.arange(offsets, dtype=np.int64) * (HALF // offsets)
+
+    # Take the accumulators' residues and carries by mask and shift, which the power-of-two
+    # modulus makes the same as % and // (for negative values too) at a fraction of the time
     first = start[:, None] + np.cumsum(x)[None, :]
-    residue = first % ACCUMULATOR
-    second = np.cumsum(residue, axis=1)
-    carries = np.diff(second // ACCUMULATOR, axis=1, prepend=0)
-    phase_error = residue - carries * ACCUMULATOR
+    residue = first & (ACCUMULATOR - 1)
+    second = np.cumsum(residue, axis=1) >> ACCUMULATOR_BITS
+    carries = np.empty_like(second)
+    carries[:, 0] = second[:, 0]
+    np.subtract(second[:, 1:], second[:, :-1], out=carries[:, 1:])
+    phase_error = residue - (carries << ACCUMULATOR_BITS)
     tone = np.cumsum(table) / ACCUMULATOR
     ramp = (np.cumsum(x - HALF) - amplitude_code * np.cumsum(table)) / ACCUMULATOR
     return tone, phase_error, ramp
@@ -281,10 +287,30 @@ class SampledLoop:
         self.b = denominator
         self.a = denominator + numerator
         self.stable = bool(np.all(np.abs(np.roots(self.a)) < 1))
+        self._trial_errors = {}
 
     def error(self, phase):
         """Phase error at each fb edge for a divider phase, both in VCO cycles."""
         return lfilter(self.b, self.a, phase, axis=-1)
+
+    def trial_error(self, step, code, procedure, sequences):
+        """Phase errors of the gated counted cycles of every run at a tone and amplitude code, sorted,
+        and the number of runs.
+
+        A search for A* and the fit's iterations on tau_th/T_vco try the same codes again with
+        another threshold only, so the filtered runs are kept for the loop's lifetime, sorted so
+        that a count above a threshold is a search.
+        """
+        key = (step, code, procedure.gate_limit)
+        if key not in self._trial_errors:
+            tone_key = ("tone", step)
+            if tone_key not in self._trial_errors:
+                self._trial_errors[tone_key] = self.error(sequences.tone(step))
+            tone_error = self._trial_errors[tone_key]
+            quantisation, gated = sequences.run(step, code, procedure)
+            error = code * tone_error[None, SETTLE_CYCLES:] + self.error(quantisation)[:, SETTLE_CYCLES:]
+            self._trial_errors[key] = (np.sort(error[gated]), gated.shape[0])
+        return self._trial_errors[key]
 
 
 # Reading
@@ -309,15 +335,11 @@ class Sequences:
         return self._runs[key]
 
 
-def late_counts(sampled, step, code, procedure, tau_over_tvco, sequences=None, tone_error=None):
+def late_counts(sampled, step, code, procedure, tau_over_tvco, sequences=None):
     """Expected count of one reading at an amplitude code: late gated cycles over eight windows."""
-    sequences = sequences or Sequences()
-    if tone_error is None:
-        tone_error = sampled.error(sequences.tone(step))
-    quantisation, gated = sequences.run(step, code, procedure)
-    error = code * tone_error[None, SETTLE_CYCLES:] + sampled.error(quantisation)[:, SETTLE_CYCLES:]
-    late = np.count_nonzero(gated & (error > tau_over_tvco))
-    return SEEDS * procedure.window * late / (gated.shape[0] * COUNTED_CYCLES)
+    errors, runs = sampled.trial_error(step, code, procedure, sequences or Sequences())
+    late = errors.size - int(np.searchsorted(errors, tau_over_tvco, side="right"))
+    return SEEDS * procedure.window * late / (runs * COUNTED_CYCLES)
 
 
 def predict_reading(sampled, step, procedure, tau_over_tvco, sequences=None):
@@ -331,13 +353,12 @@ def predict_reading(sampled, step, procedure, tau_over_tvco, sequences=None):
     if not sampled.stable:
         return float(AMPLITUDE_CODES)
     sequences = sequences or Sequences()
-    tone_error = sampled.error(sequences.tone(step))
     limit = procedure.count_threshold + 0.5
     counts = {0: 0.0}
 
     def count(code):
         if code not in counts:
-            counts[code] = late_counts(sampled, step, code, procedure, tau_over_tvco, sequences, tone_error)
+            counts[code] = late_counts(sampled, step, code, procedure, tau_over_tvco, sequences)
         return counts[code]
 
     trial, lower, upper, rising = procedure.first_trial, 0, AMPLITUDE_CODES, True
@@ -434,9 +455,14 @@ def fit(readings, divide, parameters, registers=None):
     steps = [tone_step(tone, reference_hz) for tone in tones]
     sequences = Sequences()
 
+    # Keep each gain's loop, since the last steps return to gains that the search has tried
+    loops = {}
+
     def sampled_loop(log_gain):
-        return SampledLoop(np.exp(log_gain), fixed["zero_hz"], fixed["cap_ratio"], fixed["pole_hz"], sampling_delay,
-                           reference_hz)
+        if log_gain not in loops:
+            loops[log_gain] = SampledLoop(np.exp(log_gain), fixed["zero_hz"], fixed["cap_ratio"], fixed["pole_hz"],
+                                          sampling_delay, reference_hz)
+        return loops[log_gain]
 
     # Meet the highest tones' readings, which grow nearly as tau_th/T_vco
     def tau_for(sampled, log_tau):

@@ -190,7 +190,10 @@ def test_readings_follow_tau_th(parameters):
     short, _, _ = predicted_readings(parameters, 6, 12, tau_s=60e-12)
     long, _, _ = predicted_readings(parameters, 6, 12, tau_s=120e-12)
     assert all(b > 1.5 * a for (_, a), (_, b) in zip(short, long))
-    assert fitted(6, 12, 120e-12)[0].tau_over_tvco > 1.7 * fitted(6, 12, 60e-12)[0].tau_over_tvco
+
+    # The fit at 120 ps against the one at the parameters' own 85.7 ps, which other tests share
+    ratio = fitted(6, 12, 120e-12)[0].tau_over_tvco / fitted(6, 12)[0].tau_over_tvco
+    assert ratio == pytest.approx(120e-12 / parameters.tau_th_s, rel=0.08)
 
 
 def test_textbook_readings_misread_the_loop(parameters):

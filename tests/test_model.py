@@ -7,7 +7,7 @@ import pytest
 
 from montile import loop, model
 from montile.parameters import ParameterError, default_parameters
-from test_driver import predicted_readings
+from test_driver import fitted, predicted_readings
 
 
 @pytest.fixture(scope="module")
@@ -184,17 +184,27 @@ def test_garbled_campaign_results_fail():
     assert module.per_divide({"trim": {str(n): n - 2 for n in range(6, 13)}}, "trim", range(6, 13))[12] == 10
 
 
-def test_selftest_error_against_the_tested_loop(parameters):
+def test_selftest_error_against_the_tested_loop(parameters, monkeypatch):
     """Readings predicted for the tested loop give a small error; readings of another code give a large one."""
     from montile import driver
 
     module = bench()
     bands = {divide: model.search_band(parameters, divide) for divide in (6, 12)}
-    tones = [2e6, 4e6, 7e6, 12e6, 20e6]
 
     # Readings that the driver predicts for the tested loop at code 6, as the driver's tests make them
-    readings = {str(divide): [list(pair) for pair in predicted_readings(parameters, 6, divide, tones)[0]]
+    readings = {str(divide): [list(pair) for pair in predicted_readings(parameters, 6, divide)[0]]
                 for divide in (6, 12)}
+
+    # Take the driver tests' fits of these readings, which a run of the whole suite has already made
+    fit = driver.fit
+    predicted = {divide: [list(pair) for pair in pairs] for divide, pairs in readings.items()}
+
+    def shared_fit(given, divide, parameters_, registers=None):
+        if given == predicted[str(divide)] and registers == driver.FIT_REGISTERS:
+            return fitted(6, divide)[0]
+        return fit(given, divide, parameters_, registers=registers)
+
+    monkeypatch.setattr(driver, "fit", shared_fit)
     results = {"readings": readings, "readings_trim": {"6": 6, "12": 6}, "fit_registers": driver.FIT_REGISTERS}
     error, reason = module.selftest_rows(parameters, results, bands)
     assert error < 0.05 and reason is None
