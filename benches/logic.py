@@ -6,6 +6,7 @@ import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,9 +15,20 @@ sys.path.insert(0, str(ROOT))
 from montile.spice import background  # noqa: E402
 from tb.logic import simulate  # noqa: E402
 
+# The spacing records' variable, without importing cocotb's side of the cases
+SPACING_FROM = "MONTILE_SPACING_FROM"
+
 CASES = ROOT / "tb" / "logic" / "cases.py"
 RESET_FIGURE = re.compile(r"^reset_unknowns = (\d+)\s*$", re.MULTILINE)
 SPACING_FIGURE = "fb_ref_fall_spacing_ps"
+
+# Cases run in this many simulations at once, each case in the group that names it or else in
+# the last. The self-test cases take most of the time, so each has a simulation of its own.
+PROCESSES = 4
+GROUPS = (("selftest_trim_n6",), ("selftest_trim_n12",), ("reading_against_code_n6",))
+
+# The summary over every case's fb edges runs last, in a simulation of its own
+SUMMARY = "spacing_summary"
 
 
 def case_names():
@@ -25,6 +37,50 @@ def case_names():
     if not names:
         raise simulate.SimulationError(f"no cases found in {CASES}")
     return names
+
+
+def groups(names):
+    """The cases of each simulation, in the cases module's order; the summary is left out."""
+    unknown = {name for group in GROUPS for name in group} - set(names)
+    if unknown or SUMMARY not in names:
+        raise simulate.SimulationError(f"the bench's groups name cases that {CASES} lacks: {sorted(unknown or {SUMMARY})}")
+    chosen = [list(group) for group in GROUPS]
+    chosen.append([name for name in names if name != SUMMARY and not any(name in group for group in GROUPS)])
+    return [group for group in chosen if group]
+
+
+def run_cases(folder, names):
+    """Run the cases in groups side by side, then the summary; every group's records, in case order.
+
+    A group whose simulation stops keeps the records it wrote, and the error is returned with them.
+    """
+    build = simulate.build(folder / "cases")
+    plan = groups(names)
+    folders = [folder / "cases" / f"group{index}" for index in range(len(plan))]
+
+    def run(group_folder, group):
+        try:
+            simulate.run("tb.logic.cases", group_folder, cases=group, build_dir=build)
+            return None
+        except simulate.SimulationError as error:
+            return error
+
+    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        errors = list(pool.map(run, folders, plan))
+
+    # Summarise the spacing over every group's records
+    results = [group_folder / "results.jsonl" for group_folder in folders]
+    environment = {SPACING_FROM: os.pathsep.join(str(path) for path in results)}
+    summary_folder = folder / "cases" / "summary"
+    try:
+        simulate.run("tb.logic.cases", summary_folder, cases=[SUMMARY], environment=environment, build_dir=build)
+    except simulate.SimulationError as error:
+        errors.append(error)
+    records = []
+    for path in results + [summary_folder / "results.jsonl"]:
+        if path.is_file():
+            records += simulate.read_results(path)
+    return records, [error for error in errors if error is not None]
 
 
 def reset_unknowns():
@@ -49,11 +105,12 @@ def main():
     # Run every case, then tally the checks of each
     crashed = None
     try:
-        records = simulate.run("tb.logic.cases", folder / "cases")
+        records, errors = run_cases(folder, names)
     except simulate.SimulationError as error:
+        records, errors = [], [error]
+    for error in errors:
         crashed = error
         print(f"logic bench: {error}".replace("=", ":"), flush=True)
-        records = simulate.read_results(folder / "cases" / "results.jsonl") if (folder / "cases" / "results.jsonl").is_file() else []
     done = {record["case"]: record for record in records if record.get("event") == "done"}
     figures = {record["figure"]: record["value"] for record in records if "figure" in record}
     misses = [record for record in records if "check" in record and not record["ok"]]

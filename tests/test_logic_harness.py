@@ -493,3 +493,48 @@ def test_campaign_refuses_searches_that_differ(fake_driver):
     bands["9"] = 5
     with pytest.raises(CampaignError):
         campaign(FakeParts(second_bands=bands), default_parameters(), settings(), log=lambda text: None)
+
+
+def logic_bench():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parent.parent / "benches" / "logic.py"
+    spec = importlib.util.spec_from_file_location("logic_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_logic_bench_groups_run_every_case_once():
+    bench = logic_bench()
+    names = bench.case_names()
+    plan = bench.groups(names)
+    flat = [name for group in plan for name in group]
+    assert sorted(flat + [bench.SUMMARY]) == sorted(names)
+    assert len(plan) <= bench.PROCESSES
+    assert plan[0] == ["selftest_trim_n6"] and plan[-1][0] == "cold_start_n6"
+
+    # The rest keeps the cases module's order
+    rest = [name for name in names if name in plan[-1]]
+    assert plan[-1] == rest
+
+    # No case name ends another, since the simulator's filter matches names at their end
+    assert not [(a, b) for a in names for b in names if a != b and b.endswith(a)]
+
+
+def test_logic_bench_refuses_groups_of_unknown_cases(monkeypatch):
+    bench = logic_bench()
+    names = bench.case_names()
+    monkeypatch.setattr(bench, "GROUPS", (("selftest_trim_n7",),))
+    with pytest.raises(bench.simulate.SimulationError):
+        bench.groups(names)
+    monkeypatch.setattr(bench, "GROUPS", ())
+    with pytest.raises(bench.simulate.SimulationError):
+        bench.groups([name for name in names if name != bench.SUMMARY])
+
+
+def test_logic_bench_and_cases_name_the_same_spacing_variable():
+    import re
+    bench = logic_bench()
+    text = bench.CASES.read_text()
+    assert re.search(rf'^SPACING_FROM = "{bench.SPACING_FROM}"$', text, re.MULTILINE)

@@ -1,6 +1,8 @@
 """Logic bench cases around the plant"""
 
 import functools
+import json
+import os
 
 import cocotb
 import numpy as np
@@ -50,7 +52,10 @@ BANDWIDTH_RANGE_HZ = (7.5e6, 12.5e6)
 FB_RANGE_HZ = (0.1e9, 0.2e9, 0.5e9, 1.0e9, 1.25e9)
 
 # Least fb edge spacing to a falling reference edge in the self-test cases
+# Each case writes the spacing of the edges it recorded into the results, so that the summary
+# can read them from cases run in other simulations, whose results files SPACING_FROM names.
 spacing_edges = []
+SPACING_FROM = "MONTILE_SPACING_FROM"
 
 
 def bench_case(body):
@@ -60,6 +65,7 @@ def bench_case(body):
     async def test(dut):
         case = Case(dut, body.__name__)
         bench = Bench(dut, default_parameters())
+        recorded = len(spacing_edges)
         error = None
         try:
             bench.idle_pins()
@@ -69,6 +75,9 @@ def bench_case(body):
         finally:
             try:
                 await bench.halt()
+                for run in spacing_edges[recorded:]:
+                    case.results.write({"case": case.name, "spacing_run": {
+                        "edges": len(run), "spacing_ps": spacing_ps(run) if len(run) > 1 else None}})
             except Exception as caught:
                 error = error or caught
         case.finish(error)
@@ -802,10 +811,24 @@ async def pairing_late_gate_n12(bench, case):
 
 
 # Spacing over every self-test case
+def spacing_runs(own_path):
+    """The spacing records of every case run so far, here and in the simulations that SPACING_FROM names."""
+    paths = [own_path] + [path for path in os.environ.get(SPACING_FROM, "").split(os.pathsep) if path]
+    runs = []
+    for path in paths:
+        with open(path) as file:
+            for line in file:
+                record = json.loads(line)
+                if "spacing_run" in record:
+                    runs.append(record["spacing_run"])
+    return runs
+
+
 @bench_case
 async def spacing_summary(bench, case):
-    edges = [edge for run in spacing_edges for edge in run]
-    case.check("fb edges recorded in the self-test cases", len(edges) > 1000, f"{len(edges)} edges")
-    spacing = min(spacing_ps(run) for run in spacing_edges if len(run) > 1)
+    runs = spacing_runs(case.results.path)
+    edges = sum(run["edges"] for run in runs)
+    case.check("fb edges recorded in the self-test cases", edges > 1000, f"{edges} edges in {len(runs)} runs")
+    spacing = min(run["spacing_ps"] for run in runs if run["edges"] > 1)
     case.figure("fb_ref_fall_spacing_ps", round(spacing, 1))
     case.check("least fb edge spacing to a falling reference edge at least 0.9 ns", spacing >= 900, f"{spacing:.1f} ps")
