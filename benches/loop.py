@@ -303,8 +303,8 @@ def read_preset(folder, vdd, skip_s, least_cycles=READ_CYCLES):
     """Frequency over whole divider cycles after skip_s, its two halves, and the fb edges of a preset run."""
     data = spice.read_table(Path(folder) / "preset.txt")
     t = data[:, 0]
-    ck_edges = measure.edges(t, data[:, 1], vdd / 2)
-    ck_edges = ck_edges[ck_edges >= skip_s]
+    every_edge = measure.edges(t, data[:, 1], vdd / 2)
+    ck_edges = every_edge[every_edge >= skip_s]
     if ck_edges.size < least_cycles + 1:
         raise spice.SimulationError(f"{ck_edges.size - 1} ck periods to read after {skip_s * 1e9:g} ns, "
                                     f"need {least_cycles}")
@@ -314,6 +314,7 @@ def read_preset(folder, vdd, skip_s, least_cycles=READ_CYCLES):
     fb_rises = measure.crossings(t, data[:, 3], vdd / 2, "rise")
     return {
         "frequency": measure.frequency(ck_edges),
+        "ck_edges": every_edge,
         "halves": (measure.frequency(ck_edges[:half + 1]), measure.frequency(ck_edges[half:])),
         "cycles": cycles,
         "fb_rises": fb_rises,
@@ -363,7 +364,13 @@ def preset(inputs, folder, band, trim, vctrl, gain):
     spice.progress(f"preset0: {reading['frequency'] / 1e9:.5f} GHz, {len(moved)} slow nodes moved, "
                    f"largest {largest[0]} by {largest[1] * 1e3:+.1f} mV")
     rises = next_rises(reading, reading["frequency"])
-    step_v = 0.0
+
+    # Aim the first read at the frequency that ck settles to, since the plates still slow it
+    estimate, last = lock.settled_frequency(reading["ck_edges"], SETTLE_SPACING_S, DIVIDE)
+    step_v = (F_TARGET - estimate) / gain
+    spice.progress(f"preset0: ck settles towards {estimate / 1e9:.6f} GHz from {last / 1e9:.6f} GHz at the end; "
+                   f"vctrl moves by {step_v * 1e3:+.3f} mV")
+    vctrl += step_v
     previous = None
 
     # Read ck once settled, correct vctrl by the measured gain, and stop at a quiet fb phase

@@ -184,6 +184,39 @@ def settling_shift(averages, spacing_s, span_s):
     return shift
 
 
+def settled_frequency(edges_s, spacing_s, periods):
+    """Frequency that a clock settles to, from its rising edges, and its frequency at the end.
+
+    The frequency over the last `periods` whole periods is read at the last edge and at the
+    edges nearest one and two spacings before it. A frequency whose successive moves shrink by
+    a ratio within RATIO_RANGE is extrapolated by Aitken's sum; any other is taken as it ends.
+    """
+    edges = np.asarray(edges_s, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasurementError("edges must be finite and rise in time")
+    if not (spacing_s > 0 and periods >= 1):
+        raise MeasurementError("spacing and periods must be positive")
+    if edges.size < periods + 3:
+        raise MeasurementError(f"{edges.size} edges, need more than {periods + 2}")
+
+    # Step back by the whole periods nearest one spacing
+    shift = max(1, int(round(spacing_s / np.mean(np.diff(edges)))))
+    if edges.size < periods + 2 * shift + 1:
+        raise MeasurementError(f"{edges.size} edges cover fewer than {periods} periods and two spacings")
+    ends = edges.size - 1 - shift * np.arange(2, -1, -1)
+    frequencies = periods / (edges[ends] - edges[ends - periods])
+
+    # Sum the remaining moves where they shrink geometrically
+    first, second = np.diff(frequencies)
+    last = float(frequencies[-1])
+    if first == 0:
+        return last, last
+    ratio = second / first
+    if not RATIO_RANGE[0] <= ratio <= RATIO_RANGE[1]:
+        return last, last
+    return float(last + second * ratio / (1 - ratio)), last
+
+
 def settled_state(names, data, period_s, spacing_s, periods=3):
     """Node voltages at the last point, with slow nodes moved to their settled values.
 

@@ -267,6 +267,41 @@ def test_settled_state_needs_a_long_enough_run():
         lock.settled_state(["time", "v(a)"], np.column_stack([t, t]), 1 / 3e9, 2e-9)
 
 
+def settling_clock(start_hz, settled_hz, tau_s, stop_s=10e-9, step_s=1e-14):
+    """Rising edges of a clock whose frequency moves exponentially from start_hz to settled_hz."""
+    t = np.arange(0, stop_s, step_s)
+    frequency = settled_hz + (start_hz - settled_hz) * np.exp(-t / tau_s)
+    phase = np.concatenate([[0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * step_s)])
+    return np.interp(np.arange(1, int(phase[-1])), phase, t)
+
+
+@pytest.mark.parametrize("start_hz", [3.003e9, 2.997e9])
+def test_settled_frequency_of_a_slowing_and_a_quickening_clock(start_hz):
+    # 1000 ppm from 3 GHz with a 12 ns time constant: over 300 ppm of the move is still to come
+    edges = settling_clock(start_hz, 3.0e9, 12e-9)
+    print(f"{edges.size} edges from {start_hz / 1e9:g} GHz")
+    estimate, last = lock.settled_frequency(edges, 1.5e-9, 12)
+    assert abs(last / 3.0e9 - 1) > 300e-6
+    assert np.sign(last - 3.0e9) == np.sign(start_hz - 3.0e9)
+    assert estimate == pytest.approx(3.0e9, rel=20e-6)
+
+
+def test_settled_frequency_keeps_a_steady_and_a_ringing_clock():
+    steady = np.arange(1, 31) / 3.0e9
+    assert lock.settled_frequency(steady, 1.5e-9, 12) == pytest.approx((3.0e9, 3.0e9))
+    # Periods that swing back and forth give moves of opposite sign, which are not extrapolated
+    periods = 1 / 3.0e9 * (1 + 1e-3 * np.sign(np.sin(np.arange(40) * 2 * np.pi / 9)))
+    estimate, last = lock.settled_frequency(np.cumsum(periods), 1.5e-9, 12)
+    assert estimate == last
+
+
+@pytest.mark.parametrize("edges", [np.arange(1, 15) / 3e9, np.arange(30, 0, -1) / 3e9,
+                                   np.concatenate([np.arange(1, 30) / 3e9, [np.nan]])])
+def test_settled_frequency_garbled_fails(edges):
+    with pytest.raises(MeasurementError):
+        lock.settled_frequency(edges, 1.5e-9, 12)
+
+
 def test_initial_conditions():
     lines = lock.initial_conditions({"vctrl": 0.48, "xcore.ck": 0.1, "vdd": 0.7}, exclude=["vdd"])
     assert lines.splitlines() == [".ic v(vctrl)=0.48", ".ic v(xcore.ck)=0.1"]
