@@ -24,9 +24,10 @@ OPTIONS = ".option method=trap trtol=1 chgtol=1e-16"
 
 # Largest time step of the balance runs: 40 ps gave the balance offsets of 5 ps within 0.07 ps at
 # tt_0v70_25c (codes 0, 6 and 15, and two mismatch seeds) at under half the CPU. The ripple runs
-# keep 5 ps for the harmonics of the reference.
+# take 40 ps too, which read every harmonic at tt_0v70_25c within 1 % of 5 ps at a third of the
+# CPU. The edges set their steps, and runs at 2.5 ps, 5 ps and 10 ps differ as much among themselves.
 BALANCE_STEP_S = 40e-12
-RIPPLE_STEP_S = 5e-12
+RIPPLE_STEP_S = 40e-12
 
 DRIVER = """.subckt bench_driver in out vdd
 Nn1 mid in 0 0 nmos_lvt l=20n nfin=2 nf=1 asej={1*34n*2*27n} adej={1*34n*2*27n} psej={1*68n+1*2*27n} pdej={1*68n+1*2*27n}
@@ -286,13 +287,21 @@ def main():
     ideal = (np.arange(16) + 4) * 2.5e-6
     figure("code_gain_error_pct", 100 * float(np.max(np.abs(mean / ideal - 1))))
 
-    # Static phase error at the mid preset over the mismatch seeds at each code, two runs at a time
+    # Static phase error at the mid preset over the mismatch seeds at each code, and the ripple
+    # at each code's balance offset, two runs at a time
     codes = trim_codes.CODES
     with ThreadPoolExecutor(max_workers=2) as pool:
-        nominal = {code: pool.submit(static_offset, inputs, inputs.netlist_path,
-                                     inputs.folder / "nominal" / f"code{code}", vmid, code) for code in codes}
-        samples = list(pool.map(lambda seed: mismatch_sample(inputs, vmid, seed, codes), SEEDS))
-    nominal = {code: result.result() for code, result in nominal.items()}
+        nominal_runs = {code: pool.submit(static_offset, inputs, inputs.netlist_path,
+                                          inputs.folder / "nominal" / f"code{code}", vmid, code) for code in codes}
+        first_seed, *other_seeds = SEEDS
+        sample_runs = [pool.submit(mismatch_sample, inputs, vmid, first_seed, codes)]
+
+        # Queue the ripple runs ahead of the other seeds, since each takes two balance runs' time
+        nominal = {code: run.result() for code, run in nominal_runs.items()}
+        ripple_runs = {code: pool.submit(ripple, inputs, vmid, nominal[code], code) for code in codes}
+        sample_runs += [pool.submit(mismatch_sample, inputs, vmid, seed, codes) for seed in other_seeds]
+        samples = [run.result() for run in sample_runs]
+        ripples = {code: run.result() for code, run in ripple_runs.items()}
     errors = {code: float(np.max(np.abs([sample[code] for sample in samples]))) for code in codes}
     for code in codes:
         figure(f"static_nominal_code{code}_ps", 1e12 * nominal[code])
@@ -303,10 +312,8 @@ def main():
     figure("static_error_ps", 1e12 * worst_error)
     figure("static_error_worst_code", worst_code)
 
-    # Reference ripple at each code's balance offset
+    # Reference spur from the ripple and the oscillator's gain
     gain = oscillator_gain(inputs, usable)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        ripples = dict(zip(codes, pool.map(lambda code: ripple(inputs, vmid, nominal[code], code), codes)))
     spurs = {}
     for code in codes:
         amplitudes = ripples[code]
