@@ -31,7 +31,6 @@ class Plan:
     n0: int
     name: str
     stop_s: float
-    attempts: tuple
 
     @property
     def frequency(self):
@@ -40,15 +39,19 @@ class Plan:
 
 # N0 = 6 (words 5 to 8) crosses 7 and 8, and N0 = 12 (words 11 to 14) runs near 3.125 GHz.
 # Each run stops a few cycles after the twentieth modulated word has been checked.
-# Each run starts with Gear at 5 ps, and falls back to trap at finer steps if the time step
-# stalls. At N0 = 12 at tt_0v70_25c, Gear at 5 ps put every fb edge within 2.5 ps of trap's at
-# 1.5 ps, with the same words and lengths, in 46 % of the CPU time. Gear at 5 ps stalls at
-# ff_0v735_m40c after 50 to 75 ns, where trap at 3 ps runs through with the same words and
-# lengths. Trap stalled at 2 ps at N0 = 12 at tt_0v70_25c and ss_0v665_125c.
+# Each run starts with Gear at 5 ps at tt and ss, and falls back to trap at finer steps if the
+# time step stalls. At N0 = 12 at tt_0v70_25c, Gear at 5 ps put every fb edge within 2.5 ps of
+# trap's at 1.5 ps, with the same words and lengths, in 46 % of the CPU time. Gear at 10 ps
+# stalls on the first ck edge at tt_0v70_25c. Gear at 5 ps stalls at ff_0v735_m40c after 50 to
+# 75 ns, where trap at 3 ps runs through with the same words and lengths, so the fast corner
+# starts there and wastes no Gear run. Trap stalled at 2 ps at N0 = 12 at tt_0v70_25c and
+# ss_0v665_125c.
 GEAR = "method=gear maxord=2"
 TRAP = "method=trap"
-ATTEMPTS = ((GEAR, 5e-12), (TRAP, 3e-12), (TRAP, 1.5e-12))
-PLANS = [Plan(6, "n6", 170e-9, ATTEMPTS), Plan(12, "n12", 150e-9, ATTEMPTS)]
+ATTEMPTS = {"tt": ((GEAR, 5e-12), (TRAP, 3e-12), (TRAP, 1.5e-12)),
+            "ss": ((GEAR, 5e-12), (TRAP, 3e-12), (TRAP, 1.5e-12)),
+            "ff": ((TRAP, 3e-12), (TRAP, 1.5e-12))}
+PLANS = [Plan(6, "n6", 170e-9), Plan(12, "n12", 150e-9)]
 
 # Modulator facts
 ONE = 1 << 25
@@ -205,6 +208,14 @@ def compile_modulator(folder, n0):
     return target
 
 
+def attempts_for(inputs):
+    """Integration settings to try in turn at the run's process corner."""
+    process = inputs.process or inputs.corner.split("_")[0]
+    if process not in ATTEMPTS:
+        raise spice.SimulationError(f"no time steps for process {process!r}")
+    return ATTEMPTS[process]
+
+
 def run(inputs, plan):
     """Run the transistor divider with the modulator in the loop and check every interval."""
     folder = inputs.folder / plan.name
@@ -218,7 +229,8 @@ def run(inputs, plan):
     # Run the transistor divider with the modulator in the loop
     period = 1.0 / plan.frequency
     table = folder / "divider_mash.txt"
-    for options, max_step in plan.attempts:
+    attempts = attempts_for(inputs)
+    for options, max_step in attempts:
         deck = DECK.format(
             corner=inputs.corner,
             header=inputs.header_path,
@@ -242,7 +254,7 @@ def run(inputs, plan):
         except spice.SimulationError:
             log = folder / "divider_mash.log"
             stalled = log.is_file() and "timestep too small" in log.read_text().lower()
-            if not stalled or (options, max_step) == plan.attempts[-1]:
+            if not stalled or (options, max_step) == attempts[-1]:
                 raise
             spice.progress(f"{plan.name}: time step stalled with {options} at {max_step * 1e12:g} ps, "
                            f"running again with the next setting")
@@ -290,6 +302,7 @@ def main():
     started = time.monotonic()
     inputs = spice.signoff_inputs()
     inputs.folder.mkdir(parents=True, exist_ok=True)
+    attempts_for(inputs)
     spice.progress(f"divider_mash at {inputs.corner}, tone step {TONE_STEP}, amplitude {AMPLITUDE}")
 
     # Run both plans side by side, one ngspice each

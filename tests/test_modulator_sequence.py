@@ -80,3 +80,19 @@ def test_expected_words_need_a_start():
         divider_mash.expected_words(np.zeros(8, dtype=int), 6, [0] * 8)
     with pytest.raises(divider_mash.SequenceError):
         divider_mash.expected_words(np.array([0, 1, 1, 0, 1, 1, 1, 1]), 6, [0] * 8)
+
+
+def test_attempts_follow_the_process():
+    print("divider_mash: integration settings by corner")
+    corner = lambda name, process="": type("Inputs", (), {"corner": name, "process": process})()
+    assert divider_mash.attempts_for(corner("ff_0v735_m40c"))[0] == (divider_mash.TRAP, 3e-12)
+    assert divider_mash.attempts_for(corner("tt_0v70_25c"))[0] == (divider_mash.GEAR, 5e-12)
+    assert divider_mash.attempts_for(corner("x", "ss"))[0] == (divider_mash.GEAR, 5e-12)
+    for settings in divider_mash.ATTEMPTS.values():
+        steps = [step for _, step in settings]
+        assert steps == sorted(steps, reverse=True)
+
+
+def test_unknown_process_fails():
+    with pytest.raises(divider_mash.spice.SimulationError):
+        divider_mash.attempts_for(type("Inputs", (), {"corner": "xx_0v70_25c", "process": ""})())
