@@ -2,7 +2,7 @@
 
 ## Where the time goes
 
-The `loop` bench runs two branches side by side after the usable window. One measures the blocks (`characterise.measure`, one worker), adds two points to the chosen band's curve and runs the settling run. The other finds the operating point (`oscillator.operating_point`, twelve ring runs), runs the preset runs of the whole core and then the 32-cycle transistor run. The second branch is the longer one at every corner, so the bench's wall time is the window, the operating point, the preset runs and the transistor run in a row.
+The `loop` bench runs two branches side by side after the usable window. One measures the blocks (`characterise.measure`, one block at a time and the ring's tuning runs four at a time), adds two points to the chosen band's curve and runs the settling run. The other finds the operating point (`oscillator.operating_point`, twelve ring runs), runs the preset runs of the whole core and then the 32-cycle transistor run. The second branch is the longer one at every corner, so the bench's wall time is the window, the operating point, the preset runs and the transistor run in a row.
 
 The table gives each part's wall time in the three single-bench runs of the note Loop lock in two runs, read from the times at which each deck and its log were written. Those runs were held to two cores on a shared machine. The bench's own CPU figure (cpu_s) counts its finished ngspice runs.
 
@@ -35,8 +35,9 @@ The first 10 ns of the transistor run's deck:
 | chgtol at its default, 1e-14 | a1 | 61 s | 1590 | 333.33 ps |
 | num_threads=2 in the options | a2 | over 127 s, stopped by hand | | |
 | num_threads=2 set before tran | a3 | over 200 s, stopped by hand | | |
+| Gear of order 3 | a5 | not finished after 7 minutes of wall, stopped by hand | | |
 
-Only 2.7 % of the steps reach the largest step of 6.7 ps, so the truncation error and not the largest step sets the step. A looser charge tolerance cuts the cost by a third or a half, but it lengthens the ck period by 0.4 % and scatters the periods of each divider cycle by about 1 ps, which the deck as the bench runs it does not do. The transistor run's figures would move with it, so a looser tolerance was not kept. The run of a2 kept one thread. The run of a3 ran two threads and had used more CPU than the whole of a0 before it was stopped, so a second thread only adds CPU.
+Only 2.7 % of the steps reach the largest step of 6.7 ps, so the truncation error and not the largest step sets the step. A looser charge tolerance cuts the cost by a third or a half, but it lengthens the ck period by 0.4 % and scatters the periods of each divider cycle by about 1 ps, which the deck as the bench runs it does not do. The transistor run's figures would move with it, so a looser tolerance was not kept. In the first 4 ns (a6) ngspice rejected 625 of 2103 time points and took five Newton iterations for each accepted one, and loading the devices took 92 % of the analysis time. The run of a2 kept one thread. The run of a3 ran two threads and had used more CPU than the whole of a0 before it was stopped, so a second thread only adds CPU.
 
 ### Settling run
 
@@ -52,14 +53,37 @@ The first 100 ns of the settling run's deck, which has no ck. Its fb comes from 
 | 48 ps with Backward Euler (maxord = 1) | s1 | over 142 s, stopped by hand | no stop, but slower than s0 |
 | 48 ps with breakpoints ahead of each fb edge | s6, s8 | 112 s, 100 s | no stop, phase errors within 1.5 ps of s0 over the trial's 24 reference edges |
 | 100 ps and 200 ps with the breakpoints of s8 | s14, s13 | 99 s | 100 ps ran without a stop, 200 ps stopped at 28 ns |
+| 24 ps with the breakpoints of s6 | s23 | 92 s | no stop |
+| 48 ps with abstol 1e-10, vntol 1e-5, gmin 1e-10 or xmu 0.5 | s15, s16, s17, s20 | | all stopped at 4.148 or 4.149 ns |
+| 48 ps with trap and trtol 1 | s18 | 115 s | no stop, phase errors within 1.5 ps of s0 |
+| 48 ps with reltol 1e-4 | s19 | 123 s | no stop, phase errors within 1.6 ps of s0 |
 
-In s6 and s8 a copy of the divider's output that leads it by 0.4 or 0.6 ck cycles drives an XSPICE analog-to-digital bridge, and a digital-to-analog bridge with a 100 or 400 ps ramp then sets breakpoints ahead of every fb edge. Each breakpoint cuts the step tenfold and the order to one. The quiet parts of each cycle then take about a quarter of the time points they take at 12 ps, but the edges take almost twice as many, and the run costs as much as before, even with a largest step of 100 ps. An XSPICE controlled oscillator (d_osc) that gave fb directly was also tried on its own at a 200 ps step (folder osc). Its edges lay 6 to 20 ps from those of the exactly integrated phase and drifted by up to 0.8 ps a cycle while its control voltage moved, so it was not used.
+In s6 and s8 a copy of the divider's output that leads it by 0.4 or 0.6 ck cycles drives an XSPICE analog-to-digital bridge, and a digital-to-analog bridge with a 100 or 400 ps ramp then sets breakpoints ahead of every fb edge. Each breakpoint cuts the step tenfold and the order to one. At 12 ps the quiet parts of each cycle hold 60 % of the time points. Every run at 48 ps that did not stop (s6, s8, s18, s19) took about a quarter as many there, but almost twice as many at the edges, with or without breakpoints, and each cost as much as s0 or more. An XSPICE controlled oscillator (d_osc) that gave fb directly was also tried on its own at a 200 ps step (folder osc). Its edges lay 6 to 20 ps from those of the exactly integrated phase and drifted by up to 0.8 ps a cycle while its control voltage moved, so it was not used.
 
 ## What was kept
 
-No cut was kept. Every change that made a run cheaper either moved the figures (the charge tolerance) or did not pay for itself (threads, breakpoints). The bench's deck, method and figures are those of the note Loop lock in two runs.
+One cut was kept, in the preset runs. Every other change tried either moved the figures (the charge tolerance) or did not pay for itself (threads, Gear of order 3, larger steps in the settling run).
+
+### Preset runs aimed at the settled frequency
+
+The first preset run starts from the operating point, and the ring's load plates are still moving when it ends, so the frequency it reads lies 70 to 450 ppm above the one the next run reads at the same vctrl. The bench used to spend a second run only to read that settled frequency at the operating point's vctrl, and a third to correct it.
+
+The bench now reads the frequency over whole divider cycles at the first run's end and at one and two spacings of 1.5 ns before it, and extrapolates it by Aitken's sum, as it already does for each slow node (`lock.settled_frequency`). The second run then starts at the vctrl that this estimate asks for. Where it lands within 100 ppm and its halves agree within 100 ppm, two runs suffice. Where it does not, the bench corrects vctrl by the measured frequency as before. The tolerances, the settled state and the transistor run are unchanged.
+
+The table compares the preset runs of the recorded runs with the new ones. Each new set started from the recorded first preset run of its corner and ran the bench's own `preset` function by hand (folders build/sim/loopcut/presets/tt1, ss1 and ff1). Every figure is from the schematic.
+
+| Figure | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
+|---|---|---|---|
+| Estimate against the next run's reading at the same vctrl | +89 ppm | +248 ppm | +4 ppm |
+| Runs before, simulated time | 3, 33.3 ns | 3, 33.8 ns | 3, 33.1 ns |
+| Runs after, simulated time | 2, 23.7 ns | 3, 35.7 ns | 2, 23.4 ns |
+| Final vctrl before, after | 476.032, 476.012 mV | 500.559, 500.563 mV | 503.003, 503.003 mV |
+| Frequency error before, after | +22.4, -55.6 ppm | +47.4, +62.8 ppm | -11.0, -15.3 ppm |
+| Halves of the last read before, after | +53.4, -43.2 ppm | +20.5, +18.0 ppm | +0.7, +2.6 ppm |
+
+At tt and ff the preset stage simulates about 10 ns less of the whole core, which at 15 s to 20 s of CPU a nanosecond takes about 150 s off the transistor branch. At ss the estimate missed by more than the tolerance, and the extra regulator settling of the larger first step makes the three runs 6 % longer than before. The frequency error at the transistor run's start moves within the 100 ppm that the preset allows, and it enters the model comparison as before.
 
 ## Where time could still be saved
 
 - The operating point runs every band at mid-window and the chosen band at the window's edges, and the block measurement runs the same decks again (the decks `search_bandN` and `middle_bandN` differ only in the name of their output file). Using one set for both would save ten ring runs a corner, about 200 to 300 s of CPU, without moving a figure, but it would lengthen the transistor branch unless the operating point's runs are handed to the block measurement.
-- The settling run would cost about a quarter as much if it could take 48 ps steps between the PFD's edges. The stop at larger steps lies in the PFD's flip-flops at an fb edge (note Settling run: stops at the PFD's feedback edges), and breakpoints ahead of the edges remove it but cost as many time points as they save.
+- The settling run spends 60 % of its time points between the PFD's edges at 12 ps. The stop at larger steps lies in the PFD's flip-flops at an fb edge (note Settling run: stops at the PFD's feedback edges), and every setting that removed it so far also made the edges cost more time points than the quiet parts saved.
