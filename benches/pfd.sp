@@ -60,28 +60,31 @@ xcase_c15 ref_c_src fb_c_src ref_c15 fb_c15 up_c15 upb_c15 dn_c15 dnb_c15 vdd vd
 * Tighten the step control, since the default charge tolerance exceeds the charge on a
 * wire-loaded node and trap then stops at ff_0v735_m40c
 .option method=trap trtol=1 chgtol=1e-16
-.tran 5p 10n
+
+* Stop after the second cycle, whose figures came within 0.021 ps of the third cycle's at all
+* three corners, for two thirds of the CPU
+.tran 5p 6n
 
 .control
 run
 let half = v(vdd)[0]/2
 
-* Code 0: edges of the third cycle, each output edge taken after the input edge that starts it
-meas tran a0_ref when v(ref_a0)=$&half rise=3
-meas tran a0_fb when v(fb_a0)=$&half rise=3
+* Code 0: edges of the second cycle, each output edge taken after the input edge that starts it
+meas tran a0_ref when v(ref_a0)=$&half rise=2
+meas tran a0_fb when v(fb_a0)=$&half rise=2
 meas tran a0_up_rise when v(up_a0)=$&half rise=1 td=$&a0_ref
 meas tran a0_up_fall when v(up_a0)=$&half fall=1 td=$&a0_up_rise
 meas tran a0_dn_rise when v(dn_a0)=$&half rise=1 td=$&a0_fb
 meas tran a0_dn_fall when v(dn_a0)=$&half fall=1 td=$&a0_dn_rise
 meas tran a0_upb_fall when v(upb_a0)=$&half fall=1 td=$&a0_ref
 meas tran a0_dnb_fall when v(dnb_a0)=$&half fall=1 td=$&a0_fb
-meas tran b0_ref when v(ref_b0)=$&half rise=3
-meas tran b0_fb when v(fb_b0)=$&half rise=3
+meas tran b0_ref when v(ref_b0)=$&half rise=2
+meas tran b0_fb when v(fb_b0)=$&half rise=2
 meas tran b0_up_rise when v(up_b0)=$&half rise=1 td=$&b0_ref
 meas tran b0_dn_rise when v(dn_b0)=$&half rise=1 td=$&b0_fb
 meas tran b0_dn_fall when v(dn_b0)=$&half fall=1 td=$&b0_dn_rise
-meas tran c0_ref when v(ref_c0)=$&half rise=3
-meas tran c0_fb when v(fb_c0)=$&half rise=3
+meas tran c0_ref when v(ref_c0)=$&half rise=2
+meas tran c0_fb when v(fb_c0)=$&half rise=2
 meas tran c0_up_rise when v(up_c0)=$&half rise=1 td=$&c0_ref
 meas tran c0_up_fall when v(up_c0)=$&half fall=1 td=$&c0_up_rise
 meas tran c0_dn_rise when v(dn_c0)=$&half rise=1 td=$&c0_fb
@@ -94,22 +97,22 @@ let skew_fb_first_code0_ps = 1e12*((c0_up_rise - c0_ref) - (c0_dn_rise - c0_fb))
 let skew_code0_ps = max(abs(skew_aligned_code0_ps), max(abs(skew_ref_first_code0_ps), abs(skew_fb_first_code0_ps)))
 let complement_code0_ps = max(abs(1e12*(a0_upb_fall - a0_up_rise)), abs(1e12*(a0_dnb_fall - a0_dn_rise)))
 
-* Code 6: edges of the third cycle, each output edge taken after the input edge that starts it
-meas tran a6_ref when v(ref_a6)=$&half rise=3
-meas tran a6_fb when v(fb_a6)=$&half rise=3
+* Code 6: edges of the second cycle, each output edge taken after the input edge that starts it
+meas tran a6_ref when v(ref_a6)=$&half rise=2
+meas tran a6_fb when v(fb_a6)=$&half rise=2
 meas tran a6_up_rise when v(up_a6)=$&half rise=1 td=$&a6_ref
 meas tran a6_up_fall when v(up_a6)=$&half fall=1 td=$&a6_up_rise
 meas tran a6_dn_rise when v(dn_a6)=$&half rise=1 td=$&a6_fb
 meas tran a6_dn_fall when v(dn_a6)=$&half fall=1 td=$&a6_dn_rise
 meas tran a6_upb_fall when v(upb_a6)=$&half fall=1 td=$&a6_ref
 meas tran a6_dnb_fall when v(dnb_a6)=$&half fall=1 td=$&a6_fb
-meas tran b6_ref when v(ref_b6)=$&half rise=3
-meas tran b6_fb when v(fb_b6)=$&half rise=3
+meas tran b6_ref when v(ref_b6)=$&half rise=2
+meas tran b6_fb when v(fb_b6)=$&half rise=2
 meas tran b6_up_rise when v(up_b6)=$&half rise=1 td=$&b6_ref
 meas tran b6_dn_rise when v(dn_b6)=$&half rise=1 td=$&b6_fb
 meas tran b6_dn_fall when v(dn_b6)=$&half fall=1 td=$&b6_dn_rise
-meas tran c6_ref when v(ref_c6)=$&half rise=3
-meas tran c6_fb when v(fb_c6)=$&half rise=3
+meas tran c6_ref when v(ref_c6)=$&half rise=2
+meas tran c6_fb when v(fb_c6)=$&half rise=2
 meas tran c6_up_rise when v(up_c6)=$&half rise=1 td=$&c6_ref
 meas tran c6_up_fall when v(up_c6)=$&half fall=1 td=$&c6_up_rise
 meas tran c6_dn_rise when v(dn_c6)=$&half rise=1 td=$&c6_fb
@@ -122,22 +125,22 @@ let skew_fb_first_code6_ps = 1e12*((c6_up_rise - c6_ref) - (c6_dn_rise - c6_fb))
 let skew_code6_ps = max(abs(skew_aligned_code6_ps), max(abs(skew_ref_first_code6_ps), abs(skew_fb_first_code6_ps)))
 let complement_code6_ps = max(abs(1e12*(a6_upb_fall - a6_up_rise)), abs(1e12*(a6_dnb_fall - a6_dn_rise)))
 
-* Code 15: edges of the third cycle, each output edge taken after the input edge that starts it
-meas tran a15_ref when v(ref_a15)=$&half rise=3
-meas tran a15_fb when v(fb_a15)=$&half rise=3
+* Code 15: edges of the second cycle, each output edge taken after the input edge that starts it
+meas tran a15_ref when v(ref_a15)=$&half rise=2
+meas tran a15_fb when v(fb_a15)=$&half rise=2
 meas tran a15_up_rise when v(up_a15)=$&half rise=1 td=$&a15_ref
 meas tran a15_up_fall when v(up_a15)=$&half fall=1 td=$&a15_up_rise
 meas tran a15_dn_rise when v(dn_a15)=$&half rise=1 td=$&a15_fb
 meas tran a15_dn_fall when v(dn_a15)=$&half fall=1 td=$&a15_dn_rise
 meas tran a15_upb_fall when v(upb_a15)=$&half fall=1 td=$&a15_ref
 meas tran a15_dnb_fall when v(dnb_a15)=$&half fall=1 td=$&a15_fb
-meas tran b15_ref when v(ref_b15)=$&half rise=3
-meas tran b15_fb when v(fb_b15)=$&half rise=3
+meas tran b15_ref when v(ref_b15)=$&half rise=2
+meas tran b15_fb when v(fb_b15)=$&half rise=2
 meas tran b15_up_rise when v(up_b15)=$&half rise=1 td=$&b15_ref
 meas tran b15_dn_rise when v(dn_b15)=$&half rise=1 td=$&b15_fb
 meas tran b15_dn_fall when v(dn_b15)=$&half fall=1 td=$&b15_dn_rise
-meas tran c15_ref when v(ref_c15)=$&half rise=3
-meas tran c15_fb when v(fb_c15)=$&half rise=3
+meas tran c15_ref when v(ref_c15)=$&half rise=2
+meas tran c15_fb when v(fb_c15)=$&half rise=2
 meas tran c15_up_rise when v(up_c15)=$&half rise=1 td=$&c15_ref
 meas tran c15_up_fall when v(up_c15)=$&half fall=1 td=$&c15_up_rise
 meas tran c15_dn_rise when v(dn_c15)=$&half rise=1 td=$&c15_fb
