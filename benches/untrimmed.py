@@ -32,8 +32,8 @@ def main():
     started = time.monotonic()
     progress(f"untrimmed loop model at {inputs.corner}")
 
-    # Block parameters at this corner, measured in this run
-    parameters = characterise.measure(inputs, inputs.folder / "blocks")
+    # Block parameters at this corner, measured in this run, without the sampler, which the rows don't use
+    parameters = characterise.measure(inputs, inputs.folder / "blocks", sampler=False)
     parameters.to_json(inputs.folder / "parameters.json")
 
     # Rows on the model alone, before any trim

@@ -429,7 +429,7 @@ def sampler_outcomes(t, ref, fb, late, clock, vdd):
     return results
 
 
-def sampler(inputs, folder):
+def measure_sampler(inputs, folder):
     """tau_th by bisection, the time from the delayed clock to late, and the clock's delay after ref."""
     progress("sampler threshold by bisection")
     folder = Path(folder)
@@ -493,11 +493,13 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def measure(inputs, folder, window_v=None):
+def measure(inputs, folder, window_v=None, sampler=True):
     """Measure every block at the inputs' corner and return the model's Parameters.
 
     window_v, where given, is the usable window that the calling bench measured at this corner
-    in its own run. Every block is measured in folder, by the bench that asks.
+    in its own run. Every block is measured in folder, by the bench that asks. Without sampler,
+    the sampler's bisection is left out and its figures are None, for a bench whose rows rest
+    on the linear loop alone.
     """
     folder = Path(folder)
     progress(f"characterising the blocks at {inputs.corner}")
@@ -509,10 +511,10 @@ def measure(inputs, folder, window_v=None):
         window_v, _ = oscillator.usable_window(inputs.header, inputs.netlist_path, folder / "window",
                                                inputs.vdd, pump_window=pump_window)
     window_v = (float(window_v[0]), float(window_v[1]))
-    return measure_blocks(inputs, folder, window_v)
+    return measure_blocks(inputs, folder, window_v, sampler)
 
 
-def measure_blocks(inputs, folder, window_v):
+def measure_blocks(inputs, folder, window_v, sampler=True):
     """Measure every block at the inputs' corner within a given window; the model's Parameters."""
     folder = Path(folder)
     start = cpu_seconds()
@@ -525,10 +527,11 @@ def measure_blocks(inputs, folder, window_v):
         pump_future = pool.submit(pump, inputs, folder / "pump", middle)
         pfd_future = pool.submit(pfd, inputs, folder / "pfd")
         divider_future = pool.submit(divider, inputs, folder / "divider")
-        sampler_future = pool.submit(sampler, inputs, folder / "sampler")
+        sampler_future = pool.submit(measure_sampler, inputs, folder / "sampler") if sampler else None
         band_vctrl, band_frequency = ring_future.result()
         pump_result, pfd_result = pump_future.result(), pfd_future.result()
-        divider_result, sampler_result = divider_future.result(), sampler_future.result()
+        divider_result = divider_future.result()
+        sampler_result = sampler_future.result() if sampler else (None, None, None)
 
     # Regulator pole at the lightest and the heaviest ring load
     poles = regulator_poles(inputs, folder / "regulator", [(0, window_v[0]), (7, window_v[1])])
@@ -541,7 +544,7 @@ def measure_blocks(inputs, folder, window_v):
     r, c1, c2 = filter_values(inputs.netlist, inputs.res_spread, inputs.cap_spread)
     progress(f"pump code 6 up {pump_up[6] * 1e6:.2f} uA, down {pump_down[6] * 1e6:.2f} uA; PFD overlap "
              f"{reset * 1e12:.1f} ps, delay {pfd_delay * 1e12:.1f} ps; divider delay {divider_delay * 1e12:.1f} ps; "
-             f"tau_th {tau_th * 1e12:.1f} ps")
+             + (f"tau_th {tau_th * 1e12:.1f} ps" if sampler else "sampler not measured"))
     progress(f"characterisation took {cpu_seconds() - start:.0f} s of ngspice CPU")
 
     run = f"characterise.measure at {inputs.corner}, {folder}"
@@ -553,6 +556,6 @@ def measure_blocks(inputs, folder, window_v):
         regulator_pole_hz=(min(poles), max(poles)),
         pfd_reset_s=reset, pfd_delay_s=pfd_delay, divider_delay_s=divider_delay, tau_th_s=tau_th,
         fb_high_cycles=fb_high, filter_r_ohm=r, filter_c1_f=c1, filter_c2_f=c2,
-        preset_ohm=preset_ohm, sampler_delay_s=clock_delay + clock_to_late - tau_th,
-        sources={"run": run, "kind": "schematic"},
+        preset_ohm=preset_ohm, sampler_delay_s=clock_delay + clock_to_late - tau_th if sampler else None,
+        sources={"run": run, "kind": "schematic", **({} if sampler else {"not measured": "sampler"})},
     )

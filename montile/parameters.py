@@ -18,6 +18,10 @@ PRESET_LOW = 2
 PRESET_HIGH = 3
 
 
+# Figures of the sampler, which benches that measure no sampler leave as None
+SAMPLER_FIGURES = ("tau_th_s", "sampler_delay_s")
+
+
 class ParameterError(ValueError):
     """A parameter set that is incomplete, garbled or unphysical"""
 
@@ -63,10 +67,18 @@ class Parameters:
         self._curves = [_Curve(v, f) for v, f in zip(self.band_vctrl_v, self.band_frequency_hz)]
 
     def check(self):
-        """Raise ParameterError on a missing, garbled or unphysical value."""
+        """Raise ParameterError on a missing, garbled or unphysical value.
+
+        The sampler's figures may be None where a bench measured no sampler, since its rows
+        don't use them; the plant then refuses the parameters.
+        """
         scalars = ("vdd_v", "temp_c", "res_spread", "cap_spread", "pfd_reset_s", "pfd_delay_s", "divider_delay_s",
                    "tau_th_s", "fb_high_cycles", "filter_r_ohm", "filter_c1_f", "filter_c2_f", "preset_ohm",
                    "sampler_delay_s", "reference_hz")
+        unmeasured = [name for name in SAMPLER_FIGURES if getattr(self, name) is None]
+        if unmeasured and len(unmeasured) != len(SAMPLER_FIGURES):
+            raise ParameterError(f"{unmeasured[0]} is missing while the other sampler figures are given")
+        scalars = tuple(name for name in scalars if name not in unmeasured)
         for name in scalars:
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or not np.isfinite(value):
@@ -126,6 +138,11 @@ class Parameters:
         """
         code = _code(code)
         return float(min(self.pump_up_a[code], self.pump_down_a[code]))
+
+    @property
+    def has_sampler(self):
+        """Whether the sampler's figures were measured."""
+        return all(getattr(self, name) is not None for name in SAMPLER_FIGURES)
 
     def regulator_pole(self):
         """The lower regulator pole, where the loop loses the most phase."""

@@ -108,6 +108,8 @@ class Plant:
 
     def __init__(self, parameters, band=3, trim=6, vctrl_v=None, divide=12, phase_error_s=0.0, drift=1.0):
         p = parameters
+        if not p.has_sampler:
+            raise PlantError("the parameters hold no sampler figures, so late can't be decided")
         self.parameters = p
         self.band = band
         self.trim = trim

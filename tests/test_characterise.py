@@ -184,3 +184,46 @@ def test_regulator_pole_without_a_corner_fails(monkeypatch, tmp_path):
     inputs = type("Inputs", (), {"header": "", "netlist_path": tmp_path / "cells.spice"})()
     with pytest.raises(C.CharacteriseError):
         C.regulator_poles(inputs, tmp_path, [(0, 0.385)])
+
+
+def fake_blocks(monkeypatch, ran):
+    """Block measurements that record their names and give the default parameters' figures."""
+    from montile.parameters import default_parameters
+    typical = default_parameters()
+
+    def block(name, value):
+        def run(*arguments, **keywords):
+            ran.append(name)
+            return value
+        return run
+
+    monkeypatch.setattr(C, "tuning_curves", block("tuning", (typical.band_vctrl_v, typical.band_frequency_hz)))
+    monkeypatch.setattr(C, "pump", block("pump", (typical.pump_up_a, typical.pump_down_a, typical.preset_v,
+                                                  typical.preset_ohm)))
+    monkeypatch.setattr(C, "pfd", block("pfd", (typical.pfd_reset_s, typical.pfd_delay_s)))
+    monkeypatch.setattr(C, "divider", block("divider", (typical.divider_delay_s, typical.fb_high_cycles)))
+    monkeypatch.setattr(C, "measure_sampler", block("sampler", (typical.tau_th_s, 30e-12, 100e-12)))
+    monkeypatch.setattr(C, "regulator_poles", block("poles", list(typical.regulator_pole_hz)))
+    monkeypatch.setattr(C, "filter_values", lambda *arguments: (typical.filter_r_ohm, typical.filter_c1_f,
+                                                                typical.filter_c2_f))
+    return typical
+
+
+def test_blocks_without_the_sampler_leave_its_figures_unmeasured(monkeypatch, tmp_path):
+    print("characterise: blocks with and without the sampler")
+    ran = []
+    typical = fake_blocks(monkeypatch, ran)
+    inputs = type("Inputs", (), {"corner": "tt_0v70_25c", "vdd": 0.7, "temp": 25.0, "res_spread": 1.0,
+                                 "cap_spread": 1.0, "netlist": ""})()
+    window = typical.window_v
+    full = C.measure_blocks(inputs, tmp_path, window)
+    assert "sampler" in ran and full.has_sampler
+    assert full.tau_th_s == typical.tau_th_s
+    assert full.sampler_delay_s == pytest.approx(100e-12 + 30e-12 - typical.tau_th_s)
+
+    ran.clear()
+    linear = C.measure_blocks(inputs, tmp_path, window, sampler=False)
+    assert "sampler" not in ran and sorted(ran) == ["divider", "pfd", "poles", "pump", "tuning"]
+    assert linear.tau_th_s is None and linear.sampler_delay_s is None and not linear.has_sampler
+    assert linear.sources["not measured"] == "sampler"
+    assert linear.pump_up_a.tolist() == full.pump_up_a.tolist()

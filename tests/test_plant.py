@@ -228,6 +228,23 @@ def test_parameters_round_trip(tmp_path, parameters):
     assert np.allclose(again.pump_up_a, parameters.pump_up_a)
 
 
+def test_parameters_without_the_sampler(tmp_path, parameters):
+    linear = dataclasses.replace(parameters, tau_th_s=None, sampler_delay_s=None)
+    path = tmp_path / "linear.json"
+    linear.to_json(path)
+    again = Parameters.from_json(path)
+    assert again.tau_th_s is None and not again.has_sampler and parameters.has_sampler
+    assert again.pump_gain_a(6) == parameters.pump_gain_a(6)
+
+    # The plant needs the sampler, and one figure alone is garbled
+    with pytest.raises(PlantError):
+        Plant(again, band=4)
+    with pytest.raises(ParameterError):
+        dataclasses.replace(parameters, tau_th_s=None)
+    with pytest.raises(ParameterError):
+        dataclasses.replace(parameters, filter_r_ohm=None)
+
+
 def test_garbled_parameters_fail(tmp_path, parameters):
     path = tmp_path / "p.json"
     path.write_text("{ not json")

@@ -1,0 +1,57 @@
+# Model, untrimmed and logic benches: run time
+
+## What failed
+
+The `model` bench took 2296 s of CPU and 26 minutes at tt_0v70_25c (run build/sim/trim/a1-tt, whole machine, under load). The logic's calibration campaign took 1431 s of that, the block characterisation 336 s, the ring's noise 235 s. The `untrimmed` bench repeats the characterisation at each corner and again in the planted pump fault. The `logic` bench ran its 23 cases one after another in one simulation, 468 s of CPU and 14.7 minutes of wall in build/sim/trim/logic4. The unit tests took 8 minutes in one process (480 s, build/sim/modelcut/pytest-before.log, one core of a loaded machine).
+
+## Cause
+
+The campaign and the logic bench run the logic in Icarus around the Python plant, about 350,000 reference cycles for a self-test part and 300,000 for each trim. A short campaign part of 23,600 reference cycles (build/sim/modelcut/prof) took 7.7 s of CPU in its cases, about 330 us a cycle.
+
+| Part | CPU | What it does |
+|---|---|---|
+| Pin driver and cocotb | about 3.1 s | two or three `Timer` triggers a cycle, a 1 fs wait after every `fb` edge to read `n_prog`, handle lookups on every write |
+| Plant | 2.4 s | seven filter segments a cycle, each with its own exponentials and curve lookup |
+| Icarus | about 2.2 s | the logic itself, 93 us a cycle in a run of the logic alone in Verilog (build/sim/modelcut/prof/pure) |
+
+Each simulation also spent about 10 s of CPU before its first case, because cocotb rewrites the assertions of every module it imports, numpy and scipy included, and the environment keeps no byte code. The campaign starts ten simulations.
+
+The self-test driver's fit took about 35 s on one set of readings. Most of it filtered the same modulator runs again for every trial threshold of its tau_th/T_vco iterations. The unit tests make about a dozen such fits.
+
+## Changes
+
+| Change | Where | Effect on the figures |
+|---|---|---|
+| The driver of the logic's pins runs on the simulator's own timed callbacks with raw handles, and the bench top raises `fb_clk` on each new `fb_edges` count | tb/logic/harness.py, logic_bench_top.sv | none |
+| `n_prog` after an `fb` edge is read at the next `fb` edge, since it changes only on `fb_clk` and reset; the plant holds that interval open until the word comes, and a reset takes the word first | montile/plant.py, tb/logic/edges.py | none, the plant's events are equal bit for bit (plant tests) |
+| Assertion rewriting off in the logic's simulations | tb/logic/simulate.py | none |
+| At most two campaign parts at once | tb/logic/campaign.py | none |
+| The logic bench runs its cases in four simulations side by side, each self-test case in its own, and the spacing summary last from every case's spacing records | benches/logic.py, tb/logic/cases.py | see below |
+| The fit keeps each loop's filtered runs for its lifetime and counts above a threshold by a search in sorted errors; the modulator's residues by mask and shift | montile/driver.py | none, the same fits |
+| The `untrimmed` bench measures no sampler, whose figures its rows don't use | montile/characterise.py, montile/parameters.py, benches/untrimmed.py | none |
+| The slow unit tests share the driver tests' fits | tests/test_model.py, tests/test_driver.py | the tau_th test compares 120 ps with the parameters' 85.7 ps instead of 60 ps |
+
+## Run times
+
+Every run below is a model or logic run on the schematic's block figures at tt_0v70_25c. Runs under build/sim/modelcut were pinned to two cores of a machine that other jobs loaded to a load average of 8 to 15.
+
+| Part | Before | After |
+|---|---|---|
+| `model` bench, CPU and wall | 2296 s, 1582 s (build/sim/trim/a1-tt, not pinned) | 1546 s, 919 s (build/sim/modelcut/model-after) |
+| Campaign in the `model` bench, simulator CPU and wall | 1431 s, 1228 s (a1-tt) | 840 s, 670 s (model-after) |
+| Campaign alone on the same parameters, CPU and wall | 1435 s, 851 s (build/sim/modelcut/base-tt, code before the change) | 910 s, 569 s (build/sim/modelcut/cut1-tt, before the fit's change) |
+| Block characterisation, ngspice CPU | 336 s (a1-tt) | 318 s (model-after) |
+| `untrimmed` bench's characterisation, ngspice CPU | 318 s, as the `model` bench's in model-after, with the sampler | 285 s (build/sim/modelcut/untrimmed-after, 403 s of CPU and 242 s of wall in all) |
+| Ring noise, ngspice CPU | 235 s (a1-tt) | 249 s (model-after) |
+| `logic` bench, CPU and wall | 540 s, 644 s (build/sim/modelcut/logic-base, old code, one process on one core) | 351 s, 186 s (build/sim/modelcut/logic-after, four simulations on two cores) |
+| Unit tests in one process | 480 s (pytest-before.log) | 135 s (pytest-after.log), 115 s in a later run |
+
+The `untrimmed` bench's rows in untrimmed-after are bw_code0_max 4.4073 MHz, bw_code15_min 23.433 MHz and pm_min 60.863 deg, the same as the rows from model-after's parameters and as in a1-tt. The characterisation and the ring's noise did not otherwise change in this work. Their figures move with the oscillator's and the ring noise's own changes between the two runs.
+
+The campaign's figures are equal to the last bit: the results of base-tt, cut1-tt and model-after are the same file but for the corner's name. The `model` bench's rows in model-after are bw_min 9.8182 MHz, bw_max 10.646 MHz, peaking 0.63433 dB, astar_max 0.1709, relock_max 2.18 us and selftest_error 3.8586 %, the same as the old bench code gives on base-tt's results. Against a1-tt, astar_max and selftest_error differ because a1-tt read the self-test at trim code 6, before the campaign moved to code 3. jitter_rms reads 2.3833 ps against 2.3815 ps in a1-tt, from the ring noise's own changes.
+
+With four free cores the `logic` bench's wall is set by selftest_trim_n12, 144 s of CPU in logic-after, and the build and the summary's simulation. It gives the same figures, 517 checks with no failure and fb_ref_fall_spacing_ps = 1000.7. Every record of every case is equal to the old run's but for the detail text of the first lock check in selftest_trim_n6, selftest_trim_n12 and reading_against_code_n6, which report the plant's frequency and phase error at that moment. Those cases now start in a fresh simulation. The old harness gives the new detail too when the case runs alone (build/sim/modelcut/snap), so the old single simulation carried some state from one case into the next.
+
+## State
+
+The campaign's CPU fell by 1.6 times, not the 3 times aimed for. The Icarus share stays at about 93 us a reference cycle, and the plant's Python at about 100 us. The next step is the plant's segment and event loop in compiled code, with the same arithmetic. The pump's sixteen operating points each start with gmin stepping, 151 s of wall in a1-tt; a DC sweep over the trim bits would start from the neighbouring point, but would move the currents within the solver's tolerance, so it is not in use.
