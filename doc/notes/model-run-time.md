@@ -23,11 +23,11 @@ The self-test driver's fit took about 35 s on one set of readings. Most of it fi
 | Change | Where | Effect on the figures |
 |---|---|---|
 | The driver of the logic's pins runs on the simulator's own timed callbacks with raw handles, and the bench top raises `fb_clk` on each new `fb_edges` count | tb/logic/harness.py, logic_bench_top.sv | none |
-| `n_prog` after an `fb` edge is read at the next `fb` edge, since it changes only on `fb_clk` and reset; the plant holds that interval open until the word comes, and a reset takes the word first | montile/plant.py, tb/logic/edges.py | none, the plant's events are equal bit for bit (plant tests) |
+| `n_prog` after an `fb` edge is read at the next `fb` edge, since it changes only on `fb_clk` and reset. The plant holds that interval open until the word comes, and a reset takes the word first | montile/plant.py, tb/logic/edges.py | none, the plant's events are equal bit for bit (plant tests) |
 | Assertion rewriting off in the logic's simulations | tb/logic/simulate.py | none |
 | At most two campaign parts at once | tb/logic/campaign.py | none |
 | The logic bench runs its cases in four simulations side by side, each self-test case in its own, and the spacing summary last from every case's spacing records | benches/logic.py, tb/logic/cases.py | see below |
-| The fit keeps each loop's filtered runs for its lifetime and counts above a threshold by a search in sorted errors; the modulator's residues by mask and shift | montile/driver.py | none, the same fits |
+| The fit keeps each loop's filtered runs for its lifetime and counts above a threshold by a search in sorted errors. The modulator's residues come by mask and shift | montile/driver.py | none, the same fits |
 | The `untrimmed` bench measures no sampler, whose figures its rows don't use | montile/characterise.py, montile/parameters.py, benches/untrimmed.py | none |
 | The slow unit tests share the driver tests' fits | tests/test_model.py, tests/test_driver.py | the tau_th test compares 120 ps with the parameters' 85.7 ps instead of 60 ps |
 
@@ -54,4 +54,4 @@ With four free cores the `logic` bench's wall is set by selftest_trim_n12, 144 s
 
 ## State
 
-The campaign's CPU fell by 1.6 times, not the 3 times aimed for. The Icarus share stays at about 93 us a reference cycle, and the plant's Python at about 100 us. The next step is the plant's segment and event loop in compiled code, with the same arithmetic. The pump's sixteen operating points each start with gmin stepping, 151 s of wall in a1-tt; a DC sweep over the trim bits would start from the neighbouring point, but would move the currents within the solver's tolerance, so it is not in use.
+The campaign's CPU fell by 1.6 times, not the 3 times aimed for. The Icarus share stays at about 93 us a reference cycle, and the plant's Python at about 100 us. The next step is the plant's segment and event loop in compiled code, with the same arithmetic. The pump's sixteen operating points each start with gmin stepping, 151 s of wall in a1-tt. A DC sweep over the trim bits would start from the neighbouring point, but it would move the currents within the solver's tolerance, so it is not in use.
