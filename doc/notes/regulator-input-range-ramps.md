@@ -28,7 +28,7 @@ The ramps still read the rejection near the top of the range a few dB high. At s
 
 The four ramps and the held checks cost 150 to 300 s of CPU, and every `vco`, `reg`, `supply`, `pump`, `divider`, `model` and `loop` run measures its own range, since benches share no results. The range's top now comes from the held supply steps alone, and only the bottom and the slope test from ramps.
 
-- The top is searched on the 5 mV grid from 100 mV below the supply, where it lay at every corner. While the held step is rejected by 33 dB the search moves up, and while it is not it moves down, at most eight steps. The top is the highest point that passes with the point above it failing.
+- The top is searched on the 5 mV grid. The top is the highest point that passes with the point above it failing. The section Search from a guess below describes how the search picks its points.
 - Each held step settles for 5 ns and takes 40 steps a cycle of the guessed frequency. At 0.595 V at tt_0v70_25c and 25 C this read 33.60 dB against 33.54 dB with the reg bench's 8 ns and 60 steps, for 21 s of CPU against 47 s. A 10 ps step read 33.77 dB.
 - Two ramps at the nominal supply, 15 and 7.5 mV/ns as before, give the bottom (the tail's 90 % point) and the slope test, and run beside the held steps. The mean of the two supplies' ramps, which stood for the nominal supply, is no longer needed.
 
@@ -37,3 +37,13 @@ At tt_0v70_25c and 25 C the range came out at 0.385 to 0.595 V for 126 s of CPU 
 ## No shared measurement
 
 For a while the benches at one corner shared one range, measured by the first bench to ask and read by the others from a store in build/. That store is gone, and each bench measures the range in its own run folder.
+
+## Search from a guess
+
+The search first stepped from 100 mV below the supply, 5 mV at a time, and read two to seven held steps at the nine corners and temperatures of the `vco` bench. Each reading costs two runs of about 9 s of CPU each at tt_0v70_25c. The search now saves most of them without moving the top (`montile.oscillator.held_top`).
+
+- It starts at a guess of the top's depth below the supply (`montile.oscillator.top_guess`). The guess follows the temperature in the corner's header through 100, 105 and 120 mV at -40, 25 and 125 C, and the supply by 0.29 V a volt, which puts it 10 mV less deep at ss_0v665_125c and 10 mV deeper at ff_0v735_m40c. These are the depths at which the `vco` bench found the top at all nine points, so there the guess falls on the top.
+- Each later reading goes to the grid point just below where the readings so far cross 33 dB, or to the point above it once that one is read. The crossing lies on the line through the nearest passing and failing readings, or through the two readings nearest 33 dB while all lie on one side. A single reading takes a slope of 1.8 dB a grid step, from the 1.2 to 2.4 dB seen near the top at every corner. No reading lies more than six grid steps from the one it starts from, and every reading after the first lies between the highest passing and the lowest failing point so far.
+- The search reads at most nine points and fails if it would leave the span of the ramps, as before. A poor guess costs readings, never a different top, because the top is still the highest passing point with a failing point just above it.
+
+The earlier search's logs of the `vco` bench at the nine points hold the reading at each top and at the point above it, so the new search would read two points at each, 18 in all against 33. That was run at tt_0v70_25c and 25 C, where both searches read 0.595 and 0.600 V, and at ff_0v735_m40c and 125 C, where the new search read 0.605 and 0.610 V and the old one seven points from 0.635 V down. Both runs gave the same range as before (note Oscillator bench run time).

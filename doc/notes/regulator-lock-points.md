@@ -9,10 +9,10 @@ The top of the regulator's input range is where a held 1 % supply step with band
 The `reg` bench reads the rejection at operating points that the frequency plan fixes, in its own run.
 
 1. It runs every band at the window's middle, where the preset holds vctrl while the band search counts, and picks the band for N = 6 and for N = 12 as the search does: the band whose frequency lies nearest (N + 1/4) times 250 MHz (`montile.oscillator.choose_band`).
-2. It runs each band in use at the window's two edges, and interpolates the vctrl at which that band runs at N times 250 MHz (1.5 and 3.0 GHz), and at which band 7 runs at 3.2 GHz, the top band's least frequency.
-3. At each of the three points it holds vctrl and steps vdd by 1 % either way (`montile.oscillator.supply_steps`). The mean frequency of the two runs shows how near the target the point lies. Where it misses by more than 1 %, vctrl moves by the error over the band's slope and the steps run again, at most twice. A target outside the band's span within the window stays at the window's edge, and the bench prints `inside_n6` (and so on) as 0.
+2. For each point it runs its band at one edge of the window, the low edge where the target lies below the band's mid-window frequency and the high edge otherwise. Between that edge and the middle it interpolates the vctrl at which the band runs at N times 250 MHz (1.5 and 3.0 GHz), or at which band 7 runs at 3.2 GHz, the top band's least frequency. The other edge would not change that vctrl, since the interpolation is linear between neighbouring points.
+3. At each of the three points it holds vctrl and steps vdd by 1 % either way (`montile.oscillator.supply_steps`). Each run settles for 4 ns and then counts at least ten cycles of 0.9 times the frequency that the curve gives there. The mean frequency of the two runs shows how near the target the point lies. Where it misses by more than 1 %, vctrl moves by the error over the band's slope and the steps run again, at most twice. A target outside the band's span within the window stays at the window's edge, and the bench prints `inside_n6` (and so on) as 0.
 
-The bench prints the least of the three as `psrr_db`, and each point's rejection, band, vctrl and frequency apart (`psrr_n6_db`, `band_n6`, `vctrl_n6_v`, `frequency_n6_ghz`). The code is in `montile/lock_points.py`. The search and the edges cost eight and up to six short point runs, and the steps two runs a point.
+The bench prints the least of the three as `psrr_db`, and each point's rejection, band, vctrl and frequency apart (`psrr_n6_db`, `band_n6`, `vctrl_n6_v`, `frequency_n6_ghz`). The code is in `montile/lock_points.py`. The search and the edges cost eight and up to three short point runs, and the steps two runs a point. A correction holds vctrl within the half of the window that the edge's run covers.
 
 The lock points lie near the window's middle by design, because the search picks the band whose middle is nearest, so the rejection there is some 10 to 15 dB above its value at the window's top.
 
@@ -37,3 +37,5 @@ The least rejection is 40.2 dB, at band 7's 3.2 GHz at ss_0v665_125c and 125 C. 
 ## Cost
 
 The lock points add about eight short runs for the search, up to six for the band edges and six held supply steps to each run of the bench. The whole bench took 851 s of wall time and 1736 s of CPU at tt_0v70_25c for its three temperatures, and 828 s and 1512 s at ss_0v665_125c, two temperatures at a time. The lock-point steps alone took 231 to 252 s of wall time and 443 to 494 s of CPU at each temperature of ff_0v735_m40c, on a machine at a load average near 16.
+
+Each held point's runs now settle for 4 ns and are sized from the frequency that the band's curve gives at the point, and each point runs one edge of the window instead of both. At tt_0v70_25c and 25 C the rejections moved by 0.005 dB at most (48.412 to 48.415 dB at N = 6), and the lock points' runs wrote 18947 transient time points against 29784 (note Oscillator bench run time).
