@@ -83,10 +83,11 @@ def run_cases(folder, names):
     return records, [error for error in errors if error is not None]
 
 
-def reset_unknowns():
-    """Run the logic's reset test in Icarus and read its count of unknown outputs, or None."""
-    print("running make logic-reset", flush=True)
-    result = subprocess.run(["make", "-s", "logic-reset"], cwd=ROOT, capture_output=True, text=True)
+def reset_unknowns(folder):
+    """Run the logic's reset test in Icarus in folder and read its count of unknown outputs, or None."""
+    print(f"running make logic-reset in {folder}", flush=True)
+    result = subprocess.run(["make", "-s", "logic-reset", f"RESET_DIR={folder}"], cwd=ROOT, capture_output=True,
+                            text=True)
     found = RESET_FIGURE.findall(result.stdout)
     if result.returncode != 0 or len(found) != 1:
         print(f"the reset test did not run to its figure (exit {result.returncode}):", flush=True)
@@ -135,7 +136,7 @@ def main():
         for record in misses:
             print(f"  {record['case']}: {record['check']} ({record['detail']})".replace("=", ":"), flush=True)
 
-    unknowns = reset_unknowns()
+    unknowns = reset_unknowns(folder / "reset")
 
     # Figures
     print(f"failures = {failures}")

@@ -13,7 +13,7 @@ A second script, the calibration campaign, runs the same loop with a corner's pa
 | `make logic-campaign` | The campaign with the recorded typical parameters, into `build/logic-campaign` |
 | `python3 tb/logic/campaign.py --parameters P.json --out R.json --folder DIR [--settings S.json]` | The campaign with any parameter file, and with other self-test settings |
 
-The bench works in `$SIGNOFF_DIR` when the sign-off runs it, and in `build/sim/logicbench/bench` otherwise. The simulator's log is `cases/simulation.log` there, and `cases/results.jsonl` holds every check with its detail. The script prints one line a case as the simulation goes, then the missed checks and the figures.
+The bench works in `$SIGNOFF_DIR` when the sign-off runs it, and in `build/sim/logicbench/bench` otherwise. It builds the logic once and runs the cases in four simulations side by side: each self-test case in one of its own and every other case in the fourth. Each simulation keeps its log and its `results.jsonl`, which holds every check with its detail, in its own folder `cases/groupK`. The spacing summary then runs alone over the records of all four, in `cases/summary`, and the reset test builds in `reset`. The script prints one line a case as the simulations go, then the missed checks and the figures.
 
 | Figure | Meaning | Row |
 |---|---|---|
@@ -26,7 +26,7 @@ The bench exits non-zero when the simulation stops early, when the reset test gi
 
 ## The bench top
 
-`tb/logic/logic_bench_top.sv` wraps `montile_logic` with femtosecond precision. It runs `ref_clk` itself at 250 MHz on a fixed grid (rising at every 4 ns), gated by `ref_enable`, so the reference costs the Python side nothing. The plant's reference events fall on the same grid. `fb_clk` rises with the bench's `fb_pulse` and falls `fb_high_fs` later, which the bench sets to `fb_high_cycles` ring periods for each edge. The bench reads `n_prog` one femtosecond after each `fb` edge.
+`tb/logic/logic_bench_top.sv` wraps `montile_logic` with femtosecond precision. It runs `ref_clk` itself at 250 MHz on a fixed grid (rising at every 4 ns), gated by `ref_enable`, so the reference costs the Python side nothing. The plant's reference events fall on the same grid. `fb_clk` rises each time the bench steps the top's `fb_edges` count, and falls `fb_high_fs` later, which the bench sets to `fb_high_cycles` ring periods for each edge. The bench drives these pins from the simulator's own timed callbacks, not from cocotb triggers, which would cost several times as much for each edge. It reads the `n_prog` word of each `fb` edge at the next `fb` edge, before it drives that edge, since `n_prog` changes only on `fb_clk` and reset, and the plant holds the interval open until the word comes. Where a case hooks the `fb` edges, the bench reads `n_prog` one femtosecond after each edge instead.
 
 Registers are written and read by the names and fields of the Registers section of the logic's user page (see Logic), which `tb/logic/registers.py` reads from its tables. Writes change the register port on a falling `ref_clk` edge and hold it for one cycle. Some cases also read inner nets of the logic: the modulator's gate bit and amplitude, the synchronised feedback count and the threshold counter's running total. Their paths stand in `PROBES` in `tb/logic/harness.py`, and a missing net fails the case.
 
