@@ -33,7 +33,7 @@ The reset path is the NAND2, one inverter, a starved inverter and a four-fin dri
 
 ## Bench
 
-`benches/pfd.sp` (bench `pfd`) runs three copies of the detector in one transient, with aligned inputs, with `ref` 200 ps first and with `fb` 200 ps first. Each input comes from a pulse source through two inverters, and each copy drives a charge pump whose own mid-window preset holds vctrl. The three copies run once with the pump at trim code 0, once at code 6 and once at code 15, because the code sets the current through the pump's steering switches and with it their gate load. The bench prints the overlap for each order of arrival and the worst path skew over the three cases, each code's own figures (`reset_code0_ps` and so on), and as the row figures the overlap furthest from 50 ps and the largest skew over the codes.
+`benches/pfd.sp` (bench `pfd`) runs three copies of the detector in one transient, with aligned inputs, with `ref` 200 ps first and with `fb` 200 ps first. Each input comes from a pulse source through two inverters, and each copy drives a charge pump whose own mid-window preset holds vctrl. The three copies run once with the pump at trim code 0, once at code 6 and once at code 15, because the code sets the current through the pump's steering switches and with it their gate load. The bench prints the overlap for each order of arrival and the worst path skew over the three cases, each code's own figures (`reset_code0_ps` and so on), and as the row figures the overlap furthest from 50 ps and the largest skew over the codes. Every edge is taken in the second reference cycle, and the run stops at 6 ns, since the third cycle gave the same figures within 0.021 ps (note Pump, PFD and divider benches: run time). The runs in the table below took the third cycle.
 
 The code hardly moves the detector. In runs `pfd-tt`, `pfd-ss` and `pfd-ff` (build/sim/blocks, schematic) the overlaps of the three codes differ by at most 0.15 ps, and the skew by at most 0.14 ps. The tightest figure is the aligned overlap at ss_0v665_125c, 55.3 ps at code 15 against the upper limit of 60 ps.
 
