@@ -28,7 +28,7 @@ CPU in these benches follows the number of transient time points, at 5 to 9 ms a
 
 ## Runs before and after
 
-Each run is one bench at one corner and temperature, `signoff sim signoff/montile.toml BENCH --corner CORNER --at temp=T -j 2`, held to two cores with `taskset` while other work shared the machine at a load average of 6 to 16. The runs before are of commit d8c087f, from a copy of the tree, and the runs after of the tree with these changes, which differs from it in no other file that these benches use. All run folders are under build/sim/osccut. CPU is the user time of signoff, the bench and its simulators. It varies by up to about 40 % with the load on this machine: the same deck took 4.7 to 8.9 s of CPU in repeated runs, and the `vco` bench's unchanged runs at tt took 249 s and 286 s. The transient time points that the runs wrote are a steadier measure of the work.
+Each run is one bench at one corner and temperature, `signoff sim signoff/montile.toml BENCH --corner CORNER -j 2` with `--at temp=T` for the benches that run at three temperatures, held to two cores with `taskset` while other work shared the machine at a load average of 6 to 16. The runs before are of commit d8c087f, from a copy of the tree, and the runs after of the tree with these changes, which differs from it in no other file that these benches use. All run folders are under build/sim/osccut. CPU is the user time of signoff, the bench and its simulators. It varies by up to about 40 % with the load on this machine: the same deck took 4.7 to 8.9 s of CPU in repeated runs, and the `vco` bench's unchanged runs at tt took 249 s and 286 s. The transient time points that the runs wrote are a steadier measure of the work.
 
 | Bench, corner, temperature | Before: CPU, wall, time points | After: CPU, wall, time points | Runs |
 |---|---|---|---|
@@ -36,16 +36,19 @@ Each run is one bench at one corner and temperature, `signoff sim signoff/montil
 | `vco`, ff_0v735_m40c, 125 C | 439 s, 251 s, 62134 | 318 s, 191 s, 40508 | vco-ff125-before, vco-ff125-after |
 | `reg`, tt_0v70_25c, 25 C | 529 s, 388 s, 72692 | 413 s, 312 s, 56938 | reg-before2, reg-after2 |
 | `reg`, ss_0v665_125c, 125 C | 403 s, 333 s, 68460 | 359 s, 259 s, 53025 | reg-ss125-before, reg-ss125-after |
-| `supply`, tt_0v70_25c | 382 s, 385 s | not run again | supply-before |
-| `buffer`, tt_0v70_25c | 232 s, 424 s | not run again | buffer-before |
+| `supply`, tt_0v70_25c, 25 C | 382 s, 385 s, 60243 | not run again | supply-before |
+| `supply`, ff_0v735_m40c, -40 C | 427 s, 239 s, 68769 | 445 s, 266 s, 64351 | supply-ff-before, supply-ff-after |
+| `buffer`, tt_0v70_25c, 25 C | 232 s, 424 s, 32829 | not run again | buffer-before |
 
 At tt_0v70_25c and 25 C the window's search read two points before and after, so the `vco` bench ran the same decks. At ff_0v735_m40c and 125 C it read 0.605 and 0.610 V where it read seven points from 0.635 V down before, and the held steps wrote 8330 time points against 29956. The `reg` bench at tt_0v70_25c and 25 C ran three band edges instead of six, and its held steps at the lock points and band 7's tone run wrote fewer points. At ss_0v665_125c and 125 C its search read 0.555 and 0.560 V where it read three points from 0.565 V down, and both lock points in band 7 shared one edge run.
 
-The `supply` and `buffer` benches were not changed beyond the window's search, which reads two points at tt_0v70_25c as before, so they were not run again. The `supply` bench gains where the search needed more readings, for example one reading at ff_0v735_m40c and -40 C.
+The `supply` bench changes only in the window's search, which reads two points at tt_0v70_25c as before, so it was not run again there. At ff_0v735_m40c, at that corner's -40 C, it read 0.625 and 0.630 V where it read three points from 0.635 V down, and its pushing figures came out the same. That saving of two runs is smaller than the spread of CPU from the load. The `buffer` bench does not measure the window and was not changed.
+
+The other corners and temperatures, the planted ring fault and the whole CI were not run with these changes.
 
 ## Figures
 
-Every figure of the `vco` bench came out the same to the printed digits at both corners. The `reg` bench's figures that moved are below, all from the schematic. The rows' figures at tt_0v70_25c take the light load's bandwidth and phase margin from the AC run, which did not change.
+Every figure of the `vco` and `supply` benches came out the same to the printed digits at both corners. The `reg` bench's figures that moved are below, all from the schematic. The rows' figures at tt_0v70_25c take the light load's bandwidth and phase margin from the AC run, which did not change.
 
 | Figure | tt_0v70_25c, 25 C before | after |
 |---|---|---|
