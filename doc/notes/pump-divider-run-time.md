@@ -25,6 +25,8 @@ The three ripple runs now take the balance runs' largest step of 40 ps in place 
 | 6 | | 2.926 uV | 2.925 uV | 2.925 uV | 2.925 uV |
 | 15 | 3.574 uV | 3.596 uV | 3.559 uV | 3.560 uV | 3.559 uV |
 
+A blank cell was not run. The runs are in `build/sim/pumpcut/trials/ripple`.
+
 The ripple runs now also wait in the same queue as the mismatch seeds, right behind the nominal runs, so that the two threads stay busy to the end.
 
 ### Figures before and after
@@ -84,7 +86,15 @@ These pairs ran side by side as plain decks (`build/sim/pumpcut/trials/pfd`). Th
 
 ## divider_mash bench
 
-At ff_0v735_m40c Gear at 5 ps stalls after 50 to 75 ns and the run starts again with trap at 3 ps. The bench now starts there at the fast corner, so the stalled Gear run of 50 to 75 ns at 5 ps is no longer made, and the trap run that follows is the same deck as before. This was not run at ff_0v735_m40c. At tt_0v70_25c and ss_0v665_125c the bench still starts with Gear at 5 ps, and nothing changes.
+At ff_0v735_m40c Gear at 5 ps stalls after 50 to 75 ns and the run starts again with trap at 3 ps. The bench now starts there at the fast corner, so the stalled Gear run is no longer made, and the trap run that follows is the same deck as before. At tt_0v70_25c and ss_0v665_125c the bench still starts with Gear at 5 ps, and nothing changes there.
+
+| Run at ff_0v735_m40c | CPU | Wall |
+|---|---|---|
+| Gear at 5 ps, N0 = 6, stalled at 73.0 ns (`build/sim/pumpcut/trials/mash/ff_gear_n6`) | 179 s | |
+| Gear at 5 ps, N0 = 12, stalled at 51.9 ns (`build/sim/pumpcut/trials/mash/ff_gear_n12`) | 156 s | |
+| Bench with trap at 3 ps first (`divider_mash-ff-after`) | 856 s | 450 s |
+
+The bench before the change made both stalled runs and then the same two trap runs, about 1190 s of CPU and 630 s of wall. Every row reads as before at ff_0v735_m40c. No interval is wrong, 71 are checked and 25 modulated, and the N0 = 12 run reaches words 11 and 14.
 
 The growth from the 284 s of CPU quoted for the CI run of commit d188af6 has no cause in the bench. Neither the bench nor the divider's schematic changed since then apart from the time report, and the N0 = 6 deck alone costs 344 s of CPU at tt_0v70_25c (37699 points, 110957 Newton iterations, `build/sim/pumpcut/trials/mash/g5`), so the two decks need about 700 s. The co-simulated modulator adds about 4 % over fixed words. Gear at 10 ps stalls on the first `ck` edge, so the step can't grow.
 
@@ -98,7 +108,7 @@ No cut was made. The slow run sets `fb_high_min_cycles` at 2.0035 ck cycles agai
 |---|---|---|
 | `pump` | 1092 s (1450 s at ff_0v735_m40c) | 944 s (1108 s at ff_0v735_m40c) |
 | `pfd` | 213 s | 146 s (106 s in `pfd-after`) |
-| `divider_mash` | about 700 s | unchanged at tt and ss, one stalled Gear run less at ff |
+| `divider_mash` | about 700 s (about 1190 s at ff_0v735_m40c) | unchanged at tt and ss (856 s at ff_0v735_m40c) |
 | `divider` | 580 s | unchanged |
 
 None of these benches reaches half its CPU without fewer mismatch seeds, fewer cycles or a coarser step on the edges that the rows read.
