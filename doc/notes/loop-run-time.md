@@ -4,7 +4,7 @@
 
 The `loop` bench runs two branches side by side after the usable window. One measures the blocks (`characterise.measure`, one block at a time and the ring's tuning runs four at a time), adds two points to the chosen band's curve and runs the settling run. The other finds the operating point (`oscillator.operating_point`, twelve ring runs), runs the preset runs of the whole core and then the 32-cycle transistor run. The second branch is the longer one at every corner, so the bench's wall time is the window, the operating point, the preset runs and the transistor run in a row.
 
-The table gives each part's wall time in the three single-bench runs of the note Loop lock in two runs, read from the times at which each deck and its log were written. Those runs were held to two cores on a shared machine. The bench's own CPU figure (cpu_s) counts its finished ngspice runs.
+The table gives each part's wall time in the three single-bench runs of the note Loop lock in two runs, read from the times at which each deck and its log were written. Those runs were held to two cores on a shared machine. The bench's own CPU figure (cpu_s) counts its finished ngspice runs. ngspice's analysis time, which the bench prints as loop_analysis_s and settle_analysis_s, is wall time, so it grows when the run shares a core. At ff_0v735_m40c the settling run stopped at 12 ps and ran again at 6 ps.
 
 | Part | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|
@@ -82,6 +82,29 @@ The table compares the preset runs of the recorded runs with the new ones. Each 
 | Halves of the last read before, after | +53.4, -43.2 ppm | +20.5, +18.0 ppm | +0.7, +2.6 ppm |
 
 At tt and ff the preset stage simulates about 10 ns less of the whole core, which at 15 s to 20 s of CPU a nanosecond takes about 150 s off the transistor branch. At ss the estimate missed by more than the tolerance, and the extra regulator settling of the larger first step makes the three runs 6 % longer than before. The frequency error at the transistor run's start moves within the 100 ppm that the preset allows, and it enters the model comparison as before.
+
+### Bench runs
+
+Each run in build/sim/loopcut below is one `signoff sim signoff/montile.toml loop --corner CORNER -j 3` on this machine while other work shared it, and build/sim/lock/ff1 is the run of the note Loop lock in two runs, held to two cores. The run before the change at tt_0v70_25c repeated every figure of build/sim/lock/tt1 to the last digit. The runs after it were held to fewer cores than the bench asks for, so their wall times are long: ff_0v735_m40c ran on two cores (`taskset`), and tt_0v70_25c on one core until its settling run ended and on three after that. Every figure is from the schematic, the settling run's with the behavioural oscillator and divider, and the model's from `montile.plant`.
+
+| Figure | tt before | tt after | ff before | ff after | Row |
+|---|---|---|---|---|---|
+| Run folder | build/sim/loopcut/tt-now | build/sim/loopcut/tt-new | build/sim/lock/ff1 | build/sim/loopcut/ff-new | |
+| Preset runs, simulated time | 3, 33.3 ns | 2, 23.7 ns | 3, 33.1 ns | 2, 23.4 ns | |
+| Preset runs, wall | 663 s | 710 s (one core shared) | 661 s | 576 s | |
+| Frequency error at the transistor run's start | +22.4 ppm | -68.4 ppm | -11.0 ppm | -16.1 ppm | |
+| Transistor run: start error | 117.6 ps | 117.3 ps | 119.1 ps | 119.0 ps | loop_step_start, at least 100 ps |
+| Transistor run: residual over the last 20 of 32 cycles | 6.34 ps | 5.12 ps | 10.23 ps | 10.22 ps | loop_step_error, at most 30 ps |
+| Transistor run: wrong counts, correction sign | 0, +1 | 0, +1 | 0, +1 | 0, +1 | loop_counts, loop_correction |
+| Transistor run: power | 1.207 mW | 1.207 mW | 1.373 mW | 1.373 mW | power, at most 13 mW at tt |
+| Model against the transistors | 7.53 % | 7.48 % | 7.56 % | 7.41 % | model_agreement, at most 20 % |
+| Settling run: start error, residual, settled | 163.8 ps, 3.27 ps, 1 | 163.8 ps, 3.27 ps, 1 | 167.5 ps, 1.96 ps, 1 | 167.5 ps, 1.96 ps, 1 | lock_start, lock_typical, lock_corners, loop_settled |
+| Bench wall | 2824 s | 3147 s, mostly on one core | 3029 s | 3181 s | |
+| Bench CPU (cpu_s) | not printed | 3643 s | 5016 s | not printed | |
+
+The settling run does not depend on the preset runs, and its figures did not move. The transistor run starts from a state 20 uV (tt) and 1 uV (ff) of vctrl away from before. At ff its figures moved by about 0.1 ps. At tt its start lies 68 ppm slow instead of 22 ppm fast, still inside the preset's 100 ppm, and the residual over its last 20 cycles fell from 6.34 ps to 5.12 ps, while the start error moved by 0.3 ps and the model's agreement from 7.53 % to 7.48 %. The tt run's CPU of 3643 s against 4528 s in build/sim/lock/tt1 also holds whatever else changed in the tree and on the machine between those runs. The preset runs account for about 150 s of it.
+
+The runs before at tt and after at ff stopped with an error after their last ngspice run, in the model comparison, because the phase-domain model and its block parameters changed in the working tree while they ran, and the run had read one before the change and the other after it. Their model figures were computed afterwards from the same run folders with the bench's own `model_comparison` and lock analysis (copies in build/sim/loopcut/tt-now-model and ff-new-model), so no bench CPU figure was printed for them. Their wall times run from the bench's start to its last ngspice run. Wall times on this shared machine vary by more than the preset cut: the same transistor run deck took 2040 s in ff1 and 2237 s in ff-new, so the wall times above do not show the cut, and the simulated time of the preset runs does.
 
 ## Where time could still be saved
 

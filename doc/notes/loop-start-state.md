@@ -37,3 +37,5 @@ The lock run lasts 128 ns. Each reference edge whose feedback edge lies inside t
 ## Later change
 
 This note is superseded in part. The settled start now serves only the transistor run, which runs 32 reference cycles and whose figure is its residual over the last 20 of them. The lock rows read a settling run from the IP's own preset (notes Loop lock in two runs and Lock figure that could not fail).
+
+The second preset run no longer reads ck at the operating point's vctrl. It starts at the vctrl that the frequency extrapolated from the first run asks for, so that two runs suffice where that estimate lands within 100 ppm (note Loop bench run time).
