@@ -104,7 +104,7 @@ Each run in build/sim/loopcut below is one `signoff sim signoff/montile.toml loo
 
 The settling run does not depend on the preset runs, and its figures did not move. The transistor run starts from a state 20 uV (tt) and 1 uV (ff) of vctrl away from before. At ff its figures moved by about 0.1 ps. At tt its start lies 68 ppm slow instead of 22 ppm fast, still inside the preset's 100 ppm, and the residual over its last 20 cycles fell from 6.34 ps to 5.12 ps, while the start error moved by 0.3 ps and the model's agreement from 7.53 % to 7.48 %. The tt run's CPU of 3643 s against 4528 s in build/sim/lock/tt1 also holds whatever else changed in the tree and on the machine between those runs. The preset runs account for about 150 s of it.
 
-The runs before at tt and after at ff stopped with an error after their last ngspice run, in the model comparison, because the phase-domain model and its block parameters changed in the working tree while they ran, and the run had read one before the change and the other after it. Their model figures were computed afterwards from the same run folders with the bench's own `model_comparison` and lock analysis (copies in build/sim/loopcut/tt-now-model and ff-new-model), so no bench CPU figure was printed for them. Their wall times run from the bench's start to its last ngspice run. Wall times on this shared machine vary by more than the preset cut: the same transistor run deck took 2040 s in ff1 and 2237 s in ff-new, so the wall times above do not show the cut, and the simulated time of the preset runs does.
+The runs before at tt and after at ff stopped with an error after their last ngspice run, in the model comparison, because the phase-domain model and its block parameters changed in the working tree while they ran, and the run had read one before the change and the other after it. Their model figures were computed afterwards from the same run folders with the bench's own `model_comparison` and lock analysis (copies in build/sim/loopcut/tt-now-model and ff-new-model), so no bench CPU figure was printed for them. Their wall times run from the bench's start to its last ngspice run. Wall times on this shared machine vary by more than the preset cut: the transistor run took 2040 s in ff1 and 2237 s in ff-new, so the wall times above do not show the cut, and the simulated time of the preset runs does.
 
 ## Where time could still be saved
 
