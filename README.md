@@ -32,50 +32,48 @@ Each analog block is one xschem schematic in `xschem/`, netlisted by `make netli
 
 ## Results
 
-The figures below come from single-bench runs of `signoff sim signoff/montile.toml BENCH --corner NAME -j 2`, made while the benches stopped sharing results, the lock run moved to the IP's own preset and the trim was aimed at normal operation. Each row names its run folder under build/sim (these folders are not committed). The runs were made on a machine shared by several runs at once, and on the commit of their own change, so a row's figures may differ slightly from the next whole CI run's. Where no run of this round touched a bench, the figure comes from the whole CI run of commit fdc5427 and says so. Figures marked schematic come from pre-layout transistor simulations, figures marked model from the phase-domain model with block parameters that its bench measured on the schematic at the same corner, and random jitter is an estimate from the ring's impulse sensitivity and `.noise` densities. No figure comes from a layout.
-
-A whole CI run of commit 1d21fe0 on a clean clone was stopped before its end (see Known issues). Before that, its `loop` bench gave the same lock figures at all three corners (residual 3.3, 15.7 and 2.0 ps, start error 163.8, 155.8 and 167.5 ps, model 7.5, 4.5 and 7.6 %), and its `model` bench gave the self-test, bandwidth, A*, relock and peaking figures below at all three corners to the last digit, with jitter estimates of 2.38, 2.88 and 1.93 ps.
+The figures below come from one whole CI run (`.ci/run`) of commit 0744544 on a clean clone, with an empty HOME, on this machine with nothing else running. It ended in SIGNOFF OPEN after 94 minutes, with 66 of 69 spec items met (the three flow rows wait in `signoff/pending`) and all three planted faults caught. Figures marked schematic come from pre-layout transistor simulations, figures marked model from the phase-domain model with block parameters that its bench measured on the schematic at the same corner, and random jitter is an estimate from the ring's impulse sensitivity and `.noise` densities. No figure comes from a layout.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
-| Lock at 3.0 GHz, typical | at most 30 ps | 3.3 ps residual over the last 20 of 400 reference cycles, settled after 920 ns | `loop` settling run (behavioural oscillator and divider, bias, PFD, pump and filter on the schematic), lock/tt1 |
-| Lock at 3.0 GHz, every corner | at most 30 ps | 3.3 ps tt, 15.7 ps ss, 2.0 ps ff | `loop` settling run, lock/tt1, ss1, ff1 |
-| Start error of the lock run | at least 100 ps | 163.8 ps tt, 155.8 ps ss, 167.5 ps ff, with -3.42, -7.30 and -2.27 % of frequency error at release | `loop` settling run, as above |
-| Transistor run from lock with a phase step | right count, right sign | 0 count errors and a correcting first move at every corner, residual 6.3, 5.5 and 10.2 ps after steps of 117.6, 115.5 and 119.1 ps | `loop` transistor run, schematic, as above |
-| Model against the transistor loop | at most 20 % | 7.5 % tt, 4.5 % ss, 7.6 % ff (model's loop gain against the gain fitted to the transistor run), largest difference 2.5, 2.2 and 3.5 % | `loop` bench, model against schematic, as above |
-| Power at 3.0 GHz with the spine buffer | at most 13 mW | 1.21 mW | `loop` transistor run, schematic, lock/tt1 |
-| Range, lowest frequency | at most 1.5 GHz | 0.46 to 1.03 GHz | `vco` bench, schematic, every corner at -40, 25 and 125 C, benches/vco-tt, -ss, -ff |
+| Lock at 3.0 GHz, typical | at most 30 ps | 3.3 ps residual over the last 20 of 400 reference cycles, settled after 920 ns | `loop` settling run (behavioural oscillator and divider, bias, PFD, pump and filter on the schematic) |
+| Lock at 3.0 GHz, every corner | at most 30 ps | 3.3 ps tt, 15.7 ps ss, 2.0 ps ff, settled after 920, 1448 and 588 ns | `loop` settling run |
+| Start error of the lock run | at least 100 ps | 163.8 ps tt, 155.8 ps ss, 167.5 ps ff, with -3.42, -7.30 and -2.27 % of frequency error at release | `loop` settling run |
+| Transistor run from lock with a phase step | right count, right sign | 0 count errors and a correcting first move at every corner, residual 5.1, 5.7 and 10.2 ps after steps of 117.3, 115.7 and 119.0 ps | `loop` transistor run, schematic |
+| Model against the transistor loop | at most 20 % | 7.5 % tt, 4.1 % ss, 7.4 % ff (model's loop gain against the gain fitted to the transistor run), largest difference 2.2, 2.3 and 3.4 % | `loop` bench, model against schematic |
+| Power at 3.0 GHz with the spine buffer | at most 13 mW | 1.21 mW | `loop` transistor run, schematic, tt |
+| Range, lowest frequency | at most 1.5 GHz | 0.46 to 1.03 GHz | `vco` bench, schematic, every corner at -40, 25 and 125 C |
 | Range, highest frequency | at least 3.0 GHz | 3.55 to 7.55 GHz | `vco` bench, as above |
 | Band overlap | at least 8 % | 69.2 % worst (ss, 125 C) | `vco` bench, as above |
-| Supply pushing | at most 0.1 %/% | 0.039 %/% worst (band 7 at the window's top, tt) | `supply` bench, schematic, benches/supply-tt2 |
-| Reference spur, trim codes 0, 6 and 15 | at most -35 dBc | -80.2 dBc tt, -76.7 dBc ff worst | `pump` bench, schematic, blocks/pump-tt and pump-ff2 |
-| Static phase error, 20 mismatch seeds (stretch) | at most 20 ps | 9.9 ps tt, 9.7 ps ss and 11.0 ps ff at code 6, the code before trim; 17.3, 23.7 and 20.9 ps at code 0 (not met at ss and ff) | `pump` bench, schematic, as above, and ss from the whole CI run of commit 1d21fe0 |
-| Bandwidth after trim, least | at least 7.5 MHz | 9.82 tt, 9.31 ss, 8.85 ff MHz | logic campaign rerun on the parameters of `model` bench runs trim/a1-tt, -ss, -ff, model with the logic's trim codes, lead/code3 |
-| Bandwidth after trim, greatest | at most 12.5 MHz | 10.65 tt, 11.26 ss, 10.98 ff MHz | as above |
-| Self-test accuracy at N = 6 and 12 | at most 15 % | 3.9 % tt, 6.5 % ss, 9.9 % ff | as above, model with the logic |
-| Relock, 42 pairs of N, band search included | at most 3 us | 2.18 us tt, 2.28 us ss, 2.46 us ff | as above |
-| Peaking after trim (stretch) | at most 1 dB | 0.88 dB worst (ff) | as above |
-| Jitter, 10 kHz to 125 MHz at 3.0 GHz | at most 5 ps | 2.38 ps tt, 2.88 ps ss, 1.93 ps ff, estimates | `model` bench in the stopped whole CI run of commit 1d21fe0, model with `.noise` and ISF figures of the schematic |
-| Logic bench around the model | no failed check | 0 failed of 517 checks | `logic` bench, RTL in Icarus around the model, trim/logic4 |
-| Outputs unknown after reset | none | 0 | `logic` bench, Icarus reset test, trim/logic4 |
+| Supply pushing | at most 0.1 %/% | 0.039 %/% worst (band 7 at the window's top, tt) | `supply` bench, schematic |
+| Reference spur, trim codes 0, 6 and 15 | at most -35 dBc | -80.2 dBc tt, -79.9 dBc ss, -76.8 dBc ff, worst code | `pump` bench, schematic |
+| Static phase error, 20 mismatch seeds (stretch) | at most 20 ps | 17.4 ps tt, 23.7 ps ss and 20.9 ps ff at code 0 (not met at ss and ff); 9.9, 9.7 and 11.0 ps at code 6, the code before trim; 8.0, 8.9 and 9.0 ps at code 15 | `pump` bench, schematic |
+| Bandwidth after trim, least | at least 7.5 MHz | 9.82 tt, 9.31 ss, 8.85 ff MHz | `model` bench, model with the logic's trim codes |
+| Bandwidth after trim, greatest | at most 12.5 MHz | 10.65 tt, 11.26 ss, 10.98 ff MHz | `model` bench, as above |
+| Self-test accuracy at N = 6 and 12 | at most 15 % | 3.9 % tt, 6.5 % ss, 9.9 % ff | `model` bench, model with the logic |
+| Relock, 42 pairs of N, band search included | at most 3 us | 2.18 us tt, 2.28 us ss, 2.46 us ff | `model` bench, as above |
+| Peaking after trim (stretch) | at most 1 dB | 0.63 dB tt, 0.56 dB ss, 0.88 dB ff | `model` bench, as above |
+| Jitter, 10 kHz to 125 MHz at 3.0 GHz | at most 5 ps | 2.38 ps tt, 2.88 ps ss, 1.93 ps ff, estimates | `model` bench, model with `.noise` and ISF figures of the schematic |
+| Logic bench around the model | no failed check | 0 failed of 517 checks | `logic` bench, RTL in Icarus around the model |
+| Outputs unknown after reset | none | 0 | `logic` bench, Icarus reset test |
 | OpenROAD flow of the logic | no violation, no negative slack | not in sign-off yet | listed in `signoff/pending` |
 
-The project's own rows hold the budgets that these rest on, from the same kind of runs, on the schematic unless marked model.
+The project's own rows hold the budgets that these rest on, from the same run, on the schematic unless marked model.
 
-| Budget | Limit | Result | Bench and run |
+| Budget | Limit | Result | Bench |
 |---|---|---|---|
-| vctrl window | at least 150 mV | 175 mV worst (ss) | `vco`, benches/vco-ss |
-| Oscillator gain, averaged over the window | at least 2.3 f0/V | 3.18 f0/V worst (ff, 125 C) | `vco`, CI run of commit fdc5427 |
-| Top band | at least 3.2 GHz | 3.55 GHz worst (ss, 125 C) | `vco`, benches/vco-ss |
-| Regulator supply rejection at the lock points of N = 6 and 12 and band 7 at 3.2 GHz | at least 30 dB | 40.2 dB worst (ss, 125 C, band 7 at 3.2 GHz) | `reg`, blocks/reg-tt and reg-ss; ff from the lock-point steps alone, blocks/lock-ff-* |
-| Regulator bandwidth, phase margin, headroom and noise | at least 100 MHz, 50 deg, 60 mV, at most 5 nV/rtHz | 156 MHz, 63.6 deg, 90.7 mV, 4.57 nV/rtHz worst | `reg`, CI run of commit fdc5427 |
-| Bias splitter error | at most 5 % | 2.34 % at the corners, 3.87 % at the crossings | `bias`, blocks/bias2-all |
-| PFD reset pulse, trim codes 0, 6 and 15 | 40 to 60 ps | 46.1 to 55.3 ps | `pfd`, blocks/pfd-tt, -ss, -ff |
-| Spine duty cycle at the far end, driven by the ring | 45 to 55 % | 49.32 to 51.81 % | `buffer`, blocks/buffer-tt and buffer-ss |
-| Spine power at 3.0 GHz | at most 1500 uW | 483 to 501 uW | `buffer`, as above |
-| Bandwidth at trim code 0 and code 15, every N | at most and at least 10 MHz | 5.31 MHz and 17.2 MHz worst (ff); 4.41 and 23.43 MHz at tt from the `untrimmed` bench, lead/untrimmed-tt | `model` bench run trim/a1-ff, model (these rows now come from the `untrimmed` bench) |
-| Phase margin, every trim code and N | at least 35 deg | 50.7 deg worst (ss) | `model` bench run trim/a1-ss, model (now the `untrimmed` bench) |
-| Self-test threshold amplitude A* at N0 = 12 | at most 0.45 | 0.243 worst (ss) | campaign rerun, model with the logic, lead/code3 |
+| vctrl window | at least 150 mV | 175 mV worst (ss, 25 C) | `vco` |
+| Oscillator gain, averaged over the window | at least 2.3 f0/V | 3.18 f0/V worst (ff, 125 C) | `vco` |
+| Top band | at least 3.2 GHz | 3.55 GHz worst (ss, 125 C) | `vco` |
+| Regulator supply rejection at the lock points of N = 6 and 12 and band 7 at 3.2 GHz | at least 30 dB | 40.2 dB worst (ss, 125 C) | `reg` |
+| Regulator bandwidth, phase margin, headroom and noise | at least 100 MHz, 50 deg, 60 mV, at most 5 nV/rtHz | 155.9 MHz, 63.3 deg, 90.7 mV, 4.52 nV/rtHz worst | `reg` |
+| Bias splitter error | at most 5 % | 2.34 % at the corners, 3.87 % at the crossings | `bias` |
+| PFD reset pulse, trim codes 0, 6 and 15 | 40 to 60 ps | 46.1 to 55.3 ps | `pfd` |
+| Spine duty cycle at the far end, driven by the ring | 45 to 55 % | 49.66 to 51.81 % | `buffer` |
+| Spine power at 3.0 GHz | at most 1500 uW | 496 uW (tt) | `buffer` |
+| Bandwidth at trim code 0 and code 15, every N | at most and at least 10 MHz | 5.31 MHz and 17.2 MHz worst (ff) | `untrimmed`, model |
+| Phase margin, every trim code and N | at least 35 deg | 50.7 deg worst (ss) | `untrimmed`, model |
+| Self-test threshold amplitude A* at N0 = 12 | at most 0.45 | 0.243 worst (ss) | `model`, model with the logic |
 
 The transistor loop now acquires lock from the IP's own preset in a settling run, and the transistor run then shows the count and the correction. The plots come from the typical-corner `loop` run lock/tt1: the acquisition, the transistor run's lock transient, and the model's trajectory against the transistors'.
 
@@ -97,7 +95,7 @@ Every local net of the regulator and the ring carries 0.30 fF of estimated wire,
 
 ## Known issues
 
-- The whole CI run takes longer than 75 minutes now that no bench shares a result. A whole run of commit 1d21fe0 was on course for about two hours and was stopped before its end, and the rows of the loop before trim then moved into a bench of their own, `untrimmed`, so that the planted pump fault no longer reruns the logic's campaign (note CI time over an hour).
+- The whole CI run takes longer than the 75 minutes aimed at. The run of commit 0744544 on a clean clone took 94 minutes. The tests ran beside sign-off, the spec group took 84 minutes and about 600 CPU-minutes, and the faults group took 9.4 minutes. The `loop` bench alone takes about 230 CPU-minutes over its three corners, most of it in the 32-cycle transistor run and the 400-cycle settling run (note CI time over an hour).
 - The self-test reads at trim code 3 and holds the loop's zero at the design's 1/(2 pi R C1), whose spread costs up to 10 % of the reading at the fast corner (note Self-test fit at N = 6 at the fast corner).
 - The settling run at the slow corner settles after 362 of its 400 reference cycles, and its residual of 15.7 ps is still the tail of acquisition. Acquisition there from a band 9.8 % slow took 1.45 us, against the 0.7 us that the relock budget allows for it (note Loop lock in two runs).
 - The loop's two runs take their bands by two rules, so they used different bands at tt and ff (listed in `signoff/pending`).

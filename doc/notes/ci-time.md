@@ -12,68 +12,57 @@ The spec group is bound by CPU, not by its longest bench. Eight benches run at a
 
 - **Regulator range.** The top comes from held supply steps alone and the bottom from two ramps at the nominal supply, where four ramps and a held check made both (note Regulator input range with the ring running). At tt_0v70_25c and 25 C it costs 126 s of CPU and gives the same range, 0.385 to 0.595 V.
 - **Ring noise.** 47 kicks in one transient instead of 101 (note Ring ISF from fewer kicks): 230 s of CPU against 324 s, with S_phi within 3 %.
-- **Rows before trim.** The rows bandwidth_code0, bandwidth_code15 and loop_stability rest on the block measurement of the `model` bench and are printed by it, so no third bench measures the blocks. The planted pump fault now reruns the whole `model` bench.
+- **Rows before trim.** The rows bandwidth_code0, bandwidth_code15 and loop_stability come from the `untrimmed` bench, which measures the blocks itself. The planted pump fault then reruns this characterisation alone, about 7 CPU-minutes a corner, and not the `model` bench with the logic's campaign, about 25.
 - **Supply steps.** The `supply` bench steps its runs at 2 ps instead of 1 ps, which read every band's pushing within 1.5 % at tt_0v70_25c for 394 s of CPU against 642 s.
-- **Time-outs.** Each bench's `minutes` is at least twice its wall time in a whole CI run, estimated below.
+- **Time-outs.** Each bench's `minutes` is at least twice its wall time in a whole CI run (see Time-outs).
 
-## Bench times after the change
+## Cuts in each block
 
-The table gives each bench's CPU time (the bench and its simulators) and wall time for one run at each corner, for the project as it stands after the change. A figure marked measured comes from a single-bench run (`signoff sim signoff/montile.toml BENCH --corner C -j 2`) on this machine while other work shared it, at a load average of 14 to 17 on 8 cores. The `vco`, `supply` and `model` runs made for this note were held to two cores (`taskset`) with up to eight simulations at once, so their wall times are long for their CPU. Every other figure is an estimate from the measured corner or from the earlier notes, scaled by the CPU that the range and the ring's noise now take. Benches with `at = { temp = ... }` rows run three times a corner, and the figure is for one run.
+A second round cut the CPU that each block's benches spend, without a change to any row, its corners, temperatures, seeds or method. Each block's note gives its runs and its figures before and after.
 
-| Bench | Runs | tt_0v70_25c CPU, wall | ss_0v665_125c CPU, wall | ff_0v735_m40c CPU, wall | Source |
-|---|---|---|---|---|---|
-| `bias` | 3 | 2 s, 2 s | 2 s, 2 s | 2 s, 2 s | measured at tt (build/sim/benches/bias-tt), others estimated |
-| `vco` | 9 | 340 s, 410 s | 322 s, 479 s | 418 s, 563 s | measured at every corner, three temperatures each: 976 s, 965 s and 1254 s of CPU, 724 s, 782 s and 991 s of wall (build/sim/benches/vco-tt, vco-ss, vco-ff); the single runs' figures are at 125 C at tt and the mean of the three elsewhere |
-| `supply` | 3 | 394 s, 517 s | 400 s, 520 s | 450 s, 580 s | measured at tt with the 2 ps step (build/sim/benches/supply-tt2; 642 s of CPU with 1 ps in supply-tt); others estimated |
-| `reg` | 9 | 580 s, 600 s | 600 s, 650 s | 650 s, 700 s | measured at tt: 1736 s of CPU, 851 s of wall for three temperatures (build/sim/blocks/reg-tt, with an earlier state of the range measurement of about the same CPU); others estimated |
-| `pfd` | 3 | 270 s, 275 s | 270 s, 275 s | 273 s, 274 s | measured at ff (build/sim/blocks/pfd-ff); others estimated |
-| `pump` | 3 | 900 s, 900 s | 900 s, 900 s | 1200 s, 1300 s | estimated: it ran past 20 minutes at ff in the loaded CI run of commit 803500f |
-| `divider` | 3 | 576 s, 817 s | 650 s, 700 s | 770 s, 800 s | measured at tt (build/sim/benches/divider-tt); ff estimated from a run at the fast, hot, low-supply crossing, 765 s of CPU and 447 s of wall (build/sim/blocks/divider-crossing), and ss between them |
-| `divider_mash` | 3 | 798 s, 1056 s | 880 s, 1100 s | 1100 s, 1300 s | measured at tt (build/sim/benches/divider_mash-tt), against 284 s of CPU in the CI run of commit d188af6; others estimated |
-| `sampler` | 3 | 60 s, 60 s | 60 s, 60 s | 60 s, 60 s | estimated |
-| `buffer` | 9 | 150 s, 150 s | 150 s, 150 s | 200 s, 200 s | estimated: the ring and regulator drive the spine at two frequencies |
-| `loop` | 3 | 1900 s, 1900 s | 1500 s, 1500 s | 2400 s, 2400 s | estimated from the note The loop at every corner and 2376 s of wall at ff in the CI run of commit d188af6; the lock runs are being reworked |
-| `model` | 3 | 2296 s, 1582 s | 2100 s, 939 s | 2400 s, 2065 s | measured at every corner, unpinned (build/sim/trim/a1-tt, -ss, -ff; 2190 s and 1230 s at ff); at tt 336 s characterisation, 126 s range, 235 s ring noise and the rest the logic's campaign; the ff figures are of a run held to two cores (build/sim/benches/model-ff) |
-| `logic` | 1 | 1200 s, 900 s | | | estimated: it ran past 10 minutes in a single-bench run on the loaded machine (build/sim/trim/logic1) |
+| Block | Cut | Note |
+|---|---|---|
+| `loop` | the preset runs aim at the frequency that ck settles to, two runs where three ran at tt and ff | Loop bench run time |
+| `model`, `logic` | the logic's pins driven from the simulator's timed callbacks, `n_prog` read at the next fb edge, two campaign parts at once, a faster self-test fit, the logic bench's cases in four simulations side by side, no sampler in the `untrimmed` bench | Model, untrimmed and logic benches: run time |
+| `vco`, `reg`, `supply` | the window's top searched from a guess that follows temperature and supply, the lock points on one window edge with 4 ns held steps, tone runs at 40 steps a ring cycle | Oscillator bench run time |
+| `pump`, `pfd`, `divider_mash` | ripple runs at 40 ps beside the mismatch seeds, the PFD measured on its second cycle, trap first at the fast corner of `divider_mash` | Pump, PFD and divider benches: run time |
+| tests | the unit tests, the modulator and logic testbenches and `signoff run` start side by side in `make test`, and the unit tests take about 2 minutes instead of 8 | this note |
 
-## Whole CI
+## Whole CI run of commit 0744544
 
-| Part | CPU |
-|---|---|
-| Set-up, unit tests, modulator and logic tests | 5 min |
-| Spec group (every bench above at every corner and temperature) | 567 min |
-| Faults group: `vco` at nine points, `model` at three corners, `logic` once | 187 min |
-| Total | 759 min |
+A whole `.ci/run` of commit 0744544 on a clean clone beside a copy of shared/, with CI=true and an empty HOME, on this machine with nothing else running, ended with exit 0 and SIGNOFF OPEN after 5614 s, 94 minutes. The spec group took 5039 s, 84 minutes, and the faults group 563 s. All three planted faults were caught. The tests ran beside the spec group.
 
-Spread over 8 cores the CPU alone takes 95 minutes, against 75 minutes at most. The longest chain is the `loop` bench at ff_0v735_m40c, about 40 minutes, so the CI time is set by CPU and not by that chain. Four items make up more than half of it: the `model` bench with its campaign (113 CPU-minutes in the spec group and 113 more for the planted pump fault), the `loop` bench (97), the `reg` bench with its rejection at the lock points (92) and the nine faulted `vco` runs (53).
+The table gives each bench's CPU and wall time at each corner in that run. For the benches with three temperatures a corner, CPU is the sum of the three runs and wall the longest. The wall time is the span in which the bench's processes were seen. CPU was read from /proc every 3 s, as the bench process's own time and that of the children it had waited for, so it can miss up to 3 s at a run's end and is a lower bound. The `loop` bench's CPU is its own `cpu_s` figure, since the sampling missed most of the transistor run at tt.
 
-The figures that rest on estimates (every `pump`, `loop`, `logic` and `buffer` figure, and the corners not run) can be 30 % off either way. Even if every estimated figure were 20 % too high, the CPU alone would take about 85 minutes on 8 cores. Cuts that would bring it under 75 minutes without sharing a result:
+| Bench | Runs | tt_0v70_25c CPU, wall | ss_0v665_125c CPU, wall | ff_0v735_m40c CPU, wall |
+|---|---|---|---|---|
+| `loop` | 3 | 4261 s, 3105 s | 3895 s, 2811 s | 5728 s, 3737 s |
+| `model` | 3 | 1565 s, 1918 s | 1480 s, 1676 s | 1753 s, 1630 s |
+| `reg` | 9 | 1430 s, 682 s | 1316 s, 543 s | 1975 s, 890 s |
+| `pump` | 3 | 1042 s, 1870 s | 893 s, 1622 s | 1328 s, 2253 s |
+| `vco` | 9 | 819 s, 554 s | 750 s, 490 s | 1029 s, 797 s |
+| `divider_mash` | 3 | 419 s, 803 s | 407 s, 779 s | 1081 s, 1023 s |
+| `untrimmed` | 3 | 383 s, 320 s | 350 s, 245 s | 566 s, 504 s |
+| `supply` | 3 | 321 s, 441 s | 358 s, 441 s | 493 s, 810 s |
+| `divider` | 3 | 321 s, 525 s | 342 s, 567 s | 420 s, 640 s |
+| `sampler` | 3 | 153 s, 154 s | 151 s, 151 s | 154 s, 154 s |
+| `pfd` | 3 | 127 s, 127 s | 112 s, 112 s | 183 s, 181 s |
+| `buffer` | 3 | 134 s, 166 s | 99 s, 124 s | 128 s, 148 s |
+| `logic` | 1 | 335 s, 399 s | | |
+| `bias` | 3 | under 3 s each | | |
 
-- Aim `fault_circuit_model` at a bench that prints the rows before trim without the logic's campaign. That bench would measure the blocks itself (about 8 CPU-minutes a corner, in the spec group and in the fault's reruns), and the CI would save about 70 CPU-minutes in all. Those rows rest on the `model` bench's block measurement, so they would then be measured twice at each corner.
-- Shorten the logic's campaign in the `model` bench, which now takes about 1500 s of CPU at tt and runs at every corner twice.
+The spec group took about 605 CPU-minutes, of which the `loop` bench took 231, the `model` bench 80, the `reg` bench 79 and the `pump` bench 54. The faults group took about 60 CPU-minutes: the `vco` bench at nine points under the planted ring fault (2280 s), the `untrimmed` bench at three corners under the planted pump fault (1230 s), and the `logic` bench under the planted logic fault (106 s).
+
+The load stood at 13 to 22 on 8 cores through the spec group, so the group was bound by CPU. Every bench but `loop` runs at a lower priority, and the `loop` bench's three runs still took 47 to 62 minutes of wall for 65 to 95 minutes of CPU each. Its transistor branch (window, operating point, preset runs and the 32-cycle transistor run) is the longest chain of the group.
 
 ## Time-outs
 
-Each command bench's `minutes` in signoff/montile.toml is at least twice the wall time that its slowest corner is expected to take in a whole CI run. The wall time there is taken as its CPU time, since the spec group keeps about eight benches on eight cores, and as the loaded single-bench run's wall time where that is longer. A `model` run at tt_0v70_25c held to two cores beside a `vco` run ran past the 30 minutes that the bench had before (build/sim/benches/model-tt), and a `logic` run on the loaded machine past its 10 (build/sim/trim/logic1).
+Each bench's `minutes` in signoff/montile.toml is more than twice its longest wall time in the run above: `loop` 140 against 62, `pump` 100 against 38, `model` 90 against 32, `reg` 80 against 15, `divider_mash` 80 against 17, `divider` 70 against 11, `logic` 60 against 7, `supply` 50 against 14, `vco` 40 against 13, `untrimmed` 40 against 8, `buffer` 40 against 3, `pfd` 15 against 3, `bias` and `sampler` 10 against 3.
 
-| Bench | Wall in the whole CI run of commit 1d21fe0, or expected | minutes |
-|---|---|---|
-| `bias`, `sampler` | under 2 min, expected | 10 |
-| `pfd` | 5 min, expected | 15 |
-| `vco` | 6 to 13 min per corner and temperature | 40 |
-| `supply` | 10 min, expected | 50 |
-| `reg` | 15 min on two cores, expected longer | 80 |
-| `buffer` | 6 min on two cores, expected longer, three runs | 40 |
-| `pump` | 48 min at ff | 100 |
-| `divider` | 15 min, expected | 70 |
-| `divider_mash` | 22 min, expected | 80 |
-| `loop` | 46 min at ss, 69 min at ff | 140 |
-| `model` | 34 to 37 min at tt and ss | 90 |
-| `untrimmed` | 10 min, expected | 40 |
-| `logic` | over 18 min | 60 |
+## State
 
-## Whole CI run of commit 1d21fe0
+The whole CI is still 19 minutes over the 75 minutes aimed at, and stands in `signoff/pending`. Spread over 8 cores, the spec group's CPU alone takes 76 minutes. The `loop` bench's transistor run (about 2000 s of CPU on one thread at each corner) and its settling run (about 1500 s) are the largest single items. Neither could be made cheaper without moving its figures (note Loop bench run time). Cuts found and not yet made:
 
-A whole `.ci/run` of commit 1d21fe0 on a clean clone, started with nothing else running, took 12 minutes for set-up and the unit tests. After 55 minutes of the spec group only the `vco` and `supply` benches had ended and the `loop`, `pump` and `model` benches were still running, with `reg`, `divider`, `divider_mash`, `buffer`, `pfd`, `sampler`, `bias` and `logic` not yet started. Eight benches at a time, each with several ngspice runs of its own, held the load near 17 to 26, so every bench took two to three times its wall time on two cores. That run was stopped before its end, so the whole CI's time is not known, and it was on course for about two hours.
-
-Two changes followed. The rows of the loop before trim moved into a bench of their own, `untrimmed`, which measures the blocks once more, so that the planted pump fault reruns the characterisation alone (about 8 CPU minutes a corner) and not the `model` bench with the logic's campaign (about 37), whose three reruns made the tail of the faults group. The spine buffer's rows went back to each corner's own temperature (25, 125 and -40 C), which reaches both ends of the range with three runs where nine ran. Every `minutes` was raised to at least twice the wall time seen or expected under that load. The CI's time still stands above the 75 minutes aimed at, and is listed in `signoff/pending`.
+- The `loop` bench's operating point and its block measurement run the same ring decks, about 200 to 300 s of CPU a corner.
+- The self-test campaign's plant loop in compiled code, about 100 us of Python a reference cycle (note Model, untrimmed and logic benches: run time).
+- At ff_0v735_m40c and -40 C the window's slow ramp fails twice before its third try ends, about 50 s in every window measured there (note Oscillator bench run time).
