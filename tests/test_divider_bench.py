@@ -1,14 +1,9 @@
 """Divider bench word source"""
 
-import importlib.util
-from pathlib import Path
-
 import pytest
+from script_module import load_script
 
-ROOT = Path(__file__).resolve().parent.parent
-SPEC = importlib.util.spec_from_file_location("divider_bench", ROOT / "benches" / "divider.py")
-divider = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(divider)
+divider = load_script("benches/divider.py", "divider_bench")
 
 
 def launched(sequence, edges):

@@ -1,15 +1,13 @@
 """Flow bench report parsing"""
 
-import importlib.util
 from pathlib import Path
 
 import pytest
+from script_module import load_script
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-SPEC = importlib.util.spec_from_file_location("flow_bench", ROOT / "benches" / "flow.py")
-flow = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(flow)
+flow = load_script("benches/flow.py", "flow_bench")
 
 
 def corner(name):

@@ -1,6 +1,5 @@
 """Lock analysis tests"""
 
-import importlib.util
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +7,7 @@ import pytest
 
 from montile import lock
 from montile.measure import MeasurementError
+from script_module import load_script
 
 PERIOD = 4e-9
 CK_PERIOD = PERIOD / 12
@@ -310,10 +310,7 @@ def test_initial_conditions():
 
 
 def load_bench():
-    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("benches/loop.py", "loop_bench")
 
 
 def test_preset_core_brings_out_the_pfd_feedback_input():

@@ -5,6 +5,7 @@ import pytest
 
 from montile.measure import MeasurementError
 from tb.logic.measure import least_spacing, paired_count, pairing_differences
+from script_module import load_script
 
 REF_PERIOD = 4e-9
 
@@ -496,13 +497,7 @@ def test_campaign_refuses_searches_that_differ(fake_driver):
 
 
 def logic_bench():
-    import importlib.util
-    from pathlib import Path
-    path = Path(__file__).resolve().parent.parent / "benches" / "logic.py"
-    spec = importlib.util.spec_from_file_location("logic_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("benches/logic.py", "logic_bench")
 
 
 def test_logic_bench_groups_run_every_case_once():

@@ -8,6 +8,7 @@ import pytest
 from montile import loop, model
 from montile.parameters import ParameterError, default_parameters
 from test_driver import fitted, predicted_readings
+from script_module import load_script
 
 
 @pytest.fixture(scope="module")
@@ -140,14 +141,7 @@ def test_loop_module_names_still_work():
 
 def bench():
     """The model bench's script as a module."""
-    import importlib.util
-    from pathlib import Path
-
-    path = Path(__file__).resolve().parent.parent / "benches" / "model.py"
-    spec = importlib.util.spec_from_file_location("model_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("benches/model.py", "model_bench")
 
 
 def relock_pairs(slowest):

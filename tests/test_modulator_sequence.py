@@ -1,18 +1,16 @@
 """Modulator sequence and divider cycle checks"""
 
-import importlib.util
 import shutil
 import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+from script_module import load_script
 
 
 ROOT = Path(__file__).resolve().parent.parent
-SPEC = importlib.util.spec_from_file_location("divider_mash", ROOT / "benches" / "divider_mash.py")
-divider_mash = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(divider_mash)
+divider_mash = load_script("benches/divider_mash.py", "divider_mash")
 
 
 def test_offsets_of_one_half():

@@ -1,6 +1,5 @@
 """Settling run tests"""
 
-import importlib.util
 import math
 import re
 import shutil
@@ -12,6 +11,7 @@ import pytest
 
 from montile import settling
 from montile.measure import MeasurementError, edges
+from script_module import load_script
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 4e-9
@@ -198,10 +198,7 @@ wrdata fb.txt v(fb_source)
 
 
 def load_bench():
-    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("benches/loop.py", "loop_bench")
 
 
 def pulse_train(rises, high_s, edge_s=20e-12, vdd=0.7):

@@ -1,18 +1,11 @@
 """Rows of the loop before trim"""
 
-import importlib.util
-from pathlib import Path
-
 import pytest
-
-ROOT = Path(__file__).resolve().parent.parent
+from script_module import load_script
 
 
 def untrimmed_bench():
-    spec = importlib.util.spec_from_file_location("untrimmed_bench", ROOT / "benches" / "untrimmed.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("benches/untrimmed.py", "untrimmed_bench")
 
 
 def fake_loops(monkeypatch, bench, code0, code15, margins):

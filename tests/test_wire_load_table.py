@@ -1,18 +1,16 @@
 """Wire-load margin table"""
 
-import importlib.util
 import json
 from pathlib import Path
 
 import pytest
+from script_module import load_script
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "wire_load"
 CONFIG = CASES / "signoff" / "montile.toml"
 
-spec = importlib.util.spec_from_file_location("wire_load_table", ROOT / "scripts" / "wire_load_table.py")
-wire_load_table = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(wire_load_table)
+wire_load_table = load_script("scripts/wire_load_table.py", "wire_load_table")
 TableError = wire_load_table.TableError
 
 
