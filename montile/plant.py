@@ -377,18 +377,7 @@ class Plant:
         r0, r1, r2, f0, f1, f2, s0, s1, s2 = network.forced(current)
         vreg0 = w0 * m0 + w1 * m1 + w2 * m2
 
-        # Ring frequency and slope at vreg0, as _frequency gives them, inline for speed
-        band = self._band
-        factor = self._factor
-        if vreg0 > self._vreg_top:
-            frequency, _ = p._curves[band](self._vreg_top)
-            slope = 0.0
-        else:
-            frequency, slope = p._curves[band](vreg0)
-        if frequency < self._floors[band]:
-            frequency, slope = self._floors[band] * factor, 0.0
-        else:
-            frequency, slope = frequency * factor, slope * factor
+        frequency, slope = self._frequency(vreg0)
         expm1 = math.expm1
 
         # Modes, vreg and the phase gained after a time t
