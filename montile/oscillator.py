@@ -147,11 +147,11 @@ def band_levels(band):
     return [(band >> bit) & 1 for bit in (2, 1, 0)]
 
 
-def step_for(frequency_hz):
+def step_for(frequency_hz, steps_per_cycle=STEPS_PER_CYCLE):
     """Largest time step for a frequency, within the allowed range."""
     if not frequency_hz > 0:
         raise TuningError("frequency must be positive")
-    return float(np.clip(1 / (frequency_hz * STEPS_PER_CYCLE), *STEP_RANGE_S))
+    return float(np.clip(1 / (frequency_hz * steps_per_cycle), *STEP_RANGE_S))
 
 
 def oscillator_deck(header_text, netlist_path, band, vctrl, name, stop_s, step_s,
@@ -957,9 +957,7 @@ TONE_STEPS_PER_CYCLE = 40
 
 def tone_step(ring_frequency_hz):
     """Largest time step of a tone run for a ring frequency, within the allowed range."""
-    if not ring_frequency_hz > 0:
-        raise TuningError("ring frequency must be positive")
-    return float(np.clip(1 / (ring_frequency_hz * TONE_STEPS_PER_CYCLE), *STEP_RANGE_S))
+    return step_for(ring_frequency_hz, TONE_STEPS_PER_CYCLE)
 
 
 def tone_plan(ring_frequency_hz):
