@@ -39,11 +39,7 @@ class LogicError(RuntimeError):
 def value_of(handle, name):
     """A signal's value as an unsigned integer, failing on any X or Z bit."""
     # Read the bits directly, which is several times faster than building a LogicArray
-    bits = handle._handle.get_signal_val_binstr()
-    try:
-        return int(bits, 2)
-    except ValueError:
-        raise LogicError(f"{name} is {bits} at {get_sim_time('ns'):.3f} ns") from None
+    return value_of_raw(handle._handle, name)
 
 
 def value_of_raw(handle, name):
