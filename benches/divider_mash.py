@@ -48,9 +48,8 @@ class Plan:
 # ss_0v665_125c.
 GEAR = "method=gear maxord=2"
 TRAP = "method=trap"
-ATTEMPTS = {"tt": ((GEAR, 5e-12), (TRAP, 3e-12), (TRAP, 1.5e-12)),
-            "ss": ((GEAR, 5e-12), (TRAP, 3e-12), (TRAP, 1.5e-12)),
-            "ff": ((TRAP, 3e-12), (TRAP, 1.5e-12))}
+GEAR_FIRST = ((GEAR, 5e-12), (TRAP, 3e-12), (TRAP, 1.5e-12))
+ATTEMPTS = {"tt": GEAR_FIRST, "ss": GEAR_FIRST, "ff": GEAR_FIRST[1:]}
 PLANS = [Plan(6, "n6", 170e-9), Plan(12, "n12", 150e-9)]
 
 # Modulator facts
