@@ -15,9 +15,6 @@ sys.path.insert(0, str(ROOT))
 from montile.spice import background  # noqa: E402
 from tb.logic import simulate  # noqa: E402
 
-# The spacing records' variable, without importing cocotb's side of the cases
-SPACING_FROM = "MONTILE_SPACING_FROM"
-
 CASES = ROOT / "tb" / "logic" / "cases.py"
 RESET_FIGURE = re.compile(r"^reset_unknowns = (\d+)\s*$", re.MULTILINE)
 SPACING_FIGURE = "fb_ref_fall_spacing_ps"
@@ -70,7 +67,7 @@ def run_cases(folder, names):
 
     # Summarise the spacing over every group's records
     results = [group_folder / "results.jsonl" for group_folder in folders]
-    environment = {SPACING_FROM: os.pathsep.join(str(path) for path in results)}
+    environment = {simulate.SPACING_FROM: os.pathsep.join(str(path) for path in results)}
     summary_folder = folder / "cases" / "summary"
     try:
         simulate.run("tb.logic.cases", summary_folder, cases=[SUMMARY], environment=environment, build_dir=build)

@@ -532,4 +532,6 @@ def test_logic_bench_and_cases_name_the_same_spacing_variable():
     import re
     bench = logic_bench()
     text = bench.CASES.read_text()
-    assert re.search(rf'^SPACING_FROM = "{bench.SPACING_FROM}"$', text, re.MULTILINE)
+    assert bench.simulate.SPACING_FROM == "MONTILE_SPACING_FROM"
+    assert re.search(r"^from tb\.logic\.simulate import SPACING_FROM$", text, re.MULTILINE)
+    assert not re.search(r"^SPACING_FROM = ", text, re.MULTILINE)

@@ -12,6 +12,7 @@ from montile import driver, model
 from montile.parameters import PRESET_HIGH, PRESET_LOW, default_parameters
 from montile.plant import Plant
 from tb.logic import plan
+from tb.logic.simulate import SPACING_FROM
 from tb.logic.harness import REF_PERIOD_FS, Bench, Case, LogicError, probe, value_of
 from tb.logic.measure import least_spacing, paired_count, pairing_differences
 
@@ -55,7 +56,6 @@ FB_RANGE_HZ = (0.1e9, 0.2e9, 0.5e9, 1.0e9, 1.25e9)
 # Each case writes the spacing of the edges it recorded into the results, so that the summary
 # can read them from cases run in other simulations, whose results files SPACING_FROM names.
 spacing_edges = []
-SPACING_FROM = "MONTILE_SPACING_FROM"
 
 
 def bench_case(body):

@@ -9,6 +9,9 @@ ROOT = Path(__file__).resolve().parents[2]
 TOP = "montile_logic"
 BENCH_TOP = "logic_bench_top"
 
+# Variable that names the results files whose fb edge spacing records the summary case reads
+SPACING_FROM = "MONTILE_SPACING_FROM"
+
 
 class SimulationError(RuntimeError):
     """A build or a simulation that did not finish"""
