@@ -97,9 +97,9 @@ logic-campaign:
 	$(PYTHON) -c 'from montile.parameters import default_parameters; default_parameters().to_json("$(BUILD)/logic-campaign/parameters.json")'
 	$(PYTHON) tb/logic/campaign.py --parameters $(BUILD)/logic-campaign/parameters.json --out $(BUILD)/logic-campaign/results.json --folder $(BUILD)/logic-campaign/run
 
-# Lock the transistor loop at the typical corner
+# Lock the transistor loop at the typical corner, printing the bench's log as it grows
 loop: all
-	signoff sim signoff/montile.toml loop --corner tt_0v70_25c
+	$(PYTHON) scripts/follow_bench.py signoff/montile.toml loop --corner tt_0v70_25c
 
 # Draw the committed plots from the last runs
 plots:
