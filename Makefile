@@ -101,10 +101,16 @@ logic-campaign:
 loop: all
 	$(PYTHON) scripts/follow_bench.py signoff/montile.toml loop --corner tt_0v70_25c
 
-# Draw the committed plots from the last runs
-plots:
-	$(PYTHON) scripts/plot_tuning.py
-	$(PYTHON) scripts/plot_lock.py
+# Write the datasheet and its plots from the build folder of a whole CI run, by default this clone's
+.PHONY: datasheet
+
+DATASHEET_BUILD ?= $(BUILD)/signoff/montile
+
+datasheet:
+	$(PYTHON) scripts/datasheet.py --build $(DATASHEET_BUILD)
+
+# Draw the committed plots, which the datasheet's run gives
+plots: datasheet
 
 loop-reference: spiceinit
 	$(PYTHON) benches/loop_reference.py

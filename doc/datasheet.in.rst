@@ -260,7 +260,7 @@ Retune
 
 Write the new N to ``TARGET``. If the table entry of that N is valid, the logic takes its stored band and trim code, holds vctrl mid-window for ``BAND_SETTLE`` cycles, sets the divider to N and waits for lock. If it is not valid, the logic searches the bands first and stores the result. The table keeps every N's band and trim code across retunes. A lock wait that times out or a loss of lock clears the entry of the N in use and searches again, which is how the loop follows a ring that temperature has moved out of its stored band.
 
-In the model with the logic, every change from one N to another, band search included, locked within 2.46 µs at every corner (the relock row below).
+In the model with the logic, every change from one N to another, band search included, locks within the time that the relock row below gives for each corner.
 
 Band search
 ~~~~~~~~~~~
@@ -281,17 +281,17 @@ The self-test driver (see Loop model, section Self-test driver) takes readings a
    * - Register
      - Value for the driver's readings and the trim
    * - ``WINDOW``
-     - 256
+     - 512
    * - ``SETTLE``
      - 48
    * - ``TEST_SETTLE``
      - 512
    * - ``COUNT_THRESHOLD``
-     - 32
+     - 64
    * - ``AMPLITUDE_BITS``
      - 26 (10 bits, gate of 1/32 VCO cycle)
    * - ``TONE_STEP``
-     - 512, 1024, 1536, 2816 and 5120 (1.95, 3.91, 5.86, 10.74 and 19.53 MHz)
+     - 512, 1024, 1536, 2816 and 5120 for the readings (1.95, 3.91, 5.86, 10.74 and 19.53 MHz), 512 (1.95 MHz) for the trim
 
 Trim
 ~~~~
@@ -301,16 +301,18 @@ The trim sets the pump code of the N in use for a 10 MHz bandwidth. Write the ta
 Figures
 -------
 
-Every figure in the tables below comes from one whole CI run of commit fdc5427 on a clean clone (``signoff run signoff/montile.toml``, every bench at tt_0v70_25c, ss_0v665_125c and ff_0v735_m40c), read from that run's ``report.json`` and ``spec/values.csv``. The run ended in SIGNOFF OPEN. Source says where a figure comes from: schematic means a pre-layout transistor simulation, model means the phase-domain model with block parameters that its bench measured on the schematic at the same corner, and model with the logic means the RTL run around that model. Random jitter is an estimate in every column.
+Every figure in the tables below comes from the whole CI run of commit {{COMMIT}} (``signoff run signoff/montile.toml``, every bench at tt_0v70_25c, ss_0v665_125c and ff_0v735_m40c), read from that run's ``report.json``, ``spec/values.csv`` and the run folders ``spec/BENCH/CORNER`` of each bench. The run ended in {{VERDICT}}.
 
-A corner's column gives its figure. For the ``vco`` and ``reg`` benches, which run each corner at -40, 25 and 125 °C, it gives the worst of the three with its temperature. Margin is the distance from the worst figure to the limit in the row's unit, and in percent of the limit where that means something. A negative margin is a miss.
+Source says how a figure was made. Schematic means a pre-layout transistor simulation in ngspice. Model means the phase-domain model with block parameters that its bench measured on the schematic at the same corner, and model with the logic means the RTL run around that model. Estimate marks random jitter, which is an estimate from simulated sensitivities and ``.noise`` in every column. Run names the bench and, for the ``loop`` bench, which of its two runs made the figure, with the commit of the CI run.
+
+A corner's column gives its figure. For the ``vco`` and ``reg`` benches, which run each corner at -40, 25 and 125 °C, it gives the worst of the three with its temperature. Margin is the distance from the worst figure to the limit in the row's unit, and in percent of the limit where that means something. A negative margin is a miss. The logic bench and the flow run once with no corner, so their figure stands in the first column.
 
 Specification
 ~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 9 8 8 8 13 13 11
+   :widths: 28 9 9 9 9 12 11 13
 
    * - Row
      - Limit
@@ -319,10 +321,8 @@ Specification
      - ff_0v735_m40c
      - Margin
      - Source
-     - Bench
+     - Run
 {{SPEC}}
-
-The greatest bandwidth after trim is missed at ss_0v665_125c and ff_0v735_m40c. The driver's fit trades its zero against tau_th/T_vco within its readings, so the trim target that it predicts at 1.95 MHz lands one or two codes off at some N (see the trim codes below). The rows of the OpenROAD flow have not been run.
 
 Block budgets
 ~~~~~~~~~~~~~
@@ -331,7 +331,7 @@ These rows hold the budgets that the specification's rows rest on.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 9 8 8 8 13 13 11
+   :widths: 28 9 9 9 9 12 11 13
 
    * - Row
      - Limit
@@ -340,86 +340,104 @@ These rows hold the budgets that the specification's rows rest on.
      - ff_0v735_m40c
      - Margin
      - Source
-     - Bench
+     - Run
 {{OWN}}
+
+Lock on transistors
+~~~~~~~~~~~~~~~~~~~
+
+A whole acquisition on transistors takes hours of simulation a corner, so the ``loop`` bench locks the loop in two runs at N = 12 (3.0 GHz). The settling run starts from the IP's own preset, with the band that the model's search picks and vctrl held mid-window, and runs 400 reference cycles with the PFD, pump and filter on transistors and a behavioural oscillator and divider fitted to the bench's own block measurements at that corner. The transistor run puts every block on transistors, starts in lock with a phase step of at least 100 ps and runs 32 reference cycles. It shows the right count on every feedback cycle and a correction of the right sign, and the model's response to the same step is compared with it. The table gives each run's figures from the bench's log at each corner.
+
+{{LOOP}}
+
+The plots show the typical corner's settling run, its transistor run and the model's trajectory against the transistors'.
+
+.. image:: plots/settling_tt.png
+   :alt: Acquisition from the middle preset at the typical corner, settling run
+
+.. image:: plots/lock_tt.png
+   :alt: Phase step in lock at the typical corner, transistor run
+
+.. image:: plots/model_tt.png
+   :alt: Model against the transistor run at the typical corner
 
 Random jitter by source
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The random jitter at 3.0 GHz, integrated from 10 kHz to 125 MHz, is an estimate. The model puts each source through its own transfer of the loop that the logic trimmed at N = 12: the ring's noise from its impulse sensitivity and ``.noise`` at 20 points of its cycle, the regulator's and the pump's ``.noise``, the filter resistor and an assumed reference floor of -150 dBc/Hz (see Loop model, section Noise part). The kit's model cards set no noise parameters, so BSIM-CMG's defaults stand in every ``.noise`` run. The figures come from the ``model`` bench of the same CI run.
+The random jitter at 3.0 GHz, integrated from 10 kHz to 125 MHz, is an estimate. The model puts each source through its own transfer of the loop that the logic trimmed at N = 12: the ring's noise from its impulse sensitivity and ``.noise`` at 20 points of its cycle, the regulator's and the pump's ``.noise``, the filter resistor and an assumed reference floor of -150 dBc/Hz (see Loop model, section Noise part). The kit's model cards set no noise parameters, so BSIM-CMG's defaults stand in every ``.noise`` run. ngspice has no periodic noise analysis, and no run compared the estimate with a measured phase noise. The figures come from the ``model`` bench's log at each corner.
 
 {{JITTER}}
+
+The plot gives the phase noise by source at {{NOISE_CORNER}}, the corner with the largest total, from the ``noise.json`` that the ``model`` bench left there. It is an estimate.
+
+.. image:: plots/phase_noise_by_source.png
+   :alt: Phase noise by source at the corner with the largest jitter, estimate
+
+Planted faults
+~~~~~~~~~~~~~~
+
+Each planted fault is a patch that sign-off applies to a copy of the project, then reruns the row that must catch it.
+
+{{FAULTS}}
 
 Self-test curves
 ----------------
 
-The plot shows the self-test at N0 = 6 and 12 at every corner, all at trim code 6 before the trim. Its upper panels give the logic's readings of A* at the five tones, with the readings that the driver's forward model predicts for its fitted loop and for the model's loop under test. Its lower panels give the fitted H against the model's H, with the -3 dB bandwidth of each. The model's loop runs at the mean divide N0 + 1/2 of the test, at the vctrl where the band runs there.
+The plot shows the self-test at N0 = 6 and 12 at every corner, read at the band and trim code that the table below gives. Its upper panels give the logic's readings of A* at the five tones, with the readings that the driver's forward model predicts for its fitted loop and for the model's loop under test. Its lower panels give the fitted H against the model's H, with the -3 dB bandwidth of each. The model's loop runs at the mean divide N0 + 1/2 of the test, at the vctrl where the band runs there. The figures come from the model with the logic.
 
-``scripts/selftest_curves.py`` drew it from the ``model`` bench folders of the CI run of commit fdc5427 (``python3 scripts/selftest_curves.py build/signoff/montile/spec/model``). It reads each corner's ``campaign.json`` and ``parameters.json``, rebuilds the driver's fit from the loop gain, zero and tau_th/T_vco that the campaign stored, and refuses a fit whose rebuilt bandwidth differs from the stored one.
+``scripts/datasheet.py`` reads each corner's ``campaign.json`` and ``parameters.json`` in the ``model`` bench's run folder, rebuilds the driver's fit from the loop gain, zero and tau_th/T_vco that the campaign stored, and refuses a fit whose rebuilt bandwidth differs from the stored one.
 
 .. image:: plots/selftest_curves.png
    :alt: Self-test readings, fitted H and model H at N0 = 6 and 12 at every corner
+
+The table gives the readings behind the plot, A* at each tone in MHz, with the fitted and the model's bandwidth in MHz and the reading's error.
 
 {{READINGS}}
 
 Trim codes across N
 -------------------
 
-The table gives the band that the search kept and the trim code that the logic found at each N, from the ``campaign.json`` of the same run's ``model`` bench, with the bandwidth that the model gives for that loop in MHz. Targets for N = 6 to 9 come from the fit at N0 = 6, and for N = 10 to 12 from the fit at N0 = 12. No search or trim raised ``cal_fail``.
+The table gives the band that the search kept and the trim code that the logic found at each N, from the ``campaign.json`` of the same run's ``model`` bench, with the bandwidth that the model gives for that loop in MHz and the target that the driver wrote. Targets for N = 6 to 9 come from the fit at N0 = 6, and for N = 10 to 12 from the fit at N0 = 12. All of it comes from the model with the logic.
 
 {{TRIM}}
 
-Tuning, lock and phase noise
-----------------------------
+Tuning curves
+-------------
 
-The tuning curves of all eight bands at each corner, at the corner's own temperature, come from the ``vco`` bench of the CI run of commit fdc5427 (schematic). ``scripts/plot_tuning_corners.py`` drew them from its ``tuning.csv`` files. The dashed lines mark the vctrl window and the dotted lines 1.5 and 3.2 GHz.
+The plot gives the tuning curves of all eight bands at each corner, at the corner's own temperature, from the ``tuning.csv`` of the ``vco`` bench (schematic). The dashed lines mark the vctrl window and the dotted lines 1.5 and 3.2 GHz.
 
 .. image:: plots/tuning_corners.png
-   :alt: Tuning curves of the eight bands at each corner
-
-The lock transient and the model's trajectory against the transistors' come from the typical-corner ``loop`` run of the CI run of commit cd27da6 (schematic, start error 117.4 ps, 19.2 ps held, model within 2.8 %). The CI run of commit fdc5427 gave 117.4 ps, 19.4 ps and 3.0 % there.
-
-.. image:: plots/lock_tt.png
-   :alt: Lock transient at the typical corner
-
-.. image:: plots/model_tt.png
-   :alt: Model against the transistor loop at the typical corner
-
-The phase noise by source at ss_0v665_125c comes from the model bench run ``signoff sim signoff/montile.toml model --corner ss_0v665_125c`` in build/sim/lead/model2-ss, and the ring's impulse sensitivity from a run of ``ring_noise.measure`` at the same corner. Both are estimates, and neither comes from the CI run of commit fdc5427.
-
-.. image:: plots/phase_noise_sources.png
-   :alt: Phase noise by source at the slow corner, estimate
-
-.. image:: plots/ring_isf.png
-   :alt: Impulse sensitivity of the ring's stages
+   :alt: Tuning curves of the eight bands at each corner, schematic
 
 Wire load
 ---------
 
-Every local net of the regulator and the ring carries 0.30 fF of estimated wire, twice the 0.15 fF of the other blocks. The page Wire load on the regulator and the ring gives every row's margin before and after the doubling, from the CI runs of commits c162506 and cd27da6. The top band at ss_0v665_125c and 125 °C lost the most, from 3.67 to 3.55 GHz against its 3.2 GHz limit. The wire alone moved no row to a miss.
+Every local net of the regulator and the ring carries 0.30 fF of estimated wire, twice the 0.15 fF of the other blocks. The table comes from the page Wire load on the regulator and the ring at the same commit. It gives every figure and margin before and after the doubling, from the CI runs of commits c162506 (0.15 fF) and cd27da6 (0.30 fF), and marks a margin that moved by more than 10 % of its value. Both columns come from the schematic or the model, as the row's source above says.
+
+{{WIRE_LOAD}}
 
 Area
 ----
 
-The logic's area comes from the OpenROAD flow, which has not yet run.
+{{LOGIC_AREA}}
 
-No analog block has a layout. The table gives each block's device count and an estimate of its device footprint from the schematic netlists of the CI run of commit fdc5427. Each device is counted as a rectangle nfin + 2 fin pitches high and nf + 1 gate pitches wide, with the kit's 27 nm fin pitch and 54 nm gate pitch (the geometry of the page Writing montile schematics, section Junction areas). The two extra fins stand for the gap to the next device and the extra gate pitch for the diffusion break. The estimate leaves out wells, guard rings, wiring and every capacitor and resistor, so a layout will be larger by an amount that this page does not estimate.
+No analog block has a layout. The table gives each block's device count and an estimate of its device footprint from the schematic netlists of the same run. Each device is counted as a rectangle nfin + 2 fin pitches high and nf + 1 gate pitches wide, with the kit's 27 nm fin pitch and 54 nm gate pitch (the geometry of the page Writing montile schematics, section Junction areas). The two extra fins stand for the gap to the next device and the extra gate pitch for the diffusion break. The estimate leaves out wells, guard rings, wiring and every capacitor and resistor, so a layout will be larger by an amount that this page does not estimate.
+
+The kit has no capacitor or resistor device, so the schematics use ideal elements scaled by the corner's spreads, and the table gives their nominal capacitance without an area. Wire loads are included.
 
 {{AREA}}
 
-The kit has no capacitor or resistor device, so the schematics use ideal elements scaled by the corner's spreads and this page gives no area for them. The loop filter's capacitors are the largest: C1 = 131 pF in series with R = 1.85 kOhm, and C2 = 1.31 pF in shunt. The regulator's decoupling is 65 pF. The ring's 35 switched band loads (6.4 to 14.4 fF), five fixed loads of 10.6 fF and the level restorer's 4 fF coupling capacitor add 0.41 pF. The pump's capacitors add 0.65 pF and the PFD's 0.50 pF. The resistors include the PFD's 134 and 66 kOhm starve divider, the ring's 35 plate resistors of 1 MOhm and the level restorer's 500 kOhm, and the pump's 8 kOhm bias resistor and preset dividers of 99 to 478 Ohm.
+{{FILTER}} These capacitors and the regulator's decoupling hold nearly all of the capacitance, so they will set most of the analog area in a layout.
 
 What was not run
 ----------------
 
 - No analog block has a layout, so there is no DRC, LVS or extraction, and no figure comes from an extracted netlist.
-- The logic's OpenROAD flow has not run, so its violations, setup and hold slack and area are not known.
-- The greatest bandwidth after trim is missed at ss_0v665_125c (13.23 MHz) and ff_0v735_m40c (14.45 MHz) against 12.5 MHz, after four recorded attempts. The driver's fit can also land in another local minimum after a change in the parameters far below their accuracy.
-- The layout fault is not written, since it comes with the logic's routed layout.
-- The flow does not yet constrain ``n_prog`` to the divider's load point, which the divider and the time-domain model use.
-- The PFD's reset overlap was run once on the schematic outside CI, at the crossings of the specification's ranges. It is 32.0 to 37.0 ps at ff, 125 °C, 0.665 V against 40 to 60 ps (with no dead zone in the pump and 5.2 ps of static phase error there), and about 158 ps at ss, -40 °C, 0.665 V with a static phase error of 38.3 ps worst over 19 seeds against the 20 ps stretch row.
-- The operating point of the ``pfd`` bench and of the ``pump`` bench's preset deck fails at ss, -40 °C, 0.665 V, a crossing run outside CI. It is not mended yet.
-- At ff, 125 °C, 0.665 V the low-edge preset sat at 0.406 V, 4 mV above the top of its zone, in a crossing run on the schematic outside CI. That crossing has not been run again since the low preset's divider was lowered.
-- Random jitter and phase noise are estimates from simulated sensitivities and ``.noise`` with BSIM-CMG's default noise parameters. ngspice has no periodic noise analysis, and no run compared the estimate with a measured phase noise. The PFD's and the divider's own noise are left out.
-- The closed loop on transistors runs at N = 12 only. Every other N, the relock, the self-test and the trim come from the model with the logic.
+- The closed loop on transistors runs at N = 12 only, in the two runs above. Every other N, the relock, the self-test and the trim come from the model with the logic.
+- Random jitter and phase noise are estimates from simulated sensitivities and ``.noise`` with BSIM-CMG's default noise parameters. The PFD's and the divider's own noise are left out.
 - Power is a row at the typical corner only, and ``ibias`` comes from an ideal current source in every bench.
+{{NOT_RUN}}
+
+The run's open items, as the sign-off list of the same commit gives them:
+
+{{PENDING}}

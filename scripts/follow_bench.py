@@ -25,17 +25,17 @@ SUMMARIES = {
             ("settle_time_ns", "settled after", "ns", "{:.0f}"),
             ("release_freq_error_pct", "frequency error at release", "%", "{:+.2f}"),
             ("settle_start_error_ps", "start error", "ps", "{:+.1f}"),
-            ("settled", "settled (1 yes, 0 no)", "", "{:.0f}"),
+            ("settled", "settled", "(1 yes, 0 no)", "{:.0f}"),
         )),
         ("Transistor run (every block on transistors, started in lock with a phase step)", (
             ("step_start_error_ps", "phase step", "ps", "{:+.1f}"),
-            ("step_error_ps", "residual over the last 20 reference cycles", "ps", "{:.1f}"),
+            ("step_error_ps", "residual over the last 20 of 32 reference cycles", "ps", "{:.1f}"),
             ("count_errors", "count errors", "", "{:.0f}"),
-            ("correction_sign", "correction (1 right, -1 wrong)", "", "{:.0f}"),
+            ("correction_sign", "correction", "(1 right, -1 wrong)", "{:.0f}"),
             ("power_mw", "power at 3.0 GHz with the spine buffer", "mW", "{:.2f}"),
         )),
         ("Model against the transistor run", (
-            ("model_error_pct", "loop gain difference", "%", "{:.1f}"),
+            ("model_error_pct", "model's loop gain against the fitted one", "%", "{:.1f}"),
         )),
     ),
 }

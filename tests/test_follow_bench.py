@@ -95,9 +95,10 @@ def test_loop_summary_names_each_run():
     assert "settled after 920 ns" in lines[0]
     assert "frequency error at release -3.42 %" in lines[0]
     assert lines[1].startswith("Transistor run")
-    assert "phase step +117.3 ps" in lines[1] and "residual over the last 20 reference cycles 5.1 ps" in lines[1]
+    assert "phase step +117.3 ps" in lines[1] and "residual over the last 20 of 32 reference cycles 5.1 ps" in lines[1]
     assert "count errors 0" in lines[1] and "power at 3.0 GHz with the spine buffer 1.21 mW" in lines[1]
-    assert "loop gain difference 7.5 %" in lines[2]
+    assert "correction 1 (1 right, -1 wrong)" in lines[1]
+    assert "model's loop gain against the fitted one 7.5 %" in lines[2]
 
 
 def test_summary_takes_the_last_line_of_a_figure():

@@ -4,8 +4,6 @@ montile is a per-tile clock generator for an accelerator with voltage and freque
 
 This is a pre-layout design on the ASAP7 predictive models at 0.7 V +-5 % from -40 to 125 C. Every figure below comes from a schematic simulation or from the Python model, as marked, and none from a layout.
 
-The datasheet (doc/datasheet.rst) gives the ports, registers and modes, every row's figure at each corner with its margin, the self-test's curves and the trim codes across N.
-
 ## Block diagram
 
 ```
@@ -75,7 +73,9 @@ The project's own rows hold the budgets that these rest on, from the same run, o
 | Phase margin, every trim code and N | at least 35 deg | 50.7 deg worst (ss) | `untrimmed`, model |
 | Self-test threshold amplitude A* at N0 = 12 | at most 0.45 | 0.243 worst (ss) | `model`, model with the logic |
 
-The transistor loop now acquires lock from the IP's own preset in a settling run, and the transistor run then shows the count and the correction. The plots come from the typical-corner `loop` run lock/tt1: the acquisition, the transistor run's lock transient, and the model's trajectory against the transistors'.
+The datasheet (doc/datasheet.rst) gives the ports, registers and modes, the start-up and retune sequences, every row's figure at each corner with its margin and the run that made it, the lock runs, the self-test's curves, the trim codes across N, the wire-load table and the area. `make datasheet` writes it and its plots from the build folder of a whole CI run (see Getting started).
+
+The transistor loop acquires lock from the IP's own preset in the settling run, and the transistor run then shows the count and the correction. The plots come from the typical-corner `loop` run of the same CI run of commit 0744544: the settling run's acquisition, the transistor run's lock transient, and the model's trajectory against the transistors'.
 
 ![Acquisition from the preset at the typical corner](doc/plots/settling_tt.png)
 
@@ -85,11 +85,9 @@ The transistor loop now acquires lock from the IP's own preset in a settling run
 
 ## Random jitter and wire load
 
-The model's noise part estimates random jitter from the ring's impulse sensitivity function (47 charge kicks in one transient, measured against a blank run with the same kick sources at zero charge), `.noise` densities of the ring at 20 bias points of its cycle, the regulator's and the pump's `.noise`, the filter resistor and an assumed reference floor, each through its own transfer of the trimmed loop (see Loop model, section Noise part). The kit's cards set no noise parameters, so BSIM-CMG's defaults stand, and every jitter figure is an estimate. The plots come from an earlier run, `signoff sim ... model --corner ss_0v665_125c` (run folder build/sim/lead/model2-ss), and from a run of `ring_noise.measure` at the same corner.
+The model's noise part estimates random jitter from the ring's impulse sensitivity function (47 charge kicks in one transient, measured against a blank run with the same kick sources at zero charge), `.noise` densities of the ring at 20 bias points of its cycle, the regulator's and the pump's `.noise`, the filter resistor and an assumed reference floor, each through its own transfer of the trimmed loop (see Loop model, section Noise part). The kit's cards set no noise parameters, so BSIM-CMG's defaults stand, and every jitter figure is an estimate. The plot comes from the `model` bench of the same CI run of commit 0744544 at ss_0v665_125c, the corner with the largest estimate.
 
-![Phase noise by source at the slow corner](doc/plots/phase_noise_sources.png)
-
-![Impulse sensitivity of the ring's stages](doc/plots/ring_isf.png)
+![Phase noise by source at the slow corner, estimate](doc/plots/phase_noise_by_source.png)
 
 Every local net of the regulator and the ring carries 0.30 fF of estimated wire, twice the 0.15 fF of the other blocks. The page Wire load on the regulator and the ring (doc/wire_load.md) gives each row's margin before and after, from the CI runs of commits c162506 and cd27da6. The top band at ss_0v665_125c and 125 C lost the most, 3.67 to 3.55 GHz against its 3.2 GHz limit.
 
@@ -103,18 +101,31 @@ Every local net of the regulator and the ring carries 0.30 fF of estimated wire,
 
 ## Getting started
 
-You need the tools of this machine kind on your PATH: ngspice 45 with OSDI, xschem, Icarus Verilog, Verilator, Yosys with read_slang, python3, and the ASAP7 kit under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command. Only a `signoff run` that ends in SIGNOFF PASS is signed off. Until then the open items stand in `signoff/pending`, each with its reason, and a run ends in SIGNOFF OPEN.
+You need these tools on your PATH: ngspice 45 with OSDI, xschem, Icarus Verilog, Verilator, Yosys with read_slang and python3, with the ASAP7 kit under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command, which runs the benches and holds each figure to its limit. Only a `signoff run` that ends in SIGNOFF PASS is signed off. Until then the open items stand in `signoff/pending`, each with its reason, and a run ends in SIGNOFF OPEN.
 
-Two commands set up a fresh machine and do the work:
+On a fresh machine, one of two commands sets it up and does the work:
 
 | Command | What it does |
 |---|---|
-| `make setup loop` | installs the packages, netlists the schematics and locks the transistor loop at 3.0 GHz at the typical corner (`signoff sim ... loop`) |
+| `make setup loop` | installs the packages, netlists the schematics and locks the transistor loop at 3.0 GHz at the typical corner (`signoff sim signoff/montile.toml loop --corner tt_0v70_25c`), about an hour of wall time |
 | `make setup test` | installs the packages, then runs the unit tests, the modulator and logic testbenches and `signoff run signoff/montile.toml` whole side by side, and prints `signoff/pending` |
 
 CI runs `.ci/run`, which calls `make setup test`.
 
-`make flow` runs the logic through the stock OpenROAD flow for asap7 (`$FLOW_HOME` must point at the flow's `flow` folder); the page Logic flow (doc/flow.md) gives its settings, constraints and last figures. Its bench is not yet part of the sign-off run.
+`signoff sim` itself prints nothing until the bench ends, so `make loop` runs it through `scripts/follow_bench.py`, which prints each line of the bench's log as the bench writes it. You see the block measurements, the band and preset of each run and every ngspice deck as it starts. The log is `build/signoff/montile/spec/loop/tt_0v70_25c/command.log`, and `signoff sim` empties `build/signoff/montile` before it starts, so move a whole run's folder elsewhere first if you want to keep it. When the bench ends, signoff prints its rows, and `make loop` ends with the lock figures, each named with its run. The loop log of the CI run of commit 0744544 gives this summary at the typical corner:
+
+```
+loop at tt_0v70_25c, from build/signoff/montile/spec/loop/tt_0v70_25c/command.log:
+  Settling run (behavioural oscillator and divider, PFD, pump and filter on transistors): residual over the last 20 reference cycles 3.3 ps, settled after 920 ns, frequency error at release -3.42 %, start error +163.8 ps, settled 1 (1 yes, 0 no)
+  Transistor run (every block on transistors, started in lock with a phase step): phase step +117.3 ps, residual over the last 20 of 32 reference cycles 5.1 ps, count errors 0, correction 1 (1 right, -1 wrong), power at 3.0 GHz with the spine buffer 1.21 mW
+  Model against the transistor run: model's loop gain against the fitted one 7.5 %
+```
+
+`make loop` exits with the status of `signoff sim`, and fails when the log lacks one of these figures.
+
+`make datasheet` writes doc/datasheet.rst and its plots in doc/plots from `build/signoff/montile` after a whole `signoff run`. For the folder of another clone, give `DATASHEET_BUILD=CLONE/build/signoff/montile`. The script reads the limit files, `signoff/pending` and the wire-load table at the clone's commit, runs no simulation and takes under a minute. It fails with the name of the file when one that it needs is missing or garbled.
+
+`make flow` runs the logic through the stock OpenROAD flow for asap7 (`$FLOW_HOME` must point at the flow's `flow` folder). The page Logic flow (doc/flow.md) gives its settings, constraints and last figures. Its bench is not yet part of the sign-off run.
 
 ## Layout of the repository
 
