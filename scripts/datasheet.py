@@ -634,13 +634,18 @@ def not_run_text(specs, figures, pending, commit):
     lines = []
     for rows in specs.values():
         for spec in rows:
-            if spec["name"] in figures:
+            here = figures.get(spec["name"], {})
+            gaps = [corner for corner in CORNERS if not here.get(corner) and missing_cell(spec, here) == "no figure"]
+            if here and gaps:
+                lines.append(f"- Row {spec['name']} ({about_text(spec)}) has no figure at {', '.join(gaps)} "
+                             f"in the CI run of commit {commit}.")
+            if here:
                 continue
             listed = f"montile:spec:{spec['name']}" in dict(pending)
             lines.append(f"- Row {spec['name']} ({about_text(spec)}) has no figure in the CI run of commit {commit}."
                          + (" Its open item is in the table below." if listed else ""))
     if lines:
-        progress(f"{len(lines)} rows have no figure")
+        progress(f"{len(lines)} rows lack a figure at one corner or more")
     table = list_table(["Open item", "Reason"], [[f"``{key}``", reason] for key, reason in pending], [25, 75])
     return "\n".join(lines) if lines else "- Every row has a figure in this run.", table
 
@@ -650,7 +655,9 @@ class RunSource:
 
     def __init__(self, build, commit):
         self.build = build
-        self.clone = build.parents[2] if len(build.parents) > 2 and (build.parents[2] / ".git").exists() else None
+        in_clone = (len(build.parents) > 2 and build.parent.name == "signoff" and build.parents[1].name == "build"
+                    and (build.parents[2] / ".git").exists())
+        self.clone = build.parents[2] if in_clone else None
         if commit is None and self.clone is None:
             raise DatasheetError(f"{build} does not lie in a clone, so give the run's commit")
         self.repositories = [ROOT] + ([self.clone] if self.clone else [])

@@ -349,6 +349,11 @@ def test_pending_items_and_rows_without_figures():
     assert "Row area (Routed logic area (stretch)) has no figure in the CI run of commit abc1234" in text
     assert "``fault_layout``" in table
 
+    # List a row that lacks one corner's figure
+    text, _ = datasheet.not_run_text(rows, figures("values_missing_corner.csv"), pending, "abc1234")
+    print(text)
+    assert "Row settle (Phase error after lock) has no figure at ss_0v665_125c" in text
+
 
 def noise_estimate(rms):
     return {"jitter_rms_s": rms}
