@@ -5,7 +5,7 @@ montile datasheet
 
 montile is a per-tile clock generator for an accelerator with voltage and frequency scaling. It gives each tile 1.5 to 3.0 GHz in 250 MHz steps (N = 6 to 12) from a shared 250 MHz reference, and retunes whenever the tile's operating point changes. The loop is an integer-N charge-pump PLL whose oscillator is a five-stage inverter ring on a regulated supply that follows the loop filter voltage. A MASH 1-1 delta-sigma modulator on the feedback divider and a threshold sampler at the phase detector let montile measure its own jitter transfer and trim its pump current, and so its bandwidth, at each divide ratio.
 
-montile is a pre-layout design on the ASAP7 predictive models, LVT devices, at 0.7 V ±5 % from -40 to 125 °C. Every figure on this page comes from a schematic simulation or from the phase-domain model, as marked, and none from a layout.
+montile is a pre-layout design on the ASAP7 predictive models, LVT devices, at 0.7 V ±5 % from -40 to 125 °C. Every figure of the analog blocks and the loop on this page comes from a schematic simulation or from the phase-domain model, as marked, and none from a layout. The logic's flow rows, where the run has them, come from its routed layout.
 
 .. code-block:: text
 
@@ -346,7 +346,7 @@ These rows hold the budgets that the specification's rows rest on.
 Lock on transistors
 ~~~~~~~~~~~~~~~~~~~
 
-A whole acquisition on transistors takes hours of simulation a corner, so the ``loop`` bench locks the loop in two runs at N = 12 (3.0 GHz). The settling run starts from the IP's own preset, with the band that the model's search picks and vctrl held mid-window, and runs 400 reference cycles with the PFD, pump and filter on transistors and a behavioural oscillator and divider fitted to the bench's own block measurements at that corner. The transistor run puts every block on transistors, starts in lock with a phase step of at least 100 ps and runs 32 reference cycles. It shows the right count on every feedback cycle and a correction of the right sign, and the model's response to the same step is compared with it. The table gives each run's figures from the bench's log at each corner.
+A whole acquisition on transistors would take well over 30 minutes of simulation a corner, so the ``loop`` bench locks the loop in two runs at N = 12 (3.0 GHz). The settling run starts from the IP's own preset, with the band that the model's search picks and vctrl held mid-window, and runs 400 reference cycles with the PFD, pump and filter on transistors and a behavioural oscillator and divider fitted to the bench's own block measurements at that corner. The transistor run puts every block on transistors, starts in lock with a phase step of at least 100 ps and runs 32 reference cycles. It shows the right count on every feedback cycle and a correction of the right sign, and the model's response to the same step is compared with it. The table gives each run's figures from the bench's log at each corner.
 
 {{LOOP}}
 
