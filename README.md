@@ -73,7 +73,7 @@ The project's own rows hold the budgets that these rest on, from the same run, o
 | Phase margin, every trim code and N | at least 35 deg | 50.7 deg worst (ss) | `untrimmed`, model |
 | Self-test threshold amplitude A* at N0 = 12 | at most 0.45 | 0.243 worst (ss) | `model`, model with the logic |
 
-The datasheet (doc/datasheet.rst) gives the ports, registers and modes, the start-up and retune sequences, every row's figure at each corner with its margin and the run that made it, the lock runs, the self-test's curves, the trim codes across N, the wire-load table and the area. `make datasheet` writes it and its plots from the build folder of a whole CI run (see Getting started).
+The datasheet gives the ports, registers and modes, the start-up and retune sequences, every row's figure at each corner with its margin and the run that made it, the lock runs, the self-test's curves, the trim codes across N, the wire-load table and the area. `make datasheet` writes it to doc/datasheet.rst, with its plots, from the build folder of a whole CI run (see Getting started).
 
 The transistor loop acquires lock from the IP's own preset in the settling run, and the transistor run then shows the count and the correction. The plots come from the typical-corner `loop` run of the same CI run of commit 0744544: the settling run's acquisition, the transistor run's lock transient, and the model's trajectory against the transistors'.
 
@@ -89,7 +89,7 @@ The model's noise part estimates random jitter from the ring's impulse sensitivi
 
 ![Phase noise by source at the slow corner, estimate](doc/plots/phase_noise_by_source.png)
 
-Every local net of the regulator and the ring carries 0.30 fF of estimated wire, twice the 0.15 fF of the other blocks. The page Wire load on the regulator and the ring (doc/wire_load.md) gives each row's margin before and after, from the CI runs of commits c162506 and cd27da6. The top band at ss_0v665_125c and 125 C lost the most, 3.67 to 3.55 GHz against its 3.2 GHz limit.
+Every local net of the regulator and the ring carries 0.30 fF of estimated wire, twice the 0.15 fF of the other blocks. The page Wire load on the regulator and the ring gives each row's margin before and after, from the CI runs of commits c162506 and cd27da6. The top band at ss_0v665_125c and 125 C lost the most, 3.67 to 3.55 GHz against its 3.2 GHz limit.
 
 ## Known issues
 
@@ -125,7 +125,7 @@ loop at tt_0v70_25c, from build/signoff/montile/spec/loop/tt_0v70_25c/command.lo
 
 `make datasheet` writes doc/datasheet.rst and its plots in doc/plots from `build/signoff/montile` after a whole `signoff run`. For the folder of another clone, give `DATASHEET_BUILD=CLONE/build/signoff/montile`. The script reads the limit files, `signoff/pending` and the wire-load table at the clone's commit, runs no simulation and takes under a minute. It fails with the name of the file when one that it needs is missing or garbled.
 
-`make flow` runs the logic through the stock OpenROAD flow for asap7 (`$FLOW_HOME` must point at the flow's `flow` folder). The page Logic flow (doc/flow.md) gives its settings, constraints and last figures. Its bench is not yet part of the sign-off run.
+`make flow` runs the logic through the stock OpenROAD flow for asap7 (`$FLOW_HOME` must point at the flow's `flow` folder). The page Logic flow gives its settings, constraints and last figures. Its bench is not yet part of the sign-off run.
 
 ## Layout of the repository
 
