@@ -392,6 +392,10 @@ def selftest_tables(build):
         parameters, campaign = read_model_corner(build, corner)
         curves_by_corner[corner] = []
         for divide in selftest_curves.TEST_DIVIDES:
+            record = campaign.get("fits", {}).get(str(divide)) if isinstance(campaign.get("fits"), dict) else None
+            if isinstance(record, dict) and "error" in record:
+                raise DatasheetError(f"{corner}: the driver could not fit the readings at N0 = {divide} "
+                                     f"({record['error']}), so the page has no self-test curve there")
             curves = selftest_curves.corner_curves(parameters, campaign, divide)
             curves_by_corner[corner].append(curves)
 

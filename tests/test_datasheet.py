@@ -389,3 +389,37 @@ def test_optimised_plot_is_a_smaller_palette_image(tmp_path):
         assert small.mode == "P"
         assert len(small.getcolors()) <= datasheet_plots.PALETTE_COLOURS
     assert path.stat().st_size < before
+
+
+def model_build(tmp_path):
+    """A build folder with the model bench's campaign and parameters of the CI run of commit 0744544."""
+    build = tmp_path / "montile"
+    for corner in datasheet.CORNERS:
+        folder = build / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        for name in ("campaign.json", "parameters.json"):
+            (folder / name).write_text((CASES / "model" / corner / name).read_text())
+    return build
+
+
+def test_selftest_tables_known_answer(tmp_path):
+    readings, trim, curves = datasheet.selftest_tables(model_build(tmp_path))
+    print(readings)
+    print(trim)
+    assert "* - tt_0v70_25c\n     - 6\n     - 1\n     - 3\n     - 0.0269" in readings
+    assert "     - 6.79\n     - 6.98\n     - -2.8 %" in readings
+    assert "* - tt_0v70_25c, trim code (MHz)\n     - 5 (10.33)\n     - 5 (10.17)" in trim
+    assert [test.divide for test in curves["ss_0v665_125c"]] == [6, 12]
+
+
+def test_selftest_without_a_fit_or_a_campaign_fails(tmp_path):
+    build = model_build(tmp_path)
+    path = build / "spec" / "model" / "ss_0v665_125c" / "campaign.json"
+    campaign = json.loads(path.read_text())
+    campaign["fits"]["12"] = {"error": "the fit did not converge"}
+    path.write_text(json.dumps(campaign))
+    with pytest.raises(datasheet.DatasheetError, match="ss_0v665_125c: the driver could not fit the readings at N0 = 12"):
+        datasheet.selftest_tables(build)
+    path.unlink()
+    with pytest.raises(datasheet.selftest_curves.CurveError, match="no file"):
+        datasheet.selftest_tables(build)
