@@ -152,7 +152,7 @@ The logic and ``montile_core`` are joined by the nets below, which you don't con
 Registers
 ---------
 
-Each register is 16 bits wide and is written on the rising edge of ``ref_clk`` that samples ``reg_write`` high. The page Logic, section Registers, gives the fields of ``COMMAND``, ``STATUS``, ``AMPLITUDE_BITS`` and ``TABLE_DATA``. A time in reference cycles is the register's value, and 0 acts as 1.
+Each register is 16 bits wide and is written on the rising edge of ``ref_clk`` that samples ``reg_write`` high. Unused bits read 0 and ignore writes. The tables below give the bits of ``COMMAND`` and ``STATUS``, and the page Logic, section Registers, gives the fields of ``AMPLITUDE_BITS`` and ``TABLE_DATA``. A time in reference cycles is the register's value, and 0 acts as 1.
 
 .. list-table::
    :header-rows: 1
@@ -243,6 +243,106 @@ Each register is 16 bits wide and is written on the rising edge of ``ref_clk`` t
      - read
      - 0
      - Gated late count of the last reading over its eight windows
+
+A write to ``COMMAND`` starts one command a bit. A command that is not allowed at that moment sets ``error`` and does nothing else.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 78
+
+   * - Bit
+     - ``COMMAND``
+     - Function
+   * - 0
+     - ``search``
+     - Clear the valid bit of the N in use and retune, which searches the bands again
+   * - 1
+     - ``measure``
+     - Take one self-test reading at ``TONE_STEP`` and put A* in ``RESULT``. Only while locked and not busy
+   * - 2
+     - ``trim``
+     - Trim the pump code of the N in use towards ``TRIM_TARGET`` at ``TONE_STEP``. Only while locked and not busy
+   * - 3
+     - ``clear``
+     - Clear every valid bit of the table. Only while not busy
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 78
+
+   * - Bit
+     - ``STATUS``
+     - Function
+   * - 0
+     - ``locked``
+     - Same as the ``locked`` output
+   * - 1
+     - ``cal_fail``
+     - Same as the ``cal_fail`` output. Cleared when a retune or command starts
+   * - 2
+     - ``busy``
+     - Same as the ``busy`` output
+   * - 3
+     - ``error``
+     - A rejected N, command or table write. Write 1 to clear
+   * - 4
+     - ``runaway``
+     - A lock window counted too few feedback cycles. Write 1 to clear
+   * - 5
+     - ``lost``
+     - Lock was lost, or a time-out ended a lock wait. Write 1 to clear
+   * - 6
+     - ``timeout``
+     - The modulator did not acknowledge a request in time. Write 1 to clear
+   * - 11 to 8
+     - ``state``
+     - Sequencer state, in the table below
+   * - 15 to 12
+     - ``n``
+     - N in use
+
+The sequencer's state gives the mode that montile is in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 72
+
+   * - ``state``
+     - Mode
+     - Meaning
+   * - 0
+     - idle
+     - Stopped, after reset or a failure
+   * - 1
+     - search
+     - Band search running
+   * - 2
+     - release
+     - Loop released, modulator set to N
+   * - 3
+     - lock wait
+     - Waiting for lock
+   * - 4
+     - locked
+     - Locked at N
+   * - 5
+     - runaway
+     - Filter held at the low edge after a runaway
+   * - 6
+     - test start
+     - Mean ratio ramping up to N + 1/2
+   * - 7
+     - measure
+     - Searching for A*
+   * - 8
+     - trim
+     - Trim search running
+   * - 9
+     - test stop
+     - Mean ratio ramping down to N
+   * - 10
+     - failed
+     - Stopped with ``cal_fail``
 
 Operation
 ---------
