@@ -61,10 +61,10 @@ def stamp(path):
 class LogFollower:
     """Prints the lines that the logs of one bench's run folders gain."""
 
-    def __init__(self, bench_folder, corner, write=print):
+    def __init__(self, bench_folder, corner, write=None):
         self.bench_folder = Path(bench_folder)
         self.corner = corner
-        self.write = write
+        self.write = write or (lambda line: print(line, flush=True))
         self.offsets = {}
         self.partial = {}
 
