@@ -24,27 +24,17 @@ def main():
     points = oscillator.window_points(window)
     progress(f"window {window[0]:.3f} to {window[1]:.3f} V")
 
-    # Every band at mid-window first, then the edges from those frequencies
-    centre = oscillator.points_at(inputs.header, inputs.netlist_path, folder, points[1], inputs.vdd, "middle")
-    middles = [point["frequency"] for point in centre]
-    jobs = []
-    for band in oscillator.BANDS:
-        jobs.append((oscillator.run_point, (inputs.header, inputs.netlist_path, folder, band, points[0], inputs.vdd,
-                                            0.45 * middles[band], f"low_band{band}"),
-                     {"highest_hz": 0.8 * middles[band]}))
-        jobs.append((oscillator.run_point, (inputs.header, inputs.netlist_path, folder, band, points[2], inputs.vdd,
-                                            middles[band], f"high_band{band}"),
-                     {"highest_hz": 1.6 * middles[band]}))
-    edges = oscillator.run_points(jobs)
+    # Band 7 at mid-window first, then every run sized from the frequencies found before it
+    lows, centre, highs = oscillator.tuning_points(inputs.header, inputs.netlist_path, folder, points, inputs.vdd)
 
     # Frequencies, one row a band
-    table = [[edges[2 * band]["frequency"], middles[band], edges[2 * band + 1]["frequency"]]
+    table = [[lows[band]["frequency"], centre[band]["frequency"], highs[band]["frequency"]]
              for band in oscillator.BANDS]
     results = oscillator.band_figures(points, table)
-    write_csv(folder / "tuning.csv", points, centre, edges)
+    write_csv(folder / "tuning.csv", points, (lows, centre, highs))
 
     # ck's duty over every point
-    duty = oscillator.worst_duty([point["duty"] for point in edges + centre])
+    duty = oscillator.worst_duty([point["duty"] for point in lows + centre + highs])
 
     for band in oscillator.BANDS:
         progress(f"band {band}: {table[band][0] / 1e9:.3f} / {table[band][1] / 1e9:.3f} / "
@@ -61,13 +51,16 @@ def main():
     report_time("vco bench", started)
 
 
-def write_csv(path, points, centre, edges):
-    """Tuning table for the plot script: band, vctrl, frequency, vreg and supply current."""
+def write_csv(path, points, measured):
+    """Tuning table for the plot script: band, vctrl, frequency, vreg and supply current.
+
+    measured holds the low-edge, middle and high-edge points, each a list by band.
+    """
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["band", "vctrl_v", "frequency_hz", "vreg_v", "supply_current_a", "duty"])
         for band in oscillator.BANDS:
-            for vctrl, point in zip(points, (edges[2 * band], centre[band], edges[2 * band + 1])):
+            for vctrl, point in zip(points, (column[band] for column in measured)):
                 writer.writerow([band, f"{vctrl:.5f}", f"{point['frequency']:.6e}", f"{point['vreg']:.5f}",
                                  f"{point['supply_current']:.5e}", f"{point['duty']:.4f}"])
 

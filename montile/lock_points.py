@@ -39,6 +39,62 @@ def plan(middle_frequencies, reference_hz=oscillator.REFERENCE_HZ):
     return points
 
 
+def bands_to_read(frequencies, goals):
+    """Bands whose mid-window frequencies decide the band search for each goal, from a table of
+    known or estimated frequencies by band (0 to 7).
+
+    A band's frequency rises with its code, so the band nearest a goal is one of the two that
+    bracket it, or band 0 or band 7 where the goal lies beyond them.
+    """
+    table = np.asarray(frequencies, dtype=float)
+    if table.shape != (len(oscillator.BANDS),):
+        raise LockPointError(f"need a frequency for each of {len(oscillator.BANDS)} bands")
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise LockPointError("band frequencies must be positive and finite")
+    if np.any(np.diff(table) <= 0):
+        raise LockPointError("band frequencies must rise with the band code")
+    needed = set()
+    for goal in goals:
+        if not (np.isfinite(goal) and goal > 0):
+            raise LockPointError("a search frequency must be positive and finite")
+        below = int(np.searchsorted(table, goal, side="right")) - 1
+        needed |= {band for band in (below, below + 1) if 0 <= band < table.size}
+    return needed
+
+
+def chosen_band(measured, goal):
+    """Band whose measured mid-window frequency lies nearest goal, from a dict by band that holds
+    the bands that bracket it; the same band that the search picks from all eight."""
+    bands = sorted(measured)
+    values = np.array([measured[band] for band in bands], dtype=float)
+    if not bands or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise LockPointError("need positive, finite mid-window frequencies")
+    if np.any(np.diff(values) <= 0):
+        raise LockPointError("mid-window frequency does not rise with the band code")
+    below = [band for band, value in zip(bands, values) if value <= goal]
+    above = [band for band, value in zip(bands, values) if value > goal]
+    low = below[-1] if below else None
+    high = above[0] if above else None
+
+    # The bracket must be a pair of neighbours, or an end band with the goal beyond it
+    if low is not None and high is not None and high != low + 1:
+        raise LockPointError(f"bands {low} and {high} leave a band between them unread")
+    if low is None and high != 0 or high is None and low != len(oscillator.BANDS) - 1:
+        raise LockPointError(f"the bands read do not bracket {goal / 1e9:.4f} GHz")
+    candidates = [band for band in (low, high) if band is not None]
+    return min(candidates, key=lambda band: abs(measured[band] - goal))
+
+
+def measured_plan(measured, reference_hz=oscillator.REFERENCE_HZ):
+    """The points of plan from the mid-window frequencies of the bracketing bands, a dict by band."""
+    points = []
+    for divide in DIVIDES:
+        target = divide * reference_hz
+        points.append((f"n{divide}", chosen_band(measured, oscillator.search_frequency(target, reference_hz)), target))
+    points.append((f"band{TOP_BAND}", TOP_BAND, TOP_FREQUENCY_HZ))
+    return points
+
+
 def curve_edge(middle_hz, target_hz):
     """The window edge whose run a lock point needs: the low one for a target below the band's
     mid-window frequency, the high one otherwise."""
@@ -111,6 +167,39 @@ def search_middles(header_text, netlist_path, folder, vdd, middle):
         return list(pool.map(band_run, range(TOP_BAND))) + [top]
 
 
+def bracket_middles(header_text, netlist_path, folder, vdd, middle, goals):
+    """Mid-window frequencies of band 7 and of the bands that decide the search for each goal,
+    as a dict by band.
+
+    Band 7 runs first, and the other bands' estimates follow from it by the nominal band step.
+    The bands that bracket each goal among the frequencies known so far run next, sized from
+    their estimates, until every bracket rests on measured bands. Should the measured frequencies
+    not rise with the band code, every band is read.
+    """
+    top = oscillator.run_point(header_text, netlist_path, folder, TOP_BAND, middle, vdd,
+                               oscillator.guess_frequency(TOP_BAND, middle), f"search_band{TOP_BAND}")["frequency"]
+    measured = {TOP_BAND: top}
+
+    # Run each missing band, two at a time, sized from its estimate
+    def band_run(band):
+        estimate = top / oscillator.BAND_STEP ** (TOP_BAND - band)
+        return oscillator.sized_point(header_text, netlist_path, folder, band, middle, vdd, estimate,
+                                      f"search_band{band}")["frequency"]
+
+    with ThreadPoolExecutor(max_workers=POINT_WORKERS) as pool:
+        for _ in oscillator.BANDS:
+            table = [measured.get(band, top / oscillator.BAND_STEP ** (TOP_BAND - band)) for band in oscillator.BANDS]
+            if np.any(np.diff(table) <= 0):
+                progress("lock points: mid-window frequencies do not rise with the band code, so every band runs")
+                missing = [band for band in oscillator.BANDS if band not in measured]
+            else:
+                missing = sorted(bands_to_read(table, goals) - set(measured))
+            if not missing:
+                return measured
+            measured.update(zip(missing, pool.map(band_run, missing)))
+    raise LockPointError("the band search's brackets did not settle")
+
+
 def band_curves(header_text, netlist_path, folder, vdd, window, middles, edges):
     """Frequencies at the window's edges that the lock points need, keyed by (band, edge).
 
@@ -165,10 +254,12 @@ def rejection_points(header_text, netlist_path, folder, vdd, window):
     folder = Path(folder)
     low, middle, high = oscillator.window_points(window)
 
-    # Band search at the window's middle
-    progress(f"lock points: every band at mid-window {middle:.3f} V")
-    middles = search_middles(header_text, netlist_path, folder, vdd, middle)
-    points = plan(middles)
+    # Band search at the window's middle, on the bands that bracket each search frequency
+    goals = [oscillator.search_frequency(divide * oscillator.REFERENCE_HZ) for divide in DIVIDES]
+    progress(f"lock points: the bands about {', '.join(f'{goal / 1e9:.4f}' for goal in goals)} GHz "
+             f"at mid-window {middle:.3f} V")
+    middles = bracket_middles(header_text, netlist_path, folder, vdd, middle, goals)
+    points = measured_plan(middles)
     sides = {label: curve_edge(middles[band], target) for label, band, target in points}
     for label, band, target in points:
         progress(f"lock points: {label} at {target / 1e9:.3f} GHz in band {band}, below or above mid-window "

@@ -147,11 +147,11 @@ def band_levels(band):
     return [(band >> bit) & 1 for bit in (2, 1, 0)]
 
 
-def step_for(frequency_hz, steps_per_cycle=STEPS_PER_CYCLE):
+def step_for(frequency_hz, steps_per_cycle=STEPS_PER_CYCLE, step_range=STEP_RANGE_S):
     """Largest time step for a frequency, within the allowed range."""
     if not frequency_hz > 0:
         raise TuningError("frequency must be positive")
-    return float(np.clip(1 / (frequency_hz * steps_per_cycle), *STEP_RANGE_S))
+    return float(np.clip(1 / (frequency_hz * steps_per_cycle), *step_range))
 
 
 def oscillator_deck(header_text, netlist_path, band, vctrl, name, stop_s, step_s,
@@ -418,6 +418,74 @@ def points_at(header_text, netlist_path, folder, vctrl, vdd, tag):
         jobs.append((run_point, (header_text, netlist_path, folder, band, vctrl, vdd, 0.8 * estimate, f"{tag}_band{band}"),
                      {"highest_hz": 1.25 * estimate}))
     return run_points(jobs) + [top]
+
+
+# A run sized from a frequency that an earlier run of the same bench leads it to expect: its
+# length from EXPECTED_SHARE of that frequency and its first step for SIZED_HIGHEST times it, so
+# that a ring up to 10 % slower still makes its cycles and one up to 30 % faster needs no rerun
+SIZED_HIGHEST = 1.1
+
+# Band 7's edge runs, sized from its mid-window frequency, which says little about the edges
+LOW_EDGE_SIZE = (0.45, 0.8)
+HIGH_EDGE_SIZE = (1.0, 1.6)
+
+
+def sized_point(header_text, netlist_path, folder, band, vctrl, vdd, expected_hz, name):
+    """One band at one vctrl, its run sized from the frequency that an earlier run leads to expect."""
+    if not (np.isfinite(expected_hz) and expected_hz > 0):
+        raise TuningError(f"{name}: the expected frequency must be positive and finite")
+    return run_point(header_text, netlist_path, folder, band, vctrl, vdd, EXPECTED_SHARE * expected_hz, name,
+                     highest_hz=SIZED_HIGHEST * expected_hz)
+
+
+def edge_expectations(middles_hz, top_middle_hz, top_low_hz, top_high_hz):
+    """Expected low-edge and high-edge frequency of every band from its mid-window frequency and
+    band 7's ratios of edge to middle, which differ by a few per cent between bands."""
+    middles = np.asarray(middles_hz, dtype=float)
+    values = np.array([top_middle_hz, top_low_hz, top_high_hz], dtype=float)
+    if middles.ndim != 1 or middles.size == 0:
+        raise TuningError("need the bands' mid-window frequencies")
+    if not (np.all(np.isfinite(middles)) and np.all(np.isfinite(values))) or np.any(middles <= 0):
+        raise TuningError("frequencies must be positive and finite")
+    if not 0 < values[1] < values[0] < values[2]:
+        raise TuningError("band 7 must run slower at the window's low edge and faster at its high edge")
+    return middles * values[1] / values[0], middles * values[2] / values[0]
+
+
+def tuning_points(header_text, netlist_path, folder, points, vdd):
+    """Every band at the window's low edge, middle and high edge, as lists of points, band 0 first.
+
+    Band 7 at mid-window runs first. The other bands at mid-window are sized from it by the
+    nominal band step, and band 7's edges from its middle as before. The other bands' edges are
+    then sized from their own middle and band 7's ratios of edge to middle.
+    """
+    low_v, middle_v, high_v = (float(value) for value in points)
+    if not low_v < middle_v < high_v:
+        raise TuningError("need the window's low edge, middle and high edge in order")
+    top = run_point(header_text, netlist_path, folder, 7, middle_v, vdd, guess_frequency(7, middle_v), "middle_band7")
+    top_hz = top["frequency"]
+
+    # Other middles and band 7's edges side by side
+    jobs = [(sized_point, (header_text, netlist_path, folder, band, middle_v, vdd,
+                           top_hz / BAND_STEP ** (7 - band), f"middle_band{band}"))
+            for band in BANDS[:-1]]
+    for edge, vctrl, (share, highest) in (("low", low_v, LOW_EDGE_SIZE), ("high", high_v, HIGH_EDGE_SIZE)):
+        jobs.append((run_point, (header_text, netlist_path, folder, 7, vctrl, vdd, share * top_hz, f"{edge}_band7"),
+                     {"highest_hz": highest * top_hz}))
+    found = run_points(jobs)
+    middles = found[:-2] + [top]
+    top_low, top_high = found[-2:]
+
+    # Other edges from their middles and band 7's ratios
+    lows_hz, highs_hz = edge_expectations([point["frequency"] for point in middles[:-1]], top_hz,
+                                          top_low["frequency"], top_high["frequency"])
+    jobs = []
+    for band in BANDS[:-1]:
+        jobs.append((sized_point, (header_text, netlist_path, folder, band, low_v, vdd, lows_hz[band], f"low_band{band}")))
+        jobs.append((sized_point, (header_text, netlist_path, folder, band, high_v, vdd, highs_hz[band],
+                                   f"high_band{band}")))
+    edges = run_points(jobs)
+    return edges[0::2] + [top_low], middles, edges[1::2] + [top_high]
 
 
 def band_figures(vctrl_values, table):
@@ -713,7 +781,7 @@ def supply_steps(header_text, netlist_path, folder, band, vctrl, vdd, prefix, se
 
     step_s, where given, fixes the time step of both runs. frequency_hz, where given, is the
     ring's expected frequency at vctrl and sizes the runs' length, while their first step stays
-    the one that guess_frequency sets.
+    the one that guess_frequency sets unless that step is too coarse for it (first_highest).
     """
     guess = guess_frequency(band, vctrl)
     options = {"settle_s": settle_s, "cycles": SUPPLY_STEP_CYCLES}
@@ -722,7 +790,7 @@ def supply_steps(header_text, netlist_path, folder, band, vctrl, vdd, prefix, se
     if frequency_hz is not None:
         if not frequency_hz > 0:
             raise TuningError("the expected frequency must be positive")
-        options["highest_hz"] = GUESS_MARGIN * guess
+        options["highest_hz"] = first_highest(guess, frequency_hz)
         guess = EXPECTED_SHARE * frequency_hz
     high, low = run_points([
         (run_point, (header_text, netlist_path, folder, band, vctrl, vdd, guess, f"{prefix}_{sign}"),
@@ -730,6 +798,19 @@ def supply_steps(header_text, netlist_path, folder, band, vctrl, vdd, prefix, se
         for sign, scale in (("high", 1 + SUPPLY_STEP), ("low", 1 - SUPPLY_STEP))])
     rejection = rejection_db(vdd * (1 + SUPPLY_STEP), vdd * (1 - SUPPLY_STEP), high["vreg"], low["vreg"])
     return high, low, rejection
+
+
+def first_highest(guess_hz, expected_hz):
+    """Highest frequency that the first step of a run sized from an expected frequency allows for.
+
+    It stays GUESS_MARGIN times the guess, unless that step would be too coarse for the expected
+    frequency, where run_point would run again at the step that the frequency found sets. The
+    expected frequency then sets the step at once, which saves that second run at the fast corner.
+    """
+    if not (guess_hz > 0 and expected_hz > 0):
+        raise TuningError("the guess and the expected frequency must be positive")
+    highest = GUESS_MARGIN * guess_hz
+    return highest if step_for(highest) <= 1.2 * step_for(expected_hz) else expected_hz
 
 
 def held_rejection(header_text, netlist_path, folder, vdd, vctrl):
@@ -954,10 +1035,16 @@ TONE_POINTS = 32768
 # less CPU.
 TONE_STEPS_PER_CYCLE = 40
 
+# A ring below 2.5 GHz reaches the points' longest step of 10 ps before its 40 steps a cycle. At
+# 15 ps the light load's tones read the crossover, phase margin and bandwidth within 0.3 % at
+# ss_0v665_125c and tt_0v70_25c at 125 C, for a fifth to a quarter less CPU, where 20 ps moved
+# the bandwidth by 0.8 %.
+TONE_STEP_RANGE_S = (STEP_RANGE_S[0], 15e-12)
+
 
 def tone_step(ring_frequency_hz):
     """Largest time step of a tone run for a ring frequency, within the allowed range."""
-    return step_for(ring_frequency_hz, TONE_STEPS_PER_CYCLE)
+    return step_for(ring_frequency_hz, TONE_STEPS_PER_CYCLE, TONE_STEP_RANGE_S)
 
 
 def tone_plan(ring_frequency_hz):

@@ -2,7 +2,7 @@
 
 import pytest
 
-from montile import lock_points
+from montile import lock_points, oscillator
 from montile.lock_points import LockPointError
 from montile.oscillator import TuningError
 
@@ -89,3 +89,77 @@ def test_worst_fails_on_missing_or_garbled_figures():
         lock_points.worst({})
     with pytest.raises(LockPointError):
         lock_points.worst({"n6": float("nan"), "n12": 40.0})
+
+
+# Bands that decide the search
+
+MIDDLES = [1.30, 1.51, 1.75, 2.03, 2.36, 2.75, 3.21, 3.75]
+
+
+def test_bands_to_read_bracket_each_goal():
+    print("lock points: the bands on either side of each search frequency")
+    table = [value * GHZ for value in MIDDLES]
+    assert lock_points.bands_to_read(table, [1.5625 * GHZ, 3.0625 * GHZ]) == {1, 2, 5, 6}
+    assert lock_points.bands_to_read(table, [1.2 * GHZ]) == {0}
+    assert lock_points.bands_to_read(table, [4.0 * GHZ]) == {7}
+    assert lock_points.bands_to_read(table, [2.03 * GHZ]) == {3, 4}
+
+
+@pytest.mark.parametrize("table, goals", [
+    (MIDDLES[:7], [2.0]),
+    (MIDDLES[:6] + [float("nan"), 3.75], [2.0]),
+    (MIDDLES[:6] + [3.8, 3.75], [2.0]),
+    (MIDDLES, [-1.0]),
+])
+def test_bands_to_read_fails_on_garbled_tables(table, goals):
+    print(f"lock points: garbled table {table} or goal {goals} fails")
+    with pytest.raises(LockPointError):
+        lock_points.bands_to_read([value * GHZ for value in table], [goal * GHZ for goal in goals])
+
+
+def test_chosen_band_takes_the_nearer_of_the_bracket_either_way():
+    print("lock points: the nearer bracketing band wins, whichever side it lies on")
+    assert lock_points.chosen_band({1: 1.51 * GHZ, 2: 1.75 * GHZ, 7: 3.75 * GHZ}, 1.5625 * GHZ) == 1
+    assert lock_points.chosen_band({1: 1.51 * GHZ, 2: 1.58 * GHZ, 7: 3.75 * GHZ}, 1.5625 * GHZ) == 2
+    assert lock_points.chosen_band({0: 2.0 * GHZ, 7: 5.3 * GHZ}, 1.5625 * GHZ) == 0
+    assert lock_points.chosen_band({6: 3.0 * GHZ, 7: 3.05 * GHZ}, 3.0625 * GHZ) == 7
+
+
+def test_chosen_band_fails_without_a_whole_bracket():
+    print("lock points: a gap in the bracket, a missing end or falling frequencies fail")
+    with pytest.raises(LockPointError):
+        lock_points.chosen_band({1: 1.51 * GHZ, 3: 2.03 * GHZ, 7: 3.75 * GHZ}, 1.8 * GHZ)
+    with pytest.raises(LockPointError):
+        lock_points.chosen_band({2: 1.75 * GHZ, 7: 3.75 * GHZ}, 1.5 * GHZ)
+    with pytest.raises(LockPointError):
+        lock_points.chosen_band({1: 1.75 * GHZ, 2: 1.51 * GHZ, 7: 3.75 * GHZ}, 1.6 * GHZ)
+    with pytest.raises(LockPointError):
+        lock_points.chosen_band({}, 1.6 * GHZ)
+
+
+def test_measured_plan_agrees_with_the_full_plan():
+    print("lock points: the bracketing bands give the plan that all eight give")
+    for scale in (0.7, 1.0, 1.4):
+        table = [scale * value * GHZ for value in MIDDLES]
+        goals = [oscillator.search_frequency(divide * oscillator.REFERENCE_HZ) for divide in lock_points.DIVIDES]
+        measured = {band: table[band] for band in lock_points.bands_to_read(table, goals) | {7}}
+        assert lock_points.measured_plan(measured) == lock_points.plan(table)
+
+
+def test_bracket_middles_reads_only_the_deciding_bands(monkeypatch, tmp_path):
+    print("lock points: band 7 first, then the bracketing bands, sized from band 7")
+    runs = []
+
+    def fake_point(header, netlist, folder, band, vctrl, vdd, guess, name=None, **options):
+        runs.append((band, guess, options.get("highest_hz")))
+        return {"frequency": MIDDLES[band] * GHZ}
+
+    monkeypatch.setattr(oscillator, "run_point", fake_point)
+    goals = [1.5625 * GHZ, 3.0625 * GHZ]
+    measured = lock_points.bracket_middles("", "", tmp_path, 0.7, 0.49, goals)
+    assert sorted(measured) == [1, 2, 5, 6, 7]
+    assert runs[0][0] == 7
+    estimate = MIDDLES[7] * GHZ / oscillator.BAND_STEP ** 6
+    band1 = [run for run in runs if run[0] == 1][0]
+    assert band1[1] == pytest.approx(oscillator.EXPECTED_SHARE * estimate)
+    assert band1[2] == pytest.approx(oscillator.SIZED_HIGHEST * estimate)

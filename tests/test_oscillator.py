@@ -573,3 +573,71 @@ def test_held_top_fails_without_an_edge():
         oscillator.held_top(lambda vctrl: 20.0, 0.57, 0.56, 0.7)
     with pytest.raises(TuningError):
         oscillator.held_top(lambda vctrl: 40.0, 0.69, 0.38, 0.7)
+
+
+# Run sizing from earlier runs
+
+def test_edge_expectations_scale_by_band_sevens_ratios():
+    print("oscillator: each band's edges expected at band 7's ratios of edge to middle")
+    lows, highs = oscillator.edge_expectations([1.0 * GHZ, 2.0 * GHZ], 4.0 * GHZ, 2.0 * GHZ, 6.0 * GHZ)
+    assert lows == pytest.approx([0.5 * GHZ, 1.0 * GHZ])
+    assert highs == pytest.approx([1.5 * GHZ, 3.0 * GHZ])
+
+
+@pytest.mark.parametrize("middles, top", [
+    ([], (4e9, 2e9, 6e9)),
+    ([1e9, float("nan")], (4e9, 2e9, 6e9)),
+    ([1e9], (4e9, 6e9, 2e9)),
+    ([1e9], (4e9, 5e9, 6e9)),
+    ([-1e9], (4e9, 2e9, 6e9)),
+])
+def test_edge_expectations_refuse_garbled_input(middles, top):
+    print(f"oscillator: edge expectations from {middles} and band 7's {top} fail")
+    with pytest.raises(TuningError):
+        oscillator.edge_expectations(middles, *top)
+
+
+def test_first_highest_keeps_the_margin_unless_too_coarse():
+    print("oscillator: the first step keeps its margin, or takes the expected frequency where too coarse")
+    assert oscillator.first_highest(1.0 * GHZ, 1.5 * GHZ) == pytest.approx(oscillator.GUESS_MARGIN * GHZ)
+    assert oscillator.first_highest(1.0 * GHZ, 3.0 * GHZ) == pytest.approx(3.0 * GHZ)
+    with pytest.raises(TuningError):
+        oscillator.first_highest(0.0, 3.0 * GHZ)
+    with pytest.raises(TuningError):
+        oscillator.first_highest(1.0 * GHZ, -3.0 * GHZ)
+
+
+def test_sized_point_refuses_a_missing_expectation(tmp_path):
+    print("oscillator: a run sized from no frequency fails before it runs")
+    for expected in (0.0, float("nan")):
+        with pytest.raises(TuningError):
+            oscillator.sized_point("", "", tmp_path, 3, 0.5, 0.7, expected, "nothing")
+
+
+def test_tuning_points_size_every_run_from_the_runs_before(monkeypatch, tmp_path):
+    print("oscillator: band 7 at mid-window first, its edges and the other middles, then the other edges")
+    middles = geometric_bands(1.3 * GHZ, 1.16)
+    ratios = {0.4: 0.55, 0.5: 1.0, 0.6: 1.41}
+    runs = []
+
+    def fake_point(header, netlist, folder, band, vctrl, vdd, guess, name=None, **options):
+        runs.append((name, guess, options.get("highest_hz")))
+        return {"frequency": middles[band] * ratios[vctrl], "duty": 0.5, "name": name}
+
+    monkeypatch.setattr(oscillator, "run_point", fake_point)
+    lows, centre, highs = oscillator.tuning_points("", "", tmp_path, [0.4, 0.5, 0.6], 0.7)
+    assert runs[0][0] == "middle_band7"
+    assert [point["name"] for point in lows] == [f"low_band{band}" for band in range(8)]
+    assert [point["name"] for point in centre] == [f"middle_band{band}" for band in range(8)]
+    assert [point["name"] for point in highs] == [f"high_band{band}" for band in range(8)]
+
+    # Band 7's edges as before, the others from band 7's ratios
+    sizes = {name: (guess, highest) for name, guess, highest in runs}
+    assert sizes["low_band7"] == pytest.approx((0.45 * middles[7], 0.8 * middles[7]))
+    assert sizes["high_band7"] == pytest.approx((1.0 * middles[7], 1.6 * middles[7]))
+    expected = 1.41 * middles[2]
+    assert sizes["high_band2"] == pytest.approx((oscillator.EXPECTED_SHARE * expected,
+                                                 oscillator.SIZED_HIGHEST * expected))
+    expected = 0.55 * middles[0]
+    assert sizes["low_band0"] == pytest.approx((oscillator.EXPECTED_SHARE * expected,
+                                                oscillator.SIZED_HIGHEST * expected))

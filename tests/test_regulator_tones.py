@@ -201,9 +201,11 @@ def test_start_nodeset_puts_nodes_at_vctrl():
 
 
 def test_tone_step_of_known_rings():
-    print("regulator tones: 40 steps a ring cycle, within the allowed steps")
+    print("regulator tones: 40 steps a ring cycle, within the tones' own range of steps")
     assert oscillator.tone_step(5e9) == pytest.approx(5e-12)
-    assert oscillator.tone_step(0.5e9) == pytest.approx(oscillator.STEP_RANGE_S[1])
+    assert oscillator.tone_step(2e9) == pytest.approx(12.5e-12)
+    assert oscillator.tone_step(0.5e9) == pytest.approx(15e-12)
     assert oscillator.tone_step(100e9) == pytest.approx(oscillator.STEP_RANGE_S[0])
+    assert oscillator.step_for(0.5e9) == pytest.approx(10e-12)
     with pytest.raises(TuningError):
         oscillator.tone_step(0.0)

@@ -76,6 +76,52 @@ At ss_0v665_125c and 125 C the rows' figures moved as below. The light load's ba
 
 The largest move is 0.03 dB of rejection, against 10 dB between the least rejection and its 30 dB limit. The window, its bottom and top, and the noise came out the same in every run after.
 
+## Second round: run sizing, band search and slow tones
+
+A second round cut the point runs that follow the window, and left the window itself as it was. The window's held steps read within 0.1 dB of the 33 dB that sets the top at some corners (33.0 dB at 0.625 V at ff_0v735_m40c and -40 C), and its ramps put grid points within 1e-4 of the tail's 90 % and the slope test's limit, so any change to those runs could move an edge by a grid step.
+
+### Changes
+
+- **Sizing of the tuning points.** The `vco` bench now runs band 7 at mid-window first, then the other bands at mid-window and band 7 at the window's edges, then the other bands' edges (`montile.oscillator.tuning_points`). Each run after band 7's is sized from the frequency that the runs before it lead it to expect (`montile.oscillator.sized_point`): its length counts the usual cycles at 0.9 times that frequency, and its first step allows for 1.1 times it. A band's edge is expected at band 7's ratio of edge to middle, which differs by 2 to 4 % between bands at tt_0v70_25c. The earlier runs, sized from guesses of 0.45, 0.8 and 1.0 times the band's middle, ran 20 to 40 % longer than their cycles need and at 70 to 90 steps a cycle. Band 7's own runs keep their sizing.
+- **Band search of the lock points.** The `reg` bench runs band 7 at mid-window and then only the bands that bracket each search frequency, (N + 1/4) times 250 MHz for N = 6 and 12 (`montile.lock_points.bracket_middles`). A band's frequency rises with its code, so the band nearest the search frequency is one of these two, and the choice is the same as from all eight. Should the measured frequencies not rise with the code, every band runs. At tt_0v70_25c this is five runs instead of eight, each sized from band 7.
+- **First step of the held lock points.** Where the step that the guess sets is too coarse for the frequency that the band's curve gives at the point, the held supply steps start at the step for that frequency (`montile.oscillator.first_highest`). Before, each such run was repeated at that step. In the CI run of commit 0744544 this repeated four held runs at ff_0v735_m40c at 25 and at 125 C, and two at -40 C.
+- **Tones of a slow ring.** A ring below 2.5 GHz reached the longest step of 10 ps before its 40 steps a cycle, so the light load's tone run (band 0 at the window's bottom, 0.46 to 1.07 GHz) ran at 10 ps. Tone runs may now take steps of up to 15 ps. Run again from the CI run's decks of the light load, the crossover, phase margin and bandwidth moved as below, with 5777 time points against 8661 at ss_0v665_125c. At 20 ps the bandwidth moved by 0.8 %, so 15 ps was kept. Fast rings are not affected.
+
+| Light load, 125 C | Step | Time points | CPU | Crossover | Phase margin | Bandwidth |
+|---|---|---|---|---|---|---|
+| ss_0v665_125c | 10 ps | 8661 | 52.9 s | 163.816 MHz | 85.741 deg | 155.931 MHz |
+| ss_0v665_125c | 15 ps | 5777 | 39.3 s | 164.000 MHz | 85.772 deg | 155.942 MHz |
+| ss_0v665_125c | 20 ps | 4335 | 30.3 s | 164.200 MHz | 85.806 deg | 155.951 MHz |
+| tt_0v70_25c | 10 ps | 8601 | 53.3 s | 162.473 MHz | 75.182 deg | 217.577 MHz |
+| tt_0v70_25c | 15 ps | 5737 | 42.3 s | 162.456 MHz | 75.182 deg | 218.176 MHz |
+| tt_0v70_25c | 20 ps | 4305 | 31.6 s | 162.431 MHz | 75.181 deg | 219.257 MHz |
+
+These runs are in build/sim/osc2/scratch/tones, two at a time, and all figures are from the schematic.
+
+### Runs before and after
+
+Each run is one bench at tt_0v70_25c and 25 C, `signoff sim signoff/montile.toml BENCH --corner tt_0v70_25c --at temp=25 -j 2`, timed with `/usr/bin/time` around signoff. The runs before are of commit 8b089a4, from a copy of that commit with the same netlists, and the runs after of the tree with these changes. The run folders are under build/sim/osc2. Other work shared the machine at a load average of 2 to 22, so CPU varies with the load as in the first round, and the transient time points are the steadier measure.
+
+| Bench | Before: CPU, wall, time points | After: CPU, wall, time points | Runs |
+|---|---|---|---|
+| `vco` | 292 s, 219 s, 37754 | 245 s, 206 s, 34888 | vco-before, vco-after |
+| `reg` | 420 s, 642 s, 57402 | 386 s, 301 s, 51469 | reg-before, reg-after |
+
+The `vco` bench's 24 points wrote 19440 time points against 22306, and its window 15448 both times, 44 % of the bench. The `reg` bench's band search wrote 3947 time points against 7010 and its light load's tone run 5750 against 8622. The `supply` bench uses none of the changed runs and was not run again.
+
+### Figures
+
+Every figure of the `vco` bench came out the same to the printed digits but two: `f_low_ghz` 0.688158 against 0.688335 after, and `overlap_min_pct` 121.141 against 121.186. The band frequencies at the edges moved by 1 MHz at most. The `reg` bench's figures that moved are below. Its light load's tone run still found the response within 3 dB at its highest tone, so the AC run stood in as before. All figures are from the schematic.
+
+| Figure | tt_0v70_25c, 25 C before | after |
+|---|---|---|
+| `psrr_db` (least of the lock points) | 48.4146 dB | 48.4129 dB |
+| `psrr_n12_db` | 48.8273 dB | 48.8266 dB |
+| `vctrl_n6_v` | 0.488858 | 0.488876 |
+| `frequency_n6_ghz` | 1.49796 | 1.4981 |
+| `vctrl_n12_v` | 0.475208 | 0.475243 |
+| `frequency_n12_ghz` | 2.99657 | 2.99706 |
+
 ## Left out
 
 - **Larger steps in the ring's points.** A step 1.5 and 2 times the present one moved band 7's frequency at the window's top by -0.18 % and -0.47 %, and band 0's by -0.19 % and -0.27 %, at tt_0v70_25c. Every one of the `vco` bench's 24 points feeds a row (the gain needs each band's middle), so none was dropped.
@@ -84,7 +130,13 @@ The largest move is 0.03 dB of rejection, against 10 dB between the least reject
 - **Ramp step.** A 20 ps step in the ramps gave the same range and curves within 0.011 mV, but saved 13 % of the fast ramp and 3 % of the slow one.
 - **Supply bench.** Read from later starts or over fewer cycles of its own runs at tt_0v70_25c, its pushing moved by up to about 1.5 %, so its runs were left as they are.
 - **Shorter settling of the window's held steps.** Near the top vreg still drifts after 5 ns, and a shorter settling reads the rejection up to 0.1 dB higher, so a reading just under 33 dB could pass.
+- **Operating point without the direct iteration.** Every run's operating point fails ngspice's 500 direct Newton iterations and is found by gmin stepping. Skipping the direct iteration (option noopiter) saves about 0.5 s a run, but for band 0 at the window's bottom at ff_0v735_m40c and -40 C it gave another operating point, with a node of the ring's band logic and one of the bias splitter 0.63 V away from the usual one, and moved the frequency by 0.015 %. The operating point was left as it is.
+- **Ramps without tight charge control.** Above -40 C the ramps run without failing at ngspice's default charge tolerance, and the slow ramp at tt_0v70_25c cost 22 % less CPU and gave the same range. Its quasi-static vreg moved by up to 0.08 mV, which moves the slope between grid points by up to 0.015, while the CI run's slope tests come within 0.0002 of their limit.
+- **A settled start for the points.** Started from band 7's regulator state at the same vctrl, band 0 at mid-window lost the 20 uV kick of vctrl at start-up, but its frequency fell by the same 0.2 % over 4 ns. That drift comes from the ring itself, so a start from the regulator's state cannot shorten the settling.
+- **Tones at 30 steps a cycle.** Band 7's tone run at the window's top wrote 7384 time points against 9843 at tt_0v70_25c and 25 C, with the crossover, phase margin and bandwidth within 0.1 %, but the tones themselves moved by up to 0.5 % and 0.8 degrees (first round), so the tones keep 40 steps a cycle.
 
 ## Open
 
-At ff_0v735_m40c and -40 C the slow ramp stops on a time step that is too small near 20 ns and again near 24 ns, at node ibias, and only the third setting (half the step) runs to the end. The two failed tries cost about 50 s of CPU in every window measured there. Another setting would change the ramps at the other corners, so it was not tried.
+At ff_0v735_m40c and -40 C the slow ramp stops on a time step that is too small near 20 ns and again near 24 ns, at node ibias, and only the third setting (half the step) runs to the end. The two failed tries cost about 50 s of CPU in every window measured there. Another setting would change the ramps at the other corners, so it was not tried. The step collapses to 1.25e-23 s, so ngspice fails to converge there at any step, and 100 iterations a time point (option itl4) did not help. A gmin of 1e-15 let the first setting run to the end, at more CPU than the third. The light load's tone run and band 0's point runs stop in the same way at that corner.
+
+The window costs the same as before in every bench that measures it, about 118 s of CPU at tt_0v70_25c and 25 C. The `vco` and `reg` benches at that corner spend 44 % and 30 % of their time points on it, and the `supply` bench a quarter, so cuts to the point runs alone cannot take these benches down by a third.

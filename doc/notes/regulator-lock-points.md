@@ -8,11 +8,11 @@ The top of the regulator's input range is where a held 1 % supply step with band
 
 The `reg` bench reads the rejection at operating points that the frequency plan fixes, in its own run.
 
-1. It runs every band at the window's middle, where the preset holds vctrl while the band search counts, and picks the band for N = 6 and for N = 12 as the search does: the band whose frequency lies nearest (N + 1/4) times 250 MHz (`montile.oscillator.choose_band`).
+1. It runs bands at the window's middle, where the preset holds vctrl while the band search counts, and picks the band for N = 6 and for N = 12 as the search does: the band whose frequency lies nearest (N + 1/4) times 250 MHz (`montile.oscillator.choose_band`). Band 7 runs first. Since a band's frequency rises with its code, the nearest band is one of the two that bracket the search frequency, so only those run, sized from band 7 by the nominal band step (`montile.lock_points.bracket_middles`). Should the measured frequencies not rise with the code, every band runs.
 2. For each point it runs its band at one edge of the window, the low edge where the target lies below the band's mid-window frequency and the high edge otherwise. Between that edge and the middle it interpolates the vctrl at which the band runs at N times 250 MHz (1.5 and 3.0 GHz), or at which band 7 runs at 3.2 GHz, the top band's least frequency. The other edge would not change that vctrl, since the interpolation is linear between neighbouring points.
 3. At each of the three points it holds vctrl and steps vdd by 1 % either way (`montile.oscillator.supply_steps`). Each run settles for 4 ns and then counts at least ten cycles of 0.9 times the frequency that the curve gives there. The mean frequency of the two runs shows how near the target the point lies. Where it misses by more than 1 %, vctrl moves by the error over the band's slope and the steps run again, at most twice. A target outside the band's span within the window stays at the window's edge, and the bench prints `inside_n6` (and so on) as 0.
 
-The bench prints the least of the three as `psrr_db`, and each point's rejection, band, vctrl and frequency apart (`psrr_n6_db`, `band_n6`, `vctrl_n6_v`, `frequency_n6_ghz`). The code is in `montile/lock_points.py`. The search and the edges cost eight and up to three short point runs, and the steps two runs a point. A correction holds vctrl within the half of the window that the edge's run covers.
+The bench prints the least of the three as `psrr_db`, and each point's rejection, band, vctrl and frequency apart (`psrr_n6_db`, `band_n6`, `vctrl_n6_v`, `frequency_n6_ghz`). The code is in `montile/lock_points.py`. The search costs four or five short point runs instead of eight, the edges up to three, and the steps two runs a point. A correction holds vctrl within the half of the window that the edge's run covers.
 
 The lock points lie near the window's middle by design, because the search picks the band whose middle is nearest, so the rejection there is some 10 to 15 dB above its value at the window's top.
 
