@@ -65,7 +65,7 @@ module band_search #(
   // A count at or below 64 keeps the trial bit, since the ring then runs at or
   // below the target in that band. The bracket that the binary steps leave is
   // closed by one more count, and the band whose count is nearer 64 is kept.
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       state        <= IDLE;
       phase        <= BINARY;

@@ -54,7 +54,7 @@ module bandwidth_trim (
   // A* rises with the code, because more pump current widens the loop and
   // leaves less error at the tone. A reading at or below the target keeps the
   // bit, and one more reading closes the bracket as in the band search.
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       state         <= IDLE;
       neighbour     <= 1'b0;

@@ -5,8 +5,10 @@ module feedback_counter #(
 ) (
   input  logic             fb_clk,
   input  logic             fb_rst_n,
+  input  logic             fb_clear_n,
   input  logic             ref_clk,
   input  logic             ref_rst_n,
+  input  logic             ref_clear_n,
   output logic [WIDTH-1:0] total
 );
 
@@ -20,13 +22,22 @@ module feedback_counter #(
   // Count fb_clk cycles in Gray code
   assign count_next = count + 1'b1;
 
-  always_ff @(posedge fb_clk or negedge fb_rst_n) begin
-    if (!fb_rst_n) begin
+  always_ff @(posedge fb_clk) begin
+    if (!fb_clear_n) begin
       count <= '0;
-      gray  <= '0;
     end else begin
       count <= count_next;
-      gray  <= count_next ^ (count_next >> 1);
+    end
+  end
+
+  // Launch the Gray code
+  // The code crosses into ref_clk, so it keeps an asynchronous reset and is
+  // defined while fb_clk is stopped.
+  always_ff @(posedge fb_clk or negedge fb_rst_n) begin
+    if (!fb_rst_n) begin
+      gray <= '0;
+    end else begin
+      gray <= count_next ^ (count_next >> 1);
     end
   end
 
@@ -56,8 +67,8 @@ module feedback_counter #(
 
   assign binary = gray_to_binary(gray_sync);
 
-  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
-    if (!ref_rst_n) begin
+  always_ff @(posedge ref_clk) begin
+    if (!ref_clear_n) begin
       total <= '0;
     end else begin
       total <= binary;

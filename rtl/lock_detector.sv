@@ -34,7 +34,7 @@ module lock_detector #(
   assign too_late     = !ignore_late && (late_count >= 6'(LATE_LIMIT));
   assign too_slow     = (fb_count < WIDTH'(RUNAWAY_BELOW));
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       cycle        <= '0;
       window_start <= '0;

@@ -43,7 +43,7 @@ module mash11 (
   assign seed_settled = (seed_in_use == seed);
 
   // First stage
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       first_residue <= '0;
       first_carry   <= 1'b0;
@@ -69,7 +69,7 @@ module mash11 (
   // c1[k] and keeps each adder alone in its cycle. Its phase error
   // e2[k] - e2[k-1] equals e1[k] - c2[k], whose two's complement word is
   // simply the carry on top of e1.
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       second_residue        <= '0;
       second_carry_previous <= 1'b0;

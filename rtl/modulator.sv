@@ -28,6 +28,8 @@ module modulator #(
 
   logic [1:0]         reset_pipe;
   logic               fb_rst_n;
+  logic [1:0]         clear_pipe;
+  logic               fb_clear_n;
   logic               update_meta;
   logic               update_sync;
   logic               request;
@@ -70,6 +72,20 @@ module modulator #(
 
   assign fb_rst_n = reset_pipe[1];
 
+  // Release the synchronous reset on fb_clk
+  // Only the outputs and the synchronisers keep an asynchronous reset. Every
+  // other register clears on the edges that this second copy of the
+  // synchroniser holds low, which release together with fb_rst_n.
+  always_ff @(posedge fb_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      clear_pipe <= 2'b00;
+    end else begin
+      clear_pipe <= {clear_pipe[0], 1'b1};
+    end
+  end
+
+  assign fb_clear_n = clear_pipe[1];
+
   // Synchronise update toggle
   always_ff @(posedge fb_clk or negedge fb_rst_n) begin
     if (!fb_rst_n) begin
@@ -90,12 +106,22 @@ module modulator #(
   assign adjust      = request && hold_tone;
   assign mode_change = running && (mode == MODE_CONSTANT || mode == MODE_TONE);
 
+  // Answer a request
+  // update_done crosses into ref_clk, so it keeps an asynchronous reset and is
+  // defined while fb_clk is stopped.
+  always_ff @(posedge fb_clk or negedge fb_rst_n) begin
+    if (!fb_rst_n) begin
+      update_done <= 1'b0;
+    end else if (request) begin
+      update_done <= update_sync;
+    end
+  end
+
   // Take controls on a new request
   // The controls cross from ref_clk unsynchronised. They must hold still from
   // the update toggle until update_done answers, so they are stable here.
-  always_ff @(posedge fb_clk or negedge fb_rst_n) begin
-    if (!fb_rst_n) begin
-      update_done    <= 1'b0;
+  always_ff @(posedge fb_clk) begin
+    if (!fb_clear_n) begin
       mode_reg       <= MODE_OFF;
       n0_reg         <= RESET_N0;
       fraction_reg   <= '0;
@@ -105,7 +131,6 @@ module modulator #(
       gate_width_reg <= '0;
       sweep_reg      <= '0;
     end else if (start) begin
-      update_done    <= update_sync;
       mode_reg       <= mode;
       n0_reg         <= n0;
       fraction_reg   <= fraction;
@@ -115,7 +140,6 @@ module modulator #(
       gate_width_reg <= gate_width;
       sweep_reg      <= sweep;
     end else if (adjust) begin
-      update_done    <= update_sync;
       fraction_reg   <= fraction;
       amplitude_reg  <= amplitude;
       seed_reg       <= seed;
@@ -128,8 +152,8 @@ module modulator #(
   assign running = (mode_reg == MODE_CONSTANT) || (mode_reg == MODE_TONE);
 
   // Wait for the sine pipeline
-  always_ff @(posedge fb_clk or negedge fb_rst_n) begin
-    if (!fb_rst_n) begin
+  always_ff @(posedge fb_clk) begin
+    if (!fb_clear_n) begin
       fill <= 2'b00;
     end else if (start) begin
       fill <= 2'b00;
@@ -143,7 +167,7 @@ module modulator #(
   // Tone source
   sine_generator tone (
     .clk       (fb_clk),
-    .rst_n     (fb_rst_n),
+    .rst_n     (fb_clear_n),
     .start     (start),
     .tone_step (tone_step_reg),
     .amplitude         (amplitude_reg),
@@ -166,7 +190,7 @@ module modulator #(
   // Delta-sigma core
   mash11 core (
     .clk         (fb_clk),
-    .rst_n       (fb_rst_n),
+    .rst_n       (fb_clear_n),
     .start       (start),
     .start_seed   (seed),
     .seed         (seed_reg),
@@ -195,8 +219,8 @@ module modulator #(
   // Report valid output
   // Every change restarts the count, so output_valid rises seven cycles after
   // the last change has entered the accumulators.
-  always_ff @(posedge fb_clk or negedge fb_rst_n) begin
-    if (!fb_rst_n) begin
+  always_ff @(posedge fb_clk) begin
+    if (!fb_clear_n) begin
       quiet <= '0;
     end else if (request || (amplitude_applied && mode_reg == MODE_TONE) || seed_stepped) begin
       quiet <= '0;
@@ -205,7 +229,8 @@ module modulator #(
     end
   end
 
-  assign output_valid = (quiet == 3'd7)
+  assign output_valid = fb_clear_n
+                     && (quiet == 3'd7)
                      && (!running || seed_settled)
                      && (mode_reg != MODE_TONE || amplitude_settled);
 
@@ -216,13 +241,19 @@ module modulator #(
   assign gate_limit  = 26'sd2097152 >>> gate_width_reg;
   assign phase_small = (phase_error > -gate_limit) && (phase_error < gate_limit);
 
-  always_ff @(posedge fb_clk or negedge fb_rst_n) begin
-    if (!fb_rst_n) begin
+  always_ff @(posedge fb_clk) begin
+    if (!fb_clear_n) begin
       gate_ahead <= 1'b0;
-      gate       <= 1'b0;
     end else begin
       gate_ahead <= phase_small;
-      gate       <= gate_ahead;
+    end
+  end
+
+  always_ff @(posedge fb_clk or negedge fb_rst_n) begin
+    if (!fb_rst_n) begin
+      gate <= 1'b0;
+    end else begin
+      gate <= gate_ahead;
     end
   end
 

@@ -5,6 +5,7 @@ module modulator_port #(
 ) (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        clear_n,
   input  logic        request,
   input  logic        request_hold_tone,
   input  logic [1:0]  request_mode,
@@ -73,8 +74,8 @@ module modulator_port #(
   // Queue the latest request
   // The controls must hold still while a request is open, so a new request
   // waits here until the modulator has answered the last one.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk) begin
+    if (!clear_n) begin
       queued            <= 1'b0;
       queued_hold_tone  <= 1'b0;
       queued_mode       <= '0;
@@ -99,11 +100,21 @@ module modulator_port #(
     end
   end
 
-  // Run the handshake
+  // Toggle update for each request
+  // update crosses into fb_clk, so it keeps an asynchronous reset and no
+  // request appears while ref_clk is stopped in reset.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      update <= 1'b0;
+    end else if (state == LAUNCH) begin
+      update <= ~update;
+    end
+  end
+
+  // Run the handshake
+  always_ff @(posedge clk) begin
+    if (!clear_n) begin
       state      <= IDLE;
-      update     <= 1'b0;
       hold_tone  <= 1'b0;
       mode       <= '0;
       n0         <= 4'd12;
@@ -131,8 +142,7 @@ module modulator_port #(
           end
         end
         LAUNCH: begin
-          update <= ~update;
-          state  <= ACKNOWLEDGE;
+          state <= ACKNOWLEDGE;
         end
         ACKNOWLEDGE: begin
           if (done_sync == update) begin
@@ -159,8 +169,8 @@ module modulator_port #(
   // Time the request
   // A modulator whose fb_clk has stopped never answers. The time-out reports it
   // once, and the open request still completes if the clock returns.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk) begin
+    if (!clear_n) begin
       timer   <= '0;
       timing  <= 1'b0;
       timeout <= 1'b0;

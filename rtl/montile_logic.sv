@@ -22,8 +22,12 @@ module montile_logic (
 
   logic [1:0]             ref_reset_pipe;
   logic                   ref_rst_n;
+  logic [1:0]             ref_clear_pipe;
+  logic                   ref_clear_n;
   logic [1:0]             fb_reset_pipe;
   logic                   fb_rst_n;
+  logic [1:0]             fb_clear_pipe;
+  logic                   fb_clear_n;
 
   // Register block
   logic [3:0]             target;
@@ -143,10 +147,34 @@ module montile_logic (
 
   assign fb_rst_n = fb_reset_pipe[1];
 
+  // Release the synchronous reset on each clock
+  // Only the outputs and the synchronisers keep an asynchronous reset, on
+  // ref_rst_n and fb_rst_n. Every other register clears on the edges that
+  // these second copies hold low, which release together with the first.
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ref_clear_pipe <= 2'b00;
+    end else begin
+      ref_clear_pipe <= {ref_clear_pipe[0], 1'b1};
+    end
+  end
+
+  assign ref_clear_n = ref_clear_pipe[1];
+
+  always_ff @(posedge fb_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      fb_clear_pipe <= 2'b00;
+    end else begin
+      fb_clear_pipe <= {fb_clear_pipe[0], 1'b1};
+    end
+  end
+
+  assign fb_clear_n = fb_clear_pipe[1];
+
   // Registers and table
   register_block registers (
     .clk             (ref_clk),
-    .rst_n           (ref_rst_n),
+    .rst_n           (ref_clear_n),
     .reg_write       (reg_write),
     .reg_address     (reg_address),
     .reg_write_data  (reg_write_data),
@@ -193,7 +221,7 @@ module montile_logic (
   // Sequences
   sequencer control (
     .clk               (ref_clk),
-    .rst_n             (ref_rst_n),
+    .rst_n             (ref_clear_n),
     .retune            (retune),
     .target            (target),
     .command_search    (command_search),
@@ -286,6 +314,7 @@ module montile_logic (
   modulator_port port (
     .clk               (ref_clk),
     .rst_n             (ref_rst_n),
+    .clear_n           (ref_clear_n),
     .request           (request),
     .request_hold_tone (counter_request || sequencer_hold_tone),
     .request_mode      (sequencer_mode),
@@ -340,11 +369,13 @@ module montile_logic (
   feedback_counter #(
     .WIDTH (COUNT_WIDTH)
   ) fb_counter (
-    .fb_clk    (fb_clk),
-    .fb_rst_n  (fb_rst_n),
-    .ref_clk   (ref_clk),
-    .ref_rst_n (ref_rst_n),
-    .total     (fb_total)
+    .fb_clk      (fb_clk),
+    .fb_rst_n    (fb_rst_n),
+    .fb_clear_n  (fb_clear_n),
+    .ref_clk     (ref_clk),
+    .ref_rst_n   (ref_rst_n),
+    .ref_clear_n (ref_clear_n),
+    .total       (fb_total)
   );
 
   // Band search
@@ -352,7 +383,7 @@ module montile_logic (
     .WIDTH (COUNT_WIDTH)
   ) search (
     .clk      (ref_clk),
-    .rst_n    (ref_rst_n),
+    .rst_n    (ref_clear_n),
     .start    (search_start),
     .abort    (search_abort),
     .settle   (band_settle),
@@ -369,7 +400,7 @@ module montile_logic (
     .WIDTH (COUNT_WIDTH)
   ) lock (
     .clk         (ref_clk),
-    .rst_n       (ref_rst_n),
+    .rst_n       (ref_clear_n),
     .enable      (lock_enable),
     .hold        (lock_hold),
     .ignore_late (ignore_late),
@@ -386,6 +417,7 @@ module montile_logic (
   threshold_counter counter (
     .clk               (ref_clk),
     .rst_n             (ref_rst_n),
+    .clear_n           (ref_clear_n),
     .late              (late),
     .gate              (gate),
     .tone_started      (tone_started),
@@ -410,7 +442,7 @@ module montile_logic (
   // Bandwidth trim
   bandwidth_trim trimmer (
     .clk            (ref_clk),
-    .rst_n          (ref_rst_n),
+    .rst_n          (ref_clear_n),
     .start          (trim_start),
     .abort          (test_abort),
     .target         (trim_target),

@@ -71,6 +71,24 @@ module register_block (
   localparam logic [3:0] ADDRESS_TABLE_DATA      = 4'd14;
   localparam logic [3:0] ADDRESS_LAST_COUNT      = 4'd15;
 
+  localparam logic [3:0]  RESET_TARGET          = 4'd12;
+  localparam logic [15:0] RESET_TONE_STEP       = 16'd1311;
+  localparam logic [12:0] RESET_TRIM_TARGET     = 13'd2048;
+  localparam logic [15:0] RESET_WINDOW          = 16'd256;
+  localparam logic [15:0] RESET_SETTLE          = 16'd64;
+  localparam logic [15:0] RESET_TEST_SETTLE     = 16'd1024;
+  localparam logic [15:0] RESET_COUNT_THRESHOLD = 16'd0;
+  localparam logic [3:0]  RESET_AMPLITUDE_BITS  = 4'd12;
+  localparam logic [1:0]  RESET_GATE_WIDTH      = 2'd1;  // 1/32 VCO cycle, the gate the self-test driver predicts
+  localparam logic [15:0] RESET_BAND_SETTLE     = 16'd13;
+  localparam logic [15:0] RESET_LOCK_TIMEOUT    = 16'd512;
+  localparam logic [3:0]  RESET_TABLE_SELECT    = 4'd6;
+  localparam logic [2:0]  RESET_BAND            = 3'd4;
+  localparam logic [3:0]  RESET_TRIM            = 4'd6;
+  localparam logic [3:0]  RESET_STATE           = 4'd0;
+
+  logic [15:0] register_value;
+  logic [15:0] reset_value;
   logic [2:0]  table_band  [7];
   logic [3:0]  table_trim  [7];
   logic [6:0]  table_valid;
@@ -105,7 +123,7 @@ module register_block (
   // Decode commands
   // The retune pulse follows the write by one cycle, so the sequencer finds the
   // new N already in target.
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       retune <= 1'b0;
     end else begin
@@ -119,20 +137,20 @@ module register_block (
   assign command_clear   = writing && reg_address == ADDRESS_COMMAND && reg_write_data[3];
 
   // Write control registers
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
-      target          <= 4'd12;
-      tone_step       <= 16'd1311;
-      trim_target     <= 13'd2048;
-      window          <= 16'd256;
-      settle          <= 16'd64;
-      test_settle     <= 16'd1024;
-      count_threshold <= 16'd0;
-      amplitude_bits  <= 4'd12;
-      gate_width      <= 2'd1;  // 1/32 VCO cycle, the gate the self-test driver predicts
-      band_settle     <= 16'd13;
-      lock_timeout    <= 16'd512;
-      table_select    <= 4'd6;
+      target          <= RESET_TARGET;
+      tone_step       <= RESET_TONE_STEP;
+      trim_target     <= RESET_TRIM_TARGET;
+      window          <= RESET_WINDOW;
+      settle          <= RESET_SETTLE;
+      test_settle     <= RESET_TEST_SETTLE;
+      count_threshold <= RESET_COUNT_THRESHOLD;
+      amplitude_bits  <= RESET_AMPLITUDE_BITS;
+      gate_width      <= RESET_GATE_WIDTH;
+      band_settle     <= RESET_BAND_SETTLE;
+      lock_timeout    <= RESET_LOCK_TIMEOUT;
+      table_select    <= RESET_TABLE_SELECT;
     end else if (writing) begin
       case (reg_address)
         ADDRESS_TARGET:          if (write_n_in_range) target <= reg_write_data[3:0];
@@ -156,7 +174,7 @@ module register_block (
 
   // Keep sticky status bits
   // Writing 1 clears a bit, but an event in the same cycle wins.
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       error   <= 1'b0;
       runaway <= 1'b0;
@@ -184,11 +202,11 @@ module register_block (
   // A write through the port is taken only while no sequence runs, so the
   // sequencer never sees an entry change under it. running is the sequencer's
   // own busy, one cycle ahead of the registered output.
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       for (int entry = 0; entry < 7; entry++) begin
-        table_band[entry] <= 3'd4;
-        table_trim[entry] <= 4'd6;
+        table_band[entry] <= RESET_BAND;
+        table_trim[entry] <= RESET_TRIM;
       end
       table_valid <= '0;
     end else begin
@@ -211,29 +229,54 @@ module register_block (
 
   // Read registers
   always_comb begin
-    reg_read_data = '0;
+    register_value = '0;
     case (reg_address)
-      ADDRESS_TARGET:          reg_read_data = {12'd0, target};
-      ADDRESS_STATUS:          reg_read_data = {n_in_use, state, 1'b0, timeout, lost, runaway,
-                                                error, busy, cal_fail, locked};
-      ADDRESS_TONE_STEP:       reg_read_data = tone_step;
-      ADDRESS_TRIM_TARGET:     reg_read_data = {3'd0, trim_target};
-      ADDRESS_RESULT:          reg_read_data = {3'd0, result};
-      ADDRESS_WINDOW:          reg_read_data = window;
-      ADDRESS_SETTLE:          reg_read_data = settle;
-      ADDRESS_TEST_SETTLE:     reg_read_data = test_settle;
-      ADDRESS_COUNT_THRESHOLD: reg_read_data = count_threshold;
-      ADDRESS_AMPLITUDE_BITS:  reg_read_data = {10'd0, gate_width, amplitude_bits};
-      ADDRESS_BAND_SETTLE:     reg_read_data = band_settle;
-      ADDRESS_LOCK_TIMEOUT:    reg_read_data = lock_timeout;
-      ADDRESS_TABLE_SELECT:    reg_read_data = {12'd0, table_select};
-      ADDRESS_TABLE_DATA:      reg_read_data = select_in_range
+      ADDRESS_TARGET:          register_value = {12'd0, target};
+      ADDRESS_STATUS:          register_value = {n_in_use, state, 1'b0, timeout, lost, runaway,
+                                                 error, busy, cal_fail, locked};
+      ADDRESS_TONE_STEP:       register_value = tone_step;
+      ADDRESS_TRIM_TARGET:     register_value = {3'd0, trim_target};
+      ADDRESS_RESULT:          register_value = {3'd0, result};
+      ADDRESS_WINDOW:          register_value = window;
+      ADDRESS_SETTLE:          register_value = settle;
+      ADDRESS_TEST_SETTLE:     register_value = test_settle;
+      ADDRESS_COUNT_THRESHOLD: register_value = count_threshold;
+      ADDRESS_AMPLITUDE_BITS:  register_value = {10'd0, gate_width, amplitude_bits};
+      ADDRESS_BAND_SETTLE:     register_value = band_settle;
+      ADDRESS_LOCK_TIMEOUT:    register_value = lock_timeout;
+      ADDRESS_TABLE_SELECT:    register_value = {12'd0, table_select};
+      ADDRESS_TABLE_DATA:      register_value = select_in_range
                                  ? {7'd0, table_valid[select_index], table_trim[select_index], 1'b0,
                                     table_band[select_index]}
                                  : 16'd0;
-      ADDRESS_LAST_COUNT:      reg_read_data = last_count;
-      default:                 reg_read_data = '0;
+      ADDRESS_LAST_COUNT:      register_value = last_count;
+      default:                 register_value = '0;
     endcase
   end
+
+  // Read reset values during reset
+  // The registers take a synchronous reset, so while rst_n is low and ref_clk
+  // is stopped they may hold anything. The port reads the reset values then.
+  always_comb begin
+    reset_value = '0;
+    case (reg_address)
+      ADDRESS_TARGET:          reset_value = {12'd0, RESET_TARGET};
+      ADDRESS_STATUS:          reset_value = {RESET_TARGET, RESET_STATE, 8'd0};
+      ADDRESS_TONE_STEP:       reset_value = RESET_TONE_STEP;
+      ADDRESS_TRIM_TARGET:     reset_value = {3'd0, RESET_TRIM_TARGET};
+      ADDRESS_WINDOW:          reset_value = RESET_WINDOW;
+      ADDRESS_SETTLE:          reset_value = RESET_SETTLE;
+      ADDRESS_TEST_SETTLE:     reset_value = RESET_TEST_SETTLE;
+      ADDRESS_COUNT_THRESHOLD: reset_value = RESET_COUNT_THRESHOLD;
+      ADDRESS_AMPLITUDE_BITS:  reset_value = {10'd0, RESET_GATE_WIDTH, RESET_AMPLITUDE_BITS};
+      ADDRESS_BAND_SETTLE:     reset_value = RESET_BAND_SETTLE;
+      ADDRESS_LOCK_TIMEOUT:    reset_value = RESET_LOCK_TIMEOUT;
+      ADDRESS_TABLE_SELECT:    reset_value = {12'd0, RESET_TABLE_SELECT};
+      ADDRESS_TABLE_DATA:      reset_value = {8'd0, RESET_TRIM, 1'b0, RESET_BAND};
+      default:                 reset_value = '0;
+    endcase
+  end
+
+  assign reg_read_data = rst_n ? register_value : reset_value;
 
 endmodule

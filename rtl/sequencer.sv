@@ -208,7 +208,7 @@ module sequencer (
   end
 
   // Step through the sequences
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       state             <= IDLE;
       started           <= 1'b0;

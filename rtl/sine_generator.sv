@@ -103,7 +103,7 @@ module sine_generator (
   // Phase accumulator
   assign phase_sum = {1'b0, phase} + {1'b0, tone_step};
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       phase   <= '0;
       wrapped <= 1'b0;
@@ -120,7 +120,7 @@ module sine_generator (
   end
 
   // Table lookup
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       cosine       <= '0;
       cosine_first <= 1'b0;
@@ -145,7 +145,7 @@ module sine_generator (
 
   // Amplitude scaling
   // The product keeps every bit, so the modulator sees d without rounding.
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       d                <= '0;
       amplitude_in_use <= '0;

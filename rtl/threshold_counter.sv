@@ -3,6 +3,7 @@
 module threshold_counter (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        clear_n,
   input  logic        late,
   input  logic        gate,
   input  logic        tone_started,
@@ -101,8 +102,8 @@ module threshold_counter (
   // Each trial reads eight windows, one from each seed. The seed walks up and
   // down by one step a window, so the divider phase moves by only 1/16 VCO
   // cycle between windows.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk) begin
+    if (!clear_n) begin
       state             <= IDLE;
       seed              <= '0;
       descending        <= 1'b0;

@@ -97,7 +97,7 @@ A request to the modulator that is not answered within 512 reference cycles sets
 
 ## Reset
 
-`rst_n` resets every register at once, without a clock. The outputs then hold the values below until the clocks run and the release has passed each clock's synchroniser.
+`rst_n` sets the outputs at once, without a clock. They then hold the values below until the clocks run and the release has passed each clock's synchroniser.
 
 | Output | Reset value |
 |---|---|
@@ -109,6 +109,18 @@ A request to the modulator that is not answered within 512 reference cycles sets
 | `reg_read_data` | The register at `reg_address`, at its reset value |
 
 With `ref_clk` running and `fb_clk` stopped, the logic leaves reset and starts its retune, whose first request to the modulator times out. It then stops with `cal_fail` and `timeout` set.
+
+Only the registers that must be defined while a clock is stopped take the asynchronous reset. Every other register takes a synchronous reset from its clock's synchronised reset, so the layout needs no tie cells on set and reset pins for them.
+
+| Registers | Reset |
+|---|---|
+| The reset synchronisers, two flip-flops on each clock, in two copies | Asynchronous from `rst_n` |
+| The outputs `band`, `trim`, `preset`, `locked`, `cal_fail` and `busy` | Asynchronous, from the `ref_clk` synchroniser |
+| `n_prog`, and the modulator's `phase_error`, `update_done` and `gate` | Asynchronous, from the `fb_clk` synchroniser |
+| Both sides of every crossing: the Gray count and its two stages, `update` and its two stages, `update_done` and `output_valid`'s two stages, and the captures of `late` and the gate bit | Asynchronous, from the synchroniser of their clock |
+| All others, among them the sequencer, the register block and the table, the searches, the counters and the MASH | Synchronous, from the second copy of the synchroniser of their clock |
+
+Each clock has two copies of its reset synchroniser, one for the asynchronous resets and one for the synchronous ones, which release on the same edge. The synchronous resets act on the two edges that the synchroniser holds low after `rst_n` rises, so a register that holds anything while its clock is stopped is cleared before it is used. While the synchronous reset is low, `reg_read_data` reads the reset value of the register at `reg_address` from constants, and `output_valid` reads 0, so both are defined with the clocks stopped.
 
 
 ## Ports
@@ -230,4 +242,4 @@ The logic bench reads three inner nets besides the ports: `gate` and `fb_total` 
 | `reset_value_errors` | 0 | `make logic-reset`, Icarus 13 |
 | Lint | no warning | `make logic-lint`, Verilator 5.046 |
 | Synthesis | `check -assert` passes, no latch | `make logic-synth`, yosys 0.69 |
-| Size | 993 flip-flops, 24 of them on the falling edge, in 7034 generic cells | yosys 0.69, `synth -flatten` and `stat` |
+| Size | 1003 flip-flops, 24 of them on the falling edge and 89 with an asynchronous reset, in 6992 generic cells | yosys 0.69, `synth -flatten` and `stat` |

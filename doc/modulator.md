@@ -101,7 +101,9 @@ The longest register-to-register paths are the sweep's saturating addition and t
 
 ## Reset
 
-Asserting `rst_n` clears every register at once, without a clock, so the outputs are defined while `fb_clk` is stopped. `n_prog` is then `RESET_N0`, `phase_error` is 0, `update_done`, `output_valid` and `gate` are 0 and the mode is off. The release passes through two `fb_clk` flip-flops, so the modulator leaves reset on the second or third rising `fb_clk` edge after `rst_n` rises. Clear the `ref_clk` copy of `update` in the same reset, so that no request is pending after it.
+Asserting `rst_n` clears the outputs at once, without a clock, so they are defined while `fb_clk` is stopped. `n_prog` is then `RESET_N0`, `phase_error` is 0, and `update_done`, `output_valid` and `gate` are 0. The release passes through two `fb_clk` flip-flops, so the modulator leaves reset on the second or third rising `fb_clk` edge after `rst_n` rises. Clear the `ref_clk` copy of `update` in the same reset, so that no request is pending after it.
+
+Only the reset synchroniser, the synchroniser of `update` and the registers of `n_prog`, `phase_error`, `update_done` and `gate` take the asynchronous reset. Every other register, the mode and controls, the sine generator and the MASH among them, clears synchronously on the two edges that a second copy of the reset synchroniser holds low, and the mode is off from then on. `output_valid` reads 0 while that copy is low.
 
 ## Special cases
 
