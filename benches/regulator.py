@@ -104,7 +104,8 @@ def main():
     inputs.netlist_path.write_text(inputs.netlist)
 
     # Window and the regulator's input range
-    window, input_range = oscillator.usable_window(inputs.header, inputs.netlist_path, folder, inputs.vdd)
+    held = {}
+    window, input_range = oscillator.usable_window(inputs.header, inputs.netlist_path, folder, inputs.vdd, held=held)
     progress(f"window {window[0]:.3f} to {window[1]:.3f} V")
 
     # Loop and noise at the lightest and the heaviest ring load
@@ -114,7 +115,7 @@ def main():
 
     # DC supply rejection at the lock points and at band 7's 3.2 GHz
     points = lock_points.rejection_points(inputs.header, inputs.netlist_path, folder / "lock_points", inputs.vdd,
-                                          window)
+                                          window, oscillator.held_frequency(held, window[1]))
     worst_label, worst_rejection = lock_points.worst({label: point["rejection"] for label, point in points.items()})
     progress(f"least rejection {worst_rejection:.1f} dB at {worst_label}")
 

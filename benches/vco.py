@@ -20,12 +20,16 @@ def main():
     progress(f"vco bench at {inputs.corner}, {inputs.temp:g} C")
 
     # Window: pump compliance within the regulator's input range
-    window, _ = oscillator.usable_window(inputs.header, inputs.netlist_path, folder, inputs.vdd)
+    held = {}
+    window, _ = oscillator.usable_window(inputs.header, inputs.netlist_path, folder, inputs.vdd, held=held)
     points = oscillator.window_points(window)
     progress(f"window {window[0]:.3f} to {window[1]:.3f} V")
 
-    # Band 7 at mid-window first, then every run sized from the frequencies found before it
-    lows, centre, highs = oscillator.tuning_points(inputs.header, inputs.netlist_path, folder, points, inputs.vdd)
+    # Band 7 sized from its held steps at the window's top where they ran there, then every run
+    # sized from the frequencies found before it
+    top = oscillator.held_frequency(held, window[1])
+    lows, centre, highs = oscillator.tuning_points(inputs.header, inputs.netlist_path, folder, points, inputs.vdd,
+                                                   high_edge_hz=top)
 
     # Frequencies, one row a band
     table = [[lows[band]["frequency"], centre[band]["frequency"], highs[band]["frequency"]]

@@ -167,17 +167,23 @@ def search_middles(header_text, netlist_path, folder, vdd, middle):
         return list(pool.map(band_run, range(TOP_BAND))) + [top]
 
 
-def bracket_middles(header_text, netlist_path, folder, vdd, middle, goals):
+def bracket_middles(header_text, netlist_path, folder, vdd, middle, goals, top_expected_hz=None):
     """Mid-window frequencies of band 7 and of the bands that decide the search for each goal,
     as a dict by band.
 
-    Band 7 runs first, and the other bands' estimates follow from it by the nominal band step.
+    Band 7 runs first, sized from top_expected_hz where that is given and from its guess
+    otherwise, and the other bands' estimates follow from it by the nominal band step.
     The bands that bracket each goal among the frequencies known so far run next, sized from
     their estimates, until every bracket rests on measured bands. Should the measured frequencies
     not rise with the band code, every band is read.
     """
-    top = oscillator.run_point(header_text, netlist_path, folder, TOP_BAND, middle, vdd,
-                               oscillator.guess_frequency(TOP_BAND, middle), f"search_band{TOP_BAND}")["frequency"]
+    name = f"search_band{TOP_BAND}"
+    if top_expected_hz is None:
+        top = oscillator.run_point(header_text, netlist_path, folder, TOP_BAND, middle, vdd,
+                                   oscillator.guess_frequency(TOP_BAND, middle), name)["frequency"]
+    else:
+        top = oscillator.sized_point(header_text, netlist_path, folder, TOP_BAND, middle, vdd, top_expected_hz,
+                                     name)["frequency"]
     measured = {TOP_BAND: top}
 
     # Run each missing band, two at a time, sized from its estimate
@@ -205,18 +211,19 @@ def band_curves(header_text, netlist_path, folder, vdd, window, middles, edges):
 
     edges holds (band, "low" or "high") pairs.
     """
-    low, _, high = oscillator.window_points(window)
+    low, middle, high = oscillator.window_points(window)
     jobs = sorted(set(edges))
     if any(edge not in ("low", "high") for _, edge in jobs):
         raise LockPointError("an edge must be low or high")
 
-    # Run each edge, sized from its band's mid-window frequency
+    # Run each edge, sized from its band's mid-window frequency moved along the power of vctrl,
+    # which put every edge within 0.8 to 1.2 times its expectation in the CI run of commit 0744544
     def edge_run(job):
         band, edge = job
         vctrl = low if edge == "low" else high
-        guess, highest = (0.5, 1.0) if edge == "low" else (0.9, 2.0)
-        return oscillator.run_point(header_text, netlist_path, folder, band, vctrl, vdd, guess * middles[band],
-                                    f"curve_band{band}_{edge}", highest_hz=highest * middles[band])["frequency"]
+        expected = oscillator.scaled_frequency(middles[band], middle, vctrl)
+        return oscillator.sized_point(header_text, netlist_path, folder, band, vctrl, vdd, expected,
+                                      f"curve_band{band}_{edge}")["frequency"]
 
     with ThreadPoolExecutor(max_workers=POINT_WORKERS) as pool:
         return dict(zip(jobs, pool.map(edge_run, jobs)))
@@ -249,16 +256,23 @@ def held_point(header_text, netlist_path, folder, vdd, label, band, target_hz, s
             "inside": inside, "rejection": rejection}
 
 
-def rejection_points(header_text, netlist_path, folder, vdd, window):
-    """Rejection at the lock points of N = 6 and 12 in the searched bands and at band 7's 3.2 GHz."""
+def rejection_points(header_text, netlist_path, folder, vdd, window, high_edge_hz=None):
+    """Rejection at the lock points of N = 6 and 12 in the searched bands and at band 7's 3.2 GHz.
+
+    high_edge_hz, where given, is band 7's frequency at the window's high edge from an earlier
+    run, which sizes band 7's run at mid-window.
+    """
     folder = Path(folder)
     low, middle, high = oscillator.window_points(window)
+    top_expected = None
+    if high_edge_hz is not None:
+        top_expected = oscillator.MIDDLE_FROM_TOP * oscillator.scaled_frequency(high_edge_hz, high, middle)
 
     # Band search at the window's middle, on the bands that bracket each search frequency
     goals = [oscillator.search_frequency(divide * oscillator.REFERENCE_HZ) for divide in DIVIDES]
     progress(f"lock points: the bands about {', '.join(f'{goal / 1e9:.4f}' for goal in goals)} GHz "
              f"at mid-window {middle:.3f} V")
-    middles = bracket_middles(header_text, netlist_path, folder, vdd, middle, goals)
+    middles = bracket_middles(header_text, netlist_path, folder, vdd, middle, goals, top_expected)
     points = measured_plan(middles)
     sides = {label: curve_edge(middles[band], target) for label, band, target in points}
     for label, band, target in points:

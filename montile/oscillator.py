@@ -31,8 +31,10 @@ STEP_RANGE_S = (1.5e-12, 10e-12)
 # Highest ratio of true frequency to a run's guess that its first step allows for
 GUESS_MARGIN = 1.8
 
-# Nominal frequency ratio of adjacent bands, for sizing runs only
+# Nominal frequency ratio of adjacent bands, and the power of vctrl that the frequency follows
+# roughly, for sizing runs only
 BAND_STEP = 1.16
+VCTRL_POWER = 2.2
 
 # Retries after a step failure, each with tighter charge and current control
 RETRY_OPTIONS = ("", " chgtol=1e-15", " chgtol=1e-15 abstol=1e-13")
@@ -403,7 +405,7 @@ def operating_point(header_text, netlist_path, folder, f_target_hz, vdd, window)
 
 def guess_frequency(band, vctrl):
     """A frequency a little below the ring's at any corner, for a run's length and first step."""
-    return 0.6 * 2.3e9 * (max(vctrl, 0.3) / 0.4) ** 2.2 / BAND_STEP ** (7 - band)
+    return 0.6 * 2.3e9 * (max(vctrl, 0.3) / 0.4) ** VCTRL_POWER / BAND_STEP ** (7 - band)
 
 
 def points_at(header_text, netlist_path, folder, vctrl, vdd, tag):
@@ -429,6 +431,29 @@ SIZED_HIGHEST = 1.1
 LOW_EDGE_SIZE = (0.45, 0.8)
 HIGH_EDGE_SIZE = (1.0, 1.6)
 
+# From band 7's frequency at the window's top, which the range's held steps measure, band 7 at
+# mid-window runs 1.0 to 1.21 times and at the low edge 0.83 to 1.12 times what VCTRL_POWER
+# gives, at the nine corners and temperatures of the CI run of commit 0744544
+MIDDLE_FROM_TOP = 1.1
+
+
+def held_frequency(held, vctrl):
+    """Band 7's mean frequency over the held supply steps at vctrl, or None where none ran there."""
+    points = held.get(round(vctrl, 6)) if held else None
+    if points is None:
+        return None
+    frequency = float(np.mean([point["frequency"] for point in points]))
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise TuningError(f"the held steps at {vctrl:.3f} V give no frequency")
+    return frequency
+
+
+def scaled_frequency(frequency_hz, from_v, to_v):
+    """A frequency moved from one vctrl to another along VCTRL_POWER."""
+    if not (frequency_hz > 0 and from_v > 0 and to_v > 0):
+        raise TuningError("frequency and vctrl must be positive")
+    return frequency_hz * (to_v / from_v) ** VCTRL_POWER
+
 
 def sized_point(header_text, netlist_path, folder, band, vctrl, vdd, expected_hz, name):
     """One band at one vctrl, its run sized from the frequency that an earlier run leads to expect."""
@@ -452,26 +477,38 @@ def edge_expectations(middles_hz, top_middle_hz, top_low_hz, top_high_hz):
     return middles * values[1] / values[0], middles * values[2] / values[0]
 
 
-def tuning_points(header_text, netlist_path, folder, points, vdd):
+def tuning_points(header_text, netlist_path, folder, points, vdd, high_edge_hz=None):
     """Every band at the window's low edge, middle and high edge, as lists of points, band 0 first.
 
     Band 7 at mid-window runs first. The other bands at mid-window are sized from it by the
-    nominal band step, and band 7's edges from its middle as before. The other bands' edges are
-    then sized from their own middle and band 7's ratios of edge to middle.
+    nominal band step. The other bands' edges are then sized from their own middle and band 7's
+    ratios of edge to middle. high_edge_hz, where given, is band 7's frequency at the window's
+    high edge from an earlier run, and sizes band 7's runs; without it they are sized from
+    guesses as before.
     """
     low_v, middle_v, high_v = (float(value) for value in points)
     if not low_v < middle_v < high_v:
         raise TuningError("need the window's low edge, middle and high edge in order")
-    top = run_point(header_text, netlist_path, folder, 7, middle_v, vdd, guess_frequency(7, middle_v), "middle_band7")
+    if high_edge_hz is None:
+        top = run_point(header_text, netlist_path, folder, 7, middle_v, vdd, guess_frequency(7, middle_v),
+                        "middle_band7")
+    else:
+        top = sized_point(header_text, netlist_path, folder, 7, middle_v, vdd,
+                          MIDDLE_FROM_TOP * scaled_frequency(high_edge_hz, high_v, middle_v), "middle_band7")
     top_hz = top["frequency"]
 
     # Other middles and band 7's edges side by side
     jobs = [(sized_point, (header_text, netlist_path, folder, band, middle_v, vdd,
                            top_hz / BAND_STEP ** (7 - band), f"middle_band{band}"))
             for band in BANDS[:-1]]
-    for edge, vctrl, (share, highest) in (("low", low_v, LOW_EDGE_SIZE), ("high", high_v, HIGH_EDGE_SIZE)):
-        jobs.append((run_point, (header_text, netlist_path, folder, 7, vctrl, vdd, share * top_hz, f"{edge}_band7"),
-                     {"highest_hz": highest * top_hz}))
+    if high_edge_hz is None:
+        for edge, vctrl, (share, highest) in (("low", low_v, LOW_EDGE_SIZE), ("high", high_v, HIGH_EDGE_SIZE)):
+            jobs.append((run_point, (header_text, netlist_path, folder, 7, vctrl, vdd, share * top_hz,
+                                     f"{edge}_band7"), {"highest_hz": highest * top_hz}))
+    else:
+        jobs.append((sized_point, (header_text, netlist_path, folder, 7, low_v, vdd,
+                                   scaled_frequency(top_hz, middle_v, low_v), "low_band7")))
+        jobs.append((sized_point, (header_text, netlist_path, folder, 7, high_v, vdd, high_edge_hz, "high_band7")))
     found = run_points(jobs)
     middles = found[:-2] + [top]
     top_low, top_high = found[-2:]
@@ -698,18 +735,26 @@ def follow_range(vctrl, vreg, tail_current):
     return float(vctrl[first]), float(vctrl[last])
 
 
-def regulator_range(header_text, netlist_path, folder, vdd):
+def regulator_range(header_text, netlist_path, folder, vdd, held=None):
     """The regulator's input range with band 7's transistor ring running on vreg, in volts.
 
     The top comes from held supply steps, the bottom from two ramps of vctrl, which run beside
-    the steps. Every run is made in folder, by the bench that asks.
+    the steps. Every run is made in folder, by the bench that asks. held, where given, is a dict
+    that takes the two points of each held step by its vctrl, rounded to the microvolt.
     """
     folder = Path(folder)
     start = top_guess(vdd, header_temperature(header_text))
+    held = {} if held is None else held
+
+    # Keep each held step's points for the bench that asks
+    def rejection_at(vctrl):
+        high, low, rejection = held_steps(header_text, netlist_path, folder, vdd, vctrl)
+        held[round(vctrl, 6)] = (high, low)
+        return rejection
+
     with ThreadPoolExecutor(max_workers=1) as pool:
         ramps = pool.submit(ramp_range, header_text, netlist_path, folder, vdd)
-        top = held_top(lambda vctrl: held_rejection(header_text, netlist_path, folder, vdd, vctrl),
-                       start, RAMP_START_V + RAMP_SKIP_V, vdd - RAMP_TOP_MARGIN_V)
+        top = held_top(rejection_at, start, RAMP_START_V + RAMP_SKIP_V, vdd - RAMP_TOP_MARGIN_V)
         low, follows = ramps.result()
     high = min(top, follows)
     if not low < high:
@@ -815,9 +860,14 @@ def first_highest(guess_hz, expected_hz):
 
 def held_rejection(header_text, netlist_path, folder, vdd, vctrl):
     """DC supply rejection in dB with band 7's ring on vreg and vctrl held, from settled runs."""
+    return held_steps(header_text, netlist_path, folder, vdd, vctrl)[2]
+
+
+def held_steps(header_text, netlist_path, folder, vdd, vctrl):
+    """The top search's held supply steps at vctrl: both points and the rejection in dB."""
     step = 1 / (HELD_STEPS_PER_CYCLE * GUESS_MARGIN * guess_frequency(RANGE_BAND, vctrl))
     return supply_steps(header_text, netlist_path, folder, RANGE_BAND, vctrl, vdd, f"held_{vctrl * 1000:.0f}mv",
-                        settle_s=HELD_SETTLE_S, step_s=step)[2]
+                        settle_s=HELD_SETTLE_S, step_s=step)
 
 
 def held_top(rejection_at, start, low, high, steps=HELD_STEPS):
@@ -889,18 +939,19 @@ def next_held_point(readings, passed, failed, lowest, highest):
     return int(np.clip(index, lowest, highest))
 
 
-def usable_window(header_text, netlist_path, folder, vdd, pump_window=None):
+def usable_window(header_text, netlist_path, folder, vdd, pump_window=None, held=None):
     """The vctrl window: the pump's compliance within the regulator's input range.
 
     The regulator's range is taken with band 7's ring running on vreg, the heaviest load at the
-    top of the window. Returns the window and the regulator's range.
+    top of the window. Returns the window and the regulator's range. held, where given, takes
+    the points of the range's held supply steps (regulator_range).
     """
     folder = Path(folder)
     if pump_window is None:
         from montile import window as pump
         pump_window = pump.pump_window(header_text, netlist_path, folder, vdd)
     progress(f"pump window {pump_window[0]:.3f} to {pump_window[1]:.3f} V")
-    input_low, input_high = regulator_range(header_text, netlist_path, folder, vdd)
+    input_low, input_high = regulator_range(header_text, netlist_path, folder, vdd, held)
     progress(f"regulator input range {input_low:.3f} to {input_high:.3f} V, band 7's ring running")
     return intersect(pump_window, (input_low, input_high)), (input_low, input_high)
 

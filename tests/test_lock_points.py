@@ -163,3 +163,39 @@ def test_bracket_middles_reads_only_the_deciding_bands(monkeypatch, tmp_path):
     band1 = [run for run in runs if run[0] == 1][0]
     assert band1[1] == pytest.approx(oscillator.EXPECTED_SHARE * estimate)
     assert band1[2] == pytest.approx(oscillator.SIZED_HIGHEST * estimate)
+
+
+def test_bracket_middles_sizes_band_seven_from_an_expectation(monkeypatch, tmp_path):
+    print("lock points: band 7 sized from the expected frequency where one is given")
+    runs = {}
+
+    def fake_point(header, netlist, folder, band, vctrl, vdd, guess, name=None, **options):
+        runs[band] = (guess, options.get("highest_hz"))
+        return {"frequency": MIDDLES[band] * GHZ}
+
+    monkeypatch.setattr(oscillator, "run_point", fake_point)
+    lock_points.bracket_middles("", "", tmp_path, 0.7, 0.49, [1.5625 * GHZ], top_expected_hz=3.5 * GHZ)
+    assert runs[7] == pytest.approx((oscillator.EXPECTED_SHARE * 3.5 * GHZ, oscillator.SIZED_HIGHEST * 3.5 * GHZ))
+    with pytest.raises(TuningError):
+        lock_points.bracket_middles("", "", tmp_path, 0.7, 0.49, [1.5625 * GHZ], top_expected_hz=float("nan"))
+
+
+def test_band_curves_size_each_edge_along_the_power_of_vctrl(monkeypatch, tmp_path):
+    print("lock points: each edge run sized from its band's middle moved to the edge")
+    runs = {}
+
+    def fake_point(header, netlist, folder, band, vctrl, vdd, guess, name=None, **options):
+        runs[name] = (guess, options.get("highest_hz"))
+        return {"frequency": MIDDLES[band] * GHZ * (vctrl / 0.5) ** 2}
+
+    monkeypatch.setattr(oscillator, "run_point", fake_point)
+    middles = {band: MIDDLES[band] * GHZ for band in (1, 7)}
+    found = lock_points.band_curves("", "", tmp_path, 0.7, [0.4, 0.6], middles, [(1, "low"), (7, "high"), (1, "low")])
+    assert sorted(found) == [(1, "low"), (7, "high")]
+    low = MIDDLES[1] * GHZ * 0.8 ** oscillator.VCTRL_POWER
+    high = MIDDLES[7] * GHZ * 1.2 ** oscillator.VCTRL_POWER
+    assert runs["curve_band1_low"] == pytest.approx((oscillator.EXPECTED_SHARE * low, oscillator.SIZED_HIGHEST * low))
+    assert runs["curve_band7_high"] == pytest.approx((oscillator.EXPECTED_SHARE * high,
+                                                      oscillator.SIZED_HIGHEST * high))
+    with pytest.raises(LockPointError):
+        lock_points.band_curves("", "", tmp_path, 0.7, [0.4, 0.6], middles, [(1, "middle")])

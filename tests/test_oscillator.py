@@ -641,3 +641,55 @@ def test_tuning_points_size_every_run_from_the_runs_before(monkeypatch, tmp_path
     expected = 0.55 * middles[0]
     assert sizes["low_band0"] == pytest.approx((oscillator.EXPECTED_SHARE * expected,
                                                 oscillator.SIZED_HIGHEST * expected))
+
+
+def test_tuning_points_size_band_seven_from_the_window_top(monkeypatch, tmp_path):
+    print("oscillator: band 7's runs sized from its frequency at the window's top")
+    runs = {}
+
+    def fake_point(header, netlist, folder, band, vctrl, vdd, guess, name=None, **options):
+        runs[name] = (guess, options.get("highest_hz"))
+        return {"frequency": 2 * GHZ * (vctrl / 0.5) ** 2 * 1.16 ** (band - 7), "duty": 0.5}
+
+    monkeypatch.setattr(oscillator, "run_point", fake_point)
+    oscillator.tuning_points("", "", tmp_path, [0.4, 0.5, 0.6], 0.7, high_edge_hz=2.9 * GHZ)
+    middle = oscillator.MIDDLE_FROM_TOP * 2.9 * GHZ * (0.5 / 0.6) ** oscillator.VCTRL_POWER
+    assert runs["middle_band7"] == pytest.approx((oscillator.EXPECTED_SHARE * middle, oscillator.SIZED_HIGHEST * middle))
+    assert runs["high_band7"] == pytest.approx((oscillator.EXPECTED_SHARE * 2.9 * GHZ,
+                                                oscillator.SIZED_HIGHEST * 2.9 * GHZ))
+    low = 2 * GHZ * (0.4 / 0.5) ** oscillator.VCTRL_POWER
+    assert runs["low_band7"] == pytest.approx((oscillator.EXPECTED_SHARE * low, oscillator.SIZED_HIGHEST * low))
+
+
+def test_held_frequency_of_the_window_top():
+    print("oscillator: band 7's mean frequency over both held steps, none where none ran")
+    held = {0.595: ({"frequency": 5.2852e9}, {"frequency": 5.2810e9})}
+    assert oscillator.held_frequency(held, 0.5950000001) == pytest.approx(5.2831e9)
+    assert oscillator.held_frequency(held, 0.590) is None
+    assert oscillator.held_frequency({}, 0.595) is None
+    with pytest.raises(TuningError):
+        oscillator.held_frequency({0.595: ({"frequency": float("nan")}, {"frequency": 5.2e9})}, 0.595)
+
+
+def test_scaled_frequency_follows_the_power_of_vctrl():
+    print("oscillator: a frequency moved along vctrl's power, both ways")
+    assert oscillator.scaled_frequency(4e9, 0.6, 0.3) == pytest.approx(4e9 / 2 ** oscillator.VCTRL_POWER)
+    assert oscillator.scaled_frequency(1e9, 0.3, 0.6) == pytest.approx(1e9 * 2 ** oscillator.VCTRL_POWER)
+    with pytest.raises(TuningError):
+        oscillator.scaled_frequency(-1e9, 0.3, 0.6)
+
+
+def test_regulator_range_keeps_the_held_points(monkeypatch, tmp_path):
+    print("regulator: the range's held steps are kept by vctrl for the bench")
+    readings = {0.595: 33.6, 0.600: 31.7}
+
+    def fake_steps(header, netlist, folder, vdd, vctrl):
+        return {"frequency": 5.29e9}, {"frequency": 5.28e9}, readings[round(vctrl, 6)]
+
+    monkeypatch.setattr(oscillator, "held_steps", fake_steps)
+    monkeypatch.setattr(oscillator, "ramp_range", lambda *arguments: (0.385, 0.620))
+    held = {}
+    low, high = oscillator.regulator_range("* tt\n.temp 25\n", "", tmp_path, 0.70, held)
+    assert (low, high) == (0.385, 0.595)
+    assert sorted(held) == [0.595, 0.6]
+    assert oscillator.held_frequency(held, high) == pytest.approx(5.285e9)
