@@ -19,26 +19,46 @@ module mash11 (
   logic        first_valid;
   logic [24:0] second_residue;
   logic        second_carry_previous;
-  logic [25:0] first_sum;
   logic [25:0] second_sum;
   logic        second_carry;
   logic [2:0]  seed_in_use;
+  logic [21:0] low_sum;
+  logic [4:0]  high_sum;
+  logic [4:0]  top [2];
+  logic        up [2];
+  logic        down [2];
+  logic [4:0]  stepped_top [2];
   logic        step_up;
   logic        step_down;
   logic [25:0] stepped_sum;
 
-  // Accumulator sums
-  assign first_sum    = {1'b0, first_residue} + {1'b0, x};
+  // Second accumulator sum
   assign second_sum   = {1'b0, second_residue} + {1'b0, first_residue};
   assign second_carry = second_sum[25];
+
+  // Split the first sum at bit 21
+  // The seed step acts on the top five bits, so both outcomes of the carry
+  // into bit 21 are stepped while the low 21 bits add, and the carry only
+  // picks one. The sum equals first_residue + x with the step added on top.
+  assign low_sum  = {1'b0, first_residue[20:0]} + {1'b0, x[20:0]};
+  assign high_sum = {1'b0, first_residue[24:21]} + {1'b0, x[24:21]};
 
   // Step the seed by 1/16
   // A new seed moves the first accumulator's state by 1/16 a cycle, in a cycle
   // where the sum stays within 0 to 2. The output then keeps its range of
   // -1 to +2, and the divider phase moves by 1/16 VCO cycle a step.
-  assign step_up      = advance && (seed_in_use < seed) && (first_sum[25:21] != 5'b11111);
-  assign step_down    = advance && (seed_in_use > seed) && (first_sum[25:21] != 5'b00000);
-  assign stepped_sum  = first_sum + {step_up ? 5'b00001 : (step_down ? 5'b11111 : 5'b00000), 21'd0};
+  always_comb begin
+    for (int carry = 0; carry < 2; carry++) begin
+      top[carry]         = high_sum + 5'(carry);
+      up[carry]          = advance && (seed_in_use < seed) && (top[carry] != 5'b11111);
+      down[carry]        = advance && (seed_in_use > seed) && (top[carry] != 5'b00000);
+      stepped_top[carry] = top[carry] + (up[carry] ? 5'b00001 : (down[carry] ? 5'b11111 : 5'b00000));
+    end
+  end
+
+  assign step_up      = up[low_sum[21]];
+  assign step_down    = down[low_sum[21]];
+  assign stepped_sum  = {stepped_top[low_sum[21]], low_sum[20:0]};
   assign seed_stepped = step_up || step_down;
   assign seed_settled = (seed_in_use == seed);
 

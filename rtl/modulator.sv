@@ -44,15 +44,24 @@ module modulator #(
   logic [2:0]         seed_reg;
   logic [1:0]         gate_width_reg;
   logic [3:0]         sweep_reg;
+  logic [1:0]         mode_next;
+  logic [11:0]        fraction_next;
+  logic [11:0]        amplitude_next;
+  logic               request_next;
+  logic [11:0]        amplitude_after;
+  logic [3:0]         sweep_next;
+  logic signed [24:0] d;
   logic [25:0]        swept;
+  logic [24:0]        x_next;
   logic signed [25:0] gate_limit;
   logic               running;
   logic [1:0]         fill;
   logic               advance;
-  logic signed [24:0] d;
   logic [24:0]        x;
   logic signed [2:0]  y;
   logic signed [25:0] mash_phase_error;
+  logic               amplitude_applied_ahead;
+  logic               amplitude_settled_ahead;
   logic               amplitude_applied;
   logic               amplitude_settled;
   logic               seed_stepped;
@@ -164,28 +173,65 @@ module modulator #(
 
   assign advance = running && fill[1];
 
+  // Take the next controls
+  // The sine pipeline and the input register work one cycle ahead of the
+  // first accumulator, so they use the values that the control registers take
+  // on this edge.
+  assign mode_next      = (start || (adjust && mode_change)) ? mode : mode_reg;
+  assign fraction_next  = request ? fraction : fraction_reg;
+  assign amplitude_next = request ? amplitude : amplitude_reg;
+  assign sweep_next     = request ? sweep : sweep_reg;
+
+  // Foresee the next cycle's amplitude
+  // A request in the next cycle shows already in the synchroniser's first
+  // stage, and the controls hold still from before its toggle.
+  assign request_next    = update_meta ^ (request ? update_sync : update_done);
+  assign amplitude_after = request_next ? amplitude : amplitude_next;
+
   // Tone source
   sine_generator tone (
-    .clk       (fb_clk),
-    .rst_n     (fb_clear_n),
-    .start     (start),
-    .tone_step (tone_step_reg),
-    .amplitude         (amplitude_reg),
+    .clk               (fb_clk),
+    .rst_n             (fb_clear_n),
+    .start             (start),
+    .start_tone_step   (tone_step),
+    .tone_step         (tone_step_reg),
+    .amplitude         (amplitude_next),
+    .amplitude_after   (amplitude_after),
     .d                 (d),
-    .amplitude_applied (amplitude_applied),
-    .amplitude_settled (amplitude_settled)
+    .amplitude_applied (amplitude_applied_ahead),
+    .amplitude_settled (amplitude_settled_ahead)
   );
 
-  // Select modulator input
+  // Align the amplitude flags with the accumulator
+  always_ff @(posedge fb_clk) begin
+    if (!fb_clear_n) begin
+      amplitude_applied <= 1'b0;
+      amplitude_settled <= 1'b1;
+    end else begin
+      amplitude_applied <= amplitude_applied_ahead;
+      amplitude_settled <= amplitude_settled_ahead;
+    end
+  end
+
+  // Register modulator input
   // Inverting the sign bit of d adds one half in offset binary. In tone mode
   // the input also carries sweep / 4096, which turns the first accumulator's
   // offset slowly through every value, so that the cycles that pass the gate
   // fall at every phase of the tone. The loop tracks this small frequency
   // offset with no phase error. The sum saturates, which only amplitudes above
-  // 0.498 can reach.
-  assign swept = {1'b0, ~d[24], d[23:0]} + {9'd0, sweep_reg, 13'd0};
-  assign x     = (mode_reg != MODE_TONE) ? {fraction_reg, 13'd0}
-               : (swept[25] ? 25'h1ffffff : swept[24:0]);
+  // 0.498 can reach. The register keeps this sum and the mode's select out of
+  // the first accumulator's cycle.
+  assign swept  = {1'b0, ~d[24], d[23:0]} + {9'd0, sweep_next, 13'd0};
+  assign x_next = (mode_next != MODE_TONE) ? {fraction_next, 13'd0}
+                : (swept[25] ? 25'h1ffffff : swept[24:0]);
+
+  always_ff @(posedge fb_clk) begin
+    if (!fb_clear_n) begin
+      x <= '0;
+    end else begin
+      x <= x_next;
+    end
+  end
 
   // Delta-sigma core
   mash11 core (

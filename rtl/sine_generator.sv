@@ -4,8 +4,10 @@ module sine_generator (
   input  logic               clk,
   input  logic               rst_n,
   input  logic               start,
+  input  logic        [15:0] start_tone_step,
   input  logic        [15:0] tone_step,
   input  logic        [11:0] amplitude,
+  input  logic        [11:0] amplitude_after,
   output logic signed [24:0] d,
   output logic               amplitude_applied,
   output logic               amplitude_settled
@@ -101,6 +103,9 @@ module sine_generator (
   assign negative = phase[15] ^ phase[14];
 
   // Phase accumulator
+  // The pipeline runs one cycle ahead of the first accumulator, which takes d
+  // through a register. A start therefore loads the phase after one step and
+  // the table value of phase 0 together.
   assign phase_sum = {1'b0, phase} + {1'b0, tone_step};
 
   always_ff @(posedge clk) begin
@@ -109,8 +114,8 @@ module sine_generator (
       wrapped <= 1'b0;
       fresh   <= 1'b0;
     end else if (start) begin
-      phase   <= '0;
-      wrapped <= 1'b0;
+      phase   <= start_tone_step;
+      wrapped <= (start_tone_step == '0);
       fresh   <= 1'b1;
     end else begin
       phase   <= phase_sum[15:0];
@@ -125,7 +130,7 @@ module sine_generator (
       cosine       <= '0;
       cosine_first <= 1'b0;
     end else if (start) begin
-      cosine       <= '0;
+      cosine       <= $signed({1'b0, quarter_sine(6'd63)});
       cosine_first <= 1'b0;
     end else begin
       cosine       <= negative ? -$signed({1'b0, quarter_sine(address)})
@@ -139,18 +144,32 @@ module sine_generator (
   // running sum of the tone lies within about half a sample of its centre, so
   // the divider phase centre moves by at most about half the amplitude change
   // in VCO cycles, instead of up to that change / (2 sin(pi f_m / f_fb)).
-  assign amplitude_used    = (cosine_first || fresh) ? amplitude : amplitude_in_use;
-  assign amplitude_applied = (cosine_first || fresh) && (amplitude_in_use != amplitude);
+  assign amplitude_applied = (cosine_first || fresh || start) && (amplitude_in_use != amplitude);
   assign amplitude_settled = (amplitude_in_use == amplitude);
 
+  // Choose the amplitude a cycle ahead
+  // The multiplier takes the amplitude straight from a register. It holds
+  // amplitude_after, the amplitude input of the next cycle, when that cycle
+  // starts a tone or follows a wrap, and otherwise keeps its value.
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      amplitude_used <= '0;
+    end else if (start || wrapped) begin
+      amplitude_used <= amplitude_after;
+    end
+  end
+
   // Amplitude scaling
-  // The product keeps every bit, so the modulator sees d without rounding.
+  // The product keeps every bit, so the modulator sees d without rounding. A
+  // start takes the new amplitude at once, as the first sample of the tone
+  // will.
   always_ff @(posedge clk) begin
     if (!rst_n) begin
       d                <= '0;
       amplitude_in_use <= '0;
     end else if (start) begin
       d                <= '0;
+      amplitude_in_use <= amplitude;
     end else begin
       d                <= 25'($signed({1'b0, amplitude_used}) * cosine);
       amplitude_in_use <= amplitude_used;

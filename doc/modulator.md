@@ -95,7 +95,21 @@ Both outputs are registers on `fb_clk` and change only just after a rising edge.
 
 The divider takes the word launched on `fb` edge j for the interval from edge j + 1 to edge j + 2 (see Feedback divider, section Load point). The word N0 + y[k] therefore sets the interval that ends on edge k + 7. That edge trails the ideal fractional-N edge by seed / 16 - e2[k] + e2[k-1] VCO cycles. The loop removes the constant seed / 16, so a positive `phase_error` means the edge comes early. The `phase_error` value that stands after edge j describes `fb` edge j + 2, and a threshold counter must pair it with the sampler's reading of that edge.
 
-The longest register-to-register paths are the sweep's saturating addition and the first accumulator's 26-bit addition followed by the seed step in its top five bits, and the 13 by 13 bit product behind the amplitude select. Time `fb_clk` at the shortest divider cycle.
+### Pipeline
+
+The first accumulator's cycle holds one 26-bit addition and nothing before it. Three registers keep the other steps out of it.
+
+| Register | What it holds | What it takes out of the accumulator's cycle |
+|---|---|---|
+| `x` | The MASH input, 1/2 + d + `sweep` / 4096 saturated, or the constant | The sweep's addition, the saturation and the mode's select |
+| `amplitude_used` in the sine generator | The amplitude of the next product | The amplitude select in front of the multiplier |
+| `amplitude_applied`, `amplitude_settled` | The sine generator's amplitude flags, one cycle late | Nothing; they bring the flags back into step with the accumulator |
+
+The input register would add a cycle of latency, so the sine generator runs one cycle ahead instead. A start loads the tone phase after one step and the table value of phase 0 at once, and the input register and the sine generator take the controls that the modulator's own registers take on the same edge. The accumulator sees the same inputs on the same edges as before, and `n_prog`, `phase_error`, `gate`, `update_done` and `output_valid` are unchanged cycle for cycle, so the timing table above still holds.
+
+Inside the cycle, the first sum is split at bit 21. The seed step acts only on the top five bits, so both outcomes of the carry into bit 21 are stepped while the low 21 bits add, and the carry then picks one.
+
+The longest register-to-register paths are now the first and second accumulators' additions and the 13 by 12 bit product. Time `fb_clk` at the shortest divider cycle.
 
 `gate` is 1 when the quantisation error of an `fb` edge lies strictly between -1/16 and +1/16 VCO cycle (`phase_error` from -2^21 + 1 to 2^21 - 1). With `gate_width` above 0 the limit is 1/32, 1/64 or 1/128 VCO cycle. It is registered twice behind `phase_error`, so the value that stands after edge j describes edge j itself. A sampler reading of edge j can therefore be paired with `gate` taken at any time between edge j and edge j + 1.
 
