@@ -82,8 +82,9 @@ A second round cut the point runs that follow the window, and left the window it
 
 ### Changes
 
-- **Sizing of the tuning points.** The `vco` bench now runs band 7 at mid-window first, then the other bands at mid-window and band 7 at the window's edges, then the other bands' edges (`montile.oscillator.tuning_points`). Each run after band 7's is sized from the frequency that the runs before it lead it to expect (`montile.oscillator.sized_point`): its length counts the usual cycles at 0.9 times that frequency, and its first step allows for 1.1 times it. A band's edge is expected at band 7's ratio of edge to middle, which differs by 2 to 4 % between bands at tt_0v70_25c. The earlier runs, sized from guesses of 0.45, 0.8 and 1.0 times the band's middle, ran 20 to 40 % longer than their cycles need and at 70 to 90 steps a cycle. Band 7's own runs keep their sizing.
-- **Band search of the lock points.** The `reg` bench runs band 7 at mid-window and then only the bands that bracket each search frequency, (N + 1/4) times 250 MHz for N = 6 and 12 (`montile.lock_points.bracket_middles`). A band's frequency rises with its code, so the band nearest the search frequency is one of these two, and the choice is the same as from all eight. Should the measured frequencies not rise with the code, every band runs. At tt_0v70_25c this is five runs instead of eight, each sized from band 7.
+- **Sizing of the tuning points.** The `vco` bench now runs band 7 at mid-window first, then the other bands at mid-window and band 7 at the window's edges, then the other bands' edges (`montile.oscillator.tuning_points`). Each run after band 7's is sized from the frequency that the runs before it lead it to expect (`montile.oscillator.sized_point`): its length counts the usual cycles at 0.9 times that frequency, and its first step allows for 1.1 times it. A band's edge is expected at band 7's ratio of edge to middle, which differs by 2 to 4 % between bands at tt_0v70_25c. The earlier runs, sized from guesses of 0.45, 0.8 and 1.0 times the band's middle, ran 20 to 40 % longer than their cycles need and at 70 to 90 steps a cycle.
+- **Band 7 from the window's top.** The held supply steps of the range's top run band 7 at the window's top, and `montile.oscillator.usable_window` now hands their points to the bench that asks (`held`). Band 7 at the window's top is expected at their mean frequency, at mid-window at 1.1 times that frequency moved along the power 2.2 of vctrl, and at the low edge at its mid-window frequency moved the same way. In the CI run of commit 0744544 band 7 ran at 1.0 to 1.21 times the first and 0.83 to 1.12 times the last of these at all nine corners and temperatures. At ff_0v735_m40c and 25 C the `reg` bench's band 7 search run, whose guess lay too low for its step, no longer ran twice. The `vco` bench's band 7 at mid-window is sized the same way, but the `vco` bench was not run at that corner. Where the pump's window cuts the range's top, no held step ran there and band 7 is sized from guesses as before.
+- **Band search of the lock points.** The `reg` bench runs band 7 at mid-window and then only the bands that bracket each search frequency, (N + 1/4) times 250 MHz for N = 6 and 12 (`montile.lock_points.bracket_middles`). A band's frequency rises with its code, so the band nearest the search frequency is one of these two, and the choice is the same as from all eight. Should the measured frequencies not rise with the code, every band runs. At tt_0v70_25c this is five runs instead of eight, each sized from band 7, and band 7 itself is sized from its held steps at the window's top as in the `vco` bench. The edge runs of the lock points are sized from their band's middle moved along the power of vctrl, where they took 0.5 or 0.9 times the middle for their length and 1.0 or 2.0 times it for their step.
 - **First step of the held lock points.** Where the step that the guess sets is too coarse for the frequency that the band's curve gives at the point, the held supply steps start at the step for that frequency (`montile.oscillator.first_highest`). Before, each such run was repeated at that step. In the CI run of commit 0744544 this repeated four held runs at ff_0v735_m40c at 25 and at 125 C, and two at -40 C.
 - **Tones of a slow ring.** A ring below 2.5 GHz reached the longest step of 10 ps before its 40 steps a cycle, so the light load's tone run (band 0 at the window's bottom, 0.46 to 1.07 GHz) ran at 10 ps. Tone runs may now take steps of up to 15 ps. Run again from the CI run's decks of the light load, the crossover, phase margin and bandwidth moved as below, with 5777 time points against 8661 at ss_0v665_125c. At 20 ps the bandwidth moved by 0.8 %, so 15 ps was kept. Fast rings are not affected.
 
@@ -100,27 +101,51 @@ These runs are in build/sim/osc2/scratch/tones, two at a time, and all figures a
 
 ### Runs before and after
 
-Each run is one bench at tt_0v70_25c and 25 C, `signoff sim signoff/montile.toml BENCH --corner tt_0v70_25c --at temp=25 -j 2`, timed with `/usr/bin/time` around signoff. The runs before are of commit 8b089a4, from a copy of that commit with the same netlists, and the runs after of the tree with these changes. The run folders are under build/sim/osc2. Other work shared the machine at a load average of 2 to 22, so CPU varies with the load as in the first round, and the transient time points are the steadier measure.
+Each run is one bench at one corner and temperature, `signoff sim signoff/montile.toml BENCH --corner CORNER --at temp=T -j 2`, timed with `/usr/bin/time` around signoff. The runs before are of commit 8b089a4, from a copy of that commit with the same netlists, and the runs after of the tree with these changes. The run folders are under build/sim/osc2. Other work shared the machine at a load average of 2 to 22, so CPU varies with the load as in the first round, and the transient time points are the steadier measure.
 
-| Bench | Before: CPU, wall, time points | After: CPU, wall, time points | Runs |
+| Bench, corner, temperature | Before: CPU, wall, time points | After: CPU, wall, time points | Runs |
 |---|---|---|---|
-| `vco` | 292 s, 219 s, 37754 | 245 s, 206 s, 34888 | vco-before, vco-after |
-| `reg` | 420 s, 642 s, 57402 | 386 s, 301 s, 51469 | reg-before, reg-after |
+| `vco`, tt_0v70_25c, 25 C | 292 s, 219 s, 37754 | 245 s, 143 s, 34337 | vco-before, vco-after2 |
+| `reg`, tt_0v70_25c, 25 C | 420 s, 642 s, 57402 | 377 s, 315 s, 50462 | reg-before, reg-after2 |
+| `reg`, ff_0v735_m40c, 25 C | 552 s, 468 s, 63597 | 437 s, 328 s, 55752 | reg-ff25-before, reg-ff25-after |
 
-The `vco` bench's 24 points wrote 19440 time points against 22306, and its window 15448 both times, 44 % of the bench. The `reg` bench's band search wrote 3947 time points against 7010 and its light load's tone run 5750 against 8622. The `supply` bench uses none of the changed runs and was not run again.
+The runs vco-after and reg-after are of the first part of these changes, without band 7's sizing from the window's top and the lock points' edge sizing, and gave 245 s and 386 s of CPU. In vco-after2 the `vco` bench's 24 points wrote 18889 time points against 22306, and its window 15448 both times, 45 % of the bench. In reg-after2 the `reg` bench's band search wrote 3791 time points against 7010, its edge runs 2260 against 3109 and its light load's tone run 5750 against 8622. At ff_0v735_m40c and 25 C the run before repeated band 7's search run and all four held runs of N = 12 and band 7's 3.2 GHz at a finer step, and the run after repeated none, with four search runs instead of eight. The `supply` bench uses none of the changed runs and was not run again.
 
 ### Figures
 
-Every figure of the `vco` bench came out the same to the printed digits but two: `f_low_ghz` 0.688158 against 0.688335 after, and `overlap_min_pct` 121.141 against 121.186. The band frequencies at the edges moved by 1 MHz at most. The `reg` bench's figures that moved are below. Its light load's tone run still found the response within 3 dB at its highest tone, so the AC run stood in as before. All figures are from the schematic.
+The figures that moved are below, before (vco-before, reg-before) and after (vco-after2, reg-after2), all from the schematic. The others came out the same to the printed digits: the window of 0.385 to 0.595 V, the `reg` bench's loop, noise, headroom and settling figures, and each lock point's band. The light load's tone run still found the response within 3 dB at its highest tone, so the AC run stood in as before. The largest move is 0.09 % of the duty cycle.
 
 | Figure | tt_0v70_25c, 25 C before | after |
 |---|---|---|
-| `psrr_db` (least of the lock points) | 48.4146 dB | 48.4129 dB |
-| `psrr_n12_db` | 48.8273 dB | 48.8266 dB |
-| `vctrl_n6_v` | 0.488858 | 0.488876 |
-| `frequency_n6_ghz` | 1.49796 | 1.4981 |
-| `vctrl_n12_v` | 0.475208 | 0.475243 |
-| `frequency_n12_ghz` | 2.99657 | 2.99706 |
+| `vco.f_low_ghz` | 0.688158 | 0.688335 |
+| `vco.f_high_ghz` | 5.30159 | 5.30194 |
+| `vco.overlap_min_pct` | 121.141 | 121.193 |
+| `vco.gain_min_f0_per_v` | 4.11265 | 4.11079 |
+| `vco.tuning_min_ratio` | 2.56803 | 2.56896 |
+| `vco.ck_duty_pct` | 47.8081 | 47.7631 |
+| `reg.psrr_db` (least of the lock points) | 48.4146 dB | 48.4112 dB |
+| `reg.psrr_n12_db` | 48.8273 dB | 48.8262 dB |
+| `reg.psrr_band7_db` | 49.1714 dB | 49.1724 dB |
+| `reg.vctrl_n6_v` | 0.488858 | 0.488938 |
+| `reg.frequency_n6_ghz` | 1.49796 | 1.49834 |
+| `reg.vctrl_n12_v` | 0.475208 | 0.475257 |
+| `reg.frequency_n12_ghz` | 2.99657 | 2.99723 |
+| `reg.vctrl_band7_v` | 0.455813 | 0.455739 |
+| `reg.frequency_band7_ghz` | 3.20125 | 3.20006 |
+
+At ff_0v735_m40c and 25 C the lock points' figures moved as below (reg-ff25-before, reg-ff25-after), and the others came out the same to the printed digits.
+
+| Figure | ff_0v735_m40c, 25 C before | after |
+|---|---|---|
+| `reg.psrr_db` (N = 12) | 46.4392 dB | 46.4389 dB |
+| `reg.psrr_n6_db` | 47.3321 dB | 47.3316 dB |
+| `reg.psrr_band7_db` | 47.5049 dB | 47.5047 dB |
+| `reg.vctrl_n6_v` | 0.447579 | 0.447635 |
+| `reg.frequency_n6_ghz` | 1.49645 | 1.49666 |
+| `reg.vctrl_n12_v` | 0.510623 | 0.510609 |
+| `reg.frequency_n12_ghz` | 3.00623 | 3.0055 |
+| `reg.vctrl_band7_v` | 0.411907 | 0.41195 |
+| `reg.frequency_band7_ghz` | 3.20623 | 3.20663 |
 
 ## Left out
 
