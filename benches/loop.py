@@ -39,6 +39,11 @@ PRESET_MIDDLE = 1
 # Points of the chosen band's curve that the settling run adds to the window's edges and middle
 EXTRA_POINTS = (0.25, 0.75)
 
+# Mid-window runs side by side. The seven bands below band 7 run at once, since the transistor
+# runs wait for them. Later ring runs keep the oscillator's own count, so that the block
+# measurement's edge runs leave cores to the operating point's runs.
+MIDDLE_WORKERS = 7
+
 # Preset runs. The first settles from the operating point, and its slow nodes are then moved
 # to their settled values, because the ring's open load plates settle through 1 MOhm over
 # 10 to 20 ns, far longer than the lock run can wait. Each later run starts from the last
@@ -431,14 +436,15 @@ def main():
     # Usable window, for the operating point and the model's blocks
     usable, _ = oscillator.usable_window(inputs.header, inputs.netlist_path, folder / "window", inputs.vdd)
 
+    # Every band at mid-window, once for the operating point and the model's blocks
+    middles = middle_points(inputs, folder / "oscillator", usable)
+
     # Measure the blocks and run the settling run beside the transistor runs
     blocks = ThreadPoolExecutor(max_workers=1)
-    branch = blocks.submit(settling_branch, inputs, folder, usable)
+    branch = blocks.submit(settling_branch, inputs, folder, usable, middles)
 
     # Operating point from the oscillator's own runs
-    band, vctrl, gain = oscillator.operating_point(
-        inputs.header, inputs.netlist_path, folder / "oscillator", F_TARGET, inputs.vdd, usable
-    )
+    band, vctrl, gain = operating_point(inputs, folder / "oscillator", usable, middles)
     trim = preset_code(gain, inputs.res_spread, inputs.cap_spread)
     spice.progress(f"transistor run: band {band}, vctrl {vctrl:.4f} V, gain {gain / 1e9:.2f} GHz/V, trim {trim}")
 
@@ -478,9 +484,48 @@ def main():
     spice.figure("wall_s", time.monotonic() - wall_start)
 
 
-def settling_branch(inputs, folder, window_v):
+def middle_points(inputs, folder, window_v):
+    """Every band at the window's middle, band 0 first, with MIDDLE_WORKERS runs at a time."""
+    middle = oscillator.window_points(window_v)[1]
+    spice.progress(f"operating point for {F_TARGET / 1e9:g} GHz: every band at mid-window {middle:.3f} V")
+    workers = oscillator.WORKERS
+    oscillator.WORKERS = MIDDLE_WORKERS
+    try:
+        return oscillator.points_at(inputs.header, inputs.netlist_path, folder, middle, inputs.vdd, "search")
+    finally:
+        oscillator.WORKERS = workers
+
+
+def operating_point(inputs, folder, window_v, middles):
+    """Band, vctrl and local gain in Hz/V for F_TARGET from every band's mid-window point.
+
+    The steps after the mid-window runs of oscillator.operating_point, on the points that this
+    run has already made: the band nearest the search frequency, its window edges, then a pair
+    10 mV apart about the estimate, whose slope is the gain.
+    """
+    low, middle, high = oscillator.window_points(window_v)
+    frequencies = [point["frequency"] for point in middles]
+    band = oscillator.choose_band(frequencies, F_TARGET)
+    spice.progress(f"operating point: band {band}, mid-window {frequencies[band] / 1e9:.4f} GHz against "
+                   f"{oscillator.search_frequency(F_TARGET) / 1e9:.4f} GHz")
+
+    # Edges of the chosen band, then a pair 10 mV apart about the estimate
+    edges = oscillator.tuning(inputs.header, inputs.netlist_path, folder, band, [low, high], inputs.vdd,
+                              0.5 * frequencies[band])
+    estimate, _ = oscillator.vctrl_for([low, middle, high], [edges[0], frequencies[band], edges[1]], F_TARGET)
+    near = [estimate - 0.005, estimate + 0.005]
+    near_frequencies = oscillator.tuning(inputs.header, inputs.netlist_path, folder, band, near, inputs.vdd,
+                                         0.8 * F_TARGET)
+    gain = (near_frequencies[1] - near_frequencies[0]) / (near[1] - near[0])
+    if not gain > 0:
+        raise oscillator.TuningError(f"band {band} does not tune upwards at {estimate:.3f} V")
+    vctrl = near[0] + (F_TARGET - near_frequencies[0]) / gain
+    return band, float(vctrl), float(gain)
+
+
+def settling_branch(inputs, folder, window_v, middles):
     """Block parameters for the model, then the settling run from them."""
-    parameters = block_parameters(inputs, folder, window_v)
+    parameters = block_parameters(inputs, folder, window_v, middles)
     return parameters, settling_run(inputs, Path(folder) / "settling", parameters)
 
 
@@ -535,13 +580,17 @@ def lock_figures(folder, vdd):
     return result, figures
 
 
-def block_parameters(inputs, folder, window_v):
-    """The model's block parameters at this corner, measured in the run's own folder."""
+def block_parameters(inputs, folder, window_v, middles):
+    """The model's block parameters at this corner, measured in the run's own folder.
+
+    middles are this run's mid-window points of every band, which the operating point ran
+    with the same decks.
+    """
     from montile import characterise
 
     # Characterise in one thread, since the lock runs go on beside it
     characterise.WORKERS = 1
-    parameters = characterise.measure(inputs, Path(folder) / "blocks", window_v)
+    parameters = characterise.measure(inputs, Path(folder) / "blocks", window_v, middles=middles)
     parameters.to_json(Path(folder) / "blocks" / "parameters.json")
     return parameters
 

@@ -468,11 +468,21 @@ def measure_sampler(inputs, folder):
 
 
 # Tuning curves
-def tuning_curves(inputs, folder, window_v):
-    """Every band at the window's low edge, middle and high edge, as the vco bench runs them."""
+def tuning_curves(inputs, folder, window_v, middles=None):
+    """Every band at the window's low edge, middle and high edge, as the vco bench runs them.
+
+    middles, where given, are the calling bench's own points of every band at the window's
+    middle (oscillator.points_at), band 0 first, which are then not run again.
+    """
     points = oscillator.window_points(window_v)
-    centre = oscillator.points_at(inputs.header, inputs.netlist_path, folder, points[1], inputs.vdd, "middle")
-    middles = [point["frequency"] for point in centre]
+    if middles is None:
+        middles = oscillator.points_at(inputs.header, inputs.netlist_path, folder, points[1], inputs.vdd, "middle")
+    elif len(middles) != len(oscillator.BANDS):
+        raise CharacteriseError(f"need a mid-window point for each of {len(oscillator.BANDS)} bands, "
+                                f"not {len(middles)}")
+    middles = [float(point["frequency"]) for point in middles]
+    if not all(np.isfinite(frequency) and frequency > 0 for frequency in middles):
+        raise CharacteriseError("a mid-window frequency is not positive and finite")
     jobs = []
     for band in oscillator.BANDS:
         jobs.append((oscillator.run_point, (inputs.header, inputs.netlist_path, folder, band, points[0], inputs.vdd,
@@ -493,16 +503,21 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def measure(inputs, folder, window_v=None, sampler=True):
+def measure(inputs, folder, window_v=None, sampler=True, middles=None):
     """Measure every block at the inputs' corner and return the model's Parameters.
 
     window_v, where given, is the usable window that the calling bench measured at this corner
-    in its own run. Every block is measured in folder, by the bench that asks. Without sampler,
-    the sampler's bisection is left out and its figures are None, for a bench whose rows rest
-    on the linear loop alone.
+    in its own run, and middles its own runs of every band at that window's middle. Every other
+    block is measured in folder, by the bench that asks. Without sampler, the sampler's
+    bisection is left out and its figures are None, for a bench whose rows rest on the linear
+    loop alone.
     """
     folder = Path(folder)
     progress(f"characterising the blocks at {inputs.corner}")
+
+    # Refuse mid-window points without the window they were run in
+    if middles is not None and window_v is None:
+        raise CharacteriseError("mid-window points need the window they were run in")
 
     # Pump window, then the usable window within the regulator's range
     if window_v is None:
@@ -511,10 +526,10 @@ def measure(inputs, folder, window_v=None, sampler=True):
         window_v, _ = oscillator.usable_window(inputs.header, inputs.netlist_path, folder / "window",
                                                inputs.vdd, pump_window=pump_window)
     window_v = (float(window_v[0]), float(window_v[1]))
-    return measure_blocks(inputs, folder, window_v, sampler)
+    return measure_blocks(inputs, folder, window_v, sampler, middles)
 
 
-def measure_blocks(inputs, folder, window_v, sampler=True):
+def measure_blocks(inputs, folder, window_v, sampler=True, middles=None):
     """Measure every block at the inputs' corner within a given window; the model's Parameters."""
     folder = Path(folder)
     start = cpu_seconds()
@@ -523,7 +538,7 @@ def measure_blocks(inputs, folder, window_v, sampler=True):
 
     # Measure the blocks side by side
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        ring_future = pool.submit(tuning_curves, inputs, folder / "tuning", window_v)
+        ring_future = pool.submit(tuning_curves, inputs, folder / "tuning", window_v, middles)
         pump_future = pool.submit(pump, inputs, folder / "pump", middle)
         pfd_future = pool.submit(pfd, inputs, folder / "pfd")
         divider_future = pool.submit(divider, inputs, folder / "divider")

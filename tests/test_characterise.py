@@ -227,3 +227,54 @@ def test_blocks_without_the_sampler_leave_its_figures_unmeasured(monkeypatch, tm
     assert linear.tau_th_s is None and linear.sampler_delay_s is None and not linear.has_sampler
     assert linear.sources["not measured"] == "sampler"
     assert linear.pump_up_a.tolist() == full.pump_up_a.tolist()
+
+
+def test_tuning_curves_take_the_benchs_own_middles(monkeypatch, tmp_path):
+    print("characterise: tuning curves on mid-window points that the bench already ran")
+    runs = []
+
+    def fake_run_point(header, netlist, folder, band, vctrl, vdd, guess, name, **keywords):
+        runs.append(name)
+        return {"frequency": (2.0 if vctrl > 0.5 else 0.5) * 1e9 * 1.16 ** band}
+
+    def no_middles(*arguments):
+        raise AssertionError("the middles ran again")
+
+    monkeypatch.setattr(C.oscillator, "run_point", fake_run_point)
+    monkeypatch.setattr(C.oscillator, "points_at", no_middles)
+    inputs = type("Inputs", (), {"header": "", "netlist_path": tmp_path / "cells.spice", "vdd": 0.7,
+                                 "corner": "tt_0v70_25c"})()
+    middles = [{"frequency": 1e9 * 1.16 ** band} for band in range(8)]
+    vctrl, frequency = C.tuning_curves(inputs, tmp_path, (0.385, 0.595), middles)
+
+    # Only the window's edges ran, and each band holds its own middle
+    assert sorted(runs) == sorted([f"{edge}_band{band}" for band in range(8) for edge in ("low", "high")])
+    assert vctrl[3].tolist() == pytest.approx([0.385, 0.49, 0.595])
+    assert frequency[3].tolist() == pytest.approx([0.5e9 * 1.16 ** 3, 1e9 * 1.16 ** 3, 2e9 * 1.16 ** 3])
+    assert frequency[0][1] < frequency[7][1]
+
+    # Too few middles, a garbled one, or middles without their window fail
+    with pytest.raises(C.CharacteriseError):
+        C.tuning_curves(inputs, tmp_path, (0.385, 0.595), middles[:7])
+    with pytest.raises(C.CharacteriseError):
+        C.tuning_curves(inputs, tmp_path, (0.385, 0.595), middles[:7] + [{"frequency": float("nan")}])
+    with pytest.raises(C.CharacteriseError):
+        C.measure(inputs, tmp_path, None, middles=middles)
+
+
+def test_blocks_hand_the_middles_to_the_tuning(monkeypatch, tmp_path):
+    ran = []
+    typical = fake_blocks(monkeypatch, ran)
+    handed = {}
+
+    def tuning(inputs, folder, window_v, middles=None):
+        handed["middles"] = middles
+        return typical.band_vctrl_v, typical.band_frequency_hz
+
+    monkeypatch.setattr(C, "tuning_curves", tuning)
+    inputs = type("Inputs", (), {"corner": "tt_0v70_25c", "vdd": 0.7, "temp": 25.0, "res_spread": 1.0,
+                                 "cap_spread": 1.0, "netlist": ""})()
+    C.measure(inputs, tmp_path, typical.window_v, middles=["points"])
+    assert handed["middles"] == ["points"]
+    C.measure_blocks(inputs, tmp_path, typical.window_v)
+    assert handed["middles"] is None

@@ -364,9 +364,10 @@ def test_model_comparison_with_stand_ins(tmp_path, monkeypatch):
     result = lock.analyse(*decaying(120e-12, 5.0 / 0.8, cycles=30))
     calls = {}
 
-    def measure_stand_in(inputs, folder, window_v):
+    def measure_stand_in(inputs, folder, window_v, middles=None):
         calls["folder"] = folder
         calls["window"] = window_v
+        calls["middles"] = middles
         Path(folder).mkdir(parents=True, exist_ok=True)
         return StandInParameters()
 
@@ -377,9 +378,10 @@ def test_model_comparison_with_stand_ins(tmp_path, monkeypatch):
 
     monkeypatch.setattr(characterise, "measure", measure_stand_in)
     monkeypatch.setattr(plant, "phase_step", phase_step_stand_in)
-    parameters = bench.block_parameters(None, tmp_path, (0.39, 0.56))
+    parameters = bench.block_parameters(None, tmp_path, (0.39, 0.56), ["band points"])
     assert calls["folder"] == tmp_path / "blocks"
     assert calls["window"] == (0.39, 0.56)
+    assert calls["middles"] == ["band points"]
     assert parameters.written == tmp_path / "blocks" / "parameters.json"
     figures = bench.model_comparison(parameters, tmp_path, 6, 5, result, -27e-6)
     assert calls["step"] == (6, 5, 12, None, pytest.approx(120e-12), -27e-6, 30)
@@ -397,6 +399,81 @@ def test_model_comparison_with_stand_ins(tmp_path, monkeypatch):
     monkeypatch.setattr(plant, "phase_step", lambda *args, **keywords: result.errors_s + 5e-12)
     with pytest.raises(Exception):
         bench.model_comparison(parameters, tmp_path, 6, 5, result, -27e-6)
+
+
+def stand_in_ring(runs):
+    """Ring runs on a made-up curve of every band, 1.16 times per band and 14 GHz/V, logged in runs."""
+    def frequency(band, vctrl):
+        return 1.3e9 * 1.16 ** band + 14e9 * (vctrl - 0.49) * 1.16 ** (band - 6)
+
+    def points_at(header, netlist, folder, vctrl, vdd, tag):
+        runs.append(("middles", round(vctrl, 6)))
+        return [{"frequency": frequency(band, vctrl)} for band in range(8)]
+
+    def tuning(header, netlist, folder, band, vctrl_values, vdd, guess):
+        runs.append(("tuning", band, tuple(round(v, 6) for v in vctrl_values)))
+        return [frequency(band, vctrl) for vctrl in vctrl_values]
+
+    return points_at, tuning
+
+
+def test_operating_point_from_the_middles_matches_the_oscillators(monkeypatch):
+    print("loop bench: operating point from mid-window points already run")
+    bench = load_bench()
+    from montile import oscillator
+
+    # The oscillator's own operating point on stand-in ring runs
+    runs = []
+    points_at, tuning = stand_in_ring(runs)
+    monkeypatch.setattr(oscillator, "points_at", points_at)
+    monkeypatch.setattr(oscillator, "tuning", tuning)
+    inputs = type("Inputs", (), {"header": "", "netlist_path": Path("cells.spice"), "vdd": 0.7})()
+    window = (0.385, 0.595)
+    expected = oscillator.operating_point("", Path("cells.spice"), Path("folder"), bench.F_TARGET, 0.7, window)
+    oscillator_runs = list(runs)
+
+    # The bench's, from the same middles, runs no middle again and gives the same answer
+    runs.clear()
+    middles = points_at("", None, None, 0.49, 0.7, "search")
+    got = bench.operating_point(inputs, Path("folder"), window, middles)
+    assert got == pytest.approx(expected, rel=1e-12)
+    assert runs == oscillator_runs
+    assert expected[0] == 6 and expected[1] == pytest.approx(0.47805, abs=1e-5) and expected[2] == pytest.approx(14e9)
+
+    # A band that tunes downwards fails
+    def falling(header, netlist, folder, band, vctrl_values, vdd, guess):
+        return [3.1e9 - 1e9 * (vctrl - 0.49) for vctrl in vctrl_values]
+
+    monkeypatch.setattr(oscillator, "tuning", falling)
+    with pytest.raises(oscillator.TuningError):
+        bench.operating_point(inputs, Path("folder"), window, middles)
+
+
+def test_middle_points_run_at_once_and_leave_the_workers(monkeypatch):
+    bench = load_bench()
+    from montile import oscillator
+
+    seen = {}
+
+    def points_at(header, netlist, folder, vctrl, vdd, tag):
+        seen["workers"], seen["vctrl"], seen["tag"] = oscillator.WORKERS, vctrl, tag
+        return [{"frequency": 1e9}] * 8
+
+    monkeypatch.setattr(oscillator, "points_at", points_at)
+    monkeypatch.setattr(oscillator, "WORKERS", 4)
+    inputs = type("Inputs", (), {"header": "", "netlist_path": Path("cells.spice"), "vdd": 0.7})()
+    assert len(bench.middle_points(inputs, Path("folder"), (0.385, 0.595))) == 8
+    assert seen == {"workers": bench.MIDDLE_WORKERS, "vctrl": pytest.approx(0.49), "tag": "search"}
+    assert oscillator.WORKERS == 4
+
+    # A failed run leaves the workers as they were too
+    def failing(*arguments):
+        raise oscillator.TuningError("no ring")
+
+    monkeypatch.setattr(oscillator, "points_at", failing)
+    with pytest.raises(oscillator.TuningError):
+        bench.middle_points(inputs, Path("folder"), (0.385, 0.595))
+    assert oscillator.WORKERS == 4
 
 
 def pulse_train(rises, high_s, edge_s=20e-12, vdd=0.7):

@@ -106,7 +106,37 @@ The settling run does not depend on the preset runs, and its figures did not mov
 
 The runs before at tt and after at ff stopped with an error after their last ngspice run, in the model comparison, because the phase-domain model and its block parameters changed in the working tree while they ran, and the run had read one before the change and the other after it. Their model figures were computed afterwards from the same run folders with the bench's own `model_comparison` and lock analysis (copies in build/sim/loopcut/tt-now-model and ff-new-model), so no bench CPU figure was printed for them. Their wall times run from the bench's start to its last ngspice run. Wall times on this shared machine vary by more than the preset cut: the transistor run took 2040 s in ff1 and 2237 s in ff-new, so the wall times above do not show the cut, and the simulated time of the preset runs does.
 
+### Mid-window runs made once
+
+The operating point ran every band at mid-window, and the block measurement ran the same eight decks again beside it (`search_bandN` and `middle_bandN` differed only in the name of their output file). The bench now runs them once, as `oscillator/search_bandN`, before either branch starts, and hands the points to both. The operating point then takes the steps of `oscillator.operating_point` that follow its mid-window runs (`operating_point` in the bench), and `characterise.measure` takes the points as `middles` and runs only the window's edges. The seven bands below band 7 run at once, since the transistor branch waits for them, and every later ring run keeps the oscillator's four at a time, so that the block measurement's edge runs leave cores to the operating point's.
+
+The operating point's runs at the chosen band's edges are not shared. They are sized from another guess than the block measurement's edge runs, so they read the edge frequencies a few hundred ppm apart, and the transistor run's start would move with them.
+
+The eight decks of the CI run of commit 0744544, each run by hand on one core of this machine (build/sim/loopmodel/middles), took this much CPU. At ff_0v735_m40c the bench also reran two of them in each branch, which the table leaves out.
+
+| Corner | CPU of the eight mid-window runs |
+|---|---|
+| tt_0v70_25c | 39 s |
+| ss_0v665_125c | 36 s |
+| ff_0v735_m40c | 48 s |
+
+The table compares the bench at tt_0v70_25c before and after the change. The run before is the CI run of commit 0744544 (build/signoff/montile/spec/loop/tt_0v70_25c of that run), the run after is `signoff sim signoff/montile.toml loop --corner tt_0v70_25c -j 2` in build/sim/loopmodel/loop-tt, on this machine at a load of 8 to 20. Every figure is from the schematic, the settling run's with the behavioural oscillator and divider, and the model's from `montile.plant`.
+
+| Figure | Before | After | Row |
+|---|---|---|---|
+| Band, trim, preset vctrl, preset runs | 6, 5, 476.012 mV, 2 | 6, 5, 476.012 mV, 2 | |
+| Frequency error at the transistor run's start | -68.441 ppm | -68.441 ppm | |
+| Transistor run: start error, residual | 117.295 ps, 5.12262 ps | 117.295 ps, 5.12262 ps | loop_step_start, loop_step_error |
+| Transistor run: wrong counts, correction sign | 0, +1 | 0, +1 | loop_counts, loop_correction |
+| Transistor run: power | 1.2072 mW | 1.2072 mW | power |
+| Settling run: start error, residual, settled | 163.76 ps, 3.27415 ps, 1 | 163.76 ps, 3.27415 ps, 1 | lock_start, lock_typical, lock_corners, loop_settled |
+| Settling run: settling time, fit error | 920 ns, 0.0180452 % | 920 ns, 0.0180452 % | |
+| Model against the transistors | 7.47549 % | 7.47549 % | model_agreement |
+| Bench CPU (cpu_s) | 4261 s | 3853 s | |
+| Bench wall (wall_s) | 3105 s | 2835 s | |
+
+Every figure is equal to the last printed digit. The CPU fell by 408 s, of which the eight runs account for about 40 s. The rest is the load, since the CI run shared the machine with seven other benches and ngspice's CPU time grows when its runs share cores. The wall time is that of a run on a shared machine, and the transistor branch is still the longest: window 120 s, mid-window runs to 174 s, operating point to 323 s, preset runs to 858 s, transistor run to 2834 s. In this run the block measurement's sixteen edge runs still ran eight at a time beside the operating point's runs, which took the operating point about 90 s longer than in the CI run. The bench now runs them four at a time after the mid-window runs, as before.
+
 ## Where time could still be saved
 
-- The operating point runs every band at mid-window and the chosen band at the window's edges, and the block measurement runs the same decks again (the decks `search_bandN` and `middle_bandN` differ only in the name of their output file). Using one set for both would save ten ring runs a corner, about 200 to 300 s of CPU, without moving a figure, but it would lengthen the transistor branch unless the operating point's runs are handed to the block measurement.
 - The settling run spends 60 % of its time points between the PFD's edges at 12 ps. The stop at larger steps lies in the PFD's flip-flops at an fb edge (note Settling run: stops at the PFD's feedback edges), and every setting that removed it so far also made the edges cost more time points than the quiet parts saved.
