@@ -133,6 +133,8 @@ The figures that moved are below, before (vco-before, reg-before) and after (vco
 | `reg.vctrl_band7_v` | 0.455813 | 0.455739 |
 | `reg.frequency_band7_ghz` | 3.20125 | 3.20006 |
 
+The `vco` bench at ff_0v735_m40c and -40 C, the corner where the window's ramps and several point runs stop at node ibias, was run after the changes only (vco-ff40-after: 415 s of CPU, 282 s of wall time). Against the CI run of commit 0744544 at that point, whose `vco` files are the same but for the tone step, `f_low_ghz` read 0.928684 against 0.928598, `f_high_ghz` 7.55337 against 7.55295, `overlap_min_pct` 160.074 against 159.972, `gain_min_f0_per_v` 4.02304 against 4.02297, `tuning_min_ratio` 2.94803 against 2.94737 and `ck_duty_pct` 48.2414 against 48.3542, and the window came out the same. Its final runs wrote 44005 time points against 46504. Band 5's and band 6's low-edge runs stopped twice there and ran to the end only at half the step, where the CI run's middle_band1 stopped once. Which run stops there follows the time step to its last digit: band 5's low edge stopped at 4.27 ns with a step of 7.743 ps and ran to the end with 7.744 ps and with 5 and 6 ps (build/sim/osc2/scratch/ff40b).
+
 At ff_0v735_m40c and 25 C the lock points' figures moved as below (reg-ff25-before, reg-ff25-after), and the others came out the same to the printed digits.
 
 | Figure | ff_0v735_m40c, 25 C before | after |
