@@ -22,6 +22,12 @@ PRESET_PROBE = 20e-6
 # Step control as in the pfd bench, which stops at ff_0v735_m40c without it
 OPTIONS = ".option method=trap trtol=1 chgtol=1e-16"
 
+# Operating points of the DC decks from source stepping where the direct try fails, without gmin
+# stepping. At every corner the presets and the code currents came to the same values within 1e-5
+# in a third to a seventh of the iterations. A deck that fails this way runs again with ngspice's
+# own sequence.
+DC_OPTIONS = ".option gminsteps=0"
+
 # Largest time step of the balance runs: 40 ps gave the balance offsets of 5 ps within 0.07 ps at
 # tt_0v70_25c (codes 0, 6 and 15, and two mismatch seeds) at under half the CPU. The ripple runs
 # take 40 ps too, which read every harmonic at tt_0v70_25c within 1 % of 5 ps at a third of the
@@ -49,9 +55,9 @@ def clock_pwl(edges, vdd):
     return " ".join(points)
 
 
-def preset_deck(header_text, netlist_path, vdd):
+def preset_deck(header_text, netlist_path, vdd, options=DC_OPTIONS):
     """DC deck: six idle pumps, each preset code with and without a probe current."""
-    lines = ["* montile pump presets", header_text, f".include {netlist_path}", "",
+    lines = ["* montile pump presets", header_text, f".include {netlist_path}", "", options,
              "vdd vdd 0 {vdd}", "vss vss 0 0", "", DRIVER,
              "* Idle steering levels and code 6",
              "xhigh vdd high vdd bench_driver", "xlow vss low vdd bench_driver"]
@@ -80,26 +86,38 @@ def read_print(log, names):
     for line in log.splitlines():
         parts = line.split("=")
         if len(parts) == 2 and parts[0].strip() in names:
-            values[parts[0].strip()] = float(parts[1])
+            try:
+                values[parts[0].strip()] = float(parts[1])
+            except ValueError as error:
+                raise SimulationError(f"ngspice printed {line.strip()!r}, not a number") from error
     missing = [name for name in names if name not in values]
     if missing:
         raise SimulationError(f"ngspice printed no {', '.join(missing)}")
     return values
 
 
+def run_dc(deck, folder, name, names):
+    """Values that a DC deck built by deck(options) prints, again with ngspice's own start if it fails."""
+    try:
+        return read_print(run_ngspice(deck(DC_OPTIONS), folder, name), names)
+    except SimulationError as error:
+        progress(f"{name}: {error}; running again with gmin stepping")
+        return read_print(run_ngspice(deck(""), folder, name), names)
+
+
 def measure_presets(inputs, folder):
     progress("preset voltages and output resistance")
-    log = run_ngspice(preset_deck(inputs.header, inputs.netlist_path, inputs.vdd), folder, "presets")
     names = [f"v_{zone}_{probe}" for zone in PRESET_CODES for probe in ("open", "probe")]
-    values = read_print(log, names + ["supply_off"])
+    values = run_dc(lambda options: preset_deck(inputs.header, inputs.netlist_path, inputs.vdd, options), folder,
+                    "presets", names + ["supply_off"])
     voltages = {zone: values[f"v_{zone}_open"] for zone in PRESET_CODES}
     resistance = {zone: (values[f"v_{zone}_probe"] - values[f"v_{zone}_open"]) / PRESET_PROBE for zone in PRESET_CODES}
     return voltages, resistance, abs(values["supply_off"])
 
 
-def code_deck(header_text, netlist_path, vdd, vctrl):
+def code_deck(header_text, netlist_path, vdd, vctrl, options=DC_OPTIONS):
     """DC deck: one pump with up on and one with dn on, vctrl forced, stepped through every code."""
-    lines = ["* montile pump codes", header_text, f".include {netlist_path}", "",
+    lines = ["* montile pump codes", header_text, f".include {netlist_path}", "", options,
              "vdd vdd 0 {vdd}", "vss vss 0 0", f"vforce force 0 {vctrl:.6f}", "", DRIVER,
              "xhigh vdd high vdd bench_driver", "xlow vss low vdd bench_driver", "",
              "* Trim bits through drivers"]
@@ -123,9 +141,9 @@ def code_deck(header_text, netlist_path, vdd, vctrl):
 def code_currents(inputs, folder, vctrl):
     """Up and down current at each trim code, in A."""
     progress(f"pump current at every code, vctrl {vctrl:.3f} V")
-    log = run_ngspice(code_deck(inputs.header, inputs.netlist_path, inputs.vdd, vctrl), folder, "codes")
     names = [f"{name}{code}" for code in range(16) for name in ("up", "down")]
-    values = read_print(log, names)
+    values = run_dc(lambda options: code_deck(inputs.header, inputs.netlist_path, inputs.vdd, vctrl, options), folder,
+                    "codes", names)
     up = np.array([values[f"up{code}"] for code in range(16)])
     down = np.array([values[f"down{code}"] for code in range(16)])
     return up, down

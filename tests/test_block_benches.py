@@ -7,6 +7,8 @@ from montile import spine, trim_codes
 from montile.measure import MeasurementError
 from montile.trim_codes import TrimCodeError
 
+from script_module import load_script
+
 VDD = 0.7
 
 
@@ -82,3 +84,62 @@ def test_largest_fails_on_missing_or_garbled_figures():
         trim_codes.largest({0: float("nan"), 6: 1.0})
     with pytest.raises(TrimCodeError):
         trim_codes.largest({16: 1.0})
+
+
+# Pump bench's DC decks
+
+def pump_bench():
+    return load_script("benches/pump.py", "pump_bench")
+
+
+def test_pump_dc_decks_start_from_source_stepping():
+    print("pump bench: the preset and code decks carry the DC start options, or none when asked")
+    pump = pump_bench()
+    presets = pump.preset_deck("* header", "cells.spice", VDD)
+    codes = pump.code_deck("* header", "cells.spice", VDD, 0.35)
+    for deck in (presets, codes):
+        assert deck.count(pump.DC_OPTIONS) == 1
+        assert deck.index(".include cells.spice") < deck.index(pump.DC_OPTIONS) < deck.index(".control")
+    assert "gminsteps" not in pump.code_deck("* header", "cells.spice", VDD, 0.35, "")
+
+
+def test_pump_dc_run_falls_back_to_ngspice_start(monkeypatch, tmp_path):
+    print("pump bench: a DC deck that fails from source stepping runs again without the options")
+    pump = pump_bench()
+    runs = []
+
+    def fake_run(deck, folder, name):
+        runs.append(deck)
+        if "gminsteps=0" in deck:
+            raise pump.SimulationError(f"{name}: ngspice said: Warning: source stepping failed")
+        return "v_mid_open = 5.2691716852e-01\nsupply_off = 1.8768238078e-04\n"
+
+    monkeypatch.setattr(pump, "run_ngspice", fake_run)
+    values = pump.run_dc(lambda options: f"deck {options}", tmp_path, "presets", ["v_mid_open", "supply_off"])
+    assert values == {"v_mid_open": pytest.approx(0.52691716852), "supply_off": pytest.approx(1.8768238078e-4)}
+    assert runs == [f"deck {pump.DC_OPTIONS}", "deck "]
+
+
+def test_pump_dc_run_falls_back_when_a_value_is_missing(monkeypatch, tmp_path):
+    print("pump bench: a DC deck that prints no value for a code runs again without the options")
+    pump = pump_bench()
+    logs = iter(["up9 = 3.24164E-05\nup10 = \n", "up9 = 3.24164E-05\nup10 = 3.4918E-05\n"])
+    monkeypatch.setattr(pump, "run_ngspice", lambda deck, folder, name: next(logs))
+    values = pump.run_dc(lambda options: f"deck {options}", tmp_path, "codes", ["up9", "up10"])
+    assert values["up10"] == pytest.approx(3.4918e-5)
+    assert values["up9"] == pytest.approx(3.24164e-5)
+
+
+def test_pump_dc_run_fails_when_both_starts_fail(monkeypatch, tmp_path):
+    print("pump bench: a DC deck that fails both ways, or prints garbage, fails the bench")
+    pump = pump_bench()
+
+    def failing_run(deck, folder, name):
+        raise pump.SimulationError(f"{name}: no convergence")
+
+    monkeypatch.setattr(pump, "run_ngspice", failing_run)
+    with pytest.raises(pump.SimulationError):
+        pump.run_dc(lambda options: f"deck {options}", tmp_path, "codes", ["up0"])
+    monkeypatch.setattr(pump, "run_ngspice", lambda deck, folder, name: "up0 = garbled\n")
+    with pytest.raises(pump.SimulationError):
+        pump.run_dc(lambda options: f"deck {options}", tmp_path, "codes", ["up0"])

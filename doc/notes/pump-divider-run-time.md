@@ -53,6 +53,65 @@ The spur moves by 0.09 dB against a margin of 45 dB. The static phase error stay
 
 The ripple step saves about 110 s of CPU at tt_0v70_25c. The rest of the difference comes from the oscillator's shorter runs, which changed in the shared oscillator code between the runs, and from the load. At ff_0v735_m40c the static phase error stays at 20.9054 ps (code 0), over its stretch bar of 20 ps as before, and the spur moves from -76.7492 dBc to -76.7526 dBc.
 
+### DC decks from source stepping
+
+The preset deck and the code-current deck now skip gmin stepping (`.option gminsteps=0`). Where ngspice's first plain Newton iterations fail, each operating point goes on to source stepping, where before it went to dynamic gmin stepping. Should a deck still fail or print no value, the bench runs it again with ngspice's own sequence and says so in its log.
+
+The decks of the CI run of commit 0744544 were run again with each setting (`build/sim/benchcut/trials/pump`, CPU from `/usr/bin/time` at a load of 8 to 22). The change column gives the largest change of any current or voltage, and of the bench's code figures.
+
+| Deck | Setting | Iterations | CPU | Change |
+|---|---|---|---|---|
+| presets, ff_0v735_m40c | as before | 2775 | 44.7 s | |
+| | `noopiter` | 2164 | 33.8 s | under 1e-10 V |
+| | `gminsteps=10` | 1001 | 16.0 s | under 1e-10 V |
+| | `gminsteps=0`, now used | 764 | 11.1 s | under 1e-10 V |
+| | `noopiter gminsteps=0` | 1074 | 17.4 s | under 1e-10 V |
+| codes, ff_0v735_m40c | as before | 17229 | 68.1 s | |
+| | `gminsteps=10` | 10332 | 39.9 s | 1.3e-6 of a current |
+| | `gminsteps=0`, now used | 7369 | 30.3 s | 6.6e-6 of a current, code_mismatch_pct 0.001 % |
+| | `noopiter gminsteps=0` | 5758 | 23.7 s | 6.6e-6 of a current |
+| presets, tt_0v70_25c | as before | 901 | 14.1 s | |
+| | `gminsteps=0` | 309 | 6.1 s | 1.1e-6 |
+| codes, tt_0v70_25c | as before | 13359 | 49.9 s | |
+| | `noopiter` | 8913 | 32.8 s | 3.6e-6 of a current |
+| | `gminsteps=10` | 8064 | 23.5 s | 1.0e-5 of a current |
+| | `gminsteps=0` | 4832 | 18.6 s | 1.0e-5 of a current, code_gain_error_pct 0.084 % |
+| | `noopiter gminsteps=0` | 38807 | 118.7 s | source stepping failed at code 10 |
+| presets, ss_0v665_125c | as before | 630 | 8.5 s | |
+| | `gminsteps=0` | 180 | 3.8 s | 2.0e-8 |
+| codes, ss_0v665_125c | as before | 6852 | 24.6 s | |
+| | `gminsteps=0` | 2808 | 9.9 s | 4.9e-5 of a current, code_gain_error_pct 0.27 %, code_mismatch_pct 0.005 % |
+
+The code figures that the bench prints are differences of currents, so they move more than the currents do, and still by under 0.3 %. Both starts end in the same operating point within ngspice's relative tolerance of 1e-3, so the change is of the size of the solution's own error. Over the three corners the two decks save about 130 s of CPU, 71 s of it at ff_0v735_m40c.
+
+The balance runs keep ngspice's own sequence. Their operating point takes 500 to 1150 of about 4000 iterations at ff_0v735_m40c, but `noopiter` raised it to 730 to 1520, and both `gminsteps=0` and `gminsteps=10` left the operating point of some seeds unsolved (`build/sim/benchcut/trials/pump/bal_*`).
+
+The bench at ff_0v735_m40c before and after the change (`/usr/bin/time` around `signoff sim`, folders under `build/sim/benchcut`) took these times. The runs shared the machine with other work at the loads given, which moves a CPU time by 10 to 20 %.
+
+| Run at ff_0v735_m40c | DC start | Load | CPU | Wall |
+|---|---|---|---|---|
+| `pump-ff-before` | as before | 13 to 26 | 1280 s | 2297 s |
+| `pump-ff-after` | `noopiter gminsteps=0` | 7 to 14 | 1142 s | 955 s |
+| `pump-ff-final` | `gminsteps=0`, now used | 7 to 13 | 1168 s | 703 s |
+
+The presets and code currents took 77 s and 487 s of wall in `pump-ff-before` and 10 s and 31 s in `pump-ff-final`. The rest of the difference in CPU and wall comes from the load, which was highest in the run before.
+
+Every figure of the bench stayed the same at ff_0v735_m40c, except these from the code currents.
+
+| Figure | `pump-ff-before` | `pump-ff-final` | Change |
+|---|---|---|---|
+| current_code2_ua | 15.141 | 15.1409 | -0.0007 % |
+| current_code3_ua | 17.6558 | 17.6557 | -0.0006 % |
+| current_code7_ua | 27.6959 | 27.6958 | -0.0004 % |
+| current_code9_ua | 32.7049 | 32.7048 | -0.0003 % |
+| current_code10_ua | 35.2068 | 35.2067 | -0.0003 % |
+| current_code12_ua | 40.2054 | 40.2053 | -0.0002 % |
+| current_code13_ua | 42.7021 | 42.702 | -0.0002 % |
+| current_code15_ua | 47.6907 | 47.6906 | -0.0002 % |
+| code_mismatch_pct | 0.390991 | 0.390994 | +0.0008 % |
+
+The presets read 0.526917 V, 0.444444 V and 0.598231 V in both runs, the usable window 0.390 to 0.625 V, the static phase error 20.9054 ps at code 0, and the spur -76.7526 dBc at code 15.
+
 ### Tried and left out
 
 | Idea | Result |
@@ -84,6 +143,18 @@ These pairs ran side by side as plain decks (`build/sim/pumpcut/trials/pfd`). Th
 | pfd_reset_fb_first | 46.335 ps | 46.318 ps |
 | pfd_match | 1.552 ps | 1.543 ps |
 
+### Operating point
+
+At ff_0v735_m40c the operating point of the nine cases takes 2725 of the run's 6943 iterations, about 39 % of its 187 s of CPU. No setting tried shortened it (`build/sim/benchcut/trials/pfd`).
+
+| Setting | Iterations | CPU |
+|---|---|---|
+| as used | 6943 | 187 s |
+| `noopiter` | 6891 | 184 s |
+| a `.nodeset` of every pump's bias at half the supply | 6974 | 190 s |
+| the idle outputs as `.ic` in place of `.nodeset` | 6851 | 224 s, at a higher load |
+| source stepping (`gminsteps=0`) or gmin stepping in ten steps (`gminsteps=10`), with or without the hints | the operating point fails at the pump's bias node | |
+
 ## divider_mash bench
 
 At ff_0v735_m40c Gear at 5 ps stalls after 50 to 75 ns and the run starts again with trap at 3 ps. The bench now starts there at the fast corner, so the stalled Gear run is no longer made, and the trap run that follows is the same deck as before. At tt_0v70_25c and ss_0v665_125c the bench still starts with Gear at 5 ps, and nothing changes there.
@@ -96,19 +167,52 @@ At ff_0v735_m40c Gear at 5 ps stalls after 50 to 75 ns and the run starts again 
 
 The bench before the change made both stalled runs and then the same two trap runs, about 1190 s of CPU and 630 s of wall. Every row reads as before at ff_0v735_m40c. No interval is wrong, 71 are checked and 25 modulated, and the N0 = 12 run reaches words 11 and 14.
 
-The growth from the 284 s of CPU quoted for the CI run of commit d188af6 has no cause in the bench. Neither the bench nor the divider's schematic changed since then apart from the time report, and the N0 = 6 deck alone costs 344 s of CPU at tt_0v70_25c (37699 points, 110957 Newton iterations, `build/sim/pumpcut/trials/mash/g5`), so the two decks need about 700 s. The co-simulated modulator adds about 4 % over fixed words. Gear at 10 ps stalls on the first `ck` edge, so the step can't grow.
+### CPU time against the 284 s quoted earlier
+
+The bench has not grown. Its own figure for the CPU of its simulations at tt_0v70_25c was 883 s in the whole CI run of commit 1d21fe0, 803 s in the earlier run `build/sim/benches/divider_mash-tt` and 784 s in the whole CI run of commit 0744544. Each of its two decks costs about half of that, and the co-simulated modulator adds about 4 % over fixed words.
+
+| Deck at tt_0v70_25c, Gear at 5 ps | Points | Iterations | CPU |
+|---|---|---|---|
+| N0 = 6, 170 ns (`build/sim/pumpcut/trials/mash/g5`) | 37699 | 110957 | 344 s |
+| N0 = 12, 150 ns (`build/sim/benchcut/trials/mash/tt_n12_alone`, at a load of 12 to 16) | 35765 | 127491 | 366 s |
+
+The 284 s in the CI-time note of commit d188af6 is the N0 = 12 deck alone, which the bench's source compares with trap at 1.5 ps (644 s). Both decks in 284 s would take 3.9 ms a point, less than half of any run of these decks (9 to 10 ms a point).
+
+The CI-time table's 419 s at tt_0v70_25c and 407 s at ss_0v665_125c are about one deck each. That table samples a bench's CPU from /proc every 3 s, and a child's CPU shows only once the bench has waited for it. The bench exits a second or two after its last run ends, so that run's CPU can fall between the samples. The bench's own figure in the same run is 784 s and 755 s.
+
+### Larger steps tried again
+
+Every point of these runs sits at the largest step, 37699 points for the 34000 steps of 5 ps in 170 ns, so the CPU follows from the length and the step alone. These settings were run on the first 40 ns of the N0 = 6 deck at tt_0v70_25c, and on whole decks where noted (`build/sim/benchcut/trials/mash`).
+
+| Setting | Result |
+|---|---|
+| Gear at 5 ps, as used | 8862 points, 25975 iterations, 82.2 s |
+| Gear at 5 ps with KLU, or with trtol back at 7 (`set xtrtol=7`) | the same points, 83.0 s and 83.7 s |
+| Gear at 7 ps | 6536 points, 22264 iterations, 72.6 s, every fb edge within 1.3 ps. The whole decks stalled at 70.8 ns (N0 = 6) and 6.3 ns (N0 = 12). |
+| Gear at 10 ps, also with `xtrtol=7`, `itl4=40` or a 1 ps print step, trap at 10 ps, backward Euler at 7 and 10 ps | stalled between 0.12 and 2.5 ns |
+| Fixed words without the XSPICE parts, Gear at 10 ps, also with `gmin=1e-10` or `reltol=1e-4` | stalled at 0.64 ns |
+| Gear at 4 ps at ff_0v735_m40c, whole decks | 408 s and 440 s, 848 s together against 856 s for the bench with trap at 3 ps |
+
+In each stalled run the step falls to 1e-23 s at one time point just after a `ck` edge, while the divider's dynamic nodes swing beyond the rails (to -0.09 V and 0.73 V). Newton's method fails there at every smaller step as well, so a finer step after the failure does not help. A step of 5 ps keeps clear of it at tt and ss, and no cut was made.
+
+The modulator's synchronous reset (commit 563f958) leaves the words that the bench expects unchanged. The modulator's testbench sequence, built from the committed RTL, matches the bench's model of 80 intervals.
 
 ## Divider bench
 
 No cut was made. The slow run sets `fb_high_min_cycles` at 2.0035 ck cycles against its bar of 2, where 0.0035 cycles is 5 ps at the slow run's period, so its step can't change without moving that row. Its budget keeps two spare intervals, and the bench fails a run that checks fewer than its passes need, so trimming the margins would trade a few percent of CPU for a run that can end short.
 
+## Sampler bench
+
+No cut was tried. Its run at tt_0v70_25c took 141 s of CPU for 54508 points and 12787 rejected ones (`build/sim/benchcut/trials/sampler/base`). The operating point takes 160 of its 198365 iterations, and the wire capacitors' charge tolerance sets the step on every edge (note Sampler bench: run stopped on a time step that is too small).
+
 ## State
 
-| Bench | tt_0v70_25c before | after |
+| Bench | Before | After |
 |---|---|---|
-| `pump` | 1092 s (1450 s at ff_0v735_m40c) | 944 s (1108 s at ff_0v735_m40c) |
-| `pfd` | 213 s | 146 s (106 s in `pfd-after`) |
-| `divider_mash` | about 700 s (about 1190 s at ff_0v735_m40c) | unchanged at tt and ss (856 s at ff_0v735_m40c) |
-| `divider` | 580 s | unchanged |
+| `pump` | 1280 s at ff_0v735_m40c (`pump-ff-before`) | 1168 s (`pump-ff-final`), of which the DC decks save about 71 s |
+| `pfd` | 187 s at ff_0v735_m40c (deck alone) | unchanged |
+| `divider_mash` | 784 s at tt_0v70_25c and 1080 s at ff_0v735_m40c in the CI run of commit 0744544 | unchanged |
+| `divider` | 606 s at tt_0v70_25c in the CI run of commit 0744544 | unchanged |
+| `sampler` | 141 s at tt_0v70_25c (deck alone) | unchanged |
 
-None of these benches reaches half its CPU without fewer mismatch seeds, fewer cycles or a coarser step on the edges that the rows read.
+The rest of the pump bench's CPU is the 63 balance runs and 3 ripple runs, whose step and tolerances set the static phase error, and the oscillator's runs: the regulator range of the usable window and the operating point at 3.0 GHz. In `pump-ff-before` the usable window took 387 s of wall and the operating point 80 s. The `divider` bench spends most of its CPU in the same regulator range and in its two divider runs at 5 ps, and `divider_mash` in two runs at 5 ps whose step can't grow.
