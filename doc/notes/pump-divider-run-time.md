@@ -169,14 +169,18 @@ The bench before the change made both stalled runs and then the same two trap ru
 
 ### CPU time against the 284 s quoted earlier
 
-The bench has not grown. Its own figure for the CPU of its simulations at tt_0v70_25c was 883 s in the whole CI run of commit 1d21fe0, 803 s in the earlier run `build/sim/benches/divider_mash-tt` and 784 s in the whole CI run of commit 0744544. Each of its two decks costs about half of that, and the co-simulated modulator adds about 4 % over fixed words.
+The bench has not grown. Every run of it at tt_0v70_25c makes the same two decks, with 37699 and 35765 points and the same words and lengths, but the CPU that a point costs moves by up to a factor of two with the other work on the machine.
 
-| Deck at tt_0v70_25c, Gear at 5 ps | Points | Iterations | CPU |
-|---|---|---|---|
-| N0 = 6, 170 ns (`build/sim/pumpcut/trials/mash/g5`) | 37699 | 110957 | 344 s |
-| N0 = 12, 150 ns (`build/sim/benchcut/trials/mash/tt_n12_alone`, at a load of 12 to 16) | 35765 | 127491 | 366 s |
+| Run at tt_0v70_25c | Load | CPU, the bench's own figure |
+|---|---|---|
+| whole CI run of commit 1d21fe0 | 17 to 26 | 883 s |
+| earlier run `build/sim/benches/divider_mash-tt` | | 803 s |
+| whole CI run of commit 0744544 | 13 to 22 | 784 s |
+| `build/sim/benchcut/divider_mash-tt`, the modulator of commit bc38c92 | about 11 | 418 s |
 
-The 284 s in the CI-time note of commit d188af6 is the N0 = 12 deck alone, which the bench's source compares with trap at 1.5 ps (644 s). Both decks in 284 s would take 3.9 ms a point, less than half of any run of these decks (9 to 10 ms a point).
+The same spread shows in single decks run with `/usr/bin/time` (`build/sim/benchcut/trials/mash`). The first 40 ns of the N0 = 6 deck took 82 s in one run and 67 s to 69 s in two runs side by side an hour later, with the modulator of commit 0744544 or of commit bc38c92. The N0 = 6 deck took 344 s alone in `build/sim/pumpcut/trials/mash/g5` and the N0 = 12 deck 366 s in `tt_n12_alone`, 9 to 10 ms a point, against 5.7 ms a point in the bench run `divider_mash-tt`. The co-simulated modulator adds about 4 % over fixed words.
+
+The 284 s in the CI-time note of commit d188af6 is either the N0 = 12 deck alone, which the bench's source compares with trap at 1.5 ps (644 s), or both decks at 3.9 ms a point on a quieter machine. The runs kept on disk do not tell which. Compare this bench's CPU only between runs made at the same time, or by its points and iterations.
 
 The CI-time table's 419 s at tt_0v70_25c and 407 s at ss_0v665_125c are about one deck each. That table samples a bench's CPU from /proc every 3 s, and a child's CPU shows only once the bench has waited for it. The bench exits a second or two after its last run ends, so that run's CPU can fall between the samples. The bench's own figure in the same run is 784 s and 755 s.
 
@@ -191,11 +195,11 @@ Every point of these runs sits at the largest step, 37699 points for the 34000 s
 | Gear at 7 ps | 6536 points, 22264 iterations, 72.6 s, every fb edge within 1.3 ps. The whole decks stalled at 70.8 ns (N0 = 6) and 6.3 ns (N0 = 12). |
 | Gear at 10 ps, also with `xtrtol=7`, `itl4=40` or a 1 ps print step, trap at 10 ps, backward Euler at 7 and 10 ps | stalled between 0.12 and 2.5 ns |
 | Fixed words without the XSPICE parts, Gear at 10 ps, also with `gmin=1e-10` or `reltol=1e-4` | stalled at 0.64 ns |
-| Gear at 4 ps at ff_0v735_m40c, whole decks | 408 s and 440 s, 848 s together against 856 s for the bench with trap at 3 ps |
+| Gear at 4 ps at ff_0v735_m40c, whole decks | 46012 and 43253 points, 298864 iterations, 848 s together, against 856 s for the bench with trap at 3 ps in an earlier run, so no gain that the load's spread would not hide |
 
 In each stalled run the step falls to 1e-23 s at one time point just after a `ck` edge, while the divider's dynamic nodes swing beyond the rails (to -0.09 V and 0.73 V). Newton's method fails there at every smaller step as well, so a finer step after the failure does not help. A step of 5 ps keeps clear of it at tt and ss, and no cut was made.
 
-The modulator's synchronous reset (commit 563f958) leaves the words that the bench expects unchanged. The modulator's testbench sequence, built from the committed RTL, matches the bench's model of 80 intervals.
+The modulator's synchronous reset (commit 563f958) and its registered MASH input (commit bc38c92) leave the words that the bench expects unchanged. The modulator's testbench sequence matches the bench's model of 80 intervals, and the bench at tt_0v70_25c with the modulator of commit bc38c92 (`build/sim/benchcut/divider_mash-tt`) reads every row as before. No interval is wrong, 71 are checked and 25 modulated, and the runs reach words 5 to 8 and 11 to 14.
 
 ## Divider bench
 
@@ -216,3 +220,5 @@ No cut was tried. Its run at tt_0v70_25c took 141 s of CPU for 54508 points and 
 | `sampler` | 141 s at tt_0v70_25c (deck alone) | unchanged |
 
 The rest of the pump bench's CPU is the 63 balance runs and 3 ripple runs, whose step and tolerances set the static phase error, and the oscillator's runs: the regulator range of the usable window and the operating point at 3.0 GHz. In `pump-ff-before` the usable window took 387 s of wall and the operating point 80 s. The `divider` bench spends most of its CPU in the same regulator range and in its two divider runs at 5 ps, and `divider_mash` in two runs at 5 ps whose step can't grow.
+
+A CPU time measured on this machine moves by up to a factor of two with the other work on it, as the divider_mash runs above show for the same decks, so each cut here is also given in ngspice's iterations.
