@@ -70,6 +70,11 @@ FIT_WORST_RESIDUAL = 0.5
 # Frequency at which a held node's admittance is read for its capacitance
 CAPACITANCE_HZ = 1e10
 
+# Every operating point of the noise deck ends in gmin stepping after ngspice's first Newton
+# iterations fail, so the deck starts with gmin stepping. At the three corners' N = 12 points
+# this cut the deck's CPU by 20 to 40 % and moved no density by more than 4e-7.
+NOISE_OPTIONS = " noopiter"
+
 # Frequency window that counts as near 3.0 GHz
 FREQUENCY_RANGE_HZ = (2.7e9, 3.3e9)
 
@@ -537,8 +542,8 @@ def noise_deck(header_text, netlist_path, band, bias, vdd_name="vdd"):
 .include {Path(netlist_path).resolve()}
 
 * Shunt every node through 10 GOhm, which cut the deck's CPU by a fifth and moved no
-* density by more than 2e-5
-.option{oscillator.START_OPTIONS}
+* density by more than 2e-5, and go straight to gmin stepping
+.option{oscillator.START_OPTIONS}{NOISE_OPTIONS}
 
 * Supplies, vreg held at its transient value
 vdd vdd 0 {{vdd}}

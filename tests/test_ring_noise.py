@@ -425,3 +425,5 @@ def test_noise_deck_holds_every_output_and_keeps_the_sparse_solver(tmp_path):
     for node in ring_noise.NODES:
         assert f"hsense_{node} sense_{node} 0 vhold_{node} 1" in deck
     assert "klu" not in deck.lower()
+    options = [line.split()[1:] for line in deck.splitlines() if line.startswith(".option")]
+    assert len(options) == 1 and "noopiter" in options[0] and "rshunt=1e10" in options[0]

@@ -52,6 +52,22 @@ The campaign's figures are equal to the last bit: the results of base-tt, cut1-t
 
 With four free cores the `logic` bench's wall is set by selftest_trim_n12, 144 s of CPU in logic-after, and the build and the summary's simulation. It gives the same figures, 517 checks with no failure and fb_ref_fall_spacing_ps = 1000.7. Every record of every case is equal to the old run's but for the detail text of the first lock check in selftest_trim_n6, selftest_trim_n12 and reading_against_code_n6, which report the plant's frequency and phase error at that moment. Those cases now start in a fresh simulation. The old harness gives the new detail too when the case runs alone (build/sim/modelcut/snap), so the old single simulation carried some state from one case into the next.
 
+## Ring noise deck
+
+The `.noise` deck of the ring's noise holds the ring at 20 bias points and runs `.noise` once for each of the five stage outputs, 100 analyses. Each analysis solves its operating point from the start, and every one of them failed ngspice's first Newton iterations and ended in gmin stepping, so almost all of the deck's CPU went to operating points. A run of the deck with one frequency point instead of the sweep's fifteen took the same CPU. The deck now sets `noopiter` and goes straight to gmin stepping.
+
+Each deck below is the `ring_bias` deck of the CI run of commit 0744544 at its corner's N = 12 point, run by hand on one core of this machine at a load of about 15, before and with `noopiter` (folders under build/sim/loopmodel/ringbias). Every noise figure rests on BSIM-CMG's default noise parameters, since the kit's cards set none.
+
+| Corner | CPU before | CPU with noopiter | Largest change of a density or gain |
+|---|---|---|---|
+| tt_0v70_25c | 33.5 s | 19.5 s | 3.3e-8 |
+| ss_0v665_125c | 45.1 s | 35.4 s | 5.5e-9 |
+| ff_0v735_m40c | 33.3 s | 24.1 s | 3.4e-7 |
+
+The `model` bench at tt_0v70_25c with the change (`signoff sim signoff/montile.toml model --corner tt_0v70_25c -j 2`, build/sim/loopmodel/model-tt) printed every figure of the ring's noise as the CI run of commit 0744544 did, to the last digit: Gamma_rms 0.4106 to 0.4306, the doubled kick's ratio 2.0061, S_phi of 2.187e-9 rad^2/Hz at 1 MHz and 2.016e-11 rad^2/Hz at 10 MHz, all estimates. Its block parameters were equal to the CI run's. The ring's noise took 216 s of ngspice CPU against 277 s in the CI run, but its kick-free start, which did not change, also took 32 s against 41 s, so most of that difference is the load. The deck's own share is about 10 to 14 s a `model` run.
+
+The same run gave every row of the CI run to the last digit: bw_min 9.81817 MHz, bw_max 10.6465 MHz, peaking 0.634326 dB, astar_max 0.170898, relock_max 2.18 us, selftest_error 3.85864 % and jitter_rms 2.38333 ps, an estimate. The whole bench took 1298 s of CPU (`/usr/bin/time` around `signoff sim`) and 737 s of wall against 1542 s of child CPU and 1915 s of wall in the CI run, where seven other benches shared the machine. The campaign's share of that difference comes from the load alone, since its results were the same.
+
 ## State
 
-The campaign's CPU fell by 1.6 times, not the 3 times aimed for. The Icarus share stays at about 93 us a reference cycle, and the plant's Python at about 100 us. The next step is the plant's segment and event loop in compiled code, with the same arithmetic. The pump's sixteen operating points each start with gmin stepping, 151 s of wall in a1-tt. A DC sweep over the trim bits would start from the neighbouring point, but it would move the currents within the solver's tolerance, so it is not in use.
+The campaign's CPU fell by 1.6 times, not the 3 times aimed for. The Icarus share stays at about 93 us a reference cycle, and the plant's Python at about 100 us. The next step is the plant's segment and event loop in compiled code, with the same arithmetic. The pump's sixteen operating points each start with gmin stepping, 151 s of wall in a1-tt. A DC sweep over the trim bits would start from the neighbouring point, but it would move the currents within the solver's tolerance, so it is not in use. By hand on this machine, the codes deck of the CI run of commit 0744544 took 46 s of CPU at tt_0v70_25c, and a deck with two nested DC sweeps of two trim bits each still ended every point in gmin stepping (build/sim/loopmodel/pump). With `noopiter` the deck took 26 s at tt_0v70_25c but no less at ss_0v665_125c (13 s) and ff_0v735_m40c (49 s), and it moved three to four printed currents by one in their sixth digit there, so it is not in use either.
