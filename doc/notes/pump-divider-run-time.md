@@ -153,6 +153,7 @@ At ff_0v735_m40c the operating point of the nine cases takes 2725 of the run's 6
 | `noopiter` | 6891 | 184 s |
 | a `.nodeset` of every pump's bias at half the supply | 6974 | 190 s |
 | the idle outputs as `.ic` in place of `.nodeset` | 6851 | 224 s, at a higher load |
+| a `.nodeset` of every pump's vctrl at 0.7 of the supply | 6536 | 183 s |
 | source stepping (`gminsteps=0`) or gmin stepping in ten steps (`gminsteps=10`), with or without the hints | the operating point fails at the pump's bias node | |
 
 ## divider_mash bench
