@@ -26,6 +26,9 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export SETUP_SLACK_MARGIN = 10
 export HOLD_SLACK_MARGIN  = 10
 
+# Leave the fast corner's own setup repair room for routing (flow/fast_repair.tcl)
+export FAST_SETUP_MARGIN  = 30
+
 # Floorplan
 export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1

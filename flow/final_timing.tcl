@@ -12,12 +12,18 @@ foreach library $::env(FLOW_LIBERTY) {
   read_liberty $library
 }
 read_db $results/6_final.odb
+
+# Read the constraints with this corner's fb_clk period
+set ::timing_corner $corner
 read_sdc $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
 read_spef $results/6_final.spef
 
-# Check what is left unconstrained
+# Report the period in use
 puts "checks at $corner"
+puts [format "fb_clk period %.2f ps" [get_property [get_clocks fb_clk] period]]
+
+# Check what is left unconstrained
 check_setup -verbose
 
 # Report the worst paths
