@@ -68,6 +68,10 @@ The `model` bench at tt_0v70_25c with the change (`signoff sim signoff/montile.t
 
 The same run gave every row of the CI run to the last digit: bw_min 9.81817 MHz, bw_max 10.6465 MHz, peaking 0.634326 dB, astar_max 0.170898, relock_max 2.18 us, selftest_error 3.85864 % and jitter_rms 2.38333 ps, an estimate. The whole bench took 1298 s of CPU (`/usr/bin/time` around `signoff sim`) and 737 s of wall against 1542 s of child CPU and 1915 s of wall in the CI run, where seven other benches shared the machine. The campaign's share of that difference comes from the load alone, since its results were the same.
 
+The `untrimmed` bench runs no ring noise, and the block measurement did not change for it. Its run at tt_0v70_25c on the same tree (build/sim/loopmodel/untrimmed-tt) gave bw_code0_max 4.40732 MHz, bw_code15_min 23.4327 MHz and pm_min 60.8634 deg, as the CI run did, for 412 s of CPU and 211 s of wall against 383 s and 320 s there.
+
+By hand on one core, the `untrimmed` bench's block decks at tt_0v70_25c of the CI run took 46 s for the pump's codes, 23 s for the divider, 13 s for the PFD, 9 s for the presets and 5 s for the two regulator poles (build/sim/loopmodel/pump and blocks), and each ring run 4 to 6 s, about 120 s for the 24 of them.
+
 ## State
 
 The campaign's CPU fell by 1.6 times, not the 3 times aimed for. The Icarus share stays at about 93 us a reference cycle, and the plant's Python at about 100 us. The next step is the plant's segment and event loop in compiled code, with the same arithmetic. The pump's sixteen operating points each start with gmin stepping, 151 s of wall in a1-tt. A DC sweep over the trim bits would start from the neighbouring point, but it would move the currents within the solver's tolerance, so it is not in use. By hand on this machine, the codes deck of the CI run of commit 0744544 took 46 s of CPU at tt_0v70_25c, and a deck with two nested DC sweeps of two trim bits each still ended every point in gmin stepping (build/sim/loopmodel/pump). With `noopiter` the deck took 26 s at tt_0v70_25c but no less at ss_0v665_125c (13 s) and ff_0v735_m40c (49 s), and it moved three to four printed currents by one in their sixth digit there, so it is not in use either.
