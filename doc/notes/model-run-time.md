@@ -74,4 +74,4 @@ By hand on one core, the `untrimmed` bench's block decks at tt_0v70_25c of the C
 
 ## State
 
-The campaign's CPU fell by 1.6 times, not the 3 times aimed for. The Icarus share stays at about 93 us a reference cycle, and the plant's Python at about 100 us. The next step is the plant's segment and event loop in compiled code, with the same arithmetic. The pump's sixteen operating points each start with gmin stepping, 151 s of wall in a1-tt. A DC sweep over the trim bits would start from the neighbouring point, but it would move the currents within the solver's tolerance, so it is not in use. By hand on this machine, the codes deck of the CI run of commit 0744544 took 46 s of CPU at tt_0v70_25c, and a deck with two nested DC sweeps of two trim bits each still ended every point in gmin stepping (build/sim/loopmodel/pump). With `noopiter` the deck took 26 s at tt_0v70_25c but no less at ss_0v665_125c (13 s) and ff_0v735_m40c (49 s), and it moved three to four printed currents by one in their sixth digit there, so it is not in use either.
+The campaign's CPU fell by 1.6 times, not the 3 times aimed for. The Icarus share stays at about 93 us a reference cycle, and the plant's Python at about 100 us. The next step is the plant's segment and event loop in compiled code, with the same arithmetic. The pump's sixteen operating points each start with gmin stepping, 151 s of wall in a1-tt. A DC sweep over the trim bits would start from the neighbouring point, but it would move the currents within the solver's tolerance, so it is not in use. By hand on this machine, the codes deck of the CI run of commit 0744544 took 46 s of CPU at tt_0v70_25c, and a deck with two nested DC sweeps of two trim bits each still ended every point in gmin stepping (build/sim/loopmodel/pump). With `noopiter` the deck took 26 s at tt_0v70_25c but no less at ss_0v665_125c (13 s) and ff_0v735_m40c (49 s), and it moved three to four printed currents by one in their sixth digit there, so it is not in use either. With `gminsteps=0`, which sends each failed operating point to source stepping, the deck took 9 s at tt_0v70_25c and 5 s at ss_0v665_125c, but moved the currents by up to 4e-6 and 1.3e-5, and at ff_0v735_m40c source stepping failed, ngspice fell back to its transient operating point and the deck took 71 s.
