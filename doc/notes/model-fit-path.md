@@ -2,7 +2,7 @@
 
 ## What failed
 
-The driver's fit of the same five readings at N = 6 gave 10.76 MHz with the parameters of the model bench's run in build/sim/lead/model-tt3, and 11.25 MHz with those of the run in build/sim/lead2/model-tt. The two parameter sets differ only in the low preset, the preset resistance and the PFD delay, by 1e-19 s. With the first set and the PFD delay raised by 0.1 fs, the fit gave 11.23 MHz again. The self-test error at tt_0v70_25c moved from 1.7 to 6.4 %, and the trim at N = 7 from code 6 to code 4.
+The driver's fit of the same five readings at N = 6 gave 10.76 MHz with the parameters of the model bench's run in build/sim/runs/model-tt3, and 11.25 MHz with those of the run in build/sim/runs/model-tt. The two parameter sets differ only in the low preset, the preset resistance and the PFD delay, by 1e-19 s. With the first set and the PFD delay raised by 0.1 fs, the fit gave 11.23 MHz again. The self-test error at tt_0v70_25c moved from 1.7 to 6.4 %, and the trim at N = 7 from code 6 to code 4.
 
 ## Cause
 

@@ -45,12 +45,12 @@ Every figure is a model figure with parameters from the schematic, from `signoff
 | 3 | expected counts with a Nelder-Mead fit from three starts; `WINDOW` 192, threshold 24 for fit and trim | tt | 10.09 to 14.17 | 11.4 (-11.4, -8.2) | build/sim/calibration/model3-tt |
 | 3 | same | ss | 9.53 to 13.01 | 24.3 (+3.8, -24.3) | build/sim/calibration/model3-ss |
 | 3 | same | ff | 10.55 to 14.55 | 16.5 (-10.8, -16.5) | build/sim/calibration/model3-ff |
-| 4 | `WINDOW` 256 and threshold 32 for fit and trim, tones 2, 4, 6, 11 and 20 times fref / 256 (whole periods in a window), trim at 1.95 MHz | tt | 9.21 to 11.79 | 2.0 (+2.0, +0.8) | build/sim/lead/model2-tt |
-| 4 | same | ss | 8.91 to 14.21 | 5.8 (-5.8, +1.6) | build/sim/lead/model2-ss |
-| 4 | same | ff | 9.67 to 14.45 | 3.0 (+3.0, -2.8) | build/sim/lead/model2-ff |
-| 4 | same, with the top of the regulator's range checked by a held supply step | tt | 9.23 to 11.82 | 1.7 | build/sim/lead/model-tt3 |
-| 4 | same | ss | 8.94 to 14.32 | 12.1 (-8.0, +12.1) | build/sim/lead/model-ss3 |
-| 4 | same | ff | 9.67 to 14.45 | 3.0 (+3.0, -2.8) | build/sim/lead/model-ff3 |
+| 4 | `WINDOW` 256 and threshold 32 for fit and trim, tones 2, 4, 6, 11 and 20 times fref / 256 (whole periods in a window), trim at 1.95 MHz | tt | 9.21 to 11.79 | 2.0 (+2.0, +0.8) | build/sim/runs/model2-tt |
+| 4 | same | ss | 8.91 to 14.21 | 5.8 (-5.8, +1.6) | build/sim/runs/model2-ss |
+| 4 | same | ff | 9.67 to 14.45 | 3.0 (+3.0, -2.8) | build/sim/runs/model2-ff |
+| 4 | same, with the top of the regulator's range checked by a held supply step | tt | 9.23 to 11.82 | 1.7 | build/sim/runs/model-tt3 |
+| 4 | same | ss | 8.94 to 14.32 | 12.1 (-8.0, +12.1) | build/sim/runs/model-ss3 |
+| 4 | same | ff | 9.67 to 14.45 | 3.0 (+3.0, -2.8) | build/sim/runs/model-ff3 |
 
 Attempt 4 ran on the design with the regulator's input range taken with the ring running and 0.30 fF wire loads on the regulator and the ring, so its block parameters differ a little from attempt 3's.
 

@@ -19,9 +19,9 @@ Placing the windows in the driver's forward model as the logic places them, from
 
 ## Attempt 4
 
-With whole tone periods in each window (see the note Self-test readings against the loop model, attempt 4) the fits read within 6 %, and the trim reads at 1.95 MHz, where the predicted reading near 10 MHz rises 11 to 19 % a code against 4 to 7 % at 5.86 MHz. Scratch campaigns on the parameters of build/sim/lead/model-ss showed the choice of tone: the trimmed loops spanned 9.39 to 16.43 MHz with the trim at 5.86 MHz and 8.91 to 14.21 MHz at 1.95 MHz. In the model bench runs build/sim/lead/model2-tt, -ss and -ff the trimmed loops span 9.21 to 11.79 MHz at tt (both bandwidth rows met), 8.91 to 14.21 MHz at ss and 9.67 to 14.45 MHz at ff.
+With whole tone periods in each window (see the note Self-test readings against the loop model, attempt 4) the fits read within 6 %, and the trim reads at 1.95 MHz, where the predicted reading near 10 MHz rises 11 to 19 % a code against 4 to 7 % at 5.86 MHz. Scratch campaigns on the parameters of build/sim/runs/model-ss showed the choice of tone: the trimmed loops spanned 9.39 to 16.43 MHz with the trim at 5.86 MHz and 8.91 to 14.21 MHz at 1.95 MHz. In the model bench runs build/sim/runs/model2-tt, -ss and -ff the trimmed loops span 9.21 to 11.79 MHz at tt (both bandwidth rows met), 8.91 to 14.21 MHz at ss and 9.67 to 14.45 MHz at ff.
 
-With the held check of the regulator range's top the runs build/sim/lead/model-tt3, -ss3 and -ff3 give 9.23 to 11.82, 8.94 to 14.32 and 9.67 to 14.45 MHz. The upper row is still missed at ss (N = 7 and 8 at 13.2 and 14.3 MHz) and at ff (N = 6 at 14.45 MHz). Emulating the trim's search on the predicted readings instead of the RTL's gives the same codes at ss within one, so the scatter is no longer the main cause. The fit at N = 6 trades its zero against tau_th / T_vco (293 kHz and 0.225 against about 500 kHz and 0.19 in the model at ss), and the target that it predicts at 1.95 MHz for another loop inherits that trade. A fit of both N at once, with one zero and one tau_th, would pin both, and was not tried.
+With the held check of the regulator range's top the runs build/sim/runs/model-tt3, -ss3 and -ff3 give 9.23 to 11.82, 8.94 to 14.32 and 9.67 to 14.45 MHz. The upper row is still missed at ss (N = 7 and 8 at 13.2 and 14.3 MHz) and at ff (N = 6 at 14.45 MHz). Emulating the trim's search on the predicted readings instead of the RTL's gives the same codes at ss within one, so the scatter is no longer the main cause. The fit at N = 6 trades its zero against tau_th / T_vco (293 kHz and 0.225 against about 500 kHz and 0.19 in the model at ss), and the target that it predicts at 1.95 MHz for another loop inherits that trade. A fit of both N at once, with one zero and one tau_th, would pin both, and was not tried.
 
 ## Attempt 5
 
