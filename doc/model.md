@@ -139,9 +139,9 @@ The noise part estimates montile's random jitter at 3.0 GHz (N = 12) from 10 kHz
 | Total (`jitter_rms_ps`) | 2.38 | 2.88 | 1.81 |
 | Band, trim code, bandwidth | 5, 6, 9.9 MHz | 7, 5, 9.5 MHz | 2, 9, 10.7 MHz |
 
-The tt_0v70_25c and ss_0v665_125c columns come from the model bench runs build/sim/trim/a1-tt and a1-ss (`signoff sim signoff/montile.toml model --corner NAME -j 2`) on the schematic's blocks with 0.30 fF wire loads on the regulator and the ring. In the run build/sim/trim/a1-ff the ring's noise run failed its linearity check and printed no estimate, so the ff_0v735_m40c column comes from the earlier run build/sim/lead/model2-ff, at the band and trim code that its logic left. The worst corner, ss_0v665_125c, leaves 42 % of the 5 ps row. There the ring lies well within its 2.5 ps budget line, the regulator (1.26 ps) and the reference (0.10 ps) sit at their 1.2 and 0.1 ps lines, and the filter resistor and the pump (1.97 ps together) exceed their shared 1.6 ps line. No block was resized for noise, since the row keeps more than its 20 % margin. The plot doc/plots/phase_noise_sources.png shows the phase noise by source at ss_0v665_125c from the earlier run build/sim/lead/model2-ss, and doc/plots/ring_isf.png the ring's ISF from a run of `ring_noise.measure` at the same corner.
+The tt_0v70_25c and ss_0v665_125c columns come from the model bench runs build/sim/trim/a1-tt and a1-ss (`signoff sim signoff/montile.toml model --corner NAME -j 2`) on the schematic's blocks with 0.30 fF wire loads on the regulator and the ring. In the run build/sim/trim/a1-ff the ring's noise run failed its linearity check and printed no estimate, so the ff_0v735_m40c column comes from the earlier run build/sim/runs/model2-ff, at the band and trim code that its logic left. The worst corner, ss_0v665_125c, leaves 42 % of the 5 ps row. There the ring lies well within its 2.5 ps budget line, the regulator (1.26 ps) and the reference (0.10 ps) sit at their 1.2 and 0.1 ps lines, and the filter resistor and the pump (1.97 ps together) exceed their shared 1.6 ps line. No block was resized for noise, since the row keeps more than its 20 % margin. The plot doc/plots/phase_noise_sources.png shows the phase noise by source at ss_0v665_125c from the earlier run build/sim/runs/model2-ss, and doc/plots/ring_isf.png the ring's ISF from a run of `ring_noise.measure` at the same corner.
 
-In the runs build/sim/lead/model2-tt, -ss and -ff the ISF's doubled kick moved ck 2.03 times as far as its single twin at tt and ss and 1.97 times at ff, inside the 5 % that `measure` allows. In build/sim/trim/a1-ff it moved ck 1.82 times as far, outside it. Each node's Gamma_rms lies between 0.39 and 0.43 and its mean between 0.012 and 0.025. The ring's measurement takes about 230 to 250 s of ngspice CPU a corner.
+In the runs build/sim/runs/model2-tt, -ss and -ff the ISF's doubled kick moved ck 2.03 times as far as its single twin at tt and ss and 1.97 times at ff, inside the 5 % that `measure` allows. In build/sim/trim/a1-ff it moved ck 1.82 times as far, outside it. Each node's Gamma_rms lies between 0.39 and 0.43 and its mean between 0.012 and 0.025. The ring's measurement takes about 230 to 250 s of ngspice CPU a corner.
 
 ## Model bench
 
@@ -197,7 +197,7 @@ Every figure below is a model figure whose parameters come from the schematic. E
 
 No trim raised cal_fail. Both bandwidth rows are met at every corner. The self-test's fits read -1.9 % (N = 6) and -1.8 % (N = 12) at tt, -3.0 % and +3.9 % at ss, and +17.1 % and -4.1 % at ff, where the row is missed at N = 6 (see the note Self-test fit at N = 6 at the fast corner). The logic's readings lay within 3.8 % of the driver's prediction for the model's loop at every tone. At ff the ring's noise run failed its linearity check (the doubled kick moved ck 1.82 times as far as the single one), so that run printed no jitter estimate. The bench times were taken on a machine that ran other benches beside them, and the campaign runs up to seven simulations at once.
 
-The self-test now reads at trim code 3, because at code 6 the readings at N = 6 flatten at the fast corner and the fit there read +17.1 %. The logic campaign rerun with code 3 on the parameters of these three runs (folders build/sim/lead/code3/tt, ss and ff, campaign reruns on recorded parameters, not whole bench runs) gave self-test errors of 3.9, 6.5 and 9.9 % at tt, ss and ff, bandwidths after trim of 9.82 to 10.65, 9.31 to 11.26 and 8.85 to 10.98 MHz, A* at most 0.243 and relock within 2.46 us. The note Self-test fit at N = 6 at the fast corner has the table.
+The self-test now reads at trim code 3, because at code 6 the readings at N = 6 flatten at the fast corner and the fit there read +17.1 %. The logic campaign rerun with code 3 on the parameters of these three runs (folders build/sim/runs/code3/tt, ss and ff, campaign reruns on recorded parameters, not whole bench runs) gave self-test errors of 3.9, 6.5 and 9.9 % at tt, ss and ff, bandwidths after trim of 9.82 to 10.65, 9.31 to 11.26 and 8.85 to 10.98 MHz, A* at most 0.243 and relock within 2.46 us. The note Self-test fit at N = 6 at the fast corner has the table.
 
 The plot doc/plots/readings_by_code.png, made by `python3 scripts/readings_by_code.py` from the three run folders, shows the driver's predicted readings against the trim code at N = 6 and 12 in the bands that the search kept, with the logic's readings at the tested code and each N's trim target. At the three lower tones the readings rise at every code step from 0 to 12 in five of the six panels. At ff and N = 6 they stop rising from about code 8 and fall to the floor at code 14.
 

@@ -86,4 +86,4 @@ Every figure here is from the schematic or from the model on schematic block par
 | bandwidth_low, bandwidth_high, selftest_accuracy, selftest_amplitude, relock, peaking | see the model's pages | the self-test's new windows and trim tone |
 | preset_zones at ff_0v735_m40c | 0 to 1 miss | the window's bottom moved from 0.395 to 0.390 V, so the low zone's top fell to 0.449 V under the low preset at 0.450 V |
 
-The preset miss failed the run. After it, the low preset divider's bottom resistor went from 222 to 214 Ohm, which puts the low preset at 0.444 V at ff_0v735_m40c, and the pump bench at that corner then gave no miss (`signoff sim signoff/montile.toml pump --corner ff_0v735_m40c`, run folder build/sim/lead/pump-ff2). No whole run has been made since. The wire alone moved no row to a miss.
+The preset miss failed the run. After it, the low preset divider's bottom resistor went from 222 to 214 Ohm, which puts the low preset at 0.444 V at ff_0v735_m40c, and the pump bench at that corner then gave no miss (`signoff sim signoff/montile.toml pump --corner ff_0v735_m40c`, run folder build/sim/runs/pump-ff2). No whole run has been made since. The wire alone moved no row to a miss.

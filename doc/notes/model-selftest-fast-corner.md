@@ -2,7 +2,7 @@
 
 ## What failed
 
-In the model bench run at ff_0v735_m40c of build/sim/trim/a1-ff, with the fit of the loop gain alone, the zero held at the design's and tau_th / T_vco from the two highest tones, the self-test read 15.09 MHz at N = 6 against the model's 12.88 MHz for the loop under test (+17.1 %). The row allows 15 %, and the fit of the earlier method read +3.0 % there (build/sim/lead/model-ff3). The fit at N = 12 read -4.1 %, and the trims at every N still landed between 8.61 and 9.96 MHz. Every figure is a model figure with parameters from the schematic.
+In the model bench run at ff_0v735_m40c of build/sim/trim/a1-ff, with the fit of the loop gain alone, the zero held at the design's and tau_th / T_vco from the two highest tones, the self-test read 15.09 MHz at N = 6 against the model's 12.88 MHz for the loop under test (+17.1 %). The row allows 15 %, and the fit of the earlier method read +3.0 % there (build/sim/runs/model-ff3). The fit at N = 12 read -4.1 %, and the trims at every N still landed between 8.61 and 9.96 MHz. Every figure is a model figure with parameters from the schematic.
 
 ## Cause
 
@@ -46,7 +46,7 @@ The self-test now reads at trim code 3 at every N and corner (`SELFTEST_CODE` in
 
 A zero fitted within the spread of R C1 (0.756 to 1.384 times the design's) was tried first on the recorded readings of build/sim/trim/a1-ff. It read +17.1 % at N = 6 as well, because a tilt of a few per cent across the readings outweighed the zero's signature, and the recorded readings chose the design's zero (scripts and figures in build/sim/zero).
 
-The logic campaign was rerun with code 3 on the parameters of the three model bench runs of attempt 1 (`python3 tb/logic/campaign.py`, folders build/sim/lead/code3/tt, ss and ff), and the bench's own row functions read the results. These are model figures with parameters from the schematic, from campaign reruns on recorded parameters, not from whole model bench runs.
+The logic campaign was rerun with code 3 on the parameters of the three model bench runs of attempt 1 (`python3 tb/logic/campaign.py`, folders build/sim/runs/code3/tt, ss and ff), and the bench's own row functions read the results. These are model figures with parameters from the schematic, from campaign reruns on recorded parameters, not from whole model bench runs.
 
 | Corner | Self-test error (N = 6, N = 12) | Bandwidth after trim | Peaking | A* at N0 = 12 | Relock |
 |---|---|---|---|---|---|

@@ -22,7 +22,7 @@ At -40 C the first run stopped with a time step too small at the ramp's top. The
 
 The ramps still read the rejection near the top of the range a few dB high. At ss_0v665_125c the reg bench, which steps the supply with vctrl held, settles for 8 ns and averages ten cycles, read 31.6, 29.7 and 29.1 dB at -40, 25 and 125 C at the ramps' tops of 0.580, 0.580 and 0.570 V, against 39.9, 33.1 and 36.6 dB from the ramps at the same points, and missed its 30 dB row at 25 and 125 C. Near the collapse the difference of the two supplies' curves passes through zero, so the ramps' rejection shows a false peak there.
 
-`regulator_range` now checks the ramps' top with that same held supply step, with band 7's ring, and moves the top down 5 mV at a time, at most eight times, until the step is rejected by 33 dB. At ss_0v665_125c the tops came down to 0.575, 0.570 and 0.555 V, and the reg bench then read 34.1, 34.2 and 33.9 dB (`signoff sim signoff/montile.toml reg --corner ss_0v665_125c`, run folder build/sim/lead/reg-ss2). Each step costs two short runs.
+`regulator_range` now checks the ramps' top with that same held supply step, with band 7's ring, and moves the top down 5 mV at a time, at most eight times, until the step is rejected by 33 dB. At ss_0v665_125c the tops came down to 0.575, 0.570 and 0.555 V, and the reg bench then read 34.1, 34.2 and 33.9 dB (`signoff sim signoff/montile.toml reg --corner ss_0v665_125c`, run folder build/sim/runs/reg-ss2). Each step costs two short runs.
 
 ## Top by held steps alone
 
