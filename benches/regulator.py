@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from montile import bias_feed, lock_points, measure, oscillator  # noqa: E402
+from montile import bias_feed, lock_points, measure, oscillator, regulator_noise  # noqa: E402
 from montile.spice import SimulationError, background, figure, progress, read_table, run_ngspice, signoff_inputs  # noqa: E402
 
 # vctrl step for the settling run, and the band it runs in
@@ -53,15 +53,21 @@ def loop_checks(inputs, label, band, vctrl):
                                                                      band, vctrl, "operating_ac")
         by_tones = False
 
-    # Output noise about the operating point with the ring's stages at threshold
-    noise, operating = oscillator.regulator_noise(inputs.header, inputs.netlist_path, folder, band, vctrl, "noise")
+    # Output noise over the running ring's cycle, and at its DC trip point for comparison
+    cycle = regulator_noise.cycle_noise(inputs.header, inputs.netlist_path, folder, band, vctrl, inputs.vdd,
+                                        ring["frequency"], "cycle_noise")
+    trip, operating = oscillator.regulator_noise(inputs.header, inputs.netlist_path, folder, band, vctrl, "noise")
 
     method = "tones" if by_tones else "AC about the operating point"
     progress(f"{label} load, band {band} at {vctrl:.3f} V: ring {tones['ring_frequency'] / 1e9:.3f} GHz, "
              f"vreg {tones['vreg']:.4f} V, crossover {crossover / 1e6:.0f} MHz, margin {margin:.1f} deg, "
              f"bandwidth {bandwidth / 1e6:.0f} MHz ({method})")
-    progress(f"{label} load: noise at vreg {noise[0] * 1e9:.2f} nV/rtHz at 1 MHz, {noise[1] * 1e9:.2f} at 10 MHz, "
-             f"about vreg {operating['v(vreg)']:.4f} V with the ring at {operating['v(xring.phase0)']:.3f} V")
+    noise = cycle["average"]
+    progress(f"{label} load: noise at vreg over the cycle {noise[0] * 1e9:.2f} nV/rtHz at 1 MHz, "
+             f"{noise[1] * 1e9:.2f} at 10 MHz ({cycle['every_other'][1] * 1e9:.2f} from every other point)")
+    progress(f"{label} load: noise at the trip point {trip[0] * 1e9:.2f} nV/rtHz at 1 MHz, {trip[1] * 1e9:.2f} "
+             f"at 10 MHz, about vreg {operating['v(vreg)']:.4f} V with the ring at "
+             f"{operating['v(xring.phase0)']:.3f} V")
     return {
         "crossover": crossover,
         "margin": margin,
@@ -69,6 +75,8 @@ def loop_checks(inputs, label, band, vctrl):
         "by_tones": by_tones,
         "vreg": tones["vreg"],
         "noise": noise,
+        "noise_half": cycle["every_other"],
+        "noise_trip": trip,
     }
 
 
@@ -148,8 +156,12 @@ def main():
         figure(f"inside_{label}", int(point["inside"]))
 
     # Noise with the kit's cards, which set no noise parameters, so the model's defaults apply
-    figure("noise_1mhz_nv", 1e9 * max(check["noise"][0] for check in checks.values()))
-    figure("noise_10mhz_nv", 1e9 * max(check["noise"][1] for check in checks.values()))
+    for suffix, key in (("", "noise"), ("_half", "noise_half"), ("_trip", "noise_trip")):
+        worst = regulator_noise.worst_of_loads({label: check[key] for label, check in checks.items()})
+        figure(f"noise_1mhz{suffix}_nv", 1e9 * worst[0])
+        figure(f"noise_10mhz{suffix}_nv", 1e9 * worst[1])
+    for label, check in checks.items():
+        figure(f"noise_10mhz_{label}_nv", 1e9 * check["noise"][1])
     figure("input_low_v", input_range[0])
     figure("input_high_v", input_range[1])
     figure("settle_ns", settle * 1e9)
@@ -159,6 +171,6 @@ if __name__ == "__main__":
     try:
         main()
     except (SimulationError, oscillator.TuningError, measure.MeasurementError, lock_points.LockPointError,
-            bias_feed.BiasFeedError) as error:
+            bias_feed.BiasFeedError, regulator_noise.RegulatorNoiseError) as error:
         progress(f"regulator bench failed: {error}")
         sys.exit(1)

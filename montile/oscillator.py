@@ -1399,7 +1399,12 @@ def noise_at(frequency, density, wanted=NOISE_FREQUENCIES_HZ):
 
 
 def regulator_noise(header_text, netlist_path, folder, band, vctrl, name):
-    """Output noise density at vreg in V/rtHz at NOISE_FREQUENCIES_HZ, and the operating point."""
+    """Output noise density at vreg in V/rtHz at NOISE_FREQUENCIES_HZ, and the operating point.
+
+    This is the density at the ring's DC trip point, which the running ring never rests at. The
+    regulator bench takes its row from regulator_noise.cycle_noise, the average over the bias
+    points of one cycle, and prints this one beside it for comparison.
+    """
     log = run_ngspice(noise_deck(header_text, netlist_path, band, vctrl, name), folder, name)
     table = read_table(Path(folder) / f"{name}.txt", columns=2)
     operating = {}

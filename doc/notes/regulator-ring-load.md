@@ -8,7 +8,7 @@ A running ring has no useful DC operating point, so the loop is measured in a tr
 
 The tones stay below 0.7 of the ring's frequency. Where the crossover or the -3 dB point lies above every tone, an AC run about the DC operating point, with every stage of the ring at its switching threshold, stands in for that load, and the bench prints `by_tones_light` or `by_tones_heavy` as 0.
 
-DC supply rejection is read at the loop's own lock points, not at these two loads (see the note Regulator rejection at the lock points). The output noise comes from `.noise` about the same DC operating point as the AC run. Far below the ring's frequency the regulator's noise at vreg is its amplifier's input noise times the closed-loop gain, so the ring enters only through the loop gain.
+DC supply rejection is read at the loop's own lock points, not at these two loads (see the note Regulator rejection at the lock points). The output noise is the average of `.noise` runs at 16 bias points of one cycle of the running ring, with the ring's stage outputs held and the regulator free (see the note Regulator noise). Far below the ring's frequency the regulator's noise at vreg is its amplifier's input noise times the closed-loop gain, so the ring enters mainly through the loop gain.
 
 ## Checks of the method
 
@@ -48,4 +48,4 @@ Every figure is from the `reg` bench on the schematic (`signoff sim signoff/mont
 
 The regulator's closed-loop pole, which the model takes, lies between the two loads' bandwidths at each corner and temperature: 184 MHz at the lowest (ss_0v665_125c, 125 C, band 0) and 1.5 GHz at the highest (ff_0v735_m40c, -40 C, band 7). The bench prints them as `pole_low_mhz` and `pole_high_mhz`.
 
-The noise figures use the model's default noise parameters, because the kit's cards set none. Each bench run takes 2 to 3.6 minutes of CPU a temperature.
+The noise column was read with `.noise` at the ring's DC trip point, before the bench took the average over the cycle, which reads about 4 to 6 % lower at tt_0v70_25c, 25 C and ss_0v665_125c, 125 C (see the note Regulator noise). The noise figures use the model's default noise parameters, because the kit's cards set none. Each bench run takes 2 to 3.6 minutes of CPU a temperature.
