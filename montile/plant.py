@@ -101,6 +101,11 @@ class Plant:
     load_word with the word that the logic holds after that edge; it sets the interval from the
     next fb edge to the one after, as the divider's load point does.
 
+    With divider_limit_hz set, the divider drops every fb pulse that ends an interval while the
+    ring runs above that frequency. It still counts the interval, so the pulses return once the
+    ring has slowed below the limit. leak_a is a constant current into vctrl, positive upwards,
+    as a fault in the pump or the filter would draw; it stops at the pump's compliance.
+
     A caller that reads the word only at the next fb edge calls owe_word after the edge instead.
     The interval that the word sets then stays open until load_word, which must come before the
     ring could have finished that interval.
@@ -120,6 +125,9 @@ class Plant:
         self._length = int(divide)
         self._word_owed = False
         self._length_owed = False
+        self._divider_limit_hz = None
+        self.dropped_pulses = 0
+        self.leak_a = 0.0
         self._factor = 1.0
         self.drift(drift)
         self._period = 1.0 / p.reference_hz
@@ -222,6 +230,16 @@ class Plant:
     def time_s(self):
         return self._time
 
+    @property
+    def divider_limit_hz(self):
+        return self._divider_limit_hz
+
+    @divider_limit_hz.setter
+    def divider_limit_hz(self, value):
+        if value is not None and not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise PlantError(f"divider limit {value!r} is not a positive frequency")
+        self._divider_limit_hz = None if value is None else float(value)
+
     def drift(self, factor):
         """Scale every band's frequency by factor from now on (not cumulative)."""
         if not factor > 0:
@@ -313,6 +331,16 @@ class Plant:
     def _count_edge(self, time):
         """Load-point edge: the next interval takes the word launched on the last fb edge."""
         self._phase = 0.0
+
+        # Drop the pulse above the divider's limit, counting on with the same word
+        limit = self._divider_limit_hz
+        if limit is not None and self.frequency_hz > limit:
+            if self._word_owed:
+                raise PlantError("the divider dropped a pulse while the word of the last fb edge was still owed; "
+                                 "hand each word over right after its edge")
+            self._length = self._word
+            self.dropped_pulses += 1
+            return
         if self._word_owed:
             # Hold the interval open, so that no load-point edge comes before the word
             self._length = math.inf
@@ -373,6 +401,8 @@ class Plant:
             current -= self._down_a[self._trim]
         if self._preset:
             current += p.preset_v[self._preset] / p.preset_ohm
+        if self.leak_a > 0 and vctrl < p.vdd_v - PUMP_HEADROOM_V or self.leak_a < 0 and vctrl > PUMP_HEADROOM_V:
+            current += self.leak_a
 
         r0, r1, r2, f0, f1, f2, s0, s1, s2 = network.forced(current)
         vreg0 = w0 * m0 + w1 * m1 + w2 * m2

@@ -14,6 +14,7 @@ module lock_detector #(
   input  logic [WIDTH-1:0] fb_total,
   input  logic             late,
   output logic             locked,
+  output logic             judged,
   output logic             lost,
   output logic             runaway
 );
@@ -40,9 +41,11 @@ module lock_detector #(
       window_start <= '0;
       late_count   <= '0;
       locked       <= 1'b0;
+      judged       <= 1'b0;
       lost         <= 1'b0;
       runaway      <= 1'b0;
     end else begin
+      judged  <= 1'b0;
       lost    <= 1'b0;
       runaway <= 1'b0;
       if (!enable) begin
@@ -55,6 +58,7 @@ module lock_detector #(
         window_start <= fb_total;
         late_count   <= '0;
       end else if (window_end) begin
+        judged       <= 1'b1;
         cycle        <= '0;
         window_start <= fb_total;
         late_count   <= '0;

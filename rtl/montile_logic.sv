@@ -104,6 +104,7 @@ module montile_logic (
   logic                   lock_hold;
   logic                   ignore_late;
   logic                   lock_locked;
+  logic                   lock_judged;
   logic                   lock_lost;
   logic                   lock_runaway;
   logic                   late_captured;
@@ -258,6 +259,7 @@ module montile_logic (
     .lock_hold         (lock_hold),
     .ignore_late       (ignore_late),
     .lock_locked       (lock_locked),
+    .lock_judged       (lock_judged),
     .lock_lost         (lock_lost),
     .lock_runaway      (lock_runaway),
     .tone_started      (tone_started),
@@ -407,6 +409,7 @@ module montile_logic (
     .fb_total    (fb_total),
     .late        (late_captured),
     .locked      (lock_locked),
+    .judged      (lock_judged),
     .lost        (lock_lost),
     .runaway     (lock_runaway)
   );

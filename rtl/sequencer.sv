@@ -49,6 +49,7 @@ module sequencer (
   output logic        lock_hold,
   output logic        ignore_late,
   input  logic        lock_locked,
+  input  logic        lock_judged,
   input  logic        lock_lost,
   input  logic        lock_runaway,
 
@@ -109,6 +110,8 @@ module sequencer (
   logic        waiting;
   logic        trimming;
   logic        searched;
+  logic        runaway_seen;
+  logic        give_up;
   logic [15:0] timer;
   logic [15:0] band_settle_cycles;
   logic [15:0] lock_timeout_cycles;
@@ -116,6 +119,7 @@ module sequencer (
   logic        testing;
   logic        start_retune;
   logic        lose;
+  logic        answered;
   logic [2:0]  band_register;
   logic [3:0]  trim_register;
   logic [1:0]  preset_register;
@@ -172,6 +176,16 @@ module sequencer (
   assign start_retune = retune || !started;
   assign lose         = lock_lost || lock_runaway;
 
+  // Give up on a runaway that would only repeat
+  // A runaway right after this retune's search, or a second runaway before a
+  // lock has held for 65536 cycles, ends the retune with cal_fail.
+  assign give_up      = searched || runaway_seen;
+
+  // Take an answer only for the request in flight
+  // The port registers a request one cycle after this strobe, so an answer in
+  // that cycle belongs to an earlier, abandoned request.
+  assign answered     = request_done && !request;
+
   // Report the state
   always_comb begin
     case (state)
@@ -215,6 +229,7 @@ module sequencer (
       waiting           <= 1'b0;
       trimming          <= 1'b0;
       searched          <= 1'b0;
+      runaway_seen      <= 1'b0;
       timer             <= '0;
       n_in_use          <= 4'd12;
       band_register     <= 3'd4;
@@ -274,16 +289,26 @@ module sequencer (
         preset_register <= PRESET_MIDDLE;
         cal_fail     <= 1'b0;
         searched     <= 1'b0;
+        runaway_seen <= 1'b0;
         waiting      <= 1'b0;
         search_abort <= 1'b1;
         test_abort   <= 1'b1;
         state        <= ENTRY;
       end else if (request_timeout && waiting) begin
         // An unanswered request ends the sequence
+        // Unless the modulator was being set to mode 0 already, a request to
+        // mode 0 waits in the port and takes effect if fb_clk returns, so the
+        // modulator never stays at a fraction or in a tone in state failed.
         cal_fail   <= 1'b1;
         waiting    <= 1'b0;
         search_abort <= 1'b1;
         test_abort <= 1'b1;
+        if (request_mode != MODE_OFF) begin
+          request           <= 1'b1;
+          request_hold_tone <= 1'b0;
+          request_mode      <= MODE_OFF;
+          request_n0        <= n_in_use;
+        end
         state      <= FAILED;
       end else begin
         case (state)
@@ -314,7 +339,7 @@ module sequencer (
               request_n0       <= n_in_use;
               request_fraction <= 12'd1024;
               waiting          <= 1'b1;
-            end else if (request_done) begin
+            end else if (answered) begin
               waiting      <= 1'b0;
               search_start <= 1'b1;
               searched     <= 1'b1;
@@ -352,8 +377,8 @@ module sequencer (
           RELEASE: begin
             preset_register <= PRESET_MIDDLE;
             if (timer < band_settle_cycles) timer <= timer + 16'd1;
-            if (request_done) waiting <= 1'b0;
-            if ((request_done || !waiting) && timer >= band_settle_cycles - 16'd1) begin
+            if (answered) waiting <= 1'b0;
+            if ((answered || !waiting) && timer >= band_settle_cycles - 16'd1) begin
               waiting         <= 1'b0;
               preset_register <= PRESET_OFF;
               timer           <= '0;
@@ -364,10 +389,24 @@ module sequencer (
           LOCK_WAIT: begin
             timer <= timer + 16'd1;
             if (lock_runaway) begin
-              invalidate <= 1'b1;
-              timer      <= '0;
-              state      <= RUNAWAY;
-            end else if (lock_locked) begin
+              // Search again, or give up
+              // A runaway that would only repeat ends the retune like a
+              // time-out, with vctrl held low to keep the ring within the
+              // divider's range.
+              invalidate   <= 1'b1;
+              timer        <= '0;
+              runaway_seen <= 1'b1;
+              if (give_up) begin
+                cal_fail        <= 1'b1;
+                preset_register <= PRESET_LOW;
+                state           <= FAILED;
+              end else begin
+                state <= RUNAWAY;
+              end
+            end else if (lock_locked && lock_judged) begin
+              // Declare lock on a window just judged, never on a lock that
+              // stood before a test
+              timer <= '0;
               state <= LOCKED;
             end else if (timer >= lock_timeout_cycles - 16'd1) begin
               // Search again, or give up after a fresh search
@@ -384,17 +423,33 @@ module sequencer (
 
           LOCKED: begin
             searched <= 1'b0;
+
+            // Forget a runaway once a lock has held for 65536 cycles
+            if (timer != 16'hffff) begin
+              timer <= timer + 16'd1;
+            end else begin
+              runaway_seen <= 1'b0;
+            end
+
             if (lock_runaway) begin
-              invalidate <= 1'b1;
-              timer      <= '0;
-              state      <= RUNAWAY;
+              invalidate   <= 1'b1;
+              timer        <= '0;
+              runaway_seen <= 1'b1;
+              if (give_up) begin
+                cal_fail        <= 1'b1;
+                preset_register <= PRESET_LOW;
+                state           <= FAILED;
+              end else begin
+                state <= RUNAWAY;
+              end
             end else if (lock_lost) begin
               invalidate <= 1'b1;
               lost_event <= 1'b1;
               state      <= SEARCH_REQUEST;
             end else if (command_search) begin
-              cal_fail   <= 1'b0;
-              invalidate <= 1'b1;
+              cal_fail     <= 1'b0;
+              invalidate   <= 1'b1;
+              runaway_seen <= 1'b0;
               state      <= SEARCH_REQUEST;
             end else if (command_measure || command_trim) begin
               cal_fail          <= 1'b0;
@@ -425,8 +480,23 @@ module sequencer (
               waiting    <= 1'b0;
               pausing    <= 1'b0;
               timer      <= '0;
-              if (lock_runaway) state <= RUNAWAY;
-              else state <= SEARCH_REQUEST;
+              if (lock_runaway) begin
+                runaway_seen <= 1'b1;
+                if (give_up) begin
+                  // Stop the tone before failing
+                  cal_fail        <= 1'b1;
+                  preset_register <= PRESET_LOW;
+                  request         <= 1'b1;
+                  request_mode    <= MODE_OFF;
+                  request_n0      <= n_in_use;
+                  waiting         <= 1'b1;
+                  state           <= FAIL_REQUEST;
+                end else begin
+                  state <= RUNAWAY;
+                end
+              end else begin
+                state <= SEARCH_REQUEST;
+              end
             end else if (!waiting && !pausing) begin
               request           <= 1'b1;
               request_hold_tone <= ramp_hold_tone;
@@ -434,7 +504,7 @@ module sequencer (
               request_fraction  <= ramp_fraction;
               waiting           <= 1'b1;
             end else if (waiting) begin
-              if (request_done) begin
+              if (answered) begin
                 waiting <= 1'b0;
                 pausing <= 1'b1;
                 timer   <= '0;
@@ -463,11 +533,30 @@ module sequencer (
               lost_event <= lock_lost;
               test_abort <= 1'b1;
               timer      <= '0;
-              if (lock_runaway) state <= RUNAWAY;
-              else state <= SEARCH_REQUEST;
+              if (lock_runaway) begin
+                runaway_seen <= 1'b1;
+                if (give_up) begin
+                  // Stop the tone before failing
+                  cal_fail        <= 1'b1;
+                  preset_register <= PRESET_LOW;
+                  request         <= 1'b1;
+                  request_mode    <= MODE_OFF;
+                  request_n0      <= n_in_use;
+                  waiting         <= 1'b1;
+                  state           <= FAIL_REQUEST;
+                end else begin
+                  state <= RUNAWAY;
+                end
+              end else begin
+                state <= SEARCH_REQUEST;
+              end
             end else if (measure_failed) begin
-              cal_fail <= 1'b1;
-              state    <= FAILED;
+              cal_fail     <= 1'b1;
+              request      <= 1'b1;
+              request_mode <= MODE_OFF;
+              request_n0   <= n_in_use;
+              waiting      <= 1'b1;
+              state        <= FAIL_REQUEST;
             end else if (measure_done) begin
               ramp_step <= '0;
               pausing   <= 1'b0;
@@ -482,11 +571,30 @@ module sequencer (
               lost_event <= lock_lost;
               test_abort <= 1'b1;
               timer      <= '0;
-              if (lock_runaway) state <= RUNAWAY;
-              else state <= SEARCH_REQUEST;
+              if (lock_runaway) begin
+                runaway_seen <= 1'b1;
+                if (give_up) begin
+                  // Stop the tone before failing
+                  cal_fail        <= 1'b1;
+                  preset_register <= PRESET_LOW;
+                  request         <= 1'b1;
+                  request_mode    <= MODE_OFF;
+                  request_n0      <= n_in_use;
+                  waiting         <= 1'b1;
+                  state           <= FAIL_REQUEST;
+                end else begin
+                  state <= RUNAWAY;
+                end
+              end else begin
+                state <= SEARCH_REQUEST;
+              end
             end else if (trim_failed) begin
-              cal_fail <= 1'b1;
-              state    <= FAILED;
+              cal_fail     <= 1'b1;
+              request      <= 1'b1;
+              request_mode <= MODE_OFF;
+              request_n0   <= n_in_use;
+              waiting      <= 1'b1;
+              state        <= FAIL_REQUEST;
             end else if (trim_done) begin
               trim_register <= trim_code;
               store_trim    <= 1'b1;
@@ -506,8 +614,23 @@ module sequencer (
               waiting    <= 1'b0;
               pausing    <= 1'b0;
               timer      <= '0;
-              if (lock_runaway) state <= RUNAWAY;
-              else state <= SEARCH_REQUEST;
+              if (lock_runaway) begin
+                runaway_seen <= 1'b1;
+                if (give_up) begin
+                  // Stop the tone before failing
+                  cal_fail        <= 1'b1;
+                  preset_register <= PRESET_LOW;
+                  request         <= 1'b1;
+                  request_mode    <= MODE_OFF;
+                  request_n0      <= n_in_use;
+                  waiting         <= 1'b1;
+                  state           <= FAIL_REQUEST;
+                end else begin
+                  state <= RUNAWAY;
+                end
+              end else begin
+                state <= SEARCH_REQUEST;
+              end
             end else if (!waiting && !pausing) begin
               request           <= 1'b1;
               request_hold_tone <= ramp_hold_tone;
@@ -515,7 +638,7 @@ module sequencer (
               request_fraction  <= ramp_fraction;
               waiting           <= 1'b1;
             end else if (waiting) begin
-              if (request_done) begin
+              if (answered) begin
                 waiting <= 1'b0;
                 pausing <= 1'b1;
                 timer   <= '0;
@@ -534,7 +657,7 @@ module sequencer (
           end
 
           FAIL_REQUEST: begin
-            if (request_done) begin
+            if (answered) begin
               waiting <= 1'b0;
               state   <= FAILED;
             end
@@ -542,6 +665,7 @@ module sequencer (
 
           FAILED: begin
             if (command_search) begin
+              runaway_seen <= 1'b0;
               cal_fail   <= 1'b0;
               invalidate <= 1'b1;
               state      <= SEARCH_REQUEST;

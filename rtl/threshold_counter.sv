@@ -159,7 +159,9 @@ module threshold_counter (
             if (request_timeout) begin
               failed <= 1'b1;
               state  <= IDLE;
-            end else if (request_done) begin
+            end else if (request_done && !request) begin
+              // Skip an answer in the strobe's cycle, which the port has not
+              // yet registered, as it belongs to an earlier request
               timer <= '0;
               state <= SETTLE;
             end

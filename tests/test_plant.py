@@ -272,3 +272,74 @@ def test_phase_step_from_a_given_vctrl_starts_at_the_start_error():
     assert errors[0] == pytest.approx(117.7e-12, abs=1e-12)
     errors = phase_step(parameters, band, 6, 12, vctrl, -80e-12, 0.0, 4)
     assert errors[0] == pytest.approx(-80e-12, abs=1e-12)
+
+
+def fb_count(plant, refs):
+    return sum(event.kind == "fb" for event in run_until(plant, "ref", refs))
+
+
+def test_divider_limit_drops_pulses_above_it(parameters):
+    band, vctrl = lock_point(parameters)
+
+    # A limit above the ring's 3.0 GHz passes every pulse, one below drops them all
+    plant = Plant(parameters, band=band, trim=6, vctrl_v=vctrl, divide=12)
+    plant.divider_limit_hz = 3.1e9
+    assert abs(fb_count(plant, 40) - 40) <= 1
+    assert plant.dropped_pulses == 0
+    plant = Plant(parameters, band=band, trim=6, vctrl_v=vctrl, divide=12)
+    plant.divider_limit_hz = 2.9e9
+    assert fb_count(plant, 40) == 0
+    assert plant.dropped_pulses >= 38
+
+
+def test_divider_pulses_return_below_the_limit(parameters):
+    band, vctrl = lock_point(parameters)
+    plant = Plant(parameters, band=band, trim=6, vctrl_v=vctrl, divide=12)
+    plant.divider_limit_hz = 2.9e9
+    assert fb_count(plant, 10) == 0
+
+    # With no pulses the pump drives the ring up, to about 3.6 GHz after ten cycles. Slowing
+    # every band to 0.7 brings it to about 2.4 GHz, below the limit, and a pulse comes every 12
+    # ring cycles again, about 0.8 a reference cycle.
+    assert plant.frequency_hz > 3.4e9
+    plant.drift(0.7)
+    dropped = plant.dropped_pulses
+    assert 12 <= fb_count(plant, 20) <= 19
+    assert plant.dropped_pulses == dropped
+
+
+def test_divider_limit_refuses_bad_values(parameters):
+    plant = Plant(parameters, band=4, trim=6, divide=12)
+    for value in (0, -1e9, float("nan"), float("inf"), "3e9"):
+        with pytest.raises(PlantError):
+            plant.divider_limit_hz = value
+    plant.divider_limit_hz = 3e9
+    plant.divider_limit_hz = None
+    assert plant.divider_limit_hz is None
+
+
+def test_divider_drop_with_an_owed_word_fails(parameters):
+    band, vctrl = lock_point(parameters)
+    plant = Plant(parameters, band=band, trim=6, vctrl_v=vctrl, divide=12)
+    run_until(plant, "fb", 1)
+    plant.owe_word()
+    plant.divider_limit_hz = 2.9e9
+    with pytest.raises(PlantError):
+        run_until(plant, "ref", 4)
+
+
+def test_leak_drives_vctrl_to_its_rail(parameters):
+    band, vctrl = lock_point(parameters)
+    ends = {}
+    for leak in (50e-6, 0.0, -50e-6):
+        plant = Plant(parameters, band=band, trim=6, vctrl_v=vctrl, divide=12)
+        plant.leak_a = leak
+        plant.divider_limit_hz = 3.5e9
+        run_until(plant, "ref", 200)
+        ends[leak] = plant.vctrl_v
+
+    # A leak of twice the pump's current takes vctrl out of the window, upwards to the pump's
+    # compliance, where the divider drops its pulses, or downwards; with no leak the loop stays locked
+    assert ends[50e-6] > parameters.vdd_v - 0.06
+    assert ends[-50e-6] < parameters.window_v[0]
+    assert abs(ends[0.0] - vctrl) < 0.01

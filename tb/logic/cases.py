@@ -1,19 +1,20 @@
 """Logic bench cases around the plant"""
 
+import dataclasses
 import functools
 import json
 import os
 
 import cocotb
 import numpy as np
-from cocotb.triggers import FallingEdge, Timer
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from montile import driver, model
 from montile.parameters import PRESET_HIGH, PRESET_LOW, default_parameters
 from montile.plant import Plant
 from tb.logic import plan
 from tb.logic.simulate import SPACING_FROM
-from tb.logic.harness import REF_PERIOD_FS, Bench, Case, LogicError, probe, value_of
+from tb.logic.harness import REF_PERIOD_FS, Bench, Case, LogicError, now_fs, probe, value_of
 from tb.logic.measure import least_spacing, paired_count, pairing_differences
 
 # Reference cycles allowed for a retune to lock or fail
@@ -52,6 +53,31 @@ BANDWIDTH_RANGE_HZ = (7.5e6, 12.5e6)
 # Feedback frequencies of the counter case: the ring's range divided by N
 FB_RANGE_HZ = (0.1e9, 0.2e9, 0.5e9, 1.0e9, 1.25e9)
 
+# Divider limit of the runaway cases, between band 6 and band 7 at mid-window, and the ring's
+# speed-up that takes a lock at 12 in band 6 past it
+RUNAWAY_LIMIT_HZ = 3.5e9
+RUNAWAY_SPEED_UP = 1.25
+
+# Longest retune that runaways end, in reference cycles at the reset settings (BAND_SETTLE 13,
+# LOCK_TIMEOUT 512): two lock waits with their releases, the low preset, the search's request
+# and five counts of the search, with 64 cycles for each request and 10 for the state changes
+REQUEST_CYCLES = 64
+RUNAWAY_BOUND_CYCLES = 3 * REQUEST_CYCLES + 2 * 512 + 13 + 5 * (13 + 64) + 10
+
+# Leak into vctrl of the persistent runaway case
+RUNAWAY_LEAK_A = 50e-6
+
+# fb_clk of the acknowledge case, twice the reference on its grid, so that every trial repeats
+# the same timing, and the offsets of its second retune
+ACKNOWLEDGE_FB_PERIOD_FS = REF_PERIOD_FS // 2
+ACKNOWLEDGE_OFFSETS = range(1, 40)
+
+# Reference cycles into the ramp of a short test at which fb_clk stops, about half its ten steps
+RAMP_STOP_CYCLES = 120
+
+# Short self-test settings for the cases that only need a test to run
+SHORT_TEST_REGISTERS = {"WINDOW": 16, "SETTLE": 8, "TEST_SETTLE": 64, "AMPLITUDE_BITS": 3}
+
 # Least fb edge spacing to a falling reference edge in the self-test cases
 # Each case writes the spacing of the edges it recorded into the results, so that the summary
 # can read them from cases run in other simulations, whose results files SPACING_FROM names.
@@ -86,16 +112,16 @@ def bench_case(body):
 
 
 # Common steps
-async def power_up(bench, target=12, drift=None):
+async def power_up(bench, target=12, drift=None, parameters=None):
     """Reset the logic with the plant running, then ask for the target N.
 
     The reset starts on a falling reference edge, so that a case runs the same way
-    whichever case ran before it.
+    whichever case ran before it. parameters, when given, replace the bench's in the plant.
     """
     await bench.halt()
     await FallingEdge(bench.dut.ref_clk)
     await bench.assert_reset()
-    plant = Plant(bench.parameters, band=4, trim=6, divide=12)
+    plant = Plant(parameters or bench.parameters, band=4, trim=6, divide=12)
     if drift is not None:
         plant.drift(drift)
     await bench.close_loop(plant)
@@ -383,6 +409,222 @@ async def window_edge_band7(bench, case):
 @bench_case
 async def window_edge_band0(bench, case):
     await window_edge(bench, case, 6, 1.4, 0, PRESET_LOW)
+
+
+# Runaways past the divider's limit
+def take_words_at_once(bench):
+    """Hook the fb edges, so that the bench hands each word over right after its edge.
+
+    A pulse that the divider drops must find no word still owed.
+    """
+    bench.driver.on_fb.append(lambda driver_, time_fs, word: None)
+
+
+async def store_entry(bench, n, band, trim):
+    await bench.write("TABLE_SELECT", n)
+    await bench.write("TABLE_DATA", bench.map.place("TABLE_DATA", {"band": band, "trim": trim, "valid": 1}))
+
+
+@bench_case
+async def runaway_recovers(bench, case):
+    plant, start = await power_up(bench, 12)
+    plant.divider_limit_hz = RUNAWAY_LIMIT_HZ
+    take_words_at_once(bench)
+    await confirm_lock(bench, case, plant, 12, "lock at 12 below the divider's limit", start)
+    await bench.clear_status()
+
+    # Speed the ring past the limit until the logic pulls vctrl low, as a supply step would
+    plant.drift(RUNAWAY_SPEED_UP)
+    start = bench.now_fs()
+    low = await bench.until("preset", PRESET_LOW, 400)
+    plant.drift(1.0)
+    case.check("speed-up past the divider's limit: pulses dropped and vctrl pulled to the low edge",
+               low is not None and plant.dropped_pulses > 0,
+               f"preset low after {low} cycles, {plant.dropped_pulses} pulses dropped")
+    await confirm_lock(bench, case, plant, 12, "runaway: relock at 12", start, plan.expected_bands(bench.parameters, 12))
+    status = await bench.status()
+    entry = await bench.entry(12)
+    held = preset_cycles(bench.driver, start, bench.now_fs())
+    case.check("runaway flagged, the bands searched again and stored, no cal_fail",
+               status["runaway"] == 1 and status["cal_fail"] == 0 and entry["valid"] == 1
+               and held >= 4 * plan.SEARCH_COUNT,
+               f"runaway {status['runaway']}, cal_fail {status['cal_fail']}, entry {entry}, preset on {held:.0f} cycles")
+
+
+async def count_rises(signal, rises):
+    while True:
+        await RisingEdge(signal)
+        rises.append(now_fs())
+
+
+@bench_case
+async def runaway_persistent(bench, case):
+    plant, start = await power_up(bench, 12)
+    plant.divider_limit_hz = RUNAWAY_LIMIT_HZ
+    take_words_at_once(bench)
+    await confirm_lock(bench, case, plant, 12, "lock at 12 below the divider's limit", start)
+    stored = await bench.entry(12)
+    await bench.clear_status()
+
+    # Retune to the stored band with a leak into vctrl of twice the pump's current, which drives
+    # the released ring past the divider's limit at once, after every release; the preset holds
+    # vctrl against it
+    start = await retune(bench, 12)
+    plant.leak_a = RUNAWAY_LEAK_A
+    rises = []
+    watch = cocotb.start_soon(count_rises(bench.dut.locked, rises))
+    failed = await bench.until("cal_fail", 1, 4 * RUNAWAY_BOUND_CYCLES)
+    watch.kill()
+    taken = (bench.now_fs() - start) / REF_PERIOD_FS
+    idle = await bench.until("busy", 0, 8)
+    status = await bench.status()
+    entry = await bench.entry(12)
+    held = preset_cycles(bench.driver, start, bench.now_fs())
+    case.check(f"leak into vctrl: cal_fail within {RUNAWAY_BOUND_CYCLES} reference cycles",
+               failed is not None and taken <= RUNAWAY_BOUND_CYCLES,
+               f"cal_fail {'after ' + format(taken, '.0f') + ' cycles' if failed is not None else 'never came'}, "
+               f"locked rose {len(rises)} times on the way, {plant.dropped_pulses} pulses dropped")
+    case.check("leak into vctrl: runaway flagged, bands searched again, vctrl held low, stopped in failed, not busy",
+               status["runaway"] == 1 and held >= 4 * plan.SEARCH_COUNT
+               and value_of(bench.dut.preset, "preset") == PRESET_LOW
+               and status["state"] == bench.map.state("failed") and idle is not None,
+               f"runaway {status['runaway']}, preset on {held:.0f} cycles, preset {value_of(bench.dut.preset, 'preset')}, "
+               f"state {bench.state_name(status['state'])}, busy {status['busy']}")
+    case.check("leak into vctrl: a searched band kept, entry left invalid",
+               value_of(bench.dut.band, "band") in plan.expected_bands(bench.parameters, 12) and entry["valid"] == 0,
+               f"band {value_of(bench.dut.band, 'band')}, stored {stored['band']}, entry {entry}")
+    if failed is not None:
+        case.figure("runaway_persistent_cycles", round(taken))
+
+
+# Acknowledge of an abandoned request
+@bench_case
+async def abandoned_acknowledge(bench, case):
+    """A retune that comes as the modulator answers the request it abandons.
+
+    Each trial retunes to 8 and, some cycles later, to 9, both stored, with fb_clk free at twice
+    the reference. At one offset the answer to the request for 8 comes in the cycle that issues
+    the request for 9. The logic must wait for the answer to its own request before it releases
+    the filter, so no trial may release sooner than a lone retune to 9.
+    """
+    await bench.halt()
+    await FallingEdge(bench.dut.ref_clk)
+    await bench.assert_reset()
+    await bench.free(ACKNOWLEDGE_FB_PERIOD_FS, fb_phase_fs=ACKNOWLEDGE_FB_PERIOD_FS // 3)
+    await bench.cycles(4)
+    await bench.release_reset()
+    outcome, _ = await bench.until_settled(SETTLE_LIMIT)
+    if await bench.until("busy", 0, 64) is None:
+        raise LogicError(f"the first retune with a free fb_clk did not end ({outcome})")
+    await store_entry(bench, 8, 3, 6)
+    await store_entry(bench, 9, 4, 6)
+
+    # Release as soon as the modulator answers, so that an answer taken early shows
+    await bench.write("BAND_SETTLE", 1)
+
+    # Record band and preset at every fb edge
+    outputs = []
+    bench.driver.on_fb.append(lambda driver_, time_fs, word: outputs.append(
+        (time_fs, value_of(bench.dut.band, "band"), value_of(bench.dut.preset, "preset"))))
+
+    # Release of the retune to 9, in reference cycles after its TARGET write
+    # The band changes to 9's stored band 4 and preset to 1 when the retune to 9 starts, and
+    # preset falls to 0 when it releases the filter.
+    async def trial(offset):
+        if offset is not None:
+            await bench.write("TARGET", 8)
+            await bench.cycles(offset)
+        await bench.write("TARGET", 9)
+        written = bench.now_fs() - REF_PERIOD_FS // 2
+        await bench.cycles(120)
+        changes = [(time, (band, 6, preset)) for time, band, preset in outputs if time >= written]
+        started = next((time for time, outputs_ in changes if outputs_[0] == 4 and outputs_[2] == 1), None)
+        released = next((time for time, outputs_ in changes if started is not None and time >= started
+                         and outputs_[2] == 0), None)
+        if released is None:
+            raise LogicError(f"the retune to 9 at offset {offset} never released the filter")
+        return (released - written) / REF_PERIOD_FS
+
+    lone = await trial(None)
+    releases = {offset: await trial(offset) for offset in ACKNOWLEDGE_OFFSETS}
+    soonest = min(releases, key=releases.get)
+    case.check("no retune releases the filter before the modulator answers its own request",
+               releases[soonest] >= lone,
+               f"lone retune releases after {lone:.0f} cycles; soonest {releases[soonest]:.0f} at offset {soonest}, "
+               f"latest {max(releases.values()):.0f}")
+    entry = await bench.entry(9)
+    status = await bench.status()
+    case.check("every trial ended in the lock wait at 9 with both entries kept",
+               status["n"] == 9 and entry["valid"] == 1 and status["cal_fail"] == 0, f"{status}, entry {entry}")
+
+
+# A fall into failed during a test
+@bench_case
+async def failed_turns_tone_off(bench, case):
+    plant, start = await power_up(bench, 9)
+    await confirm_lock(bench, case, plant, 9, "lock at 9", start)
+    await set_registers(bench, SHORT_TEST_REGISTERS)
+    step, _ = plan.tone_step(5e6, bench.parameters.reference_hz)
+    await bench.write("TONE_STEP", step)
+    await bench.clear_status()
+    await bench.command("measure")
+    await bench.until("busy", 1, 64)
+    await until_state(bench, "test start", 500, step_cycles=2)
+
+    # Stop fb_clk halfway through the ramp into the tone, where no lock window runs and the
+    # modulator runs a fraction: the ramp's request goes unanswered
+    await bench.cycles(RAMP_STOP_CYCLES)
+    reached = await bench.status()
+    await bench.halt()
+    failed = await bench.until("cal_fail", 1, 2000)
+    idle = await bench.until("busy", 0, 1200)
+    status = await bench.status()
+    case.check("fb stopped in the ramp into a test: cal_fail and timeout, stopped in failed",
+               reached["state"] == bench.map.state("test start") and failed is not None and idle is not None
+               and status["timeout"] == 1 and status["state"] == bench.map.state("failed"),
+               f"reached {bench.state_name(reached['state'])}, cal_fail after {failed} cycles, "
+               f"state {bench.state_name(status['state'])}, "
+               f"{status}")
+
+    # fb back: the open requests complete, the last one in mode 0
+    await bench.free(REF_PERIOD_FS + REF_PERIOD_FS // 1000, fb_phase_fs=REF_PERIOD_FS // 3)
+    await bench.cycles(200)
+    words = []
+    bench.driver.on_fb.append(lambda driver_, time_fs, word: words.append(word))
+    await bench.cycles(128)
+    case.check("fb back: the modulator left the tone, n_prog holds 9", len(words) > 100 and set(words) == {9},
+               f"{len(words)} words, values {sorted(set(words))}")
+
+
+# Lock after a test
+@bench_case
+async def lock_after_test(bench, case):
+    plant, start = await power_up(bench, 9)
+    await confirm_lock(bench, case, plant, 9, "lock at 9", start)
+    stored = await bench.entry(9)
+    await set_registers(bench, SHORT_TEST_REGISTERS)
+    step, _ = plan.tone_step(5e6, bench.parameters.reference_hz)
+    await bench.write("TONE_STEP", step)
+    await bench.clear_status()
+    await bench.command("measure")
+    await bench.until("busy", 1, 64)
+
+    # Slow every band while the ramp out of the tone runs, where no lock window is judged
+    reached = await until_state(bench, "test stop", 20000, step_cycles=4)
+    plant.drift(0.55)
+    idle = await bench.until("busy", 0, SETTLE_LIMIT)
+    error = plant.frequency_hz / (9 * plant.parameters.reference_hz) - 1
+    dropped = await bench.until("locked", 0, HOLD_CYCLES)
+    status = await bench.status()
+    case.check("after the test the logic declares lock only on a fresh window, here once it has relocked",
+               reached["state"] == bench.map.state("test stop") and idle is not None and abs(error) < FREQUENCY_TOLERANCE
+               and dropped is None and status["locked"] == 1,
+               f"reached {bench.state_name(reached['state'])}, busy fell after {idle} cycles with the ring "
+               f"{error * 100:+.2f} % off 9 x fref, locked {'fell after ' + format(dropped, '.0f') + ' cycles' if dropped is not None else 'held'}")
+    entry = await bench.entry(9)
+    case.check("after the test: lost flagged, the bands searched again and stored",
+               status["lost"] == 1 and entry["valid"] == 1 and entry["band"] != stored["band"],
+               f"lost {status['lost']}, band {stored['band']} before, entry {entry}")
 
 
 # Self-test and trim

@@ -17,6 +17,10 @@ REF_PERIOD_FS = to_femtoseconds(REF_PERIOD_S)
 # Write action of the simulator interface that deposits a value at once
 DEPOSIT = 0
 
+# Reference events without an edge after which the driver wakes, and how long after the edge
+QUIET_REFERENCES = 8
+WAKE_AFTER_FS = 1000
+
 # The bench top's fb edge count runs from 1 to this and wraps, never to 0
 COUNT_WRAP = (1 << 31) - 1
 
@@ -136,7 +140,9 @@ class Driver:
     before it is driven, since n_prog changes only on fb_clk and reset; with an on_fb hook
     it is read one femtosecond after the edge, as the hook wants the logic's state there.
     After each reference event the driver copies band, trim and preset into the plant,
-    when there is one, at the next edge. Stream times count from the driver's origin, which
+    when there is one, at the next edge. Where QUIET_REFERENCES reference events pass without
+    an edge, as when the divider drops its pulses, the driver wakes just after the reference
+    edge to copy them, so that the plant still follows the logic. Stream times count from the driver's origin, which
     lies on the reference grid one period before the stream's first reference edge.
 
     The driver runs on the simulator's own timed callbacks rather than on cocotb triggers,
@@ -166,6 +172,7 @@ class Driver:
                      ("late", "fb_edges", "fb_high_fs", "n_prog", "band", "trim", "preset")}
         self.edge_count = read_count(self.pins["fb_edges"])
         self.outputs_due = True
+        self.quiet_references = 0
         self.pending = None
         self.pending_end_fs = None
 
@@ -221,11 +228,21 @@ class Driver:
                 self.outputs_due = True
                 for hook in self.on_ref:
                     hook(self)
+
+                # Wake after a long quiet stretch, and then every cycle, to copy the outputs into the plant
+                self.quiet_references += 1
+                if self.quiet_references >= QUIET_REFERENCES:
+                    wake = target + WAKE_AFTER_FS
+                    self.pending = (edge, wake)
+                    self.pending_end_fs = wake
+                    simulator.register_timed_callback(max(1, int(wake - now_fs())), self._guard, self._wake)
+                    return
                 continue
 
             # Skip a late flag that does not change the pin
             if edge.kind == "late" and edge.value == self.late:
                 continue
+            self.quiet_references = 0
 
             delay = int(target - now_fs())
             self.pending = (edge, target)
@@ -236,6 +253,11 @@ class Driver:
             if self._drive(edge, target):
                 return
         self.finished = True
+
+    def _wake(self):
+        self.read_outputs()
+        self.outputs_due = False
+        self._arm()
 
     def _fire(self):
         edge, target = self.pending

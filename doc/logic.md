@@ -48,7 +48,21 @@ The lock detector compares the `fb_clk` count with 32 over windows of 32 referen
 | Loss of lock | A count other than 32, or at least 4 `late` flags |
 | Runaway | Fewer than 24 `fb_clk` cycles |
 
-A runaway means that the ring may have outrun the divider, which then drops cycles. The logic clears the valid bit, holds vctrl at the low edge (`preset` = 2) for `BAND_SETTLE` cycles, sets the `runaway` bit and searches again. A loss of lock sets `lost` and searches again. In the self-test and in the trim, `late` flags are ignored, because the quantisation error of the modulation makes many cycles late, and only the count rules apply.
+A runaway means that the ring may have outrun the divider, which then drops cycles. The logic sets the `runaway` bit, clears the valid bit, holds vctrl at the low edge (`preset` = 2) for `BAND_SETTLE` cycles and searches again. A loss of lock sets `lost` and searches again. In the self-test and in the trim, `late` flags are ignored, because the quantisation error of the modulation makes many cycles late, and only the count rules apply.
+
+The lock wait declares lock only on a window that it has just judged. After a self-test, whose ramps suspend the windows, lock is therefore declared again only after a full window that finds the loop locked. `locked` stays up through the test unless that window finds the loop out of lock.
+
+### Runaways that repeat
+
+A runaway that would only repeat ends the retune instead of searching again.
+
+| Runaway | Outcome |
+|---|---|
+| The first of a retune, on a stored band or after a lock | Low edge for `BAND_SETTLE` cycles, then a search |
+| In the lock wait right after a search of the same retune | `cal_fail`, vctrl held at the low edge, the searched band kept, entry invalid, state `failed` |
+| The second of a retune, before a lock has held for 65536 reference cycles | The same as above. In a self-test the modulator first returns to mode 0 |
+
+A retune or a `search` command starts the count again, and so does a lock that holds for 65536 reference cycles (262 us). A retune therefore sees at most two runaways. When the loop runs away within each lock wait, it ends in lock or `cal_fail` within 1624 reference cycles (6.5 us) at the reset settings: two lock waits of `LOCK_TIMEOUT` cycles, the low edge's `BAND_SETTLE` cycles, five counts of `BAND_SETTLE` + 64 cycles in the search, three modulator requests of at most 64 cycles each with `fb_clk` above 100 MHz, and 10 cycles of state changes. A lock declared between the runaways adds the time that it holds.
 
 ## Self-test
 
@@ -93,7 +107,9 @@ A target beyond the code range raises `cal_fail` and keeps the nearest code. Tha
 
 The gate bit and `late` take the same path, so the pair that reaches the counter belongs to the same reference cycle. The modulator registers the gate bit so that its value after `fb` edge j describes edge j itself. In lock and in a self-test the `fb` edges stay near the rising edge of `ref_clk`, at least 0.9 ns from its falling edge, so the falling edge takes the bit of the edge that the sampler has just judged. The feedback count is sampled on the falling edge for the same reason, which keeps it exact in lock.
 
-A request to the modulator that is not answered within 512 reference cycles sets `timeout` and `cal_fail` and stops the sequence in state `failed`. The request stays open and completes when `fb_clk` returns. Later requests wait for it.
+A request to the modulator that is not answered within 512 reference cycles sets `timeout` and `cal_fail` and stops the sequence in state `failed`. The request stays open and completes when `fb_clk` returns. Later requests wait for it. Unless the open request sets mode 0 already, the logic queues a request to mode 0 at N behind it, so the modulator never stays at a fraction or in a tone in state `failed`. A reading or trim that fails also returns the modulator to mode 0 before it stops.
+
+The sequencer and the threshold counter take the port's answer only when their own request strobe is low. The port registers a new request one cycle after its strobe, so an answer in the strobe's cycle belongs to an earlier request, one that a retune abandoned, and is skipped.
 
 ## Reset
 

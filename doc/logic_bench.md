@@ -13,6 +13,8 @@ A second script, the calibration campaign, runs the same loop with a corner's pa
 | `make logic-campaign` | The campaign with the recorded typical parameters, into `build/logic-campaign` |
 | `python3 tb/logic/campaign.py --parameters P.json --out R.json --folder DIR [--settings S.json]` | The campaign with any parameter file, and with other self-test settings |
 
+The plant can limit the divider. With `divider_limit_hz` set, it drops every `fb` pulse that ends an interval while the ring runs above that frequency, and counts on, so the pulses return once the ring slows. `leak_a` adds a constant current into vctrl, as a fault in the pump or the filter would. The runaway cases hook the `fb` edges, so that each word reaches the plant right after its edge and a dropped pulse finds no word owed. Where eight reference cycles pass without an edge, as when the divider drops its pulses, the bench wakes after each reference edge to copy `band`, `trim` and `preset` into the plant.
+
 The bench works in `$SIGNOFF_DIR` when the sign-off runs it, and in `build/sim/logicbench/bench` otherwise. It builds the logic once and runs the cases in four simulations side by side: each self-test case in one of its own and every other case in the fourth. Each simulation keeps its log and its `results.jsonl`, which holds every check with its detail, in its own folder `cases/groupK`. The spacing summary then runs alone over the records of all four, in `cases/summary`, and the reset test builds in `reset`. The script prints one line a case as the simulations go, then the missed checks and the figures.
 
 | Figure | Meaning | Row |
@@ -52,6 +54,11 @@ A lock counts when `locked` rises and stays up for 64 reference cycles, and a se
 | `reset_fb_stopped` | Both clocks stopped, reset, then `ref_clk` only | Reset values with no clock; the first request times out with `cal_fail` and `timeout` in state failed, no output unknown; with `fb` back a retune locks |
 | `fb_clock_range` | `fb_clk` free at 0.1, 0.2, 0.5, 1.0 and 1.25 GHz | The synchronised count rises by the `fb` cycles of each reference cycle within one; every handshake answered; the search ends at band 7 (slow) or 0 (fast) with `cal_fail` |
 | `pairing_late_gate_n6`, `_n12` | A reading with a phase offset of tau_th injected at the sampler, so that `late` follows the sign of the plant's phase error | Every count of the threshold counter pairs the gate bit and `late` of one `fb` edge, two reference cycles back; the patterns hold gated edges with late neighbours only, and the counts of the two wrong pairings differ; `LAST_COUNT` equals the last reading's total |
+| `runaway_recovers` | Locked at 12 with the divider's limit at 3.5 GHz, then every band x 1.25 until preset goes low, as a supply step would | Pulses dropped, preset low, `runaway` set, the bands searched again and stored, lock at 12 in the expected band, no `cal_fail` |
+| `runaway_persistent` | Locked at 12 with the same limit, then a retune to the stored band with a leak of 50 uA into vctrl, twice the pump's current | The stored band runs away and the bands are searched again, the searched band runs away too, and the retune ends in `cal_fail` within 1624 reference cycles, preset low, state failed, not busy, entry invalid |
+| `abandoned_acknowledge` | `fb_clk` free at 500 MHz, entries of 8 and 9 stored, `BAND_SETTLE` of 1; a retune to 9 alone, then 39 trials of a retune to 8 followed 1 to 39 cycles later by one to 9 | No trial releases the filter sooner than the lone retune to 9, so no answer to the abandoned request is taken for the new one |
+| `failed_turns_tone_off` | Locked at 9, `fb_clk` stopped halfway through the ramp into a short self-test, then free again | `cal_fail` and `timeout` in state failed, and `n_prog` holds 9 once `fb_clk` returns |
+| `lock_after_test` | Locked at 9, every band x 0.55 during the ramp out of a short self-test | `busy` falls only with the ring within 1 % of 9 x fref and a lock that holds, `lost` set and another band stored |
 | `spacing_summary` | The `fb` edges of the self-test and pairing cases | `fb_ref_fall_spacing_ps` printed, at least 900 ps |
 
 The self-test cases use the campaign's settings (below) with half its window, 256 cycles and a count threshold of 32, so that the bench stays within its time. The driver fits and aims with the same halved settings there. Their tones lie on the campaign's grid of fref / 256, whole periods in a window, because the driver's prediction assumes them.

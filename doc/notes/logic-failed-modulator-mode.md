@@ -1,0 +1,13 @@
+# The modulator left running in state failed
+
+## What failed
+
+A fall into state `failed` from a self-test left the modulator where the test had put it, at a fraction on the way to N + 1/2 or in the tone. With `fb_clk` stopped halfway through the ramp into a test and started again after the request's time-out, the modulator went on with the ramp's fraction and `n_prog` stepped between 9 and 10 in state `failed` (logic bench case `failed_turns_tone_off`, run before the fix).
+
+## Cause
+
+The failure branches of the test states and the request time-out went straight to `failed` and sent the modulator nothing.
+
+## Fix
+
+A failed reading or trim goes through the request to mode 0 at N that a failed search already used, then to `failed`. A request time-out that leaves the modulator set to anything but mode 0 queues a request to mode 0 at N and stops without waiting for it, so the modulator takes it once `fb_clk` returns.
