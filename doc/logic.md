@@ -258,4 +258,4 @@ The logic bench reads three inner nets besides the ports: `gate` and `fb_total` 
 | `reset_value_errors` | 0 | `make logic-reset`, Icarus 13 |
 | Lint | no warning | `make logic-lint`, Verilator 5.046 |
 | Synthesis | `check -assert` passes, no latch | `make logic-synth`, yosys 0.69 |
-| Size | 1003 flip-flops, 24 of them on the falling edge and 89 with an asynchronous reset, in 6992 generic cells | yosys 0.69, `synth -flatten` and `stat` |
+| Size | 1044 flip-flops, 24 of them on the falling edge and 89 with an asynchronous reset, in 7233 generic cells | yosys 0.69, `synth -flatten` and `stat` |

@@ -93,16 +93,21 @@ A settings file given with `--settings` replaces any of these. It is a JSON tabl
 
 ## Results
 
-The logic bench figures below come from one run of `signoff sim signoff/montile.toml logic -j 2` (run folder build/sim/trim/logic4) around the model's time-domain plant with the recorded typical parameters, and the campaign's figures from the `model` bench at tt_0v70_25c (run folder build/sim/trim/a1-tt) with the parameters that bench measured there. None comes from a layout.
+The logic bench figures below come from one run of `signoff sim signoff/montile.toml logic -j 2` (run folder build/sim/logic-helper/clean) around the model's time-domain plant with the recorded typical parameters. The campaign's figures come from the `model` bench at tt_0v70_25c (run folder build/sim/trim/a1-tt) with the parameters that bench measured there. None comes from a layout.
 
 | Figure | Value | Run |
 |---|---|---|
-| `failures` | 0 of 517 checks | logic bench |
+| `failures` | 0 of 543 checks | logic bench |
 | `reset_unknowns` | 0 | `make logic-reset`, within the logic bench |
 | `fb_ref_fall_spacing_ps` | 1000.7 ps | logic bench, self-test and pairing cases |
-| Bench time | 880 s of wall time and 468 s of CPU, on a machine that ran the `model` bench beside it | logic bench |
+| Bench time | 118 s of wall time and 268 s of CPU; the self-test groups took 104 and 111 s and the group of every other case 31 s | logic bench |
+| Persistent runaway | `cal_fail` 441 reference cycles after the retune, against the bound of 1624 | logic bench, case `runaway_persistent` |
 | Trim codes, N = 6 to 12 | 5, 5, 5, 5, 6, 5, 6 (9.82 to 10.65 MHz by the model), no `cal_fail` | campaign in the `model` bench |
 | Fitted bandwidth against the model's in the test | 10.37 against 10.58 MHz (N = 6, -1.9 %), 9.18 against 9.35 MHz (N = 12, -1.8 %) | campaign in the `model` bench |
 | Relock with a search, longest of 42 | 2.18 us | campaign in the `model` bench |
 
-On a copy of the project with tests/faults/logic_late_rising_edge.patch applied, the same bench (run folder build/sim/trim/fault in that copy) gave 15 failures of 517 checks, so the planted fault is caught.
+The five cases of the runaways, the abandoned answer, the modulator in state failed and the lock after a test run in the group of every other case, which still ends long before the self-test groups. Run on the logic before its repairs, with the same cases, `runaway_persistent`, `abandoned_acknowledge`, `failed_turns_tone_off` and `lock_after_test` each missed, and `runaway_recovers` passed.
+
+The campaign with the recorded typical parameters (`tb/logic/campaign.py`, as `make logic-campaign` runs it) gave the same results file, key for key, before the logic's reset, modulator and sequencer changes and after them (run folders build/sim/logic-helper/campaign-before and campaign-after4).
+
+On a copy of the project with tests/faults/logic_late_rising_edge.patch applied, the same bench (run folder build/sim/logic-helper/fault) gave 15 failures of 543 checks, so the planted fault is caught.
