@@ -106,7 +106,7 @@ The logic bench figures below come from one run of `signoff sim signoff/montile.
 | Fitted bandwidth against the model's in the test | 10.37 against 10.58 MHz (N = 6, -1.9 %), 9.18 against 9.35 MHz (N = 12, -1.8 %) | campaign in the `model` bench |
 | Relock with a search, longest of 42 | 2.18 us | campaign in the `model` bench |
 
-The five cases of the runaways, the abandoned answer, the modulator in state failed and the lock after a test run in the group of every other case, which still ends long before the self-test groups. Run on the logic before its repairs, with the same cases, `runaway_persistent`, `abandoned_acknowledge`, `failed_turns_tone_off` and `lock_after_test` each missed, and `runaway_recovers` passed.
+The five cases of the runaways, the abandoned answer, the modulator in state failed and the lock after a test run in the group of every other case, which still ends long before the self-test groups. Run on the logic before its repairs, with the same cases and plant (run folder build/sim/logic-helper/before-repairs), `runaway_persistent`, `abandoned_acknowledge`, `failed_turns_tone_off` and `lock_after_test` each missed, and `runaway_recovers` passed.
 
 The campaign with the recorded typical parameters (`tb/logic/campaign.py`, as `make logic-campaign` runs it) gave the same results file, key for key, before the logic's reset, modulator and sequencer changes and after them (run folders build/sim/logic-helper/campaign-before and campaign-after4).
 

@@ -2,7 +2,7 @@
 
 ## What failed
 
-When a retune came just as the modulator answered the request that the retune abandoned, the sequencer could take that answer for its new request. It then released the filter, or started a band search, before the modulator had taken the new controls. Around a free-running `fb_clk` at twice the reference, with `BAND_SETTLE` at 1, the retune to 9 that followed a retune to 8 by 14 reference cycles released the filter at once, where a lone retune to 9 waited 16 cycles for its answer (logic bench case `abandoned_acknowledge`, run before the fix).
+When a retune came just as the modulator answered the request that the retune abandoned, the sequencer could take that answer for its new request. It then released the filter, or started a band search, before the modulator had taken the new controls. Around a free-running `fb_clk` at twice the reference, with `BAND_SETTLE` at 1, the retune to 9 that followed a retune to 8 by 11 reference cycles released the filter 4 cycles after its write, where a lone retune to 9 waited 16 cycles for its answer (logic bench case `abandoned_acknowledge` on the logic before the fix, run folder build/sim/logic-helper/before-repairs).
 
 ## Cause
 

@@ -2,7 +2,7 @@
 
 ## What failed
 
-A fall into state `failed` from a self-test left the modulator where the test had put it, at a fraction on the way to N + 1/2 or in the tone. With `fb_clk` stopped halfway through the ramp into a test and started again after the request's time-out, the modulator went on with the ramp's fraction and `n_prog` stepped between 9 and 10 in state `failed` (logic bench case `failed_turns_tone_off`, run before the fix).
+A fall into state `failed` from a self-test left the modulator where the test had put it, at a fraction on the way to N + 1/2 or in the tone. With `fb_clk` stopped halfway through the ramp into a test at N = 9 and started again after the request's time-out, the modulator went on where the test had left it and `n_prog` took words from 8 to 11 in state `failed` (logic bench case `failed_turns_tone_off` on the logic before the fix, run folder build/sim/logic-helper/before-repairs).
 
 ## Cause
 
