@@ -217,8 +217,8 @@ The loop with its logic, model, jitter estimate and doubled wire loads was read 
    * - DR-32
      - A runaway after a search in the same retune presets low and searches again without end, so a divider that drops pulses at the top of the ring's range keeps the IP busy with cal_fail low.
      - the IP hangs busy
-     - Open. A runaway after a search in the same retune is to end like the lock-wait time-out, and the logic bench's plant is to drop fb pulses above a set ring frequency.
-     - Not built yet, listed in ``signoff/pending`` (runaway_bound).
+     - A runaway right after a search in the same retune, or a second runaway before a lock has held 65536 cycles, ends the retune like the lock-wait time-out: ``cal_fail``, preset low, the searched band kept, the entry invalid and the state ``failed``. The first runaway of a retune still searches once more. A retune whose loop runs away in each lock wait ends in lock or ``cal_fail`` within 1624 reference cycles at the reset settings (page Logic). The logic bench's plant drops every fb pulse above a ring frequency that the case sets.
+     - Logic bench cases ``runaway_recovers`` (preset low, search, lock) and ``runaway_persistent`` (``cal_fail`` after 441 reference cycles against the bound of 1624), row logic_bench. Run on the logic before the fix, ``runaway_persistent`` missed. Note A runaway that searched again for ever.
    * - DR-33
      - The SDC timed fb_clk at 800 ps for a word the logic never launches, so the setup miss at the slow corner is spurious and a real miss at the fast corner is hidden.
      - setup miss at ss is spurious, a miss at ff is hidden
@@ -248,17 +248,17 @@ Lesser findings of the calibrated loop
      - Run once outside CI at ff, 125 C, 0.665 V: no wrong cycle at 7.07 and 0.965 GHz, least fb high time 2.004 cycles.
      - Note Divider at the fast, hot, low-supply crossing.
    * - The regulator's ``.noise`` ran at the ring's DC trip point.
-     - Not changed in this round.
-     - Row regulator_noise, as before.
+     - The ``reg`` bench reads the output noise as the average of ``.noise`` runs at 16 bias points of one cycle of the running ring, with the stage outputs held and vreg free, and prints the trip-point figure and the 8-point average beside it. The cycle average reads 4 to 6 % below the trip point. The model bench's jitter estimate still takes the regulator's density at the trip point, which is the higher of the two.
+     - Row regulator_noise in the ``reg`` bench at every corner and temperature. ``tests/test_regulator_noise.py``. Note Regulator noise.
    * - The asynchronous clock group left the Gray bus and the handshake's held words untimed.
      - Open, with the flow.
      - Listed in ``signoff/pending`` with the flow rows.
    * - A late acknowledge of an abandoned request could be taken for the new one, a fall into ``failed`` left the tone running, and lock was declared after a test without a fresh window.
-     - Open, with the logic's bound.
-     - Listed in ``signoff/pending`` (logic_lesser_repairs).
+     - The sequencer and the threshold counter ignore an answer in the cycle of their own request strobe, since it belongs to the abandoned request. A failed reading or trim sends a mode-0 request first, and a request time-out queues one. Lock after a test is declared only on a window that the lock detector has just judged.
+     - Logic bench cases ``abandoned_acknowledge``, ``failed_turns_tone_off`` and ``lock_after_test``, row logic_bench. Each missed on the logic before the fix. Notes An abandoned request's answer taken for the next one, The modulator left running in state failed, and Lock declared after a test without a fresh window.
    * - About 1,000 tie cells held the set pins of asynchronous-reset flip-flops.
-     - Open, with the flow.
-     - Listed in ``signoff/pending`` (logic_lesser_repairs).
+     - Only the outputs, both sides of each clock crossing and the reset synchronisers keep an asynchronous reset. Every other register resets synchronously from a second reset synchroniser of its clock, which releases on the same edge. Synthesis now gives 89 flip-flops with an asynchronous reset, against 1002.
+     - ``make logic-test`` (the reset test in Icarus, lint, synthesis) and row logic_reset. Note Tie cells on the flip-flops' set and reset pins.
    * - Three swaps of cell library were counted as three design attempts at the setup miss.
      - The flow's setup row stays pending until the modulator's path is shortened.
      - Listed in ``signoff/pending`` (flow_setup_slack).
