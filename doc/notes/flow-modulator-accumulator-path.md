@@ -18,6 +18,6 @@ The path starts at the modulator's `mode_reg` and runs through the mux that pick
 
 ## Fix
 
-The fix lies in the RTL and is not made yet. Register `x` in the modulator, so that the mux leaves the accumulator's cycle, and fold the seed step into the first sum as a carry-in at bit 21, decided from the previous cycle's residue, so that only one adder stays in the cycle. Both change the modulator's timing by a cycle, which the modulator testbench and the logic bench must then confirm. The flow keeps LVT cells mapped for 800 ps.
+The modulator now registers `x`, so that the mux leaves the accumulator's cycle, and splits the first sum at bit 21, so that both outcomes of the carry into the seed step's five top bits are stepped while the low bits add. Its output is unchanged cycle for cycle. On the routed layout of the planted fault's rerun from the run `build/sim/flow-helper/official` (an estimate of the clean layout, see the page Logic flow, section Last run), the worst path moved to the sine generator's product (see the note Flow: the sine generator's product misses the fb_clk cycle). The first accumulator's seed step still misses at the fast corner, by 42.05 ps from `first_residue[0]` to `seed_in_use[2]`, so this fix is not complete.
 
-A second way, still to be weighed, is to time the accumulator in the mode where it runs. It holds its state while the modulator is off, and the modulator runs only in a self-test, with the loop locked at N0 + 1/2 and words of N0 - 1 to N0 + 2, so that its shortest fb cycle is 5 cycles of 1.625 GHz, about 3.1 ns. The 800 ps cycle binds only the paths that run in every mode, such as the launch of `n_prog`. Such a constraint holds only if the accumulator's enable is proved to stay low whenever fb_clk can run faster, a runaway included, and the ring's fastest frequency in a runaway (7.55 GHz at ff_0v735_m40c, band 7 at the rail, with a word of 5) gives a shortest cycle of about 660 ps, shorter than the 800 ps of the present SDC.
+The constraints now time `fb_clk` at each corner's own shortest cycle, 1085 ps at the slow corner and 530 ps at the fast one, instead of 800 ps at both (see the note Flow: one fb_clk period for two corners). A multicycle path on the accumulator was weighed and rejected, since the band search runs the modulator at 1/4 at any `fb` rate. The flow keeps LVT cells mapped for 800 ps.

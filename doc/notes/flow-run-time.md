@@ -2,12 +2,31 @@
 
 ## What failed
 
-The flow takes longer than the 8 minutes of wall time it is allowed. The run with LVT cells (`build/flow/try2`) took about 6.5 minutes from synthesis to the end of global routing, and detailed routing then took about 8 minutes more, with two threads. In the `flow` bench's run (`build/sim/flow/bench`), beside a second run of the flow, the flow took 1456 s. The `flow` bench would need a time-out of 40 minutes, and it stays out of the sign-off configuration until the flow is shorter.
+The flow takes far longer than the 10 minutes of wall time on two threads that CI can give it. Before the changes below, the run with LVT cells (`build/flow/try2`) took about 6.5 minutes from synthesis to the end of global routing, and detailed routing about 8 minutes more. In the `flow` bench's run (`build/sim/flow/bench`), beside a second run of the flow, the flow took 1456 s.
 
 ## Cause
 
-Two things dominate. The repair steps after the tree and after global routing spend about 1 and 2.5 minutes on the modulator's setup miss, which they can't close (see the note on the modulator's first accumulator). Detailed routing of about 9,000 cells starts from about 2,000 DRC markers and needs several iterations of 1 to 5 minutes each on two threads. About 1,000 of the cells are tie cells that the floorplan step inserts (1,004 in the RVT run `build/flow/run`).
+Three parts dominate, measured in the steps' own logs of the runs below on a machine shared with other jobs.
+
+| Part | Run `build/sim/flow-helper/base` (old RTL) | Run `build/sim/flow-helper/official` |
+|---|---|---|
+| Synthesis to the end of the tree | about 7 min | 7.9 min wall, 6.2 min CPU |
+| Pin access in global routing | 4:26 wall, 6:06 CPU | 4:56 wall, 6:48 CPU |
+| Global routing step in all | 5:47 wall | 6:50 wall |
+| Pin access in detailed routing | 5:08 wall, 5:33 CPU | 5:08 wall, 7:22 CPU |
+| First iteration of detailed routing | about 15 min wall, 2008 markers after it | 8:10 wall, 14:39 CPU, 1906 markers after it |
+| Second iteration of detailed routing | stopped in it | 7:39 wall, 14:35 CPU, 250 markers after it |
+| End of the run | stopped by hand | stopped by the bench's time-out of 40 minutes in the third iteration |
+
+The detailed router computes pin access again although global routing has just done it. Its first iteration, which routes every net from the guides, costs more than everything before it. The steps' logs show 50 to 90 % CPU for each process, so part of the wall time is waiting for the shared machine.
 
 ## Fix
 
-Not made yet. Once the modulator's path fits its cycle, the repair steps should take seconds, as they do on the `ref_clk` paths. The router's time needs fewer cells or a placement that starts it with fewer markers. Capping its iterations is no fix, since it leaves the markers in the layout.
+Partly made.
+
+- The RTL now keeps asynchronous reset only on its outputs and synchronisers. The floorplan inserts 91 tie cells instead of 1005, and synthesis gives 8644 cells instead of 8116, since the synchronous resets and the modulator's new pipeline registers add cells.
+- The modulator's first accumulator fits its cycle, so the repairs after the tree and after global routing no longer spend minutes on it. The sine generator's product now misses by about 100 ps, and the repairs spend their time there instead.
+- Detailed routing without its own pin access (`detailed_route -no_pin_access`, reading the access points that global routing stored) was tried on the global routing of a run with the reset change (`build/sim/flow-helper/nopa`). It started routing within a minute instead of five, but its first iteration still took 12:56 of wall time and 17:03 of CPU, with 1955 markers after it. The run was stopped in its second iteration, so whether it ends clean is not known, and the flow does not use it.
+- Capping the router's iterations is no fix, since it leaves the markers in the layout (it is the planted layout fault).
+
+What remains is the router's first iteration and the two pin-access passes, about 20 minutes of wall time on two threads here. Fewer cells, a placement that starts the router with fewer markers, or a machine without other jobs are the ways left to try.
