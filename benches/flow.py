@@ -159,7 +159,9 @@ def rerun_from_routing(source, work):
 def reroute_main(source):
     """Rerun routing from a clean run's pre-route database, failing on any violation."""
     started = time.monotonic()
-    work = ROOT / "build" / "flow" / "reroute"
+
+    # Reroute beside the copied run, inside the same bench folder
+    work = Path(source).parent / "reroute"
     try:
         markers, antennas = rerun_from_routing(Path(source), work)
     except FlowError as error:
