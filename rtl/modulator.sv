@@ -50,7 +50,8 @@ module modulator #(
   logic               request_next;
   logic [11:0]        amplitude_after;
   logic [3:0]         sweep_next;
-  logic signed [24:0] d;
+  logic signed [18:0] product_low;
+  logic signed [18:0] product_high;
   logic [25:0]        swept;
   logic [24:0]        x_next;
   logic signed [25:0] gate_limit;
@@ -197,7 +198,8 @@ module modulator #(
     .tone_step         (tone_step_reg),
     .amplitude         (amplitude_next),
     .amplitude_after   (amplitude_after),
-    .d                 (d),
+    .product_low       (product_low),
+    .product_high      (product_high),
     .amplitude_applied (amplitude_applied_ahead),
     .amplitude_settled (amplitude_settled_ahead)
   );
@@ -214,14 +216,17 @@ module modulator #(
   end
 
   // Register modulator input
-  // Inverting the sign bit of d adds one half in offset binary. In tone mode
-  // the input also carries sweep / 4096, which turns the first accumulator's
-  // offset slowly through every value, so that the cycles that pass the gate
-  // fall at every phase of the tone. The loop tracks this small frequency
-  // offset with no phase error. The sum saturates, which only amplitudes above
-  // 0.498 can reach. The register keeps this sum and the mode's select out of
-  // the first accumulator's cycle.
-  assign swept  = {1'b0, ~d[24], d[23:0]} + {9'd0, sweep_next, 13'd0};
+  // The input is 1/2 + d, with d = product_low + 64 product_high from the sine
+  // generator's two half products. In tone mode it also carries sweep / 4096,
+  // which turns the first accumulator's offset slowly through every value, so
+  // that the cycles that pass the gate fall at every phase of the tone. The
+  // loop tracks this small frequency offset with no phase error. The four
+  // terms form one sum, which never goes negative and stays below 2^26, so
+  // it is exact modulo 2^26. It saturates, which only amplitudes above 0.498
+  // can reach. The register keeps this sum and the mode's select out of the
+  // first accumulator's cycle.
+  assign swept  = 26'(product_low) + (26'(product_high) << 6) + 26'h1000000
+                + {9'd0, sweep_next, 13'd0};
   assign x_next = (mode_next != MODE_TONE) ? {fraction_next, 13'd0}
                 : (swept[25] ? 25'h1ffffff : swept[24:0]);
 

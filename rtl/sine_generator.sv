@@ -8,7 +8,8 @@ module sine_generator (
   input  logic        [15:0] tone_step,
   input  logic        [11:0] amplitude,
   input  logic        [11:0] amplitude_after,
-  output logic signed [24:0] d,
+  output logic signed [18:0] product_low,
+  output logic signed [18:0] product_high,
   output logic               amplitude_applied,
   output logic               amplitude_settled
 );
@@ -160,18 +161,23 @@ module sine_generator (
   end
 
   // Amplitude scaling
-  // The product keeps every bit, so the modulator sees d without rounding. A
-  // start takes the new amplitude at once, as the first sample of the tone
-  // will.
+  // Each half of the amplitude multiplies the cosine in its own register, so
+  // the cycle holds a 6 by 13 bit product instead of the full 12 by 13 bit
+  // one. The modulator's input register adds product_low + 64 product_high,
+  // which is the full product d, so no bit is lost. A start takes the new amplitude at once, as
+  // the first sample of the tone will.
   always_ff @(posedge clk) begin
     if (!rst_n) begin
-      d                <= '0;
+      product_low      <= '0;
+      product_high     <= '0;
       amplitude_in_use <= '0;
     end else if (start) begin
-      d                <= '0;
+      product_low      <= '0;
+      product_high     <= '0;
       amplitude_in_use <= amplitude;
     end else begin
-      d                <= 25'($signed({1'b0, amplitude_used}) * cosine);
+      product_low      <= 19'($signed({1'b0, amplitude_used[5:0]}) * cosine);
+      product_high     <= 19'($signed({1'b0, amplitude_used[11:6]}) * cosine);
       amplitude_in_use <= amplitude_used;
     end
   end

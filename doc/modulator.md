@@ -39,6 +39,7 @@ The modulator runs on `fb_clk`, because the divider takes `n_prog` on `fb` edges
 | Tone amplitude A | unsigned, 12 bits, A = `amplitude` / 2^13, so A is always below 1/2 |
 | Table value c | signed, 13 bits, at most 4095 in magnitude |
 | Tone d = A c / 4096 | signed, 25 fractional bits, kept in full |
+| Half products of c with A's bits 5 to 0 and 11 to 6 | signed, 19 bits each |
 | Output y | signed, 3 bits, -1 to +2 |
 | `phase_error` | signed, 26 bits, 25 fractional |
 
@@ -103,13 +104,25 @@ The first accumulator's cycle holds one 26-bit addition and nothing before it. T
 |---|---|---|
 | `x` | The MASH input, 1/2 + d + `sweep` / 4096 saturated, or the constant | The sweep's addition, the saturation and the mode's select |
 | `amplitude_used` in the sine generator | The amplitude of the next product | The amplitude select in front of the multiplier |
+| `product_low`, `product_high` in the sine generator | The cosine times the amplitude's low six bits and times its high six bits, signed, 19 bits each | Half of the multiplier's depth, which would otherwise lie in the product's cycle |
 | `amplitude_applied`, `amplitude_settled` | The sine generator's amplitude flags, one cycle late | Nothing; they bring the flags back into step with the accumulator |
 
 The input register would add a cycle of latency, so the sine generator runs one cycle ahead instead. A start loads the tone phase after one step and the table value of phase 0 at once, and the input register and the sine generator take the controls that the modulator's own registers take on the same edge. The accumulator sees the same inputs on the same edges as before, and `n_prog`, `phase_error`, `gate`, `update_done` and `output_valid` are unchanged cycle for cycle, so the timing table above still holds.
 
+The product d = A c is never registered whole. In the product's cycle the sine generator forms two 6 by 13 bit products, `product_low` from the amplitude's bits 5 to 0 and `product_high` from its bits 11 to 6. In the next cycle the input register's sum adds `product_low`, 64 `product_high`, the half at bit 24 and the sweep as one four-term addition modulo 2^26. d equals `product_low` + 64 `product_high` exactly, and 1/2 + d + `sweep` / 4096 lies from 0 to below 2^26, so x is the same to the last bit and nothing moves by a cycle.
+
 Inside the cycle, the first sum is split at bit 21. The seed step acts only on the top five bits, so both outcomes of the carry into bit 21 are stepped while the low 21 bits add, and the carry then picks one.
 
-The longest register-to-register paths are now the first and second accumulators' additions and the 13 by 12 bit product. Time `fb_clk` at the shortest divider cycle.
+The longest register-to-register paths are now the first and second accumulators' additions, the half products and the input register's sum. Time `fb_clk` at the shortest divider cycle.
+
+The split was timed on the modulator alone as a synthesis estimate, not in the routed flow. Yosys 0.69 mapped the modulator with ABC onto the ASAP7 LVT NLDM cells of the slow corner (SS), and OpenSTA 3.1.0 timed that one netlist with an ideal clock and no wires against the SS and the fast (FF) Liberty files, at the flow's `fb_clk` periods of 1085 ps and 530 ps. The run's scripts and reports are in `build/sim/sine/timing`. The table gives the longest arrival time at the stage's registers, clock to data input.
+
+| Stage | Slow, one product | Slow, half products | Fast, one product | Fast, half products |
+|---|---|---|---|---|
+| Product, from `cosine` or `amplitude_used` | 872 ps | 719 ps | 471 ps | 386 ps |
+| Input register `x`, from the product registers | 549 ps | 639 ps | 308 ps | 346 ps |
+
+The product's stage is about 18 % shorter at both corners, and its consumer takes 38 ps more at the fast corner, which leaves both stages below the fast corner's 530 ps in this estimate. Without placement, wires and the flow's repair, these figures are lower than the flow's own, so read them as a comparison of the two forms.
 
 `gate` is 1 when the quantisation error of an `fb` edge lies strictly between -1/16 and +1/16 VCO cycle (`phase_error` from -2^21 + 1 to 2^21 - 1). With `gate_width` above 0 the limit is 1/32, 1/64 or 1/128 VCO cycle. It is registered twice behind `phase_error`, so the value that stands after edge j describes edge j itself. A sampler reading of edge j can therefore be paired with `gate` taken at any time between edge j and edge j + 1.
 
