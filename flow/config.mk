@@ -30,10 +30,12 @@ export HOLD_SLACK_MARGIN  = 10
 export FAST_SETUP_MARGIN  = 30
 
 # Floorplan
-export CORE_UTILIZATION  = 40
+export CORE_UTILIZATION  = 28
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
-export PLACE_DENSITY     = 0.60
+export PLACE_DENSITY     = 0.48
 
-# Limit the tools to two threads
-export NUM_CORES = 2
+# Give the tools four threads
+# Detailed routing is bound by CPU, and four threads leave half of an
+# eight-thread CI machine to the benches that run beside the flow.
+export NUM_CORES = 4

@@ -37,10 +37,10 @@ The flow's own sessions load both corners at once, and OpenSTA holds one period 
 | `CORNERS` | `slow fast` | Lets every repair step of the flow see both corners, with `SLOW_LIB_FILES` = `$(WC_NLDM_LIB_FILES)` and `FAST_LIB_FILES` = `$(BC_NLDM_LIB_FILES)` |
 | `SETUP_SLACK_MARGIN`, `HOLD_SLACK_MARGIN` | 10 ps | Leaves room for the difference between the flow's two-corner sessions and the bench's one-corner timing |
 | `FAST_SETUP_MARGIN` | 30 ps | The fast corner's own repair margin, read by `flow/fast_repair.tcl` |
-| `CORE_UTILIZATION` | 40 % | Leaves room for the flow's repair buffers and the router |
+| `CORE_UTILIZATION` | 28 % | Leaves room for the repair buffers and lets detailed routing end clean in four iterations |
 | `CORE_ASPECT_RATIO`, `CORE_MARGIN` | 1, 2 um | Square core with a small ring for the pins |
-| `PLACE_DENSITY` | 0.60 | The platform's value |
-| `NUM_CORES` | 2 | Keeps the flow's threads low on a shared machine |
+| `PLACE_DENSITY` | 0.48 | Spreads the cells with the lower utilisation |
+| `NUM_CORES` | 4 | Detailed routing keeps four threads busy (363 % CPU in the last run). Four threads leave half of an eight-thread CI machine to the benches beside the flow |
 
 ## Constraints
 
@@ -114,7 +114,7 @@ The entry was tried on a copy of the project in `/tmp` with the patch applied an
 
 ## Last run
 
-The last run is `signoff sim signoff/montile.toml flow -j 2 --out build/sim/flow-helper/official`, made on a copy of the project at commit bc38c92 with the flow's present settings. Its run folder is `build/sim/flow-helper/official/spec/flow/tt_0v70_25c/run`. The bench's entry then allowed 40 minutes, and the run hit that time-out in the third iteration of detailed routing, with 250 markers left after the second, so it gave no figures. The entry now allows 120 minutes.
+The last run is `signoff sim signoff/montile.toml flow -j 2 --out build/sim/flow-helper/official`, made on a copy of the project at commit bc38c92 with the flow's earlier settings (40 % utilisation, placement density 0.60, two threads). Its run folder is `build/sim/flow-helper/official/spec/flow/tt_0v70_25c/run`. The bench's entry then allowed 40 minutes, and the run hit that time-out in the third iteration of detailed routing, with 250 markers left after the second, so it gave no figures. The entry now allows 120 minutes.
 
 The figures below therefore come from two other sources, and no clean routed layout of this RTL has been timed yet.
 
@@ -132,17 +132,23 @@ On that layout the worst setup path at both corners is the sine generator's prod
 
 ## Run time
 
-The flow aims at 10 minutes of wall time on two threads and does not meet it (see the note Flow: run time above its budget). In the last run, on a machine shared with other jobs, the steps took the times below before the time-out stopped it.
+The flow aims at 15 minutes of wall time, and at 8 minutes for the rerun from routing. It meets neither yet (see the note Flow: run time above its budget). The last run with the present settings is `flow/run.sh build/sim/flowspeed/A`, on the RTL of commit 631259f, with four threads and with one other run of the flow beside it on the eight-thread machine (load average about 7.5). It ended with 0 DRC markers and 0 antenna violations. The times below come from the steps' own logs.
 
 | Step | Wall | CPU |
 |---|---|---|
-| Synthesis to the end of the tree | 7.9 min | 6.2 min |
-| Global routing with its repair, of which pin access takes 4.9 min of wall | 6.8 min | 9.1 min |
-| Detailed routing, pin access | 5.1 min | 7.4 min |
-| Detailed routing, first iteration (1906 markers after it) | 8.2 min | 14.7 min |
-| Detailed routing, second iteration (250 markers after it) | 7.7 min | 14.6 min |
+| Synthesis to the end of the tree | 5.5 min | 6.7 min |
+| Fast corner's repair | 0.3 min | |
+| Global routing with its repair, of which pin access takes 1.3 min of wall | 2.1 min | 6.0 min |
+| Detailed routing, pin access | 1.5 min | 5.5 min |
+| Detailed routing, first iteration (1811 markers after it) | 3.8 min | 14.0 min |
+| Detailed routing, second iteration (189 markers after it) | 4.9 min | 18.7 min |
+| Detailed routing, third iteration (142 markers after it) | 1.9 min | 6.7 min |
+| Detailed routing, fourth iteration (0 markers after it) | 0.7 min | 2.1 min |
+| Detailed routing step in all | 13.2 min | 47.8 min |
+| Fill and final report | 1.3 min | 1.4 min |
+| Whole flow | 22.5 min | 62 min |
 
-The whole run would take about 50 minutes of wall time at this pace, so the `flow` bench's entry allows 120 minutes. The planted layout fault's rerun from routing took 1695 s of wall time and 2863 s of CPU beside the last run.
+The rerun from routing repeats global routing, detailed routing and finishing, about 16.6 minutes of wall time at this pace. It was not run with these settings. The flow's own final report of this run, which loads both corners at the slow corner's period, gives a worst setup slack of 18.13 ps on the routed layout. The bench has not timed this layout, so it has no per-corner slacks and no hold figure.
 
 ## What the flow does not check
 
