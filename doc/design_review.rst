@@ -222,8 +222,8 @@ The loop with its logic, model, jitter estimate and doubled wire loads was read 
    * - DR-33
      - The SDC timed fb_clk at 800 ps for a word the logic never launches, so the setup miss at the slow corner is spurious and a real miss at the fast corner is hidden.
      - setup miss at ss is spurious, a miss at ff is hidden
-     - Open. Each corner is to be timed at its own shortest fb cycle from the divider bench, and the modulator's first stage pipelined.
-     - Not built yet, listed in ``signoff/pending`` (the flow rows and flow_fb_period).
+     - Each Liberty corner of the flow is timed at the shortest fb cycle of the sign-off corner that it stands for: word 5 at 1.1 times the ring's fastest from the divider bench, 1085 ps at the slow corner and 530 ps at the fast corner, the 10 % covering the crossings. The flow's sessions take the slow period, and a repair step of its own times the fast corner alone at its period. The MASH's input is registered and its first sum split at the seed step, and the sine generator's product is split into two half products, each with the modulator's output unchanged cycle for cycle. The planted layout fault reruns the flow from the clean run's pre-route database. Open: the flow bench and its planted fault are not sign-off entries yet, because the flow takes 22.5 minutes and its rerun about 17, and no clean layout of the final RTL has been timed at each corner.
+     - ``flow/constraints.sdc`` and page Logic flow (sections Clocks and corners, Sign-off). ``tb/modulator_tb.sv`` in Icarus, Verilator and on gates, ``tests/test_driver.py``, ``tests/test_flow.py``. Rows flow_violations, flow_setup_slack, flow_hold_slack and fault_layout in ``signoff/pending``. Notes Flow: one fb_clk period for two corners, Flow: the sine generator's product misses the fb_clk cycle, Flow: run time above its budget.
 
 Lesser findings of the calibrated loop
 --------------------------------------
@@ -251,8 +251,8 @@ Lesser findings of the calibrated loop
      - The ``reg`` bench reads the output noise as the average of ``.noise`` runs at 16 bias points of one cycle of the running ring, with the stage outputs held and vreg free, and prints the trip-point figure and the 8-point average beside it. The cycle average reads 4 to 6 % below the trip point. The model bench's jitter estimate still takes the regulator's density at the trip point, which is the higher of the two.
      - Row regulator_noise in the ``reg`` bench at every corner and temperature. ``tests/test_regulator_noise.py``. Note Regulator noise.
    * - The asynchronous clock group left the Gray bus and the handshake's held words untimed.
-     - Open, with the flow.
-     - Listed in ``signoff/pending`` with the flow rows.
+     - Both directions between ``ref_clk`` and ``fb_clk`` are bounded at one ``fb_clk`` period with ``set_max_delay -ignore_clock_latency``, since OpenSTA takes no ``-datapath_only``. Hold between the clocks is cut.
+     - ``flow/constraints.sdc``, page Logic flow (section Crossings) and note Flow: bounds on the clock crossings. Timed only on the planted fault's layout so far, with 322 ps to spare at the fast corner, since the flow is not in sign-off yet.
    * - A late acknowledge of an abandoned request could be taken for the new one, a fall into ``failed`` left the tone running, and lock was declared after a test without a fresh window.
      - The sequencer and the threshold counter ignore an answer in the cycle of their own request strobe, since it belongs to the abandoned request. A failed reading or trim sends a mode-0 request first, and a request time-out queues one. Lock after a test is declared only on a window that the lock detector has just judged.
      - Logic bench cases ``abandoned_acknowledge``, ``failed_turns_tone_off`` and ``lock_after_test``, row logic_bench. Each missed on the logic before the fix. Notes An abandoned request's answer taken for the next one, The modulator left running in state failed, and Lock declared after a test without a fresh window.
@@ -260,8 +260,8 @@ Lesser findings of the calibrated loop
      - Only the outputs, both sides of each clock crossing and the reset synchronisers keep an asynchronous reset. Every other register resets synchronously from a second reset synchroniser of its clock, which releases on the same edge. Synthesis now gives 89 flip-flops with an asynchronous reset, against 1002.
      - ``make logic-test`` (the reset test in Icarus, lint, synthesis) and row logic_reset. Note Tie cells on the flip-flops' set and reset pins.
    * - Three swaps of cell library were counted as three design attempts at the setup miss.
-     - The flow's setup row stays pending until the modulator's path is shortened.
-     - Listed in ``signoff/pending`` (flow_setup_slack).
+     - The attempts are now changes of the RTL: the registered MASH input with the first sum split at the seed step, then the sine generator's product split into two half products. The flow's setup row stays pending until a clean layout is timed at each corner.
+     - Listed in ``signoff/pending`` (flow_setup_slack). Notes Flow: the modulator's first accumulator misses the fb_clk cycle and Flow: the sine generator's product misses the fb_clk cycle.
    * - ``parameters.py`` and the model's page quoted figures of earlier runs.
      - Both name the run that each figure comes from.
      - The model's page and ``montile/parameters.py``.

@@ -10,8 +10,7 @@ The logic (`montile_logic`, every file in `rtl/`) is placed and routed by the st
 | `flow/run.sh DIR` | Runs the flow into `DIR` |
 | `flow/reroute.sh RUN [DIR]` | Routes and finishes again from the pre-route database of an earlier run `RUN`, into `DIR` or `build/flow/reroute` |
 | `python3 benches/flow.py` | Runs the flow into `build/sim/flow/bench/run`, times the layout and prints the figures below |
-| `python3 benches/flow.py --from-routing RUN` | Reroutes from `RUN` into `build/flow/reroute` and fails on any violation that the router leaves |
-| `signoff sim signoff/montile.toml flow -j 2 --out DIR` | The sign-off's `flow` bench |
+| `python3 benches/flow.py --from-routing RUN` | Reroutes from `RUN` into the folder `reroute` beside it and fails on any violation that the router leaves |
 
 `FLOW_HOME` must point at the flow's `flow` folder (`/opt/orfs/flow` on this machine). The run folder holds the flow's `logs`, `objects`, `reports` and `results`. The routed layout is `results/6_final.odb`, with its parasitics in `results/6_final.spef` and its GDS in `results/6_final.gds`. The pre-route database is `results/4_cts.odb` with `results/4_cts.sdc`, after the fast corner's repair. The bench writes `flow.log` and, in `reports`, one timing report for each corner (`final_timing_slow.rpt`, `final_timing_fast.rpt`).
 
@@ -106,9 +105,28 @@ The bench prints four figures that rows judge, and each corner's own figures bes
 
 The bench times each corner in its own OpenROAD session (`flow/final_timing.tcl`): it reads that corner's Liberty, the routed layout, `flow/constraints.sdc` with that corner's period and propagated clocks, and the flow's extracted parasitics. A missing report, a missing period, a slack that is not a number or a run that stops fails the bench without figures. The bench prints the flow's steps as they start.
 
+## Sign-off
+
+The `flow` bench and its planted fault are not entries of `signoff/montile.toml` yet, so a CI run neither runs the flow nor judges the rows flow_violations, flow_setup_slack and flow_hold_slack. The flow takes 22.5 minutes of wall time and 62 CPU-minutes on a quiet machine, and the planted fault's rerun from routing about 17 minutes more, while the CI without them already runs past its 75 minutes. The rows and the fault stand in `signoff/pending` with their last figures. To enter them, add this to the configuration.
+
+```
+[[bench]]
+name = "flow"
+command = "python3 benches/flow.py"
+no_corners = "the flow times the routed logic at its own slow and fast Liberty corners, each against its own fb_clk period, so no simulation corner bears on it"
+minutes = 120
+
+[[fault]]
+name = "fault_layout"
+patch = "tests/faults/flow_router_first_pass.patch"
+needs = ["build/signoff/montile/spec/flow/tt_0v70_25c/run/results/4_cts.odb", "build/signoff/montile/spec/flow/tt_0v70_25c/run/results/4_cts.sdc"]
+command = "python3 benches/flow.py --from-routing build/signoff/montile/spec/flow/tt_0v70_25c/run"
+says = "layout violations after rerouting"
+```
+
 ## Planted layout fault
 
-`tests/faults/flow_router_first_pass.patch` stops the detailed router after its first iterations, a setting that a designer might make to shorten the flow. The sign-off's `fault_layout` entry applies it to a copy of the project and its build, and reroutes there from the clean run's pre-route database (`python3 benches/flow.py --from-routing build/signoff/montile/spec/flow/tt_0v70_25c/run`, the `flow` bench's run folder in a sign-off run). The rerun skips synthesis, placement and the tree, routes and finishes with the patched settings, and counts violations as the bench does. It prints `layout violations after rerouting` and fails when the router leaves any. It fails with another message when the pre-route database is missing or the flow stops, so neither counts as a catch.
+`tests/faults/flow_router_first_pass.patch` stops the detailed router after its first iterations, a setting that a designer might make to shorten the flow. The `fault_layout` entry of the section Sign-off applies it to a copy of the project and its build, and reroutes there from the clean run's pre-route database (`python3 benches/flow.py --from-routing build/signoff/montile/spec/flow/tt_0v70_25c/run`, the `flow` bench's run folder in a sign-off run). The rerun skips synthesis, placement and the tree, routes and finishes with the patched settings, and counts violations as the bench does. It prints `layout violations after rerouting` and fails when the router leaves any. It fails with another message when the pre-route database is missing or the flow stops, so neither counts as a catch.
 
 The entry was tried on a copy of the project in `/tmp` with the patch applied and the pre-route database of the run `build/sim/flow-helper/official` in the sign-off's folder. The rerun printed 250 DRC markers after detailed routing, 0 antenna nets and `layout violations after rerouting`, and exited with 1, after 1695 s of wall time (2863 s of CPU). Without the database it printed `the pre-route database ... is missing` and exited with 1.
 
