@@ -188,7 +188,7 @@ The loop with its logic, model, jitter estimate and doubled wire loads was read 
      - The benches at one corner shared the regulator's range, the block parameters and the ring's noise through a store in build/, keyed by the header's text and some sources but not by the model cards or the simulator. A record could outlive a change of either, and a planted fault's rerun could read the clean run's record.
      - breaks a rule, a stale record can stand for a changed circuit
      - The store is removed. Every bench measures what its rows need in its own run folder: the regulator's range (its top by held supply steps alone, its bottom by two ramps), the block parameters and the ring's noise. The rows of the loop before trim stay in the ``untrimmed`` bench, which measures the blocks they rest on itself, so that the planted pump fault reruns the characterisation alone and not the logic's campaign. The ring's ISF takes 47 kicks in place of 101.
-     - ``tests/test_run_folders.py``, which scans the benches and the model's code for paths into build/ and runs a bench in a project copy, and fails on a planted bench that keeps a store in build/shared. The CI time note (CI time over an hour) gives each bench's CPU and wall time at each corner in the whole CI run of commit 0744544, which took 94 minutes against the 75 aimed at (``ci_time`` in ``signoff/pending``).
+     - ``tests/test_run_folders.py``, which scans the benches and the model's code for paths into build/ and runs a bench in a project copy, and fails on a planted bench that keeps a store in build/shared. The CI time note (CI time over an hour) gives each bench's CPU and wall time at each corner in the whole CI runs of commits 0744544 and d4da10d, which took 94 and 83 minutes against the 75 aimed at (``ci_time`` in ``signoff/pending``).
    * - DR-27
      - The lock run started at the right frequency from a bench trim that held vctrl with an ideal source, and its figure was the largest error after the first edge inside 20 ps, so it stayed under 20 ps whenever the run settled.
      - the lock rows can't fail on their own

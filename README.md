@@ -30,7 +30,7 @@ Each analog block is one xschem schematic in `xschem/`, netlisted by `make netli
 
 ## Results
 
-The figures below come from one whole CI run (`.ci/run`) of commit 0744544 on a clean clone, with an empty HOME, on this machine with nothing else running. It ended in SIGNOFF OPEN after 94 minutes, with 66 of 69 spec items met (the three flow rows wait in `signoff/pending`) and all three planted faults caught. Figures marked schematic come from pre-layout transistor simulations, figures marked model from the phase-domain model with block parameters that its bench measured on the schematic at the same corner, and random jitter is an estimate from the ring's impulse sensitivity and `.noise` densities. No figure comes from a layout.
+The figures below come from one whole CI run (`.ci/run`) of commit d4da10d on a clean clone, with an empty HOME, on this machine with nothing else running. It ended in SIGNOFF OPEN after 83 minutes, with 66 of 69 spec items met (the three flow rows wait in `signoff/pending`, since the flow is not in sign-off yet) and all three planted faults caught. Figures marked schematic come from pre-layout transistor simulations, figures marked model from the phase-domain model with block parameters that its bench measured on the schematic at the same corner, and random jitter is an estimate from the ring's impulse sensitivity and `.noise` densities. No figure comes from a layout.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
@@ -48,11 +48,11 @@ The figures below come from one whole CI run (`.ci/run`) of commit 0744544 on a 
 | Static phase error, 20 mismatch seeds (stretch) | at most 20 ps | 17.4 ps tt, 23.7 ps ss and 20.9 ps ff at code 0 (not met at ss and ff); 9.9, 9.7 and 11.0 ps at code 6, the code before trim; 8.0, 8.9 and 9.0 ps at code 15 | `pump` bench, schematic |
 | Bandwidth after trim, least | at least 7.5 MHz | 9.82 tt, 9.31 ss, 8.85 ff MHz | `model` bench, model with the logic's trim codes |
 | Bandwidth after trim, greatest | at most 12.5 MHz | 10.65 tt, 11.26 ss, 10.98 ff MHz | `model` bench, as above |
-| Self-test accuracy at N = 6 and 12 | at most 15 % | 3.9 % tt, 6.5 % ss, 9.9 % ff | `model` bench, model with the logic |
+| Self-test accuracy at N = 6 and 12 | at most 15 % | 3.9 % tt, 6.5 % ss, 7.3 % ff | `model` bench, model with the logic |
 | Relock, 42 pairs of N, band search included | at most 3 us | 2.18 us tt, 2.28 us ss, 2.46 us ff | `model` bench, as above |
 | Peaking after trim (stretch) | at most 1 dB | 0.63 dB tt, 0.56 dB ss, 0.88 dB ff | `model` bench, as above |
 | Jitter, 10 kHz to 125 MHz at 3.0 GHz | at most 5 ps | 2.38 ps tt, 2.88 ps ss, 1.93 ps ff, estimates | `model` bench, model with `.noise` and ISF figures of the schematic |
-| Logic bench around the model | no failed check | 0 failed of 517 checks | `logic` bench, RTL in Icarus around the model |
+| Logic bench around the model | no failed check | 0 failed of 543 checks | `logic` bench, RTL in Icarus around the model |
 | Outputs unknown after reset | none | 0 | `logic` bench, Icarus reset test |
 | OpenROAD flow of the logic | no violation, no negative slack | not in sign-off yet | listed in `signoff/pending` |
 
@@ -64,7 +64,7 @@ The project's own rows hold the budgets that these rest on, from the same run, o
 | Oscillator gain, averaged over the window | at least 2.3 f0/V | 3.18 f0/V worst (ff, 125 C) | `vco` |
 | Top band | at least 3.2 GHz | 3.55 GHz worst (ss, 125 C) | `vco` |
 | Regulator supply rejection at the lock points of N = 6 and 12 and band 7 at 3.2 GHz | at least 30 dB | 40.2 dB worst (ss, 125 C) | `reg` |
-| Regulator bandwidth, phase margin, headroom and noise | at least 100 MHz, 50 deg, 60 mV, at most 5 nV/rtHz | 155.9 MHz, 63.3 deg, 90.7 mV, 4.52 nV/rtHz worst | `reg` |
+| Regulator bandwidth, phase margin, headroom and noise | at least 100 MHz, 50 deg, 60 mV, at most 5 nV/rtHz | 155.9 MHz, 63.3 deg, 90.7 mV, 4.26 nV/rtHz worst (noise averaged over 16 bias points of the ring's cycle, an estimate) | `reg` |
 | Bias splitter error | at most 5 % | 2.34 % at the corners, 3.87 % at the crossings | `bias` |
 | PFD reset pulse, trim codes 0, 6 and 15 | 40 to 60 ps | 46.1 to 55.3 ps | `pfd` |
 | Spine duty cycle at the far end, driven by the ring | 45 to 55 % | 49.66 to 51.81 % | `buffer` |
@@ -75,7 +75,7 @@ The project's own rows hold the budgets that these rest on, from the same run, o
 
 The datasheet gives the ports, registers and modes, the start-up and retune sequences, every row's figure at each corner with its margin and the run that made it, the lock runs, the self-test's curves, the trim codes across N, the wire-load table and the area. `make datasheet` writes it to doc/datasheet.rst, with its plots, from the build folder of a whole CI run (see Getting started).
 
-The transistor loop acquires lock from the IP's own preset in the settling run, and the transistor run then shows the count and the correction. The plots come from the typical-corner `loop` run of the same CI run of commit 0744544: the settling run's acquisition, the transistor run's lock transient, and the model's trajectory against the transistors'.
+The transistor loop acquires lock from the IP's own preset in the settling run, and the transistor run then shows the count and the correction. The plots come from the typical-corner `loop` run of the same CI run of commit d4da10d: the settling run's acquisition, the transistor run's lock transient, and the model's trajectory against the transistors'.
 
 ![Acquisition from the preset at the typical corner](doc/plots/settling_tt.png)
 
@@ -85,7 +85,7 @@ The transistor loop acquires lock from the IP's own preset in the settling run, 
 
 ## Random jitter and wire load
 
-The model's noise part estimates random jitter from the ring's impulse sensitivity function (47 charge kicks in one transient, measured against a blank run with the same kick sources at zero charge), `.noise` densities of the ring at 20 bias points of its cycle, the regulator's and the pump's `.noise`, the filter resistor and an assumed reference floor, each through its own transfer of the trimmed loop (see Loop model, section Noise part). The kit's cards set no noise parameters, so BSIM-CMG's defaults stand, and every jitter figure is an estimate. The plot comes from the `model` bench of the same CI run of commit 0744544 at ss_0v665_125c, the corner with the largest estimate.
+The model's noise part estimates random jitter from the ring's impulse sensitivity function (47 charge kicks in one transient, measured against a blank run with the same kick sources at zero charge), `.noise` densities of the ring at 20 bias points of its cycle, the regulator's and the pump's `.noise`, the filter resistor and an assumed reference floor, each through its own transfer of the trimmed loop (see Loop model, section Noise part). The kit's cards set no noise parameters, so BSIM-CMG's defaults stand, and every jitter figure is an estimate. The plot comes from the `model` bench of the same CI run of commit d4da10d at ss_0v665_125c, the corner with the largest estimate.
 
 ![Phase noise by source at the slow corner, estimate](doc/plots/phase_noise_by_source.png)
 
@@ -93,7 +93,8 @@ Every local net of the regulator and the ring carries 0.30 fF of estimated wire,
 
 ## Known issues
 
-- The whole CI run takes longer than the 75 minutes aimed at. The run of commit 0744544 on a clean clone took 94 minutes. The tests ran beside sign-off, the spec group took 84 minutes and about 600 CPU-minutes, and the faults group took 9.4 minutes. The `loop` bench alone takes about 230 CPU-minutes over its three corners, most of it in the 32-cycle transistor run and the 400-cycle settling run (note CI time over an hour).
+- The whole CI run takes longer than the 75 minutes aimed at. The run of commit d4da10d on a clean clone took 83 minutes, with the spec group at 74 minutes and about 540 CPU-minutes and the faults group at 8.5 minutes. The `loop` bench alone takes about 200 CPU-minutes over its three corners, most of it in the 32-cycle transistor run and the 400-cycle settling run (note CI time over an hour).
+- The OpenROAD flow of the logic and its planted fault are not in sign-off yet. The flow routes clean in 22.5 minutes on four threads, and its rerun from routing takes about 17 minutes more, which the CI can't carry yet (page Logic flow, section Sign-off).
 - The self-test reads at trim code 3 and holds the loop's zero at the design's 1/(2 pi R C1), whose spread costs up to 10 % of the reading at the fast corner (note Self-test fit at N = 6 at the fast corner).
 - The settling run at the slow corner settles after 362 of its 400 reference cycles, and its residual of 15.7 ps is still the tail of acquisition. Acquisition there from a band 9.8 % slow took 1.45 us, against the 0.7 us that the relock budget allows for it (note Loop lock in two runs).
 - The loop's two runs take their bands by two rules, so they used different bands at tt and ff (listed in `signoff/pending`).

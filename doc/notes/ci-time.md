@@ -59,10 +59,40 @@ The load stood at 13 to 22 on 8 cores through the spec group, so the group was b
 
 Each bench's `minutes` in signoff/montile.toml is more than twice its longest wall time in the run above: `loop` 140 against 62, `pump` 100 against 38, `model` 90 against 32, `reg` 80 against 15, `divider_mash` 80 against 17, `divider` 70 against 11, `logic` 60 against 7, `supply` 50 against 14, `vco` 40 against 13, `untrimmed` 40 against 8, `buffer` 40 against 3, `pfd` 15 against 3, `bias` and `sampler` 10 against 3.
 
+## Whole CI run of commit d4da10d
+
+A third round cut the CPU of the `vco`, `reg`, `pump`, `loop` and `model` benches, again without a change to any row, corner, temperature, seed or method. Each bench's note gives its runs before and after.
+
+| Bench | Cut | Note |
+|---|---|---|
+| `vco`, `reg` | tuning points and lock-point searches sized from the runs before them, only the bands that bracket each search frequency, held lock steps started at the step their frequency needs | Oscillator bench run time |
+| `pump` | the preset and code-current DC decks start from source stepping where plain Newton fails | Pump, PFD and divider benches: run time |
+| `loop` | the operating point and the block measurement share the eight mid-window ring runs | Loop bench run time |
+| `model` | the ring's noise deck goes straight to gmin stepping | Model, untrimmed and logic benches: run time |
+
+The regulator's noise now averages 16 bias points of the ring's cycle, about 30 s more a `reg` run.
+
+A whole `.ci/run` of commit d4da10d on a clean clone beside a copy of shared/, with CI=true and an empty HOME, on this machine with nothing else running, ended with exit 0 and SIGNOFF OPEN after 5008 s, 83 minutes. The spec group took 4451 s, 74 minutes, and about 540 CPU-minutes, and the faults group 511 s, with all three planted faults caught. Every figure but the self-test accuracy at ff_0v735_m40c (9.9 to 7.3 %, from the logic's repairs) and the regulator noise (now the cycle average) came out as in the run of commit 0744544. The flow is not in that run.
+
+| Bench | tt_0v70_25c CPU, wall | ss_0v665_125c CPU, wall | ff_0v735_m40c CPU, wall | Start |
+|---|---|---|---|---|
+| `loop` | 3577 s, 2610 s | 3253 s, 2419 s | 5106 s, 3219 s | 0 min |
+| `model` | 1634 s, 2031 s | 1658 s, 1895 s | 1903 s, 1655 s | 16 to 37 min |
+| `reg` (three temperatures) | 1380 s, 812 s | 1140 s, 465 s | 1638 s, 764 s | 50 to 62 min |
+| `pump` | 999 s, 1701 s | 840 s, 1478 s | 1232 s, 2034 s | 12 to 15 min |
+| `vco` (three temperatures) | 515 s, 383 s | 474 s, 337 s | 720 s, 624 s | 0 to 6 min |
+| `divider_mash` | 375 s, 676 s | 369 s, 673 s | 512 s, 930 s | 48 to 49 min |
+| `untrimmed` | 415 s, 351 s | 281 s, 215 s | 552 s, 468 s | 41 to 47 min |
+| `supply` | 245 s, 358 s | 294 s, 360 s | 427 s, 689 s | 6 to 11 min |
+| `divider` | 297 s, 483 s | 310 s, 534 s | 391 s, 585 s | 63 to 65 min |
+
+CPU was read from /proc every 3 s as before, and the `loop` bench's from its own `cpu_s`. The `loop` bench at ff_0v735_m40c ended at 54 minutes. The group's tail is the `reg`, `divider`, `sampler`, `buffer` and `pfd` runs, which start after 50 minutes because sign-off starts runs in the order of their rows, and the last of them ended at 74 minutes. The faults group reran `vco` at nine points (2041 s of CPU), `untrimmed` at three corners (1299 s) and `logic` (126 s).
+
 ## State
 
-The whole CI is still 19 minutes over the 75 minutes aimed at, and stands in `signoff/pending`. Spread over 8 cores, the spec group's CPU alone takes 76 minutes. The `loop` bench's transistor run (about 2000 s of CPU on one thread at each corner) and its settling run (about 1500 s) are the largest single items. Neither could be made cheaper without moving its figures (note Loop bench run time). Cuts found and not yet made:
+The whole CI is still 8 minutes over the 75 minutes aimed at in the run of commit d4da10d, without the flow, and stands in `signoff/pending`. Spread over 8 cores, the spec group's CPU alone takes about 68 minutes. The `loop` bench's transistor run (about 2000 s of CPU on one thread at each corner) and its settling run (about 1500 s) are the largest single items. Neither could be made cheaper without moving its figures (note Loop bench run time). CPU figures on this machine rise by up to a factor of two with its load, so a cut is best judged by the runs' time points or iterations. The flow (22.5 minutes of wall and 62 CPU-minutes on four threads on a quiet machine) and its planted fault's rerun from routing (about 17 minutes) are not in sign-off yet, and would add to all of this (page Logic flow, section Sign-off). Cuts found and not yet made:
 
-- The `loop` bench's operating point and its block measurement run the same ring decks, about 200 to 300 s of CPU a corner.
+- The shared mid-window ring runs of the `loop` bench were timed at 40 to 50 s of CPU a corner, not the 200 to 300 s estimated before.
 - The self-test campaign's plant loop in compiled code, about 100 us of Python a reference cycle (note Model, untrimmed and logic benches: run time).
+- The late start of the `reg`, `divider`, `sampler`, `buffer` and `pfd` runs, which follow the order of the rows and make the group's last 20 minutes run below full load.
 - At ff_0v735_m40c and -40 C the window's slow ramp fails twice before its third try ends, about 50 s in every window measured there (note Oscillator bench run time).
