@@ -497,30 +497,9 @@ def middle_points(inputs, folder, window_v):
 
 
 def operating_point(inputs, folder, window_v, middles):
-    """Band, vctrl and local gain in Hz/V for F_TARGET from every band's mid-window point.
-
-    The steps after the mid-window runs of oscillator.operating_point, on the points that this
-    run has already made: the band nearest the search frequency, its window edges, then a pair
-    10 mV apart about the estimate, whose slope is the gain.
-    """
-    low, middle, high = oscillator.window_points(window_v)
-    frequencies = [point["frequency"] for point in middles]
-    band = oscillator.choose_band(frequencies, F_TARGET)
-    spice.progress(f"operating point: band {band}, mid-window {frequencies[band] / 1e9:.4f} GHz against "
-                   f"{oscillator.search_frequency(F_TARGET) / 1e9:.4f} GHz")
-
-    # Edges of the chosen band, then a pair 10 mV apart about the estimate
-    edges = oscillator.tuning(inputs.header, inputs.netlist_path, folder, band, [low, high], inputs.vdd,
-                              0.5 * frequencies[band])
-    estimate, _ = oscillator.vctrl_for([low, middle, high], [edges[0], frequencies[band], edges[1]], F_TARGET)
-    near = [estimate - 0.005, estimate + 0.005]
-    near_frequencies = oscillator.tuning(inputs.header, inputs.netlist_path, folder, band, near, inputs.vdd,
-                                         0.8 * F_TARGET)
-    gain = (near_frequencies[1] - near_frequencies[0]) / (near[1] - near[0])
-    if not gain > 0:
-        raise oscillator.TuningError(f"band {band} does not tune upwards at {estimate:.3f} V")
-    vctrl = near[0] + (F_TARGET - near_frequencies[0]) / gain
-    return band, float(vctrl), float(gain)
+    """Band, vctrl and local gain in Hz/V for F_TARGET from this run's mid-window points."""
+    return oscillator.operating_point(inputs.header, inputs.netlist_path, folder, F_TARGET, inputs.vdd, window_v,
+                                      middles=middles)
 
 
 def settling_branch(inputs, folder, window_v, middles):

@@ -374,20 +374,23 @@ def window_points(window):
     return [low, (low + high) / 2, high]
 
 
-def operating_point(header_text, netlist_path, folder, f_target_hz, vdd, window):
+def operating_point(header_text, netlist_path, folder, f_target_hz, vdd, window, middles=None):
     """Band, vctrl and local gain in Hz/V for f_target, chosen as the band search chooses.
 
     Every band is run at mid-window, the band nearest f_target (N0 + 1/4) / N0 is kept, its
     curve is found at the window's edges, and vctrl is then refined with two runs 10 mV apart
-    about the first estimate, whose slope is the local gain.
+    about the first estimate, whose slope is the local gain. middles, where given, are the
+    caller's own points_at runs of every band at mid-window, which are then not run again.
     """
     folder = Path(folder)
     low, middle, high = window_points(window)
     goal = search_frequency(f_target_hz)
 
     # Mid-window frequency of every band
-    progress(f"operating point for {f_target_hz / 1e9:g} GHz: every band at mid-window {middle:.3f} V")
-    middles = [point["frequency"] for point in points_at(header_text, netlist_path, folder, middle, vdd, "search")]
+    if middles is None:
+        progress(f"operating point for {f_target_hz / 1e9:g} GHz: every band at mid-window {middle:.3f} V")
+        middles = points_at(header_text, netlist_path, folder, middle, vdd, "search")
+    middles = [point["frequency"] for point in middles]
     band = choose_band(middles, f_target_hz)
     progress(f"operating point: band {band}, mid-window {middles[band] / 1e9:.4f} GHz against {goal / 1e9:.4f} GHz")
 
