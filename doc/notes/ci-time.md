@@ -95,4 +95,6 @@ The whole CI is still 8 minutes over the 75 minutes aimed at in the run of commi
 - The shared mid-window ring runs of the `loop` bench were timed at 40 to 50 s of CPU a corner, not the 200 to 300 s estimated before.
 - The self-test campaign's plant loop in compiled code, about 100 us of Python a reference cycle (note Model, untrimmed and logic benches: run time).
 - The late start of the `reg`, `divider`, `sampler`, `buffer` and `pfd` runs, which follow the order of the rows and make the group's last 20 minutes run below full load.
+- Wasted reruns at ff_0v735_m40c inside the oscillator runs: `search_band0` fails twice, and `search_band7` and `band3_625mv` run again at a finer step (note Pump, PFD and divider benches: run time).
+- The `divider` bench measures the pump's usable window at every corner as the `pump` bench does. Their rows could share one bench.
 - At ff_0v735_m40c and -40 C the window's slow ramp fails twice before its third try ends, about 50 s in every window measured there (note Oscillator bench run time).
