@@ -314,11 +314,36 @@ def run_points(jobs):
         return [future.result() for future in futures]
 
 
-def tuning(header_text, netlist_path, folder, band, vctrl_values, vdd, frequency_guess_hz=0.8e9):
-    """Frequency of ck in Hz at each vctrl, in the given band."""
-    jobs = [(run_point, (header_text, netlist_path, folder, band, vctrl, vdd, frequency_guess_hz))
-            for vctrl in vctrl_values]
+def tuning(header_text, netlist_path, folder, band, vctrl_values, vdd, frequency_guess_hz=0.8e9, expected_hz=None):
+    """Frequency of ck in Hz at each vctrl, in the given band.
+
+    expected_hz, where given, holds the frequency that earlier runs lead to expect at each vctrl,
+    and sizes the run there where the guess would leave its first step too coarse (first_sizing).
+    """
+    if expected_hz is None:
+        expected_hz = [None] * len(vctrl_values)
+    if len(expected_hz) != len(vctrl_values):
+        raise TuningError("need one expected frequency for each vctrl")
+    jobs = []
+    for vctrl, expected in zip(vctrl_values, expected_hz):
+        guess, highest = first_sizing(frequency_guess_hz, expected)
+        jobs.append((run_point, (header_text, netlist_path, folder, band, vctrl, vdd, guess), {"highest_hz": highest}))
     return [point["frequency"] for point in run_points(jobs)]
+
+
+def first_sizing(guess_hz, expected_hz=None):
+    """Guess and highest frequency that size a run's first try.
+
+    The run keeps its guess, with a first step for GUESS_MARGIN times it, unless that step is too
+    coarse for the expected frequency, where run_point would run it again. The run is then sized
+    from the expected frequency as that second run would be, its length from EXPECTED_SHARE of it.
+    """
+    if not guess_hz > 0:
+        raise TuningError("the guess must be positive")
+    highest = GUESS_MARGIN * guess_hz
+    if expected_hz is None or first_highest(guess_hz, expected_hz) == highest:
+        return guess_hz, highest
+    return EXPECTED_SHARE * expected_hz, expected_hz
 
 
 def search_frequency(f_target_hz, reference_hz=REFERENCE_HZ):
@@ -394,8 +419,10 @@ def operating_point(header_text, netlist_path, folder, f_target_hz, vdd, window,
     band = choose_band(middles, f_target_hz)
     progress(f"operating point: band {band}, mid-window {middles[band] / 1e9:.4f} GHz against {goal / 1e9:.4f} GHz")
 
-    # Edges of the chosen band, then a pair 10 mV apart about the estimate
-    edges = tuning(header_text, netlist_path, folder, band, [low, high], vdd, 0.5 * middles[band])
+    # Edges of the chosen band, each sized from its middle moved along the power of vctrl, then a
+    # pair 10 mV apart about the estimate
+    expected = [scaled_frequency(middles[band], middle, edge) for edge in (low, high)]
+    edges = tuning(header_text, netlist_path, folder, band, [low, high], vdd, 0.5 * middles[band], expected)
     estimate, _ = vctrl_for([low, middle, high], [edges[0], middles[band], edges[1]], f_target_hz)
     near = [estimate - 0.005, estimate + 0.005]
     near_frequencies = tuning(header_text, netlist_path, folder, band, near, vdd, 0.8 * f_target_hz)

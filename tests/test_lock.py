@@ -410,7 +410,7 @@ def stand_in_ring(runs):
         runs.append(("middles", round(vctrl, 6)))
         return [{"frequency": frequency(band, vctrl)} for band in range(8)]
 
-    def tuning(header, netlist, folder, band, vctrl_values, vdd, guess):
+    def tuning(header, netlist, folder, band, vctrl_values, vdd, guess, expected=None):
         runs.append(("tuning", band, tuple(round(v, 6) for v in vctrl_values)))
         return [frequency(band, vctrl) for vctrl in vctrl_values]
 
@@ -441,7 +441,7 @@ def test_operating_point_from_the_middles_matches_the_oscillators(monkeypatch):
     assert expected[0] == 6 and expected[1] == pytest.approx(0.47805, abs=1e-5) and expected[2] == pytest.approx(14e9)
 
     # A band that tunes downwards fails
-    def falling(header, netlist, folder, band, vctrl_values, vdd, guess):
+    def falling(header, netlist, folder, band, vctrl_values, vdd, guess, expected=None):
         return [3.1e9 - 1e9 * (vctrl - 0.49) for vctrl in vctrl_values]
 
     monkeypatch.setattr(oscillator, "tuning", falling)

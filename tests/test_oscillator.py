@@ -607,6 +607,64 @@ def test_first_highest_keeps_the_margin_unless_too_coarse():
         oscillator.first_highest(1.0 * GHZ, -3.0 * GHZ)
 
 
+def test_first_sizing_keeps_the_guess_unless_its_step_is_too_coarse():
+    print("oscillator: a run keeps its guess, or is sized from the expected frequency where its step is too coarse")
+    margin = oscillator.GUESS_MARGIN
+    assert oscillator.first_sizing(1.5 * GHZ) == pytest.approx((1.5 * GHZ, margin * 1.5 * GHZ))
+    assert oscillator.first_sizing(1.5 * GHZ, 1.72 * GHZ) == pytest.approx((1.5 * GHZ, margin * 1.5 * GHZ))
+
+    # A step for 2.7 GHz is more than 1.2 times the step for 4.5 GHz, and just within it for 3.2 GHz
+    share = oscillator.EXPECTED_SHARE
+    assert oscillator.first_sizing(1.5 * GHZ, 4.5 * GHZ) == pytest.approx((share * 4.5 * GHZ, 4.5 * GHZ))
+    assert oscillator.first_sizing(1.5 * GHZ, 3.2 * GHZ) == pytest.approx((1.5 * GHZ, margin * 1.5 * GHZ))
+    assert oscillator.first_sizing(1.5 * GHZ, 3.3 * GHZ) == pytest.approx((share * 3.3 * GHZ, 3.3 * GHZ))
+
+
+@pytest.mark.parametrize("guess, expected", [(0.0, 3e9), (-1e9, 3e9), (float("nan"), 3e9),
+                                             (1e9, 0.0), (1e9, -3e9), (1e9, float("nan"))])
+def test_first_sizing_refuses_garbled_frequencies(guess, expected):
+    print(f"oscillator: a run sized from a guess of {guess:g} Hz and {expected:g} Hz expected fails")
+    with pytest.raises(TuningError):
+        oscillator.first_sizing(guess, expected)
+
+
+def test_operating_point_sizes_its_edges_from_the_middle(monkeypatch, tmp_path):
+    print("oscillator: the operating point's edge runs start at the step their expected frequency needs")
+    runs = {}
+
+    def fake_point(header, netlist, folder, band, vctrl, vdd, guess, name=None, **options):
+        runs[round(vctrl, 6)] = (guess, options.get("highest_hz"))
+        return {"frequency": 3.2 * GHZ * (vctrl / 0.5) ** 2}
+
+    # Band 6 at 3.2 GHz at mid-window is the one nearest the search frequency
+    monkeypatch.setattr(oscillator, "run_point", fake_point)
+    middles = [{"frequency": 3.2 * GHZ / 1.16 ** (6 - band)} for band in range(8)]
+    band, vctrl, gain = oscillator.operating_point("", "", tmp_path, 3.0 * GHZ, 0.7, (0.4, 0.6), middles=middles)
+    assert band == 6
+
+    # The low edge keeps half the middle, the high edge is sized from 3.2 GHz times 1.2 ** 2.2
+    margin, share = oscillator.GUESS_MARGIN, oscillator.EXPECTED_SHARE
+    assert runs[0.4] == pytest.approx((1.6 * GHZ, margin * 1.6 * GHZ))
+    high = 3.2 * GHZ * 1.2 ** oscillator.VCTRL_POWER
+    assert runs[0.6] == pytest.approx((share * high, high))
+
+    # The pair 10 mV apart about the estimate from the low edge and the middle keeps its guess of
+    # 0.8 times the target, and its secant gives vctrl and the gain
+    estimate = 0.4 + 0.1 * (3.0 - 2.048) / (3.2 - 2.048)
+    near = sorted(value for value in runs if value not in (0.4, 0.6))
+    assert near == pytest.approx([estimate - 0.005, estimate + 0.005])
+    assert all(runs[value] == pytest.approx((2.4 * GHZ, margin * 2.4 * GHZ)) for value in near)
+    assert gain == pytest.approx(2 * 12.8 * GHZ * estimate)
+    first = 12.8 * GHZ * near[0] ** 2
+    assert vctrl == pytest.approx(near[0] + (3.0 * GHZ - first) / gain)
+
+
+def test_tuning_refuses_a_short_expectation_list(tmp_path):
+    print("oscillator: a tuning run with fewer expected frequencies than points fails before it runs")
+    with pytest.raises(TuningError):
+        oscillator.tuning("", "", tmp_path, 3, [0.4, 0.6], 0.7, 1e9, [2e9])
+
+
 def test_sized_point_refuses_a_missing_expectation(tmp_path):
     print("oscillator: a run sized from no frequency fails before it runs")
     for expected in (0.0, float("nan")):
