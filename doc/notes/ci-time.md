@@ -88,6 +88,10 @@ A whole `.ci/run` of commit d4da10d on a clean clone beside a copy of shared/, w
 
 CPU was read from /proc every 3 s as before, and the `loop` bench's from its own `cpu_s`. The `loop` bench at ff_0v735_m40c ended at 54 minutes. The group's tail is the `reg`, `divider`, `sampler`, `buffer` and `pfd` runs, which start after 50 minutes because sign-off starts runs in the order of their rows, and the last of them ended at 74 minutes. The faults group reran `vco` at nine points (2041 s of CPU), `untrimmed` at three corners (1299 s) and `logic` (126 s).
 
+## Cuts after commit d4da10d
+
+- The operating point's run at the window's high edge starts at the step that its band's middle leads it to expect, so the `pump` and `loop` benches run it once instead of twice at every corner, about 900 time points each. The operating point comes out the same at tt_0v70_25c and ff_0v735_m40c, and its gain moves by 0.07 to 0.08 % at ss_0v665_125c. The slow ramp's stops and band 0's and band 7's reruns at ff_0v735_m40c stay, for the reasons in the note Oscillator bench run time, section Third round: reruns at ff_0v735_m40c.
+
 ## State
 
 The whole CI is still 8 minutes over the 75 minutes aimed at in the run of commit d4da10d, without the flow, and stands in `signoff/pending`. Spread over 8 cores, the spec group's CPU alone takes about 68 minutes. The `loop` bench's transistor run (about 2000 s of CPU on one thread at each corner) and its settling run (about 1500 s) are the largest single items. Neither could be made cheaper without moving its figures (note Loop bench run time). CPU figures on this machine rise by up to a factor of two with its load, so a cut is best judged by the runs' time points or iterations. The flow (22.5 minutes of wall and 62 CPU-minutes on four threads on a quiet machine) and its planted fault's rerun from routing (about 17 minutes) are not in sign-off yet, and would add to all of this (page Logic flow, section Sign-off). Cuts found and not yet made:

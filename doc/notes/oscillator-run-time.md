@@ -162,8 +162,82 @@ At ff_0v735_m40c and 25 C the lock points' figures moved as below (reg-ff25-befo
 - **A settled start for the points.** Started from band 7's regulator state at the same vctrl, band 0 at mid-window lost the 20 uV kick of vctrl at start-up, but its frequency fell by the same 0.2 % over 4 ns. That drift comes from the ring itself, so a start from the regulator's state cannot shorten the settling.
 - **Tones at 30 steps a cycle.** Band 7's tone run at the window's top wrote 7384 time points against 9843 at tt_0v70_25c and 25 C, with the crossover, phase margin and bandwidth within 0.1 %, but the tones themselves moved by up to 0.5 % and 0.8 degrees (first round), so the tones keep 40 steps a cycle.
 
+## Third round: reruns at ff_0v735_m40c
+
+In the whole CI run of commit d4da10d the oscillator's runs at ff_0v735_m40c ran several decks more than once. The `pump` bench repeated band 7's search run and the operating point's high edge at a finer step, and band 0's search run stopped twice. Of the eight windows measured at that corner, six ran their slow ramp three times and two ran it twice. The decks and logs of that run were read, and its failing decks were run again one at a time (build/sim/oscrerun/scratch). Only the high edge could be started at the setting that succeeds. The other reruns are listed below with their causes.
+
+### Operating point's high edge
+
+`montile.oscillator.operating_point` ran the chosen band at the window's edges with a guess of half its mid-window frequency and a first step for 0.9 times it. At the high edge the ring runs 1.3 to 1.5 times its middle, so that step was too coarse and the run was repeated at the step for the frequency it found. This happened at every corner, in the `pump` and `loop` benches: band 3 at 0.625 V at ff_0v735_m40c, band 6 at 0.595 V at tt_0v70_25c and band 7 at 0.555 V at ss_0v665_125c.
+
+Each edge run now expects its band's middle moved along the power 2.2 of vctrl. Where the guess's first step is too coarse for that frequency, the run is sized from it as the second run was, with its step for the expected frequency and its length from 0.9 times it (`montile.oscillator.first_sizing`). The low edge, where the guess's step is fine, runs the same deck as before. The expectation lay 7 to 10 % above the frequency found, so the new run takes a slightly finer step than the second run did.
+
+The high-edge decks of the CI run's `pump` bench, on the schematic netlist, were run again one at a time at a load of 15 to 20 (build/sim/oscrerun/oppoint/decks). CPU is the user time of ngspice.
+
+| Corner | Run | Step | Length | Time points | CPU | Frequency |
+|---|---|---|---|---|---|---|
+| ff_0v735_m40c | first run of commit d4da10d | 6.029 ps | 5.58 ns | 934 | 7.5 s | 4.5139 GHz |
+| | second run of commit d4da10d | 3.692 ps | 3.22 ns | 880 | 6.0 s | 4.5315 GHz |
+| | new single run | 3.432 ps | 3.26 ns | 958 | 6.4 s | 4.5323 GHz |
+| ss_0v665_125c | first run of commit d4da10d | 6.912 ps | 6.11 ns | 892 | 6.1 s | 3.5380 GHz |
+| | second run of commit d4da10d | 4.711 ps | 3.55 ns | 763 | 5.1 s | 3.5501 GHz |
+| | new single run | 4.265 ps | 3.56 ns | 844 | 6.1 s | 3.5511 GHz |
+| tt_0v70_25c | first run of commit d4da10d | 5.777 ps | 5.43 ns | 948 | 7.5 s | 4.5478 GHz |
+| | second run of commit d4da10d | 3.665 ps | 3.21 ns | 884 | 6.6 s | 4.5648 GHz |
+| | new single run | 3.392 ps | 3.24 ns | 964 | 7.1 s | 4.5652 GHz |
+
+Each operating point saves one run of about 900 time points, six in a CI run. The operating point was then found again from the CI run's own mid-window tables, with the new edge runs and the runs that follow them (build/sim/oscrerun/oppoint), all from the schematic.
+
+| Bench, corner | vctrl before | after | Gain before | after |
+|---|---|---|---|---|
+| `pump`, ff_0v735_m40c | 0.5021645 V | 0.5021645 V | 13.60304 GHz/V | 13.60304 GHz/V |
+| `pump`, tt_0v70_25c | 0.4750879 V | 0.4750879 V | 13.76448 GHz/V | 13.76448 GHz/V |
+| `pump`, ss_0v665_125c | 0.4989256 V | 0.4989243 V | 10.03806 GHz/V | 10.04626 GHz/V |
+| `loop`, ff_0v735_m40c | 0.5021706 V | 0.5021706 V | 13.60616 GHz/V | 13.60616 GHz/V |
+| `loop`, tt_0v70_25c | 0.4750771 V | 0.4750771 V | 13.75120 GHz/V | 13.75120 GHz/V |
+| `loop`, ss_0v665_125c | 0.4988775 V | 0.4988731 V | 10.04110 GHz/V | 10.04821 GHz/V |
+
+At ff_0v735_m40c and tt_0v70_25c the target lies below the band's middle, so vctrl comes from the low edge and the middle, and the high edge changes nothing. At ss_0v665_125c band 7's middle lies below 3.0 GHz, and the high edge sets the estimate. Its frequency moved by 0.03 %, within ngspice's relative tolerance of 1e-3, which moved the estimate and the pair of runs about it by 0.04 mV, and the gain read over that pair's 10 mV by 0.07 to 0.08 %. In the `pump` bench that moves the spur of -79.93 dBc by 0.007 dB, against a margin of 45 dB. The `pump` and `loop` benches themselves were not run with this change.
+
+### Slow ramp of the window
+
+At ff_0v735_m40c and -40 C the slow ramp's first setting stopped at 20.10 ns and its second at 23.97 ns, each with the step fallen to about 1e-23 s at node ibias and vctrl at 0.50 to 0.53 V. The first stop fell on a `ck` edge. The third setting, at half the step, ran to the end. The same deck, on the schematic netlist, was run again with other settings (build/sim/oscrerun/scratch/ramp and density).
+
+| Setting | Step | ff_0v735_m40c, -40 C | ff_0v735_m40c, 25 C |
+|---|---|---|---|
+| `chgtol=1e-15` (first) | 10 ps | stops at 20.10 ns | runs to the end (CI run) |
+| `chgtol=1e-15 abstol=1e-13` (second) | 10 ps | stops at 23.97 ns | |
+| `chgtol=1e-15` | 9 ps | runs to the end | runs to the end |
+| `chgtol=1e-15` | 8 ps | runs to the end | |
+| `chgtol=1e-15 abstol=1e-13` | 7 ps | stops at 20.44 ns | |
+| `chgtol=1e-15` | 7 ps | | runs to the end |
+| `chgtol=1e-15` | 5 ps | runs to the end | |
+| `chgtol=1e-15 abstol=1e-13` (third) | 5 ps | runs to the end (CI run) | |
+| `chgtol=1e-15`, Sparse in place of KLU | 10 ps | stops at 20.10 ns | |
+| `chgtol=1e-15 bypass=0` | 10 ps | stops at 20.10 ns | |
+| `chgtol=1e-15 method=gear` | 10 ps | runs to the end, 80 s of CPU against 57 s for `chgtol=1e-15` at 5 ps | |
+
+A blank cell was not run. The stop falls at the same time point with either linear solver and without device bypass, so it is Newton's method on the circuit's equations that fails there, not the linear solver or device bypass. Whether a ramp meets such a point follows the step's exact value. With charge control alone 9 and 8 ps pass where 10 ps stops, and with both tolerances 7 ps stops where 5 ps passes. The fast ramp, which runs beside the slow one, crosses the same vctrl in half as many ring cycles and ran to its end at 10 ps at every corner. Its ring reached 8.07 GHz at the top at -40 C and 7.48 GHz at 25 C, but the table shows no link between a ring's steps a cycle and a stop, since 7 ps, about 18 steps a cycle at the top, stopped, and waiting for the fast ramp would put the two ramps in series. The only run before the ramps, the pump's DC sweep, says nothing of the ring. No setting was changed. Starting every slow ramp at the third setting, or with Gear, would change the ramps at the corners where the first setting runs to the end, and would cost more there.
+
+### Band search runs
+
+Band 7's search run at mid-window (`montile.oscillator.points_at`) takes its first step for 1.8 times `guess_frequency`, and runs again where the ring is more than 1.2 times faster than that step allows, 2.16 times the guess. In the CI run's `vco` bench band 7 at mid-window ran 2.18 to 2.27 times the guess at ff_0v735_m40c at all three temperatures, 1.74 to 1.80 times at tt_0v70_25c and 1.35 to 1.39 times at ss_0v665_125c, so it runs twice at ff_0v735_m40c. The run before it that knows band 7's frequency is the window's held supply step at the window's top, which `montile.oscillator.usable_window` hands on through `held`, and from which the `vco` bench sizes its band 7 already. The `pump` and `loop` benches and the block characterisation of the `model` and `untrimmed` benches do not hand those points to their band search, so their band 7 still runs twice at that corner.
+
+Band 0's search run in the `pump` bench at ff_0v735_m40c stopped twice at node ibias and ran to the end at half the step. Run again, its first deck, at a step of 7.139 ps, stopped at 4.97 ns, and the same deck at 7.138 ps ran to the end (build/sim/oscrerun/scratch/band0). The `vco` bench's band 0 at the same vctrl ran to the end at 8.11 ps. As with the slow ramp, no run before it shows which step stops, so this rerun stays, and so do the failed tries of other point runs at -40 C in the `vco`, `reg`, `loop`, `model` and `untrimmed` benches.
+
+### Runs before and after
+
+The `vco` bench runs none of the changed code. It was run after the change at both corners below with `signoff sim signoff/montile.toml vco --corner CORNER --at temp=T -j 2`, timed with `/usr/bin/time -v` at a load of 11 to 20, and compared with the CI run of commit d4da10d. Every deck was the same as in the CI run but for its folder and the temperature written as -40.0 or 25.0. The figures, all from the schematic, the ngspice runs and the time points came out the same as well. CPU is the child CPU that the bench reports, which moved with the load only. The run folders are under build/sim/oscrerun.
+
+| Corner, temperature | ngspice runs | Simulated time of the final decks | Time points | Child CPU, CI run against now | Runs |
+|---|---|---|---|---|---|
+| ff_0v735_m40c, -40 C | 37 | 210.7 ns | 43871 | 321 s against 386 s | vco-ff-cold |
+| tt_0v70_25c, 25 C | 31 | 228.4 ns | 34210 | 173 s against 233 s | vco-tt |
+
+At ff_0v735_m40c and -40 C the six runs beyond the 31 decks are the slow ramp's two stops and two stops each of band 5's and band 6's low edges, as in the CI run.
+
 ## Open
 
-At ff_0v735_m40c and -40 C the slow ramp stops on a time step that is too small near 20 ns and again near 24 ns, at node ibias, and only the third setting (half the step) runs to the end. The two failed tries cost about 50 s of CPU in every window measured there. Another setting would change the ramps at the other corners, so it was not tried. The step collapses to 1.25e-23 s, so ngspice fails to converge there at any step, and 100 iterations a time point (option itl4) did not help. A gmin of 1e-15 let the first setting run to the end, at more CPU than the third. The light load's tone run and band 0's point runs stop in the same way at that corner.
+At ff_0v735_m40c and -40 C the slow ramp stops on a time step that is too small near 20 ns and again near 24 ns, at node ibias, and only the third setting (half the step) runs to the end. The two failed tries cost about 50 s of CPU in every window measured there. Another setting would change the ramps at the other corners. The settings tried since, and why none of them could be chosen from a run before the ramp, are in the section Third round: reruns at ff_0v735_m40c. The step collapses to 1.25e-23 s, so ngspice fails to converge there at any step, and 100 iterations a time point (option itl4) did not help. A gmin of 1e-15 let the first setting run to the end, at more CPU than the third. The light load's tone run and band 0's point runs stop in the same way at that corner.
 
 The window costs the same as before in every bench that measures it, about 118 s of CPU at tt_0v70_25c and 25 C. The `vco` and `reg` benches at that corner spend 44 % and 30 % of their time points on it, and the `supply` bench a quarter, so cuts to the point runs alone cannot take these benches down by a third.

@@ -112,6 +112,10 @@ Every figure of the bench stayed the same at ff_0v735_m40c, except these from th
 
 The presets read 0.526917 V, 0.444444 V and 0.598231 V in both runs, the usable window 0.390 to 0.625 V, the static phase error 20.9054 ps at code 0, and the spur -76.7526 dBc at code 15.
 
+### Oscillator's operating point
+
+The operating point at 3.0 GHz ran its band at the window's high edge twice at every corner, the first time at a step too coarse for it. That run now starts at the step that the band's middle leads it to expect. At ff_0v735_m40c band 7's search run still runs twice, and band 0's stops twice before it runs at half the step. The note Oscillator bench run time, section Third round: reruns at ff_0v735_m40c, gives the runs and the causes.
+
 ### Tried and left out
 
 | Idea | Result |
