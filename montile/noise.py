@@ -8,9 +8,9 @@ from pathlib import Path
 import matplotlib
 import numpy as np
 
-from montile import loop, model, oscillator, pump_noise
+from montile import loop, model, pump_noise, regulator_noise
 from montile.pump_noise import Density, check_solver
-from montile.spice import SimulationError, progress, read_table, run_ngspice
+from montile.spice import progress
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -28,7 +28,7 @@ FREQUENCIES_HZ = np.logspace(np.log10(LOW_HZ), np.log10(HIGH_HZ), 411)
 # Reference phase noise, an assumed floor: the reference comes from outside the IP
 REFERENCE_DBC_PER_HZ = -150.0
 
-# Regulator sweep, widened from the regulator bench's to reach the band's bottom
+# Regulator sweep, from the band's bottom to 1 GHz, holding 1 and 10 MHz
 REGULATOR_SWEEP = "dec 10 1e4 1e9"
 
 # Largest distance of the ring's noise run from the carrier
@@ -179,35 +179,32 @@ def jitter_rms_s(f, s_phi, carrier_hz, low_hz=LOW_HZ, high_hz=HIGH_HZ):
 
 
 # Regulator spectrum
-def regulator_deck(header_text, netlist_path, band, vctrl_v, name):
-    """The regulator bench's .noise deck with its sweep widened to 10 kHz to 1 GHz."""
-    text = oscillator.noise_deck(header_text, netlist_path, band, vctrl_v, name)
-    if text.count(oscillator.NOISE_SWEEP) != 1:
-        raise NoiseError(f"the regulator's noise deck does not hold its sweep {oscillator.NOISE_SWEEP!r} once")
-    return check_solver(text.replace(oscillator.NOISE_SWEEP, REGULATOR_SWEEP))
+def regulator_spectrum(header_text, netlist_path, folder, band, vctrl_v, vdd, frequency_hz, name="regulator_noise"):
+    """Output noise density at vreg in V^2/Hz over the running ring's cycle, the ring as load, vctrl held.
 
-
-def regulator_spectrum(header_text, netlist_path, folder, band, vctrl_v, name="regulator_noise"):
-    """Output noise density at vreg in V^2/Hz, the regulator loaded by the ring, vctrl held.
-
-    Returns a Density over 10 kHz to 1 GHz (see pump_noise.Density for the extension outside
-    it). The kit's model cards set no noise parameters, so BSIM-CMG's defaults stand.
+    regulator_noise.cycle_noise holds the ring's stage outputs at its bias points over one cycle
+    of a run at frequency_hz and averages the power of .noise at vreg over them, here at every
+    point of REGULATOR_SWEEP. Returns a Density over 10 kHz to 1 GHz (see pump_noise.Density for
+    the extension outside it). The kit's model cards set no noise parameters, so BSIM-CMG's
+    defaults stand.
     """
     folder = Path(folder)
-    progress(f"regulator noise at vreg, band {band}, vctrl {vctrl_v:.3f} V, "
+    progress(f"regulator noise at vreg over the ring's cycle, band {band}, vctrl {vctrl_v:.3f} V, "
              "with BSIM-CMG's default noise parameters since the kit's cards set none")
-    log = run_ngspice(regulator_deck(header_text, netlist_path, band, vctrl_v, name), folder, name)
-    vreg = None
-    for line in log.splitlines():
-        parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip() == "v(vreg)":
-            vreg = float(parts[1])
-    if vreg is None:
-        raise SimulationError(f"{name}: the operating point of vreg was not printed")
-    table = read_table(folder / f"{name}.txt", columns=2)
-    density = Density(table[:, 0], table[:, 1] ** 2, "V^2/Hz", {"band": band, "vctrl_v": vctrl_v, "vreg_v": vreg})
-    progress(f"regulator noise {1e9 * np.sqrt(density(1e6)):.2f} nV/rtHz at 1 MHz, "
-             f"{1e9 * np.sqrt(density(10e6)):.2f} at 10 MHz, vreg {vreg:.3f} V")
+
+    # Refuse a header that selects KLU, which breaks .noise
+    check_solver(header_text)
+
+    cycle = regulator_noise.cycle_noise(header_text, netlist_path, folder, band, vctrl_v, vdd, frequency_hz, name,
+                                        sweep=REGULATOR_SWEEP)
+    density = Density(cycle["frequency_hz"], np.square(cycle["spectrum"]), "V^2/Hz",
+                      {"band": band, "vctrl_v": vctrl_v, "vreg_v": list(cycle["vreg"]),
+                       "points": regulator_noise.BIAS_POINTS,
+                       "density_1mhz_v": cycle["average"][0], "density_10mhz_v": cycle["average"][1],
+                       "density_10mhz_half_v": cycle["every_other"][1]})
+    progress(f"regulator noise over the cycle {1e9 * np.sqrt(density(1e6)):.2f} nV/rtHz at 1 MHz, "
+             f"{1e9 * np.sqrt(density(10e6)):.2f} at 10 MHz ({1e9 * cycle['every_other'][1]:.2f} from every other "
+             f"point), vreg {cycle['vreg'][0]:.4f} to {cycle['vreg'][1]:.4f} V")
     return density
 
 
@@ -291,7 +288,8 @@ def estimate(inputs, folder, parameters, band, trim, divide, ring):
     """Random jitter of the trimmed loop at N fref, by source, from .noise runs at its operating point.
 
     inputs is the bench's signoff_inputs(), ring an object with phase_noise(f) measured at the
-    same band and vctrl. The pump's and the regulator's noise run in folder, side by side. The
+    same band and vctrl. The pump's and the regulator's noise run in folder, side by side, the
+    regulator's averaged over the cycle of the ring running at the carrier. The
     result is an estimate: ngspice has no periodic noise analysis and its devices are silent in
     transient. The spectra go to folder/noise.json and a plot to folder/phase_noise_sources.png.
     """
@@ -310,7 +308,7 @@ def estimate(inputs, folder, parameters, band, trim, divide, ring):
         pump_run = pool.submit(pump_noise.measure, inputs.header, inputs.netlist_path, folder / "pump", trim,
                                vctrl_v, inputs.vdd)
         regulator_run = pool.submit(regulator_spectrum, inputs.header, inputs.netlist_path, folder / "regulator",
-                                    band, vctrl_v)
+                                    band, vctrl_v, inputs.vdd, carrier_hz)
         pump_a2, regulator_v2 = pump_run.result(), regulator_run.result()
 
     # Check that the noise run's pump carries the model's current

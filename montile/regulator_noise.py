@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 
 from montile import oscillator
-from montile.ring_noise import NODES, cpu_seconds, rising_edges
+from montile.ring_noise import (NODES, OperatingPointError, check_operating_point, cpu_seconds, decision_lines,
+                                decoder_nodes, decoder_windows, read_decisions, rising_edges)
 from montile.spice import SimulationError, progress, read_table, run_ngspice
 
 # Bias points over one steady cycle of the running ring
@@ -21,6 +22,14 @@ NOISE_SWEEP = "dec 1 1e6 1e7"
 # anyway. At tt_0v70_25c in band 0 this cut the noise deck's CPU by a quarter and moved no
 # density by more than 2e-8.
 NOISE_OPTIONS = " noopiter"
+
+# Bias splitter inside the regulator, where a bench feeds the regulator through one, and the
+# window of its copy stack's lowest node. copy3 sat at 17 to 27 mV at the cycle noise decks' points
+# of every corner and temperature, within 1 mV of the input stack's in3. The other DC solution
+# that noopiter once found put it 0.63 V away.
+SPLITTER = "xsplitter"
+SPLITTER_COPY = "copy3"
+SPLITTER_COPY_V = (0.005, 0.080)
 
 # Vectors of the cycle run, after the oscillator deck's own five
 PHASE_SAVES = " ".join(f"v(xring.{node})" for node in NODES)
@@ -99,12 +108,44 @@ def cycle_deck(header_text, netlist_path, band, vctrl, name, frequency_hz, optio
                                       oscillator.step_for(frequency_hz), options, extra_saves=PHASE_SAVES)
 
 
-def noise_deck(header_text, netlist_path, band, vctrl, bias, name):
+def has_splitter(netlist_text):
+    """Whether the netlist's regulator takes its bias through a splitter instance."""
+    inside = False
+    for line in netlist_text.splitlines():
+        fields = line.lower().split()
+        if fields[:2] == [".subckt", "regulator"]:
+            inside = True
+        elif inside and fields[:1] == [".ends"]:
+            return False
+        elif inside and fields[:1] == [SPLITTER]:
+            return True
+    return False
+
+
+def decision_nodes(band, splitter):
+    """Label and node path of every node that tells the intended DC solution from another."""
+    nodes = decoder_nodes(band)
+    if splitter:
+        nodes[f"splitter_{SPLITTER_COPY}"] = f"xregulator.{SPLITTER}.{SPLITTER_COPY}"
+    return nodes
+
+
+def decision_windows(band, vdd, vreg, splitter):
+    """Window of every node that decision_nodes lists, at one point's vreg."""
+    windows = decoder_windows(band, vdd, vreg)
+    if splitter:
+        windows[f"splitter_{SPLITTER_COPY}"] = SPLITTER_COPY_V
+    return windows
+
+
+def noise_deck(header_text, netlist_path, band, vctrl, bias, name, splitter=False, sweep=NOISE_SWEEP):
     """Regulator loaded by the ring, the stage outputs held at each bias point, .noise at vreg.
 
     The holding sources carry no AC value and add no noise, and vreg, the regulator and the
     nodes inside the ring's stacks stay free, so each point's operating point gives the
     regulator the current that the ring draws at that instant. A zero-volt meter reads it.
+    Each point also prints the ring's band decoder and, with splitter, the splitter's copy node,
+    which check_points compares with the levels that the band code and the bias must give.
     """
     band_lines = []
     for bit, level in zip((2, 1, 0), oscillator.band_levels(band)):
@@ -119,7 +160,8 @@ def noise_deck(header_text, netlist_path, band, vctrl, bias, name):
                     f"let point{point:02d}_vreg = v(vreg)",
                     f"let point{point:02d}_load = i(vmeter_ring)",
                     f"print point{point:02d}_vreg point{point:02d}_load",
-                    f"noise v(vreg) vset {NOISE_SWEEP}",
+                    *decision_lines(point, decision_nodes(band, splitter)),
+                    f"noise v(vreg) vset {sweep}",
                     "setplot noise1",
                     f"wrdata {name}_{point:02d}.txt onoise_spectrum",
                     "destroy all"]
@@ -171,13 +213,41 @@ def operating_points(log, count):
         raise RegulatorNoiseError(f"the noise log lacks the operating point {error}") from error
 
 
-def cycle_noise(header_text, netlist_path, folder, band, vctrl, vdd, frequency_hz, name, points=BIAS_POINTS):
+def check_points(log, band, vdd, count, splitter):
+    """vreg and the ring's current at each bias point, refused unless each is the intended solution."""
+    operating = operating_points(log, count)
+    windows = [decision_windows(band, vdd, vreg, splitter) for vreg, _ in operating]
+    try:
+        readings = read_decisions(log, count, list(windows[0]))
+        for point, (reading, window) in enumerate(zip(readings, windows)):
+            check_operating_point(reading, window, f"regulator noise bias point {point}")
+    except OperatingPointError as error:
+        raise RegulatorNoiseError(str(error)) from error
+    return operating
+
+
+def spectra_average(tables):
+    """Frequency and cycle-averaged density in V/rtHz from one noise table a bias point."""
+    if len(tables) < 2:
+        raise RegulatorNoiseError("need the noise tables of two or more bias points")
+    frequency = np.asarray(tables[0], dtype=float)[:, 0]
+    for table in tables[1:]:
+        table = np.asarray(table, dtype=float)
+        if table.shape[0] != frequency.size or np.any(np.abs(table[:, 0] / frequency - 1) > 1e-9):
+            raise RegulatorNoiseError("the bias points' noise tables differ in their frequencies")
+    return frequency, cycle_average([np.asarray(table, dtype=float)[:, 1] for table in tables])
+
+
+def cycle_noise(header_text, netlist_path, folder, band, vctrl, vdd, frequency_hz, name, points=BIAS_POINTS,
+                sweep=NOISE_SWEEP):
     """Cycle-averaged output noise at vreg in V/rtHz at 1 and 10 MHz, with the densities a point.
 
     One run of the regulator and the ring over a few cycles gives the stage outputs at points
-    even times over its last whole cycle, and one deck runs .noise at each of them. Returns a
-    dict with the average, the average of every other point, the density at each point, and the
-    range of vreg and of the ring's current over the points.
+    even times over its last whole cycle, and one deck runs .noise at each of them over sweep,
+    which must hold 1 and 10 MHz. Returns a dict with the average, the average of every other
+    point, the density at each point, the average over the sweep, and the range of vreg and of
+    the ring's current over the points. A point whose operating point is not the intended DC
+    solution fails the run.
     """
     folder = Path(folder)
     start = cpu_seconds()
@@ -197,14 +267,19 @@ def cycle_noise(header_text, netlist_path, folder, band, vctrl, vdd, frequency_h
         raise SimulationError(f"{name}_cycle: every step setting failed, last: {last_error}")
     period, bias = bias_points(table, vdd, points)
 
-    # Noise at every bias point
-    log = run_ngspice(noise_deck(header_text, netlist_path, band, vctrl, bias, name), folder, name)
-    operating = operating_points(log, points)
-    densities = []
+    # Noise at every bias point, each on the intended DC solution
+    splitter = has_splitter(Path(netlist_path).read_text())
+    log = run_ngspice(noise_deck(header_text, netlist_path, band, vctrl, bias, name, splitter, sweep), folder, name)
+    operating = check_points(log, band, vdd, points, splitter)
+    progress(f"{name}: the band decoder sits on its rails{' and the splitter copies its bias' if splitter else ''} "
+             f"at all {points} bias points")
+    tables, densities = [], []
     for m in range(points):
         noise = read_table(folder / f"{name}_{m:02d}.txt", columns=2)
+        tables.append(noise)
         densities.append(oscillator.noise_at(noise[:, 0], noise[:, 1]))
     densities = np.array(densities)
+    frequency, spectrum = spectra_average(tables)
     average = cycle_average(densities)
     every_other = cycle_average(densities[::2])
     vreg = [point[0] for point in operating]
@@ -217,6 +292,8 @@ def cycle_noise(header_text, netlist_path, folder, band, vctrl, vdd, frequency_h
         "average": [float(value) for value in average],
         "every_other": [float(value) for value in every_other],
         "densities": densities,
+        "frequency_hz": frequency,
+        "spectrum": spectrum,
         "vreg": (min(vreg), max(vreg)),
         "load": (min(load), max(load)),
         "period": period,

@@ -78,6 +78,12 @@ NOISE_OPTIONS = " noopiter"
 # Frequency window that counts as near 3.0 GHz
 FREQUENCY_RANGE_HZ = (2.7e9, 3.3e9)
 
+# Largest distance of a band decoder node from the rail that the band code sets. With noopiter
+# an operating point can land on another DC solution, which once put a decoder node 0.63 V from
+# its rail. At the regulator's cycle noise points of every corner and temperature, bands 0 and
+# 7, no node lay more than 2.6 mV from its rail.
+DECODER_TOLERANCE_V = 0.05
+
 DEFAULT_NOISE_NOTE = "BSIM-CMG default noise parameters (the kit's cards set none)"
 
 
@@ -87,6 +93,10 @@ class RingNoiseError(ValueError):
 
 class LinearityError(RingNoiseError):
     """The doubled kick did not shift the phase twice as far"""
+
+
+class OperatingPointError(RingNoiseError):
+    """An operating point that is not the intended DC solution, or whose check was not printed"""
 
 
 def cpu_seconds():
@@ -478,6 +488,101 @@ class RingNoise:
             raise RingNoiseError(f"ring noise record is incomplete: {error}") from error
 
 
+# Operating point
+
+def decoder_levels(band):
+    """Rail and logic level of each node of the ring's band decoder that a band code sets.
+
+    Returns a dict of node to (rail, level), with rail "vdd" for the decoder's gates, "vreg" for
+    the drivers of the load plates and level 0 or 1. A stack node is listed only where the
+    device between it and its rail conducts, as any10_p1 at vdd while band1 is low.
+    """
+    high2, high1, high0 = oscillator.band_levels(band)
+    low2, low1, low0 = 1 - high2, 1 - high1, 1 - high0
+    pair10 = 1 - (high1 & high0)
+    any10 = 1 - (high1 | high0)
+
+    # Gates off0 to off6, each driving an inverter on vreg into its plate switches
+    gates = [1 - (low2 & low1 & low0), 1 - (low2 & low1), 1 - (low2 & pair10), high2,
+             1 - (low2 | any10), 1 - (low2 | low1), 1 - (low2 | low1 | low0)]
+    levels = {"band2_n": ("vdd", low2), "band1_n": ("vdd", low1), "band0_n": ("vdd", low0),
+              "pair10": ("vdd", pair10), "any10": ("vdd", any10)}
+    for k, gate in enumerate(gates):
+        levels[f"off{k}"] = ("vdd", gate)
+        levels[f"load{k}"] = ("vreg", 1 - gate)
+    if not high1:
+        levels["any10_p1"] = ("vdd", 1)
+    return levels
+
+
+def decoder_nodes(band, instance="xring"):
+    """Label and node path of each decoder node that decoder_levels sets."""
+    return {node: f"{instance}.{node}" for node in decoder_levels(band)}
+
+
+def decoder_windows(band, vdd, vreg, tolerance=DECODER_TOLERANCE_V):
+    """Voltage window of each decoder node at a band code, its rail within tolerance."""
+    rails = {"vdd": float(vdd), "vreg": float(vreg)}
+    if not all(np.isfinite(value) and value > 0 for value in rails.values()):
+        raise OperatingPointError("rails must be positive and finite")
+    return {node: (level * rails[rail] - tolerance, level * rails[rail] + tolerance)
+            for node, (rail, level) in decoder_levels(band).items()}
+
+
+def decision_lines(point, nodes):
+    """Control lines that keep and print each labelled node after an operating point."""
+    names = [f"point{point:02d}_{label}" for label in nodes]
+    lines = [f"let {name} = v({node})" for name, node in zip(names, nodes.values())]
+    return lines + ["print " + " ".join(names)]
+
+
+def read_decisions(log, count, labels):
+    """Voltage of each labelled node at every point, from the lines that decision_lines prints."""
+    values = {}
+    for line in log.splitlines():
+        parts = line.split("=")
+        key = parts[0].strip()
+        if len(parts) != 2 or not re.fullmatch(r"point\d{2}_\w+", key):
+            continue
+        try:
+            values[key] = float(parts[1])
+        except ValueError as error:
+            raise OperatingPointError(f"unreadable operating point line {line.strip()!r}") from error
+    readings = []
+    for point in range(count):
+        missing = [label for label in labels if f"point{point:02d}_{label}" not in values]
+        if missing:
+            raise OperatingPointError(f"the log lacks point {point}'s {', '.join(missing)}, so its operating "
+                                      "point can't be checked")
+        readings.append({label: values[f"point{point:02d}_{label}"] for label in labels})
+    return readings
+
+
+def check_operating_point(reading, windows, where):
+    """Refuse an operating point with a deciding node outside its window, naming every such node."""
+    if not windows:
+        raise OperatingPointError(f"{where}: no node to check")
+    wrong = []
+    for label, (low, high) in windows.items():
+        if label not in reading:
+            raise OperatingPointError(f"{where}: {label} was not read")
+        value = reading[label]
+        if not (np.isfinite(value) and low <= value <= high):
+            wrong.append(f"{label} at {value:.4f} V, not {low:.4f} to {high:.4f} V")
+    if wrong:
+        raise OperatingPointError(f"{where}: the operating point is not the intended DC solution: "
+                                  + "; ".join(wrong))
+
+
+def check_noise_log(log, band, vdd, bias):
+    """Check the band decoder at every bias point of the ring's noise deck against the band code."""
+    labels = list(decoder_levels(band))
+    readings = read_decisions(log, len(bias), labels)
+    for point, ((vreg, _), reading) in enumerate(zip(bias, readings)):
+        check_operating_point(reading, decoder_windows(band, vdd, vreg), f"ring noise bias point {point}")
+    return readings
+
+
 # Decks
 
 def transient_deck(header_text, netlist_path, band, vctrl_v, name, stop_s, step_s, kicks=(), saved=("ck",)):
@@ -520,6 +625,11 @@ def noise_deck(header_text, netlist_path, band, bias, vdd_name="vdd"):
     value, since ngspice's noise gain counts every AC source. The nodes inside each stage's
     stacks and the load plates are left free, because holding them would short their devices'
     noise, and they take their DC values with the outputs held.
+
+    An operating point at each bias point prints the band decoder's nodes, which check_noise_log
+    compares with the band code. Each .noise after it solves the same circuit again from the same
+    start: with the operating points added, the deck of the whole CI run of commit d4da10d at
+    tt_0v70_25c wrote its 100 noise tables the same to the last digit.
     """
     band_lines = [f"vband{bit} band{bit} 0 {{{level}*{vdd_name}}}"
                   for bit, level in zip((2, 1, 0), oscillator.band_levels(band))]
@@ -530,6 +640,7 @@ def noise_deck(header_text, netlist_path, band, bias, vdd_name="vdd"):
     for point, (vreg, phases) in enumerate(bias):
         control.append(f"alter vhold_vreg dc = {vreg:.6f}")
         control += [f"alter vhold_{node} dc = {phases[k]:.6f}" for k, node in enumerate(NODES)]
+        control += ["op", *decision_lines(point, decoder_nodes(band)), "destroy all"]
         for node in NODES:
             control += [f"alter @vhold_{node}[acmag] = 1",
                         f"noise v(sense_{node}) vhold_{node} {NOISE_SWEEP}",
@@ -713,7 +824,11 @@ def measure(header_text, netlist_path, folder, band, vctrl_v, vdd):
         # Noise deck beside the kicked run's end
         noise_job = pool.submit(run_ngspice, noise_deck(header_text, netlist_path, band, bias), folder, "ring_bias")
         kicked_job.result()
-        noise_job.result()
+        noise_log = noise_job.result()
+
+    # Refuse a noise run whose operating points left the band code's DC solution
+    check_noise_log(noise_log, band, vdd, bias)
+    progress(f"ring noise: the band decoder sits on its rails at all {PHASE_POINTS} bias points")
     kicked_table = read_table(folder / "ring_kicked.txt", columns=2)
     kicked_edges = rising_edges(kicked_table[:, 0], kicked_table[:, 1], level)
 

@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from montile import model, noise, pump_noise
+from montile import model, noise, oscillator, pump_noise, regulator_noise
 from montile.noise import NoiseError
 from montile.parameters import default_parameters
 from montile.pump_noise import Density, DensityError
@@ -273,10 +273,61 @@ def test_pump_check_needs_both_sides_on():
 
 
 def test_regulator_deck_reaches_the_band_bottom():
-    print("noise: the regulator's sweep starts at 10 kHz")
-    deck = noise.regulator_deck("* header", "cells.spice", 7, 0.489, "regulator_noise")
-    assert f"noise v(vreg) vset {noise.REGULATOR_SWEEP}" in deck
-    assert noise.REGULATOR_SWEEP.split()[2] == "1e4"
+    print("noise: the regulator's cycle deck sweeps from 10 kHz and holds 1 and 10 MHz")
+    bias = [(0.5, [0.1, 0.2, 0.3, 0.4, 0.5]), (0.5, [0.5, 0.4, 0.3, 0.2, 0.1])]
+    deck = regulator_noise.noise_deck("* nokit header", "cells.spice", 5, 0.489, bias, "regulator_noise",
+                                      sweep=noise.REGULATOR_SWEEP)
+    assert deck.count(f"noise v(vreg) vset {noise.REGULATOR_SWEEP}") == 2
+    _, per_decade, low, high = noise.REGULATOR_SWEEP.split()
+    grid = float(low) * 10 ** (np.arange(int(per_decade) * 5 + 1) / int(per_decade))
+    assert float(low) == 1e4 and float(high) == 1e9
+    assert oscillator.noise_at(grid, np.ones_like(grid)) == [1.0, 1.0]
+
+
+def cycle_of(tables):
+    """What regulator_noise.cycle_noise returns for these per-point tables, its averaging run for real."""
+    frequency, spectrum = regulator_noise.spectra_average(tables)
+    at = [oscillator.noise_at(frequency, spectrum)[k] for k in range(2)]
+    return {"frequency_hz": frequency, "spectrum": spectrum, "average": at, "every_other": at,
+            "vreg": (0.4981, 0.4995)}
+
+
+def test_regulator_density_is_the_cycle_average_of_power(tmp_path, monkeypatch):
+    print("noise: points at 1 and 7 nV/rtHz give the estimate 25e-18 V^2/Hz, not 16e-18 or 50e-18")
+    f = np.logspace(4, 9, 51)
+    tables = [np.column_stack([f, np.full_like(f, 1e-9)]), np.column_stack([f, np.full_like(f, 7e-9)])]
+    calls = []
+
+    def fake_cycle(header, netlist, folder, band_code, vctrl, vdd, frequency_hz, name, sweep):
+        calls.append((band_code, vctrl, vdd, frequency_hz, sweep))
+        return cycle_of(tables)
+
+    monkeypatch.setattr(regulator_noise, "cycle_noise", fake_cycle)
+    density = noise.regulator_spectrum("* nokit header", "cells.spice", tmp_path, 5, 0.489, 0.7, 3.0e9)
+    assert calls == [(5, 0.489, 0.7, 3.0e9, noise.REGULATOR_SWEEP)]
+    assert density.unit == "V^2/Hz"
+    assert density(np.array([1e4, 1e6, 1e9])) == near(np.full(3, 25e-18), rel=1e-12)
+
+    # Swap the points: the average must not depend on their order
+    tables.reverse()
+    assert noise.regulator_spectrum("* nokit header", "cells.spice", tmp_path, 5, 0.489, 0.7, 3.0e9)(1e6) == near(
+        25e-18, rel=1e-12)
+
+
+def test_regulator_density_refuses_klu_and_garbled_tables(tmp_path, monkeypatch):
+    print("noise: a KLU header, mismatched sweeps or a missing point must fail")
+    f = np.logspace(4, 9, 51)
+    good = np.column_stack([f, np.full_like(f, 2e-9)])
+    monkeypatch.setattr(regulator_noise, "cycle_noise", lambda *args, **kwargs: cycle_of([good, good]))
+    with pytest.raises(SimulationError):
+        noise.regulator_spectrum("* nokit header\n.option klu", "cells.spice", tmp_path, 5, 0.489, 0.7, 3.0e9)
+    shifted = np.column_stack([f * 1.01, np.full_like(f, 2e-9)])
+    with pytest.raises(regulator_noise.RegulatorNoiseError):
+        regulator_noise.spectra_average([good, shifted])
+    with pytest.raises(regulator_noise.RegulatorNoiseError):
+        regulator_noise.spectra_average([good])
+    with pytest.raises(regulator_noise.RegulatorNoiseError):
+        regulator_noise.spectra_average([good, np.column_stack([f, np.full_like(f, -2e-9)])])
 
 
 # Plot and estimate
@@ -305,8 +356,8 @@ def test_estimate_runs_the_sources_it_is_given(parameters, band, tmp_path, monke
         calls.append(("pump", code, round(vctrl, 6)))
         return pump
 
-    def fake_regulator(header, netlist, folder, band_code, vctrl):
-        calls.append(("regulator", band_code, round(vctrl, 6)))
+    def fake_regulator(header, netlist, folder, band_code, vctrl, vdd, frequency_hz):
+        calls.append(("regulator", band_code, round(vctrl, 6), vdd, frequency_hz))
         return regulator
 
     monkeypatch.setattr(pump_noise, "measure", fake_pump)
@@ -315,7 +366,7 @@ def test_estimate_runs_the_sources_it_is_given(parameters, band, tmp_path, monke
     result = noise.estimate(inputs, tmp_path, parameters, band, TRIM, DIVIDE, Ring())
 
     vctrl = round(model.lock_vctrl(parameters, band, DIVIDE), 6)
-    assert sorted(calls) == [("pump", TRIM, vctrl), ("regulator", band, vctrl)]
+    assert sorted(calls) == [("pump", TRIM, vctrl), ("regulator", band, vctrl, 0.7, CARRIER_HZ)]
     expected = spectra_at(parameters, band, noise.FREQUENCIES_HZ)
     for name in noise.SOURCES:
         assert result.source_rms_s[name] == near(

@@ -1,5 +1,8 @@
 """Regulator noise over the ring's cycle"""
 
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -155,3 +158,63 @@ def test_noise_deck_holds_every_stage_output_and_leaves_vreg_free():
     assert " ac " not in deck.replace("vset vctrl 0 dc 0.550000 ac 1", "")
     assert deck.count("noise v(vreg) vset") == 2
     assert "wrdata cycle_noise_01.txt onoise_spectrum" in deck
+
+
+# Operating point check
+
+CASES = Path(__file__).resolve().parent / "cases" / "operating_point"
+
+# The case logs' corner and band: ff_0v735_m40c at -40 C, band 0, the splitter in the regulator
+CASE_VDD = 0.735
+CASE_BAND = 0
+
+
+def test_points_on_the_intended_solution_pass():
+    print("regulator noise: a real log's decoder and splitter sit where the band code and the bias put them")
+    log = (CASES / "regulator_intended.log").read_text()
+    operating = regulator_noise.check_points(log, CASE_BAND, CASE_VDD, 16, splitter=True)
+    assert len(operating) == 16
+    assert operating[0] == pytest.approx((0.39110210951, 1.7055061180e-4), rel=1e-9)
+
+
+def test_points_on_another_solution_fail():
+    print("regulator noise: any10_p1 and copy3 0.63 V away at one point must fail, both named")
+    log = (CASES / "regulator_other_solution.log").read_text()
+    with pytest.raises(RegulatorNoiseError, match="point 3.*any10_p1.*splitter_copy3"):
+        regulator_noise.check_points(log, CASE_BAND, CASE_VDD, 16, splitter=True)
+
+    # Without the splitter the decoder alone still catches it
+    with pytest.raises(RegulatorNoiseError, match="any10_p1"):
+        regulator_noise.check_points(log, CASE_BAND, CASE_VDD, 16, splitter=False)
+
+
+def test_points_without_their_check_fail():
+    print("regulator noise: a missing splitter line, a missing decoder line or a wrong band must fail")
+    log = (CASES / "regulator_intended.log").read_text()
+    with pytest.raises(RegulatorNoiseError, match="lacks"):
+        regulator_noise.check_points(re.sub(r"^point09_splitter_copy3 = .*$", "", log, flags=re.MULTILINE),
+                                     CASE_BAND, CASE_VDD, 16, splitter=True)
+    with pytest.raises(RegulatorNoiseError, match="lacks"):
+        regulator_noise.check_points(re.sub(r"^point15_load6 = .*$", "", log, flags=re.MULTILINE),
+                                     CASE_BAND, CASE_VDD, 16, splitter=False)
+    with pytest.raises(RegulatorNoiseError, match="off0"):
+        regulator_noise.check_points(log, 1, CASE_VDD, 16, splitter=True)
+
+
+def test_splitter_is_found_only_inside_the_regulator():
+    print("regulator noise: a splitter instance counts inside the regulator's subcircuit only")
+    regulator = ".subckt regulator vctrl vreg ibias vdd vss\n{}N1 a b c vss nmos_lvt\n.ends regulator\n"
+    split = "xsplitter ibias ibias_other ibias_split vdd vss bias\n"
+    assert regulator_noise.has_splitter(regulator.format(split))
+    assert not regulator_noise.has_splitter(regulator.format(""))
+    assert not regulator_noise.has_splitter(regulator.format("") + ".subckt pump a\n" + split + ".ends\n")
+
+
+def test_noise_deck_prints_the_splitter_where_it_has_one():
+    print("regulator noise: decoder lines at every point, the splitter's copy only with a splitter")
+    bias = [(0.5, [0.1, 0.2, 0.3, 0.4, 0.5]), (0.5, [0.5, 0.4, 0.3, 0.2, 0.1])]
+    plain = regulator_noise.noise_deck("* nokit header", "cells.spice", 0, 0.39, bias, "cycle_noise")
+    split = regulator_noise.noise_deck("* nokit header", "cells.spice", 0, 0.39, bias, "cycle_noise", splitter=True)
+    assert "let point01_any10_p1 = v(xring.any10_p1)" in plain
+    assert "splitter" not in plain
+    assert "let point01_splitter_copy3 = v(xregulator.xsplitter.copy3)" in split

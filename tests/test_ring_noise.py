@@ -2,6 +2,7 @@
 
 import json
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -427,3 +428,84 @@ def test_noise_deck_holds_every_output_and_keeps_the_sparse_solver(tmp_path):
     assert "klu" not in deck.lower()
     options = [line.split()[1:] for line in deck.splitlines() if line.startswith(".option")]
     assert len(options) == 1 and "noopiter" in options[0] and "rshunt=1e10" in options[0]
+
+
+# Operating point
+
+CASES = Path(__file__).resolve().parent / "cases" / "operating_point"
+
+
+# vreg held at the case logs' 20 bias points, from the alter lines of their deck
+CASE_VREG = (0.511879, 0.511850, 0.511866, 0.511897, 0.511879, 0.511850, 0.511868, 0.511898, 0.511881, 0.511851,
+             0.511868, 0.511899, 0.511882, 0.511853, 0.511870, 0.511901, 0.511884, 0.511855, 0.511872, 0.511901)
+
+
+def ring_case(name):
+    """A ring noise log of the case folder, band 5 at tt_0v70_25c, and its bias points' vreg."""
+    return (CASES / name).read_text(), [(vreg, [0.0] * 5) for vreg in CASE_VREG]
+
+
+@pytest.mark.parametrize("band", range(8))
+def test_decoder_switches_off_one_plate_a_band(band):
+    print(f"ring noise: band {band} turns off plates 0 to {band - 1} and leaves the rest on")
+    levels = ring_noise.decoder_levels(band)
+    for k in range(7):
+        assert levels[f"off{k}"] == ("vdd", int(k < band))
+        assert levels[f"load{k}"] == ("vreg", int(k >= band))
+    assert ("any10_p1" in levels) == (band in (0, 1, 4, 5))
+
+
+def test_decoder_windows_follow_each_rail():
+    print("ring noise: a load driver's window follows vreg, a gate's follows vdd")
+    windows = ring_noise.decoder_windows(5, 0.7, 0.5)
+    tolerance = ring_noise.DECODER_TOLERANCE_V
+    assert windows["load6"] == pytest.approx((0.5 - tolerance, 0.5 + tolerance))
+    assert windows["off0"] == pytest.approx((0.7 - tolerance, 0.7 + tolerance))
+    assert windows["load0"] == pytest.approx((-tolerance, tolerance))
+    with pytest.raises(ring_noise.OperatingPointError):
+        ring_noise.decoder_windows(5, 0.7, float("nan"))
+
+
+def test_noise_log_on_the_intended_solution_passes():
+    print("ring noise: the band decoder of a real log sits on its rails at every point")
+    log, bias = ring_case("ring_intended.log")
+    assert len(bias) == ring_noise.PHASE_POINTS
+    readings = ring_noise.check_noise_log(log, 5, 0.7, bias)
+    assert readings[3]["any10_p1"] == pytest.approx(0.7, abs=1e-3)
+
+
+def test_noise_log_on_another_solution_fails():
+    print("ring noise: any10_p1 0.63 V from vdd at one point must fail and be named")
+    log, bias = ring_case("ring_other_solution.log")
+    with pytest.raises(ring_noise.OperatingPointError, match="point 3.*any10_p1"):
+        ring_noise.check_noise_log(log, 5, 0.7, bias)
+
+    # The same log read at another band code puts other gates on the wrong rail
+    good, bias = ring_case("ring_intended.log")
+    with pytest.raises(ring_noise.OperatingPointError, match="off5"):
+        ring_noise.check_noise_log(good, 6, 0.7, bias)
+
+
+def test_noise_log_without_its_check_fails():
+    print("ring noise: a missing or garbled decoder line, or a missing point, must fail")
+    log, bias = ring_case("ring_intended.log")
+    with pytest.raises(ring_noise.OperatingPointError, match="lacks"):
+        ring_noise.check_noise_log(re.sub(r"^point07_off3 = .*$", "", log, flags=re.MULTILINE), 5, 0.7, bias)
+    with pytest.raises(ring_noise.OperatingPointError, match="unreadable"):
+        ring_noise.check_noise_log(re.sub(r"^(point07_off3 = )\S+$", r"\g<1>7.0e-0Note:", log, flags=re.MULTILINE),
+                                   5, 0.7, bias)
+    with pytest.raises(ring_noise.OperatingPointError, match="lacks"):
+        ring_noise.check_noise_log(log, 5, 0.7, bias + [bias[0]])
+    with pytest.raises(ring_noise.OperatingPointError):
+        ring_noise.check_noise_log("", 5, 0.7, bias)
+
+
+def test_noise_deck_prints_the_decoder_at_every_point(tmp_path):
+    print("ring noise: one operating point and its decoder lines a bias point")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ring vreg band2 band1 band0 ck vdd vss\n.ends\n")
+    bias = [(0.49, [0.0, 0.5, 0.1, 0.4, 0.25]), (0.49, [0.5, 0.0, 0.4, 0.1, 0.25])]
+    deck = ring_noise.noise_deck("* nokit header", netlist, 5, bias)
+    assert deck.count("\nop\n") == 2
+    assert "let point01_any10_p1 = v(xring.any10_p1)" in deck
+    assert "print point01_band2_n" in deck

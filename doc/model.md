@@ -122,12 +122,14 @@ The noise part estimates montile's random jitter at 3.0 GHz (N = 12) from 10 kHz
 | Source | Density | Transfer to the output phase |
 |---|---|---|
 | Ring | its free-running S_phi from the ISF | 1 - H |
-| Regulator | `.noise` at vreg with the ring as load | (K / f)^2, then 1 - H (vreg taken to follow vctrl with unit gain) |
+| Regulator | `.noise` at vreg with the ring as load, averaged in power over 16 bias points of the running ring's cycle | (K / f)^2, then 1 - H (vreg taken to follow vctrl with unit gain) |
 | Pump | `.noise` of the output current with both sources on, times the on-time share t_reset x fref | (2 pi N / I_cp)^2 H |
 | Filter resistor | 4 k T R at the corner's temperature and spread | to vctrl through C1 and C2, the regulator pole and (K / f)^2, then 1 - H |
 | Reference | an assumed floor of -150 dBc/Hz | N^2 H |
 
 `noise.jitter_rms_s` integrates S_phi over 10 kHz to 125 MHz and divides its square root by 2 pi times the carrier. The model bench measures the ring at the band that the model's search picks, beside the logic's run, and again after it where the logic kept another band. It then runs the pump and the regulator at the band, trim code and lock vctrl that the logic left at N = 12, and prints `jitter_rms_ps` with one figure for each source. The PFD's and the divider's own noise are left out. The pump's on-time weighting holds for white noise and errs high for its flicker.
+
+The regulator's density comes from `regulator_noise.cycle_noise`, the method of the `reg` bench (see the note Regulator noise), run in the model bench's own folder. A transient of the regulator and the ring at the lock vctrl gives the five stage outputs at 16 even times over one cycle, and a deck holds them there and runs `.noise` at vreg from 10 kHz to 1 GHz at each point. The estimate takes the root of the mean square of the 16 densities at each frequency. Before, it took the density at the ring's DC trip point, where the running ring never rests, and which read 1.9 to 2.8 % higher over the jitter's band at tt_0v70_25c. Every operating point of that deck, and of the ring's noise deck, must leave the ring's band decoder on the rails that the band code sets, or the run prints no estimate (see the note Regulator noise, section Operating point check).
 
 | Source, rms jitter (ps, estimate) | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|
@@ -138,6 +140,8 @@ The noise part estimates montile's random jitter at 3.0 GHz (N = 12) from 10 kHz
 | Reference | 0.11 | 0.10 | 0.11 |
 | Total (`jitter_rms_ps`) | 2.38 | 2.88 | 1.81 |
 | Band, trim code, bandwidth | 5, 6, 9.9 MHz | 7, 5, 9.5 MHz | 2, 9, 10.7 MHz |
+
+The table's figures take the regulator's density at the ring's DC trip point. With the cycle average, the model bench run build/sim/jitterdensity/tt at tt_0v70_25c, on the schematic, printed a regulator share of 1.00 ps and a total of 2.37 ps (estimate), at the same band 5 and trim code 6, where the bench's run in the whole CI run of commit d4da10d printed 1.03 and 2.38 ps. Every other source's figure came out the same. The ss_0v665_125c and ff_0v735_m40c columns have not been run with the cycle average. The note The jitter estimate's regulator density has the figures.
 
 The tt_0v70_25c and ss_0v665_125c columns come from the model bench runs build/sim/trim/a1-tt and a1-ss (`signoff sim signoff/montile.toml model --corner NAME -j 2`) on the schematic's blocks with 0.30 fF wire loads on the regulator and the ring. In the run build/sim/trim/a1-ff the ring's noise run failed its linearity check and printed no estimate, so the ff_0v735_m40c column comes from the earlier run build/sim/runs/model2-ff, at the band and trim code that its logic left. The worst corner, ss_0v665_125c, leaves 42 % of the 5 ps row. There the ring lies well within its 2.5 ps budget line, the regulator (1.26 ps) and the reference (0.10 ps) sit at their 1.2 and 0.1 ps lines, and the filter resistor and the pump (1.97 ps together) exceed their shared 1.6 ps line. No block was resized for noise, since the row keeps more than its 20 % margin. The plot doc/plots/phase_noise_sources.png shows the phase noise by source at ss_0v665_125c from the earlier run build/sim/runs/model2-ss, and doc/plots/ring_isf.png the ring's ISF from a run of `ring_noise.measure` at the same corner.
 

@@ -22,6 +22,25 @@ The bench averages the power, not the amplitude: the density it prints is the ro
 
 A cycle run whose table is missing, has the wrong columns, holds a value that is not finite, or has fewer than two rising edges of ck after the settling time fails the bench. So does a noise deck that leaves out a point's table or its operating point.
 
+The `model` bench runs the same two decks in its own run folder for its jitter estimate, at the band and lock vctrl that the logic left at N = 12, with the ring running at the carrier. There the noise deck sweeps from 10 kHz to 1 GHz at 10 points a decade instead of reading 1 and 10 MHz alone, and the estimate takes the average over the 16 points at every frequency of the sweep. The note The jitter estimate's regulator density gives its figures.
+
+## Operating point check
+
+The noise deck starts each operating point with gmin stepping (`noopiter`, see the section Run time). Without ngspice's first Newton stage, an operating point of the oscillator deck once landed on another valid DC solution, at ff_0v735_m40c, -40 C, band 0 at the window's bottom, with the ring's band decoder node any10_p1 and the bias splitter's copy3 0.63 V from their usual levels. So at every bias point the deck also prints the nodes that tell the intended solution from another, and the bench fails the run when one of them is out of place.
+
+| Node | Intended level | Window |
+|---|---|---|
+| band2_n to band0_n, pair10, any10, off0 to off6 | vdd or 0, as the band code sets the decoder | the rail within 50 mV |
+| load0 to load6, the plate switches' drivers | vreg or 0 | the rail within 50 mV |
+| any10_p1, while band1 is low | vdd | vdd within 50 mV |
+| copy3 of the bias splitter, where the regulator has one | the bottom of the copy stack | 5 to 80 mV |
+
+The decoder's levels follow from the band code. Band k turns off the plates 0 to k - 1 (off0 to off(k - 1) high, their drivers low). A stack node such as any10_p1 has a defined level only while the device between it and its rail conducts, so it is checked only then. The `reg` bench feeds the regulator through the splitter, so its decks print copy3. The `model` bench's regulator takes its 10 uA directly and its decks print the decoder alone.
+
+The windows come from the `reg` bench's cycle noise decks of the whole CI run of commit d4da10d, rerun by hand at every corner and temperature with the nodes printed (build/sim/jitterdensity/opcheck). Over both loads and all 16 points no decoder node lay more than 2.6 mV from its rail, and copy3 sat at 17 to 27 mV, within 1 mV of the splitter's input stack node in3. The other DC solution did not appear in these runs, nor in a rerun of the oscillator deck of that trial's corner with and without `noopiter` (build/sim/jitterdensity/altsolution), so the test of the check uses a real log of the noise deck with one point's any10_p1 and copy3 moved by 0.63 V, written by tests/cases/operating_point/make_logs.py. A point whose line is missing or can't be read fails the run as well.
+
+The ring's own noise deck (`ring_noise.noise_deck`) makes the same check of the decoder at each of its 20 bias points, with an operating point of its own before the five `.noise` runs there. Each `.noise` solves its operating point again from the same start, and with these operating points added, the deck of the whole CI run of commit d4da10d at tt_0v70_25c, band 5, wrote its 100 noise tables the same to the last digit (build/sim/jitterdensity/ringbias). The added operating points cost 4.4 s of the deck's 27 s of CPU there.
+
 ## Results
 
 The figures come from the `reg` bench on the schematic, `signoff sim signoff/montile.toml reg --corner NAME --at temp=T -j 2`, in the run folders build/sim/regnoise/reg-tt-25-final (tt_0v70_25c, 25 C) and build/sim/regnoise/reg-ss-125-final (ss_0v665_125c, 125 C). The second is the corner and temperature with the highest density in the last run of every corner. Densities are in nV/rtHz.
@@ -49,7 +68,7 @@ The average over every other point, 8 points a cycle, differs from the 16-point 
 
 ## Run time
 
-The two runs of both loads took 30 s of ngspice CPU in the run at tt_0v70_25c and 25 C (12.9 s light, 17.5 s heavy), whose whole bench took 333 s of CPU, and 27 s in the run at ss_0v665_125c and 125 C (13.9 and 13.1 s), whose whole bench took 290 s. The noise deck goes straight to gmin stepping (`noopiter`), where ngspice's first Newton iterations end anyway. Run outside the bench at tt_0v70_25c and 25 C (build/sim/regnoise/cpu-tt), that cut the light load's noise deck from 20.7 to 15.4 s of CPU and moved no density by more than 2e-8. The earlier runs build/sim/regnoise/reg-tt-25 and reg-ss-125, made without it, printed the same figures to the last digit.
+The two runs of both loads took 30 s of ngspice CPU in the run at tt_0v70_25c and 25 C (12.9 s light, 17.5 s heavy), whose whole bench took 333 s of CPU, and 27 s in the run at ss_0v665_125c and 125 C (13.9 and 13.1 s), whose whole bench took 290 s. The noise deck goes straight to gmin stepping (`noopiter`), where ngspice's first Newton iterations end anyway. Run outside the bench at tt_0v70_25c and 25 C (build/sim/regnoise/cpu-tt), that cut the light load's noise deck from 20.7 to 15.4 s of CPU and moved no density by more than 2e-8. The earlier runs build/sim/regnoise/reg-tt-25 and reg-ss-125, made without it, printed the same figures to the last digit. In the `model` bench at tt_0v70_25c, band 5 (build/sim/jitterdensity/tt), the cycle run took 4.1 s and the noise deck over its wider sweep 11.2 s of CPU, run by hand from the run folder.
 
 ## Sizing the amplifier for noise
 
