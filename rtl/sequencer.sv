@@ -88,6 +88,9 @@ module sequencer (
   localparam logic [1:0] PRESET_MIDDLE = 2'd1;
   localparam logic [1:0] PRESET_LOW    = 2'd2;
 
+  // Losses of lock before a held lock, the last of which ends the retune
+  localparam logic [1:0] LOSS_LIMIT    = 2'd3;
+
   typedef enum logic [3:0] {
     IDLE,
     ENTRY,
@@ -111,6 +114,9 @@ module sequencer (
   logic        trimming;
   logic        searched;
   logic        runaway_seen;
+  logic [1:0]  losses;
+  logic        watching;
+  logic        leave;
   logic        give_up;
   logic [15:0] timer;
   logic [15:0] band_settle_cycles;
@@ -118,7 +124,6 @@ module sequencer (
   logic        idle_like;
   logic        testing;
   logic        start_retune;
-  logic        lose;
   logic        answered;
   logic [2:0]  band_register;
   logic [3:0]  trim_register;
@@ -174,12 +179,18 @@ module sequencer (
   assign testing      = (state == TEST_START) || (state == MEASURE) || (state == TRIM)
                      || (state == TEST_STOP);
   assign start_retune = retune || !started;
-  assign lose         = lock_lost || lock_runaway;
 
-  // Give up on a runaway that would only repeat
-  // A runaway right after this retune's search, or a second runaway before a
-  // lock has held for 65536 cycles, ends the retune with cal_fail.
-  assign give_up      = searched || runaway_seen;
+  // Leave the lock wait on a runaway, and a lock or a test on either
+  // The lock wait ignores a loss of lock, which a lock that stood before a
+  // test can report there, and waits for a new lock or its time-out.
+  assign watching     = (state == LOCKED) || testing;
+  assign leave        = lock_runaway ? (watching || state == LOCK_WAIT) : (lock_lost && watching);
+
+  // Give up on a runaway or a loss of lock that would only repeat
+  // A runaway right after this retune's search, a second runaway, or a third
+  // loss of lock before a lock has held for 65536 cycles ends the retune with
+  // cal_fail.
+  assign give_up      = lock_runaway ? (searched || runaway_seen) : (losses == LOSS_LIMIT - 2'd1);
 
   // Take an answer only for the request in flight
   // The port registers a request one cycle after this strobe, so an answer in
@@ -230,6 +241,7 @@ module sequencer (
       trimming          <= 1'b0;
       searched          <= 1'b0;
       runaway_seen      <= 1'b0;
+      losses            <= '0;
       timer             <= '0;
       n_in_use          <= 4'd12;
       band_register     <= 3'd4;
@@ -281,6 +293,12 @@ module sequencer (
         error_event <= 1'b1;
       end
 
+      // Forget runaways and losses once a lock has held for 65536 cycles
+      if (state == LOCKED && timer == 16'hffff) begin
+        runaway_seen <= 1'b0;
+        losses       <= '0;
+      end
+
       if (start_retune) begin
         // Retune from any state
         // vctrl goes mid-window first, so that no band is ever applied with
@@ -290,6 +308,7 @@ module sequencer (
         cal_fail     <= 1'b0;
         searched     <= 1'b0;
         runaway_seen <= 1'b0;
+        losses       <= '0;
         waiting      <= 1'b0;
         search_abort <= 1'b1;
         test_abort   <= 1'b1;
@@ -310,6 +329,38 @@ module sequencer (
           request_n0        <= n_in_use;
         end
         state      <= FAILED;
+      end else if (leave) begin
+        // Search again, or give up
+        // A runaway or loss that would only repeat ends the retune like a
+        // time-out, with vctrl held low to keep the ring within the divider's
+        // range. The counter and trim are idle outside a reading and a trim, so
+        // the abort leaves them as they are there.
+        invalidate <= 1'b1;
+        lost_event <= lock_lost;
+        test_abort <= testing;
+        waiting    <= 1'b0;
+        pausing    <= 1'b0;
+        timer      <= '0;
+        if (lock_runaway) runaway_seen <= 1'b1;
+        if (lock_lost) losses <= losses + 2'd1;
+        if (give_up) begin
+          cal_fail        <= 1'b1;
+          preset_register <= PRESET_LOW;
+          if (testing) begin
+            // Stop the tone before failing
+            request      <= 1'b1;
+            request_mode <= MODE_OFF;
+            request_n0   <= n_in_use;
+            waiting      <= 1'b1;
+            state        <= FAIL_REQUEST;
+          end else begin
+            state <= FAILED;
+          end
+        end else if (lock_runaway) begin
+          state <= RUNAWAY;
+        end else begin
+          state <= SEARCH_REQUEST;
+        end
       end else begin
         case (state)
           IDLE: ;
@@ -388,22 +439,7 @@ module sequencer (
 
           LOCK_WAIT: begin
             timer <= timer + 16'd1;
-            if (lock_runaway) begin
-              // Search again, or give up
-              // A runaway that would only repeat ends the retune like a
-              // time-out, with vctrl held low to keep the ring within the
-              // divider's range.
-              invalidate   <= 1'b1;
-              timer        <= '0;
-              runaway_seen <= 1'b1;
-              if (give_up) begin
-                cal_fail        <= 1'b1;
-                preset_register <= PRESET_LOW;
-                state           <= FAILED;
-              end else begin
-                state <= RUNAWAY;
-              end
-            end else if (lock_locked && lock_judged) begin
+            if (lock_locked && lock_judged) begin
               // Declare lock on a window just judged, never on a lock that
               // stood before a test
               timer <= '0;
@@ -424,33 +460,14 @@ module sequencer (
           LOCKED: begin
             searched <= 1'b0;
 
-            // Forget a runaway once a lock has held for 65536 cycles
-            if (timer != 16'hffff) begin
-              timer <= timer + 16'd1;
-            end else begin
-              runaway_seen <= 1'b0;
-            end
+            if (timer != 16'hffff) timer <= timer + 16'd1;
 
-            if (lock_runaway) begin
-              invalidate   <= 1'b1;
-              timer        <= '0;
-              runaway_seen <= 1'b1;
-              if (give_up) begin
-                cal_fail        <= 1'b1;
-                preset_register <= PRESET_LOW;
-                state           <= FAILED;
-              end else begin
-                state <= RUNAWAY;
-              end
-            end else if (lock_lost) begin
-              invalidate <= 1'b1;
-              lost_event <= 1'b1;
-              state      <= SEARCH_REQUEST;
-            end else if (command_search) begin
+            if (command_search) begin
               cal_fail     <= 1'b0;
               invalidate   <= 1'b1;
               runaway_seen <= 1'b0;
-              state      <= SEARCH_REQUEST;
+              losses       <= '0;
+              state        <= SEARCH_REQUEST;
             end else if (command_measure || command_trim) begin
               cal_fail          <= 1'b0;
               trimming          <= command_trim;
@@ -472,32 +489,11 @@ module sequencer (
             if (timer >= band_settle_cycles - 16'd1) state <= SEARCH_REQUEST;
           end
 
-          // Ramp into the tone
-          TEST_START: begin
-            if (lose) begin
-              invalidate <= 1'b1;
-              lost_event <= lock_lost;
-              waiting    <= 1'b0;
-              pausing    <= 1'b0;
-              timer      <= '0;
-              if (lock_runaway) begin
-                runaway_seen <= 1'b1;
-                if (give_up) begin
-                  // Stop the tone before failing
-                  cal_fail        <= 1'b1;
-                  preset_register <= PRESET_LOW;
-                  request         <= 1'b1;
-                  request_mode    <= MODE_OFF;
-                  request_n0      <= n_in_use;
-                  waiting         <= 1'b1;
-                  state           <= FAIL_REQUEST;
-                end else begin
-                  state <= RUNAWAY;
-                end
-              end else begin
-                state <= SEARCH_REQUEST;
-              end
-            end else if (!waiting && !pausing) begin
+          // Ramp into or out of the tone
+          // The ramp into the tone ends in the reading or the trim, and the
+          // ramp out of it in a lock wait, which checks lock again.
+          TEST_START, TEST_STOP: begin
+            if (!waiting && !pausing) begin
               request           <= 1'b1;
               request_hold_tone <= ramp_hold_tone;
               request_mode      <= ramp_mode;
@@ -514,43 +510,22 @@ module sequencer (
               if (timer >= ramp_cycles - 16'd1) begin
                 pausing   <= 1'b0;
                 ramp_step <= ramp_step + 4'd1;
-                if (ramp_last) begin
-                  if (trimming) begin
-                    trim_start <= 1'b1;
-                    state      <= TRIM;
-                  end else begin
-                    measure_start <= 1'b1;
-                    state         <= MEASURE;
-                  end
+                if (ramp_last && state == TEST_STOP) begin
+                  timer <= '0;
+                  state <= LOCK_WAIT;
+                end else if (ramp_last && trimming) begin
+                  trim_start <= 1'b1;
+                  state      <= TRIM;
+                end else if (ramp_last) begin
+                  measure_start <= 1'b1;
+                  state         <= MEASURE;
                 end
               end
             end
           end
 
           MEASURE: begin
-            if (lose) begin
-              invalidate <= 1'b1;
-              lost_event <= lock_lost;
-              test_abort <= 1'b1;
-              timer      <= '0;
-              if (lock_runaway) begin
-                runaway_seen <= 1'b1;
-                if (give_up) begin
-                  // Stop the tone before failing
-                  cal_fail        <= 1'b1;
-                  preset_register <= PRESET_LOW;
-                  request         <= 1'b1;
-                  request_mode    <= MODE_OFF;
-                  request_n0      <= n_in_use;
-                  waiting         <= 1'b1;
-                  state           <= FAIL_REQUEST;
-                end else begin
-                  state <= RUNAWAY;
-                end
-              end else begin
-                state <= SEARCH_REQUEST;
-              end
-            end else if (measure_failed) begin
+            if (measure_failed) begin
               cal_fail     <= 1'b1;
               request      <= 1'b1;
               request_mode <= MODE_OFF;
@@ -566,29 +541,7 @@ module sequencer (
           end
 
           TRIM: begin
-            if (lose) begin
-              invalidate <= 1'b1;
-              lost_event <= lock_lost;
-              test_abort <= 1'b1;
-              timer      <= '0;
-              if (lock_runaway) begin
-                runaway_seen <= 1'b1;
-                if (give_up) begin
-                  // Stop the tone before failing
-                  cal_fail        <= 1'b1;
-                  preset_register <= PRESET_LOW;
-                  request         <= 1'b1;
-                  request_mode    <= MODE_OFF;
-                  request_n0      <= n_in_use;
-                  waiting         <= 1'b1;
-                  state           <= FAIL_REQUEST;
-                end else begin
-                  state <= RUNAWAY;
-                end
-              end else begin
-                state <= SEARCH_REQUEST;
-              end
-            end else if (trim_failed) begin
+            if (trim_failed) begin
               cal_fail     <= 1'b1;
               request      <= 1'b1;
               request_mode <= MODE_OFF;
@@ -606,56 +559,6 @@ module sequencer (
             end
           end
 
-          // Ramp out of the tone, then check lock again
-          TEST_STOP: begin
-            if (lose) begin
-              invalidate <= 1'b1;
-              lost_event <= lock_lost;
-              waiting    <= 1'b0;
-              pausing    <= 1'b0;
-              timer      <= '0;
-              if (lock_runaway) begin
-                runaway_seen <= 1'b1;
-                if (give_up) begin
-                  // Stop the tone before failing
-                  cal_fail        <= 1'b1;
-                  preset_register <= PRESET_LOW;
-                  request         <= 1'b1;
-                  request_mode    <= MODE_OFF;
-                  request_n0      <= n_in_use;
-                  waiting         <= 1'b1;
-                  state           <= FAIL_REQUEST;
-                end else begin
-                  state <= RUNAWAY;
-                end
-              end else begin
-                state <= SEARCH_REQUEST;
-              end
-            end else if (!waiting && !pausing) begin
-              request           <= 1'b1;
-              request_hold_tone <= ramp_hold_tone;
-              request_mode      <= ramp_mode;
-              request_fraction  <= ramp_fraction;
-              waiting           <= 1'b1;
-            end else if (waiting) begin
-              if (answered) begin
-                waiting <= 1'b0;
-                pausing <= 1'b1;
-                timer   <= '0;
-              end
-            end else begin
-              timer <= timer + 16'd1;
-              if (timer >= ramp_cycles - 16'd1) begin
-                pausing   <= 1'b0;
-                ramp_step <= ramp_step + 4'd1;
-                if (ramp_last) begin
-                  timer <= '0;
-                  state <= LOCK_WAIT;
-                end
-              end
-            end
-          end
-
           FAIL_REQUEST: begin
             if (answered) begin
               waiting <= 1'b0;
@@ -666,9 +569,10 @@ module sequencer (
           FAILED: begin
             if (command_search) begin
               runaway_seen <= 1'b0;
-              cal_fail   <= 1'b0;
-              invalidate <= 1'b1;
-              state      <= SEARCH_REQUEST;
+              losses       <= '0;
+              cal_fail     <= 1'b0;
+              invalidate   <= 1'b1;
+              state        <= SEARCH_REQUEST;
             end
           end
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from montile.measure import MeasurementError
-from tb.logic.measure import least_spacing, paired_count, pairing_differences
+from tb.logic.measure import least_spacing, paired_count, pairing_differences, time_high
 from script_module import load_script
 
 REF_PERIOD = 4e-9
@@ -104,6 +104,33 @@ def test_pairing_rejects_garbled_sequences(gate, late, shift):
     with pytest.raises(MeasurementError):
         paired_count(gate, late, shift)
 
+
+
+def test_time_high_known_answer():
+    # High from 0 to 30 and from 50 to 70 inside a span of 0 to 70
+    changes = [(30, 0), (50, 1)]
+    assert time_high(changes, 1, 0, 70) == 50
+    assert time_high(changes, 0, 0, 70) == 20
+    assert time_high([], 1, 10, 40) == 30
+
+
+def test_time_high_keeps_to_the_span():
+    changes = [(5, 1), (30, 0), (50, 1), (90, 0)]
+    assert time_high(changes, 1, 20, 60) == 20
+    assert time_high(changes, 0, 40, 95) == 40
+    assert time_high(changes, 1, 40, 40) == 0
+
+
+@pytest.mark.parametrize("changes, level, start, end", [
+    ([(10, 0)], 2, 0, 20),
+    ([(10, 0)], 1, 20, 0),
+    ([(10, 0), (5, 1)], 1, 0, 20),
+    ([(10, 3)], 1, 0, 20),
+    ([(10, None)], 1, 0, 20),
+])
+def test_time_high_rejects_garbled_changes(changes, level, start, end):
+    with pytest.raises(MeasurementError):
+        time_high(changes, level, start, end)
 
 class Event:
     def __init__(self, time_s, kind):

@@ -15,7 +15,7 @@ from montile.plant import Plant
 from tb.logic import plan
 from tb.logic.simulate import SPACING_FROM
 from tb.logic.harness import REF_PERIOD_FS, Bench, Case, LogicError, now_fs, probe, value_of
-from tb.logic.measure import least_spacing, paired_count, pairing_differences
+from tb.logic.measure import least_spacing, paired_count, pairing_differences, time_high
 
 # Reference cycles allowed for a retune to lock or fail
 SETTLE_LIMIT = 5000
@@ -66,6 +66,20 @@ RUNAWAY_BOUND_CYCLES = 3 * REQUEST_CYCLES + 2 * 512 + 13 + 5 * (13 + 64) + 10
 
 # Leak into vctrl of the persistent runaway case
 RUNAWAY_LEAK_A = 50e-6
+
+# Losses of lock that a retune takes, the last of which ends it, and its longest busy time in
+# reference cycles at the reset settings: a lock wait on the stored band that times out, then
+# three searches, each with its request, five counts, its release and its lock wait, with 64
+# cycles for each request and 10 for the state changes of each lock wait
+LOCK_LOSSES = 3
+LOCK_LOSS_BOUND_CYCLES = 7 * REQUEST_CYCLES + 4 * 512 + 3 * 5 * (13 + 64) + 4 * 10
+
+# Reference cycles that the persistent case allows, several times the bound with short locks
+LOCK_LOSS_LIMIT_CYCLES = 16000
+
+# Factor on every band's frequency of the lock loss cases, a step that the loop can't follow
+# without slipping cycles
+LOCK_LOSS_SLOWED = 0.9
 
 # fb_clk of the acknowledge case, twice the reference on its grid, so that every trial repeats
 # the same timing, and the offsets of its second retune
@@ -495,6 +509,103 @@ async def runaway_persistent(bench, case):
                f"band {value_of(bench.dut.band, 'band')}, stored {stored['band']}, entry {entry}")
     if failed is not None:
         case.figure("runaway_persistent_cycles", round(taken))
+
+
+# Losses of lock that repeat
+async def load_with_lock(bench, plant, slowed, locks):
+    """Slow every band while locked is up, as a load that the clock's users draw would.
+
+    The users start on the rise of locked and stop on its fall, so each lock steps the ring
+    down by the factor slowed and each loss of lock steps it back. locks takes the time of each rise.
+    """
+    while True:
+        await RisingEdge(bench.dut.locked)
+        plant.drift(slowed)
+        locks.append(now_fs())
+        await FallingEdge(bench.dut.locked)
+        plant.drift(1.0)
+
+
+async def watch_changes(signal, changes):
+    while True:
+        await signal.value_change
+        changes.append((now_fs(), int(signal.value)))
+
+
+async def step_down_once(bench, case, plant, label, slowed):
+    """Slow every band until locked falls, then restore them and wait for a lock at 12."""
+    plant.drift(slowed)
+    start = bench.now_fs()
+    taken = await bench.until("locked", 0, 2000)
+    plant.drift(1.0)
+    case.check(f"{label}: every band x {slowed}, lock lost", taken is not None, f"locked fell after {taken} cycles")
+    await confirm_lock(bench, case, plant, 12, f"{label}: relock at 12", start, plan.expected_bands(bench.parameters, 12))
+
+
+@bench_case
+async def lock_loss_recovers(bench, case):
+    plant, start = await power_up(bench, 12)
+    await confirm_lock(bench, case, plant, 12, "lock at 12", start)
+    await bench.clear_status()
+
+    # Lose lock once and relock, as a supply step would
+    await step_down_once(bench, case, plant, "first loss", LOCK_LOSS_SLOWED)
+    status = await bench.status()
+    entry = await bench.entry(12)
+    case.check("first loss: lost flagged, the bands searched again and stored, no cal_fail",
+               status["lost"] == 1 and status["cal_fail"] == 0 and status["runaway"] == 0 and entry["valid"] == 1,
+               f"lost {status['lost']}, cal_fail {status['cal_fail']}, runaway {status['runaway']}, entry {entry}")
+
+    # Lose it again before the lock has held for long, as a second step would
+    await step_down_once(bench, case, plant, "second loss", LOCK_LOSS_SLOWED)
+    status = await bench.status()
+    entry = await bench.entry(12)
+    case.check("second loss: still no cal_fail, entry valid",
+               status["cal_fail"] == 0 and entry["valid"] == 1,
+               f"cal_fail {status['cal_fail']}, state {bench.state_name(status['state'])}, entry {entry}")
+
+
+@bench_case
+async def lock_loss_persistent(bench, case):
+    plant, start = await power_up(bench, 12)
+    await confirm_lock(bench, case, plant, 12, "lock at 12", start)
+    stored = await bench.entry(12)
+    await bench.clear_status()
+
+    # Retune to the stored band with a load that steps the ring down at each lock and lets it go
+    # at each loss. Busy time counts from the write, a cycle or two before busy rises, which errs
+    # on the safe side.
+    start = await retune(bench, 12)
+    rises = []
+    busy = []
+    watches = [cocotb.start_soon(load_with_lock(bench, plant, LOCK_LOSS_SLOWED, rises)),
+               cocotb.start_soon(watch_changes(bench.dut.busy, busy))]
+    failed = await bench.until("cal_fail", 1, LOCK_LOSS_LIMIT_CYCLES)
+    for watch in watches:
+        watch.kill()
+    end = bench.now_fs()
+    taken = (end - start) / REF_PERIOD_FS
+    busy_cycles = time_high(busy, 1, start, end) / REF_PERIOD_FS
+    case.progress(f"locked rose {len(rises)} times in {taken:.0f} cycles, busy for {busy_cycles:.0f}")
+    idle = await bench.until("busy", 0, 8)
+    status = await bench.status()
+    entry = await bench.entry(12)
+    case.check(f"load with each lock: cal_fail at the loss of lock {LOCK_LOSSES}, within {LOCK_LOSS_BOUND_CYCLES} "
+               "busy reference cycles",
+               failed is not None and busy_cycles <= LOCK_LOSS_BOUND_CYCLES and len(rises) == LOCK_LOSSES,
+               f"cal_fail {'after ' + format(taken, '.0f') + ' cycles' if failed is not None else 'never came'}, "
+               f"busy for {busy_cycles:.0f} of them, locked rose {len(rises)} times")
+    case.check("load with each lock: lost flagged, vctrl held low, stopped in failed, not busy",
+               status["lost"] == 1 and status["runaway"] == 0 and value_of(bench.dut.preset, "preset") == PRESET_LOW
+               and status["state"] == bench.map.state("failed") and idle is not None,
+               f"lost {status['lost']}, runaway {status['runaway']}, preset {value_of(bench.dut.preset, 'preset')}, "
+               f"state {bench.state_name(status['state'])}, busy {status['busy']}")
+    case.check("load with each lock: a searched band kept, entry left invalid",
+               value_of(bench.dut.band, "band") in plan.expected_bands(bench.parameters, 12) and entry["valid"] == 0,
+               f"band {value_of(bench.dut.band, 'band')}, stored {stored['band']}, entry {entry}")
+    if failed is not None:
+        case.figure("lock_loss_persistent_cycles", round(taken))
+        case.figure("lock_loss_persistent_busy_cycles", round(busy_cycles))
 
 
 # Acknowledge of an abandoned request

@@ -59,3 +59,24 @@ def pairing_differences(gate, late, shift):
     if shift > 0:
         return int(np.sum(gate[: gate.size - shift] & (late[: late.size - shift] ^ late[shift:])))
     return int(np.sum(gate[-shift:] & (late[-shift:] ^ late[: late.size + shift])))
+
+
+def time_high(changes, level, start, end):
+    """Time between start and end during which a signal was 1.
+
+    changes holds (time, value) pairs in time order, each the signal's value from that time on.
+    level is its value at start. Changes outside the span are left out.
+    """
+    if level not in (0, 1):
+        raise MeasurementError(f"level {level} is not 0 or 1")
+    if not end >= start:
+        raise MeasurementError(f"the span ends at {end}, before its start at {start}")
+    times = [time for time, _ in changes]
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise MeasurementError("changes are not in time order")
+    if any(value not in (0, 1) for _, value in changes):
+        raise MeasurementError("changes must hold only 0 and 1")
+
+    # Sum the stretches at 1 inside the span
+    edges = [(start, level)] + [(time, value) for time, value in changes if start < time < end] + [(end, None)]
+    return sum(later - time for (time, value), (later, _) in zip(edges, edges[1:]) if value == 1)

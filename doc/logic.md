@@ -21,7 +21,7 @@ The top module is `montile_logic` in `rtl/montile_logic.sv`.
 
 After reset the logic starts a retune to N = 12 by itself. Write `TARGET` to move to another N. A retune first looks up the table entry of the new N. If its valid bit is set, the logic takes the stored band and trim code, holds vctrl mid-window (`preset` = 1) for `BAND_SETTLE` cycles while the modulator is set to N, then releases the filter (`preset` = 0) and waits for lock. If the entry is not valid, it searches the bands first and stores the result. `busy` is high from the retune until lock, and `locked` then rises.
 
-The table keeps each N's band, trim code and valid bit across retunes, so a return to an N that has locked before skips the search. A lock wait that lasts `LOCK_TIMEOUT` cycles, or a loss of lock, clears the valid bit of the N in use and searches again. Because temperature can move the ring out of a stored band, this is how the loop finds its way back. A lock-wait time-out right after a search of the same retune raises `cal_fail` instead, and the logic stops.
+The table keeps each N's band, trim code and valid bit across retunes, so a return to an N that has locked before skips the search. A lock wait that lasts `LOCK_TIMEOUT` cycles, or a loss of lock, clears the valid bit of the N in use and searches again. Because temperature can move the ring out of a stored band, this is how the loop finds its way back. A lock-wait time-out right after a search of the same retune raises `cal_fail` instead, and the logic stops. So does a third loss of lock before a lock has held for 65536 reference cycles (see Runaways and losses of lock that repeat).
 
 ### Band search
 
@@ -48,21 +48,31 @@ The lock detector compares the `fb_clk` count with 32 over windows of 32 referen
 | Loss of lock | A count other than 32, or at least 4 `late` flags |
 | Runaway | Fewer than 24 `fb_clk` cycles |
 
-A runaway means that the ring may have outrun the divider, which then drops cycles. The logic sets the `runaway` bit, clears the valid bit, holds vctrl at the low edge (`preset` = 2) for `BAND_SETTLE` cycles and searches again. A loss of lock sets `lost` and searches again. In the self-test and in the trim, `late` flags are ignored, because the quantisation error of the modulation makes many cycles late, and only the count rules apply.
+A runaway means that the ring may have outrun the divider, which then drops cycles. The logic sets the `runaway` bit, clears the valid bit, holds vctrl at the low edge (`preset` = 2) for `BAND_SETTLE` cycles and searches again. A loss of lock while locked or during a self-test or trim sets `lost` and searches again. The lock wait ignores a loss of lock, which a lock that stood before a test can report there, and waits for a new lock or its time-out. In the self-test and in the trim, `late` flags are ignored, because the quantisation error of the modulation makes many cycles late, and only the count rules apply.
 
 The lock wait declares lock only on a window that it has just judged. After a self-test, whose ramps suspend the windows, lock is therefore declared again only after a full window that finds the loop locked. `locked` stays up through the test unless that window finds the loop out of lock.
 
-### Runaways that repeat
+### Runaways and losses of lock that repeat
 
-A runaway that would only repeat ends the retune instead of searching again.
+A runaway or a loss of lock that would only repeat ends the retune instead of searching again. The sequencer keeps one flag for a runaway and a count of the losses of lock of the retune.
 
-| Runaway | Outcome |
+| Event | Outcome |
 |---|---|
-| The first of a retune, on a stored band or after a lock | Low edge for `BAND_SETTLE` cycles, then a search |
-| In the lock wait right after a search of the same retune | `cal_fail`, vctrl held at the low edge, the searched band kept, entry invalid, state `failed` |
-| The second of a retune, before a lock has held for 65536 reference cycles | The same as above. In a self-test the modulator first returns to mode 0 |
+| The first runaway of a retune, on a stored band or after a lock | Low edge for `BAND_SETTLE` cycles, then a search |
+| A runaway in the lock wait right after a search of the same retune | `cal_fail`, vctrl held at the low edge, the searched band kept, entry invalid, state `failed` |
+| The second runaway of a retune, before a lock has held for 65536 reference cycles | The same as above |
+| The first or second loss of lock of a retune, before a lock has held for 65536 reference cycles | `lost`, entry invalid, a search |
+| The third loss of lock of a retune, before a lock has held for 65536 reference cycles | `lost` and `cal_fail`, vctrl held at the low edge, the searched band kept, entry invalid, state `failed` |
 
-A retune or a `search` command starts the count again, and so does a lock that holds for 65536 reference cycles (262 us). A retune therefore sees at most two runaways. When the loop runs away within each lock wait, it ends in lock or `cal_fail` within 1624 reference cycles (6.5 us) at the reset settings: two lock waits of `LOCK_TIMEOUT` cycles, the low edge's `BAND_SETTLE` cycles, five counts of `BAND_SETTLE` + 64 cycles in the search, three modulator requests of at most 64 cycles each with `fb_clk` above 100 MHz, and 10 cycles of state changes. A lock declared between the runaways adds the time that it holds.
+When a runaway or loss that ends the retune comes during a self-test or trim, the modulator first returns to mode 0. A retune or a `search` command clears the flag and the count, and so does a lock that holds for 65536 reference cycles (262 us). A retune therefore sees at most two runaways and three losses of lock between locks that hold.
+
+With a count of three, a disturbance and its return, such as a supply step that ends again within 262 us, each cost one search, and the loop locks again. A fault that pulls each lock away ends at its third loss.
+
+No status bit of its own marks these endings. After a third loss of lock `STATUS` shows `cal_fail` and `lost` in state failed, with `preset` held at 2. A lock-wait time-out right after a search sets the same bits but leaves `preset` at 0, and a repeated runaway sets `runaway`.
+
+When the loop runs away within each lock wait, a retune ends in lock or `cal_fail` within 1624 reference cycles (6.5 us) at the reset settings: two lock waits of `LOCK_TIMEOUT` cycles, the low edge's `BAND_SETTLE` cycles, five counts of `BAND_SETTLE` + 64 cycles in the search, three modulator requests of at most 64 cycles each with `fb_clk` above 100 MHz, and 10 cycles of state changes. A lock declared between the runaways adds the time that it holds.
+
+When the loop loses each lock that it declares, a retune stays busy for at most 3691 reference cycles (14.8 us) at the reset settings: a lock wait of `LOCK_TIMEOUT` cycles on the stored band that times out, three searches of five counts of `BAND_SETTLE` + 64 cycles each with a lock wait after each, seven modulator requests of at most 64 cycles each, and 10 cycles of state changes for each of the four lock waits. Each of its three locks adds the time that it holds, at most 65535 cycles, so the retune ends within 200296 reference cycles (801 us) in all.
 
 ## Self-test
 
@@ -258,4 +268,4 @@ The logic bench reads three inner nets besides the ports: `gate` and `fb_total` 
 | `reset_value_errors` | 0 | `make logic-reset`, Icarus 13 |
 | Lint | no warning | `make logic-lint`, Verilator 5.046 |
 | Synthesis | `check -assert` passes, no latch | `make logic-synth`, yosys 0.69 |
-| Size | 1044 flip-flops, 24 of them on the falling edge and 89 with an asynchronous reset, in 7233 generic cells | yosys 0.69, `synth -flatten` and `stat` |
+| Size | 1059 flip-flops, 24 of them on the falling edge and 89 with an asynchronous reset, in 7262 generic cells | yosys 0.69, `synth -flatten` and `stat` |

@@ -13,7 +13,7 @@ A second script, the calibration campaign, runs the same loop with a corner's pa
 | `make logic-campaign` | The campaign with the recorded typical parameters, into `build/logic-campaign` |
 | `python3 tb/logic/campaign.py --parameters P.json --out R.json --folder DIR [--settings S.json]` | The campaign with any parameter file, and with other self-test settings |
 
-The plant can limit the divider. With `divider_limit_hz` set, it drops every `fb` pulse that ends an interval while the ring runs above that frequency, and counts on, so the pulses return once the ring slows. `leak_a` adds a constant current into vctrl, as a fault in the pump or the filter would. The runaway cases hook the `fb` edges, so that each word reaches the plant right after its edge and a dropped pulse finds no word owed. Where eight reference cycles pass without an edge, as when the divider drops its pulses, the bench wakes after each reference edge to copy `band`, `trim` and `preset` into the plant.
+The plant can limit the divider. With `divider_limit_hz` set, it drops every `fb` pulse that ends an interval while the ring runs above that frequency, and counts on, so the pulses return once the ring slows. `leak_a` adds a constant current into vctrl, as a fault in the pump or the filter would. The runaway cases hook the `fb` edges, so that each word reaches the plant right after its edge and a dropped pulse finds no word owed. Where eight reference cycles pass without an edge, as when the divider drops its pulses, the bench wakes after each reference edge to copy `band`, `trim` and `preset` into the plant. The lock loss cases slow every band to 0.9 of its frequency while `locked` is up, as a load that the clock's users draw once lock is reported would. The loop can't follow that step without slipping cycles, so the next window finds it out of lock.
 
 The bench works in `$SIGNOFF_DIR` when the sign-off runs it, and in `build/sim/logicbench/bench` otherwise. It builds the logic once and runs the cases in four simulations side by side: each self-test case in one of its own and every other case in the fourth. Each simulation keeps its log and its `results.jsonl`, which holds every check with its detail, in its own folder `cases/groupK`. The spacing summary then runs alone over the records of all four, in `cases/summary`, and the reset test builds in `reset`. The script prints one line a case as the simulations go, then the missed checks and the figures.
 
@@ -56,6 +56,8 @@ A lock counts when `locked` rises and stays up for 64 reference cycles, and a se
 | `pairing_late_gate_n6`, `_n12` | A reading with a phase offset of tau_th injected at the sampler, so that `late` follows the sign of the plant's phase error | Every count of the threshold counter pairs the gate bit and `late` of one `fb` edge, two reference cycles back; the patterns hold gated edges with late neighbours only, and the counts of the two wrong pairings differ; `LAST_COUNT` equals the last reading's total |
 | `runaway_recovers` | Locked at 12 with the divider's limit at 3.5 GHz, then every band x 1.25 until preset goes low, as a supply step would | Pulses dropped, preset low, `runaway` set, the bands searched again and stored, lock at 12 in the expected band, no `cal_fail` |
 | `runaway_persistent` | Locked at 12 with the same limit, then a retune to the stored band with a leak of 50 uA into vctrl, twice the pump's current | The stored band runs away and the bands are searched again, the searched band runs away too, and the retune ends in `cal_fail` within 1624 reference cycles, preset low, state failed, not busy, entry invalid |
+| `lock_loss_recovers` | Locked at 12, then every band x 0.9 until `locked` falls, as a supply step would, and back to x 1.0; the same once more after the relock | Each loss searches the bands again and locks at 12 in the expected band, `lost` set, no `cal_fail` or `runaway`, entry valid |
+| `lock_loss_persistent` | Locked at 12, then a retune to the stored band with every band x 0.9 while `locked` is up and x 1.0 while it is down | Three locks, and the third loss ends the retune in `cal_fail` within 3691 busy reference cycles, `lost` set and `runaway` clear, preset low, state failed, not busy, a searched band kept, entry invalid |
 | `abandoned_acknowledge` | `fb_clk` free at 500 MHz, entries of 8 and 9 stored, `BAND_SETTLE` of 1; a retune to 9 alone, then 39 trials of a retune to 8 followed 1 to 39 cycles later by one to 9 | No trial releases the filter sooner than the lone retune to 9, so no answer to the abandoned request is taken for the new one |
 | `failed_turns_tone_off` | Locked at 9, `fb_clk` stopped halfway through the ramp into a short self-test, then free again | `cal_fail` and `timeout` in state failed, and `n_prog` holds 9 once `fb_clk` returns |
 | `lock_after_test` | Locked at 9, every band x 0.55 during the ramp out of a short self-test | `busy` falls only with the ring within 1 % of 9 x fref and a lock that holds, `lost` set and another band stored |
@@ -93,21 +95,22 @@ A settings file given with `--settings` replaces any of these. It is a JSON tabl
 
 ## Results
 
-The logic bench figures below come from one run of `signoff sim signoff/montile.toml logic -j 2` (run folder build/sim/logic-helper/clean) around the model's time-domain plant with the recorded typical parameters. The campaign's figures come from the `model` bench at tt_0v70_25c (run folder build/sim/trim/a1-tt) with the parameters that bench measured there. None comes from a layout.
+The logic bench figures below come from one run of `signoff sim signoff/montile.toml logic` (run folder build/sim/lockloss/final2) around the model's time-domain plant with the recorded typical parameters. The campaign's figures come from the `model` bench at tt_0v70_25c (run folder build/sim/trim/a1-tt) with the parameters that bench measured there. None comes from a layout.
 
 | Figure | Value | Run |
 |---|---|---|
-| `failures` | 0 of 543 checks | logic bench |
+| `failures` | 0 of 562 checks | logic bench |
 | `reset_unknowns` | 0 | `make logic-reset`, within the logic bench |
 | `fb_ref_fall_spacing_ps` | 1000.7 ps | logic bench, self-test and pairing cases |
-| Bench time | 118 s of wall time and 268 s of CPU; the self-test groups took 104 and 111 s and the group of every other case 31 s | logic bench |
+| Bench time | 157 s of wall time and 319 s of CPU, on a machine shared with other runs; the self-test groups took 123 and 133 s of CPU | logic bench |
 | Persistent runaway | `cal_fail` 441 reference cycles after the retune, against the bound of 1624 | logic bench, case `runaway_persistent` |
+| Persistent loss of lock | `cal_fail` 1254 reference cycles after the retune, 1158 of them busy against the bound of 3691, after three locks | logic bench, case `lock_loss_persistent` |
 | Trim codes, N = 6 to 12 | 5, 5, 5, 5, 6, 5, 6 (9.82 to 10.65 MHz by the model), no `cal_fail` | campaign in the `model` bench |
 | Fitted bandwidth against the model's in the test | 10.37 against 10.58 MHz (N = 6, -1.9 %), 9.18 against 9.35 MHz (N = 12, -1.8 %) | campaign in the `model` bench |
 | Relock with a search, longest of 42 | 2.18 us | campaign in the `model` bench |
 
-The five cases of the runaways, the abandoned answer, the modulator in state failed and the lock after a test run in the group of every other case, which still ends long before the self-test groups. Run on the logic before its repairs, with the same cases and plant (run folder build/sim/logic-helper/before-repairs), `runaway_persistent`, `abandoned_acknowledge`, `failed_turns_tone_off` and `lock_after_test` each missed, and `runaway_recovers` passed.
+The seven cases of the runaways, the losses of lock, the abandoned answer, the modulator in state failed and the lock after a test run in the group of every other case, which still ends long before the self-test groups. Run on the logic before its repairs, with the same cases and plant (run folder build/sim/logic-helper/before-repairs), `runaway_persistent`, `abandoned_acknowledge`, `failed_turns_tone_off` and `lock_after_test` each missed, and `runaway_recovers` passed. Run alone on the logic before the bound on losses of lock (run folder build/sim/lockloss/before), `lock_loss_persistent` missed three checks, with `locked` rising 28 times in its limit of 16000 reference cycles and the retune still searching, and `lock_loss_recovers` passed.
 
 The campaign with the recorded typical parameters (`tb/logic/campaign.py`, as `make logic-campaign` runs it) gave the same results file, key for key, before the logic's reset, modulator and sequencer changes and after them (run folders build/sim/logic-helper/campaign-before and campaign-after4).
 
-On a copy of the project with tests/faults/logic_late_rising_edge.patch applied, the same bench (run folder build/sim/logic-helper/fault) gave 15 failures of 543 checks, so the planted fault is caught.
+On a copy of the project with tests/faults/logic_late_rising_edge.patch applied, the same bench (`python3 benches/logic.py` in the copy, run folder build/sim/lockloss/fault2) gave 15 failures of 562 checks, so the planted fault is caught.

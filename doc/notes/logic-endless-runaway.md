@@ -12,4 +12,4 @@ Only the lock wait's time-out looked at whether the retune had searched already.
 
 A runaway in the lock wait right after a search of the same retune, or a second runaway before a lock has held for 65536 reference cycles, now ends the retune like a time-out: `cal_fail`, the entry left invalid, the searched band kept, vctrl held at the low edge and state `failed`. The first runaway of a retune still searches again once. When the loop runs away within each lock wait, a retune ends within 1624 reference cycles at the reset settings. The same case now ends in `cal_fail` 441 reference cycles after the retune (run folder build/sim/logic-helper/clean). The logic bench's plant got a divider limit and a leak into vctrl, and the cases `runaway_recovers` and `runaway_persistent` check both outcomes.
 
-A loop that declares lock between its runaways adds the time that each lock holds. A fault that makes the loop lose lock, rather than run away, after each brief lock still searches again for ever, since no count bounds the losses of lock. In a trial around the plant with the pump's up source held on all the time (a plant setting that was not kept), the retune to the stored band declared lock 27 times in 16000 reference cycles and did not end.
+A loop that declares lock between its runaways adds the time that each lock holds. A fault that made the loop lose lock, rather than run away, after each brief lock still searched again for ever, since no count bounded the losses of lock. In a trial around the plant with the pump's up source held on all the time (a plant setting that was not kept), the retune to the stored band declared lock 27 times in 16000 reference cycles and did not end. The note Losses of lock that searched again for ever describes the count that now ends such a retune.
