@@ -217,7 +217,7 @@ At ff_0v735_m40c and -40 C the slow ramp's first setting stopped at 20.10 ns and
 | `chgtol=1e-15 bypass=0` | 10 ps | stops at 20.10 ns | |
 | `chgtol=1e-15 method=gear` | 10 ps | runs to the end, 80 s of CPU against 57 s for `chgtol=1e-15` at 5 ps | |
 
-A blank cell was not run. The stop falls at the same time point with either linear solver and without device bypass, so it is Newton's method on the circuit's equations that fails there, not the linear solver or device bypass. Whether a ramp meets such a point follows the step's exact value. With charge control alone 9 and 8 ps pass where 10 ps stops, and with both tolerances 7 ps stops where 5 ps passes. The fast ramp, which runs beside the slow one, crosses the same vctrl in half as many ring cycles and ran to its end at 10 ps at every corner. Its ring reached 8.07 GHz at the top at -40 C and 7.48 GHz at 25 C, but the table shows no link between a ring's steps a cycle and a stop, since 7 ps, about 18 steps a cycle at the top, stopped, and waiting for the fast ramp would put the two ramps in series. The only run before the ramps, the pump's DC sweep, says nothing of the ring. No setting was changed. Starting every slow ramp at the third setting, or with Gear, would change the ramps at the corners where the first setting runs to the end, and would cost more there.
+A blank cell was not run. The stop falls at the same time point with either linear solver and without device bypass, so it is Newton's method on the circuit's equations that fails there, not the linear solver or device bypass. With gate tunneling off in a copy of the kit's models (igcmod=0) in every device, the three stopping settings ran to the end. With it off in the regulator alone, the second setting and 7 ps still stopped, and in the ring alone 7 ps still stopped, at other times, so the stop could not be laid on one block (build/sim/oscrerun/scratch/model). These copies served only to locate the stop. Whether a ramp meets such a point follows the step's exact value. With charge control alone 9 and 8 ps pass where 10 ps stops, and with both tolerances 7 ps stops where 5 ps passes. The fast ramp, which runs beside the slow one, crosses the same vctrl in half as many ring cycles and ran to its end at 10 ps at every corner. Its ring reached 8.07 GHz at the top at -40 C and 7.48 GHz at 25 C, but the table shows no link between a ring's steps a cycle and a stop, since 7 ps, about 18 steps a cycle at the top, stopped, and waiting for the fast ramp would put the two ramps in series. The only run before the ramps, the pump's DC sweep, says nothing of the ring. No setting was changed. Starting every slow ramp at the third setting, or with Gear, would change the ramps at the corners where the first setting runs to the end, and would cost more there.
 
 ### Band search runs
 
