@@ -628,8 +628,8 @@ def noise_deck(header_text, netlist_path, band, bias, vdd_name="vdd"):
 
     An operating point at each bias point prints the band decoder's nodes, which check_noise_log
     compares with the band code. Each .noise after it solves the same circuit again from the same
-    start: with the operating points added, the deck of the whole CI run of commit d4da10d at
-    tt_0v70_25c wrote its 100 noise tables the same to the last digit.
+    start: with the operating points added, the decks of the whole CI run of commit d4da10d at
+    its three corners each wrote their 100 noise tables the same to the last digit.
     """
     band_lines = [f"vband{bit} band{bit} 0 {{{level}*{vdd_name}}}"
                   for bit, level in zip((2, 1, 0), oscillator.band_levels(band))]

@@ -39,7 +39,7 @@ The decoder's levels follow from the band code. Band k turns off the plates 0 to
 
 The windows come from the `reg` bench's cycle noise decks of the whole CI run of commit d4da10d, rerun by hand at every corner and temperature with the nodes printed (build/sim/jitterdensity/opcheck). Over both loads and all 16 points no decoder node lay more than 2.6 mV from its rail, and copy3 sat at 17 to 27 mV, within 1 mV of the splitter's input stack node in3. The other DC solution did not appear in these runs, nor in a rerun of the oscillator deck of that trial's corner with and without `noopiter` (build/sim/jitterdensity/altsolution), so the test of the check uses a real log of the noise deck with one point's any10_p1 and copy3 moved by 0.63 V, written by tests/cases/operating_point/make_logs.py. A point whose line is missing or can't be read fails the run as well.
 
-The ring's own noise deck (`ring_noise.noise_deck`) makes the same check of the decoder at each of its 20 bias points, with an operating point of its own before the five `.noise` runs there. Each `.noise` solves its operating point again from the same start, and with these operating points added, the deck of the whole CI run of commit d4da10d at tt_0v70_25c, band 5, wrote its 100 noise tables the same to the last digit (build/sim/jitterdensity/ringbias). The added operating points cost 4.4 s of the deck's 27 s of CPU there.
+The ring's own noise deck (`ring_noise.noise_deck`) makes the same check of the decoder at each of its 20 bias points, with an operating point of its own before the five `.noise` runs there. Each `.noise` solves its operating point again from the same start, and with these operating points added, the decks of the whole CI run of commit d4da10d at tt_0v70_25c (band 5), ss_0v665_125c (band 7) and ff_0v735_m40c (band 2) each wrote their 100 noise tables the same to the last digit, and no decoder node lay more than 0.24 mV from its rail (build/sim/jitterdensity/ringbias). The added operating points cost 4.4 s of the deck's 27 s of CPU there.
 
 ## Results
 
