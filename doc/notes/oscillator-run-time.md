@@ -197,7 +197,7 @@ Each operating point saves one run of about 900 time points, six in a CI run. Th
 | `loop`, tt_0v70_25c | 0.4750771 V | 0.4750771 V | 13.75120 GHz/V | 13.75120 GHz/V |
 | `loop`, ss_0v665_125c | 0.4988775 V | 0.4988731 V | 10.04110 GHz/V | 10.04821 GHz/V |
 
-At ff_0v735_m40c and tt_0v70_25c the target lies below the band's middle, so vctrl comes from the low edge and the middle, and the high edge changes nothing. At ss_0v665_125c band 7's middle lies below 3.0 GHz, and the high edge sets the estimate. Its frequency moved by 0.03 %, within ngspice's relative tolerance of 1e-3, which moved the estimate and the pair of runs about it by 0.04 mV, and the gain read over that pair's 10 mV by 0.07 to 0.08 %. In the `pump` bench that moves the spur of -79.93 dBc by 0.007 dB, against a margin of 45 dB. The `pump` and `loop` benches themselves were not run with this change.
+At ff_0v735_m40c and tt_0v70_25c the target lies below the band's middle, so vctrl comes from the low edge and the middle, and the high edge changes nothing. At ss_0v665_125c band 7's middle lies below 3.0 GHz, and the high edge sets the estimate. Its frequency moved by 0.03 %, within ngspice's relative tolerance of 1e-3, which moved the estimate and the pair of runs about it by 0.04 mV, and the gain read over that pair's 10 mV by 0.07 to 0.08 %. The `pump` bench at ss_0v665_125c was run with the change (`signoff sim signoff/montile.toml pump --corner ss_0v665_125c -j 2`, build/sim/oscrerun/pump-ss), with 87 ngspice runs against 88 in the CI run and 808 s of user time. Every figure came out as in the CI run but the spurs, which follow the gain: `spur_dbc` moved from -79.9309 to -79.9238 dBc, and the spurs at codes 0 and 6 by the same 0.0071 dB, against a margin of 45 dB. The `loop` bench was not run with this change, and the `pump` bench was not run at the other corners, where its operating point came out the same.
 
 ### Slow ramp of the window
 
