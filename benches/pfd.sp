@@ -45,8 +45,7 @@ xcase_a15 ref_a_src fb_a_src ref_a15 fb_a15 up_a15 upb_a15 dn_a15 dnb_a15 vdd vd
 xcase_b15 ref_b_src fb_b_src ref_b15 fb_b15 up_b15 upb_b15 dn_b15 dnb_b15 vdd vdd vdd vdd vdd pfd_case
 xcase_c15 ref_c_src fb_c_src ref_c15 fb_c15 up_c15 upb_c15 dn_c15 dnb_c15 vdd vdd vdd vdd vdd pfd_case
 
-* Start the operating point from idle outputs, since it fails to converge at ss and -40 C
-* without a hint
+* Start the operating point from idle outputs
 .nodeset v(up_a0)=0 v(upb_a0)={vdd} v(dn_a0)=0 v(dnb_a0)={vdd}
 .nodeset v(up_b0)=0 v(upb_b0)={vdd} v(dn_b0)=0 v(dnb_b0)={vdd}
 .nodeset v(up_c0)=0 v(upb_c0)={vdd} v(dn_c0)=0 v(dnb_c0)={vdd}
@@ -66,6 +65,11 @@ xcase_c15 ref_c_src fb_c_src ref_c15 fb_c15 up_c15 upb_c15 dn_c15 dnb_c15 vdd vd
 .tran 5p 6n
 
 .control
+
+* Fall back on a transient operating point, 1 us in steps of at most 100 ps, where gmin and source
+* stepping fail, as they do at ss and -40 C. ngspice's default steps of 100 ns stop there with
+* "timestep too small".
+optran 1 1 1 100p 1u 0
 run
 let half = v(vdd)[0]/2
 

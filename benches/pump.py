@@ -28,6 +28,12 @@ OPTIONS = ".option method=trap trtol=1 chgtol=1e-16"
 # own sequence.
 DC_OPTIONS = ".option gminsteps=0"
 
+# Fall back on ngspice's transient operating point, 1 us long in steps of at most 100 ps, where
+# both stepping methods fail. At ss_0v665_125c with temp=-40 the preset deck fails source and
+# gmin stepping, and ngspice's default steps of 100 ns then stop with "timestep too small".
+TRANSIENT_OP_STEP = "100p"
+TRANSIENT_OP_STOP = "1u"
+
 # Largest time step of the balance runs: 40 ps gave the balance offsets of 5 ps within 0.07 ps at
 # tt_0v70_25c (codes 0, 6 and 15, and two mismatch seeds) at under half the CPU. The ripple runs
 # take 40 ps too, which read every harmonic at tt_0v70_25c within 1 % of 5 ps at a third of the
@@ -55,6 +61,12 @@ def clock_pwl(edges, vdd):
     return " ".join(points)
 
 
+def transient_start(options):
+    """ngspice's optran line for a DC deck, keeping the deck's own choice of gmin stepping."""
+    gmin_stepping = 0 if "gminsteps=0" in options else 1
+    return f"optran 1 {gmin_stepping} 1 {TRANSIENT_OP_STEP} {TRANSIENT_OP_STOP} 0"
+
+
 def preset_deck(header_text, netlist_path, vdd, options=DC_OPTIONS):
     """DC deck: six idle pumps, each preset code with and without a probe current."""
     lines = ["* montile pump presets", header_text, f".include {netlist_path}", "", options,
@@ -71,7 +83,7 @@ def preset_deck(header_text, netlist_path, vdd, options=DC_OPTIONS):
               "vmeter_off vdd vdd_off 0",
               "xpump_off low high low high vss vdd vdd vss vss vss vctrl_off ibias_off vdd_off vss chargepump",
               "vhold_off vctrl_off 0 {vdd/2}",
-              "", ".control", "op"]
+              "", ".control", transient_start(options), "op"]
     names = [f"{zone}_{probe}" for zone in PRESET_CODES for probe in ("open", "probe")]
     lines += [f"let v_{name} = v(vctrl_{name})" for name in names]
     lines += ["let supply_off = i(vmeter_off)"]
@@ -129,7 +141,7 @@ def code_deck(header_text, netlist_path, vdd, vctrl, options=DC_OPTIONS):
               "vmeter_up force vctrl_up 0", "vmeter_down force vctrl_down 0",
               f"xpump_up high low low high {trims} vss vss vctrl_up ibias_up vdd vss chargepump",
               f"xpump_down low high high low {trims} vss vss vctrl_down ibias_down vdd vss chargepump",
-              "", ".control"]
+              "", ".control", transient_start(options)]
     for code in range(16):
         lines += [f"alter vtrim{bit} dc={vdd if code >> bit & 1 else 0}" for bit in (3, 2, 1, 0)]
         lines += ["op", "let up_current = -i(vmeter_up)", "let down_current = i(vmeter_down)",
