@@ -148,7 +148,7 @@ def run_flow(work):
 
 
 def rerun_from_routing(source, work):
-    """Route and finish again from the clean run's pre-route database and count what the router left."""
+    """Route again from the clean run's pre-route database and count what the router left."""
     for name in ("4_cts.odb", "4_cts.sdc"):
         if not (source / "results" / name).is_file():
             raise FlowError(f"the pre-route database {source / 'results' / name} is missing")

@@ -16,6 +16,12 @@ export ASAP7_USE_VT = LVT
 # The flow takes the first period in the SDC otherwise, which is ref_clk's.
 export ABC_CLOCK_PERIOD_IN_PS = 800
 
+# Leave the adders to ABC's timing-driven mapping
+# The platform's full-adder map builds ripple chains of FA and HA cells, whose
+# modulator accumulators missed the fast corner's fb_clk by 13 ps before any
+# wire. Without it the logic gains about 7 % in cells and meets that period.
+export ADDER_MAP_FILE =
+
 # Synthesise for the slow corner, then repair at both corners
 export CORNER         = WC
 export CORNERS        = slow fast

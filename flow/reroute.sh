@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Logic flow from routing
 #
-# Routes and finishes the logic again from the pre-route database of an earlier
+# Routes the logic again from the pre-route database of an earlier
 # run of flow/run.sh (its results/4_cts.odb and 4_cts.sdc, after the fast
 # corner's repair), with the flow settings of this tree. Usage:
 #   flow/reroute.sh SOURCE_RUN [RUN_FOLDER]
@@ -33,7 +33,9 @@ mkdir -p "$work/results"
 cp "$source/results/4_cts.odb" "$source/results/4_cts.sdc" "$work/results/"
 echo "flow: routing again from $source/results/4_cts.odb into $work"
 
-# Route and finish without remaking the earlier steps
+# Route without remaking the earlier steps
+# Stop after detailed routing, since the router's report and log hold all
+# that the rerun counts, and fill, merge and the final report add minutes.
 export MONTILE_ROOT=$root
 make -C "$FLOW_HOME" --no-print-directory \
   DESIGN_CONFIG="$root/flow/config.mk" \
@@ -42,5 +44,5 @@ make -C "$FLOW_HOME" --no-print-directory \
   OBJECTS_DIR="$work/objects" \
   REPORTS_DIR="$work/reports" \
   RESULTS_DIR="$work/results" \
-  do-route do-finish
+  do-route
 echo "flow: done, results in $work/results"

@@ -8,7 +8,7 @@ The logic (`montile_logic`, every file in `rtl/`) is placed and routed by the st
 |---|---|
 | `make flow` | Runs the flow into `build/flow/run` |
 | `flow/run.sh DIR` | Runs the flow into `DIR` |
-| `flow/reroute.sh RUN [DIR]` | Routes and finishes again from the pre-route database of an earlier run `RUN`, into `DIR` or `build/flow/reroute` |
+| `flow/reroute.sh RUN [DIR]` | Routes again, without finishing, from the pre-route database of an earlier run `RUN`, into `DIR` or `build/flow/reroute` |
 | `python3 benches/flow.py` | Runs the flow into `build/sim/flow/bench/run`, times the layout and prints the figures below |
 | `python3 benches/flow.py --from-routing RUN` | Reroutes from `RUN` into the folder `reroute` beside it and fails on any violation that the router leaves |
 
@@ -126,7 +126,7 @@ says = "layout violations after rerouting"
 
 ## Planted layout fault
 
-`tests/faults/flow_router_first_pass.patch` stops the detailed router after its first iterations, a setting that a designer might make to shorten the flow. The `fault_layout` entry of the section Sign-off applies it to a copy of the project and its build, and reroutes there from the clean run's pre-route database (`python3 benches/flow.py --from-routing build/signoff/montile/spec/flow/tt_0v70_25c/run`, the `flow` bench's run folder in a sign-off run). The rerun skips synthesis, placement and the tree, routes and finishes with the patched settings, and counts violations as the bench does. It prints `layout violations after rerouting` and fails when the router leaves any. It fails with another message when the pre-route database is missing or the flow stops, so neither counts as a catch.
+`tests/faults/flow_router_first_pass.patch` stops the detailed router after its first iterations, a setting that a designer might make to shorten the flow. The `fault_layout` entry of the section Sign-off applies it to a copy of the project and its build, and reroutes there from the clean run's pre-route database (`python3 benches/flow.py --from-routing build/signoff/montile/spec/flow/tt_0v70_25c/run`, the `flow` bench's run folder in a sign-off run). The rerun skips synthesis, placement and the tree, routes with the patched settings, stops after detailed routing, and counts violations as the bench does. It prints `layout violations after rerouting` and fails when the router leaves any. It fails with another message when the pre-route database is missing or the flow stops, so neither counts as a catch.
 
 The entry was tried on a copy of the project in `/tmp` with the patch applied and the pre-route database of the run `build/sim/flow-helper/official` in the sign-off's folder. The rerun printed 250 DRC markers after detailed routing, 0 antenna nets and `layout violations after rerouting`, and exited with 1, after 1695 s of wall time (2863 s of CPU). Without the database it printed `the pre-route database ... is missing` and exited with 1.
 
