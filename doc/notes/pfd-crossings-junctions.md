@@ -16,7 +16,7 @@ The pump bench at the same crossing (`signoff sim signoff/montile.toml pump --co
 
 ## Slow process, -40 C, 0.665 V
 
-`signoff sim signoff/montile.toml pfd --corner ss_0v665_125c --at temp=-40` (run `pfd-r2-ss_m40c`) stopped in its operating point, which fails even from idle outputs now that the junctions are in. A supply that ramps up from 0 V lets the operating point converge, but the starved stage's gate then starts at 0 V behind the 500 fF on its tap and needs about 20 ns to reach its bias, so the reset never fires within the run. Extra `.nodeset` and `.ic` lines on the reset path, `rshunt`, a larger `gmin` and more stepping did not converge it either. The pump bench's preset deck fails in the same way at this crossing (run `pump-r2-ss_m40c`), which points at the preset's operating point, but the cause was not isolated.
+`signoff sim signoff/montile.toml pfd --corner ss_0v665_125c --at temp=-40` (run `pfd-r2-ss_m40c`) stopped in its operating point, which fails even from idle outputs now that the junctions are in. A supply that ramps up from 0 V lets the operating point converge, but the starved stage's gate then starts at 0 V behind the 500 fF on its tap and needs about 20 ns to reach its bias, so the reset never fires within the run. Extra `.nodeset` and `.ic` lines on the reset path, `rshunt`, a larger `gmin` and more stepping did not converge it either. The pump bench's preset deck fails in the same way at this crossing (run `pump-r2-ss_m40c`), which points at the preset's operating point, but the cause was not isolated. The note Operating point at the slow cold crossing gives the cause and the mend of both.
 
 The pump bench's own transient deck for the static phase error (PFD, pump at code 6 and loop filter, started with `.ic` at 0.472 V) does converge at this crossing. Run outside signoff, with a header of the same models, temperature, supply and spreads and with the schematics' netlists, it gave an overlap of `up` and `dn` of 158 ps with aligned inputs, 10 ps more than before the junctions. Its static phase error is in the table below.
 

@@ -13,3 +13,31 @@ The usable window's bottom moved from 0.395 to 0.390 V when the regulator's inpu
 The low divider's bottom resistor went from 222 to 214 Ohm. The `pump` bench (`signoff sim signoff/montile.toml pump`) then gives the low preset at 0.444 V at ff_0v735_m40c with no zone miss (run folder build/sim/runs/pump-ff2), and at tt_0v70_25c and ss_0v665_125c at 0.422 and 0.398 V, inside their zones (run folders build/sim/runs/pump-tt2 and pump-ss2). The preset's output resistance stays at 97 to 155 Ohm.
 
 While rerunning the bench, the operating point of the static phase error's mismatch seed 18 failed at ff_0v735_m40c ("trouble with node ibias"). The pump's transient deck now starts the bias near its diode voltage with a nodeset, as the oscillator decks do, and the seeds' static phase error came out the same as before (12.16 ps worst).
+
+## Fast process, 125 C, 0.665 V
+
+Before the divider moved to 214 Ohm, a crossing run at this corner put the low preset at 0.406 V, 4 mV above the top of its zone. The crossing was run again outside CI on the 214 Ohm divider with `signoff sim signoff/montile.toml pump --corner ff_0v735_m40c --at temp=125 --at vdd=0.665` (run folder `build/sim/crossing/pump-ff-hot`). All figures are schematic-level.
+
+| Figure | Value |
+|---|---|
+| Usable window | 0.350 to 0.545 V |
+| Low zone | 0.350 to 0.399 V (top at 0.39875 V) |
+| Low preset | 0.4004 V |
+| `preset_zone_misses` | 1 |
+| Mid and high presets | 0.473 and 0.538 V, inside their zones |
+| Preset output resistance | 106 Ohm |
+
+The low preset still sits 1.7 mV above its zone. The preset is a fixed share of vdd, about 0.602 at 0.665 V, and the bottom of the usable window at this crossing is the regulator's, 40 mV below its 0.390 V at ff_0v735_m40c. The same run also gave a static phase error of 29.6 ps at trim code 0 against the 20 ps of the stretch row (8.7 ps at code 6).
+
+A bottom resistor of 208 Ohm would mend the crossing. The bench's preset deck, run outside signoff with the bench's header and the biased netlist with only that resistor changed (folder `build/sim/crossing/scratch`), gave these low presets.
+
+| Corner | Low zone | 214 Ohm | 208 Ohm |
+|---|---|---|---|
+| tt_0v70_25c | 0.385 to 0.4375 V | 0.4216 V | 0.4173 V |
+| ss_0v665_125c | 0.380 to 0.4238 V | 0.3976 V | 0.3936 V |
+| ff_0v735_m40c | 0.390 to 0.4488 V | 0.4444 V | 0.4399 V |
+| ff, 125 C, 0.665 V | 0.350 to 0.3988 V | 0.4004 V | 0.3964 V |
+
+The zones are those of the CI run of commit d4da10d and of `pump-ff-hot`. The 214 Ohm column equals the figures of those runs. The worst preset resistance falls from 122, 153 and 97 Ohm to 121, 152 and 96 Ohm at the three signoff corners.
+
+The resistor was not changed. The model and loop benches take the presets from their own runs of the pump, and neither they nor the pump bench as a whole were run on 208 Ohm. The slow process at -40 C and 0.665 V gives the low preset at the same 0.4004 V (note Operating point at the slow cold crossing), and its usable window was not measured, so a lower share could move the miss to that crossing.
