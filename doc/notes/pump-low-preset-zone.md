@@ -37,7 +37,10 @@ A bottom resistor of 208 Ohm would mend the crossing. The bench's preset deck, r
 | ss_0v665_125c | 0.380 to 0.4238 V | 0.3976 V | 0.3936 V |
 | ff_0v735_m40c | 0.390 to 0.4488 V | 0.4444 V | 0.4399 V |
 | ff, 125 C, 0.665 V | 0.350 to 0.3988 V | 0.4004 V | 0.3964 V |
+| ss, -40 C, 0.665 V | 0.395 to 0.440 V | 0.4004 V | 0.3963 V |
 
-The zones are those of the CI run of commit d4da10d and of `pump-ff-hot`. The 214 Ohm column equals the figures of those runs. The worst preset resistance falls from 122, 153 and 97 Ohm to 121, 152 and 96 Ohm at the three signoff corners.
+The zones are those of the CI run of commit d4da10d, of `pump-ff-hot` and of `build/sim/crossing/pump-ss-cold-optran`. At the slow cold crossing the deck reached its operating point through the transient start (note Operating point at the slow cold crossing). The 214 Ohm column equals the figures of those runs. The worst preset resistance falls from 122, 153 and 97 Ohm to 121, 152 and 96 Ohm at the three signoff corners.
 
-The resistor was not changed. The model and loop benches take the presets from their own runs of the pump, and neither they nor the pump bench as a whole were run on 208 Ohm. The slow process at -40 C and 0.665 V gives the low preset at the same 0.4004 V (note Operating point at the slow cold crossing), and its usable window was not measured, so a lower share could move the miss to that crossing.
+Both crossings run at 0.665 V, where the low preset is nearly the same share of vdd. Between them they leave the low preset only 0.395 to 0.39875 V, a span of under 4 mV. With 208 Ohm it would sit 1.3 mV above the bottom of the slow cold crossing's zone and 2.4 mV below the top of the fast hot one's.
+
+The resistor was not changed. The model and loop benches take the presets from their own runs of the pump, and the model's plant moves `vctrl` to the low preset when the logic selects it. Neither those benches nor the pump bench as a whole were run on 208 Ohm.
