@@ -53,4 +53,8 @@ The pfd bench then ran through at the crossing (`signoff sim signoff/montile.tom
 |---|---|---|---|---|
 | 157.65 | 156.28 | 154.67 | 1.35 | 5.47 |
 
-The reset overlap misses its 40 to 60 ps window here, as the crossings notes describe. The pump bench at the crossing (`build/sim/crossing/pump-ss-cold-optran`) now gets past its preset deck, with the presets at 0.4745, 0.4004 and 0.5391 V, a worst preset resistance of 149 Ohm, a usable window of 0.395 to 0.575 V and no preset outside its zone.
+The reset overlap misses its 40 to 60 ps window here, as the crossings notes describe.
+
+The pump bench at the crossing (`build/sim/crossing/pump-ss-cold-optran`) now gets past both DC decks. It gave the presets at 0.4745, 0.4004 and 0.5391 V, a worst preset resistance of 149 Ohm, a usable window of 0.395 to 0.575 V with no preset outside its zone, and code currents of 9.24 to 43.67 uA with a worst mismatch of 1.08 %. The code deck took about 20 minutes, since every one of its 16 operating points falls through to the transient start.
+
+The bench then stopped in its first balance run, at code 0 without mismatch, with "timestep too small" at the bias node 0.19 ns after the first reference edge. That is a transient that fails, not an operating point, and it is not mended. The same deck with a largest step of 10 ps in place of 40 ps ran through once outside signoff (folder `build/sim/crossing/scratch`). The other balance runs at this crossing were not tried.
