@@ -159,7 +159,7 @@ Lesser findings of the loop review
      - The project row pushing_top_band.
    * - The pump's static phase error at the crossing with a 148 ps reset overlap (ss, -40 C, 0.665 V) was estimated near 40 ps, and the dead zone at 32 ps overlap (ff, 125 C, 0.665 V) was unchecked.
      - Measured once outside CI: 38.3 ps worst over 19 seeds at the first crossing, against the 20 ps stretch row, and no dead zone at the second. Not mended, because a steadier reset delay needs a bias input into the PFD.
-     - Listed in ``signoff/pending`` (pfd_reset_crossings, pfd_bench_cold_op).
+     - Listed in ``signoff/pending`` (pfd_reset_crossings, pump_bench_cold_transient). The operating points of the pfd and pump benches at the slow cold crossing now solve (note Operating point at the slow cold crossing).
    * - Power counted the 10 uA bias twice.
      - The loop bench counts it once.
      - ``loop`` bench: row power.
@@ -222,8 +222,8 @@ The loop with its logic, model, jitter estimate and doubled wire loads was read 
    * - DR-33
      - The SDC timed fb_clk at 800 ps for a word the logic never launches, so the setup miss at the slow corner is spurious and a real miss at the fast corner is hidden.
      - setup miss at ss is spurious, a miss at ff is hidden
-     - Each Liberty corner of the flow is timed at the shortest fb cycle of the sign-off corner that it stands for: word 5 at 1.1 times the ring's fastest from the divider bench, 1085 ps at the slow corner and 530 ps at the fast corner, the 10 % covering the crossings. The flow's sessions take the slow period, and a repair step of its own times the fast corner alone at its period. The MASH's input is registered and its first sum split at the seed step, and the sine generator's product is split into two half products, each with the modulator's output unchanged cycle for cycle. The planted layout fault reruns the flow from the clean run's pre-route database. Open: the flow bench and its planted fault are not sign-off entries yet, because the flow takes 22.5 minutes and its rerun about 17, and no clean layout of the final RTL has been timed at each corner.
-     - ``flow/constraints.sdc`` and page Logic flow (sections Clocks and corners, Sign-off). ``tb/modulator_tb.sv`` in Icarus, Verilator and on gates, ``tests/test_driver.py``, ``tests/test_flow.py``. Rows flow_violations, flow_setup_slack, flow_hold_slack and fault_layout in ``signoff/pending``. Notes Flow: one fb_clk period for two corners, Flow: the sine generator's product misses the fb_clk cycle, Flow: run time above its budget.
+     - Each Liberty corner of the flow is timed at the shortest fb cycle of the sign-off corner that it stands for: word 5 at 1.1 times the ring's fastest from the divider bench, 1085 ps at the slow corner and 530 ps at the fast corner, the 10 % covering the crossings. The flow's sessions take the slow period, and a repair step of its own times the fast corner alone at its period. The MASH's input is registered and its first sum split at the seed step, and the sine generator's product is split into two half products, each with the modulator's output unchanged cycle for cycle. The flow leaves the adders to ABC's timing-driven mapping, since the platform's full-adder cells made ripple chains of the modulator's accumulators that missed the fast corner by 22 ps on a routed layout. The ``flow`` bench and the planted layout fault are sign-off entries, and the fault reruns the flow from routing on the clean run's pre-route database. The run ``build/sim/flowfinal/C`` routed clean and met setup by 40.29 ps at the fast corner and 168.76 ps at the slow one, with 16.26 ps of hold slack (layout).
+     - ``flow`` bench: rows flow_violations, flow_setup_slack, flow_hold_slack and logic_area, and the fault ``fault_layout``, in every CI run. ``flow/constraints.sdc`` and page Logic flow (sections Clocks and corners, Sign-off). ``tb/modulator_tb.sv`` in Icarus, Verilator and on gates, ``tests/test_driver.py``, ``tests/test_flow.py``. Notes Flow: one fb_clk period for two corners, Flow: the sine generator's product misses the fb_clk cycle, Flow: ripple adders miss the fast corner's fb_clk, Flow: run time above its budget.
 
 Lesser findings of the calibrated loop
 --------------------------------------
@@ -248,20 +248,23 @@ Lesser findings of the calibrated loop
      - Run once outside CI at ff, 125 C, 0.665 V: no wrong cycle at 7.07 and 0.965 GHz, least fb high time 2.004 cycles.
      - Note Divider at the fast, hot, low-supply crossing.
    * - The regulator's ``.noise`` ran at the ring's DC trip point.
-     - The ``reg`` bench reads the output noise as the average of ``.noise`` runs at 16 bias points of one cycle of the running ring, with the stage outputs held and vreg free, and prints the trip-point figure and the 8-point average beside it. The cycle average reads 4 to 6 % below the trip point. The model bench's jitter estimate still takes the regulator's density at the trip point, which is the higher of the two.
-     - Row regulator_noise in the ``reg`` bench at every corner and temperature. ``tests/test_regulator_noise.py``. Note Regulator noise.
+     - The ``reg`` bench reads the output noise as the average of ``.noise`` runs at 16 bias points of one cycle of the running ring, with the stage outputs held and vreg free, and prints the trip-point figure and the 8-point average beside it. The cycle average reads 4 to 6 % below the trip point. The model bench's jitter estimate takes the same cycle average in its own run, and both noise decks fail a run whose operating point leaves the band decoder or the bias splitter off its level.
+     - Row regulator_noise in the ``reg`` bench at every corner and temperature, and row jitter in the ``model`` bench (2.37 ps at tt_0v70_25c in ``build/sim/jitterdensity/tt``, an estimate). ``tests/test_regulator_noise.py``, ``tests/test_noise.py``, ``tests/test_ring_noise.py``. Notes Regulator noise and The jitter estimate's regulator density.
    * - The asynchronous clock group left the Gray bus and the handshake's held words untimed.
      - Both directions between ``ref_clk`` and ``fb_clk`` are bounded at one ``fb_clk`` period with ``set_max_delay -ignore_clock_latency``, since OpenSTA takes no ``-datapath_only``. Hold between the clocks is cut.
-     - ``flow/constraints.sdc``, page Logic flow (section Crossings) and note Flow: bounds on the clock crossings. Timed only on the planted fault's layout so far, with 322 ps to spare at the fast corner, since the flow is not in sign-off yet.
+     - ``flow/constraints.sdc``, page Logic flow (section Crossings) and note Flow: bounds on the clock crossings. Row flow_setup_slack in the ``flow`` bench, which times the bounds at each corner.
    * - A late acknowledge of an abandoned request could be taken for the new one, a fall into ``failed`` left the tone running, and lock was declared after a test without a fresh window.
      - The sequencer and the threshold counter ignore an answer in the cycle of their own request strobe, since it belongs to the abandoned request. A failed reading or trim sends a mode-0 request first, and a request time-out queues one. Lock after a test is declared only on a window that the lock detector has just judged.
      - Logic bench cases ``abandoned_acknowledge``, ``failed_turns_tone_off`` and ``lock_after_test``, row logic_bench. Each missed on the logic before the fix. Notes An abandoned request's answer taken for the next one, The modulator left running in state failed, and Lock declared after a test without a fresh window.
+   * - A loss of lock soon after each lock searched again without end, busy with ``cal_fail`` low, since only runaways were counted.
+     - The sequencer counts the losses of lock of a retune before a lock has held 65536 cycles, and the third ends the retune like a repeated runaway: ``cal_fail``, preset low, the searched band kept and the state ``failed``. A retune whose loop loses each lock stays busy for at most 3691 reference cycles at the reset settings, plus the time that each of its three locks holds (page Logic).
+     - Logic bench cases ``lock_loss_recovers`` and ``lock_loss_persistent`` (``cal_fail`` 1254 reference cycles after the retune), row logic_bench. The persistent case missed on the logic before the fix. Note Losses of lock that searched again for ever.
    * - About 1,000 tie cells held the set pins of asynchronous-reset flip-flops.
      - Only the outputs, both sides of each clock crossing and the reset synchronisers keep an asynchronous reset. Every other register resets synchronously from a second reset synchroniser of its clock, which releases on the same edge. Synthesis now gives 89 flip-flops with an asynchronous reset, against 1002.
      - ``make logic-test`` (the reset test in Icarus, lint, synthesis) and row logic_reset. Note Tie cells on the flip-flops' set and reset pins.
    * - Three swaps of cell library were counted as three design attempts at the setup miss.
-     - The attempts are now changes of the RTL: the registered MASH input with the first sum split at the seed step, then the sine generator's product split into two half products. The flow's setup row stays pending until a clean layout is timed at each corner.
-     - Listed in ``signoff/pending`` (flow_setup_slack). Notes Flow: the modulator's first accumulator misses the fb_clk cycle and Flow: the sine generator's product misses the fb_clk cycle.
+     - The attempts are changes of the design: the registered MASH input with the first sum split at the seed step, the sine generator's product split into two half products, and the adders left to ABC's timing-driven mapping. The third met setup at both corners on a clean layout.
+     - Row flow_setup_slack in the ``flow`` bench. Notes Flow: the modulator's first accumulator misses the fb_clk cycle, Flow: the sine generator's product misses the fb_clk cycle and Flow: ripple adders miss the fast corner's fb_clk.
    * - ``parameters.py`` and the model's page quoted figures of earlier runs.
      - Both name the run that each figure comes from.
      - The model's page and ``montile/parameters.py``.

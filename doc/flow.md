@@ -32,6 +32,7 @@ The flow's own sessions load both corners at once, and OpenSTA holds one period 
 | `SYNTH_HIERARCHICAL` | left at 0 | The layout is timed flat, and a flat netlist lets synthesis optimise across the modulator's and the counters' boundaries |
 | `ASAP7_USE_VT` | `LVT` | Low threshold voltage cells, as in the analog blocks |
 | `ABC_CLOCK_PERIOD_IN_PS` | 800 | Maps the logic for a cycle shorter than the slow corner's 1085 ps, since the fast corner's 530 ps binds the modulator harder than the slow one. The flow otherwise takes the first period in the SDC, which is `ref_clk`'s 4000 ps |
+| `ADDER_MAP_FILE` | empty | Leaves the adders to ABC's timing-driven mapping. The platform's full-adder map builds each of the modulator's 25-bit accumulators as a chain of FA and HA cells, which missed the fast corner's 530 ps (note Flow: ripple adders miss the fast corner's fb_clk) |
 | `CORNER` | `WC` | Synthesises against the slow Liberty, since the platform's default is the fast one |
 | `CORNERS` | `slow fast` | Lets every repair step of the flow see both corners, with `SLOW_LIB_FILES` = `$(WC_NLDM_LIB_FILES)` and `FAST_LIB_FILES` = `$(BC_NLDM_LIB_FILES)` |
 | `SETUP_SLACK_MARGIN`, `HOLD_SLACK_MARGIN` | 10 ps | Leaves room for the difference between the flow's two-corner sessions and the bench's one-corner timing |
@@ -107,66 +108,50 @@ The bench times each corner in its own OpenROAD session (`flow/final_timing.tcl`
 
 ## Sign-off
 
-The `flow` bench and its planted fault are not entries of `signoff/montile.toml` yet, so a CI run neither runs the flow nor judges the rows flow_violations, flow_setup_slack and flow_hold_slack. The flow takes 22.5 minutes of wall time and 62 CPU-minutes on a quiet machine, and the planted fault's rerun from routing about 17 minutes more, while the CI without them already runs past its 75 minutes. The rows and the fault stand in `signoff/pending` with their last figures. To enter them, add this to the configuration.
+The `flow` bench and its planted fault are entries of `signoff/montile.toml`, so every CI run runs the flow and judges the rows below at the bench's figures.
 
-```
-[[bench]]
-name = "flow"
-command = "python3 benches/flow.py"
-no_corners = "the flow times the routed logic at its own slow and fast Liberty corners, each against its own fb_clk period, so no simulation corner bears on it"
-minutes = 120
+| Row | Figure | Limit |
+|---|---|---|
+| flow_violations | `flow.violations` | at most 0 |
+| flow_setup_slack | `flow.setup_slack_ps` | at least 0 ps |
+| flow_hold_slack | `flow.hold_slack_ps` | at least 0 ps |
+| logic_area | `flow.area_um2` | printed, no limit |
 
-[[fault]]
-name = "fault_layout"
-patch = "tests/faults/flow_router_first_pass.patch"
-needs = ["build/signoff/montile/spec/flow/tt_0v70_25c/run/results/4_cts.odb", "build/signoff/montile/spec/flow/tt_0v70_25c/run/results/4_cts.sdc"]
-command = "python3 benches/flow.py --from-routing build/signoff/montile/spec/flow/tt_0v70_25c/run"
-says = "layout violations after rerouting"
-```
+The bench's entry has `no_corners`, since the flow times the logic at its own two Liberty corners, and allows 120 minutes. The fault entry `fault_layout` names the clean run's pre-route database under `needs`, so that sign-off copies it into the patched copy of the project, and reruns the flow from routing there.
 
 ## Planted layout fault
 
 `tests/faults/flow_router_first_pass.patch` stops the detailed router after its first iterations, a setting that a designer might make to shorten the flow. The `fault_layout` entry of the section Sign-off applies it to a copy of the project and its build, and reroutes there from the clean run's pre-route database (`python3 benches/flow.py --from-routing build/signoff/montile/spec/flow/tt_0v70_25c/run`, the `flow` bench's run folder in a sign-off run). The rerun skips synthesis, placement and the tree, routes with the patched settings, stops after detailed routing, and counts violations as the bench does. It prints `layout violations after rerouting` and fails when the router leaves any. It fails with another message when the pre-route database is missing or the flow stops, so neither counts as a catch.
 
-The entry was tried on a copy of the project in `/tmp` with the patch applied and the pre-route database of the run `build/sim/flow-helper/official` in the sign-off's folder. The rerun printed 250 DRC markers after detailed routing, 0 antenna nets and `layout violations after rerouting`, and exited with 1, after 1695 s of wall time (2863 s of CPU). Without the database it printed `the pre-route database ... is missing` and exited with 1.
+Sign-off runs the fault's command on a clean copy too, where it must pass, so a CI run routes the logic three times: once in the bench and twice from the pre-route database.
+
+Both reruns were tried by hand from the pre-route database of the run `build/sim/flowfinal/C`. The clean rerun (`build/sim/flowfinal/C/reroute`) and the patched one (a copy of `flow/` and `benches/` with the patch applied, `build/sim/flowfault`) give the figures of the section Last run.
 
 ## Last run
 
-The last run is `signoff sim signoff/montile.toml flow -j 2 --out build/sim/flow-helper/official`, made on a copy of the project at commit bc38c92 with the flow's earlier settings (40 % utilisation, placement density 0.60, two threads). Its run folder is `build/sim/flow-helper/official/spec/flow/tt_0v70_25c/run`. The bench's entry then allowed 40 minutes, and the run hit that time-out in the third iteration of detailed routing, with 250 markers left after the second, so it gave no figures. The entry now allows 120 minutes.
+The last run is `python3 benches/flow.py` with its run folder in `build/sim/flowfinal/C`, on the RTL of commit 474da4a with the settings above, on this machine with other work beside it. Every figure below comes from the routed layout.
 
-The figures below therefore come from two other sources, and no clean routed layout of this RTL has been timed yet.
+| Figure | Slow corner, 1085 ps | Fast corner, 530 ps |
+|---|---|---|
+| Worst setup slack | 168.76 ps | 40.29 ps |
+| Worst hold slack | 34.54 ps | 16.26 ps |
+| DRC markers, antenna nets | 0, 0 | |
+| Standard cell area | 1235.09 um2 | |
 
-| Figure | Slow corner, 1085 ps | Fast corner, 530 ps | Source |
-|---|---|---|---|
-| Worst setup slack after the tree | -103 ps | -106 ps (after its own repair) | The flow's repair logs of the last run, placed layout |
-| Worst setup slack after global routing | -154 ps | | The flow's repair log of the last run, globally routed layout |
-| Worst setup slack | -90.10 ps | -93.38 ps | Routed layout of the planted fault's rerun |
-| Worst hold slack | 33.27 ps | 15.57 ps | Routed layout of the planted fault's rerun |
-| Standard cell area | 1119.42 um2 | | Routed layout of the planted fault's rerun |
-
-The rerun's layout is the one that the planted layout fault leaves (router stopped after its second iteration, 250 DRC markers), routed from the last run's pre-route database in `/tmp/flow-helper/faulttree2/build/flow/reroute` and timed by the bench's own timing script with the flow's extracted parasitics and the 5 % derate. Its slacks stand for the clean layout only as an estimate, since the clean router would still move wires to clear the markers.
-
-On that layout the worst setup path at both corners is the sine generator's product, from `divider_modulator.tone.cosine` to `divider_modulator.tone.d` (see the note Flow: the sine generator's product misses the fb_clk cycle). At the fast corner the first accumulator's seed step follows at -42.05 ps, from `divider_modulator.core.first_residue[0]` to `divider_modulator.core.seed_in_use[2]`. The crossings' bounds are met with 322 ps to spare at the fast corner.
+The fast corner's own repair found 45.87 ps of setup slack on the placed layout and had nothing to repair. The worst setup path at the fast corner is the sine generator's half product, from `divider_modulator.tone.amplitude_used[11]` to `divider_modulator.tone.product_high[18]`. The worst hold path at both corners is a synchroniser of the feedback count's Gray bus. The whole CI run that judges these rows is named in README's results table.
 
 ## Run time
 
-The flow aims at 15 minutes of wall time, and at 8 minutes for the rerun from routing. It meets neither yet (see the note Flow: run time above its budget). The last run with the present settings is `flow/run.sh build/sim/flowspeed/A`, on the RTL of commit 631259f, with four threads and with one other run of the flow beside it on the eight-thread machine (load average about 7.5). It ended with 0 DRC markers and 0 antenna violations. The times below come from the steps' own logs.
+The flow aims at 15 minutes of wall time, and at 8 minutes for the rerun from routing. It meets neither (see the note Flow: run time above its budget). The times below come from the steps' own logs of the run `build/sim/flowfinal/C`, with four threads, while other work loaded the machine to a load average of 3 to 12.
 
 | Step | Wall | CPU |
 |---|---|---|
-| Synthesis to the end of the tree | 5.5 min | 6.7 min |
-| Fast corner's repair | 0.3 min | |
-| Global routing with its repair, of which pin access takes 1.3 min of wall | 2.1 min | 6.0 min |
-| Detailed routing, pin access | 1.5 min | 5.5 min |
-| Detailed routing, first iteration (1811 markers after it) | 3.8 min | 14.0 min |
-| Detailed routing, second iteration (189 markers after it) | 4.9 min | 18.7 min |
-| Detailed routing, third iteration (142 markers after it) | 1.9 min | 6.7 min |
-| Detailed routing, fourth iteration (0 markers after it) | 0.7 min | 2.1 min |
-| Detailed routing step in all | 13.2 min | 47.8 min |
-| Fill and final report | 1.3 min | 1.4 min |
-| Whole flow | 22.5 min | 62 min |
+| Synthesis to the end of the tree, with the fast corner's repair | 5.5 min | |
+| Global routing with its repair | 1.9 min | 6.0 min |
+| Detailed routing (2217 markers after its first iteration, 0 after its last) | 15.6 min | 57.9 min |
+| Whole flow | 25.0 min | 73 min |
 
-The rerun from routing repeats global routing, detailed routing and finishing, about 16.6 minutes of wall time at this pace. It was not run with these settings. The flow's own final report of this run, which loads both corners at the slow corner's period, gives a worst setup slack of 18.13 ps on the routed layout. The bench has not timed this layout, so it has no per-corner slacks and no hold figure.
+The detailed router ends clean in more iterations than with the platform's adder map, since the timing-driven adders add about 7 % of cells.
 
 ## What the flow does not check
 

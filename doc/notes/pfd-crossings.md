@@ -21,6 +21,6 @@ The operating point fails because Newton's method, started from all nodes at zer
 
 ## Fix
 
-The convergence failures are mended. The pfd bench sets `.nodeset` on the PFD's outputs at their idle levels, and the pump window's sweep now starts at 0.05 V. Any deck that holds the PFD and the pump needs the same hint.
+The pfd bench sets `.nodeset` on the PFD's outputs at their idle levels, and the pump window's sweep now starts at 0.05 V. These hints did not mend the operating point at ss, -40 C, 0.665 V, which failed again later. The note Operating point at the slow cold crossing gives its cause and its mend.
 
 The reset overlap at the crossings is not mended and stays listed here. At the slow cold crossing the static phase error from mismatch grows in proportion to the overlap. Whether the 32 ps overlap at the fast hot crossing still turns the pump fully on was not checked, since the pump bench was not run at the crossings. A steady reset delay needs a bias current into the PFD, which its ports do not have.
