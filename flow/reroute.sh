@@ -36,9 +36,12 @@ echo "flow: routing again from $source/results/4_cts.odb into $work"
 # Route without remaking the earlier steps
 # Stop after detailed routing, since the router's report and log hold all
 # that the rerun counts, and fill, merge and the final report add minutes.
+# Give the router every thread of the machine, since the rerun serves the
+# planted layout fault, which sign-off runs after its benches have ended.
 export MONTILE_ROOT=$root
 make -C "$FLOW_HOME" --no-print-directory \
   DESIGN_CONFIG="$root/flow/config.mk" \
+  NUM_CORES="$(nproc)" \
   WORK_HOME="$work" \
   LOG_DIR="$work/logs" \
   OBJECTS_DIR="$work/objects" \

@@ -125,7 +125,14 @@ The bench's entry has `no_corners`, since the flow times the logic at its own tw
 
 Sign-off runs the fault's command on a clean copy too, where it must pass, so a CI run routes the logic three times: once in the bench and twice from the pre-route database.
 
-Both reruns were tried by hand from the pre-route database of the run `build/sim/flowfinal/C`. The clean rerun (`build/sim/flowfinal/C/reroute`) and the patched one (a copy of `flow/` and `benches/` with the patch applied, `build/sim/flowfault`) give the figures of the section Last run.
+The rerun gives the router every thread of the machine (`NUM_CORES` from `nproc`), since sign-off runs its faults after the benches. Both reruns were tried by hand, one after the other, from the pre-route database of the run `build/sim/flowfinal/C` on this machine with little else running. Every figure comes from the layout.
+
+| Rerun | Folder | DRC markers, antenna nets | Wall |
+|---|---|---|---|
+| Clean | `build/sim/flowfinal/C/reroute` | 0, 0, `routed without violations` | 10.5 min |
+| Patched, in a copy of `flow/` and `benches/` with the patch applied | `build/sim/flowfault/src/reroute` | 2217, 0, `layout violations after rerouting` | 5.0 min |
+
+The patched rerun stops after the router's first iteration (`DETAILED_ROUTE_END_ITERATION` = 0). With the router stopped after its second iteration instead, the same rerun on four threads left 290 markers and took 17 minutes.
 
 ## Last run
 
