@@ -33,6 +33,12 @@ mkdir -p "$work/results"
 cp "$source/results/4_cts.odb" "$source/results/4_cts.sdc" "$work/results/"
 echo "flow: routing again from $source/results/4_cts.odb into $work"
 
+# Run the flow's make alone
+# A parallel make that starts this script passes its jobs on through
+# MAKEFLAGS, and the flow's Makefile finds 2_1_floorplan.sdc only when its
+# steps run in order, so a parallel run stops at the floorplan.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 # Route without remaking the earlier steps
 # Stop after detailed routing, since the router's report and log hold all
 # that the rerun counts, and fill, merge and the final report add minutes.

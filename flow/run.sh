@@ -19,6 +19,12 @@ fi
 rm -rf "$work"/logs "$work"/objects "$work"/reports "$work"/results
 echo "flow: running $FLOW_HOME on $root/rtl into $work"
 
+# Run the flow's make alone
+# A parallel make that starts this script passes its jobs on through
+# MAKEFLAGS, and the flow's Makefile finds 2_1_floorplan.sdc only when its
+# steps run in order, so a parallel run stops at the floorplan.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 # Run one target of the flow in the run folder
 export MONTILE_ROOT=$root
 flow_make() {
