@@ -188,7 +188,7 @@ The loop with its logic, model, jitter estimate and doubled wire loads was read 
      - The benches at one corner shared the regulator's range, the block parameters and the ring's noise through a store in build/, keyed by the header's text and some sources but not by the model cards or the simulator. A record could outlive a change of either, and a planted fault's rerun could read the clean run's record.
      - breaks a rule, a stale record can stand for a changed circuit
      - The store is removed. Every bench measures what its rows need in its own run folder: the regulator's range (its top by held supply steps alone, its bottom by two ramps), the block parameters and the ring's noise. The rows of the loop before trim stay in the ``untrimmed`` bench, which measures the blocks they rest on itself, so that the planted pump fault reruns the characterisation alone and not the logic's campaign. The ring's ISF takes 47 kicks in place of 101.
-     - ``tests/test_run_folders.py``, which scans the benches and the model's code for paths into build/ and runs a bench in a project copy, and fails on a planted bench that keeps a store in build/shared. The CI time note (CI time over an hour) gives each bench's CPU and wall time at each corner in the whole CI runs of commits 0744544 and d4da10d, which took 94 and 83 minutes against the 75 aimed at (``ci_time`` in ``signoff/pending``).
+     - ``tests/test_run_folders.py``, which scans the benches and the model's code for paths into build/ and runs a bench in a project copy, and fails on a planted bench that keeps a store in build/shared. The CI time note (CI time over an hour) gives each bench's CPU and wall time at each corner in the whole CI runs of commits 0744544, d4da10d and a3c6022, which took 94, 83 and 92 minutes against the 75 aimed at, the last with the flow inside (``ci_time`` in ``signoff/pending``).
    * - DR-27
      - The lock run started at the right frequency from a bench trim that held vctrl with an ideal source, and its figure was the largest error after the first edge inside 20 ps, so it stayed under 20 ps whenever the run settled.
      - the lock rows can't fail on their own
@@ -222,8 +222,8 @@ The loop with its logic, model, jitter estimate and doubled wire loads was read 
    * - DR-33
      - The SDC timed fb_clk at 800 ps for a word the logic never launches, so the setup miss at the slow corner is spurious and a real miss at the fast corner is hidden.
      - setup miss at ss is spurious, a miss at ff is hidden
-     - Each Liberty corner of the flow is timed at the shortest fb cycle of the sign-off corner that it stands for: word 5 at 1.1 times the ring's fastest from the divider bench, 1085 ps at the slow corner and 530 ps at the fast corner, the 10 % covering the crossings. The flow's sessions take the slow period, and a repair step of its own times the fast corner alone at its period. The MASH's input is registered and its first sum split at the seed step, and the sine generator's product is split into two half products, each with the modulator's output unchanged cycle for cycle. The flow leaves the adders to ABC's timing-driven mapping, since the platform's full-adder cells made ripple chains of the modulator's accumulators that missed the fast corner by 22 ps on a routed layout. The ``flow`` bench and the planted layout fault are sign-off entries, and the fault reruns the flow from routing on the clean run's pre-route database. The run ``build/sim/flowfinal/C`` routed clean and met setup by 40.29 ps at the fast corner and 168.76 ps at the slow one, with 16.26 ps of hold slack (layout).
-     - ``flow`` bench: rows flow_violations, flow_setup_slack, flow_hold_slack and logic_area, and the fault ``fault_layout``, in every CI run. ``flow/constraints.sdc`` and page Logic flow (sections Clocks and corners, Sign-off). ``tb/modulator_tb.sv`` in Icarus, Verilator and on gates, ``tests/test_driver.py``, ``tests/test_flow.py``. Notes Flow: one fb_clk period for two corners, Flow: the sine generator's product misses the fb_clk cycle, Flow: ripple adders miss the fast corner's fb_clk, Flow: run time above its budget.
+     - Each Liberty corner of the flow is timed at the shortest fb cycle of the sign-off corner that it stands for: word 5 at 1.1 times the ring's fastest from the divider bench, 1085 ps at the slow corner and 530 ps at the fast corner, the 10 % covering the crossings. The flow's sessions take the slow period, and a repair step of its own times the fast corner alone at its period. The MASH's input is registered and its first sum split at the seed step, and the sine generator's product is split into two half products, each with the modulator's output unchanged cycle for cycle. The flow leaves the adders to ABC's timing-driven mapping, since the platform's full-adder cells made ripple chains of the modulator's accumulators that missed the fast corner by 22 ps on a routed layout. The ``flow`` bench and the planted layout fault are sign-off entries, and the fault reruns the flow from routing on the clean run's pre-route database. Open: in the whole CI run of commit a3c6022 the fault found no database in sign-off's copies, since it lies in sign-off's own output folder, so the fault was not judged (``montile:faults:fault_layout`` in ``signoff/pending``). The run ``build/sim/flowfinal/C`` routed clean and met setup by 40.29 ps at the fast corner and 168.76 ps at the slow one, with 16.26 ps of hold slack (layout).
+     - ``flow`` bench: rows flow_violations, flow_setup_slack, flow_hold_slack and logic_area in every CI run, met in the run of commit a3c6022 (layout). The fault ``fault_layout``, pending. ``flow/constraints.sdc`` and page Logic flow (sections Clocks and corners, Sign-off). ``tb/modulator_tb.sv`` in Icarus, Verilator and on gates, ``tests/test_driver.py``, ``tests/test_flow.py``. Notes Flow: one fb_clk period for two corners, Flow: the sine generator's product misses the fb_clk cycle, Flow: ripple adders miss the fast corner's fb_clk, Flow: stopped at the floorplan under a parallel make, Flow: the planted layout fault finds no pre-route database, Flow: run time above its budget.
 
 Lesser findings of the calibrated loop
 --------------------------------------

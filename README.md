@@ -2,7 +2,7 @@
 
 montile is a per-tile clock generator for an accelerator with voltage and frequency scaling. It is a supply-regulated ring PLL on ASAP7 low-threshold FinFETs that gives each tile 1.5 to 3.0 GHz in 250 MHz steps from a shared 250 MHz reference (N = 6 to 12). The loop is an integer-N charge-pump PLL whose oscillator is a five-stage inverter ring on a regulated supply that follows the loop filter voltage. A MASH 1-1 delta-sigma modulator on the feedback divider and a threshold sampler at the phase detector let the PLL measure its own jitter transfer and trim its pump current, and so its bandwidth, at each divide ratio.
 
-This is a pre-layout design on the ASAP7 predictive models at 0.7 V +-5 % from -40 to 125 C. Every figure below comes from a schematic simulation or from the Python model, as marked, and none from a layout.
+This is a pre-layout design of the analog blocks on the ASAP7 predictive models at 0.7 V +-5 % from -40 to 125 C. Every figure of the analog blocks and the loop below comes from a schematic simulation or from the Python model, as marked. The logic is placed and routed by the stock OpenROAD flow, and its slacks and area come from that layout.
 
 ## Block diagram
 
@@ -30,7 +30,7 @@ Each analog block is one xschem schematic in `xschem/`, netlisted by `make netli
 
 ## Results
 
-The figures below come from one whole CI run (`.ci/run`) of commit d4da10d on a clean clone, with an empty HOME, on this machine with nothing else running. It ended in SIGNOFF OPEN after 83 minutes, with 66 of 69 spec items met (the three flow rows wait in `signoff/pending`, since the flow is not in sign-off yet) and all three planted faults caught. Figures marked schematic come from pre-layout transistor simulations, figures marked model from the phase-domain model with block parameters that its bench measured on the schematic at the same corner, and random jitter is an estimate from the ring's impulse sensitivity and `.noise` densities. No figure comes from a layout.
+The figures below come from one whole CI run (`.ci/run`) of commit a3c6022 on a clean clone, with an empty HOME, on this machine with nothing else running. It took 92 minutes. All 69 spec items were met, the flow rows among them, and three of the four planted faults were caught. The fourth, the planted layout fault, could not be judged, because the pre-route database that it reruns from lies in sign-off's own folder, which its copies of the project don't hold, so that run ended in SIGNOFF FAIL. The fault now stands in `signoff/pending`, with which the same results end in SIGNOFF OPEN. Figures marked schematic come from pre-layout transistor simulations, figures marked model from the phase-domain model with block parameters that its bench measured on the schematic at the same corner, and random jitter is an estimate from the ring's impulse sensitivity and `.noise` densities. Only the logic's flow figures come from a layout.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
@@ -38,7 +38,7 @@ The figures below come from one whole CI run (`.ci/run`) of commit d4da10d on a 
 | Lock at 3.0 GHz, every corner | at most 30 ps | 3.3 ps tt, 15.7 ps ss, 2.0 ps ff, settled after 920, 1448 and 588 ns | `loop` settling run |
 | Start error of the lock run | at least 100 ps | 163.8 ps tt, 155.8 ps ss, 167.5 ps ff, with -3.42, -7.30 and -2.27 % of frequency error at release | `loop` settling run |
 | Transistor run from lock with a phase step | right count, right sign | 0 count errors and a correcting first move at every corner, residual 5.1, 5.7 and 10.2 ps after steps of 117.3, 115.7 and 119.0 ps | `loop` transistor run, schematic |
-| Model against the transistor loop | at most 20 % | 7.5 % tt, 4.1 % ss, 7.4 % ff (model's loop gain against the gain fitted to the transistor run), largest difference 2.2, 2.3 and 3.4 % | `loop` bench, model against schematic |
+| Model against the transistor loop | at most 20 % | 7.5 % tt, 4.4 % ss, 7.4 % ff (model's loop gain against the gain fitted to the transistor run), largest difference 2.2, 2.3 and 3.4 % | `loop` bench, model against schematic |
 | Power at 3.0 GHz with the spine buffer | at most 13 mW | 1.21 mW | `loop` transistor run, schematic, tt |
 | Range, lowest frequency | at most 1.5 GHz | 0.46 to 1.03 GHz | `vco` bench, schematic, every corner at -40, 25 and 125 C |
 | Range, highest frequency | at least 3.0 GHz | 3.55 to 7.55 GHz | `vco` bench, as above |
@@ -51,10 +51,10 @@ The figures below come from one whole CI run (`.ci/run`) of commit d4da10d on a 
 | Self-test accuracy at N = 6 and 12 | at most 15 % | 3.9 % tt, 6.5 % ss, 7.3 % ff | `model` bench, model with the logic |
 | Relock, 42 pairs of N, band search included | at most 3 us | 2.18 us tt, 2.28 us ss, 2.46 us ff | `model` bench, as above |
 | Peaking after trim (stretch) | at most 1 dB | 0.63 dB tt, 0.56 dB ss, 0.88 dB ff | `model` bench, as above |
-| Jitter, 10 kHz to 125 MHz at 3.0 GHz | at most 5 ps | 2.38 ps tt, 2.88 ps ss, 1.93 ps ff, estimates | `model` bench, model with `.noise` and ISF figures of the schematic |
-| Logic bench around the model | no failed check | 0 failed of 543 checks | `logic` bench, RTL in Icarus around the model |
+| Jitter, 10 kHz to 125 MHz at 3.0 GHz | at most 5 ps | 2.37 ps tt, 2.86 ps ss, 1.92 ps ff, estimates | `model` bench, model with `.noise` and ISF figures of the schematic |
+| Logic bench around the model | no failed check | 0 failed of 562 checks | `logic` bench, RTL in Icarus around the model |
 | Outputs unknown after reset | none | 0 | `logic` bench, Icarus reset test |
-| OpenROAD flow of the logic | no violation, no negative slack | not in sign-off yet | listed in `signoff/pending` |
+| OpenROAD flow of the logic | no violation, no negative slack | 0 DRC markers and antenna nets, setup slack 40.29 ps at the fast corner (530 ps) and 168.76 ps at the slow one (1085 ps), hold slack 16.26 ps, 1235 um2 of standard cells | `flow` bench, layout |
 
 The project's own rows hold the budgets that these rest on, from the same run, on the schematic unless marked model.
 
@@ -75,7 +75,7 @@ The project's own rows hold the budgets that these rest on, from the same run, o
 
 The datasheet gives the ports, registers and modes, the start-up and retune sequences, every row's figure at each corner with its margin and the run that made it, the lock runs, the self-test's curves, the trim codes across N, the wire-load table and the area. `make datasheet` writes it to doc/datasheet.rst, with its plots, from the build folder of a whole CI run (see Getting started).
 
-The transistor loop acquires lock from the IP's own preset in the settling run, and the transistor run then shows the count and the correction. The plots come from the typical-corner `loop` run of the same CI run of commit d4da10d: the settling run's acquisition, the transistor run's lock transient, and the model's trajectory against the transistors'.
+The transistor loop acquires lock from the IP's own preset in the settling run, and the transistor run then shows the count and the correction. The plots come from the typical-corner `loop` run of the same CI run of commit a3c6022: the settling run's acquisition, the transistor run's lock transient, and the model's trajectory against the transistors'.
 
 ![Acquisition from the preset at the typical corner](doc/plots/settling_tt.png)
 
@@ -85,7 +85,7 @@ The transistor loop acquires lock from the IP's own preset in the settling run, 
 
 ## Random jitter and wire load
 
-The model's noise part estimates random jitter from the ring's impulse sensitivity function (47 charge kicks in one transient, measured against a blank run with the same kick sources at zero charge), `.noise` densities of the ring at 20 bias points of its cycle, the regulator's and the pump's `.noise`, the filter resistor and an assumed reference floor, each through its own transfer of the trimmed loop (see Loop model, section Noise part). The kit's cards set no noise parameters, so BSIM-CMG's defaults stand, and every jitter figure is an estimate. The plot comes from the `model` bench of the same CI run of commit d4da10d at ss_0v665_125c, the corner with the largest estimate.
+The model's noise part estimates random jitter from the ring's impulse sensitivity function (47 charge kicks in one transient, measured against a blank run with the same kick sources at zero charge), `.noise` densities of the ring at 20 bias points of its cycle, the regulator's and the pump's `.noise`, the filter resistor and an assumed reference floor, each through its own transfer of the trimmed loop (see Loop model, section Noise part). The kit's cards set no noise parameters, so BSIM-CMG's defaults stand, and every jitter figure is an estimate. The plot comes from the `model` bench of the same CI run of commit a3c6022 at ss_0v665_125c, the corner with the largest estimate.
 
 ![Phase noise by source at the slow corner, estimate](doc/plots/phase_noise_by_source.png)
 
@@ -93,8 +93,8 @@ Every local net of the regulator and the ring carries 0.30 fF of estimated wire,
 
 ## Known issues
 
-- The whole CI run takes longer than the 75 minutes aimed at. The run of commit d4da10d on a clean clone took 83 minutes, with the spec group at 74 minutes and about 540 CPU-minutes and the faults group at 8.5 minutes. The `loop` bench alone takes about 200 CPU-minutes over its three corners, most of it in the 32-cycle transistor run and the 400-cycle settling run (note CI time over an hour).
-- The OpenROAD flow of the logic and its planted fault are not in sign-off yet. The flow routes clean in 22.5 minutes on four threads, and its rerun from routing takes about 17 minutes more, which the CI can't carry yet (page Logic flow, section Sign-off).
+- The whole CI run takes longer than the 75 minutes aimed at. The run of commit a3c6022 on a clean clone took 92 minutes with the flow inside, the spec group 84 minutes and the faults group 8 minutes. The `loop` bench alone takes about 200 CPU-minutes over its three corners, and the flow starts only after the `loop`, `vco`, `supply`, `pump`, `model` and `logic` runs, 39 minutes into the group (note CI time over an hour).
+- The OpenROAD flow took 31 minutes of that CI run, against the 15 minutes aimed at, and its planted fault is not judged yet (note Flow: the planted layout fault finds no pre-route database). Routed by hand from the same database, the fault's clean and patched reruns take 10.5 and 5 minutes, one after the other.
 - The self-test reads at trim code 3 and holds the loop's zero at the design's 1/(2 pi R C1), whose spread costs up to 10 % of the reading at the fast corner (note Self-test fit at N = 6 at the fast corner).
 - The settling run at the slow corner settles after 362 of its 400 reference cycles, and its residual of 15.7 ps is still the tail of acquisition. Acquisition there from a band 9.8 % slow took 1.45 us, against the 0.7 us that the relock budget allows for it (note Loop lock in two runs).
 - The loop's two runs take their bands by two rules, so they used different bands at tt and ff (listed in `signoff/pending`).
@@ -126,7 +126,7 @@ loop at tt_0v70_25c, from build/signoff/montile/spec/loop/tt_0v70_25c/command.lo
 
 `make datasheet` writes doc/datasheet.rst and its plots in doc/plots from `build/signoff/montile` after a whole `signoff run`. For the folder of another clone, give `DATASHEET_BUILD=CLONE/build/signoff/montile`. The script reads the limit files, `signoff/pending` and the wire-load table at the clone's commit, runs no simulation and takes under a minute. It fails with the name of the file when one that it needs is missing or garbled.
 
-`make flow` runs the logic through the stock OpenROAD flow for asap7 (`$FLOW_HOME` must point at the flow's `flow` folder). The page Logic flow gives its settings, constraints and last figures. Its bench is not yet part of the sign-off run.
+`make flow` runs the logic through the stock OpenROAD flow for asap7 (`$FLOW_HOME` must point at the flow's `flow` folder). The page Logic flow gives its settings, constraints and last figures. Its bench is part of the sign-off run.
 
 ## Layout of the repository
 

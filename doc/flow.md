@@ -117,13 +117,15 @@ The `flow` bench and its planted fault are entries of `signoff/montile.toml`, so
 | flow_hold_slack | `flow.hold_slack_ps` | at least 0 ps |
 | logic_area | `flow.area_um2` | printed, no limit |
 
-The bench's entry has `no_corners`, since the flow times the logic at its own two Liberty corners, and allows 120 minutes. The fault entry `fault_layout` names the clean run's pre-route database under `needs`, so that sign-off copies it into the patched copy of the project, and reruns the flow from routing there.
+The bench's entry has `no_corners`, since the flow times the logic at its own two Liberty corners, and allows 120 minutes. The fault entry `fault_layout` names the clean run's pre-route database under `needs`, meant to carry it into sign-off's copies of the project, and reruns the flow from routing there. It does not work yet (section Planted layout fault).
 
 ## Planted layout fault
 
 `tests/faults/flow_router_first_pass.patch` stops the detailed router after its first iterations, a setting that a designer might make to shorten the flow. The `fault_layout` entry of the section Sign-off applies it to a copy of the project and its build, and reroutes there from the clean run's pre-route database (`python3 benches/flow.py --from-routing build/signoff/montile/spec/flow/tt_0v70_25c/run`, the `flow` bench's run folder in a sign-off run). The rerun skips synthesis, placement and the tree, routes with the patched settings, stops after detailed routing, and counts violations as the bench does. It prints `layout violations after rerouting` and fails when the router leaves any. It fails with another message when the pre-route database is missing or the flow stops, so neither counts as a catch.
 
 Sign-off runs the fault's command on a clean copy too, where it must pass, so a CI run routes the logic three times: once in the bench and twice from the pre-route database.
+
+In the whole CI run of commit a3c6022 the entry failed on the clean copy, since the pre-route database that its `needs` names lies in the bench's run folder under build/signoff/montile, which was empty in the fault's copies. The rerun printed that the database is missing, so the fault was not judged, and it stands in `signoff/pending`. The database has to come from the project's build, outside sign-off's folder (note Flow: the planted layout fault finds no pre-route database).
 
 The rerun gives the router every thread of the machine (`NUM_CORES` from `nproc`), since sign-off runs its faults after the benches. Both reruns were tried by hand, one after the other, from the pre-route database of the run `build/sim/flowfinal/C` on this machine with little else running. Every figure comes from the layout.
 

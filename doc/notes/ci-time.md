@@ -91,14 +91,39 @@ CPU was read from /proc every 3 s as before, and the `loop` bench's from its own
 ## Cuts after commit d4da10d
 
 - The operating point's run at the window's high edge starts at the step that its band's middle leads it to expect, so the `pump` and `loop` benches run it once instead of twice at every corner, about 900 time points each. The operating point comes out the same at tt_0v70_25c and ff_0v735_m40c, and its gain moves by 0.07 to 0.08 % at ss_0v665_125c. The slow ramp's stops and band 0's and band 7's reruns at ff_0v735_m40c stay, for the reasons in the note Oscillator bench run time, section Third round: reruns at ff_0v735_m40c.
+- The regulator's rows come first of the project's own rows, so the nine `reg` runs start after the `logic` and `flow` runs instead of after `untrimmed` and `divider_mash`.
+- The planted layout fault's rerun stops after detailed routing, uses every thread of the machine, and its patched copy stops the router after its first iteration. By hand, the clean and the patched rerun took 10.5 and 5.0 minutes, one after the other (page Logic flow, section Planted layout fault).
+
+## Whole CI run of commit a3c6022
+
+A whole `.ci/run` of commit a3c6022 on a clean clone beside a copy of shared/, with CI=true and an empty HOME, on this machine with nothing else running, ended with exit 2 after 5512 s, 92 minutes. The spec group met 69 of 69 items in 5022 s, 84 minutes, the flow's rows among them. The faults group took 479 s, caught three faults, and could not judge the planted layout fault, whose rerun found no pre-route database in sign-off's copies (note Flow: the planted layout fault finds no pre-route database). That fault now stands in `signoff/pending`. Every figure but the jitter estimate (2.37, 2.86 and 1.92 ps, from the cycle-averaged regulator density) and the model's agreement at ss_0v665_125c (4.13 to 4.41 %, from the operating point's high-edge cut) came out as in the run of commit d4da10d.
+
+CPU was read from /proc every 3 s. The spec group used about 580 CPU-minutes.
+
+| Bench | CPU, three corners | Start of its first run |
+|---|---|---|
+| `loop` | 165 min | 0 min |
+| `flow` (one run, four threads) | 85 min | 39 min |
+| `model` | 78 min | 18 min |
+| `reg` (three temperatures) | 70 min | 41 min |
+| `pump` | 43 min | 15 min |
+| `vco` (three temperatures) | 37 min | 0 min |
+| `divider_mash`, `untrimmed`, `divider`, `supply` | 70 min in all | 7 to 70 min |
+| `sampler`, `pfd`, `buffer`, `logic`, `bias` | 27 min in all | 38 to 81 min |
+
+The flow's run took 31 minutes of wall time in the group, from 39 to 70 minutes, with the same figures as the run by hand in build/sim/flowfinal/C.
 
 ## State
 
-The whole CI is still 8 minutes over the 75 minutes aimed at in the run of commit d4da10d, without the flow, and stands in `signoff/pending`. Spread over 8 cores, the spec group's CPU alone takes about 68 minutes. The `loop` bench's transistor run (about 2000 s of CPU on one thread at each corner) and its settling run (about 1500 s) are the largest single items. Neither could be made cheaper without moving its figures (note Loop bench run time). CPU figures on this machine rise by up to a factor of two with its load, so a cut is best judged by the runs' time points or iterations. The flow (22.5 minutes of wall and 62 CPU-minutes on four threads on a quiet machine) and its planted fault's rerun from routing (about 17 minutes) are not in sign-off yet, and would add to all of this (page Logic flow, section Sign-off). Cuts found and not yet made:
+The whole CI took 92 minutes with the flow inside, 17 over the 75 aimed at, and stands in `signoff/pending`. Three things bound it from below, each measured in that run.
 
-- The shared mid-window ring runs of the `loop` bench were timed at 40 to 50 s of CPU a corner, not the 200 to 300 s estimated before.
+- The spec group's 580 CPU-minutes take at least 72 minutes on 8 cores, before any wait.
+- Sign-off starts runs in the order of the locked rows, so the flow starts only after the `loop`, `vco`, `supply`, `pump`, `model` and `logic` runs, 39 minutes in, and then takes about 31 minutes beside the rest.
+- Once the layout fault is judged, sign-off runs its rerun on a clean copy and then on the patched one, one after the other, about 15.5 minutes on a machine with nothing else running.
+
+Under 75 minutes with the flow inside therefore needs the spec group's CPU cut by about a quarter, most of it from the `loop` bench's transistor and settling runs (about 3500 s of CPU at each corner), which no cut so far could make cheaper without moving their figures (note Loop bench run time), or from the self-test campaign of the `model` bench. Cuts found and not yet made:
+
 - The self-test campaign's plant loop in compiled code, about 100 us of Python a reference cycle (note Model, untrimmed and logic benches: run time).
-- The late start of the `reg`, `divider`, `sampler`, `buffer` and `pfd` runs, which follow the order of the rows and make the group's last 20 minutes run below full load.
-- Wasted reruns at ff_0v735_m40c inside the oscillator runs: `search_band0` fails twice, and `search_band7` and `band3_625mv` run again at a finer step (note Pump, PFD and divider benches: run time).
+- The band 7 search reruns at ff_0v735_m40c in the `pump`, `loop` and `buffer` benches (`oscillator_band7_rerun` in `signoff/pending`).
 - The `divider` bench measures the pump's usable window at every corner as the `pump` bench does. Their rows could share one bench.
-- At ff_0v735_m40c and -40 C the window's slow ramp fails twice before its third try ends, about 50 s in every window measured there (note Oscillator bench run time).
+- The flow up to the clock tree as a build step, which the layout fault needs anyway, would leave the `flow` bench only routing and timing.
